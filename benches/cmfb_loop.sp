@@ -1,0 +1,37 @@
+* cmfb_loop: common-mode loop gain of gmc_cell, Tian probe between the outputs and CMSENSEP, CMSENSEN
+.param vdd=1.2 cload=1p
+vdd vdda 0 {vdd}
+vss vssa 0 0
+vcm vcm 0 0.5
+xdut outn outp outp outn sensep sensen vcm vdda vssa gmc_cell
+cl1 outp 0 {cload}
+cl2 outn 0 {cload}
+
+* common-mode probe, both sides in phase
+vcp outp sensep dc 0 ac 1
+icp 0 outp dc 0 ac 0
+vcn outn sensen dc 0 ac 1
+icn 0 outn dc 0 ac 0
+
+.control
+ac dec 40 1 1g
+alter @vcp[acmag]=0
+alter @vcn[acmag]=0
+alter @icp[acmag]=1
+alter @icn[acmag]=1
+ac dec 40 1 1g
+let ip1 = (ac1.i(vcp) + ac1.i(vcn))/2
+let ip2 = (ac2.i(vcp) + ac2.i(vcn))/2
+let vp1 = (ac1.v(outp) + ac1.v(outn))/2
+let vp2 = (ac2.v(outp) + ac2.v(outn))/2
+let loop = -1/(1 - 1/(2*(ip1*vp2 - vp1*ip2) + vp1 + ip2))
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac dc_gain_db find loop_db at=10
+meas ac ugf when loop_db=0
+meas ac phase_ugf find loop_deg at=ugf
+let ugf_mhz = ugf/1e6
+let pm_deg = 180 + phase_ugf
+print ugf_mhz pm_deg
+.endc
+.end

@@ -1,0 +1,16 @@
+* op: supply current and output common-mode error of gmc_cell in unity feedback
+.param vdd=1.2 cload=1p
+vdd vdda 0 {vdd}
+vss vssa 0 0
+vcm vcm 0 0.5
+xdut outn outp outp outn outp outn vcm vdda vssa gmc_cell
+cl1 outp 0 {cload}
+cl2 outn 0 {cload}
+
+.control
+op
+let total_ua = -i(vdd)*1e6
+let cm_error_mv = abs((v(outp) + v(outn))/2 - v(vcm))*1e3
+print total_ua cm_error_mv
+.endc
+.end

@@ -1,0 +1,42 @@
+# keigm
+
+keigm sizes fully differential OTAs with common-mode feedback by gm/ID and by optimiser on SKY130 low-threshold devices at 1.2 V, and carries them through layout and sign-off. The first block is `gmc_cell`, the transconductor of a Gm-C integrator: a folded cascode with a native NMOS input pair, a folded differential-difference CMFB amplifier and its own constant-gm bias with start-up.
+
+## Set-up and use
+
+Both commands do all set-up on a fresh machine of the project's kind (Debian with the open EDA tools, the SKY130 kit under `PDK_ROOT` and `signoff` on the PATH). They make a virtual environment in `.venv/` and install keigm with its Python packages there.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | the main job: renders the netlist from `design/gmc_cell/sizes.toml`, writes the layout with Magic, and runs `signoff run signoff/gmc_cell.toml` |
+| `make test` | the tests that CI runs (pytest) |
+
+CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netlist and layout from source, prints `signoff/pending` and ends with signoff's verdict.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC on both decks, LVS, extraction, the specification over corners and mismatch, views and planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
+| ngspice 45 | every bench, with `sky130A/libs.tech/combined/sky130.lib.spice` |
+| Magic 8.3, netgen, KLayout 0.30 | layout from Magic's device generators, extraction and LVS (through signoff) |
+| Python 3.11 | keigm itself, with numpy, scipy, optuna, pymoo, jinja2, tomli-w and matplotlib (all from PyPI) |
+
+## Commands
+
+| Command | State |
+|---|---|
+| `keigm netlist [SIZES] [--out DIR]` | built: renders `build/gmc_cell/gmc_cell.spice` and refuses any size outside the kit's model bins |
+| `keigm layout build/gmc_cell` | built: Magic Tcl, `.mag` and GDS |
+| `keigm char`, `keigm size`, `keigm verify`, `keigm views` | not built yet; each exits with status 3 and names its row in `signoff/pending` |
+
+## Where things are
+
+| Path | Contents |
+|---|---|
+| `keigm/kit.py` | device catalogue, model bins, mismatch factors, PDK paths and the locked corners |
+| `keigm/topology/` | the folded-cascode netlist template |
+| `design/gmc_cell/sizes.toml` | the adopted sizes |
+| `benches/` | ngspice decks run by signoff |
+| `signoff/` | `gmc_cell.toml`, the copied locked limits and `pending`, the list of what is not met or not built |
+| `doc/` | design notes (`gmc_cell.md`) and the design review table |
