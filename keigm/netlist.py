@@ -64,7 +64,13 @@ def render(sizes_data):
         except kit.KitError as error:
             raise SizesError(f"{instance} ({key}): {error}") from None
         used.add(key)
-        return f"{instance} {nodes} {kit.PREFIX}{model} w={_number(size['w'])} l={_number(size['l'])}"
+        # Magic extracts every finger as a device of its own, and the kit bins on the
+        # width of each instance, so the schematic repeats one instance per finger.
+        width = _number(size["w"] / fingers)
+        if fingers == 1:
+            return f"{instance} {nodes} {kit.PREFIX}{model} w={width} l={_number(size['l'])}"
+        return "\n".join(f"{instance}_{finger} {nodes} {kit.PREFIX}{model} w={width} l={_number(size['l'])}"
+                         for finger in range(1, fingers + 1))
 
     def res(instance, nodes, model, key):
         size = _size(sizes, key, ("w", "l"))

@@ -18,14 +18,17 @@ def test_adopted_sizes_render(tmp_path):
     target = netlist.write(ADOPTED, tmp_path)
     text = target.read_text()
     assert ".subckt gmc_cell VINP VINN VOUTP VOUTN CMSENSEP CMSENSEN VCM VDDA VSSA" in text
-    assert "xm1 fp VINP tail VSSA sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9" in text
+    assert "xm1_1 fp VINP tail VSSA sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9" in text
+    assert "xm1_2 fp VINP tail VSSA sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9" in text
+    assert "xm1_3 " not in text
     assert " m=" not in text
 
 
 def test_every_device_is_a_kit_device(tmp_path):
     text = netlist.write(ADOPTED, tmp_path).read_text()
     found = netlist.devices(text)
-    assert len(found) == len(adopted()["device"])
+    expected = sum(size.get("nf", 1) for size in adopted()["device"].values())
+    assert len(found) == expected
     assert all(model.startswith("sky130_fd_pr__") for _, _, model, _ in found)
 
 
@@ -78,7 +81,7 @@ def test_native_outside_its_bin_is_refused():
 def test_native_just_inside_its_bin_is_accepted():
     data = adopted()
     data["device"]["m1"]["l"] = 0.6
-    assert "xm1 fp VINP tail VSSA sky130_fd_pr__nfet_03v3_nvt w=20 l=0.6" in netlist.render(data)
+    assert "xm1_1 fp VINP tail VSSA sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6" in netlist.render(data)
 
 
 def test_native_just_past_its_bin_is_refused():

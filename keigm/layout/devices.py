@@ -1,0 +1,113 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit, netlist
+from .geometry import LayoutError
+
+PORTS = ("VINP", "VINN", "VOUTP", "VOUTN", "CMSENSEP", "CMSENSEN", "VCM", "VDDA", "VSSA")
+SUPPLY = "VDDA"
+GROUND = "VSSA"
+
+KINDS = {
+    "nfet_01v8_lvt": "nmos",
+    "nfet_03v3_nvt": "native",
+    "pfet_01v8_lvt": "pmos",
+    "res_high_po_0p35": "resistor",
+    "res_xhigh_po_0p35": "resistor",
+    "cap_mim_m3_1": "capacitor",
+}
+NODE_COUNTS = {"nmos": 4, "native": 4, "pmos": 4, "resistor": 3, "capacitor": 2}
+
+
+@dataclass
+class Device:
+    instance: str
+    nodes: list
+    model: str  # full kit name, also the generator name
+    kind: str
+    parameters: dict = field(default_factory=dict)  # generator overrides
+    rotation: int = 0  # degrees, applied after the generator
+
+    @property
+    def generator(self):
+        return f"sky130::{self.model}"
+
+    @property
+    def body(self):
+        if self.kind in ("nmos", "native", "pmos"):
+            return self.nodes[3]
+        if self.kind == "resistor":
+            return self.nodes[2]
+        return None
+
+
+def _number(value):
+    return float(f"{value:.6g}")
+
+
+def read_netlist(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"netlist {path} is missing: render it first with keigm netlist")
+    text = path.read_text()
+    if ".subckt" not in text.lower():
+        raise LayoutError(f"netlist {path} has no .subckt")
+    header = next(line for line in text.splitlines() if line.lower().startswith(".subckt"))
+    ports = tuple(header.split()[2:])
+    if ports != PORTS:
+        raise LayoutError(f"netlist {path}: ports are {' '.join(ports)}, expected {' '.join(PORTS)}")
+    return netlist.devices(text)
+
+
+def read_fingers(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"sizes file {path} is missing")
+    data = tomllib.loads(path.read_text())
+    return {name: int(size.get("nf", 1)) for name, size in data.get("device", {}).items()}
+
+
+def classify(records, fingers):
+    devices = []
+    for instance, nodes, model, params in records:
+        short = model[len(kit.PREFIX):] if model.startswith(kit.PREFIX) else model
+        if short not in KINDS:
+            raise LayoutError(f"{instance}: no generator rule for {model}")
+        kind = KINDS[short]
+        if len(nodes) != NODE_COUNTS[kind]:
+            raise LayoutError(f"{instance}: {model} needs {NODE_COUNTS[kind]} nodes, has {len(nodes)}")
+        for key in ("w", "l"):
+            if key not in params:
+                raise LayoutError(f"{instance}: no {key}")
+        device = Device(instance, list(nodes), kit.PREFIX + short, kind)
+        if kind in ("nmos", "native", "pmos"):
+            count = fingers.get(instance[1:], 1)
+            device.parameters = {"w": _number(params["w"] / count), "l": _number(params["l"]),
+                                 "nf": count, "m": 1, "guard": 1}
+            expected = SUPPLY if kind == "pmos" else GROUND
+            if device.body != expected:
+                raise LayoutError(f"{instance}: body on {device.body}, the ring here ties it to {expected}")
+            if kind == "pmos":
+                # gate contacts face the channel below, ring metal faces the supply rail
+                device.parameters.update(topc=0, botc=1, viagt=100, viagb=0)
+            else:
+                device.parameters.update(topc=1, botc=0, viagb=100, viagt=0)
+        elif kind == "resistor":
+            # drawn upright, turned a quarter clockwise; its right ring side becomes the bottom
+            device.parameters = {"w": _number(params["w"]), "l": _number(params["l"]), "guard": 1,
+                                 "viagr": 100}
+            device.rotation = 90
+            if device.body != GROUND:
+                raise LayoutError(f"{instance}: resistor body on {device.body}, expected {GROUND}")
+        else:
+            device.parameters = {"w": _number(params["w"]), "l": _number(params["l"])}
+        devices.append(device)
+    names = [device.instance for device in devices]
+    if len(set(names)) != len(names):
+        raise LayoutError("netlist repeats an instance name")
+    return devices
+
+
+def read(netlist_path, sizes_path):
+    return classify(read_netlist(netlist_path), read_fingers(sizes_path))
