@@ -63,13 +63,14 @@ def survey(device_list, folder):
     uses = {use.instance: use for use in top.uses}
     cells = {}
     footprints = []
-    for device in device_list:
+    for index, device in enumerate(device_list):
         if device.instance not in uses:
             raise LayoutError(f"survey: Magic placed no {device.instance}")
         use = uses[device.instance]
         if use.cell not in cells:
             cells[use.cell] = read_mag(folder / f"{use.cell}.mag")
-        footprints.append(floorplan.footprint(device, cells[use.cell], use.transform))
+        origin = use.transform.moved(-index * tcl.SURVEY_STEP, 0)
+        footprints.append(floorplan.footprint(device, cells[use.cell], origin))
     return footprints
 
 

@@ -1,8 +1,9 @@
 from itertools import groupby
 
-from .geometry import microns
+from .geometry import microns, units
 
 DONE = "keigm layout: done"
+SURVEY_STEP = units(500.0)  # apart, because Magic merges identical cells placed on one spot
 
 
 def _value(value):
@@ -40,8 +41,8 @@ def _place(device, x=0, y=0):
 def survey_script(devices, cell):
     """Every device at the origin, for reading back the generators' own geometry."""
     lines = ["# DEVICE SURVEY", *_header(cell)]
-    for device in devices:
-        lines += [f"# {device.instance}", *_place(device), ""]
+    for index, device in enumerate(devices):
+        lines += [f"# {device.instance}", *_place(device, index * SURVEY_STEP, 0), ""]
     lines += ["writeall force", f'puts "{DONE}"', "quit -noprompt", ""]
     return "\n".join(lines)
 

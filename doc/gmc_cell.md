@@ -59,11 +59,11 @@ The figures after extraction are in `build/signoff/gmc_cell/report.json` of each
 
 ## Hand figures
 
-Operating point at tt from an ngspice `op` of the rendered netlist in unity feedback (trial script of 2026-12-21, not kept; `keigm/handmodel.py` will take its place):
+Operating point from `studies/operating_point.py tt` and `ss_cold` (an ngspice `op` of the rendered netlist in unity feedback on the composed corner, output in `studies/operating_point.txt`, run of 2026-12-21). `keigm/handmodel.py` will take over these estimates.
 
-- Each input device carries 6.4 uA at gm/ID 21, so gm1 is 135 uS. Into the 1 pF load alone, gm1/(2 pi C) is 21.5 MHz. `diff_loop` gives 16.5 MHz, because the outputs also carry the cascode drains, the CMSENSE gates and the input gates through the feedback.
-- The sinks sit at Vds 0.154 V against Vdsat 0.131 V at tt, and at 0.154 V against 0.088 V at ss_cold. This is the tightest headroom in the cell.
-- The folding sources sit at Vsd 0.17 V against Vdsat 0.096 V at tt, and 0.12 V against 0.065 V at ss_cold.
+- Each input device carries 6.4 uA at gm/ID 21, so gm1 is 135 uS at tt. Into the 1 pF load alone, gm1/(2 pi C) is 21.5 MHz. `diff_loop` gives 16.5 MHz, because the outputs also carry the cascode drains, the CMSENSE gates and the input gates through the feedback.
+- The sinks sit at Vds 0.199 V against Vdsat 0.129 V at tt, and at 0.154 V against 0.088 V at ss_cold.
+- The folding sources sit at Vsd 0.174 V against Vdsat 0.096 V at tt, and at 0.120 V against 0.065 V at ss_cold. This is the tightest headroom in the cell.
 
 ## Benches
 
