@@ -1,3 +1,4 @@
+import re
 from collections import defaultdict
 from dataclasses import dataclass, field
 
@@ -18,6 +19,7 @@ TAP_STEP = units(1.5)
 
 # via stacks, in Magic's contact sizes
 VIA1 = units(0.26)
+METAL1_PAD = units(0.32)  # via1 with its one-direction overlap
 VIA2 = units(0.28)
 VIA3 = units(0.32)
 METAL2_WIDTH = units(0.28)
@@ -30,6 +32,7 @@ STUB_END = units(0.2)  # stub past the via centre at either end
 SPACING = {"metal2": units(0.14), "metal3": units(0.3), "metal4": units(0.3)}
 VIA_METALS = {"via1": ("metal2",), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4")}
 
+RING_SHARING = ("nmos", "pmos")  # native markers need 0.7 um between devices (hvntm.2)
 DIFFUSION_CONTACTS = ("ndiffc", "pdiffc", "mvndiffc", "mvpdiffc")
 
 
@@ -40,6 +43,7 @@ class Pin:
     y: int
     layer: str  # metal1 or metal4
     role: str
+    across: bool = False  # the metal1 under the pin runs horizontally
 
 
 @dataclass
@@ -67,7 +71,7 @@ class Footprint:
 
     def placed_pins(self):
         dx, dy = self.offset
-        return [Pin(pin.net, pin.x + dx, pin.y + dy, pin.layer, pin.role) for pin in self.pins]
+        return [Pin(pin.net, pin.x + dx, pin.y + dy, pin.layer, pin.role, pin.across) for pin in self.pins]
 
     @property
     def transform(self):
@@ -107,14 +111,14 @@ def footprint(device, cell, origin):
             net, role = (nodes[0], "drain") if index % 2 == 0 else (nodes[2], "source")
             pins.append(Pin(net, *column.center, "metal1", role))
         for gate in gates:
-            pins.append(Pin(nodes[1], *gate.center, "metal1", "gate"))
+            pins.append(Pin(nodes[1], *gate.center, "metal1", "gate", True))
     elif device.kind == "resistor":
         ends = _columns(layers.get("xpolycontact", []))
         if len(ends) != 2:
             raise LayoutError(f"{device.instance}: found {len(ends)} resistor heads")
         for net, end, role in zip(nodes[:2], ends, ("plus", "minus")):
-            pins.append(Pin(net, *end.center, "metal1", role))
-        pins.append(Pin(nodes[2], frame.center[0], frame.y0, "metal1", "body"))
+            pins.append(Pin(net, *end.center, "metal1", role, end.width > end.height))
+        pins.append(Pin(nodes[2], frame.center[0], frame.y0, "metal1", "body", True))
     elif device.kind == "capacitor":
         top = bounding(layers.get("mimcapcontact", []))
         bottom = bounding(layers.get("via3", []))
@@ -124,7 +128,9 @@ def footprint(device, cell, origin):
             metal.append(("metal3", rect, nodes[1]))
         for rect in layers.get("metal4", []):
             metal.append(("metal4", rect, nodes[0] if rect.gap(top) <= 0 else nodes[1]))
-    return Footprint(device, origin, outline, frame, pins, layers.get("metal1", []), metal,
+    # a contact cut carries its own metal1 in Magic
+    metal1 = layers.get("metal1", []) + layers.get("viali", [])
+    return Footprint(device, origin, outline, frame, pins, metal1, metal,
                      layers.get("nwell", []))
 
 
@@ -142,35 +148,97 @@ class Plan:
         self.shapes.append((layer, rect, net, group))
 
 
+def _base(item):
+    return re.sub(r"_\d+$", "", item.device.instance)
+
+
+def _interleave(items):
+    """Consecutive devices of one size become a pair, laid ABBA ABBA so both share a centroid."""
+    bases = {}
+    for item in items:
+        bases.setdefault(_base(item), []).append(item)
+    names = list(bases)
+    result = []
+    index = 0
+    while index < len(names):
+        first = bases[names[index]]
+        second = bases[names[index + 1]] if index + 1 < len(names) else None
+        if second and len(first) == len(second) and all(
+                a.device.model == b.device.model and a.device.parameters == b.device.parameters
+                for a, b in zip(first, second)):
+            for position in range(len(first)):
+                pattern = (first, second) if position % 2 == 0 else (second, first)
+                result += [pattern[0][position], pattern[1][position]]
+            index += 2
+        else:
+            result += first
+            index += 1
+    return result
+
+
 def _row_width(items):
     return sum(item.outline.width for item in items) + ROW_GAP * max(len(items) - 1, 0)
 
 
+def _shares_ring(previous, item):
+    return (previous is not None and item.device.kind in RING_SHARING
+            and previous.device.model == item.device.model
+            and previous.device.parameters == item.device.parameters)
+
+
 def _place_row(groups, align):
-    """Place groups of footprints left to right; align maps a footprint to its y offset."""
+    """Place groups left to right and return the runs of devices that share ring sides.
+
+    Neighbours drawn from one cell share the guard ring side between them, so their
+    ring contacts fall on one pitch.
+    """
     cursor = 0
+    runs = []
     for group in groups:
-        if not group:
-            continue
+        previous = None
         for item in group:
-            item.offset = (cursor - item.outline.x0, align(item))
-            cursor = item.placed_outline.x1 + ROW_GAP
-        cursor += GROUP_GAP - ROW_GAP
+            if _shares_ring(previous, item):
+                x = previous.placed_frame.x1 - item.frame.x0
+                runs[-1].append(item)
+            else:
+                start = cursor if previous is None else previous.placed_outline.x1 + ROW_GAP
+                x = start - item.outline.x0
+                runs.append([item])
+            item.offset = (x, align(item))
+            previous = item
+        if previous is not None:
+            cursor = max(item.placed_outline.x1 for item in group) + GROUP_GAP
+    return runs
 
 
-def _ring_via(plan, item, side_y, net):
-    frame = item.placed_frame
-    via = Rect(frame.x0 + RING_VIA_INSET, side_y - VIA1 // 2, frame.x1 - RING_VIA_INSET, side_y + VIA1 // 2)
-    dx, dy = item.offset
-    strips = [rect.shift(dx, dy) for rect in item.metal1]
-    covered = any(rect.x0 <= via.x0 and rect.x1 >= via.x1 and rect.y0 <= side_y <= rect.y1 for rect in strips)
-    if not covered:
-        raise LayoutError(f"{item.device.instance}: no ring metal where the rail via goes")
+def _ring_via(plan, run, side_y, net):
+    """One metal1 band and via row along the ring sides of a run, bridging the gaps at shared corners."""
+    first, last = run[0].placed_frame, run[-1].placed_frame
+    via = Rect(first.x0 + RING_VIA_INSET, side_y - VIA1 // 2, last.x1 - RING_VIA_INSET, side_y + VIA1 // 2)
+    for item in run:
+        dx, dy = item.offset
+        frame = item.placed_frame
+        spans = sorted((rect.x0 + dx, rect.x1 + dx) for rect in item.metal1
+                       if rect.y0 + dy <= side_y <= rect.y1 + dy)
+        start, end = frame.x0 + RING_VIA_INSET, frame.x1 - RING_VIA_INSET
+        reached = start
+        for span_start, span_end in spans:
+            if span_start <= reached:
+                reached = max(reached, span_end)
+        if reached < end:
+            raise LayoutError(f"{item.device.instance}: no ring metal where the rail via goes")
+    plan.paint("metal1", Rect(via.x0, side_y - METAL1_PAD // 2, via.x1, side_y + METAL1_PAD // 2), net, "rails")
     plan.paint("via1", via, net, "rails")
 
 
-def _stub_up_metal2(plan, pin, top, group, via_at_top):
+def _via1(plan, pin, group):
+    width, height = (METAL1_PAD, VIA1) if pin.across else (VIA1, METAL1_PAD)
+    plan.paint("metal1", Rect.around(pin.x, pin.y, width, height), pin.net, group)
     plan.paint("via1", Rect.around(pin.x, pin.y, VIA1, VIA1), pin.net, group)
+
+
+def _stub_up_metal2(plan, pin, top, group, via_at_top):
+    _via1(plan, pin, group)
     plan.paint("metal2", Rect(pin.x - METAL2_WIDTH // 2, pin.y - STUB_END,
                               pin.x + METAL2_WIDTH // 2, top + STUB_END), pin.net, group)
     if via_at_top:
@@ -178,13 +246,14 @@ def _stub_up_metal2(plan, pin, top, group, via_at_top):
 
 
 def _stub_down_metal2(plan, pin, bottom, group):
-    plan.paint("via1", Rect.around(pin.x, pin.y, VIA1, VIA1), pin.net, group)
+    _via1(plan, pin, group)
     plan.paint("metal2", Rect(pin.x - METAL2_WIDTH // 2, bottom - STUB_END,
                               pin.x + METAL2_WIDTH // 2, pin.y + STUB_END), pin.net, group)
 
 
-def _stack(plan, x, y, net, group):
-    plan.paint("via1", Rect.around(x, y, VIA1, VIA1), net, group)
+def _stack(plan, pin, group):
+    x, y, net = pin.x, pin.y, pin.net
+    _via1(plan, pin, group)
     plan.paint("metal2", Rect.around(x, y, METAL2_WIDTH, METAL2_PAD), net, group)
     plan.paint("via2", Rect.around(x, y, VIA2, VIA2), net, group)
     plan.paint("metal3", Rect.around(x, y, METAL3_PAD_WIDTH, METAL3_PAD_HEIGHT), net, group)
@@ -192,8 +261,9 @@ def _stack(plan, x, y, net, group):
 
 
 def _stub_metal4(plan, x, y_from, y_track, net, group):
-    plan.paint("metal4", Rect.span(x - METAL4_WIDTH // 2, y_from, x + METAL4_WIDTH // 2,
-                                   y_track + (STUB_END if y_track > y_from else -STUB_END)), net, group)
+    reach = STUB_END if y_track > y_from else -STUB_END
+    plan.paint("metal4", Rect.span(x - METAL4_WIDTH // 2, y_from - reach, x + METAL4_WIDTH // 2,
+                                   y_track + reach), net, group)
     plan.paint("via3", Rect.around(x, y_track, VIA3, VIA3), net, group)
 
 
@@ -208,6 +278,8 @@ def plan(footprints):
 
     # rows and groups
     lower_resistors, upper_resistors = [], []
+    for kind in ("native", "nmos", "pmos"):
+        by_kind[kind] = _interleave(by_kind[kind])
     lower = [by_kind["native"], by_kind["nmos"], lower_resistors]
     upper = [by_kind["pmos"], upper_resistors, by_kind["capacitor"]]
     lower_width = _row_width(by_kind["native"]) + _row_width(by_kind["nmos"]) + GROUP_GAP
@@ -226,23 +298,26 @@ def plan(footprints):
         raise LayoutError("the floorplan needs devices in both rows")
 
     # lower row on its ring bottoms, upper row hung from its ring tops
-    _place_row(lower, lambda item: -item.frame.y0)
-    _place_row(upper, lambda item: -item.frame.y1)
+    lower_runs = _place_row(lower, lambda item: -item.frame.y0)
+    upper_runs = _place_row(upper, lambda item: -item.frame.y1)
 
     lower_top = max(item.placed_outline.y1 for item in lower_items)
     upper_bottom = min(item.placed_outline.y0 for item in upper_items)
 
     # channel nets
-    lower_pins = [(item, pin) for item in lower_items for pin in item.placed_pins()
-                  if not (pin.role == "body" and pin.net == GROUND)]
-    upper_pins = [(item, pin) for item in upper_items for pin in item.placed_pins()
-                  if not (pin.role == "body" and pin.net == SUPPLY)]
+    def routed(items, rail_net):
+        return [(item, pin) for item in items for pin in item.placed_pins()
+                if not (pin.role == "body" and pin.net == rail_net)]
+
+    def on_track(pin, rail_net):
+        return not (pin.net == rail_net and pin.layer == "metal1")
+
     channel = defaultdict(list)
-    for item, pin in lower_pins:
-        if not (pin.net == GROUND and pin.layer == "metal1"):
+    for item, pin in routed(lower_items, GROUND):
+        if on_track(pin, GROUND):
             channel[pin.net].append(pin)
-    for item, pin in upper_pins:
-        if not (pin.net == SUPPLY and pin.layer == "metal1"):
+    for item, pin in routed(upper_items, SUPPLY):
+        if on_track(pin, SUPPLY):
             channel[pin.net].append(pin)
     order = _track_order(channel)
     first_track = lower_top + CHANNEL_MARGIN + TRACK_WIDTH // 2
@@ -252,6 +327,8 @@ def plan(footprints):
     for item in upper_items:
         item.offset = (item.offset[0], item.offset[1] + upper_shift)
     top = upper_shift  # ring top centre line of the upper row
+    lower_pins = routed(lower_items, GROUND)
+    upper_pins = routed(upper_items, SUPPLY)
 
     left = min(item.placed_outline.x0 for item in footprints)
     right = max(item.placed_outline.x1 for item in footprints)
@@ -275,18 +352,18 @@ def plan(footprints):
     # rails
     result.paint("metal2", ground_rail, GROUND, "rails")
     result.paint("metal2", supply_rail, SUPPLY, "rails")
-    for item in lower_items:
-        if item.device.body == GROUND:
-            _ring_via(result, item, 0, GROUND)
-    for item in upper_items:
-        if item.device.body == SUPPLY:
-            _ring_via(result, item, top, SUPPLY)
+    for run in lower_runs:
+        if run[0].device.body == GROUND:
+            _ring_via(result, run, 0, GROUND)
+    for run in upper_runs:
+        if run[0].device.body == SUPPLY:
+            _ring_via(result, run, top, SUPPLY)
 
     # stubs
     reach = defaultdict(list)
     for item, pin in lower_pins:
         group = item.device.instance
-        if pin.net == GROUND and pin.layer == "metal1":
+        if not on_track(pin, GROUND):
             _stub_down_metal2(result, pin, ground_rail.y1, group)
         elif pin.layer == "metal1":
             _stub_up_metal2(result, pin, tracks[pin.net], group, True)
@@ -296,11 +373,11 @@ def plan(footprints):
             reach[pin.net].append(pin.x)
     for item, pin in upper_pins:
         group = item.device.instance
-        if pin.net == SUPPLY and pin.layer == "metal1":
+        if not on_track(pin, SUPPLY):
             _stub_up_metal2(result, pin, supply_rail.y0, group, False)
             continue
         if pin.layer == "metal1":
-            _stack(result, pin.x, pin.y, pin.net, group)
+            _stack(result, pin, group)
         _stub_metal4(result, pin.x, pin.y, tracks[pin.net], pin.net, group)
         reach[pin.net].append(pin.x)
 

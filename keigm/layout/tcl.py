@@ -17,10 +17,12 @@ def _box(rect):
 
 
 def _header(cell):
+    # a rerun must not load the last result, or every gencell edits an existing instance
     return [
         "drc off",
         "snap internal",
         "cd [file dirname [file normalize [info script]]]",
+        f"foreach path [glob -nocomplain {cell}.mag sky130_fd_pr__*.mag] {{ file delete $path }}",
         f"load {cell}",
         "",
     ]
@@ -39,7 +41,7 @@ def _place(device, x=0, y=0):
 
 
 def survey_script(devices, cell):
-    """Every device at the origin, for reading back the generators' own geometry."""
+    """Every device on a spot of its own, for reading back the generators' own geometry."""
     lines = ["# DEVICE SURVEY", *_header(cell)]
     for index, device in enumerate(devices):
         lines += [f"# {device.instance}", *_place(device, index * SURVEY_STEP, 0), ""]
