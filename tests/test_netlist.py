@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -64,7 +65,8 @@ def test_unknown_device_fails():
 
 
 def test_negative_width_fails(tmp_path):
-    text = ADOPTED.read_text().replace("m9 = { w = 4.0", "m9 = { w = -4.0")
+    text = re.sub(r"^m9 = \{ w = ", "m9 = { w = -", ADOPTED.read_text(), flags=re.M)
+    assert "m9 = { w = -" in text
     path = tmp_path / "sizes.toml"
     path.write_text(text)
     with pytest.raises(netlist.SizesError, match="m9.w must be a positive number"):
