@@ -46,9 +46,10 @@ def main(argv=None):
         command.set_defaults(run=_not_built)
 
     arguments = parser.parse_args(argv)
+    from .layout.geometry import LayoutError
     try:
         return arguments.run(arguments) or 0
-    except (kit.KitError, netlist.SizesError) as error:
+    except (kit.KitError, netlist.SizesError, LayoutError) as error:
         print(f"keigm {arguments.command}: {error}", file=sys.stderr)
         return 2
 
