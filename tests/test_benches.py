@@ -33,17 +33,13 @@ def loop_figures(g, resistance, capacitance, pole_hz):
     return 20 * math.log10(g * resistance), ugf / 1e6, 180 - phase
 
 
-def test_diff_loop_matches_hand_figures(tmp_path):
-    values = run_bench("diff_loop", tmp_path)
-    gain, ugf, margin = loop_figures(100e-6, 1e6, 1e-12, 30e6)
-    assert values["dc_gain_db"] == pytest.approx(gain, abs=0.1)
-    assert values["ugf_mhz"] == pytest.approx(ugf, rel=0.02)
-    assert values["pm_deg"] == pytest.approx(margin, abs=1.0)
-
-
-def test_cmfb_loop_matches_hand_figures(tmp_path):
-    values = run_bench("cmfb_loop", tmp_path)
-    gain, ugf, margin = loop_figures(20e-6, 1e6, 1e-12, 1e15)
+@pytest.mark.parametrize("bench, loop", [
+    ("diff_loop", (100e-6, 1e6, 1e-12, 30e6)),
+    ("cmfb_loop", (20e-6, 1e6, 1e-12, 1e15)),
+])
+def test_loop_bench_matches_hand_figures(bench, loop, tmp_path):
+    values = run_bench(bench, tmp_path)
+    gain, ugf, margin = loop_figures(*loop)
     assert values["dc_gain_db"] == pytest.approx(gain, abs=0.1)
     assert values["ugf_mhz"] == pytest.approx(ugf, rel=0.02)
     assert values["pm_deg"] == pytest.approx(margin, abs=1.0)
