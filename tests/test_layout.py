@@ -1,18 +1,20 @@
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from keigm import layout
-from keigm.layout import devices, floorplan, tcl
+from keigm.layout import channels, devices, floorplan, tcl
 from keigm.layout.geometry import MagCell, Rect, Transform
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "layout_small.spice"
+PAIR = CASES / "layout_pair.spice"
 
 
-def small_devices():
-    return devices.classify(devices.read_netlist(SMALL), {})
+def small_devices(path=SMALL):
+    return devices.classify(devices.read_netlist(path), {})
 
 
 def fake_cell(device):
@@ -26,16 +28,29 @@ def fake_cell(device):
     else:
         contact = "pdiffc" if device.kind == "pmos" else "ndiffc"
         cell.layers[contact] = [Rect(-147, -200, -113, 200), Rect(113, -200, 147, 200)]
-        gate = Rect(-40, -264, 40, -230) if device.kind == "pmos" else Rect(-40, 230, 40, 264)
+        gate = Rect(-40, -264, 40, -230) if device.facing == "down" else Rect(-40, 230, 40, 264)
         cell.layers["polycont"] = [gate]
     cell.layers["nwell" if device.kind == "pmos" else "pwell"] = [Rect(-300, -350, 300, 350)]
     return cell
 
 
-def small_plan():
+def small_plan(path=SMALL):
+    bands = floorplan.arrange(small_devices(path))
     footprints = [floorplan.footprint(device, fake_cell(device), Transform())
-                  for device in small_devices()]
-    return floorplan.plan(footprints)
+                  for device in floorplan.devices_of(bands)]
+    return floorplan.plan(bands, footprints)
+
+
+def inside(inner, outer):
+    return outer.x0 < inner.x0 and outer.y0 < inner.y0 and inner.x1 < outer.x1 and inner.y1 < outer.y1
+
+
+def side(item):
+    return item.device.instance.split("_")[0]
+
+
+def record(name, nodes, model, w=4.0, l=1.0):
+    return (name, nodes, f"sky130_fd_pr__{model}", {"w": w, "l": l})
 
 
 def test_one_gencell_per_device():
@@ -76,3 +91,127 @@ def test_nmos_body_off_ground_fails():
     records = [("xn1", ["a", "b", "c", "VDDA"], "sky130_fd_pr__nfet_01v8_lvt", {"w": 1.0, "l": 1.0})]
     with pytest.raises(layout.LayoutError, match="body on VDDA"):
         devices.classify(records, {})
+
+
+# WELLS AND RINGS
+
+def test_substrate_ring_encloses_every_device():
+    plan = small_plan(PAIR)
+    ring = plan.substrate_ring.grow(-floorplan.RING_HALF)
+    assert all(inside(item.placed_outline, ring) for item in plan.footprints)
+    assert inside(plan.deep_nwell.grow(floorplan.DNW_RING_OUTSIDE), ring)
+    assert "sky130::subconn_guard_draw" in dict(plan.helpers)
+
+
+def test_every_nmos_in_the_deep_nwell_and_no_pmos():
+    plan = small_plan(PAIR)
+    hole = plan.deep_nwell.grow(-floorplan.DNW_RING_INSIDE)
+    for item in plan.footprints:
+        if item.device.kind == "pmos":
+            assert item.placed_outline.y0 > plan.deep_nwell.y1 + floorplan.DNW_RING_OUTSIDE
+        else:
+            assert inside(item.placed_outline, hole), item.device.instance
+
+
+def test_deep_nwell_ring_reaches_a_supply_rail():
+    plan = small_plan(PAIR)
+    top = plan.deep_nwell.y1
+    risers = [rect for layer, rect, net, group in plan.shapes
+              if (layer, net, group) == ("metal2", "VDDA", "rings") and rect.y0 < top < rect.y1]
+    rails = [rect for layer, rect, net, group in plan.shapes
+             if (layer, net, group) == ("metal2", "VDDA", "rails") and rect.width > plan.deep_nwell.width]
+    assert len(risers) == 2
+    assert all(any(riser.y1 > rail.y0 for rail in rails) for riser in risers)
+
+
+# COMMON CENTROID
+
+def test_centroid_rows_abba_over_baab():
+    rows = floorplan.centroid_rows(list("aaaa"), list("bbbb"))
+    assert ["".join(row) for row in rows] == ["abba", "baab"]
+    rows = floorplan.centroid_rows(list("aa"), list("bb"))
+    assert ["".join(row) for row in rows] == ["ab", "ba"]
+
+
+def test_centroid_rows_refuse_unequal_sets():
+    with pytest.raises(layout.LayoutError, match="two equal"):
+        floorplan.centroid_rows(list("aaa"), list("bb"))
+
+
+def test_pair_rows_share_a_centroid_with_dummies_at_the_ends():
+    plan = small_plan(PAIR)
+    rows = [row.groups[0] for band in plan.bands for row in (band.bottom, band.top)
+            if row and row.groups[0][0].device.dummy]
+    assert len(rows) == 2
+    for row in rows:
+        assert row[0].device.dummy and row[-1].device.dummy
+        assert not any(item.device.dummy for item in row[1:-1])
+        assert row[0].device.nodes == ["VSSA"] * 4
+    assert [side(item) for item in rows[0][1:-1]] == ["xm1", "xm2", "xm2", "xm1"]
+    assert [side(item) for item in rows[1][1:-1]] == ["xm2", "xm1", "xm1", "xm2"]
+    assert [item.placed_outline.x0 for item in rows[0]] == [item.placed_outline.x0 for item in rows[1]]
+    centres = {}
+    for item in rows[0][1:-1] + rows[1][1:-1]:
+        centres.setdefault(side(item), []).append(item.placed_outline.center)
+    means = {name: (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+             for name, points in centres.items()}
+    assert means["xm1"] == pytest.approx(means["xm2"])
+
+
+def test_folding_sources_interleaved():
+    assert "".join(floorplan.interleave(list("aaaa"), list("bbbb"))) == "abbaabba"
+
+
+def test_cmfb_pairs_interdigitated():
+    records = [record(name, [drain, gate, source, "VSSA"], "nfet_03v3_nvt", l=0.9)
+               for name, drain, gate, source in (("xca1", "ca", "CMSENSEP", "ta1"), ("xca2", "cb", "VCM", "ta2"),
+                                                 ("xcb1", "ca", "CMSENSEN", "tb1"), ("xcb2", "cb", "VCM", "tb2"))]
+    bands = floorplan.arrange(devices.classify(records, {}))
+    order = [device.instance for device in floorplan.devices_of(bands)]
+    assert order == ["xca1", "xcb2", "xca2", "xcb1"]
+
+
+def test_hung_rows_face_down():
+    bands = floorplan.arrange(small_devices(PAIR))
+    for band in bands:
+        for row, facing in ((band.bottom, "up"), (band.top, "down")):
+            for device in (row.items if row else []):
+                assert device.facing == facing
+                if device.kind == "native":
+                    assert device.parameters["botc" if facing == "down" else "topc"] == 1
+
+
+# CHANNELS
+
+def test_disjoint_spans_share_a_track():
+    spans = [channels.Span("a", 0, 100), channels.Span("b", 200, 300), channels.Span("c", 50, 250)]
+    slots, count = channels.pack(spans, 40)
+    assert count == 2
+    assert slots["a"] == slots["b"] != slots["c"]
+
+
+def test_leaning_nets_take_their_side():
+    spans = [channels.Span("up", 0, 100, 5), channels.Span("down", 0, 100, -5), channels.Span("mid", 0, 100)]
+    slots, count = channels.pack(spans, 40)
+    assert (slots["down"], slots["mid"], slots["up"]) == (0, 1, 2)
+
+
+def test_spine_keeps_clear_of_other_columns():
+    columns = {0: [(100, "other")], 1: [(300, "other")]}
+    spine = channels.place_spine("net", 0, 1, {0: (100, 100), 1: (100, 300)}, columns, [], 0, 600, 10, 128, 34)
+    assert spine.x == 430
+
+
+def test_spine_merges_with_its_own_column_or_keeps_away():
+    columns = {0: [(100, "net")]}
+    spine = channels.place_spine("net", 0, 1, {0: (100, 100), 1: (100, 100)}, columns, [], 0, 400, 10, 128, 34)
+    assert spine.x == 100
+    columns = {0: [(100, "net"), (80, "other"), (120, "other")]}
+    spine = channels.place_spine("net", 0, 1, {0: (100, 100), 1: (100, 100)}, columns, [], 0, 400, 10, 128, 34)
+    assert abs(spine.x - 100) >= 128
+
+
+def test_no_free_spine_column_fails():
+    columns = {0: [(x, "other") for x in range(0, 401, 50)]}
+    with pytest.raises(layout.LayoutError, match="no free metal4 column"):
+        channels.place_spine("net", 0, 1, {0: (0, 0), 1: (0, 0)}, columns, [], 0, 400, 10, 128, 34)

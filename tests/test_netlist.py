@@ -19,9 +19,9 @@ def test_adopted_sizes_render(tmp_path):
     target = netlist.write(ADOPTED, tmp_path)
     text = target.read_text()
     assert ".subckt gmc_cell VINP VINN VOUTP VOUTN CMSENSEP CMSENSEN VCM VDDA VSSA" in text
-    assert "xm1_1 fp VINP tail VSSA sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9" in text
-    assert "xm1_2 fp VINP tail VSSA sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9" in text
-    assert "xm1_3 " not in text
+    assert "xm1_1 fp VINP tail VSSA sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9" in text
+    assert "xm1_4 fp VINP tail VSSA sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9" in text
+    assert "xm1_5 " not in text
     assert " m=" not in text
 
 
@@ -83,7 +83,7 @@ def test_native_outside_its_bin_is_refused():
 def test_native_just_inside_its_bin_is_accepted():
     data = adopted()
     data["device"]["m1"]["l"] = 0.6
-    assert "xm1_1 fp VINP tail VSSA sky130_fd_pr__nfet_03v3_nvt w=10 l=0.6" in netlist.render(data)
+    assert "xm1_1 fp VINP tail VSSA sky130_fd_pr__nfet_03v3_nvt w=5 l=0.6" in netlist.render(data)
 
 
 def test_native_just_past_its_bin_is_refused():

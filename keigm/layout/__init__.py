@@ -90,10 +90,10 @@ def build(build_dir, sizes=None):
     cell = build_dir.name
     netlist_path = build_dir / f"{cell}.spice"
     sizes_path = Path(sizes) if sizes else ROOT / "design" / cell / "sizes.toml"
-    device_list = devices.read(netlist_path, sizes_path)
+    bands = floorplan.arrange(devices.read(netlist_path, sizes_path))
 
-    footprints = survey(device_list, build_dir / "survey")
-    plan = floorplan.plan(footprints)
+    footprints = survey(floorplan.devices_of(bands), build_dir / "survey")
+    plan = floorplan.plan(bands, footprints)
 
     _clear(build_dir, cell)
     script = build_dir / f"{cell}.tcl"

@@ -28,6 +28,8 @@ class Device:
     kind: str
     parameters: dict = field(default_factory=dict)  # generator overrides
     rotation: int = 0  # degrees, applied after the generator
+    facing: str = "up"  # the channel its pins reach: up from a row on a rail, down into it
+    dummy: bool = False  # drawn only, every terminal on ground
 
     @property
     def generator(self):
@@ -88,25 +90,46 @@ def classify(records, fingers):
             expected = SUPPLY if kind == "pmos" else GROUND
             if device.body != expected:
                 raise LayoutError(f"{instance}: body on {device.body}, the ring here ties it to {expected}")
-            if kind == "pmos":
-                # gate contacts face the channel below, ring metal faces the supply rail
-                device.parameters.update(topc=0, botc=1, viagt=100, viagb=0)
-            else:
-                device.parameters.update(topc=1, botc=0, viagb=100, viagt=0)
         elif kind == "resistor":
-            # drawn upright, turned a quarter clockwise; its right ring side becomes the bottom
-            device.parameters = {"w": _number(params["w"]), "l": _number(params["l"]), "guard": 1,
-                                 "viagr": 100}
-            device.rotation = 90
+            device.parameters = {"w": _number(params["w"]), "l": _number(params["l"]), "guard": 1}
             if device.body != GROUND:
                 raise LayoutError(f"{instance}: resistor body on {device.body}, expected {GROUND}")
         else:
             device.parameters = {"w": _number(params["w"]), "l": _number(params["l"])}
+        face(device, "down" if kind in ("pmos", "capacitor") else "up")
         devices.append(device)
     names = [device.instance for device in devices]
     if len(set(names)) != len(names):
         raise LayoutError("netlist repeats an instance name")
     return devices
+
+
+def face(device, facing):
+    """Turn the gate contacts and the ring vias of a device to suit its row."""
+    if facing not in ("up", "down"):
+        raise LayoutError(f"{device.instance}: no facing {facing}")
+    device.facing = facing
+    if device.kind in ("nmos", "native", "pmos"):
+        # gate contacts face the channel, ring metal faces the rail
+        if facing == "up":
+            device.parameters.update(topc=1, botc=0, viagb=100, viagt=0)
+        else:
+            device.parameters.update(topc=0, botc=1, viagt=100, viagb=0)
+    elif device.kind == "resistor":
+        # drawn upright and turned a quarter clockwise, so its right ring side becomes the bottom
+        device.rotation = 90
+        device.parameters.pop("viagr", None)
+        device.parameters.pop("viagl", None)
+        device.parameters["viagr" if facing == "up" else "viagl"] = 100
+    return device
+
+
+def dummy(model_device, instance):
+    """A copy of a finger with every terminal on ground, which LVS drops as a shorted dummy."""
+    if model_device.kind not in ("nmos", "native"):
+        raise LayoutError(f"{instance}: dummies are drawn for NMOS fingers only")
+    return Device(instance, [GROUND] * 4, model_device.model, model_device.kind,
+                  dict(model_device.parameters), model_device.rotation, model_device.facing, True)
 
 
 def read(netlist_path, sizes_path):

@@ -48,6 +48,9 @@ class Rect:
     def shift(self, dx, dy):
         return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
 
+    def grow(self, amount):
+        return Rect(self.x0 - amount, self.y0 - amount, self.x1 + amount, self.y1 + amount)
+
     def union(self, other):
         return Rect(min(self.x0, other.x0), min(self.y0, other.y0),
                     max(self.x1, other.x1), max(self.y1, other.y1))

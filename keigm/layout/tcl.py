@@ -55,9 +55,14 @@ def layout_script(plan, cell):
         dx, dy = item.offset
         lines += [f"# {item.device.instance}", *_place(item.device, dx, dy), ""]
 
+    lines.append("# WELLS AND RINGS")
+    for procedure, rect in plan.helpers:
+        lines += [_box(rect), procedure]
+    lines.append("")
+
     lines.append("# ROUTING")
     lines.append("select clear")
-    order = {"wells": 0, "rails": 1, "tracks": 2, "taps": 3}
+    order = {"wells": 0, "rings": 1, "rails": 2, "tracks": 3, "spines": 4, "taps": 5}
     shapes = sorted(plan.shapes, key=lambda shape: order.get(shape[3], 4))
     for group, members in groupby(shapes, key=lambda shape: shape[3]):
         lines.append(f"# {group}")
