@@ -1,7 +1,7 @@
 Design review of gmc_cell
 =========================
 
-The findings of the review held before any design work, and what the first pass did about each.
+The findings on the plan of gmc_cell, and what the first pass did about each.
 "Not yet run" means that no run covers the finding yet. Figures name the run that made them.
 
 .. list-table::
