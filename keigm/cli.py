@@ -19,7 +19,12 @@ def _netlist(arguments):
 
 def _layout(arguments):
     from . import layout
-    layout.build(arguments.build_dir)
+    from .layout.geometry import UNIT_UM
+    plan, files = layout.build(arguments.build_dir)
+    width, height = plan.size.width * UNIT_UM, plan.size.height * UNIT_UM
+    print(f"keigm layout: {len(plan.footprints)} devices, {width:.2f} x {height:.2f} um")
+    for kind, path in files.items():
+        print(f"  {kind}: {path}")
 
 
 def _not_built(arguments):

@@ -14,7 +14,7 @@ PAIR = CASES / "layout_pair.spice"
 
 
 def small_devices(path=SMALL):
-    return devices.classify(devices.read_netlist(path), {})
+    return devices.classify(devices.read_netlist(path))
 
 
 def fake_cell(device):
@@ -75,11 +75,11 @@ def test_every_port_labelled_in_order():
     assert dict((port, layer) for port, layer, _ in labels)["VSSA"] == "metal2"
 
 
-def test_finger_width_is_per_finger():
-    records = [("xm3", ["fp", "bp", "VDDA", "VDDA"], "sky130_fd_pr__pfet_01v8_lvt", {"w": 40.0, "l": 1.0})]
-    device, = devices.classify(records, {"m3": 4})
-    assert device.parameters["w"] == 10
-    assert device.parameters["nf"] == 4
+def test_each_instance_is_one_finger_of_its_own_width():
+    records = [("xm3_1", ["fp", "bp", "VDDA", "VDDA"], "sky130_fd_pr__pfet_01v8_lvt", {"w": 4.0, "l": 1.0})]
+    device, = devices.classify(records)
+    assert device.parameters["w"] == 4
+    assert device.parameters["nf"] == 1
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -90,7 +90,7 @@ def test_missing_netlist_fails(tmp_path):
 def test_nmos_body_off_ground_fails():
     records = [("xn1", ["a", "b", "c", "VDDA"], "sky130_fd_pr__nfet_01v8_lvt", {"w": 1.0, "l": 1.0})]
     with pytest.raises(layout.LayoutError, match="body on VDDA"):
-        devices.classify(records, {})
+        devices.classify(records)
 
 
 # WELLS AND RINGS
@@ -166,7 +166,7 @@ def test_cmfb_pairs_interdigitated():
     records = [record(name, [drain, gate, source, "VSSA"], "nfet_03v3_nvt", l=0.9)
                for name, drain, gate, source in (("xca1", "ca", "CMSENSEP", "ta1"), ("xca2", "cb", "VCM", "ta2"),
                                                  ("xcb1", "ca", "CMSENSEN", "tb1"), ("xcb2", "cb", "VCM", "tb2"))]
-    bands = floorplan.arrange(devices.classify(records, {}))
+    bands = floorplan.arrange(devices.classify(records))
     order = [device.instance for device in floorplan.devices_of(bands)]
     assert order == ["xca1", "xcb2", "xca2", "xcb1"]
 

@@ -6,7 +6,6 @@ from .. import kit
 from . import devices, floorplan, tcl
 from .geometry import LayoutError, read_mag
 
-ROOT = Path(__file__).resolve().parent.parent.parent
 MAGIC_TIMEOUT = 900  # seconds
 
 __all__ = ["LayoutError", "build", "run_magic"]
@@ -85,12 +84,10 @@ def _verify(plan, path):
             raise LayoutError(f"{name} landed at {uses[name].transform}, planned {item.transform}")
 
 
-def build(build_dir, sizes=None):
+def build(build_dir):
     build_dir = Path(build_dir)
     cell = build_dir.name
-    netlist_path = build_dir / f"{cell}.spice"
-    sizes_path = Path(sizes) if sizes else ROOT / "design" / cell / "sizes.toml"
-    bands = floorplan.arrange(devices.read(netlist_path, sizes_path))
+    bands = floorplan.arrange(devices.read(build_dir / f"{cell}.spice"))
 
     footprints = survey(floorplan.devices_of(bands), build_dir / "survey")
     plan = floorplan.plan(bands, footprints)

@@ -1,4 +1,3 @@
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -62,15 +61,7 @@ def read_netlist(path):
     return netlist.devices(text)
 
 
-def read_fingers(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"sizes file {path} is missing")
-    data = tomllib.loads(path.read_text())
-    return {name: int(size.get("nf", 1)) for name, size in data.get("device", {}).items()}
-
-
-def classify(records, fingers):
+def classify(records):
     devices = []
     for instance, nodes, model, params in records:
         short = model[len(kit.PREFIX):] if model.startswith(kit.PREFIX) else model
@@ -84,9 +75,9 @@ def classify(records, fingers):
                 raise LayoutError(f"{instance}: no {key}")
         device = Device(instance, list(nodes), kit.PREFIX + short, kind)
         if kind in ("nmos", "native", "pmos"):
-            count = fingers.get(instance[1:], 1)
-            device.parameters = {"w": _number(params["w"] / count), "l": _number(params["l"]),
-                                 "nf": count, "m": 1, "guard": 1}
+            # every schematic instance is one drawn finger, so layout and schematic simulate alike
+            device.parameters = {"w": _number(params["w"]), "l": _number(params["l"]),
+                                 "nf": 1, "m": 1, "guard": 1}
             expected = SUPPLY if kind == "pmos" else GROUND
             if device.body != expected:
                 raise LayoutError(f"{instance}: body on {device.body}, the ring here ties it to {expected}")
@@ -132,5 +123,5 @@ def dummy(model_device, instance):
                   dict(model_device.parameters), model_device.rotation, model_device.facing, True)
 
 
-def read(netlist_path, sizes_path):
-    return classify(read_netlist(netlist_path), read_fingers(sizes_path))
+def read(netlist_path):
+    return classify(read_netlist(netlist_path))
