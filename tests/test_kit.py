@@ -69,9 +69,11 @@ def test_fingers_must_be_whole():
 
 def test_locked_corners_are_read():
     corners = kit.corners()
-    assert sorted(corners) == ["ff", "fs", "sf", "ss", "ss_cold", "tt"]
+    assert sorted(corners) == ["ff", "ff_hot", "fs", "sf", "ss", "ss_cold", "tt"]
     cold = corners["ss_cold"]
     assert (cold.process, cold.vdd, cold.temp, cold.res, cold.cap) == ("ss", 1.08, -40.0, "high", "high")
+    hot = corners["ff_hot"]
+    assert (hot.process, hot.vdd, hot.temp, hot.res, hot.cap) == ("ff", 1.32, 85.0, "low", "low")
 
 
 def test_corner_swaps_passive_files():

@@ -40,7 +40,7 @@
 {{ mos("xta2", "ta2 nbt VSSA VSSA", "nfet_01v8_lvt", "ta2") }}
 {{ mos("xtb1", "tb1 nbt VSSA VSSA", "nfet_01v8_lvt", "tb1") }}
 {{ mos("xtb2", "tb2 nbt VSSA VSSA", "nfet_01v8_lvt", "tb2") }}
-* CMFB FOLDED BRANCH, DIODE LOAD AT X
+* CMFB FOLDED BRANCH, X MIRRORED FROM XD
 {{ mos("xla", "ca bp VDDA VDDA", "pfet_01v8_lvt", "la") }}
 {{ mos("xlb", "cb bp VDDA VDDA", "pfet_01v8_lvt", "lb") }}
 {{ mos("xka", "xd bpc ca VDDA", "pfet_01v8_lvt", "ka") }}
@@ -48,5 +48,8 @@
 {{ mos("xna", "xd bnc na VSSA", "nfet_01v8_lvt", "na") }}
 {{ mos("xnb", "x bnc nb VSSA", "nfet_01v8_lvt", "nb") }}
 {{ mos("xsa", "na xd VSSA VSSA", "nfet_01v8_lvt", "sa") }}
-{{ mos("xsb", "nb x VSSA VSSA", "nfet_01v8_lvt", "sb") }}
+{{ mos("xsb", "nb xd VSSA VSSA", "nfet_01v8_lvt", "sb") }}
+* CMFB COMPENSATION
+{{ cap("xcca", "VOUTP nb", "cap_mim_m3_1", "cca") }}
+{{ cap("xccb", "VOUTN nb", "cap_mim_m3_1", "ccb") }}
 .ends gmc_cell
