@@ -19,6 +19,15 @@ def small_devices(path=SMALL):
 def fake_cell(device):
     """A stand-in for the generator's cell, shaped like what Magic writes."""
     cell = MagCell(device.instance)
+    if device.kind == "capacitor":
+        # a 6 x 6 um MiM: plate on metal3, top contact on metal4, bottom contact column at the right
+        cell.layers["metal3"] = [Rect(-786, -640, 702, 640), Rect(766, -640, 786, 640)]
+        cell.layers["mimcap"] = [Rect(-746, -600, 454, 600)]
+        cell.layers["mimcapcontact"] = [Rect(-706, -560, 414, 560)]
+        cell.layers["via3"] = [Rect(702, -612, 766, 612)]
+        cell.layers["metal4"] = [Rect(-707, -561, 415, 561), Rect(686, -628, 702, 628), Rect(766, -628, 782, 628)]
+        cell.fixed_bbox = Rect(-786, -640, 494, 640)
+        return cell
     ring = [Rect(-250, -323, 250, -277), Rect(-250, 277, 250, 323)]
     cell.layers["metal1"] = ring
     cell.fixed_bbox = Rect(-250, -300, 250, 300)
@@ -33,11 +42,15 @@ def fake_cell(device):
     return cell
 
 
-def small_plan(path=SMALL):
-    bands = floorplan.arrange(small_devices(path))
+def plan_of(device_list):
+    bands = floorplan.arrange(device_list)
     footprints = [floorplan.footprint(device, fake_cell(device), Transform())
                   for device in floorplan.devices_of(bands)]
     return floorplan.plan(bands, footprints)
+
+
+def small_plan(path=SMALL):
+    return plan_of(small_devices(path))
 
 
 def inside(inner, outer):
@@ -178,6 +191,61 @@ def test_hung_rows_face_down():
                 assert device.facing == facing
                 if device.kind == "native":
                     assert device.parameters["botc" if facing == "down" else "topc"] == 1
+
+
+# CAPACITORS
+
+def cap_plan():
+    records = devices.read_netlist(PAIR) + [
+        record("xnb", ["VOUTP", "VCM", "nb", "VSSA"], "nfet_01v8_lvt"),
+        record("xcca", ["VOUTP", "nb"], "cap_mim_m3_1", 6.0, 6.0),
+        record("xccb", ["VOUTN", "nb"], "cap_mim_m3_1", 6.0, 6.0),
+    ]
+    return plan_of(devices.classify(records))
+
+
+def test_capacitors_hang_in_their_own_row_above_every_rail():
+    plan = cap_plan()
+    top = plan.bands[-1].top
+    assert [item.device.instance for item in top.items] == ["xcca", "xccb"]
+    rails = [rect for layer, rect, net, group in plan.shapes if (layer, group) == ("metal2", "rails")]
+    for item in top.items:
+        assert all(rail.y1 < item.placed_outline.y0 for rail in rails)
+    assert top.items[1].placed_outline.x0 - top.items[0].placed_outline.x1 >= floorplan.MIM_SPACING
+
+
+def test_capacitor_plates_land_on_their_nets():
+    plan = cap_plan()
+    band = len(plan.bands) - 1
+    for item in plan.bands[-1].top.items:
+        name = item.device.instance
+        pins = {pin.role: pin for pin in item.placed_pins()}
+        assert (pins["top"].net, pins["bottom"].net) == ({"xcca": "VOUTP", "xccb": "VOUTN"}[name], "nb")
+        contact = item.moved(fake_cell(item.device).layers["mimcapcontact"][0])
+        assert contact.x0 < pins["top"].x < contact.x1 and contact.y0 < pins["top"].y < contact.y1
+        cuts = [rect.center for layer, rect, net, group in plan.shapes if (layer, group) == ("via3", name)]
+        for pin in pins.values():
+            assert (pin.x, plan.tracks[band, pin.net]) in cuts
+        plate = item.moved(next(rect for layer, rect, net in item.metal if layer == "metal3"))
+        tracks = [rect for layer, rect, net, group in plan.shapes if (layer, group) == ("metal3", "tracks")]
+        assert all(plate.gap(track) >= floorplan.MIM_SPACING for track in tracks)
+
+
+def test_metal3_near_a_plate_fails():
+    plan = cap_plan()
+    item = plan.bands[-1].top.items[0]
+    plate = item.moved(next(rect for layer, rect, net in item.metal if layer == "metal3"))
+    plan.paint("metal3", plate.shift(0, -plate.height - floorplan.units(1.0)), "nb", "test")
+    with pytest.raises(layout.LayoutError, match="metal3: nb"):
+        floorplan.check(plan)
+
+
+def test_capacitor_row_under_other_rows_fails():
+    records = [record("xn1", ["VOUTP", "VINP", "VSSA", "VSSA"], "nfet_01v8_lvt"),
+               record("xcca", ["VOUTP", "nb"], "cap_mim_m3_1", 6.0, 6.0)]
+    bands = (("c", [], "c", [("xcca",)]), ("n", [("xn1",)], "n", []))
+    with pytest.raises(layout.LayoutError, match="capacitors go in one row hung at the top"):
+        floorplan.arrange(devices.classify(records), bands)
 
 
 # CHANNELS

@@ -46,13 +46,15 @@ METAL4_WIDTH = units(0.34)
 STUB_END = units(0.2)  # stub past the via centre at either end
 
 SPACING = {"metal2": units(0.14), "metal3": units(0.3), "metal4": units(0.3)}
+# MiM bottom plate to any other metal3 (capm.2b); the cap sits 0.2 um inside it and wants 1.34 um (capm.11)
+MIM_SPACING = units(1.2)
 VIA_METALS = {"via1": ("metal2",), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4")}
 SPINE_REACH = METAL4_WIDTH + SPACING["metal4"]
 
 RING_SHARING = ("nmos", "pmos")  # native markers need 0.7 um between devices (hvntm.2)
 DIFFUSION_CONTACTS = ("ndiffc", "pdiffc", "mvndiffc", "mvpdiffc")
-ROW_KIND = {"nmos": "n", "native": "n", "resistor": "n", "pmos": "p", "capacitor": "p"}
-BODY = {"n": GROUND, "p": SUPPLY}
+ROW_KIND = {"nmos": "n", "native": "n", "resistor": "n", "pmos": "p", "capacitor": "c"}
+BODY = {"n": GROUND, "p": SUPPLY, "c": None}
 
 # FLOORPLAN
 
@@ -70,6 +72,8 @@ BANDS = (
      "p", [("xmp1", "xmp2", "xmpn"), ("xmpc",), ("xms2",), ("xla", "xlb")]),
     # folding sources, cascodes and CMFB cascodes
     ("p", [("xm3", "xm4")], "p", [("xm5", "xm6"), ("xka", "xkb")]),
+    # CMFB compensation, over the top rail and clear of every device
+    ("c", [], "c", [("xcca", "xccb")]),
 )
 CRITICAL = ("fp", "fn", "VOUTP", "VOUTN", "x")  # first choice of spine columns and track sides
 
@@ -193,6 +197,9 @@ def arrange(device_list, bands=BANDS):
 def pair_bands(rows):
     """Bands from the rows left after the empty ones are dropped; a rail joins one body only."""
     rows = [row for row in rows if row.groups]
+    capacitor_rows = [row for row in rows if row.kind == "c"]
+    if capacitor_rows and (capacitor_rows != rows[-1:] or rows[-1].facing != "down"):
+        raise LayoutError("capacitors go in one row hung at the top of the cell, which has no rail above it")
     bands = []
     index = 0
     while index < len(rows):
@@ -307,14 +314,16 @@ def footprint(device, cell, origin):
         side = frame.y0 if device.facing == "up" else frame.y1
         pins.append(Pin(nodes[2], frame.center[0], side, "metal1", "body", True))
     elif device.kind == "capacitor":
-        top = bounding(layers.get("mimcapcontact", []))
-        bottom = bounding(layers.get("via3", []))
+        contacts, cuts = layers.get("mimcapcontact", []), layers.get("via3", [])
+        top, bottom = bounding(contacts), bounding(cuts)
         pins.append(Pin(nodes[0], *top.center, "metal4", "top"))
         pins.append(Pin(nodes[1], *bottom.center, "metal4", "bottom"))
-        for rect in layers.get("metal3", []):
-            metal.append(("metal3", rect, nodes[1]))
-        for rect in layers.get("metal4", []):
-            metal.append(("metal4", rect, nodes[0] if rect.gap(top) <= 0 else nodes[1]))
+        # each plate as one rectangle, as the generator draws it in pieces around the contact cuts
+        upper = [rect for rect in layers.get("metal4", []) if rect.gap(top) <= 0]
+        lower = [rect for rect in layers.get("metal4", []) if rect.gap(top) > 0]
+        metal += [("metal3", bounding(layers.get("metal3", []) + cuts), nodes[1]),
+                  ("metal4", bounding(upper + contacts), nodes[0]),
+                  ("metal4", bounding(lower + cuts), nodes[1])]
     # a contact cut carries its own metal1 in Magic
     metal1 = layers.get("metal1", []) + layers.get("viali", [])
     return Footprint(device, origin, outline, frame, pins, metal1, metal,
@@ -346,6 +355,12 @@ def _shares_ring(previous, item):
             and previous.device.parameters == item.device.parameters)
 
 
+def _row_gap(previous, item):
+    if "capacitor" in (previous.device.kind, item.device.kind):
+        return MIM_SPACING
+    return ROW_GAP
+
+
 def _place_row(groups):
     """Place groups left to right and return the runs of devices that share ring sides.
 
@@ -361,7 +376,7 @@ def _place_row(groups):
                 x = previous.placed_frame.x1 - item.frame.x0
                 runs[-1].append(item)
             else:
-                start = cursor if previous is None else previous.placed_outline.x1 + ROW_GAP
+                start = cursor if previous is None else previous.placed_outline.x1 + _row_gap(previous, item)
                 x = start - item.outline.x0
                 runs.append([item])
             item.offset = (x, 0)
@@ -475,6 +490,13 @@ def _row_pins(row, rail_net):
                     pin = replace(pin, y=end)
             result.append((item, pin, on_rail, column))
     return result
+
+
+def _margin(row):
+    """Room between the outline of a row and the nearest track of its channel."""
+    if row and any(item.device.kind == "capacitor" for item in row.items):
+        return MIM_SPACING
+    return CHANNEL_MARGIN
 
 
 def _cap_columns(item):
@@ -609,8 +631,8 @@ def plan(bands, footprints):
             bottom_top = max(item.placed_outline.y1 for item in band.bottom.items)
         else:
             bottom_top = cursor
-        first = bottom_top + CHANNEL_MARGIN + TRACK_WIDTH // 2
-        channel_top = first + max(counts[index] - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2 + CHANNEL_MARGIN
+        first = bottom_top + _margin(band.bottom) + TRACK_WIDTH // 2
+        channel_top = first + max(counts[index] - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2 + _margin(band.top)
         if band.bottom and band.top and band.bottom.kind == "n" and band.top.kind == "p":
             # the deep n-well ring runs through this channel, under the tracks
             mixed_band = index
@@ -623,8 +645,12 @@ def plan(bands, footprints):
             for item in band.top.items:
                 item.offset = (item.offset[0], line - item.frame.y1)
             following = index + 1 if index + 1 < count else None
-            rails.append((band.top.body, line - RAIL_OVERLAP, line - RAIL_OVERLAP + RAIL_WIDTH, index, following))
-            cursor = line - 2 * RAIL_OVERLAP + RAIL_WIDTH
+            if band.top.body is None:
+                cursor = line
+            else:
+                rails.append((band.top.body, line - RAIL_OVERLAP, line - RAIL_OVERLAP + RAIL_WIDTH,
+                              index, following))
+                cursor = line - 2 * RAIL_OVERLAP + RAIL_WIDTH
         elif index + 1 < count:
             rails.append((above[index], channel_top, channel_top + RAIL_WIDTH, index, index + 1))
             cursor = channel_top + RAIL_WIDTH - RAIL_OVERLAP
@@ -690,11 +716,11 @@ def plan(bands, footprints):
     for index, band in enumerate(bands):
         if band.bottom:
             for run in runs[id(band.bottom)]:
-                if run[0].device.body == below[index]:
+                if below[index] and run[0].device.body == below[index]:
                     _ring_via(result, run, run[0].placed_frame.y0, below[index])
         if band.top:
             for run in runs[id(band.top)]:
-                if run[0].device.body == above[index]:
+                if above[index] and run[0].device.body == above[index]:
                     _ring_via(result, run, run[0].placed_frame.y1, above[index])
 
     # deep n-well ring up to the first supply rail above it, on metal2 over the substrate ring
@@ -723,11 +749,10 @@ def plan(bands, footprints):
                 else:
                     _stub_metal4(result, pin.x, pin.y, track_y[index, pin.net], pin.net, group)
         if band.top:
-            rail = rail_above[index][1]
             for item, pin, on_rail, column in _row_pins(band.top, above[index]):
                 group = item.device.instance
                 if on_rail:
-                    _stub_up_metal2(result, pin, rail.y0, group, False)
+                    _stub_up_metal2(result, pin, rail_above[index][1].y0, group, False)
                     continue
                 if pin.layer == "metal1":
                     _via1(result, pin, group)
@@ -797,20 +822,25 @@ def check(result):
     for layer, rect, net, group in result.shapes:
         for metal in VIA_METALS.get(layer, (layer,)):
             if metal in SPACING:
-                by_layer[metal].append((rect, net, group))
+                by_layer[metal].append((rect, net, group, SPACING[metal]))
     for item in result.footprints:
         dx, dy = item.offset
         for layer, rect, net in item.metal:
-            by_layer[layer].append((rect.shift(dx, dy), net, item.device.instance))
+            plate = item.device.kind == "capacitor" and layer == "metal3"
+            spacing = MIM_SPACING if plate else SPACING[layer]
+            by_layer[layer].append((rect.shift(dx, dy), net, item.device.instance, spacing))
     for layer, shapes in by_layer.items():
         shapes.sort(key=lambda shape: shape[0].x0)
-        spacing = SPACING[layer]
-        for index, (rect, net, group) in enumerate(shapes):
-            for other, other_net, other_group in shapes[index + 1:]:
-                if other.x0 - rect.x1 >= spacing:
+        widest = max(shape[3] for shape in shapes)
+        for index, (rect, net, group, spacing) in enumerate(shapes):
+            for other, other_net, other_group, other_spacing in shapes[index + 1:]:
+                if other.x0 - rect.x1 >= widest:
                     break
                 gap = rect.gap(other)
-                # one net's lines must merge or keep the spacing too; metal3 joins its own on the tracks
-                if gap < spacing and (other_net != net or (gap > 0 and layer != "metal3")):
+                needed = max(spacing, other_spacing)
+                joins = layer == "metal3" and needed == SPACING[layer]
+                # one net's lines must merge or keep the spacing too; metal3 joins its own on the tracks,
+                # but not next to a MiM plate
+                if gap < needed and (other_net != net or (gap > 0 and not joins)):
                     raise LayoutError(f"{layer}: {net} ({group}) and {other_net} ({other_group}) "
                                       f"come within {gap * 0.005:.3f} um")

@@ -1,0 +1,39 @@
+* startup: supply current and output common mode of gmc_cell after the supply ramps up from 0 V
+.param vdd=1.2 cload=1p ramp=10u
+.csparam ramp={ramp}
+* op takes the dc value and tran starts from the pwl value at t = 0, so the transient begins on a 0 V rail.
+vdd vdda 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vss vssa 0 0
+vcm vcm 0 0.5
+xdut outn outp outp outn outp outn vcm vdda vssa gmc_cell
+cl1 outp 0 {cload}
+cl2 outn 0 {cload}
+* Trapezoidal integration leaves the supply current ringing by a few per cent after the fast ramp; gear does not.
+.option method=gear
+
+.control
+set num_threads=1
+op
+let op_ua = -i(vdd)*1e6
+print op_ua
+set op_current = "$&op_ua"
+let stop = ramp + 20u
+set stop_time = "$&stop"
+
+* ramp and 20 us after
+tran 10n $stop_time 0 20n
+let supply_ua = -i(vdd)*1e6
+let cm_error_mv = abs((v(outp) + v(outn))/2 - v(vcm))*1e3
+* A cell that is dead at the operating point too would otherwise match its own zero current.
+let live = $op_current gt 1
+let violated = (live eq 0) or (abs(supply_ua - $op_current) gt 0.05*$op_current) or (cm_error_mv gt 15)
+meas tran supply_end find supply_ua at=$stop_time
+meas tran cm_end find cm_error_mv at=$stop_time
+let settled = live and (abs(supply_end - $op_current) le 0.05*$op_current) and (cm_end le 15)
+let settle_us = (vecmax(time*violated) - ramp)*1e6
+if settle_us lt 0
+  let settle_us = 0
+end
+print settled settle_us
+.endc
+.end
