@@ -1,8 +1,11 @@
 Design review of gmc_cell
 =========================
 
-The findings on the plan of gmc_cell, and what the first pass did about each.
-"Not yet run" means that no run covers the finding yet. Figures name the run that made them.
+The findings on the plan of gmc_cell, on the landed first pass and from a second reading of the plan, and what the work did about each.
+"Not yet run" means that no run covers the finding yet. "The signoff run" is the run named under Figures in doc/gmc_cell.md.
+
+Findings on the plan
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -16,38 +19,38 @@ The findings on the plan of gmc_cell, and what the first pass did about each.
    * - R1
      - CMFB Miller capacitors from X to the outputs load each output and put a right-half-plane zero near the CMFB crossover, pulling the differential UGF to 5 to 9 MHz.
      - high
-     - No capacitor on the outputs. A capacitor from X to the NMOS cascode sources was simulated first and gave a CMFB phase margin of about -10 deg at every corner (X and the outputs are two integrators, and the capacitor's feed-forward into the cascode source adds a right-half-plane zero at gm9/Cc). X is now a cascoded diode node, so the CMFB loop has one dominant pole at the outputs.
-     - ``cmfb_loop`` and ``diff_loop`` rows at every corner in ``signoff run``; the capacitor-removed fault has nothing to remove (``signoff/pending``)
+     - The capacitors run from each output to the source of the cascode above the X sink, so their current returns into X through a low impedance and nothing runs forward through them. A capacitor from X to the output cascode source gave -20.6 deg and plain Miller to X 31.1 deg in the same trial. Each capacitor loads its output for differential signals and is in the UGF figures.
+     - ``cmfb_phase_margin`` and ``unity_gain_frequency`` on 30 samples at seven corners in the signoff run
    * - R2
      - A constant-gm core on ``res_xhigh_po`` loses gm at ss_cold and draws too much current at 85 degC with low R.
      - high
-     - The core resistor is ``res_high_po``. The core device is LVT, not native (see doc/gmc_cell.md): a native core with a source-follower gate lift lost regulation at sf and at ff, 85 degC.
-     - ``diff_loop`` at ss_cold and ``op`` at every corner in ``signoff run``; the hot low-R crossing is not yet run
+     - The core resistor is ``res_high_po``. The core device is LVT, not native: a native core with a source-follower gate lift lost regulation at sf and at ff, 85 degC.
+     - ``unity_gain_frequency`` at ss_cold and ``total_current`` at ff_hot in the signoff run; the hot low-R crossing outside the locked corners is not yet run
    * - R3
      - The CMFB loop lay wholly inside the cell, so no bench could break it on the extracted netlist.
      - high
      - CMSENSEP and CMSENSEN are ports. Every bench ties them to the outputs, and ``cmfb_loop`` puts its probe between them.
-     - ``cmfb_loop`` on the extraction in ``signoff run``
+     - ``cmfb_loop`` on the extraction in the signoff run
    * - R4
      - The native CMFB pairs had no Vds at ss_cold, and undegenerated pairs saturated at 0.07 V.
      - high
-     - Folded CMFB amplifier with PMOS loads near VDDA, split tails joined by ``res_xhigh_po`` (about 160 kOhm), and the output X on an NMOS cascode branch. The hand-model headroom check is not built yet.
-     - ``op`` and ``cmfb_loop`` at ss_cold; hand-model test not yet run; ``swing`` not yet run
+     - Folded CMFB amplifier with PMOS loads near VDDA, split tails joined by ``res_xhigh_po`` and the output X on an NMOS cascode branch. The native pairs keep 0.45 V of Vds at ss_cold. The hand-model headroom check is not built yet.
+     - ``op`` and ``cmfb_loop`` at ss_cold; hand-model test and ``swing`` not yet run
    * - R5
      - The kit's library sections pair ss and ff transistors with nominal passives, and without mismatch the sizer's PSRR is infinite.
      - medium
      - ``keigm/kit.py`` reads the kit's section and swaps in the corner's resistor and capacitor files, as signoff does. The mismatch runs on the winner belong to the sizer.
-     - ``tests/test_kit.py`` (file composition); the 1% comparison with ``signoff sim`` is not yet run
+     - ``tests/test_kit.py`` (file composition); the 1 % comparison with ``signoff sim`` is not yet run
    * - R6
-     - Planted faults that may not fail: a PMOS cascode at 0.35 um costs about 3 dB, a half-W native device about 10% of gm.
+     - Planted faults that may not fail: a PMOS cascode at 0.35 um costs about 3 dB, a half-W native device about 10 % of gm.
      - medium
-     - The cascode fault will cut an NMOS cascode. The half-W fault will be computed by hand first.
-     - not yet run (faults not planted)
+     - Superseded by M4 and S2.
+     - see M4
    * - R7
      - The offset budget left out the NMOS sinks and took the native mismatch as 6.0 mV um.
      - medium
-     - ``keigm/kit.py`` carries 8.05 mV um for the native device and all three terms. The offset bench is not written yet.
-     - not yet run
+     - ``keigm/kit.py`` carries 8.05 mV um for the native device, and ``keigm.mismatch`` sums every device. It gives 2.85 mV of offset sigma at tt, 89 % from the input pair. The offset bench is not written yet.
+     - ``offset_sigma`` not yet run
    * - R8
      - The table-swap fault read tables that CI never built, and a seed that misses UGF would catch nothing.
      - medium
@@ -58,3 +61,74 @@ The findings on the plan of gmc_cell, and what the first pass did about each.
      - medium
      - Listed among the crossings to run outside CI.
      - not yet run
+
+Findings on the landed first pass
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The 1 x 1 um and 4 x 1 um core moved the total current with a sigma near 13 %, so the worst samples drew 66.5 uA at ff_hot and gave 9.91 MHz at ss_cold although the nominal figures passed.
+     - high
+     - Core of long devices (NMOS 8 / 4 against 64 / 4, K = 8, PMOS 24 / 5), every mirror at the core's length. Sigma 2.32 % at tt after extraction, 2.47 % by the linear budget.
+     - ``total_current``, ``current_margin``, ``unity_gain_frequency`` and ``ugf_margin`` on 30 samples at seven corners in the signoff run
+   * - M2
+     - No locked corner held the hot fast case where the PTAT bias draws most.
+     - high
+     - Corner ``ff_hot`` in the lock; every row runs there.
+     - every row at ``ff_hot`` in the signoff run
+   * - M3
+     - With X a diode the CMFB loop had 16 to 19 dB of gain, and mismatch moved the output common mode by up to 101 mV.
+     - high
+     - X is mirrored from the diode ``xd`` and is a high-impedance node, compensated by MiM capacitors to ``nb``. Loop gain 83 dB or more, CM error 10 mV or less after extraction.
+     - ``cmfb_loop_gain``, ``cmfb_phase_margin_design`` and ``cm_error`` on 30 samples; the fault ``cmfb_compensation_removed``
+   * - M4
+     - Faults that passed the locked rows. An NMOS cascode at 0.15 um cost 0.9 dB; a half-W input device left the worst PSRR sample at 46.8 dB.
+     - medium
+     - The cascode fault cuts the PMOS cascode, whose stack sets the output resistance, and fails the project row ``dc_gain_margin`` (46 dB). The half-W fault waits for the PSRR bench.
+     - fault ``cascode_short``; half-W fault in ``signoff/pending``
+   * - M5
+     - No row judged start-up.
+     - medium
+     - ``startup`` bench with project rows ``startup_settled`` and ``startup_time`` for ramps of 100 ns and 10 us, on 30 samples at every corner.
+     - ``startup_settled`` and ``startup_time`` in the signoff run
+   * - M6
+     - Offset sigma was 3.6 mV against the 2 mV stretch row; noise at ss was 29.1 nV/rtHz against 30.
+     - low
+     - The linear budget gives 2.85 mV at tt, mostly the input pair of 20 / 0.9. Meeting 2 mV needs about twice the pair area, whose gate capacitance enters the UGF budget. The offset and noise benches are not written yet.
+     - ``offset_sigma`` and ``input_noise`` not yet run
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - No row judged start-up, so a cell that stays dead after the supply ramp could pass benches that solve for the live operating point.
+     - high
+     - As M5. The deck counts a cell with under 1 uA at its operating point as dead, so a dead solution cannot match itself.
+     - ``startup_settled``, ``startup_time``; ``tests/test_startup_bench.py``
+   * - S2
+     - The cascode and half-W faults passed the 40 dB gain and 40 dB PSRR rows.
+     - high
+     - Project rows between the clean and the faulty figures. The cascode fault fails ``dc_gain_margin``; with the PMOS cascode cut it also falls to 39.4 dB at ss on the schematic. The half-W fault will point at a PSRR margin row.
+     - fault ``cascode_short``; half-W fault in ``signoff/pending``
+   * - S3
+     - PSRR samples only at tt would miss a supply path near saturation at ss_cold.
+     - medium
+     - The lock runs the 30 PSRR samples at every locked corner. The bench is not written yet.
+     - ``psrr_vdd_diff`` not yet run

@@ -56,7 +56,7 @@ def deck(netlist_text, corner, names, cell="gmc_cell"):
     out = [f"* mismatch budget of {cell} at {corner.name}", *corner.library_lines(), f".temp {corner.temp}",
            netlist_text, f"vdd vdda 0 {corner.vdd}", "vcm vcm 0 0.5",
            f"xdut outn outp outp outn outp outn vcm vdda 0 {cell}", "cl1 outp 0 1p", "cl2 outn 0 1p",
-           ".control", "op", "echo base $&i(vdd) $&v(outp) $&v(outn) $&v(vcm)"]
+           ".control", "set num_threads=1", "op", "echo base $&i(vdd) $&v(outp) $&v(outn) $&v(vcm)"]
     for instance, _, _ in names:
         source = f"@v.xdut.vmm_{instance}[dc]"
         out += [f"alter {source} = {STEP}", "op",

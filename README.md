@@ -28,6 +28,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 |---|---|
 | `keigm netlist [SIZES] [--out DIR]` | built: renders `build/gmc_cell/gmc_cell.spice` and refuses any size outside the kit's model bins |
 | `keigm layout build/gmc_cell` | built: Magic Tcl, `.mag` and GDS |
+| `python -m keigm.mismatch [NETLIST] [--corner C]` | built: linear mismatch budget of a rendered netlist (total current, output common mode, offset) from a 1 mV gate step on every device and the catalogue's Avt, with the largest terms |
 | `keigm char`, `keigm size`, `keigm verify`, `keigm views` | not built yet; each exits with status 3 and names its row in `signoff/pending` |
 
 ## Where things are
@@ -37,6 +38,8 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `keigm/kit.py` | device catalogue, model bins, mismatch factors, PDK paths and the locked corners |
 | `keigm/topology/` | the folded-cascode netlist template |
 | `design/gmc_cell/sizes.toml` | the adopted sizes |
-| `benches/` | ngspice decks run by signoff |
+| `benches/` | ngspice decks run by signoff (`diff_loop`, `cmfb_loop`, `op`, `startup`) |
+| `tests/faults/` | the planted faults, each a patch that signoff applies to a copy |
+| `studies/` | short studies whose output the design note quotes, each with its generator |
 | `signoff/` | `gmc_cell.toml`, the copied locked limits and `pending`, the list of what is not met or not built |
-| `doc/` | design notes (`gmc_cell.md`) and the design review table |
+| `doc/` | design notes (`gmc_cell.md`) and the design review table (`design_review.rst`) |
