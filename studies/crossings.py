@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Worst of 30 mismatch samples of each bench figure at the crossings of studies/crossings.toml."""
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "studies/crossings.toml"
+FIGURES = {  # bench, figure, worst is the least, limit
+    ("diff_loop", "dc_gain_db"): (True, 46), ("diff_loop", "ugf_mhz"): (True, 11), ("diff_loop", "pm_deg"): (True, 55),
+    ("cmfb_loop", "dc_gain_db"): (True, 40), ("cmfb_loop", "pm_deg"): (True, 55),
+    ("op", "total_ua"): (False, 54), ("op", "cm_error_mv"): (False, 15),
+    ("startup", "settled"): (True, 1), ("startup", "settle_us"): (False, 20),
+}
+NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
+RUNS = [("diff_loop", None), ("cmfb_loop", None), ("op", None), ("startup", "ramp=100n"), ("startup", "ramp=10u")]
+
+
+def parse(output, bench, corner):
+    """Least and greatest of every figure on the mismatch line of one bench at one corner."""
+    line = next((line for line in output.splitlines() if re.match(rf"{bench} {corner}\b.* mismatch:", line)), None)
+    if line is None:
+        raise ValueError(f"no mismatch line of {bench} at {corner}")
+    values = {}
+    for name, low, high in re.findall(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?", line.split(":", 1)[1]):
+        values[name] = (float(low), float(high or low))
+    if not values:
+        raise ValueError(f"no figure on the mismatch line of {bench} at {corner}")
+    return values
+
+
+def run(bench, corner, at):
+    command = ["signoff", "sim", str(CONFIG), bench, "--schematic", "--corner", corner, "--samples", "30"]
+    if at:
+        command += ["--at", at]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    if done.returncode != 0:
+        sys.exit(f"signoff sim {bench} at {corner} failed:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
+    try:
+        return parse(done.stdout, bench, corner)
+    except ValueError as error:
+        sys.exit(f"signoff sim {bench} at {corner}: {error}")
+
+
+def main():
+    corners = [corner["name"] for corner in tomllib.loads(CONFIG.read_text())["corner"] if corner["name"] != "tt"]
+    print("| Crossing | Bench | Figure | Worst of 30 | Design limit | Held |")
+    print("|---|---|---|---|---|---|")
+    for corner in corners:
+        for bench, at in RUNS:
+            values = run(bench, corner, at)
+            for (name_bench, figure), (least, limit) in FIGURES.items():
+                if name_bench != bench:
+                    continue
+                if figure not in values:
+                    sys.exit(f"{bench} at {corner} printed no {figure}")
+                worst = values[figure][0] if least else values[figure][1]
+                held = worst >= limit if least else worst <= limit
+                label = f"{bench} ({at})" if at else bench
+                print(f"| {corner} | {label} | {figure} | {worst:.4g} | {'at least' if least else 'at most'} {limit} | "
+                      f"{'yes' if held else 'NO'} |", flush=True)
+
+
+if __name__ == "__main__":
+    main()
