@@ -60,6 +60,8 @@ def test_current_limit_at_five_percent(tau, off, settled, tmp_path):
     assert lag(tau, 20e-6) == pytest.approx(off, abs=1e-4)
     values = figures("startup_rc.sp", tmp_path, current_tau=tau, cm_tau="10n", cm_offset=0)
     assert values["settled"] == settled
+    # the late cell also reads more than 20 us, so the time row fails with it
+    assert (values["settle_us"] <= 20) == bool(settled)
 
 
 @pytest.mark.parametrize("offset, settled", [("16m", 0), ("14m", 1)])
@@ -72,14 +74,14 @@ def test_latch_that_stays_off_is_not_settled(tmp_path):
     values = figures("startup_latch.sp", tmp_path)
     assert values["op_ua"] == pytest.approx(30.0, rel=1e-3)
     assert values["settled"] == 0
-    assert values["settle_us"] >= 19.9
+    assert values["settle_us"] > 20
 
 
 def test_cell_dead_at_operating_point_is_not_settled(tmp_path):
     values = figures("startup_off.sp", tmp_path)
     assert values["op_ua"] == 0
     assert values["settled"] == 0
-    assert values["settle_us"] >= 19.9
+    assert values["settle_us"] > 20
 
 
 @pytest.mark.parametrize("case", ["startup_runaway.sp", "startup_singular.sp"])

@@ -98,7 +98,7 @@ The PMOS stack sets the output resistance. At tt the folding node sees the nativ
 
 ## Start-up
 
-`benches/startup.sp` ramps the supply from 0 V in 100 ns and in 10 us with the cell in unity feedback. Twenty microseconds after the ramp it checks that the supply current is within 5 % of the operating point and the output common mode within 15 mV of VCM (`settled`), and it prints how long that took (`settle_us`). A cell whose operating-point current is under 1 uA counts as dead. The deck uses gear integration, because the trapezoidal method left the current ringing by a few per cent after the fast ramp. `tests/test_startup_bench.py` holds the deck to behavioural cells with hand figures: an RC cell, each limit from both sides, a latch that stays off, a dead cell and two cells that make ngspice fail.
+`benches/startup.sp` ramps the supply from 0 V in 100 ns and in 10 us with the cell in unity feedback. Twenty microseconds after the ramp it checks that the supply current is within 5 % of the operating point and the output common mode within 15 mV of VCM (`settled`), and it prints how long that took (`settle_us`). The transient runs 5 us past that point, so a cell that settles late reads more than 20 us and fails `startup_time` as well. A cell whose operating-point current is under 1 uA counts as dead. The deck uses gear integration, because the trapezoidal method left the current ringing by a few per cent after the fast ramp. `tests/test_startup_bench.py` holds the deck to behavioural cells with hand figures: an RC cell, each limit from both sides, a latch that stays off, a dead cell and two cells that make ngspice fail.
 
 ## Layout
 
