@@ -1,4 +1,3 @@
-"""Linear mismatch budget of a rendered cell from gate-voltage sensitivities and the catalogue's Avt."""
 import math
 import re
 import subprocess

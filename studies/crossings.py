@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Worst of 30 mismatch samples of each bench figure at the crossings of studies/crossings.toml."""
 import re
 import subprocess
 import sys
@@ -31,8 +30,10 @@ def parse(output, bench, corner):
     return values
 
 
-def run(bench, corner, at):
-    command = ["signoff", "sim", str(CONFIG), bench, "--schematic", "--corner", corner, "--samples", "30"]
+def run(bench, corner, at, schematic):
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--samples", "30"]
+    if schematic:
+        command.append("--schematic")
     if at:
         command += ["--at", at]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
@@ -45,12 +46,13 @@ def run(bench, corner, at):
 
 
 def main():
+    schematic = "--extracted" not in sys.argv[1:]
     corners = [corner["name"] for corner in tomllib.loads(CONFIG.read_text())["corner"] if corner["name"] != "tt"]
     print("| Crossing | Bench | Figure | Worst of 30 | Design limit | Held |")
     print("|---|---|---|---|---|---|")
     for corner in corners:
         for bench, at in RUNS:
-            values = run(bench, corner, at)
+            values = run(bench, corner, at, schematic)
             for (name_bench, figure), (least, limit) in FIGURES.items():
                 if name_bench != bench:
                     continue

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Worst mismatch sample of each spec row at each corner, from the values that signoff wrote."""
 import csv
 import re
 import statistics
