@@ -6,6 +6,9 @@ vcm vcm 0 0.5
 xdut outn outp outp outn sensep sensen vcm vdda vssa gmc_cell
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
+* The cell also has a false DC solution with X at 0 V and both outputs near VDDA. The solver
+* starts from the intended one; the startup bench shows that power-up reaches it.
+.nodeset v(outp)=0.5 v(outn)=0.5
 
 * common-mode probe, both sides in phase
 vcp outp sensep dc 0 ac 1

@@ -13,7 +13,7 @@ from keigm import kit  # noqa: E402
 DEVICES = [  # instance, model
     ("xm1_1", "nfet_03v3_nvt"), ("xmt_1", "nfet_01v8_lvt"), ("xm3_1", "pfet_01v8_lvt"),
     ("xm5_1", "pfet_01v8_lvt"), ("xm7_1", "nfet_01v8_lvt"), ("xm9_1", "nfet_01v8_lvt"),
-    ("xmb1", "nfet_01v8_lvt"), ("xmp2", "pfet_01v8_lvt"), ("xca1_1", "nfet_03v3_nvt"), ("xla_1", "pfet_01v8_lvt"), ("xsb_1", "nfet_01v8_lvt"), ("xnb", "nfet_01v8_lvt"), ("xkb_1", "pfet_01v8_lvt"),
+    ("xmb1", "nfet_01v8_lvt"), ("xmp2_1", "pfet_01v8_lvt"), ("xca1_1", "nfet_03v3_nvt"), ("xla_1", "pfet_01v8_lvt"), ("xsb_1", "nfet_01v8_lvt"), ("xnb", "nfet_01v8_lvt"), ("xkb_1", "pfet_01v8_lvt"),
 ]
 NODES = "outp x fp sn tail nbt bp bpc bnc ca cb ta1 su".split()
 

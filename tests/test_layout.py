@@ -5,7 +5,7 @@ import pytest
 
 from keigm import layout
 from keigm.layout import channels, devices, floorplan, tcl
-from keigm.layout.geometry import MagCell, Rect, Transform
+from keigm.layout.geometry import MagCell, Rect, Transform, units
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "layout_small.spice"
@@ -16,8 +16,11 @@ def small_devices(path=SMALL):
     return devices.classify(devices.read_netlist(path))
 
 
-def fake_cell(device):
-    """A stand-in for the generator's cell, shaped like what Magic writes."""
+def fake_cell(device, reach=130):
+    """A stand-in for the generator's cell, shaped like what Magic writes.
+
+    reach runs from the gate to each diffusion column; the kit's shortest gates give 0.32 um.
+    """
     cell = MagCell(device.instance)
     if device.kind == "capacitor":
         # a 6 x 6 um MiM: plate on metal3, top contact on metal4, bottom contact column at the right
@@ -28,23 +31,24 @@ def fake_cell(device):
         cell.layers["metal4"] = [Rect(-707, -561, 415, 561), Rect(686, -628, 702, 628), Rect(766, -628, 782, 628)]
         cell.fixed_bbox = Rect(-786, -640, 494, 640)
         return cell
-    ring = [Rect(-250, -323, 250, -277), Rect(-250, 277, 250, 323)]
-    cell.layers["metal1"] = ring
-    cell.fixed_bbox = Rect(-250, -300, 250, 300)
+    half = reach + 120
+    ring = [Rect(-half, -323, half, -277), Rect(-half, 277, half, 323)]
+    cell.layers["metal1" if device.kind == "resistor" else "locali"] = ring
+    cell.fixed_bbox = Rect(-half, -300, half, 300)
     if device.kind == "resistor":
         cell.layers["xpolycontact"] = [Rect(-120, -17, -60, 17), Rect(60, -17, 120, 17)]
     else:
         contact = "pdiffc" if device.kind == "pmos" else "ndiffc"
-        cell.layers[contact] = [Rect(-147, -200, -113, 200), Rect(113, -200, 147, 200)]
+        cell.layers[contact] = [Rect(-reach - 17, -200, -reach + 17, 200), Rect(reach - 17, -200, reach + 17, 200)]
         gate = Rect(-40, -264, 40, -230) if device.facing == "down" else Rect(-40, 230, 40, 264)
         cell.layers["polycont"] = [gate]
-    cell.layers["nwell" if device.kind == "pmos" else "pwell"] = [Rect(-300, -350, 300, 350)]
+    cell.layers["nwell" if device.kind == "pmos" else "pwell"] = [Rect(-half - 50, -350, half + 50, 350)]
     return cell
 
 
-def plan_of(device_list):
+def plan_of(device_list, reach=130):
     bands = floorplan.arrange(device_list)
-    footprints = [floorplan.footprint(device, fake_cell(device), Transform())
+    footprints = [floorplan.footprint(device, fake_cell(device, reach), Transform())
                   for device in floorplan.devices_of(bands)]
     return floorplan.plan(bands, footprints)
 
@@ -134,6 +138,45 @@ def test_deep_nwell_ring_reaches_a_supply_rail():
              if (layer, net, group) == ("metal2", "VDDA", "rails") and rect.width > plan.deep_nwell.width]
     assert len(risers) == 2
     assert all(any(riser.y1 > rail.y0 for rail in rails) for riser in risers)
+
+
+def test_one_mcon_row_along_each_run_of_shared_rings():
+    plan = small_plan(PAIR)
+    first, second = (next(item for item in plan.footprints if item.device.instance == name)
+                     for name in ("xm3_1", "xm4_1"))
+    assert first.placed_frame.x1 == second.placed_frame.x0
+    assert (first.device.parameters["viagb"], first.device.parameters["viagt"]) == (0, 0)
+    rows = [rect for layer, rect, net, group in plan.shapes if (layer, group) == ("mcon", "rails")
+            and rect.y0 < first.placed_frame.y0 < rect.y1]
+    assert len(rows) == 1
+    assert rows[0].x0 < first.placed_frame.center[0] and second.placed_frame.center[0] < rows[0].x1
+
+
+# SHORT FINGERS
+
+def short_plan():
+    records = devices.read_netlist(SMALL)
+    records += [record(f"xm5_{index}", ["VOUTN", "VCM", "fp", "VDDA"], "pfet_01v8_lvt", l=0.35) for index in (1, 2)]
+    records += [record(f"xm7_{index}", ["VOUTP", "VCM", "sn", "VSSA"], "nfet_01v8_lvt", l=0.15) for index in (1, 2)]
+    return plan_of(devices.classify(records), reach=units(0.32))
+
+
+def test_short_fingers_step_their_stubs_a_pitch_from_the_gate():
+    plan = short_plan()
+    items = {item.device.instance: item for item in plan.footprints}
+    for name, layer, pitch in (("xm5_1", "metal4", floorplan.SPINE_REACH),
+                               ("xm7_1", "metal2", floorplan.METAL2_WIDTH + floorplan.SPACING["metal2"])):
+        gate = next(pin for pin in items[name].placed_pins() if pin.role == "gate")
+        columns = {rect.center[0] for shape_layer, rect, net, group in plan.shapes
+                   if (shape_layer, group) == (layer, name) and rect.height > 2 * rect.width}
+        assert columns == {gate.x - pitch, gate.x, gate.x + pitch}
+
+
+def test_short_fingers_leave_a_shared_ring_only_when_their_stubs_need_room():
+    items = {item.device.instance: item for item in short_plan().footprints}
+    # hung: three metal4 columns a finger do not fit the pitch of a shared ring
+    assert items["xm5_2"].placed_outline.x0 - items["xm5_1"].placed_outline.x1 >= floorplan.ROW_GAP
+    assert items["xm7_1"].placed_frame.x1 == items["xm7_2"].placed_frame.x0
 
 
 # COMMON CENTROID

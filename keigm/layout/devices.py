@@ -101,11 +101,11 @@ def face(device, facing):
         raise LayoutError(f"{device.instance}: no facing {facing}")
     device.facing = facing
     if device.kind in ("nmos", "native", "pmos"):
-        # gate contacts face the channel, ring metal faces the rail
+        # gate contacts face the channel; the ring contacts to the rail are drawn along a whole run
         if facing == "up":
-            device.parameters.update(topc=1, botc=0, viagb=100, viagt=0)
+            device.parameters.update(topc=1, botc=0, viagb=0, viagt=0)
         else:
-            device.parameters.update(topc=0, botc=1, viagt=100, viagb=0)
+            device.parameters.update(topc=0, botc=1, viagt=0, viagb=0)
     elif device.kind == "resistor":
         # drawn upright and turned a quarter clockwise, so its right ring side becomes the bottom
         device.rotation = 90

@@ -10,7 +10,7 @@ from .geometry import LayoutError, Rect, Transform, bounding, units
 ROW_GAP = units(0.6)  # between neighbours in a row
 GROUP_GAP = units(2.0)  # between device groups
 CHANNEL_MARGIN = units(0.5)  # device outline to the nearest track
-TRACK_PITCH = units(0.8)
+TRACK_PITCH = units(0.7)
 TRACK_WIDTH = units(0.4)
 TRACK_OVERHANG = units(0.3)
 TRACK_GAP = units(0.4)  # between two spans on one track
@@ -31,6 +31,7 @@ RING_CLEARANCE = units(0.3)  # n-well to the substrate ring tap
 RING_HALF = units(0.085)  # half the tap and li width of a helper ring
 RING_CONTACT_INSET = units(0.3)
 MCON_WIDTH = units(0.17)
+MCON_END = units(0.06)  # metal1 past the end of an mcon row (m1.5)
 RING_METAL1 = units(0.23)
 
 # via stacks, in Magic's contact sizes
@@ -50,9 +51,12 @@ SPACING = {"metal2": units(0.14), "metal3": units(0.3), "metal4": units(0.3)}
 MIM_SPACING = units(1.2)
 VIA_METALS = {"via1": ("metal2",), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4")}
 SPINE_REACH = METAL4_WIDTH + SPACING["metal4"]
+# centre to centre of two stubs from one row into its channel: metal2 from a standing row, metal4 from a hung one
+STUB_PITCH = {"up": METAL2_WIDTH + SPACING["metal2"], "down": SPINE_REACH}
 
 RING_SHARING = ("nmos", "pmos")  # native markers need 0.7 um between devices (hvntm.2)
 DIFFUSION_CONTACTS = ("ndiffc", "pdiffc", "mvndiffc", "mvpdiffc")
+LOCAL_LAYERS = ("locali", "viali", "psubdiffcont", "nsubdiffcont", "mvpsubdiffcont", "mvnsubdiffcont")
 ROW_KIND = {"nmos": "n", "native": "n", "resistor": "n", "pmos": "p", "capacitor": "c"}
 BODY = {"n": GROUND, "p": SUPPLY, "c": None}
 
@@ -62,16 +66,15 @@ PAIR = "input pair"  # one row of the common-centroid quad of xm1 and xm2, dummi
 PAIR_BASES = ("xm1", "xm2")
 # bands from the bottom, each a row on its lower rail and a row hung from its upper rail
 BANDS = (
-    # degeneration and bias resistors
-    ("n", [("xrda", "xrdb")], "n", [("xrb",)]),
-    # input pair, tail, CMFB input pairs and NMOS bias
-    ("n", [PAIR, ("xmt",), ("xca1", "xcb2", "xca2", "xcb1")],
-     "n", [PAIR, ("xta1", "xtb2", "xta2", "xtb1"), ("xmb1", "xmnp", "xms1", "xms3"), ("xmb2",), ("xmnc",)]),
-    # sinks and CMFB sinks, PMOS bias and CMFB loads
-    ("n", [("xm7", "xm8"), ("xm9", "xm10"), ("xna", "xnb"), ("xsa", "xsb")],
-     "p", [("xmp1", "xmp2", "xmpn"), ("xmpc",), ("xms2",), ("xla", "xlb")]),
-    # folding sources, cascodes and CMFB cascodes
-    ("p", [("xm3", "xm4")], "p", [("xm5", "xm6"), ("xka", "xkb")]),
+    # bias resistor and sinks; degeneration resistors and CMFB sinks
+    ("n", [("xrb",), ("xm9", "xm10")], "n", [("xrda", "xrdb"), ("xsa", "xsb")]),
+    # input pair and CMFB input pairs; input pair, tail and NMOS bias
+    ("n", [PAIR, ("xca1", "xcb2", "xca2", "xcb1")], "n", [PAIR, ("xmt",), ("xmb2",), ("xmnc",)]),
+    # cascode sinks, CMFB tails, NMOS bias and start-up; PMOS bias, start-up and CMFB loads
+    ("n", [("xm7", "xm8"), ("xna", "xnb"), ("xta1", "xtb2", "xta2", "xtb1"), ("xmb1", "xmnp", "xms1", "xms3")],
+     "p", [("xmp1", "xmp2", "xmpn"), ("xms2",), ("xla", "xlb")]),
+    # folding sources; cascodes, CMFB cascodes and their bias
+    ("p", [("xm3", "xm4")], "p", [("xm5", "xm6"), ("xka", "xkb"), ("xmpc",)]),
     # CMFB compensation, over the top rail and clear of every device
     ("c", [], "c", [("xcca", "xccb")]),
 )
@@ -244,7 +247,7 @@ class Footprint:
     outline: Rect
     frame: Rect
     pins: list
-    metal1: list
+    landing: list  # ring shapes a rail row lands on: local interconnect of a transistor, else metal1
     metal: list  # (layer, rect, net) drawn by the generator above metal2
     nwell: list
     offset: tuple = (0, 0)
@@ -324,9 +327,12 @@ def footprint(device, cell, origin):
         metal += [("metal3", bounding(layers.get("metal3", []) + cuts), nodes[1]),
                   ("metal4", bounding(upper + contacts), nodes[0]),
                   ("metal4", bounding(lower + cuts), nodes[1])]
-    # a contact cut carries its own metal1 in Magic
-    metal1 = layers.get("metal1", []) + layers.get("viali", [])
-    return Footprint(device, origin, outline, frame, pins, metal1, metal,
+    if device.kind in ("nmos", "native", "pmos"):
+        landing = [rect for layer in LOCAL_LAYERS for rect in layers.get(layer, [])]
+    else:
+        # a contact cut carries its own metal1 in Magic
+        landing = layers.get("metal1", []) + layers.get("viali", [])
+    return Footprint(device, origin, outline, frame, pins, landing, metal,
                      layers.get("nwell", []))
 
 
@@ -361,38 +367,74 @@ def _row_gap(previous, item):
     return ROW_GAP
 
 
-def _place_row(groups):
+def _place_row(row):
     """Place groups left to right and return the runs of devices that share ring sides.
 
     Neighbours drawn from one cell share the guard ring side between them, so their
-    ring contacts fall on one pitch.
+    ring contacts fall on one pitch, unless that pitch brings their stubs too close.
     """
     cursor = 0
     runs = []
-    for group in groups:
+    last = None
+    for group in row.groups:
         previous = None
         for item in group:
-            if _shares_ring(previous, item):
-                x = previous.placed_frame.x1 - item.frame.x0
+            least = None if last is None else _clear_of(last, item, row)
+            shared = None if previous is None else previous.placed_frame.x1 - item.frame.x0
+            if _shares_ring(previous, item) and (least is None or shared >= least):
+                x = shared
                 runs[-1].append(item)
             else:
                 start = cursor if previous is None else previous.placed_outline.x1 + _row_gap(previous, item)
-                x = start - item.outline.x0
+                x = start - item.outline.x0 if least is None else max(start - item.outline.x0, least)
                 runs.append([item])
             item.offset = (x, 0)
-            previous = item
+            previous = last = item
         cursor = max(item.placed_outline.x1 for item in group) + GROUP_GAP
     return runs
 
 
+def _clear_of(previous, item, row):
+    """Least x offset that puts every stub of item to the right of those of previous."""
+    least = None
+    for layer, _, end in _stub_spans(previous, row):
+        for other_layer, start, _ in _stub_spans(item, row):
+            if layer == other_layer:
+                x = end + SPACING[layer] - start
+                least = x if least is None else max(least, x)
+    return least
+
+
+def _stub_spans(item, row):
+    """(layer, x0, x1) of the metal that the stubs of one device draw, where it now stands."""
+    spans = []
+
+    def add(layer, x0, x1, width):
+        spans.append((layer, min(x0, x1) - width // 2, max(x0, x1) - width // 2 + width))
+
+    for pin, on_rail, column in _item_pins(item, row.facing, row.body):
+        if pin.layer == "metal4":
+            add("metal4", pin.x, pin.x, METAL4_WIDTH)
+            continue
+        add("metal2", pin.x, column, METAL2_WIDTH)
+        if row.facing == "down" and not on_rail:
+            add("metal3", column, column, METAL3_PAD_WIDTH)
+            add("metal4", column, column, METAL4_WIDTH)
+    return spans
+
+
 def _ring_via(plan, run, side_y, net):
-    """One metal1 band and via row along the ring sides of a run, bridging the gaps at shared corners."""
+    """One metal1 band and via row along the ring sides of a run, bridging the gaps at shared corners.
+
+    Transistors get their mcon row here too, as one row for the run: the generator's own
+    rows of two rings that share a side meet at the corner closer than mcon spacing.
+    """
     first, last = run[0].placed_frame, run[-1].placed_frame
     via = Rect(first.x0 + RING_VIA_INSET, side_y - VIA1 // 2, last.x1 - RING_VIA_INSET, side_y + VIA1 // 2)
     for item in run:
         dx, dy = item.offset
         frame = item.placed_frame
-        spans = sorted((rect.x0 + dx, rect.x1 + dx) for rect in item.metal1
+        spans = sorted((rect.x0 + dx, rect.x1 + dx) for rect in item.landing
                        if rect.y0 + dy <= side_y <= rect.y1 + dy)
         start, end = frame.x0 + RING_VIA_INSET, frame.x1 - RING_VIA_INSET
         reached = start
@@ -401,6 +443,9 @@ def _ring_via(plan, run, side_y, net):
                 reached = max(reached, span_end)
         if reached < end:
             raise LayoutError(f"{item.device.instance}: no ring metal where the rail via goes")
+    if run[0].device.kind in ("nmos", "native", "pmos"):
+        plan.paint("mcon", Rect(via.x0 + MCON_END, side_y - MCON_WIDTH // 2, via.x1 - MCON_END,
+                                side_y + MCON_WIDTH // 2), net, "rails")
     plan.paint("metal1", Rect(via.x0, side_y - METAL1_PAD // 2, via.x1, side_y + METAL1_PAD // 2), net, "rails")
     plan.paint("via1", via, net, "rails")
 
@@ -411,12 +456,16 @@ def _via1(plan, pin, group):
     plan.paint("via1", Rect.around(pin.x, pin.y, VIA1, VIA1), pin.net, group)
 
 
-def _stub_up_metal2(plan, pin, top, group, via_at_top):
+def _stub_up_metal2(plan, pin, top, group, via_at_top, column=None):
+    column = pin.x if column is None else column
     _via1(plan, pin, group)
-    plan.paint("metal2", Rect(pin.x - METAL2_WIDTH // 2, pin.y - STUB_END,
-                              pin.x + METAL2_WIDTH // 2, top + STUB_END), pin.net, group)
+    if column != pin.x:
+        plan.paint("metal2", Rect(min(pin.x, column) - METAL2_WIDTH // 2, pin.y - STUB_END,
+                                  max(pin.x, column) + METAL2_WIDTH // 2, pin.y + STUB_END), pin.net, group)
+    plan.paint("metal2", Rect(column - METAL2_WIDTH // 2, pin.y - STUB_END,
+                              column + METAL2_WIDTH // 2, top + STUB_END), pin.net, group)
     if via_at_top:
-        plan.paint("via2", Rect.around(pin.x, top, VIA2, VIA2), pin.net, group)
+        plan.paint("via2", Rect.around(column, top, VIA2, VIA2), pin.net, group)
 
 
 def _stub_down_metal2(plan, pin, bottom, group):
@@ -426,10 +475,10 @@ def _stub_down_metal2(plan, pin, bottom, group):
 
 
 def _stack(plan, x, y, column, net, group):
-    plan.paint("metal2", Rect.around(x, y, METAL2_WIDTH, METAL2_PAD), net, group)
-    plan.paint("via2", Rect.around(x, y, VIA2, VIA2), net, group)
-    pad = Rect.around(x, y, METAL3_PAD_WIDTH, METAL3_PAD_HEIGHT)
-    plan.paint("metal3", pad.union(pad.shift(column - x, 0)), net, group)
+    pad = Rect.around(x, y, METAL2_WIDTH, METAL2_PAD)
+    plan.paint("metal2", pad.union(pad.shift(column - x, 0)), net, group)
+    plan.paint("via2", Rect.around(column, y, VIA2, VIA2), net, group)
+    plan.paint("metal3", Rect.around(column, y, METAL3_PAD_WIDTH, METAL3_PAD_HEIGHT), net, group)
     plan.paint("via3", Rect.around(column, y, VIA3, VIA3), net, group)
 
 
@@ -462,33 +511,40 @@ def _rail_via(plan, x, rail, net, group):
 # ROUTING
 
 def _row_pins(row, rail_net):
-    """(item, pin, to the rail, metal4 column) for every routed pin of a row.
+    """(item, pin, to the rail, stub column) for every routed pin of a row."""
+    return [(item, pin, on_rail, column) for item in row.items
+            for pin, on_rail, column in _item_pins(item, row.facing, rail_net)]
 
-    In a hung row the drain and source columns of a short gate sit closer to the gate
-    contact than two metal4 stubs may, so their stubs step outward on metal3.
+
+def _item_pins(item, facing, rail_net):
+    """(pin, to the rail, stub column) for every routed pin of one device.
+
+    The drain and source columns of a short gate sit closer to the gate contact than
+    two stubs may, so their stubs step outward on metal2, whose spacing is the finest.
     """
+    pins = []
+    for pin in item.placed_pins():
+        if pin.role == "body" and pin.net == rail_net:
+            continue
+        pins.append((pin, pin.net == rail_net and pin.layer == "metal1"))
+    gates = [pin for pin, on_rail in pins if pin.role == "gate" and not on_rail]
+    pitch = STUB_PITCH[facing]
     result = []
-    for item in row.items:
-        pins = []
-        for pin in item.placed_pins():
-            if pin.role == "body" and pin.net == rail_net:
-                continue
-            pins.append((pin, pin.net == rail_net and pin.layer == "metal1"))
-        gates = [pin for pin, on_rail in pins if pin.role == "gate" and not on_rail]
-        for pin, on_rail in pins:
-            column = pin.x
-            if row.facing == "down" and not on_rail and pin.role in ("drain", "source"):
-                for gate in gates:
-                    distance = pin.x - gate.x
-                    if gate.net != pin.net and abs(distance) < SPINE_REACH:
-                        column = gate.x + (SPINE_REACH if distance > 0 else -SPINE_REACH)
-            if pin.low is not None and column == pin.x:
-                # via at the column end the stub leaves from, toward the channel or the rail
-                upward = (row.facing == "up") != on_rail
-                end = pin.high - METAL3_PAD_HEIGHT // 2 if upward else pin.low + METAL3_PAD_HEIGHT // 2
-                if (end - pin.y) * (1 if upward else -1) > 0:
-                    pin = replace(pin, y=end)
-            result.append((item, pin, on_rail, column))
+    for pin, on_rail in pins:
+        column = pin.x
+        if not on_rail and pin.role in ("drain", "source"):
+            for gate in gates:
+                distance = pin.x - gate.x
+                # a drain on the gate's own net too, whose pads would come close without merging
+                if abs(distance) < pitch:
+                    column = gate.x + (pitch if distance > 0 else -pitch)
+        if pin.low is not None and (column == pin.x or facing == "up"):
+            # via at the column end the stub leaves from, toward the channel or the rail
+            upward = (facing == "up") != on_rail
+            end = pin.high - METAL3_PAD_HEIGHT // 2 if upward else pin.low + METAL3_PAD_HEIGHT // 2
+            if (end - pin.y) * (1 if upward else -1) > 0:
+                pin = replace(pin, y=end)
+        result.append((pin, on_rail, column))
     return result
 
 
@@ -530,7 +586,7 @@ def plan(bands, footprints):
     for band in bands:
         for row in (band.bottom, band.top):
             if row:
-                runs[id(row)] = _place_row(row.groups)
+                runs[id(row)] = _place_row(row)
     left = min(item.placed_outline.x0 for item in placed)
     right = max(item.placed_outline.x1 for item in placed)
 
@@ -549,7 +605,7 @@ def plan(bands, footprints):
         if band.bottom:
             for item, pin, on_rail, column in _row_pins(band.bottom, below[index]):
                 if not on_rail:
-                    track_pins[index][pin.net].append((pin.x, -1))
+                    track_pins[index][pin.net].append((column, -1))
                     if pin.layer == "metal4":
                         columns[index].append((pin.x, pin.net))
             for item in band.bottom.items:
@@ -745,7 +801,7 @@ def plan(bands, footprints):
                 if on_rail:
                     _stub_down_metal2(result, pin, rail.y1, group)
                 elif pin.layer == "metal1":
-                    _stub_up_metal2(result, pin, track_y[index, pin.net], group, True)
+                    _stub_up_metal2(result, pin, track_y[index, pin.net], group, True, column)
                 else:
                     _stub_metal4(result, pin.x, pin.y, track_y[index, pin.net], pin.net, group)
         if band.top:
@@ -830,6 +886,7 @@ def check(result):
             spacing = MIM_SPACING if plate else SPACING[layer]
             by_layer[layer].append((rect.shift(dx, dy), net, item.device.instance, spacing))
     for layer, shapes in by_layer.items():
+        shapes = _uncovered(shapes)
         shapes.sort(key=lambda shape: shape[0].x0)
         widest = max(shape[3] for shape in shapes)
         for index, (rect, net, group, spacing) in enumerate(shapes):
@@ -844,3 +901,22 @@ def check(result):
                 if gap < needed and (other_net != net or (gap > 0 and not joins)):
                     raise LayoutError(f"{layer}: {net} ({group}) and {other_net} ({other_group}) "
                                       f"come within {gap * 0.005:.3f} um")
+
+
+def _uncovered(shapes):
+    """The shapes that no other of their net and group covers, as a covered one adds no edge."""
+    owners = defaultdict(list)
+    for index, (rect, net, group, spacing) in enumerate(shapes):
+        owners[net, group].append(index)
+    covered = set()
+    for indices in owners.values():
+        for index in indices:
+            rect, _, _, spacing = shapes[index]
+            for other in indices:
+                cover, _, _, other_spacing = shapes[other]
+                if (other != index and other not in covered and other_spacing >= spacing
+                        and cover.x0 <= rect.x0 and cover.y0 <= rect.y0
+                        and rect.x1 <= cover.x1 and rect.y1 <= cover.y1):
+                    covered.add(index)
+                    break
+    return [shape for index, shape in enumerate(shapes) if index not in covered]

@@ -104,7 +104,8 @@ The PMOS stack sets the output resistance. At tt the folding node sees the nativ
 
 `keigm layout build/gmc_cell` writes `gmc_cell.tcl` and runs Magic twice. The first run places every device from Magic's own generators in a scratch folder, and the terminal positions are read back from the cells Magic wrote. The second run places, routes and labels the cell and writes `gmc_cell.mag` and the GDS.
 
-- Bands from the bottom hold the resistors, the input-pair quad with the tail, the CMFB pairs and the NMOS bias, then the sinks under the PMOS bias and CMFB loads, then the folding sources under the PMOS cascodes. Each band is a row on its lower rail, a routing channel and a row hung from its upper rail.
+- Five bands from the bottom hold the bias resistor, the sinks, the degeneration resistors and the CMFB sinks, then the input-pair quad with the CMFB pairs, the tail and the core's xmb2, then the NMOS cascodes, CMFB tails and NMOS bias under the PMOS bias and CMFB loads, then the folding sources under the PMOS cascodes, and last the capacitors. Each band is a row on its lower rail, a routing channel and a row hung from its upper rail.
+- Drain and source stubs step a full stub pitch away from the gate contact, and a finger moves away from its neighbour where their stubs would meet, so any legal length builds (the planted fault draws xm5 at 0.35 um). A run of fingers that share a ring gets one row of ring contacts.
 - The two MiM capacitors hang in their own row above the top VDDA rail, with their own channel. Tracks and neighbours keep 1.2 um from a capacitor's bottom plate (capm.2b, capm.11).
 - The input pair is two rows, D A B B A D over D B A A B D, with dummy fingers whose every terminal is on VSSA. The CMFB pairs alternate and the other matched pairs are interdigitated.
 - Every NMOS, the native devices included, and the resistors sit in one deep n-well. Its p-well taps go to VSSA and its n-well ring to VDDA. A p+ substrate ring tied to VSSA surrounds the cell.
