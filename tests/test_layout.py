@@ -247,20 +247,23 @@ def cap_plan():
     return plan_of(devices.classify(records))
 
 
-def test_capacitors_hang_in_their_own_row_above_every_rail():
+def capacitors(plan):
+    return [item for item in plan.bands[-1].top.items if item.device.kind == "capacitor"]
+
+
+def test_capacitors_hang_in_the_top_row_clear_of_their_neighbours():
     plan = cap_plan()
-    top = plan.bands[-1].top
-    assert [item.device.instance for item in top.items] == ["xcca", "xccb"]
-    rails = [rect for layer, rect, net, group in plan.shapes if (layer, group) == ("metal2", "rails")]
-    for item in top.items:
-        assert all(rail.y1 < item.placed_outline.y0 for rail in rails)
-    assert top.items[1].placed_outline.x0 - top.items[0].placed_outline.x1 >= floorplan.MIM_SPACING
+    top = plan.bands[-1].top.items
+    assert [item.device.instance for item in capacitors(plan)] == ["xcca", "xccb"]
+    for left, right in zip(top, top[1:]):
+        if "capacitor" in (left.device.kind, right.device.kind):
+            assert right.placed_outline.x0 - left.placed_outline.x1 >= floorplan.MIM_SPACING
 
 
 def test_capacitor_plates_land_on_their_nets():
     plan = cap_plan()
     band = len(plan.bands) - 1
-    for item in plan.bands[-1].top.items:
+    for item in capacitors(plan):
         name = item.device.instance
         pins = {pin.role: pin for pin in item.placed_pins()}
         assert (pins["top"].net, pins["bottom"].net) == ({"xcca": "VOUTP", "xccb": "VOUTN"}[name], "nb")
@@ -276,10 +279,10 @@ def test_capacitor_plates_land_on_their_nets():
 
 def test_metal3_near_a_plate_fails():
     plan = cap_plan()
-    item = plan.bands[-1].top.items[0]
+    item = capacitors(plan)[0]
     plate = item.moved(next(rect for layer, rect, net in item.metal if layer == "metal3"))
-    plan.paint("metal3", plate.shift(0, -plate.height - floorplan.units(1.0)), "nb", "test")
-    with pytest.raises(layout.LayoutError, match="metal3: nb"):
+    plan.paint("metal3", plate.shift(0, plate.height + floorplan.units(1.0)), "nb", "test")
+    with pytest.raises(layout.LayoutError, match=r"metal3: nb .* within 1\.000 um"):
         floorplan.check(plan)
 
 

@@ -72,11 +72,9 @@ BANDS = (
     ("n", [PAIR, ("xca1", "xcb2", "xca2", "xcb1")], "n", [PAIR, ("xmt",), ("xmb2",), ("xmnc",)]),
     # cascode sinks, CMFB tails, NMOS bias and start-up; PMOS bias, start-up and CMFB loads
     ("n", [("xm7", "xm8"), ("xna", "xnb"), ("xta1", "xtb2", "xta2", "xtb1"), ("xmb1", "xmnp", "xms1", "xms3")],
-     "p", [("xmp1", "xmp2", "xmpn"), ("xms2",), ("xla", "xlb")]),
+     "p", [("xmp1", "xmp2"), ("xms2",), ("xla", "xlb")]),
     # folding sources; cascodes, CMFB cascodes and their bias
-    ("p", [("xm3", "xm4")], "p", [("xm5", "xm6"), ("xka", "xkb"), ("xmpc",)]),
-    # CMFB compensation, over the top rail and clear of every device
-    ("c", [], "c", [("xcca", "xccb")]),
+    ("p", [("xm3", "xm4")], "p", [("xm5", "xm6"), ("xka", "xkb"), ("xmpc", "xmpn"), ("xcca", "xccb")]),
 )
 CRITICAL = ("fp", "fn", "VOUTP", "VOUTN", "x")  # first choice of spine columns and track sides
 

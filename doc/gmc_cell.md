@@ -22,22 +22,22 @@ The netlist is rendered by `keigm netlist` from `keigm/topology/folded_cascode.s
 | Devices | Role | Size (total W / L, um) |
 |---|---|---|
 | xm1, xm2 | native input pair (`nfet_03v3_nvt`) | 20 / 0.9 in 4 fingers |
-| xmt | tail sink, on the core gate `nbt` | 64 / 4 in 4 fingers |
-| xm3, xm4 | PMOS folding sources, on the core gate `bp` | 132 / 5 in 6 fingers |
+| xmt | tail sink, on the core gate `nbt` | 72 / 6 in 4 fingers |
+| xm3, xm4 | PMOS folding sources, on the core gate `bp` | 144 / 7 in 5 fingers |
 | xm5, xm6 | PMOS cascodes | 16 / 1 in 4 fingers |
 | xm7, xm8 | NMOS cascodes | 8 / 1 in 2 fingers |
 | xm9, xm10 | NMOS sinks, driven by X | 5 / 2 in 5 fingers |
-| xmb1, xmb2, xrb | constant-gm core, LVT NMOS 1 : 8 with `res_high_po` of 40 um | 8 / 4 and 64 / 4 in 4 fingers |
-| xmp1, xmp2 | core PMOS mirror, xmp2 is the diode `bp` | 24 / 5 each |
+| xmb1, xmb2, xrb | constant-gm core, LVT NMOS 1 : 8 with `res_high_po` of 43 um | 8 / 6 and 64 / 6 in 4 fingers |
+| xmp1, xmp2 | core PMOS mirror, xmp2 is the diode `bp` | 24 / 7 in 2 fingers each |
 | xmpn, xmnc, xmnp, xmpc | cascode gate bias, one diode branch each | |
 | xms1 to xms3 | start-up, a weak PMOS pull-up that the core current overrides | |
 | xca1, xca2, xcb1, xcb2 | CMFB native pairs, CMSENSEP and CMSENSEN against VCM | 16 / 0.9 in 4 fingers |
-| xrda, xrdb, xta1 to xtb2 | split tails on `nbt`, joined by `res_xhigh_po` of 20 um | tails 4 / 4 |
-| xla, xlb, xka, xkb | PMOS loads on `bp` and cascodes of the folded CMFB branch | loads 36 / 5 in 2 fingers |
+| xrda, xrdb, xta1 to xtb2 | split tails on `nbt`, joined by `res_xhigh_po` of 20 um | tails 4 / 6 |
+| xla, xlb, xka, xkb | PMOS loads on `bp` and cascodes of the folded CMFB branch | loads 36 / 7 in 2 fingers |
 | xna, xnb, xsa, xsb | NMOS cascode branch, xsa is the diode `xd` and xsb mirrors it into X | sinks 4 / 4 in 2 fingers |
 | xcca, xccb | CMFB compensation, `cap_mim_m3_1` from each output to `nb` | 12 x 12 |
 
-Every NMOS on `nbt` shares the core's L of 4 um, and every PMOS on `bp` shares its L of 5 um, so the branch currents are ratios of the core current at every corner.
+Every NMOS on `nbt` shares the core's L of 6 um, and every PMOS on `bp` shares its L of 7 um, so the branch currents are ratios of the core current at every corner.
 
 ### Bias
 
