@@ -17,7 +17,7 @@ VOUTP is in phase with VINP. Every bench ties CMSENSEP to VOUTP and CMSENSEN to 
 
 ## Circuit
 
-The netlist is rendered by `keigm netlist` from `keigm/topology/folded_cascode.spice.j2` and the hand sizes in `design/gmc_cell/sizes.toml`. Magic extracts every finger as a device of its own, so a device of nf fingers is written as nf repeated instances (`xm3_1` to `xm3_6`). No instance carries `m=`.
+The netlist is rendered by `keigm netlist` from `keigm/topology/folded_cascode.spice.j2` and the hand sizes in `design/gmc_cell/sizes.toml`. Magic extracts every finger as a device of its own, so a device of nf fingers is written as nf repeated instances (`xm3_1` to `xm3_5`). No instance carries `m=`.
 
 | Devices | Role | Size (total W / L, um) |
 |---|---|---|
@@ -43,21 +43,21 @@ Every NMOS on `nbt` shares the core's L of 6 um, and every PMOS on `bp` shares i
 
 The first pass used a core of 1 x 1 um and 4 x 1 um devices. The sigma of its total current over mismatch was near 13 % of the mean, because the total hangs on four small devices. The linear budget of `python -m keigm.mismatch` (a 1 mV gate step on every device, weighted by the catalogue's Avt over the square root of the gate area) puts almost all of the variance on the core: the diode `xmp2` that every PMOS branch mirrors, the NMOS diode `xmb1`, and the core mirror `xmp1`. The branch devices add less than 1 % of the variance, because a branch error moves one branch while a core error moves all of them.
 
-The second pass therefore builds the core from long devices of large area and gives it a larger ratio. The NMOS pair is 8 / 4 against 64 / 4 (K = 8, 256 um2 for xmb2), which raises the voltage across `xrb` by ln 8 / ln 4. The PMOS mirror is 24 / 5 on each side, at gm/ID 11.5, so a threshold step moves the mirror ratio less than at gm/ID 14 of the first pass. The folding sources and the CMFB loads follow at L = 5 um to keep their ratio to the core exact. Their gate area grows, and so does the capacitance on the folding nodes, which the phase margin can afford (72° after extraction).
+The second pass therefore builds the core from long devices of large area and gives it a larger ratio. The NMOS pair is 8 / 6 against 64 / 6 (K = 8, 384 um2 for xmb2), which raises the voltage across `xrb` by ln 8 / ln 4 against the first pass. The PMOS mirror is 24 / 7 on each side, at gm/ID 10.3, so a threshold step moves the mirror ratio less than at gm/ID 14 of the first pass. The folding sources, the CMFB loads and every other device on `bp` follow at L = 7 um to keep their ratio to the core exact, and the devices on `nbt` at L = 6 um. Their gate area grows, and so does the capacitance on the folding nodes, which the phase margin can afford (69° after extraction).
 
 | Total-current sigma at tt | Source | Value |
 |---|---|---|
-| hand estimate | `python -m keigm.mismatch --corner tt` on the schematic | 2.47 % of 34.8 uA |
-| simulated, schematic | `signoff sim signoff/gmc_cell.toml op --schematic --corner tt --samples 30` | 2.19 % |
-| simulated, extracted | the signoff run named under Figures | 2.32 % |
+| hand estimate | `python -m keigm.mismatch --corner tt` on the schematic | 1.98 % of 37.3 uA |
+| simulated, schematic | `signoff sim signoff/gmc_cell.toml op --schematic --corner tt --samples 30` | 1.70 % |
+| simulated, extracted | the signoff run named under Figures | 1.62 % |
 
-The hand estimate lies within a factor of 1.13 of both simulations, inside the factor of 1.5 that the review asked for. It ignores the current-factor term of the kit's mismatch model, and it is linear, so it need not agree more closely. The remaining budget is 57 % `xmp2`, 25 % `xmb1` and 14 % `xmp1`. Halving it again would need twice the area in the PMOS core, and every PMOS branch would grow with it, or twice the core current.
+The hand estimate lies within a factor of 1.23 of both simulations, inside the factor of 1.5 that the review asked for. It ignores the current-factor term of the kit's mismatch model, and it is linear, so it need not agree more closely. A sigma from 30 samples is itself uncertain by about 13 %. The remaining budget is 56 % `xmp2`, 25 % `xmb1` and 15 % `xmp1`. The step from L = 5 and 4 um to 7 and 6 um took the hand estimate from 2.50 % to 1.98 %, and the extracted sigma over 30 samples from 2.76 % to 1.62 %.
 
-The total current still rises with temperature, because the core works near weak inversion and holds gm rather than current. It is highest at ff_hot (1.32 V, 85 °C, low R), where the worst of 30 samples draws 47.7 uA against the design's own limit of 54 uA and the specification's 60.
+The total current still rises with temperature, because the core works near weak inversion and holds gm rather than current. It is highest at ff_hot (1.32 V, 85 °C, low R), where the worst of 30 samples draws 50.4 uA against the design's own limit of 54 uA and the specification's 60.
 
 ### CMFB amplifier and its compensation
 
-X is now a high-impedance node. The branch of xka, xna and xsa ends in the diode `xd`, and xsb mirrors it into X against the cascode xkb, so the CMFB amplifier is a folded-cascode stage with a single-ended output. Its DC loop gain is 83 to 94 dB after extraction, against 16 to 19 dB of the first pass with X as a diode.
+X is now a high-impedance node. The branch of xka, xna and xsa ends in the diode `xd`, and xsb mirrors it into X against the cascode xkb, so the CMFB amplifier is a folded-cascode stage with a single-ended output. Its DC loop gain is 86 dB or more on every extracted sample, against 16 to 19 dB of the first pass with X as a diode.
 
 The CMFB loop then has two high-impedance nodes, X and the outputs, and needs compensation. We compared three returns of the capacitor in a trial on the second-pass netlist with 10 x 10 um capacitors (`signoff sim ... cmfb_loop --schematic`, tt).
 
@@ -70,9 +70,9 @@ The CMFB loop then has two high-impedance nodes, X and the outputs, and needs co
 
 The first arrangement is the one the first pass tried (-10° then). The capacitor's current enters the source of the output cascode in phase with X, and the cascode passes it to the output. The sink pulls the output the other way with gm9 times the same voltage, so the two paths cancel at gm9/Cc and leave a right-half-plane zero. The capacitor only loads X and never senses the output, so nothing splits the poles, and X and the outputs remain two low poles with the zero on top.
 
-In the chosen arrangement the capacitor senses the output and returns its current through the low impedance of `nb` into X, as a current-buffer (Ahuja) compensation. The output pole moves out, X becomes the dominant pole and no signal path runs forward through the capacitor. Because `nb` is quiet for differential signals, each capacitor loads its output like a capacitor to ground. With 12 x 12 um (about 0.29 pF) the worst differential UGF falls by about 6 % against 10 x 10 um, and the worst CMFB margin rises from 49.6° to 71.7° after extraction.
+In the chosen arrangement the capacitor senses the output and returns its current through the low impedance of `nb` into X, as a current-buffer (Ahuja) compensation. The output pole moves out, X becomes the dominant pole and no signal path runs forward through the capacitor. Because `nb` is quiet for differential signals, each capacitor loads its output like a capacitor to ground. On the extraction of an earlier layout, 12 x 12 um (about 0.29 pF) against 10 x 10 um raised the worst CMFB margin from 49.6° to 71.7° and cost about 6 % of the worst UGF.
 
-The degeneration of the CMFB pairs is lighter than in the first pass (20 um of `res_xhigh_po` against 28 um, with four times the pair width), because the output common-mode error under mismatch is the current mismatch of the CMFB loads and sinks divided by the pairs' transconductance. `keigm.mismatch` gives a sigma of 4.7 mV for the common-mode output at tt, mostly from xla, xlb, xsa and xsb. `cm_error` is the absolute value, whose spread is 0.60 times the sigma of a centred Gaussian, so the simulated 2.72 mV over 30 schematic samples agrees with it.
+The degeneration of the CMFB pairs is lighter than in the first pass (20 um of `res_xhigh_po` against 28 um, with four times the pair width), because the output common-mode error under mismatch is the current mismatch of the CMFB loads and sinks divided by the pairs' transconductance. `keigm.mismatch` gives a sigma of 4.1 mV for the common-mode output at tt, 38 % from xsa and xsb and 23 % from xla and xlb. `cm_error` is the absolute value, whose spread is 0.60 times the sigma of a centred Gaussian, so the simulated 2.61 mV over 30 schematic samples agrees with it.
 
 ### Changes from the plan
 
@@ -81,20 +81,31 @@ The degeneration of the CMFB pairs is lighter than in the first pass (20 um of `
 
 ## Figures
 
-Extracted netlist, worst of 30 mismatch samples at each corner, from `signoff run signoff/gmc_cell.toml` on the layout that `make all` builds (run of 2026-12-22 on this machine, commit "Second-pass figures and layout"). `studies/worst_by_corner.py` writes the table from the run's `spec/values.csv`. UGF, current and CM error are worst at their own corner, gain and margins are least.
+Extracted netlist, worst of 30 mismatch samples at each corner, from `signoff run signoff/gmc_cell.toml` on the layout that `make all` builds (run of 2026-12-22 on this machine, at the commit "Core PMOS at L = 7 um and NMOS at L = 6 um for a current sigma near 2 %"). `studies/worst_by_corner.py` writes the table from the run's `spec/values.csv`. UGF, current and CM error are worst at their own corner, gain and margins are least.
 
-FIGURES
+| Row | tt | ss | ss_cold | ff | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|
+| dc_gain (dB) | 57.7 | 53.9 | 55.7 | 59 | 58.3 | 57.2 | 58 |
+| unity_gain_frequency (MHz) | 14.8 | 12.4 | 12.4 | 18 | 17.2 | 14.6 | 14.9 |
+| phase_margin (deg) | 69.7 | 70.6 | 71 | 69 | 68.9 | 70 | 69.3 |
+| cmfb_phase_margin (deg) | 75.6 | 80.5 | 79.5 | 68.2 | 70.2 | 75.5 | 75.5 |
+| CMFB loop gain at DC (dB) | 91.5 | 86.3 | 87.8 | 92.4 | 93 | 91.7 | 90.5 |
+| total_current (uA) | 38.5 | 37 | 28.4 | 39 | 50.4 | 38 | 39 |
+| cm_error (mV, stretch) | 8.07 | 8.37 | 8.77 | 7.94 | 7.53 | 8.17 | 7.99 |
+| total_current sigma (% of mean) | 1.62 | 1.53 | 2.13 | 1.77 | 1.36 | 1.72 | 1.53 |
 
-The tightest rows are the UGF at ss against the design's own 11 MHz and the CMFB loop phase margin at ff. PSRR has no bench yet and stands in `signoff/pending`.
+Every locked row with a bench and every project row holds on its worst sample. The tightest are the current at ff_hot (50.4 uA against the design's 54) and the UGF at ss and ss_cold (12.4 MHz against the design's 11). PSRR has no bench yet and stands in `signoff/pending`.
+
+On the schematic at tt without mismatch, gm1 is 184 uS and the UGF is 17.3 MHz with the compensation capacitors and 22.0 MHz without them. Each output therefore carries about 1.69 pF, of which 1.0 pF is the load, 0.36 pF the MiM capacitor through `nb` and 0.33 pF the devices. Extraction takes the worst tt sample from 16.5 to 14.8 MHz, about 0.2 pF of wiring more.
 
 ## Planted faults
 
 | Fault | Patch | Row it must fail | Figure without and with the fault |
 |---|---|---|---|
-| CMFB compensation removed | `tests/faults/cmfb_compensation_removed.patch` | `cmfb_phase_margin` (locked, 45°) | 71.7° worst after extraction, and -28 to -32° nominal on the schematic at every corner without the capacitors |
-| PMOS cascode xm5 cut to 0.35 um | `tests/faults/cascode_short.patch` | `dc_gain_margin` (project, 46 dB) | 51.9 dB worst, and 39.4 dB at ss on the schematic with the fault |
+| CMFB compensation removed | `tests/faults/cmfb_compensation_removed.patch` | `cmfb_phase_margin` (locked, 45°) | 68.2° worst; -34.5 to -41.1° over every sample with the fault, and -28 to -33° nominal on the schematic |
+| PMOS cascode xm5 cut to 0.35 um | `tests/faults/cascode_short.patch` | `dc_gain_margin` (project, 46 dB) | 53.9 dB worst; 42.5 dB worst with the fault, at ss |
 
-The PMOS stack sets the output resistance. At tt the folding node sees the native pair's drain conductance (9 uS) beside the folding source, so the PMOS side gives about 4 MOhm against 44 MOhm on the NMOS side, and cutting the PMOS cascode cost 9 to 12 dB on the schematic (ss_cold, tt and ss). An NMOS cascode cut to 0.15 um cost 0.3 dB at ss on the schematic.
+Both faulty figures are from the faults check of the signoff run, on the extracted netlist. The PMOS stack sets the output resistance. At tt the folding node sees the native pair's drain conductance (10 uS) beside the folding source, so the PMOS side gives about 4 MOhm against 44 MOhm on the NMOS side, and cutting the PMOS cascode costs 11.4 dB at ss. The cut fault passes the locked 40 dB row, so it points at the project row, whose 46 dB lies between the clean and the faulty figure. An NMOS cascode cut to 0.15 um cost 0.3 dB at ss on the schematic of an earlier sizing.
 
 ## Start-up
 
@@ -106,20 +117,20 @@ The PMOS stack sets the output resistance. At tt the folding node sees the nativ
 
 - Five bands from the bottom hold the bias resistor, the sinks, the degeneration resistors and the CMFB sinks, then the input-pair quad with the CMFB pairs, the tail and the core's xmb2, then the NMOS cascodes, CMFB tails and NMOS bias under the PMOS bias and CMFB loads, then the folding sources under the PMOS cascodes, and last the capacitors. Each band is a row on its lower rail, a routing channel and a row hung from its upper rail.
 - Drain and source stubs step a full stub pitch away from the gate contact, and a finger moves away from its neighbour where their stubs would meet, so any legal length builds (the planted fault draws xm5 at 0.35 um). A run of fingers that share a ring gets one row of ring contacts.
-- The two MiM capacitors hang in their own row above the top VDDA rail, with their own channel. Tracks and neighbours keep 1.2 um from a capacitor's bottom plate (capm.2b, capm.11).
+- The two MiM capacitors hang from the top VDDA rail beside the PMOS cascodes. Tracks and neighbours keep 1.2 um from a capacitor's bottom plate (capm.2b, capm.11).
 - The input pair is two rows, D A B B A D over D B A A B D, with dummy fingers whose every terminal is on VSSA. The CMFB pairs alternate and the other matched pairs are interdigitated.
 - Every NMOS, the native devices included, and the resistors sit in one deep n-well. Its p-well taps go to VSSA and its n-well ring to VDDA. A p+ substrate ring tied to VSSA surrounds the cell.
 
-LAYOUTSIZE
+The cell is 100.9 x 146.5 um (14,787 um2), under the 15,000 um2 stretch row. DRC is clean on both decks and LVS matches in the signoff run.
 
 ## Hand figures
 
 Operating point from `studies/operating_point.py tt` and `ss_cold` (output in `studies/operating_point.txt`).
 
-- Each input device carries 8.3 uA in four fingers at gm/ID 20.0, so gm1 is 166 uS at tt.
-- The folding sources sit at Vsd 0.275 V against Vdsat 0.131 V at tt, and at 0.190 V against 0.091 V at ss_cold.
-- The sinks sit at Vds 0.167 V against Vdsat 0.098 V at tt, and at 0.136 V against 0.073 V at ss_cold. This is now the tightest headroom in the cell.
-- The core carries 2.08 uA in each branch at tt and 1.55 uA at ss_cold.
+- Each input device carries 9.4 uA in four fingers at gm/ID 19.6, so gm1 is 184 uS at tt.
+- The folding sources sit at Vsd 0.247 V against Vdsat 0.151 V at tt, and at 0.168 V against 0.103 V at ss_cold. The cascode gate bias `bpc` is set between this headroom and that of the PMOS cascodes at ff, 85 °C, 1.08 V, where the gain is lowest.
+- The sinks sit at Vds 0.167 V against Vdsat 0.099 V at tt, and at 0.136 V against 0.074 V at ss_cold.
+- The core carries 2.09 uA in each branch at tt and 1.54 uA at ss_cold.
 
 ## Benches
 
