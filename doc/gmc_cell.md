@@ -98,6 +98,23 @@ Every locked row with a bench and every project row holds on its worst sample. T
 
 On the schematic at tt without mismatch, gm1 is 184 uS and the UGF is 17.3 MHz with the compensation capacitors and 22.0 MHz without them. Each output therefore carries about 1.69 pF, of which 1.0 pF is the load, 0.36 pF the MiM capacitor through `nb` and 0.33 pF the devices. Extraction takes the worst tt sample from 16.5 to 14.8 MHz, about 0.2 pF of wiring more.
 
+## Crossings
+
+`studies/crossings.py --extracted` runs every bench on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Its output is `studies/crossings_extracted.txt`. Every crossing holds the design's own limits, which are tighter than the locked ones.
+
+| Figure | Worst of all crossings | Where | Design limit |
+|---|---|---|---|
+| dc_gain (dB) | 48.8 | ff, 1.08 V, 85 °C | at least 46 |
+| unity_gain_frequency (MHz) | 12.2 | ff, 85 °C, high R and C | at least 11 |
+| phase_margin (deg) | 69.7 | ff, -40 °C, high R and C | at least 55 |
+| CMFB loop gain at DC (dB) | 79.4 | ss, 85 °C, low R and C | at least 40 |
+| cmfb_phase_margin (deg) | 69.8 | ff, 1.08 V, 85 °C | at least 55 |
+| total_current (uA) | 53.8 | ss, 85 °C, low R and C | at most 54 |
+| cm_error (mV) | 8.5 | sf, 1.08 V, -40 °C | at most 15 |
+| start-up after 100 ns (us) | 5.0, settled in every sample | ff, 85 °C, high R and C | at most 20 |
+
+The current at ss, 85 °C with low R and C is the tightest case of the cell. It lies 0.2 uA inside the design's own limit and 6.2 uA inside the specification's 60 uA. The gain at ff, 1.08 V, 85 °C set the cascode gate bias (`xmpc`), which trades the headroom of the PMOS cascodes there against that of the folding sources at ss_cold.
+
 ## Planted faults
 
 | Fault | Patch | Row it must fail | Figure without and with the fault |
