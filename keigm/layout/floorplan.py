@@ -73,7 +73,7 @@ BANDS = (
     # cascode sinks, CMFB tails, NMOS bias and start-up; PMOS bias, start-up and CMFB loads
     ("n", [("xm7", "xm8"), ("xna", "xnb"), ("xta1", "xtb2", "xta2", "xtb1"), ("xmb1", "xmnp", "xms1", "xms3")],
      "p", [("xmp1", "xmp2"), ("xms2",), ("xla", "xlb")]),
-    # folding sources; cascodes, CMFB cascodes and their bias
+    # folding sources; cascodes, CMFB cascodes, cascode bias and the CMFB compensation
     ("p", [("xm3", "xm4")], "p", [("xm5", "xm6"), ("xka", "xkb"), ("xmpc", "xmpn"), ("xcca", "xccb")]),
 )
 CRITICAL = ("fp", "fn", "VOUTP", "VOUTN", "x")  # first choice of spine columns and track sides

@@ -132,7 +132,7 @@ Both faulty figures are from the faults check of the signoff run, on the extract
 
 `keigm layout build/gmc_cell` writes `gmc_cell.tcl` and runs Magic twice. The first run places every device from Magic's own generators in a scratch folder, and the terminal positions are read back from the cells Magic wrote. The second run places, routes and labels the cell and writes `gmc_cell.mag` and the GDS.
 
-- Five bands from the bottom hold the bias resistor, the sinks, the degeneration resistors and the CMFB sinks, then the input-pair quad with the CMFB pairs, the tail and the core's xmb2, then the NMOS cascodes, CMFB tails and NMOS bias under the PMOS bias and CMFB loads, then the folding sources under the PMOS cascodes, and last the capacitors. Each band is a row on its lower rail, a routing channel and a row hung from its upper rail.
+- Four bands from the bottom hold the bias resistor, the sinks, the degeneration resistors and the CMFB sinks, then the input-pair quad with the CMFB pairs, the tail and the core's xmb2, then the NMOS cascodes, CMFB tails and NMOS bias under the PMOS bias and CMFB loads, and last the folding sources under the PMOS cascodes, the cascode bias and the capacitors. Each band is a row on its lower rail, a routing channel and a row hung from its upper rail.
 - Drain and source stubs step a full stub pitch away from the gate contact, and a finger moves away from its neighbour where their stubs would meet, so any legal length builds (the planted fault draws xm5 at 0.35 um). A run of fingers that share a ring gets one row of ring contacts.
 - The two MiM capacitors hang from the top VDDA rail beside the PMOS cascodes. Tracks and neighbours keep 1.2 um from a capacitor's bottom plate (capm.2b, capm.11).
 - The input pair is two rows, D A B B A D over D B A A B D, with dummy fingers whose every terminal is on VSSA. The CMFB pairs alternate and the other matched pairs are interdigitated.
