@@ -5,7 +5,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, netlist
+from . import kit
 
 STEP = 1e-3  # volts of threshold shift per device
 FIGURES = ("total_ua", "cm_mv", "offset_mv")
@@ -55,6 +55,8 @@ def deck(netlist_text, corner, names, cell="gmc_cell"):
     out = [f"* mismatch budget of {cell} at {corner.name}", *corner.library_lines(), f".temp {corner.temp}",
            netlist_text, f"vdd vdda 0 {corner.vdd}", "vcm vcm 0 0.5",
            f"xdut outn outp outp outn outp outn vcm vdda 0 {cell}", "cl1 outp 0 1p", "cl2 outn 0 1p",
+           # the same start as the benches, away from the false solution with X at 0 V
+           ".nodeset v(outp)=0.5 v(outn)=0.5",
            ".control", "set num_threads=1", "op", "echo base $&i(vdd) $&v(outp) $&v(outn) $&v(vcm)"]
     for instance, _, _ in names:
         source = f"@v.xdut.vmm_{instance}[dc]"

@@ -7,14 +7,26 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "studies/crossings.toml"
-FIGURES = {  # bench, figure, worst is the least, limit
-    ("diff_loop", "dc_gain_db"): (True, 46), ("diff_loop", "ugf_mhz"): (True, 11), ("diff_loop", "pm_deg"): (True, 55),
-    ("cmfb_loop", "dc_gain_db"): (True, 40), ("cmfb_loop", "pm_deg"): (True, 55),
-    ("op", "total_ua"): (False, 54), ("op", "cm_error_mv"): (False, 15),
-    ("startup", "settled"): (True, 1), ("startup", "settle_us"): (False, 20),
-}
+SIGNOFF = ROOT / "signoff/gmc_cell.toml"
 NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
 RUNS = [("diff_loop", None), ("cmfb_loop", None), ("op", None), ("startup", "ramp=100n"), ("startup", "ramp=10u")]
+
+
+def limits(config=SIGNOFF):
+    """The tightest bound of each bench figure over the rows of the sign-off configuration and its include."""
+    data = tomllib.loads(config.read_text())
+    rows = list(data.get("spec", []))
+    if "include" in data:
+        rows += tomllib.loads((ROOT / data["include"]).read_text()).get("spec", [])
+    result = {}
+    for row in rows:
+        bench, _, figure = row["figure"].partition(".")
+        for key, least in (("min", True), ("max", False)):
+            if key in row:
+                old = result.get((bench, figure))
+                tighter = old is None or (row[key] > old[1] if least else row[key] < old[1])
+                result[bench, figure] = (least, row[key]) if tighter else old
+    return result
 
 
 def parse(output, bench, corner):
@@ -47,13 +59,14 @@ def run(bench, corner, at, schematic):
 
 def main():
     schematic = "--extracted" not in sys.argv[1:]
+    bounds = limits()
     corners = [corner["name"] for corner in tomllib.loads(CONFIG.read_text())["corner"] if corner["name"] != "tt"]
     print("| Crossing | Bench | Figure | Worst of 30 | Design limit | Held |")
     print("|---|---|---|---|---|---|")
     for corner in corners:
         for bench, at in RUNS:
             values = run(bench, corner, at, schematic)
-            for (name_bench, figure), (least, limit) in FIGURES.items():
+            for (name_bench, figure), (least, limit) in bounds.items():
                 if name_bench != bench:
                     continue
                 if figure not in values:

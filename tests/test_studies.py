@@ -51,3 +51,22 @@ def test_corner_short_of_samples_fails():
     broken = values([50.0] * 29, [30.0] * 30)
     with pytest.raises(SystemExit, match="29 samples"):
         worst_by_corner.table(broken)
+
+
+@pytest.mark.parametrize("order", [(40, 46), (46, 40)])
+def test_crossing_limit_is_the_tightest_row(order, tmp_path):
+    included = tmp_path / "limits.toml"
+    included.write_text(f'[[spec]]\nname = "a"\nfigure = "diff_loop.dc_gain_db"\nmin = {order[0]}\n'
+                        '[[spec]]\nname = "c"\nfigure = "op.total_ua"\nmax = 60\n')
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = "{included}"\n[[spec]]\nname = "b"\nfigure = "diff_loop.dc_gain_db"\n'
+                      f'min = {order[1]}\n[[spec]]\nname = "d"\nfigure = "op.total_ua"\nmax = 54\n')
+    bounds = crossings.limits(config)
+    assert bounds["diff_loop", "dc_gain_db"] == (True, 46)
+    assert bounds["op", "total_ua"] == (False, 54)
+
+
+def test_crossing_limits_of_the_project_hold_the_design_margins():
+    bounds = crossings.limits()
+    assert bounds["diff_loop", "ugf_mhz"] == (True, 11)
+    assert bounds["startup", "settled"] == (True, 1)
