@@ -27,13 +27,15 @@ class Device:
 
 
 # Native devices have bins only from 0.5 to 0.908 um, and the bin below 0.6 um
-# has another threshold, so the usable range is cut to 0.6 um.
+# has another threshold, so the usable range is cut to 0.6 um. The top bin ends at
+# 0.90799 um, so ngspice finds no model at 0.908 itself; 0.905 is the last length
+# on the 5 nm grid.
 DEVICES = {
     d.name: d
     for d in (
         Device("nfet_01v8_lvt", "nmos", 0.15, 20.0, 0.42, avt_mv_um=5.5),
         Device("pfet_01v8_lvt", "pmos", 0.35, 20.0, 0.42, avt_mv_um=10.9),
-        Device("nfet_03v3_nvt", "nmos", 0.6, 0.908, 0.42, avt_mv_um=8.05,
+        Device("nfet_03v3_nvt", "nmos", 0.6, 0.905, 0.42, avt_mv_um=8.05,
                note="bin below 0.6 um has vth0 -0.016 V against 0.071 V"),
         Device("res_high_po_0p35", "resistor", 0.5, 500.0, 0.35, 0.35),
         Device("res_xhigh_po_0p35", "resistor", 0.5, 500.0, 0.35, 0.35),

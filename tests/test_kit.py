@@ -27,14 +27,14 @@ def test_unknown_device_is_refused():
         kit.check_size("sky130_fd_pr__nfet_01v8_hvx", 1.0, 1.0)
 
 
-@pytest.mark.parametrize("l", [0.6, 0.9, 0.908])
+@pytest.mark.parametrize("l", [0.6, 0.9, 0.905])
 def test_native_inside_its_bins_is_accepted(l):
     assert kit.check_size("sky130_fd_pr__nfet_03v3_nvt", 4.0, l).name == "nfet_03v3_nvt"
 
 
-@pytest.mark.parametrize("l", [0.599, 0.909, 0.5])
+@pytest.mark.parametrize("l", [0.599, 0.908, 0.5])
 def test_native_just_past_its_bins_is_refused(l):
-    with pytest.raises(kit.KitError, match="outside 0.6 to 0.908"):
+    with pytest.raises(kit.KitError, match="outside 0.6 to 0.905"):
         kit.check_size("nfet_03v3_nvt", 4.0, l)
 
 

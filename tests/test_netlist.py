@@ -88,8 +88,8 @@ def test_native_just_inside_its_bin_is_accepted():
 
 def test_native_just_past_its_bin_is_refused():
     data = adopted()
-    data["device"]["m1"]["l"] = 0.909
-    with pytest.raises(netlist.SizesError, match="outside 0.6 to 0.908"):
+    data["device"]["m1"]["l"] = 0.908
+    with pytest.raises(netlist.SizesError, match="outside 0.6 to 0.905"):
         netlist.render(data)
 
 

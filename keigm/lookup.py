@@ -1,0 +1,190 @@
+import math
+import zipfile
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+from . import char, kit
+
+TABLES = Path("build/char")
+AXES = ("w", "l", "vsb", "vds", "vgs")
+KEYS = ("gm_id", "id_w", "vgs")
+LOGARITHMIC = ("id", "gm", "gds", "gmbs", "cgg")
+EDGE = 1e-9  # volts and um of rounding allowed at a table edge
+
+
+class TableError(ValueError):
+    pass
+
+
+class Table:
+    """One device at one corner: the quantities at a point of (L, Vsb, Vds) and one of gm/ID, ID/W or Vgs.
+
+    Voltages are magnitudes, so a PMOS query uses Vsg, Vsd and Vbs as positive numbers.
+    """
+
+    def __init__(self, data, source="table"):
+        self.source = source
+        try:
+            self.device = str(data["device"])
+            self.corner = str(data["corner"])
+            self.kit = str(data["kit"])
+            self.vdd = float(data["vdd"])
+            self.l_mode = str(data["l_mode"])
+            self.w_mode = str(data["w_mode"])
+            fmt = int(data["format"])
+            self.axes = {name: np.asarray(data[name], dtype=float) for name in AXES}
+            raw = {quantity: np.asarray(data[quantity], dtype=float) for quantity in char.STORED}
+        except KeyError as missing:
+            raise TableError(f"{source}: table lacks {missing}") from None
+        except (TypeError, ValueError) as error:
+            raise TableError(f"{source}: garbled table ({error})") from None
+        if fmt != char.FORMAT:
+            raise TableError(f"{source}: table format {fmt}, this keigm reads {char.FORMAT}")
+        try:
+            kit.check_kit(self.kit)
+            char.short_name(self.device)
+        except (kit.KitError, char.CharError) as error:
+            raise TableError(f"{source}: {error}") from None
+        shape = tuple(len(self.axes[name]) for name in AXES)
+        for name in AXES:
+            values = self.axes[name]
+            if values.ndim != 1 or len(values) < 1 or np.any(np.diff(values) <= 0) or not np.all(np.isfinite(values)):
+                raise TableError(f"{source}: axis {name} is not a rising list of numbers")
+        for quantity, values in raw.items():
+            if values.shape != shape:
+                raise TableError(f"{source}: {quantity} has shape {values.shape}, the axes give {shape}")
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{source}: {quantity} holds values that are not numbers")
+        if len(self.axes["vgs"]) < 3 or len(self.axes["vds"]) < 2:
+            raise TableError(f"{source}: too few Vgs or Vds points to interpolate")
+        self.raw = raw
+        grid = (np.log(self.axes["w"]), np.log(self.axes["l"]), self.axes["vsb"], self.axes["vds"])
+        # quantities that span decades are interpolated as logarithms
+        stacked = np.stack([np.log(np.maximum(raw[quantity], 1e-300)) if quantity in LOGARITHMIC else raw[quantity]
+                            for quantity in char.STORED], axis=-1)
+        self._curves = _grid_interpolator(grid, stacked)
+
+    # GRID
+
+    def _check(self, name, value):
+        values = self.axes[name]
+        if not (values[0] - EDGE <= value <= values[-1] + EDGE):
+            raise TableError(f"{self.device} at {self.corner}: {name} = {value:g} is outside the table "
+                              f"({values[0]:g} to {values[-1]:g})")
+        return min(max(value, values[0]), values[-1])
+
+    def _size(self, name, value, mode):
+        value = self._check(name, value)
+        if mode == "list" and not np.any(np.isclose(self.axes[name], value, rtol=0, atol=1e-6)):
+            listed = ", ".join(f"{item:g}" for item in self.axes[name])
+            raise TableError(f"{self.device} at {self.corner}: this table holds only {name.upper()} = {listed} um, "
+                             f"not {value:g}")
+        return value
+
+    def curves(self, w, l, vds, vsb=0.0):
+        """Every derived quantity along the Vgs axis at (finger W, L, Vds, Vsb)."""
+        w = self._size("w", w, self.w_mode)
+        l = self._size("l", l, self.l_mode)
+        vds = self._check("vds", vds)
+        vsb = self._check("vsb", vsb)
+        values = self._curves((math.log(w), math.log(l), vsb, vds))
+        base = {quantity: np.exp(values[:, k]) if quantity in LOGARITHMIC else values[:, k]
+                for k, quantity in enumerate(char.STORED)}
+        return derive(base, self.axes["vgs"], w)
+
+    def at(self, w, l, vds, vsb=0.0, **key):
+        """Quantities at one point of a finger of width w; the key is exactly one of gm_id, id_w or vgs."""
+        if len(key) != 1 or next(iter(key)) not in KEYS:
+            raise TableError(f"give exactly one of {', '.join(KEYS)}, not {', '.join(key) or 'none'}")
+        (name, target), = key.items()
+        curves = self.curves(w, l, vds, vsb)
+        vgs_axis = curves["vgs"]
+        where = f"{self.device} at {self.corner}, W = {w:g} um, L = {l:g} um, Vds = {vds:g} V, Vsb = {vsb:g} V"
+        if name == "vgs":
+            vgs = self._check("vgs", target)
+        elif name == "id_w":
+            current = curves["id_w"]
+            rising = np.maximum.accumulate(current)
+            if not current[0] <= target <= current[-1] or target <= 0:
+                raise TableError(f"{where}: ID/W = {target:g} A/um is outside the table "
+                                  f"({current[0]:.3g} to {current[-1]:.3g})")
+            vgs = float(np.interp(math.log(target), np.log(np.maximum(rising, 1e-300)), vgs_axis))
+        else:
+            gm_id = curves["gm_id"]
+            # the branch from the weak-inversion peak towards strong inversion is monotonic
+            peak = int(np.argmax(gm_id))
+            branch = np.minimum.accumulate(gm_id[peak:])
+            low, high = branch[-1], branch[0]
+            if not low <= target <= high:
+                raise TableError(f"{where}: gm/ID = {target:g} /V is outside the table ({low:.3g} to {high:.3g})")
+            vgs = float(np.interp(-target, -branch, vgs_axis[peak:]))
+        point = {quantity: float(np.interp(vgs, vgs_axis, values)) for quantity, values in curves.items()}
+        point.update(vgs=vgs, w=w, l=l, vds=vds, vsb=vsb)
+        return point
+
+
+def _grid_interpolator(grid, stacked):
+    # drop axes of one point, which RegularGridInterpolator cannot span
+    single = [k for k, axis in enumerate(grid) if len(axis) == 1]
+    if not single:
+        return RegularGridInterpolator(grid, stacked, method="linear", bounds_error=True)
+    kept = [axis for k, axis in enumerate(grid) if k not in single]
+    values = np.take(stacked, 0, axis=single[-1])
+    for k in reversed(single[:-1]):
+        values = np.take(values, 0, axis=k)
+    if not kept:
+        return lambda point: values
+    inner = RegularGridInterpolator(tuple(kept), values, method="linear", bounds_error=True)
+    return lambda point: inner(tuple(point[k] for k in range(len(grid)) if k not in single))
+
+
+def derive(base, vgs, width):
+    current = np.maximum(base["id"], 1e-30)
+    gm = base["gm"]
+    return {
+        "vgs": vgs,
+        "id_w": current / width,
+        "gm_id": gm / current,
+        "gm_gds": gm / np.maximum(base["gds"], 1e-30),
+        "gds_w": base["gds"] / width,
+        "gmb_gm": base["gmbs"] / np.maximum(gm, 1e-30),
+        "ft": gm / (2 * math.pi * np.maximum(base["cgg"], 1e-30)),
+        "cgg_w": base["cgg"] / width,
+        "vth": base["vth"],
+        "vdsat": base["vdsat"],
+    }
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no table; run keigm char first")
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            return Table({key: data[key] for key in data.files}, source=str(path))
+    except (zipfile.BadZipFile, OSError, ValueError, EOFError) as error:
+        raise TableError(f"{path}: unreadable table ({error})") from None
+
+
+@lru_cache(maxsize=64)
+def _cached(path, stamp):
+    return read(path)
+
+
+def load(device, corner, root=TABLES, kit_name="sky130"):
+    """The table of one device at one corner, as keigm char wrote it."""
+    try:
+        kit.check_kit(kit_name)
+        name = char.short_name(device)
+    except (kit.KitError, char.CharError) as error:
+        raise TableError(str(error)) from None
+    path = Path(root) / name / f"{corner}.npz"
+    if not path.is_file():
+        raise TableError(f"{path}: no table for {name} at {corner}; run keigm char first")
+    table = _cached(str(path.resolve()), path.stat().st_mtime_ns)
+    if table.device != name or table.corner != corner:
+        raise TableError(f"{path} holds {table.device} at {table.corner}, not {name} at {corner}")
+    return table
