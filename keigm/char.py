@@ -12,7 +12,7 @@ from . import kit, spice
 FORMAT = 2
 VGS_STEP = 0.01
 VDS_STEP = 0.05
-VSB = (0.0, 0.15, 0.3, 0.45, 0.6)
+VSB = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75)
 L_RATIO = 1.25  # largest step between neighbouring lengths of a range
 # Finger widths of a range: the kit's width bins start at 0.42, 0.55, 0.7, 1, 3, 5 and
 # 7 um, and above 7 um ID/W and gds/ID stay within 1 %, while below it gds/ID of a
@@ -206,6 +206,7 @@ def parse(run, device, l_values, w_values, vgs, vds):
         raise CharError(f"{run.deck}: {raw.data.shape[0]} sweep points, expected {points}")
     shape = (len(w_values), len(l_values), len(VSB), len(vds), len(vgs))
     arrays = {quantity: np.empty(shape, dtype=np.float32) for quantity in STORED}
+    arrays["cov"] = np.empty(shape[:3], dtype=np.float32)
     overlap = {}
     for line in run.log.splitlines():
         words = line.split()
@@ -230,6 +231,7 @@ def parse(run, device, l_values, w_values, vgs, vds):
             if quantity == "cgg":
                 values = values + overlap[k]
             arrays[quantity][iw, il, ib] = values
+        arrays["cov"][iw, il, ib] = overlap[k]
     return arrays
 
 
@@ -435,14 +437,14 @@ def characterise(devices, corner_names, l_specs, w_specs, vdd=1.2, out_dir="buil
         pieces = sorted(parts.get(group, []))
         if len(pieces) != count:
             raise CharError(f"{group[0]} at {group[1]}: {len(pieces)} of {count} width sessions came back")
-        arrays = {quantity: [] for quantity in STORED}
+        arrays = {quantity: [] for quantity in (*STORED, "cov")}
         for _, part in pieces:
             with np.load(part) as loaded:
                 vgs, vds = loaded["vgs"], loaded["vds"]
-                for quantity in STORED:
+                for quantity in arrays:
                     arrays[quantity].append(loaded[quantity])
             part.unlink()
-        merged = {quantity: np.concatenate(arrays[quantity], axis=0) for quantity in STORED}
+        merged = {quantity: np.concatenate(values, axis=0) for quantity, values in arrays.items()}
         data = table(group[0], corner, l_values, l_mode, w_values, w_mode, vgs, vds, vdd, merged)
         written.append(write(data, out_dir))
         if plots:

@@ -37,6 +37,7 @@ class Table:
             fmt = int(data["format"])
             self.axes = {name: np.asarray(data[name], dtype=float) for name in AXES}
             raw = {quantity: np.asarray(data[quantity], dtype=float) for quantity in char.STORED}
+            overlap = np.asarray(data["cov"], dtype=float)
         except KeyError as missing:
             raise TableError(f"{source}: table lacks {missing}") from None
         except (TypeError, ValueError) as error:
@@ -58,6 +59,8 @@ class Table:
                 raise TableError(f"{source}: {quantity} has shape {values.shape}, the axes give {shape}")
             if not np.all(np.isfinite(values)):
                 raise TableError(f"{source}: {quantity} holds values that are not numbers")
+        if overlap.shape != shape[:3] or not np.all(np.isfinite(overlap)):
+            raise TableError(f"{source}: the overlap capacitance has shape {overlap.shape}, the axes give {shape[:3]}")
         if len(self.axes["vgs"]) < 3 or len(self.axes["vds"]) < 2:
             raise TableError(f"{source}: too few Vgs or Vds points to interpolate")
         self.raw = raw
@@ -66,6 +69,7 @@ class Table:
         stacked = np.stack([np.log(np.maximum(raw[quantity], 1e-300)) if quantity in LOGARITHMIC else raw[quantity]
                             for quantity in char.STORED], axis=-1)
         self._curves = _grid_interpolator(grid, stacked)
+        self._overlap = _grid_interpolator(grid[:3], overlap)
 
     # GRID
 
@@ -93,7 +97,9 @@ class Table:
         values = self._curves((math.log(w), math.log(l), vsb, vds))
         base = {quantity: np.exp(values[:, k]) if quantity in LOGARITHMIC else values[:, k]
                 for k, quantity in enumerate(char.STORED)}
-        return derive(base, self.axes["vgs"], w)
+        curves = derive(base, self.axes["vgs"], w)
+        curves["cov_w"] = np.full_like(curves["vgs"], float(self._overlap((math.log(w), math.log(l), vsb))) / w)
+        return curves
 
     def at(self, w, l, vds, vsb=0.0, **key):
         """Quantities at one point of a finger of width w; the key is exactly one of gm_id, id_w or vgs."""
@@ -188,3 +194,58 @@ def load(device, corner, root=TABLES, kit_name="sky130"):
     if table.device != name or table.corner != corner:
         raise TableError(f"{path} holds {table.device} at {table.corner}, not {name} at {corner}")
     return table
+
+
+class Passives:
+    """Resistance and MiM capacitance at one corner, from the two-point fits of keigm char."""
+
+    def __init__(self, data, source="passives"):
+        self.source = source
+        try:
+            if int(data["format"]) != char.FORMAT:
+                raise TableError(f"{source}: format {data['format']}, this keigm reads {char.FORMAT}")
+            kit.check_kit(str(data["kit"]))
+            self.corner = str(data["corner"])
+            self.resistors = {name: {key: float(value) for key, value in data[name].items()}
+                              for name in char.RESISTORS}
+            self.capacitor = {key: float(value) for key, value in data[char.CAPACITOR].items()}
+        except KeyError as missing:
+            raise TableError(f"{source}: lacks {missing}") from None
+        except kit.KitError as error:
+            raise TableError(f"{source}: {error}") from None
+        except (TypeError, ValueError, AttributeError) as error:
+            raise TableError(f"{source}: garbled ({error})") from None
+
+    def resistance(self, model, w, l):
+        name = model[len(kit.PREFIX):] if model.startswith(kit.PREFIX) else model
+        if name not in self.resistors:
+            raise TableError(f"{self.source}: no resistor {model}")
+        fit = self.resistors[name]
+        if abs(w - fit["w"]) > 1e-6:
+            raise TableError(f"{self.source}: {name} is measured at W = {fit['w']:g} um only, not {w:g}")
+        if not fit["l_min"] <= l <= fit["l_max"]:
+            raise TableError(f"{self.source}: {name} L = {l:g} um is outside {fit['l_min']:g} to {fit['l_max']:g} um")
+        return fit["ohm_fixed"] + fit["ohm_per_um"] * l
+
+    def capacitance(self, w, l):
+        fit = self.capacitor
+        for side in (w, l):
+            if not fit["side_min"] <= side <= fit["side_max"]:
+                raise TableError(f"{self.source}: MiM side {side:g} um is outside {fit['side_min']:g} to "
+                                 f"{fit['side_max']:g} um")
+        return fit["f_per_um2"] * w * l + fit["f_per_um"] * 2 * (w + l)
+
+
+def load_passives(corner, root=TABLES):
+    import tomllib
+    path = Path(root) / char.PASSIVES / f"{corner}.toml"
+    if not path.is_file():
+        raise TableError(f"{path}: no passives at {corner}; run keigm char --device passives first")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path}: not valid TOML ({error})") from None
+    passives = Passives(data, source=str(path))
+    if passives.corner != corner:
+        raise TableError(f"{path} holds the passives of {passives.corner}, not {corner}")
+    return passives
