@@ -1,7 +1,9 @@
 PYTHON ?= .venv/bin/python
 BUILD = build/gmc_cell
+DEVICES = nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,passives
+SIZING_CORNERS = tt,ss_cold,ff_hot
 
-.PHONY: all setup netlist layout signoff test ci clean
+.PHONY: all setup netlist layout char char-ci hand signoff test ci clean
 
 all: netlist layout
 
@@ -17,6 +19,17 @@ netlist: setup
 
 layout: netlist
 	$(PYTHON) -m keigm layout $(BUILD)
+
+# every device on its full grid at every locked corner
+char: setup
+	$(PYTHON) -m keigm char --device $(DEVICES) --vdd 1.2
+
+# the sizing corners and the adopted lengths and finger widths only, one session per device and corner
+char-ci: netlist
+	$(PYTHON) -m keigm char --device $(DEVICES) --from-netlist $(BUILD)/gmc_cell.spice --corners $(SIZING_CORNERS) --vdd 1.2
+
+hand: char-ci
+	$(PYTHON) -m keigm hand $(BUILD) --corners $(SIZING_CORNERS)
 
 signoff: all
 	signoff run signoff/gmc_cell.toml

@@ -5,7 +5,6 @@ from pathlib import Path
 from . import kit, netlist
 
 NOT_BUILT = {
-    "char": "device characterisation is not built yet (signoff/pending: keigm:char)",
     "size": "the sizer is not built yet (signoff/pending: keigm:size)",
     "verify": "verify is not built yet (signoff/pending: keigm:verify)",
     "views": "the views are not built yet (signoff/pending: keigm:views)",
@@ -27,6 +26,48 @@ def _layout(arguments):
         print(f"  {kind}: {path}")
 
 
+def _char(arguments):
+    from . import char
+    devices = []
+    for item in arguments.device:
+        devices += [name.strip() for name in item.split(",") if name.strip()]
+    l_specs, w_specs = {}, {}
+    for device in devices:
+        if device == char.PASSIVES:
+            continue
+        name = char.short_name(device)
+        if arguments.from_netlist:
+            if arguments.L or arguments.W:
+                raise char.CharError("--from-netlist takes the lengths and widths from the netlist; drop --L and --W")
+            l_specs[name], w_specs[name] = char.sizes_in_netlist(arguments.from_netlist, name)
+        else:
+            l_specs[name] = arguments.L or char.DEFAULT_L[name]
+            w_specs[name] = arguments.W or char.DEFAULT_W[name]
+    corners = [name.strip() for name in arguments.corners.split(",") if name.strip()] if arguments.corners else None
+    written = char.characterise(devices, corners, l_specs, w_specs, vdd=arguments.vdd, out_dir=arguments.out,
+                                workers=arguments.workers, plots=not arguments.no_plots)
+    for path in written:
+        print(f"wrote {path}")
+
+
+def _hand(arguments):
+    from . import handmodel
+    corners = kit.corners()
+    names = [name.strip() for name in arguments.corners.split(",") if name.strip()]
+    path = Path(arguments.build_dir) / "gmc_cell.spice"
+    if not path.is_file():
+        raise netlist.SizesError(f"{path} is missing; run make netlist first")
+    text = path.read_text()
+    missed = 0
+    for name in names:
+        if name not in corners:
+            raise kit.KitError(f"corner '{name}' is not a locked corner ({', '.join(corners)})")
+        result = handmodel.folded_cascode(handmodel.Tables(corners[name], arguments.tables), text)
+        print(handmodel.report(result))
+        missed += len(result.violations())
+    return 1 if missed and arguments.check else 0
+
+
 def _not_built(arguments):
     print(f"keigm {arguments.command}: {NOT_BUILT[arguments.command]}", file=sys.stderr)
     return 3
@@ -45,6 +86,26 @@ def main(argv=None):
     command.add_argument("build_dir", nargs="?", default="build/gmc_cell")
     command.set_defaults(run=_layout)
 
+    command = commands.add_parser("char", help="sweep devices in ngspice and write gm/ID tables per locked corner")
+    command.add_argument("--device", action="append", required=True,
+                         help="kit device name, repeatable or comma-separated; 'passives' fits the resistors and MiM")
+    command.add_argument("--L", help="lengths in um: A:B for a geometric grid, or a,b,c")
+    command.add_argument("--W", help="finger widths in um: A:B for the kit's bin grid inside it, or a,b,c")
+    command.add_argument("--from-netlist", help="take the lengths and finger widths of each device from this netlist")
+    command.add_argument("--vdd", type=float, default=1.2, help="sweep Vgs and Vds up to this supply (V)")
+    command.add_argument("--corners", help="comma-separated locked corners; default every locked corner")
+    command.add_argument("--out", default="build/char")
+    command.add_argument("--workers", type=int, help="parallel ngspice runs; default one per core")
+    command.add_argument("--no-plots", action="store_true")
+    command.set_defaults(run=_char)
+
+    command = commands.add_parser("hand", help="hand model of a built gmc_cell from the char tables")
+    command.add_argument("build_dir", nargs="?", default="build/gmc_cell")
+    command.add_argument("--corners", default="tt,ss_cold,ff_hot")
+    command.add_argument("--tables", default="build/char")
+    command.add_argument("--check", action="store_true", help="exit 1 when a headroom constraint is missed")
+    command.set_defaults(run=_hand)
+
     for name in NOT_BUILT:
         command = commands.add_parser(name, help=f"not built yet: {NOT_BUILT[name]}")
         command.add_argument("rest", nargs=argparse.REMAINDER)
@@ -52,9 +113,14 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     from .layout.geometry import LayoutError
+    from .char import CharError
+    from .handmodel import HandModelError
+    from .lookup import TableError
+    from .spice import SpiceError
     try:
         return arguments.run(arguments) or 0
-    except (kit.KitError, netlist.SizesError, LayoutError) as error:
+    except (kit.KitError, netlist.SizesError, LayoutError, CharError, HandModelError, TableError,
+            SpiceError) as error:
         print(f"keigm {arguments.command}: {error}", file=sys.stderr)
         return 2
 
