@@ -133,18 +133,13 @@ class Table:
 
 
 def _grid_interpolator(grid, stacked):
-    # drop axes of one point, which RegularGridInterpolator cannot span
-    single = [k for k, axis in enumerate(grid) if len(axis) == 1]
-    if not single:
-        return RegularGridInterpolator(grid, stacked, method="linear", bounds_error=True)
-    kept = [axis for k, axis in enumerate(grid) if k not in single]
-    values = np.take(stacked, 0, axis=single[-1])
-    for k in reversed(single[:-1]):
-        values = np.take(values, 0, axis=k)
+    """Linear interpolation over the axes of more than one point; an axis of one point is taken as is."""
+    kept = [k for k, axis in enumerate(grid) if len(axis) > 1]
+    values = stacked[tuple(slice(None) if len(axis) > 1 else 0 for axis in grid)]
     if not kept:
         return lambda point: values
-    inner = RegularGridInterpolator(tuple(kept), values, method="linear", bounds_error=True)
-    return lambda point: inner(tuple(point[k] for k in range(len(grid)) if k not in single))
+    inner = RegularGridInterpolator(tuple(grid[k] for k in kept), values, method="linear", bounds_error=True)
+    return lambda point: inner(np.array([[point[k] for k in kept]]))[0]
 
 
 def derive(base, vgs, width):

@@ -1,15 +1,13 @@
 import math
 import re
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import kit, spice
 
 STEP = 1e-3  # volts of threshold shift per device
 FIGURES = ("total_ua", "cm_mv", "offset_mv")
-NGSPICE_TIMEOUT = 600  # seconds
 
 
 class MismatchError(RuntimeError):
@@ -57,7 +55,7 @@ def deck(netlist_text, corner, names, cell="gmc_cell"):
            f"xdut outn outp outp outn outp outn vcm vdda 0 {cell}", "cl1 outp 0 1p", "cl2 outn 0 1p",
            # the same start as the benches, away from the false solution with X at 0 V
            ".nodeset v(outp)=0.5 v(outn)=0.5",
-           ".control", "set num_threads=1", "op", "echo base $&i(vdd) $&v(outp) $&v(outn) $&v(vcm)"]
+           ".control", "op", "echo base $&i(vdd) $&v(outp) $&v(outn) $&v(vcm)"]
     for instance, _, _ in names:
         source = f"@v.xdut.vmm_{instance}[dc]"
         out += [f"alter {source} = {STEP}", "op",
@@ -124,19 +122,11 @@ def run(netlist_path, corner):
         raise MismatchError(f"netlist {path} is missing")
     text, names = with_gate_sources(path.read_text())
     with tempfile.TemporaryDirectory() as folder:
-        deck_path = Path(folder) / "budget.sp"
-        deck_path.write_text(deck(text, corner, names))
         try:
-            result = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True,
-                                    timeout=NGSPICE_TIMEOUT, cwd=folder)
-        except FileNotFoundError:
-            raise MismatchError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise MismatchError(f"ngspice did not finish the budget within {NGSPICE_TIMEOUT} s") from None
-    errors = [line for line in result.stdout.splitlines() if re.match(r"\s*error\b", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise MismatchError(f"ngspice failed on {path.name}: {(errors or [result.stderr.strip()[-300:]])[0]}")
-    base, steps = parse(result.stdout, names)
+            result = spice.run(deck(text, corner, names), Path(folder), "budget.sp")
+        except spice.SpiceError as error:
+            raise MismatchError(f"ngspice failed on {path.name}: {error}") from None
+    base, steps = parse(result.log, names)
     return base, terms(base, steps, names)
 
 

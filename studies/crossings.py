@@ -48,7 +48,7 @@ def run(bench, corner, at, schematic):
         command.append("--schematic")
     if at:
         command += ["--at", at]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         sys.exit(f"signoff sim {bench} at {corner} failed:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
     try:

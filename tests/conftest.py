@@ -15,7 +15,7 @@ def adopted_netlist(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def tt_tables(tmp_path_factory, adopted_netlist):
-    """keigm char at tt on the adopted lengths and finger widths, which also cover tests/cases/two_stage_ota.sp."""
+    """keigm char at tt on the adopted lengths and finger widths, which also cover tests/cases/two_stage_ota.spice."""
     out = tmp_path_factory.mktemp("char")
     l_specs, w_specs = {}, {}
     for device in DEVICES:

@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -9,7 +8,6 @@ import pytest
 ROOT = Path(__file__).parent.parent
 MACRO = ROOT / "tests/cases/gmc_macro.sp"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
 def run_bench(name, tmp_path):
@@ -17,7 +15,7 @@ def run_bench(name, tmp_path):
     deck.insert(1, f".include {MACRO}")
     path = tmp_path / f"{name}.sp"
     path.write_text("\n".join(deck))
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr
     assert not re.search(r"^\s*error\b", done.stdout, re.M | re.I), done.stdout
     return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M)}

@@ -21,6 +21,33 @@ def test_layout_command_refuses_a_folder_without_netlist(tmp_path, capsys):
 
 
 def test_commands_not_built_exit_non_zero(capsys):
-    for name in ("char", "size", "verify", "views"):
+    for name in ("size", "verify", "views"):
         assert cli.main([name]) == 3
         assert "signoff/pending" in capsys.readouterr().err
+
+
+def test_char_refuses_a_corner_outside_the_lock(tmp_path, capsys):
+    assert cli.main(["char", "--device", "nfet_01v8_lvt", "--L", "1", "--W", "4", "--corners", "tt,nokit_corner",
+                     "--out", str(tmp_path)]) == 2
+    assert "not a locked corner" in capsys.readouterr().err
+
+
+def test_char_refuses_an_unknown_device(tmp_path, capsys):
+    assert cli.main(["char", "--device", "nokit_fet", "--out", str(tmp_path)]) == 2
+    assert "not in the sky130 catalogue" in capsys.readouterr().err
+
+
+def test_char_refuses_lengths_outside_the_bins(tmp_path, capsys):
+    assert cli.main(["char", "--device", "nfet_03v3_nvt", "--L", "0.6:0.908", "--out", str(tmp_path)]) == 2
+    assert "outside 0.6 to 0.905" in capsys.readouterr().err
+
+
+def test_char_from_netlist_refuses_explicit_lengths(tmp_path, capsys):
+    assert cli.main(["char", "--device", "nfet_01v8_lvt", "--from-netlist", str(tmp_path / "x.spice"),
+                     "--L", "1", "--out", str(tmp_path)]) == 2
+    assert "drop --L" in capsys.readouterr().err
+
+
+def test_hand_needs_a_built_netlist(tmp_path, capsys):
+    assert cli.main(["hand", str(tmp_path)]) == 2
+    assert "make netlist" in capsys.readouterr().err

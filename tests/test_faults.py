@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -19,9 +18,8 @@ def test_patch_says_it_is_a_test_bug(path):
 
 # A patch that no longer applies to the sources would plant nothing, and signoff would
 # report the fault's build as failed rather than the fault as missed.
-@pytest.mark.skipif(shutil.which("patch") is None, reason="patch is not on PATH")
 @pytest.mark.parametrize("path", PATCHES, ids=lambda path: path.stem)
 def test_patch_applies_to_the_sources(path):
     done = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", str(path)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr

@@ -1,12 +1,9 @@
 import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from keigm import kit, mismatch
+from keigm import kit, mismatch, spice
 
 CASES = Path(__file__).parent / "cases"
 NAMES = [("xma", "sky130_fd_pr__nfet_01v8_lvt", ["w=4", "l=2"]),
@@ -95,19 +92,16 @@ def test_missing_netlist_fails(tmp_path):
         mismatch.run(tmp_path / "none.spice", kit.corners()["tt"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_mirror_slope_is_its_gm(tmp_path):
     # A gate raised by 1 mV must add gm x 1 mV to the supply current, with gm read from a plain
     # operating point of the same cell; a factor of 2 or a wrong sign fails.
     corner = kit.corners()["tt"]
     base, terms = mismatch.run(CASES / "mirror_cell.spice", corner)
-    deck = tmp_path / "gm.sp"
-    deck.write_text("\n".join(["* gm of the mirror output", *corner.library_lines(), f".temp {corner.temp}",
-                               f".include {CASES / 'mirror_cell.spice'}", f"vdd vdda 0 {corner.vdd}", "vcm vcm 0 0.5",
-                               "xdut outn outp outp outn outp outn vcm vdda 0 gmc_cell",
-                               ".control", "op", "print @m.xdut.xmb.msky130_fd_pr__nfet_01v8_lvt[gm]", ".endc", ".end"]))
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
-    gm = float(re.search(r"\[gm\] = (\S+)", done.stdout).group(1))
+    deck = "\n".join(["* gm of the mirror output", *corner.library_lines(), f".temp {corner.temp}",
+                      f".include {CASES / 'mirror_cell.spice'}", f"vdd vdda 0 {corner.vdd}", "vcm vcm 0 0.5",
+                      "xdut outn outp outp outn outp outn vcm vdda 0 gmc_cell",
+                      ".control", "op", "echo gm = $&@m.xdut.xmb.msky130_fd_pr__nfet_01v8_lvt[gm]", ".endc", ".end"])
+    gm = spice.run(deck + "\n", tmp_path).figures(["gm"])["gm"]
     slope = {term.instance: term.slopes["total_ua"] for term in terms}
     assert slope["xmb"] == pytest.approx(gm * 1e3, rel=0.05)
     assert abs(slope["xma"]) > 0

@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,7 +9,6 @@ ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests/cases"
 RAMP = 10e-6
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
 def run_startup(case, tmp_path, **params):
@@ -18,7 +16,7 @@ def run_startup(case, tmp_path, **params):
     deck[1:1] = [f".include {CASES / case}"] + [f".param {name}={value}" for name, value in params.items()]
     path = tmp_path / "startup.sp"
     path.write_text("\n".join(deck))
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
     values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M)}
     return done, values
 

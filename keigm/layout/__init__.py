@@ -6,8 +6,6 @@ from .. import kit
 from . import devices, floorplan, tcl
 from .geometry import LayoutError, read_mag
 
-MAGIC_TIMEOUT = 900  # seconds
-
 __all__ = ["LayoutError", "build", "run_magic"]
 
 
@@ -25,11 +23,7 @@ def run_magic(script):
         raise LayoutError("magic is not on PATH")
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
     # stdin closed, so a Tcl error ends Magic instead of leaving it waiting for input
-    try:
-        result = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                timeout=MAGIC_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise LayoutError(f"magic did not finish {script.name} within {MAGIC_TIMEOUT} s") from None
+    result = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = script.with_suffix(".log")
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
