@@ -28,7 +28,7 @@ char: setup
 char-ci: netlist
 	$(PYTHON) -m keigm char --device $(DEVICES) --from-netlist $(BUILD)/gmc_cell.spice --corners $(SIZING_CORNERS) --vdd 1.2
 
-hand: char-ci
+hand: netlist
 	$(PYTHON) -m keigm hand $(BUILD) --corners $(SIZING_CORNERS)
 
 signoff: all

@@ -1,5 +1,6 @@
 import math
 import zipfile
+import zlib
 from functools import lru_cache
 from pathlib import Path
 
@@ -88,26 +89,29 @@ class Table:
                              f"not {value:g}")
         return value
 
-    def curves(self, w, l, vds, vsb=0.0):
-        """Every derived quantity along the Vgs axis at (finger W, L, Vds, Vsb)."""
+    def _base(self, w, l, vds, vsb):
         w = self._size("w", w, self.w_mode)
         l = self._size("l", l, self.l_mode)
         vds = self._check("vds", vds)
         vsb = self._check("vsb", vsb)
         values = self._curves((math.log(w), math.log(l), vsb, vds))
-        base = {quantity: np.exp(values[:, k]) if quantity in LOGARITHMIC else values[:, k]
-                for k, quantity in enumerate(char.STORED)}
-        curves = derive(base, self.axes["vgs"], w)
-        curves["cov_w"] = np.full_like(curves["vgs"], float(self._overlap((math.log(w), math.log(l), vsb))) / w)
-        return curves
+        base = {quantity: values[:, k] for k, quantity in enumerate(char.STORED)}
+        overlap = float(self._overlap((math.log(w), math.log(l), vsb)))
+        return base, overlap
+
+    def curves(self, w, l, vds, vsb=0.0):
+        """Every derived quantity along the Vgs axis at (finger W, L, Vds, Vsb)."""
+        base, overlap = self._base(w, l, vds, vsb)
+        return derive(_linear(base), self.axes["vgs"], w, overlap)
 
     def at(self, w, l, vds, vsb=0.0, **key):
         """Quantities at one point of a finger of width w; the key is exactly one of gm_id, id_w or vgs."""
         if len(key) != 1 or next(iter(key)) not in KEYS:
             raise TableError(f"give exactly one of {', '.join(KEYS)}, not {', '.join(key) or 'none'}")
         (name, target), = key.items()
-        curves = self.curves(w, l, vds, vsb)
-        vgs_axis = curves["vgs"]
+        base, overlap = self._base(w, l, vds, vsb)
+        curves = derive(_linear(base), self.axes["vgs"], w, overlap)
+        vgs_axis = self.axes["vgs"]
         where = f"{self.device} at {self.corner}, W = {w:g} um, L = {l:g} um, Vds = {vds:g} V, Vsb = {vsb:g} V"
         if name == "vgs":
             vgs = self._check("vgs", target)
@@ -116,7 +120,7 @@ class Table:
             rising = np.maximum.accumulate(current)
             if not current[0] <= target <= current[-1] or target <= 0:
                 raise TableError(f"{where}: ID/W = {target:g} A/um is outside the table "
-                                  f"({current[0]:.3g} to {current[-1]:.3g})")
+                                 f"({current[0]:.3g} to {current[-1]:.3g})")
             vgs = float(np.interp(math.log(target), np.log(np.maximum(rising, 1e-300)), vgs_axis))
         else:
             gm_id = curves["gm_id"]
@@ -127,9 +131,29 @@ class Table:
             if not low <= target <= high:
                 raise TableError(f"{where}: gm/ID = {target:g} /V is outside the table ({low:.3g} to {high:.3g})")
             vgs = float(np.interp(-target, -branch, vgs_axis[peak:]))
-        point = {quantity: float(np.interp(vgs, vgs_axis, values)) for quantity, values in curves.items()}
-        point.update(vgs=vgs, w=w, l=l, vds=vds, vsb=vsb)
+            # gm and ID are interpolated apart, so their ratio is refined inside the grid step
+            step = min(max(int(np.searchsorted(vgs_axis, vgs)) - 1, peak), len(vgs_axis) - 2)
+            low, high = vgs_axis[step], vgs_axis[step + 1]
+            for _ in range(40):
+                middle = 0.5 * (low + high)
+                if _point(base, vgs_axis, middle, w, overlap)["gm_id"] > target:
+                    low = middle
+                else:
+                    high = middle
+            vgs = 0.5 * (low + high)
+        point = _point(base, vgs_axis, vgs, w, overlap)
+        point.update(w=w, l=l, vds=vds, vsb=vsb)
         return point
+
+
+def _point(base, vgs_axis, vgs, width, overlap):
+    """Derived quantities at one Vgs; the stored logarithms are interpolated in Vgs too."""
+    values = _linear({quantity: np.array([np.interp(vgs, vgs_axis, curve)]) for quantity, curve in base.items()})
+    return {quantity: float(curve[0]) for quantity, curve in derive(values, np.array([vgs]), width, overlap).items()}
+
+
+def _linear(base):
+    return {quantity: np.exp(values) if quantity in LOGARITHMIC else values for quantity, values in base.items()}
 
 
 def _grid_interpolator(grid, stacked):
@@ -142,7 +166,7 @@ def _grid_interpolator(grid, stacked):
     return lambda point: inner(np.array([[point[k] for k in kept]]))[0]
 
 
-def derive(base, vgs, width):
+def derive(base, vgs, width, overlap):
     current = np.maximum(base["id"], 1e-30)
     gm = base["gm"]
     return {
@@ -156,6 +180,7 @@ def derive(base, vgs, width):
         "cgg_w": base["cgg"] / width,
         "vth": base["vth"],
         "vdsat": base["vdsat"],
+        "cov_w": np.full_like(vgs, overlap / width, dtype=float),
     }
 
 
@@ -164,9 +189,9 @@ def read(path):
     if not path.is_file():
         raise TableError(f"{path}: no table; run keigm char first")
     try:
-        with np.load(path, allow_pickle=False) as data:
+        with open(path, "rb") as handle, np.load(handle, allow_pickle=False) as data:
             return Table({key: data[key] for key in data.files}, source=str(path))
-    except (zipfile.BadZipFile, OSError, ValueError, EOFError) as error:
+    except (zipfile.BadZipFile, zlib.error, OSError, ValueError, EOFError) as error:
         raise TableError(f"{path}: unreadable table ({error})") from None
 
 
