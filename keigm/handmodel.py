@@ -8,6 +8,7 @@ BOLTZMANN = 1.380649e-23
 GAMMA = 2 / 3  # channel thermal noise factor; n/2 in weak inversion is close to it
 CMFB_HEADROOM = 0.1  # V of Vds - Vdsat on every CMFB device at ss_cold
 ITERATIONS = 60
+STARTUP_NODE = 0.02  # V at su once the core runs
 
 
 class HandModelError(ValueError):
@@ -346,7 +347,11 @@ def folded_cascode(tables, netlist_text, vcm=0.5, c_load=1e-12, vdd=None):
     kelvin = corner.temp + 273.15
     noise = math.sqrt(2 * 4 * BOLTZMANN * kelvin * GAMMA * (m1.gm + m3.gm + m9.gm)) / gm1
     offset = offset_sigma(points)
-    supply = (mp1.id + mp2.id + 2 * m3.id + points["mpn"].id + points["mpc"].id + 2 * la.id)
+    # the start-up source is always on; its sink holds su within a few tens of mV of ground
+    if "ms2" in fets:
+        points["ms2"] = by_vgs(tables, fets["ms2"], vdd, vdd - STARTUP_NODE)
+    startup = points["ms2"].id if "ms2" in points else 0.0
+    supply = (mp1.id + mp2.id + 2 * m3.id + points["mpn"].id + points["mpc"].id + 2 * la.id + startup)
     figures = {
         "i_core_ua": i_core * 1e6, "r_core_kohm": r_core / 1e3, "total_ua": supply * 1e6,
         "tail_ua": mt.id * 1e6, "fold_ua": fold * 1e6, "gm1_us": gm1 * 1e6,

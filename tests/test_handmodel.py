@@ -11,7 +11,7 @@ TWO_STAGE = CASES / "two_stage_ota.spice"
 # The tables hold every length and finger width of these circuits on their grid, so the hand
 # figures differ from ngspice only by the interpolation in Vgs, Vds and Vsb and by the hand
 # model's own simplifications (no mirror error from gds except through each device's Vds, no
-# CMFB offset). When the test was written both circuits agreed within 0.4 % in gm, 1 % in
+# CMFB offset). When the test was written both circuits agreed within 0.3 % in gm, 1.5 % in
 # gds except the sinks m9 of gmc_cell (7 %, 70 mV from the edge of saturation, where gds
 # bends fastest between the 50 mV Vds points) and 0.2 dB in gain. 10 % in gm, 20 % in gds
 # and 1.5 dB in gain still catch a factor of 2 (6 dB) or a device of the other type.

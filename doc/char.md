@@ -1,0 +1,94 @@
+# Device tables and the hand model
+
+Sizing starts from device tables measured in ngspice at every locked corner and from hand equations that read them. `keigm char` writes the tables, `keigm/lookup.py` interpolates them, and `keigm/handmodel.py` turns them into the operating point and the small-signal figures of a circuit. The tests hold all three to ngspice and to signoff.
+
+## Sweeps
+
+`keigm char --device D --L A:B --W A:B --vdd 1.2 [--corners LIST]` runs one ngspice session per device, corner and finger width. Every (W, L, Vsb) combination is one instance on shared gate and drain sources, and a nested `.dc` sweep steps Vgs inside Vds. A PMOS is swept with negative voltages and stored as magnitudes.
+
+| Axis | Points |
+|---|---|
+| finger width | the kit's width bins inside the range (0.42, 0.7, 1, 2, 3, 5 and 7 um) and both ends, or the listed widths |
+| L | a geometric grid with steps of at most 1.25 times, ends included, or the listed lengths |
+| Vsb | 0 to 0.75 V in steps of 0.15 V |
+| Vds | 0.05 V to the larger of `--vdd` and the corner's supply, in steps of 0.05 V |
+| Vgs | the same top in steps of 10 mV, from 0 V (from -0.5 V for the native device, whose threshold is near 0 V) |
+
+Each point stores ID, gm, gds, gmbs, the total gate capacitance, Vth and Vdsat. The lookup derives ID/W, gm/ID, gm/gds, fT = gm / (2 pi Cgg) and Cgg/W from them. BSIM4 reports cgg without the overlap and fringe terms, so the session also drives every gate with an AC source at mid bias and adds the difference between the measured gate current and cgg at every bias. That difference is about 0.5 fF per um of width for the LVT NMOS (about 10 % of cgg at L = 1 um) and 0.04 fF per um for the LVT PMOS, and it moves by less than 0.1 fF per um with bias.
+
+The default grids (`make char`) are L from 0.15 to 8 um for the LVT NMOS, 0.35 to 20 um for the LVT PMOS (the start-up source is 20 um long) and 0.6 to 0.905 um for the native device, each over every width bin from 0.42 to 30 um. The native device's top bin ends at 0.90799 um, so ngspice finds no model at 0.908 um itself, and the catalogue in `keigm/kit.py` now stops at 0.905 um, the last length on the 5 nm grid.
+
+| Output | Contents |
+|---|---|
+| `build/char/D/CORNER.npz` | the whole grid, with the corner's process, supply, temperature and passives |
+| `build/char/D/CORNER.csv` | the customary chart slice for reading by eye (widest finger, Vsb = 0, Vds nearest half the supply) |
+| `build/char/D/CORNER.png` | gm/ID against ID/W and gm/gds against gm/ID, one curve per L, on the same slice |
+| `build/char/passives/CORNER.toml` | `res_high_po` and `res_xhigh_po` (W = 0.35 um) as a fixed part plus a part per um of L, and `cap_mim_m3_1` as an area and a perimeter term, each fitted to two sizes |
+
+### Why the tables have a width axis
+
+The kit's models are binned in width, and narrow fingers differ. At tt, a 7 um long LVT PMOS at |Vgs| = 0.55 V and |Vds| = 0.4 V has gds/ID of 0.036 at 0.5 um, 0.052 at 2 um and 0.040 from 7 um up, and its ID/W falls by 35 % from 0.5 to 7 um (`studies/finger_width.py`, output in `studies/finger_width.txt`). Above 7 um all three figures stay within 1 %. A first trial with one table width of 5 um put the gds of the 28.8 um folding-source fingers of gmc_cell 33 % away from ngspice, and the folded-cascode gain depends on it directly.
+
+### Corners
+
+Each locked corner is composed in `keigm/kit.py` from the kit's FET, resistor and capacitor parameter files exactly as the limits file states it, because the kit's own library sections pair every FET corner with nominal passives. `tests/test_corners.py` runs `signoff sim` on a small deck (`tests/cases/corner_point.toml`, one LVT NMOS and one `res_high_po` of 43 um) at ss_cold and holds the table's drain current and the fitted resistance to it within 1 %. Both agree to better than 1e-6, because the include lines of the two decks are the same. A corner built from the kit's `ss` section alone gives the same drain current but a resistance 12.1 % low, so only the passive figure can tell the two apart, and the test checks that it does.
+
+### Reduced characterisation in CI
+
+`make char-ci` sweeps only the sizing corners (tt, ss_cold and ff_hot) and only the lengths and finger widths that the rendered netlist of the adopted sizes uses, in one session per device and corner, and fits the passives. A table written this way holds lists, and the lookup refuses a length or width between its entries instead of interpolating across a wide gap. CI runs it and then `make hand`, which prints the hand model at the three sizing corners.
+
+## Lookup
+
+`lookup.load(device, corner).at(w=, l=, vds=, vsb=, gm_id= | id_w= | vgs=)` returns every quantity at one point of a finger. It interpolates linearly in log W, log L, Vsb and Vds on the logarithm of ID, gm, gds, gmbs and Cgg, and directly on Vth and Vdsat, then along Vgs in the same way. A gm/ID query is answered on the branch from the weak-inversion peak towards strong inversion, where gm/ID falls monotonically. A query outside the table, a table of another kit or format, and a damaged or truncated file are errors with the reason.
+
+Held to ngspice operating points of gmc_cell at tt, the lookups on its own lengths and widths give gm within 0.3 % and gds within 1.5 %, except for the sinks xm9 and xm10 (7 %), which sit 70 mV from the edge of saturation, where gds bends fastest between the 50 mV Vds points (`tests/test_handmodel.py`).
+
+## Hand model
+
+### Two-stage OTA of the thesis
+
+`handmodel.two_stage` implements the first-stage gain Av1 = gm1 / (gds2 + gds4), the second-stage gain Av2 = gm6 / (gds6 + gds7) and the single pole (gds2 + gds4) / Cp of the first stage, from "The floating-gate MOS transistor as non-volatile memory in analog circuits", chapter 3, sections 3.4.2 to 3.4.4. The thesis's M6 is the common-source device and M7 its sink, as in its equations. The operating point comes from the tables: the reference diode's Vgs sets the tail and the sink, the output sits at the input common mode in unity feedback, M6 takes the current of M7, and the pair's source settles by iteration.
+
+The test case `tests/cases/two_stage_ota.spice` (LVT devices at 1.2 V, 5 uA reference, ratios without systematic offset) agrees with the ngspice operating point at tt within 0.2 % in gm1, gds2, gds4, gm6, gds6 and gds7, and within 0.4 % (0.04 dB) in Av1 (51.5 against 51.2) and in the open-loop gain (`tests/test_handmodel.py`, which holds them to 10 % in gm, 20 % in gds and 1.5 dB in gain).
+
+### gmc_cell
+
+`handmodel.folded_cascode` reads the rendered netlist and solves the cell branch by branch.
+
+- The constant-gm core: Vgs(mb1) = Vgs(mb2) + I R at equal currents, with the body effect of mb2 and R from the corner's passives, solved by bisection.
+- The cascode gate biases from their diode branches, the pair's source and the folding node by iteration, the output at VCM, and the sinks at the current that the folding sources leave.
+- The CMFB amplifier at balance: each native pair carries its tail, the loads feed the cascode branch, and X sits where the output sinks carry the folded current.
+
+The small-signal figures follow from these points.
+
+| Figure | Equation |
+|---|---|
+| transconductance | Gm = gm1 g5 / (g5 + gds1 + gds3), with g5 = gm5 + gmb5 + gds5 |
+| output resistance | the PMOS stack (gm5 + gmb5) ro5 (ro1 ∥ ro3) in parallel with the NMOS stack (gm7 + gmb7) ro7 ro9 |
+| DC gain | Gm Rout |
+| UGF | Gm / (2 pi Cout), Cout = load + MiM + input gates + CMSENSE gates + cascode overlap |
+| folding pole | (g5 + gds1 + gds3) / (2 pi Cfold), Cfold = Cgg5 + half the overlap of xm1 and xm3 |
+| phase margin | 90° less the phase of the folding pole at the UGF |
+| input noise | thermal only, the root of 2 · 4kT γ (gm1 + gm3 + gm9) / gm1², γ = 2/3 |
+| offset sigma | √2 times the root sum of the pair, the folding sources scaled by gm3/gm1 and the sinks by gm9/gm1, each Avt / √(WL) |
+| headroom | Vds - Vdsat of every device, at least 0.1 V on every CMFB device at ss_cold |
+
+The native pair's own output conductance (10 uS over four fingers at tt) takes 19 % of its signal current at the folding node, so Gm is 149 uS against gm1 of 184 uS. Without that division the hand gain read 1.8 dB high and the UGF 25 % high. At tt, Cout is 1.36 pF: 1 pF of load, 0.295 pF of MiM, 35 fF of input gate and 24 fF of CMSENSE gate.
+
+Against one nominal schematic run of each sign-off bench (`studies/hand_vs_ngspice.py`, output in `studies/hand_vs_ngspice.txt`, run of 2026-12-22 on the tables of `make char-ci`):
+
+| Corner | DC gain (dB) hand / ngspice | UGF (MHz) | Phase margin (deg) | Current (uA) |
+|---|---|---|---|---|
+| tt | 58.10 / 58.22 | 17.50 / 17.30 | 85.1 / 81.3 | 37.28 / 37.32 |
+| ss_cold | 56.93 / 57.00 | 15.05 / 14.79 | 86.0 / 82.5 | 27.47 / 27.31 |
+| ff_hot | 58.45 / 58.57 | 20.15 / 19.99 | 84.5 / 80.4 | 48.87 / 49.17 |
+
+The phase margin reads 3.5 to 4 degrees high, because the model keeps only the folding pole. The offset sigma is 2.77 mV at tt, against 2.82 mV from the linear budget of `python -m keigm.mismatch`. The noise figure (15.2 nV/rtHz at tt) leaves out flicker noise and stays a hand estimate until the noise bench is written.
+
+### Headroom at ss_cold
+
+The hand model finds the CMFB sinks xsa and xsb with 0.061 and 0.063 V of Vds - Vdsat at ss_cold (0.07 V at tt and ff_hot), and the loads xla and xlb with 0.097 V, under the 0.1 V that the review asked of every CMFB device. The ngspice operating point agrees (`studies/operating_point.txt`: xsb 0.062 V and xla 0.095 V at ss_cold). The miss stands in `signoff/pending` as `keigm:headroom_cmfb`, for the sizer to resize. Raising the NMOS cascode gate `bnc` would lift the sinks' drains, and lowering `bpc` would free the loads, at the cost of the cascodes' own headroom and of the output swing.
+
+## Run times
+
+(benchmark pending)
