@@ -34,13 +34,13 @@ Findings on the plan
    * - R4
      - The native CMFB pairs had no Vds at ss_cold, and undegenerated pairs saturated at 0.07 V.
      - high
-     - Folded CMFB amplifier with PMOS loads near VDDA, split tails joined by ``res_xhigh_po`` and the output X on an NMOS cascode branch. The native pairs keep 0.45 V of Vds at ss_cold. The hand-model headroom check is not built yet.
-     - ``op`` and ``cmfb_loop`` at ss_cold; hand-model test and ``swing`` not yet run
+     - Folded CMFB amplifier with PMOS loads near VDDA, split tails joined by ``res_xhigh_po`` and the output X on an NMOS cascode branch. The native pairs keep 0.43 V of Vds - Vdsat at ss_cold. The hand model checks 0.1 V of Vds - Vdsat on every CMFB device at ss_cold, and the adopted sizes miss it on the sinks xsa and xsb (0.061 V) and the loads xla and xlb (0.097 V), which ngspice confirms. The miss is in ``signoff/pending`` for the sizer.
+     - ``keigm hand`` in CI and ``studies/hand_vs_ngspice.txt``; ``op`` and ``cmfb_loop`` at ss_cold; ``swing`` not yet run
    * - R5
      - The kit's library sections pair ss and ff transistors with nominal passives, and without mismatch the sizer's PSRR is infinite.
      - medium
-     - ``keigm/kit.py`` reads the kit's section and swaps in the corner's resistor and capacitor files, as signoff does. The mismatch runs on the winner belong to the sizer.
-     - ``tests/test_kit.py`` (file composition); the 1 % comparison with ``signoff sim`` is not yet run
+     - ``keigm/kit.py`` reads the kit's section and swaps in the corner's resistor and capacitor files, as signoff does, and ``keigm char`` builds every table from it. The table's drain current and the fitted ``res_high_po`` agree with ``signoff sim`` at ss_cold to better than 1e-6, and the kit's own ``ss`` section would put the resistor 12.1 % low. The mismatch runs on the winner belong to the sizer.
+     - ``tests/test_corners.py`` (1 % against ``signoff sim`` at ss_cold); ``tests/test_kit.py``
    * - R6
      - Planted faults that may not fail: a PMOS cascode at 0.35 um costs about 3 dB, a half-W native device about 10 % of gm.
      - medium
@@ -49,13 +49,13 @@ Findings on the plan
    * - R7
      - The offset budget left out the NMOS sinks and took the native mismatch as 6.0 mV um.
      - medium
-     - ``keigm/kit.py`` carries 8.05 mV um for the native device, and ``keigm.mismatch`` sums every device. It gives 2.85 mV of offset sigma at tt, 89 % from the input pair. The offset bench is not written yet.
+     - ``keigm/kit.py`` carries 8.05 mV um for the native device, and ``keigm.mismatch`` sums every device. It gives 2.82 mV of offset sigma at tt, mostly from the input pair, and the hand model's three terms give 2.77 mV. The offset bench is not written yet.
      - ``offset_sigma`` not yet run
    * - R8
      - The table-swap fault read tables that CI never built, and a seed that misses UGF would catch nothing.
      - medium
-     - To be built with the sizer (reduced char in CI, ``--check gain``).
-     - not yet run
+     - The reduced char runs in CI (``make char-ci``: tt, ss_cold and ff_hot, the adopted lengths and finger widths, one session per device and corner). ``--check gain`` and the fault belong to the sizer.
+     - ``make char-ci`` in ``.ci/run``; the table-swap fault not yet built
    * - R9
      - sf and fs at -40 degC and 85 degC at 1.08 V were missing from the crossings.
      - medium
@@ -77,7 +77,7 @@ Findings on the landed first pass
    * - M1
      - The 1 x 1 um and 4 x 1 um core moved the total current with a sigma near 13 %, so the worst samples drew 66.5 uA at ff_hot and gave 9.91 MHz at ss_cold although the nominal figures passed.
      - high
-     - Core of long devices (NMOS 8 / 4 against 64 / 4, K = 8, PMOS 24 / 5), every mirror at the core's length. Sigma 2.32 % at tt after extraction, 2.47 % by the linear budget.
+     - Core of long devices (NMOS 8 / 6 against 64 / 6, K = 8, PMOS 24 / 7), every mirror at the core's length. Sigma 1.62 % at tt after extraction, 1.98 % by the linear budget.
      - ``total_current``, ``current_margin``, ``unity_gain_frequency`` and ``ugf_margin`` on 30 samples at seven corners in the signoff run
    * - M2
      - No locked corner held the hot fast case where the PTAT bias draws most.
@@ -87,7 +87,7 @@ Findings on the landed first pass
    * - M3
      - With X a diode the CMFB loop had 16 to 19 dB of gain, and mismatch moved the output common mode by up to 101 mV.
      - high
-     - X is mirrored from the diode ``xd`` and is a high-impedance node, compensated by MiM capacitors to ``nb``. Loop gain 83 dB or more, CM error 10 mV or less after extraction.
+     - X is mirrored from the diode ``xd`` and is a high-impedance node, compensated by MiM capacitors to ``nb``. Loop gain 86 dB or more, CM error 8.8 mV or less after extraction.
      - ``cmfb_loop_gain``, ``cmfb_phase_margin_design`` and ``cm_error`` on 30 samples; the fault ``cmfb_compensation_removed``
    * - M4
      - Faults that passed the locked rows. An NMOS cascode at 0.15 um cost 0.9 dB; a half-W input device left the worst PSRR sample at 46.8 dB.
@@ -102,7 +102,7 @@ Findings on the landed first pass
    * - M6
      - Offset sigma was 3.6 mV against the 2 mV stretch row; noise at ss was 29.1 nV/rtHz against 30.
      - low
-     - The linear budget gives 2.85 mV at tt, mostly the input pair of 20 / 0.9. Meeting 2 mV needs about twice the pair area, whose gate capacitance enters the UGF budget. The offset and noise benches are not written yet.
+     - The linear budget gives 2.82 mV at tt, mostly the input pair of 20 / 0.9. Meeting 2 mV needs about twice the pair area, whose gate capacitance enters the UGF budget. The offset and noise benches are not written yet.
      - ``offset_sigma`` and ``input_noise`` not yet run
 
 Cases from a second reading of the plan

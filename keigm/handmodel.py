@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from . import kit, lookup, netlist
 
 BOLTZMANN = 1.380649e-23
-GAMMA = 2 / 3  # channel thermal noise factor; n/2 in weak inversion is close to it
+GAMMA = 2 / 3  # long-channel thermal noise factor; the kit's BSIM4 gives more (doc/char.md)
 CMFB_HEADROOM = 0.1  # V of Vds - Vdsat on every CMFB device at ss_cold
 ITERATIONS = 60
 STARTUP_NODE = 0.02  # V at su once the core runs
@@ -345,7 +345,10 @@ def folded_cascode(tables, netlist_text, vcm=0.5, c_load=1e-12, vdd=None):
     fold_pole = (g_cascode + g_fold) / (2 * math.pi * c_fold)
     phase_margin = 90 - math.degrees(math.atan(ugf / fold_pole))
     kelvin = corner.temp + 273.15
-    noise = math.sqrt(2 * 4 * BOLTZMANN * kelvin * GAMMA * (m1.gm + m3.gm + m9.gm)) / gm1
+    # the pair's and the folding sources' noise divides at the folding node as the signal
+    # does, while the sinks' noise reaches the output whole
+    division = transconductance / gm1
+    noise = math.sqrt(2 * 4 * BOLTZMANN * kelvin * GAMMA * (m1.gm + m3.gm + m9.gm / division ** 2)) / gm1
     offset = offset_sigma(points)
     # the start-up source is always on; its sink holds su within a few tens of mV of ground
     if "ms2" in fets:

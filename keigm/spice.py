@@ -48,7 +48,8 @@ def ngspice():
 @dataclass
 class Run:
     deck: Path
-    log: str
+    log: str  # standard output, where echo and print write
+    notes: str = ""  # standard error, kept apart so that it cannot split an output line
 
     @property
     def folder(self):
@@ -88,13 +89,14 @@ def run(deck_text, folder, name="deck.sp", seed=SEED):
     # HOME points at the run folder so that no user .spiceinit is read
     environment = {**os.environ, "HOME": str(folder.resolve())}
     done = subprocess.run([ngspice(), "-b", name], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    (folder / "run.log").write_text(done.stdout)
-    check(deck, done.stdout, done.returncode)
-    return Run(deck, done.stdout)
+                          capture_output=True, text=True, errors="replace")
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    check(deck, done.stderr + "\n" + done.stdout, done.returncode)
+    return Run(deck, done.stdout, done.stderr)
 
 
 def check(deck, log, returncode):
+    """The first error line of the log, or a non-zero exit, fails the run."""
     for line in log.splitlines():
         if ERROR_LINE.search(line):
             raise SpiceError(f"{deck}: {line.strip()}")

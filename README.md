@@ -11,7 +11,7 @@ Both commands do all set-up on a fresh machine of the project's kind (Debian wit
 | `make signoff` | the main job: renders the netlist from `design/gmc_cell/sizes.toml`, writes the layout with Magic, and runs `signoff run signoff/gmc_cell.toml` |
 | `make test` | the tests that CI runs (pytest) |
 
-CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netlist and layout from source, prints `signoff/pending` and ends with signoff's verdict.
+CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netlist and layout from source, runs the reduced characterisation (`make char-ci`) and prints the hand model (`make hand`), prints `signoff/pending` and ends with signoff's verdict.
 
 ## Tools the project needs
 
@@ -29,17 +29,22 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `keigm netlist [SIZES] [--out DIR]` | built: renders `build/gmc_cell/gmc_cell.spice` and refuses any size outside the kit's model bins |
 | `keigm layout build/gmc_cell` | built: Magic Tcl, `.mag` and GDS |
 | `python -m keigm.mismatch [NETLIST] [--corner C]` | built: linear mismatch budget of a rendered netlist (total current, output common mode, offset) from a 1 mV gate step on every device and the catalogue's Avt, with the largest terms |
-| `keigm char`, `keigm size`, `keigm verify`, `keigm views` | not built yet; each exits with status 3 and names its row in `signoff/pending` |
+| `keigm char --device D[,D2] [--L A:B] [--W A:B] [--vdd 1.2] [--corners LIST]` | built: device tables per locked corner under `build/char/` (`.npz`, `.csv`, `.png`), and the passives with `--device passives`; `--from-netlist NETLIST` takes the lengths and finger widths of a rendered netlist. `make char` runs the full grid, `make char-ci` the reduced one |
+| `keigm hand [BUILD_DIR] [--corners LIST] [--check]` | built: the hand model of a rendered gmc_cell from the tables, with the headroom of every device; `--check` exits 1 on a headroom miss |
+| `keigm size`, `keigm verify`, `keigm views` | not built yet; each exits with status 3 and names its row in `signoff/pending` |
 
 ## Where things are
 
 | Path | Contents |
 |---|---|
 | `keigm/kit.py` | device catalogue, model bins, mismatch factors, PDK paths and the locked corners |
+| `keigm/spice.py` | the batch ngspice runner: one run folder per worker, one thread per run, signoff's ngspice settings |
+| `keigm/char.py`, `keigm/lookup.py` | device sweeps and the gm/ID lookup |
+| `keigm/handmodel.py` | hand equations of the thesis's two-stage OTA and of gmc_cell, with headroom checks |
 | `keigm/topology/` | the folded-cascode netlist template |
 | `design/gmc_cell/sizes.toml` | the adopted sizes |
 | `benches/` | ngspice decks run by signoff (`diff_loop`, `cmfb_loop`, `op`, `startup`) |
 | `tests/faults/` | the planted faults, each a patch that signoff applies to a copy |
 | `studies/` | short studies whose output the design note quotes, each with its generator |
 | `signoff/` | `gmc_cell.toml`, the copied locked limits and `pending`, the list of what is not met or not built |
-| `doc/` | design notes (`gmc_cell.md`) and the design review table (`design_review.rst`) |
+| `doc/` | design notes (`gmc_cell.md`, `char.md` on the tables and the hand model) and the design review table (`design_review.rst`) |
