@@ -34,7 +34,7 @@ Findings on the plan
    * - R4
      - The native CMFB pairs had no Vds at ss_cold, and undegenerated pairs saturated at 0.07 V.
      - high
-     - Folded CMFB amplifier with PMOS loads near VDDA, split tails joined by ``res_xhigh_po`` and the output X on an NMOS cascode branch. The native pairs keep 0.43 V of Vds - Vdsat at ss_cold. The hand model checks 0.1 V of Vds - Vdsat on every CMFB device at ss_cold, and the adopted sizes miss it on the sinks xsa and xsb (0.061 V) and the loads xla and xlb (0.097 V), which ngspice confirms. The miss is in ``signoff/pending`` for the sizer.
+     - Folded CMFB amplifier with PMOS loads near VDDA, split tails joined by ``res_xhigh_po`` and the output X on an NMOS cascode branch. The native pairs keep 0.43 V of Vds - Vdsat at ss_cold. The hand model checks 0.1 V of Vds - Vdsat on every CMFB device at ss_cold, and the adopted sizes miss it on the sinks xsa and xsb (0.063 V) and the loads xla and xlb (0.097 V), which ngspice confirms. The miss is in ``signoff/pending`` for the sizer.
      - ``keigm hand`` in CI and ``studies/hand_vs_ngspice.txt``; ``op`` and ``cmfb_loop`` at ss_cold; ``swing`` not yet run
    * - R5
      - The kit's library sections pair ss and ff transistors with nominal passives, and without mismatch the sizer's PSRR is infinite.

@@ -415,6 +415,23 @@ def characterise(devices, corner_names, l_specs, w_specs, vdd=1.2, out_dir="buil
 
     parts, parts_lock = {}, threading.Lock()
 
+    def merge(group):
+        corner, l_values, l_mode, w_values, w_mode, count = groups[group]
+        arrays = {quantity: [] for quantity in (*STORED, "cov")}
+        for _, part in sorted(parts[group]):
+            with np.load(part) as loaded:
+                vgs, vds = loaded["vgs"], loaded["vds"]
+                for quantity in arrays:
+                    arrays[quantity].append(loaded[quantity])
+            part.unlink()
+        merged = {quantity: np.concatenate(values, axis=0) for quantity, values in arrays.items()}
+        data = table(group[0], corner, l_values, l_mode, w_values, w_mode, vgs, vds, vdd, merged)
+        target = write(data, out_dir)
+        if plots:
+            with PLOT_LOCK:
+                plot(data, out_dir)
+        return target
+
     def handle(run):
         plan = plans[run.deck.stem]
         if plan[0] == PASSIVES:
@@ -434,26 +451,13 @@ def characterise(devices, corner_names, l_specs, w_specs, vdd=1.2, out_dir="buil
         np.savez(part, vgs=vgs, vds=vds, **arrays)
         with parts_lock:
             parts.setdefault(group, []).append((groups[group][3].index(chunk[0]), part))
-        return part
+            complete = len(parts[group]) == groups[group][5]
+        # the worker that brings the last width of a table writes it, while the others sweep on
+        return merge(group) if complete else None
 
     batch = spice.Batch(out_dir / "runs", workers=workers, label="keigm char", stream=stream)
-    written = [path for path in batch.map(jobs, handle) if path.suffix == ".toml"]
-    for group, (corner, l_values, l_mode, w_values, w_mode, count) in groups.items():
-        pieces = sorted(parts.get(group, []))
-        if len(pieces) != count:
-            raise CharError(f"{group[0]} at {group[1]}: {len(pieces)} of {count} width sessions came back")
-        arrays = {quantity: [] for quantity in (*STORED, "cov")}
-        for _, part in pieces:
-            with np.load(part) as loaded:
-                vgs, vds = loaded["vgs"], loaded["vds"]
-                for quantity in arrays:
-                    arrays[quantity].append(loaded[quantity])
-            part.unlink()
-        merged = {quantity: np.concatenate(values, axis=0) for quantity, values in arrays.items()}
-        data = table(group[0], corner, l_values, l_mode, w_values, w_mode, vgs, vds, vdd, merged)
-        written.append(write(data, out_dir))
-        if plots:
-            with PLOT_LOCK:
-                plot(data, out_dir)
+    written = [path for path in batch.map(jobs, handle) if path is not None]
+    for group, (*_, count) in groups.items():
+        if len(parts.get(group, [])) != count:
+            raise CharError(f"{group[0]} at {group[1]}: {len(parts.get(group, []))} of {count} width sessions came back")
     return written
-

@@ -290,40 +290,31 @@ def folded_cascode(tables, netlist_text, vcm=0.5, c_load=1e-12, vdd=None):
     m9 = by_current(tables, fets["m9"], fold, sn)
     points.update(mt=mt, m1=m1, m3=m3, m5=m5, m7=m7, m9=m9)
 
-    # CMFB amplifier at balance: each native pair carries its tail, and rda carries nothing
-    ta1 = settle(lambda node: vcm - by_current(tables, fets["ca1"], by_vgs(tables, fets["ta1"], nbt, node).id,
-                                               0.4, node).vgs, 0.45, "ta1")
-    points["ta1"] = by_vgs(tables, fets["ta1"], nbt, ta1)
-    i_tail = points["ta1"].id
-    la_state = {"ca": vdd - 0.25}
-    for _ in range(ITERATIONS):
-        ca = la_state["ca"]
-        la = by_vgs(tables, fets["la"], mp2.vgs, vdd - ca)
-        ka_current = la.id - 2 * i_tail
-        ka = by_current(tables, fets["ka"], ka_current, 0.3, vdd - ca)
-        new_ca = bpc + ka.vgs
-        if abs(new_ca - ca) < 1e-7:
-            break
-        la_state["ca"] = 0.5 * (ca + new_ca)
-    else:
-        raise HandModelError("the CMFB load node does not settle")
-    points["ca1"] = by_current(tables, fets["ca1"], i_tail, ca - ta1, ta1)
-    points["la"] = la
-    na_node = settle(lambda node: bnc - by_current(tables, fets["na"], ka_current, 0.3, node).vgs, 0.15, "na")
-    sa = diode_at(tables, fets["sa"], ka_current, na_node)
-    xd = sa.vgs
-    points["sa"] = sa
-    points["na"] = by_current(tables, fets["na"], ka_current, xd - na_node, na_node)
-    points["ka"] = by_current(tables, fets["ka"], ka_current, ca - xd, vdd - ca)
+    # CMFB amplifier at balance: each native pair carries its tail and rda carries nothing;
     # X sits where the output sinks carry the folded current
     x = m9.vgs
-    nb_node = settle(lambda node: bnc - by_current(tables, fets["nb"], ka_current, max(x - node, 0.05), node).vgs,
-                     0.15, "nb")
-    points["nb"] = by_current(tables, fets["nb"], ka_current, x - nb_node, nb_node)
-    points["sb"] = by_vgs(tables, fets["sb"], xd, nb_node)
-    points["kb"] = by_current(tables, fets["kb"], ka_current, ca - x, vdd - ca)
+    node = {"ta1": 0.45, "ca": vdd - 0.25, "na": 0.15, "nb": 0.15, "xd": 0.5}
+    for _ in range(ITERATIONS):
+        ta1 = by_vgs(tables, fets["ta1"], nbt, node["ta1"])
+        ca1 = by_current(tables, fets["ca1"], ta1.id, node["ca"] - node["ta1"], node["ta1"])
+        la = by_vgs(tables, fets["la"], mp2.vgs, vdd - node["ca"])
+        branch = la.id - 2 * ta1.id
+        ka = by_current(tables, fets["ka"], branch, node["ca"] - node["xd"], vdd - node["ca"])
+        na = by_current(tables, fets["na"], branch, node["xd"] - node["na"], node["na"])
+        sa = by_current(tables, fets["sa"], branch, node["na"])
+        nb = by_current(tables, fets["nb"], branch, x - node["nb"], node["nb"])
+        new = {"ta1": vcm - ca1.vgs, "ca": bpc + ka.vgs, "na": bnc - na.vgs, "nb": bnc - nb.vgs, "xd": sa.vgs}
+        if all(abs(new[key] - node[key]) < 1e-7 for key in node):
+            break
+        node = {key: 0.5 * (node[key] + new[key]) for key in node}
+    else:
+        raise HandModelError("the CMFB amplifier does not settle")
+    ta1_node, ca, xd = node["ta1"], node["ca"], node["xd"]
+    points.update(ta1=ta1, ca1=ca1, la=la, ka=ka, na=na, sa=sa, nb=nb,
+                  sb=by_vgs(tables, fets["sb"], xd, node["nb"]),
+                  kb=by_current(tables, fets["kb"], branch, ca - x, vdd - ca))
     nodes = {"nbt": nbt, "bp": bp, "bpc": bpc, "bnc": bnc, "tail": tail, "fp": fp, "sn": sn, "x": x,
-             "ta1": ta1, "ca": ca, "xd": xd, "na": na_node, "nb": nb_node}
+             "ta1": ta1_node, "ca": ca, "xd": xd, "na": node["na"], "nb": node["nb"]}
 
     # small signal
     gm1 = m1.gm
@@ -354,7 +345,7 @@ def folded_cascode(tables, netlist_text, vcm=0.5, c_load=1e-12, vdd=None):
     if "ms2" in fets:
         points["ms2"] = by_vgs(tables, fets["ms2"], vdd, vdd - STARTUP_NODE)
     startup = points["ms2"].id if "ms2" in points else 0.0
-    supply = (mp1.id + mp2.id + 2 * m3.id + points["mpn"].id + points["mpc"].id + 2 * la.id + startup)
+    supply = (mp1.id + mp2.id + 2 * m3.id + points["mpn"].id + points["mpc"].id + 2 * points["la"].id + startup)
     figures = {
         "i_core_ua": i_core * 1e6, "r_core_kohm": r_core / 1e3, "total_ua": supply * 1e6,
         "tail_ua": mt.id * 1e6, "fold_ua": fold * 1e6, "gm1_us": gm1 * 1e6,
@@ -368,17 +359,6 @@ def folded_cascode(tables, netlist_text, vcm=0.5, c_load=1e-12, vdd=None):
     for key, point in sorted(points.items()):
         result.headroom.append((key, point.headroom, CMFB_HEADROOM if key in CMFB_DEVICES else None))
     return result
-
-
-def diode_at(tables, fet, current, source):
-    """A diode whose source sits at a node above ground (Vsb = 0 for the sinks here)."""
-    vds = 0.5
-    for _ in range(ITERATIONS):
-        point = by_current(tables, fet, current, source, 0.0)
-        if abs(point.vgs - vds) < 1e-6:
-            return point
-        vds = point.vgs
-    raise HandModelError(f"{fet.key}: the gate voltage does not settle")
 
 
 def offset_sigma(points):

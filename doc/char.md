@@ -87,7 +87,7 @@ The phase margin reads 3.5 to 4 degrees high, because the model keeps only the f
 
 ### Headroom at ss_cold
 
-The hand model finds the CMFB sinks xsa and xsb with 0.061 and 0.063 V of Vds - Vdsat at ss_cold (0.07 V at tt and ff_hot), and the loads xla and xlb with 0.097 V, under the 0.1 V that the review asked of every CMFB device. The ngspice operating point agrees (`studies/operating_point.txt`: xsb 0.062 V and xla 0.095 V at ss_cold). The miss stands in `signoff/pending` as `keigm:headroom_cmfb`, for the sizer to resize. Raising the NMOS cascode gate `bnc` would lift the sinks' drains, and lowering `bpc` would free the loads, at the cost of the cascodes' own headroom and of the output swing.
+The hand model finds the CMFB sinks xsa and xsb with 0.063 V of Vds - Vdsat at ss_cold (0.07 V at tt and ff_hot), and the loads xla and xlb with 0.097 V, under the 0.1 V that the review asked of every CMFB device. The ngspice operating point agrees (`studies/operating_point.txt`: xsb 0.062 V and xla 0.095 V at ss_cold). The miss stands in `signoff/pending` as `keigm:headroom_cmfb`, for the sizer to resize. Raising the NMOS cascode gate `bnc` would lift the sinks' drains, and lowering `bpc` would free the loads, at the cost of the cascodes' own headroom and of the output swing.
 
 ## Run times
 
@@ -97,7 +97,7 @@ Full characterisation of the three devices and the passives at the seven locked 
 
 | Cores | Wall time | Budget of the plan |
 |---|---|---|
-| 8 (`--workers 8`) | 121 s | 5 min |
-| 2 (`taskset -c 0,1`, `--workers 2`) | 292 s | 20 min |
+| 8 (`--workers 8`) | 77 s | 5 min |
+| 2 (`taskset -c 0,1`, `--workers 2`) | 264 s | 20 min |
 
-The two-core run shared the machine with other work pinned to the other six cores. About 40 s of each run is the merging, compression and plotting of the 21 tables after the sessions, which runs on one core, so eight cores gain only 2.4 times over two. This is a benchmark run, not a timed test.
+The machine ran nothing else during either run. The worker that brings the last width of a table merges, compresses and plots it while the others sweep on. This is a benchmark run, not a timed test.

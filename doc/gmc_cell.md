@@ -149,7 +149,7 @@ Operating point from `studies/operating_point.py tt` and `ss_cold` (output in `s
 - The sinks sit at Vds 0.167 V against Vdsat 0.099 V at tt, and at 0.136 V against 0.074 V at ss_cold.
 - The core carries 2.09 uA in each branch at tt and 1.54 uA at ss_cold.
 
-The hand model (`keigm hand`, described in `doc/char.md`) reaches the same operating point from the device tables. It gives the nominal gain within 0.12 dB, the UGF within 1.7 % and the current within 0.6 % at tt, ss_cold and ff_hot. It also finds the CMFB sinks xsa and xsb 0.061 V and the loads xla and xlb 0.097 V from the edge of saturation at ss_cold, under the 0.1 V asked of every CMFB device, and that miss is in `signoff/pending`.
+The hand model (`keigm hand`, described in `doc/char.md`) reaches the same operating point from the device tables. It gives the nominal gain within 0.12 dB, the UGF within 1.7 % and the current within 0.6 % at tt, ss_cold and ff_hot. It also finds the CMFB sinks xsa and xsb 0.063 V and the loads xla and xlb 0.097 V from the edge of saturation at ss_cold, under the 0.1 V asked of every CMFB device, and that miss is in `signoff/pending`.
 
 ## Benches
 
