@@ -14,9 +14,9 @@ VGS_STEP = 0.01
 VDS_STEP = 0.05
 VSB = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75)
 L_RATIO = 1.25  # largest step between neighbouring lengths of a range
-# Finger widths of a range: the kit's width bins start at 0.42, 0.55, 0.7, 1, 3, 5 and
-# 7 um, and above 7 um ID/W and gds/ID stay within 1 %, while below it gds/ID of a
-# PMOS at L = 7 um moves by a third.
+# Finger widths of a range. The kit's width bins start at 0.42, 0.55 (PMOS), 0.7 (native),
+# 1, 3, 4 (native), 5 and 7 um. Above 7 um ID/W and gds/ID stay within 1 %, while below
+# it gds/ID of a PMOS at L = 7 um moves by a third (studies/finger_width.txt).
 W_GRID = (0.42, 0.7, 1.0, 2.0, 3.0, 5.0, 7.0)
 AC_HZ = 1e6
 PASSIVES = "passives"
