@@ -21,7 +21,7 @@ class TableError(ValueError):
 
 
 class Table:
-    """One device at one corner: the quantities at a point of (L, Vsb, Vds) and one of gm/ID, ID/W or Vgs.
+    """One device at one corner: the quantities at a point of (finger W, L, Vsb, Vds) and one of gm/ID, ID/W or Vgs.
 
     Voltages are magnitudes, so a PMOS query uses Vsg, Vsd and Vbs as positive numbers.
     """
@@ -45,6 +45,9 @@ class Table:
             raise TableError(f"{source}: garbled table ({error})") from None
         if fmt != char.FORMAT:
             raise TableError(f"{source}: table format {fmt}, this keigm reads {char.FORMAT}")
+        for mode in (self.l_mode, self.w_mode):
+            if mode not in ("range", "list"):
+                raise TableError(f"{source}: size mode '{mode}' is neither range nor list")
         try:
             kit.check_kit(self.kit)
             char.short_name(self.device)

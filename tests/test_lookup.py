@@ -212,3 +212,9 @@ def test_lookup_matches_an_operating_point(direct, looked_up):
 def test_gate_capacitance_includes_overlap(direct, looked_up):
     # BSIM4's own cgg lacks the overlap, about a tenth of the total at L = 1 um
     assert looked_up["cgg"] == pytest.approx(direct["cgg"], rel=0.03)
+
+
+def test_unknown_size_mode_is_refused(tmp_path):
+    write(tmp_path, table_data(l_mode="grid"))
+    with pytest.raises(lookup.TableError, match="neither range nor list"):
+        lookup.load(DEVICE, "tt", root=tmp_path)
