@@ -76,42 +76,49 @@ def _range(text, what):
     return low, high
 
 
+def _grid(spec, flag, spread):
+    """Values from 'A:B', spread over the range, or from a list 'a,b,c'; with the mode."""
+    text = str(spec).strip()
+    if ":" in text:
+        values, mode = spread(*_range(text, flag)), "range"
+    else:
+        values, mode = _numbers(text, flag), "list"
+    if not values:
+        raise CharError(f"{flag} {text}: no value given")
+    return values, mode
+
+
+def _geometric(low, high):
+    steps = max(1, math.ceil(math.log(high / low) / math.log(L_RATIO) - 1e-9))
+    return [round(low * (high / low) ** (k / steps), 4) for k in range(steps + 1)]
+
+
+def _binned(low, high):
+    return sorted({low, high, *(width for width in W_GRID if low < width < high)})
+
+
+def _in_bins(device, w, l):
+    try:
+        kit.check_size(device, w, l)
+    except kit.KitError as error:
+        raise CharError(str(error)) from None
+
+
 def lengths(spec, device):
     """Lengths from 'A:B' (a geometric grid, ends included) or 'a,b,c'; each inside the kit's bins."""
     device = short_name(device)
-    text = str(spec).strip()
-    if ":" in text:
-        low, high = _range(text, "--L")
-        steps = max(1, math.ceil(math.log(high / low) / math.log(L_RATIO) - 1e-9))
-        values, mode = [round(low * (high / low) ** (k / steps), 4) for k in range(steps + 1)], "range"
-    else:
-        values, mode = _numbers(text, "--L"), "list"
-    if not values:
-        raise CharError(f"--L {text}: no length given")
+    values, mode = _grid(spec, "--L", _geometric)
     for value in values:
-        try:
-            kit.check_size(device, max(W_GRID), value)
-        except kit.KitError as error:
-            raise CharError(str(error)) from None
+        _in_bins(device, W_GRID[-1], value)
     return values, mode
 
 
 def widths(spec, device):
     """Finger widths from 'A:B' (the bin-aware grid inside it, ends included) or 'a,b,c'."""
     device = short_name(device)
-    text = str(spec).strip()
-    if ":" in text:
-        low, high = _range(text, "--W")
-        values = sorted({low, high, *(width for width in W_GRID if low < width < high)})
-        mode = "range"
-    else:
-        values, mode = _numbers(text, "--W"), "list"
-    if not values:
-        raise CharError(f"--W {text}: no width given")
-    entry = kit.device(device)
+    values, mode = _grid(spec, "--W", _binned)
     for value in values:
-        if not entry.w_min <= value <= entry.w_max:
-            raise CharError(f"{device}: finger width {value:g} um is outside {entry.w_min:g} to {entry.w_max:g} um")
+        _in_bins(device, value, kit.device(device).l_min)
     return values, mode
 
 
