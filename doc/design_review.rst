@@ -49,7 +49,7 @@ Findings on the plan
    * - R7
      - The offset budget left out the NMOS sinks and took the native mismatch as 6.0 mV um.
      - medium
-     - ``keigm/kit.py`` carries 8.05 mV um for the native device, and ``keigm.mismatch`` sums every device. It gives 2.82 mV of offset sigma at tt, mostly from the input pair, and the hand model's three terms give 2.77 mV. The offset bench is not written yet.
+     - ``keigm/kit.py`` carries 8.05 mV um for the native device, and ``keigm.mismatch`` sums every device. It gives 2.82 mV of offset sigma at tt, mostly from the input pair, and the hand model's three terms give 2.81 mV. The offset bench is not written yet.
      - ``offset_sigma`` not yet run
    * - R8
      - The table-swap fault read tables that CI never built, and a seed that misses UGF would catch nothing.

@@ -150,29 +150,29 @@ def two_stage(tables, fets, i_ref, vdd, vcm, c_comp, c_load):
     """
     m8 = diode(tables, fets["m8"], i_ref)
 
-    def tail_update(tail):
-        i5 = by_vgs(tables, fets["m5"], m8.vgs, tail).id
-        m1 = by_current(tables, fets["m1"], i5 / 2, out1_guess[0] - tail, tail)
-        return vcm - m1.vgs
-
     # the output sits at vcm in unity feedback, and M6 must carry what M7 sinks
     m7 = by_vgs(tables, fets["m7"], m8.vgs, vcm)
     m6 = by_current(tables, fets["m6"], m7.id, vdd - vcm)
-    out1_guess = [vdd - m6.vgs]
+    out1 = vdd - m6.vgs
+
+    def tail_update(tail):
+        i5 = by_vgs(tables, fets["m5"], m8.vgs, tail).id
+        return vcm - by_current(tables, fets["m1"], i5 / 2, out1 - tail, tail).vgs
+
     tail = settle(tail_update, 0.2, "the pair's source")
     m5 = by_vgs(tables, fets["m5"], m8.vgs, tail)
     i1 = m5.id / 2
-    m1 = by_current(tables, fets["m1"], i1, out1_guess[0] - tail, tail)
+    m1 = by_current(tables, fets["m1"], i1, out1 - tail, tail)
     m2 = m1
     m3 = diode(tables, fets["m3"], i1)
-    m4 = by_current(tables, fets["m4"], i1, vdd - out1_guess[0])
+    m4 = by_current(tables, fets["m4"], i1, vdd - out1)
     av1 = m1.gm / parallel(m2.gds, m4.gds)
     av2 = m6.gm / parallel(m6.gds, m7.gds)
     # first-stage node: M6 gate, M4 and M2 drains, and the Miller capacitor multiplied by av2
     c_first = m6.cgg + m4.cov / 2 + m2.cov / 2 + c_comp * (1 + av2)
     pole1 = parallel(m2.gds, m4.gds) / (2 * math.pi * c_first)
     return {
-        "i5": m5.id, "i7": m7.id, "out1": out1_guess[0], "tail": tail, "vsg3": m3.vgs,
+        "i5": m5.id, "i7": m7.id, "out1": out1, "tail": tail, "vsg3": m3.vgs,
         "gm1": m1.gm, "gds2": m2.gds, "gds4": m4.gds, "gm6": m6.gm, "gds6": m6.gds, "gds7": m7.gds,
         "av1": av1, "av2": av2, "a0": av1 * av2, "pole1_hz": pole1, "gbw_hz": m1.gm / (2 * math.pi * c_comp),
         "second_pole_hz": m6.gm / (2 * math.pi * (c_load + m6.cov / 2 + m7.cov / 2)),
@@ -218,6 +218,7 @@ class FoldedCascode:
     points: dict
     figures: dict
     headroom: list = field(default_factory=list)  # (key, Vds - Vdsat, limit or None)
+    nodes: dict = field(default_factory=dict)
 
     def violations(self):
         return [(key, margin, limit) for key, margin, limit in self.headroom if limit is not None and margin < limit]
@@ -340,7 +341,7 @@ def folded_cascode(tables, netlist_text, vcm=0.5, c_load=1e-12, vdd=None):
     # does, while the sinks' noise reaches the output whole
     division = transconductance / gm1
     noise = math.sqrt(2 * 4 * BOLTZMANN * kelvin * GAMMA * (m1.gm + m3.gm + m9.gm / division ** 2)) / gm1
-    offset = offset_sigma(points)
+    offset = offset_sigma(points, division)
     # the start-up source is always on; its sink holds su within a few tens of mV of ground
     if "ms2" in fets:
         points["ms2"] = by_vgs(tables, fets["ms2"], vdd, vdd - STARTUP_NODE)
@@ -354,18 +355,21 @@ def folded_cascode(tables, netlist_text, vcm=0.5, c_load=1e-12, vdd=None):
         "ugf_mhz": ugf / 1e6, "fold_pole_mhz": fold_pole / 1e6, "pm_deg": phase_margin,
         "noise_nv": noise * 1e9, "offset_mv": offset * 1e3,
     }
-    result = FoldedCascode(corner.name, vdd, corner.temp, points, figures)
-    result.nodes = nodes
+    result = FoldedCascode(corner.name, vdd, corner.temp, points, figures, nodes=nodes)
     for key, point in sorted(points.items()):
         result.headroom.append((key, point.headroom, CMFB_HEADROOM if key in CMFB_DEVICES else None))
     return result
 
 
-def offset_sigma(points):
-    """Input offset sigma with all three terms: pair, folding sources referred by gm3/gm1, sinks by gm9/gm1."""
+def offset_sigma(points, division=1.0):
+    """Input offset sigma with all three terms: pair, folding sources referred by gm3/gm1, sinks by gm9/Gm.
+
+    An error current of the pair or the folding sources divides at the folding node as the
+    signal does (division = Gm/gm1); one of the sinks reaches the output whole.
+    """
     m1, m3, m9 = points["m1"], points["m3"], points["m9"]
     terms = []
-    for point, weight in ((m1, 1.0), (m3, m3.gm / m1.gm), (m9, m9.gm / m1.gm)):
+    for point, weight in ((m1, 1.0), (m3, m3.gm / m1.gm), (m9, m9.gm / (m1.gm * division))):
         avt = kit.device(point.fet.model).avt_mv_um * 1e-3
         terms.append((weight * avt / math.sqrt(point.fet.area)) ** 2)
     # the difference of two matched devices has sqrt(2) times the sigma of one

@@ -136,10 +136,12 @@ def test_gmc_cell_offset_has_three_terms(tt_tables, adopted_netlist):
     result = handmodel.folded_cascode(handmodel.Tables(kit.corners()["tt"], tt_tables),
                                       Path(adopted_netlist).read_text())
     m1, m3, m9 = (result.points[key] for key in ("m1", "m3", "m9"))
-    # by hand: 8.05, 10.9 and 5.5 mV um over the root of each device's gate area
+    transconductance = result.figures["gm_us"] * 1e-6
+    # by hand: 8.05, 10.9 and 5.5 mV um over the root of each device's gate area; the sinks'
+    # error current reaches the output undivided, so it is referred through Gm, not gm1
     pair = 8.05 / math.sqrt(20 * 0.9)
     folding = 10.9 / math.sqrt(144 * 7) * m3.gm / m1.gm
-    sink = 5.5 / math.sqrt(5 * 2) * m9.gm / m1.gm
+    sink = 5.5 / math.sqrt(5 * 2) * m9.gm / transconductance
     assert result.figures["offset_mv"] == pytest.approx(math.sqrt(2 * (pair ** 2 + folding ** 2 + sink ** 2)), rel=1e-6)
     assert folding > 0 and sink > 0
 

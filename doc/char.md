@@ -70,7 +70,7 @@ The small-signal figures follow from these points.
 | folding pole | (g5 + gds1 + gds3) / (2 pi Cfold), Cfold = Cgg5 + half the overlap of xm1 and xm3 |
 | phase margin | 90° less the phase of the folding pole at the UGF |
 | input noise | thermal only, the root of 2 · 4kT γ (gm1 + gm3 + gm9 / d²) / gm1², γ = 2/3, d = Gm / gm1 (the sinks' noise does not divide at the folding node) |
-| offset sigma | √2 times the root sum of the pair, the folding sources scaled by gm3/gm1 and the sinks by gm9/gm1, each Avt / √(WL) |
+| offset sigma | √2 times the root sum of the pair, the folding sources scaled by gm3/gm1 and the sinks by gm9/Gm (their error current does not divide at the folding node), each Avt / √(WL) |
 | headroom | Vds - Vdsat of every device, at least 0.1 V on every CMFB device at ss_cold |
 
 The native pair's own output conductance (10 uS over four fingers at tt) takes 19 % of its signal current at the folding node, so Gm is 149 uS against gm1 of 184 uS. Without that division the hand gain read 1.8 dB high and the UGF 25 % high. At tt, Cout is 1.36 pF: 1 pF of load, 0.295 pF of MiM, 35 fF of input gate and 24 fF of CMSENSE gate.
@@ -83,7 +83,7 @@ Against one nominal schematic run of each sign-off bench (`studies/hand_vs_ngspi
 | ss_cold | 56.93 / 57.00 | 15.05 / 14.79 | 86.0 / 82.5 | 27.47 / 27.31 |
 | ff_hot | 58.45 / 58.57 | 20.15 / 19.99 | 84.5 / 80.4 | 48.87 / 49.17 |
 
-The phase margin reads 3.5 to 4 degrees high, because the model keeps only the folding pole. The offset sigma is 2.77 mV at tt, against 2.82 mV from the linear budget of `python -m keigm.mismatch`. The noise figure is 15.7 nV/rtHz at tt, against a thermal floor of 21.0 nV/rtHz that ngspice's `.noise` gives at 10 MHz (21.7 at 1 MHz, where flicker noise adds a little). The channel noise of each device in that run (`studies/noise_split.py`, output in `studies/noise_split.txt`) splits the floor 53 % to the pair, 24 % to the sinks and 22 % to the folding sources, and corresponds to γ of 1.31 for the native pair, 1.57 for the sinks and 0.79 for the folding sources, where the hand model takes 2/3. The hand figure therefore reads about a quarter low, and `tests/test_handmodel.py` holds it within 0.6 to 1.4 times the simulated floor. The noise bench will judge the row.
+The phase margin reads 3.5 to 4 degrees high, because the model keeps only the folding pole. The offset sigma is 2.81 mV at tt, against 2.82 mV from the linear budget of `python -m keigm.mismatch`. The noise figure is 15.7 nV/rtHz at tt, against a thermal floor of 21.0 nV/rtHz that ngspice's `.noise` gives at 10 MHz (21.7 at 1 MHz, where flicker noise adds a little). The channel noise of each device in that run (`studies/noise_split.py`, output in `studies/noise_split.txt`) splits the floor 53 % to the pair, 24 % to the sinks and 22 % to the folding sources, and corresponds to γ of 1.31 for the native pair, 1.57 for the sinks and 0.79 for the folding sources, where the hand model takes 2/3. The hand figure therefore reads about a quarter low, and `tests/test_handmodel.py` holds it within 0.6 to 1.4 times the simulated floor. The noise bench will judge the row.
 
 ### Headroom at ss_cold
 
