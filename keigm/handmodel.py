@@ -376,6 +376,42 @@ def offset_sigma(points, division=1.0):
     return math.sqrt(2 * sum(terms))
 
 
+def _sigma_vth(point):
+    return kit.device(point.fet.model).avt_mv_um * 1e-3 / math.sqrt(point.fet.area)
+
+
+def current_sigma(result):
+    """Relative sigma of the supply current from threshold mismatch, first order.
+
+    The core's loop Vgs(mb1) = Vgs(mb2) + I rb turns a threshold step of mb1, mb2 or of
+    the PMOS pair mp1, mp2 into dI/I = step / (I (rb + 1/gm_mb2 - 1/gm_mb1)), and every
+    branch follows the core. Each mirror output adds its own gm/ID times its threshold
+    step against the reference diode. Matched halves (m4, lb) are taken as copies.
+    """
+    points = result.points
+    mb1, mb2, mp1, mp2 = points["mb1"], points["mb2"], points["mp1"], points["mp2"]
+    current = mb1.id
+    resistance = result.figures["r_core_kohm"] * 1e3
+    loop = current * (resistance + 1 / mb2.gm - 1 / mb1.gm)
+    if loop <= 0:
+        raise HandModelError("the constant-gm core has no positive loop resistance")
+    pmos = (mp1.gm_id / mb1.gm_id) ** 2 * (_sigma_vth(mp1) ** 2 + _sigma_vth(mp2) ** 2)
+    core = math.sqrt(_sigma_vth(mb1) ** 2 + _sigma_vth(mb2) ** 2 + pmos) / loop
+
+    # branches from bp (x2 for the matched halves) and the bpc branch from nbt
+    branches = [(points["m3"], 2), (points["la"], 2), (points["mpn"], 1)]
+    supply = result.figures["total_ua"] * 1e-6
+    variance = (supply * core) ** 2
+    shared = 0.0
+    for point, count in branches:
+        variance += count * (point.id * point.gm_id * _sigma_vth(point)) ** 2
+        shared += count * point.id * point.gm_id
+    variance += (shared * _sigma_vth(mp2)) ** 2
+    mnp = points["mnp"]
+    variance += (mnp.id * mnp.gm_id) ** 2 * (_sigma_vth(mnp) ** 2 + _sigma_vth(mb1) ** 2)
+    return math.sqrt(variance) / supply
+
+
 def report(result):
     lines = [f"hand model of gmc_cell at {result.corner} ({result.vdd:g} V, {result.temp:g} C)"]
     for name, value in result.figures.items():

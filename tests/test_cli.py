@@ -21,9 +21,27 @@ def test_layout_command_refuses_a_folder_without_netlist(tmp_path, capsys):
 
 
 def test_commands_not_built_exit_non_zero(capsys):
-    for name in ("size", "verify", "views"):
+    for name in ("verify", "views"):
         assert cli.main([name]) == 3
         assert "signoff/pending" in capsys.readouterr().err
+
+
+def test_size_refuses_a_missing_spec(tmp_path, capsys):
+    assert cli.main(["size", str(tmp_path / "none.toml"), "--trials", "0", "--check", "dc_gain"]) == 2
+    assert "is missing" in capsys.readouterr().err
+
+
+def test_size_check_needs_zero_trials(capsys):
+    assert cli.main(["size", "specs/gmc_cell.toml", "--trials", "5", "--check", "dc_gain"]) == 2
+    assert "--trials 0" in capsys.readouterr().err
+
+
+def test_size_refuses_another_topology_than_the_spec(tmp_path, capsys):
+    text = (SIZES.parent.parent.parent / "specs/gmc_cell.toml").read_text().replace('cmfb = "diff-pair"', 'cmfb = "capacitive"')
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    assert cli.main(["size", str(path), "--trials", "0", "--check", "dc_gain"]) == 2
+    assert "names cmfb 'capacitive', not 'diff-pair'" in capsys.readouterr().err
 
 
 def test_char_refuses_a_corner_outside_the_lock(tmp_path, capsys):
