@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from keigm import netlist
+from keigm import kit, netlist, spice
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -105,3 +105,49 @@ def test_unknown_topology_fails(tmp_path):
     path.write_text(ADOPTED.read_text().replace('topology = "folded-cascode"', 'topology = "telescopic"'))
     with pytest.raises(netlist.SizesError, match="unknown topology"):
         netlist.read_sizes(path)
+
+
+# PARAMETRIC NETLIST
+
+def test_parametric_render_has_one_instance_per_device():
+    params, text = netlist.render_parametric(adopted())
+    assert "xm1 fp VINP tail VSSA sky130_fd_pr__nfet_03v3_nvt w={w_m1} l={l_m1} m={nf_m1}" in text
+    assert "xrb rs VSSA VSSA sky130_fd_pr__res_high_po_0p35 w={w_rb} l={l_rb}" in text
+    assert "xm1_1 " not in text
+    assert (params["w_m1"], params["l_m1"], params["nf_m1"]) == (5.0, 0.9, 4)
+    assert (params["w_rb"], params["l_rb"]) == (0.35, 43.0) and "nf_rb" not in params
+    assert sum(line.startswith("x") for line in text.splitlines()) == len(adopted()["device"])
+
+
+def test_parametric_render_keeps_the_kit_checks():
+    data = adopted()
+    data["device"]["m1"]["l"] = 0.5
+    with pytest.raises(netlist.SizesError, match="xm1"):
+        netlist.render_parametric(data)
+
+
+def test_param_lines():
+    lines = netlist.param_lines({"w_m1": 5.0, "nf_m1": 4, "l_m1": 0.9})
+    assert lines == ".param w_m1=5\n.param nf_m1=4\n.param l_m1=0.9"
+
+
+@pytest.mark.parametrize("params, message", [
+    ({"w m1": 5.0}, "'w m1' is not a parameter name"),
+    ({"w_m1": "5u"}, "w_m1 is not a number"),
+])
+def test_garbled_params_are_refused(params, message):
+    with pytest.raises(netlist.SizesError, match=message):
+        netlist.param_lines(params)
+
+
+def test_parametric_render_gives_the_figures_of_the_render(tmp_path):
+    corner = kit.corners()["tt"]
+    bench = (ROOT / "benches/op.sp").read_text()
+    params, parametric = netlist.render_parametric(adopted())
+    figures = {}
+    for name, lines in (("rendered", [netlist.render(adopted())]),
+                        ("parametric", [netlist.param_lines(params), parametric])):
+        deck = "\n".join(["* op at tt", *corner.library_lines(), f".temp {corner.temp:g}", *lines, bench])
+        figures[name] = spice.run(deck, tmp_path / name).figures(["total_ua", "cm_error_mv"])
+    for figure, value in figures["rendered"].items():
+        assert figures["parametric"][figure] == pytest.approx(value, rel=1e-6), figure

@@ -148,3 +148,8 @@ def test_progress_counts_and_time_left():
         "char: 1/4, 4 s so far, about 12 s left",
         "char: 2/4, 10 s so far, about 10 s left",
     ]
+
+
+def test_title_with_an_error_word_is_no_error(tmp_path):
+    text = DIVIDER.replace("* divider", "* divider: output common-mode error of a bench")
+    assert spice.run(text, tmp_path / "title").figures(["tap"])["tap"] == pytest.approx(0.75, rel=1e-6)
