@@ -23,7 +23,7 @@ PASSIVES = "passives"
 
 # the full grid of each device: every width bin, NMOS lengths up to 8 um and PMOS up to
 # the 20 um of the start-up source
-DEFAULT_L = {"nfet_01v8_lvt": "0.15:8", "pfet_01v8_lvt": "0.35:20", "nfet_03v3_nvt": "0.6:0.905"}
+DEFAULT_L = {"nfet_01v8_lvt": "0.15:20", "pfet_01v8_lvt": "0.35:20", "nfet_03v3_nvt": "0.6:0.905"}
 DEFAULT_W = {"nfet_01v8_lvt": "0.42:30", "pfet_01v8_lvt": "0.42:30", "nfet_03v3_nvt": "0.42:30"}
 
 PLOT_LOCK = threading.Lock()  # pyplot is not thread-safe

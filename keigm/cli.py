@@ -5,7 +5,6 @@ from pathlib import Path
 from . import kit, netlist
 
 NOT_BUILT = {
-    "size": "the sizer is not built yet (signoff/pending: keigm:size)",
     "verify": "verify is not built yet (signoff/pending: keigm:verify)",
     "views": "the views are not built yet (signoff/pending: keigm:views)",
 }
@@ -68,6 +67,31 @@ def _hand(arguments):
     return 1 if missed and arguments.check else 0
 
 
+def _size(arguments):
+    from . import sizing, spec
+    spec_data = spec.load(arguments.spec)
+    for option, value in (("topology", arguments.topology), ("cmfb", arguments.cmfb)):
+        if getattr(spec_data, option) != value:
+            raise spec.SpecError(f"{arguments.spec} names {option} '{getattr(spec_data, option)}', not '{value}'")
+    if arguments.trials < 0:
+        raise sizing.SizingError(f"--trials must be 0 or more, not {arguments.trials}")
+    if arguments.check:
+        if arguments.trials != 0:
+            raise sizing.SizingError("--check runs the seed alone; give --trials 0")
+        return 0 if sizing.check(spec_data, arguments.check, arguments.out, arguments.tables) else 1
+    workers = arguments.workers or sizing.spice.default_workers()
+    line = " ".join(arguments.argv)
+    outcome = sizing.size(spec_data, arguments.sampler, arguments.trials, arguments.seed, workers, arguments.out,
+                          line, arguments.tables, arguments.backend, arguments.candidates,
+                          arguments.in_place or None)
+    print(f"wrote {Path(arguments.out) / 'report.md'}")
+    if outcome.adopted:
+        print(f"trial {outcome.adopted.number} is adoptable: {Path(arguments.out) / 'sizes.toml'}")
+        return 0
+    print("no candidate was adoptable; see the report")
+    return 1
+
+
 def _not_built(arguments):
     print(f"keigm {arguments.command}: {NOT_BUILT[arguments.command]}", file=sys.stderr)
     return 3
@@ -106,6 +130,24 @@ def main(argv=None):
     command.add_argument("--check", action="store_true", help="exit 1 when a headroom constraint is missed")
     command.set_defaults(run=_hand)
 
+    command = commands.add_parser("size", help="seeded Optuna or pymoo search of gmc_cell sizes over corners")
+    command.add_argument("spec", help="sizing specification, such as specs/gmc_cell.toml")
+    command.add_argument("--topology", default="folded-cascode", choices=["folded-cascode"])
+    command.add_argument("--cmfb", default="diff-pair", choices=["diff-pair"])
+    command.add_argument("--sampler", default="tpe", choices=["tpe", "nsga2", "pymoo-nsga2"])
+    command.add_argument("--trials", type=int, default=200, help="trials after the seed; 0 runs the seed alone")
+    command.add_argument("--seed", type=int, default=7)
+    command.add_argument("--workers", type=int, help="trials at a time; default one per core")
+    command.add_argument("--backend", default="session", choices=["session", "batch"],
+                         help="persistent ngspice sessions, or one batch run per bench")
+    command.add_argument("--candidates", type=int, default=5, help="Pareto candidates tried on mismatch")
+    command.add_argument("--in-place", default="design/gmc_cell/sizes.toml",
+                         help="sizes the winner must beat; empty for none")
+    command.add_argument("--check", metavar="ROW", help="simulate the seed at tt and fail if ROW is missed")
+    command.add_argument("--tables", default="build/char")
+    command.add_argument("--out", default="build/gmc_cell")
+    command.set_defaults(run=_size, argv=None)
+
     for name in NOT_BUILT:
         command = commands.add_parser(name, help=f"not built yet: {NOT_BUILT[name]}")
         command.add_argument("rest", nargs=argparse.REMAINDER)
@@ -117,10 +159,15 @@ def main(argv=None):
     from .handmodel import HandModelError
     from .lookup import TableError
     from .spice import SpiceError
+    from .spec import SpecError
+    from .sizing import SizingError
+    from .topology.folded_cascode import DesignError
+    if arguments.command == "size":
+        arguments.argv = ["keigm", *(sys.argv[1:] if argv is None else argv)]
     try:
         return arguments.run(arguments) or 0
     except (kit.KitError, netlist.SizesError, LayoutError, CharError, HandModelError, TableError,
-            SpiceError) as error:
+            SpiceError, SpecError, SizingError, DesignError) as error:
         print(f"keigm {arguments.command}: {error}", file=sys.stderr)
         return 2
 

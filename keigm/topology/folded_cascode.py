@@ -39,7 +39,8 @@ VARIABLES = (
     Variable("l_sink", 1.0, 4.0, "um", "NMOS sinks"),
     Variable("headroom_fold", 0.08, 0.2, "V", "Vds - Vdsat of the folding sources at tt, set by bpc"),
     Variable("headroom_sink", 0.08, 0.2, "V", "Vds - Vdsat of the sinks at tt, set by bnc"),
-    Variable("i_core", 1.0, 4.0, "uA", "constant-gm core branch, also each cascode bias branch"),
+    Variable("i_core", 1.0, 4.0, "uA", "constant-gm core branch"),
+    Variable("i_bias", 0.5, 3.0, "uA", "each cascode bias branch, bnc and bpc"),
     Variable("gmid_core", 8.0, 18.0, "1/V", "core diode mb1 and the nbt mirrors"),
     Variable("l_bias", 2.0, 8.0, "um", "core, tail and CMFB tail NMOS"),
     Variable("core_ratio", 4, 12, "", "fingers of mb2 per finger of mb1", integer=True),
@@ -68,7 +69,7 @@ STARTUP = {
     "ms2": {"w": 0.42, "l": 20.0, "nf": 1},
     "ms3": {"w": 2.0, "l": 1.0, "nf": 1},
 }
-BIAS_LENGTHS = (1.0, 2.0, 3.0, 4.0, 6.0, 8.0)  # tried in turn for the bias diodes mnc and mpc
+BIAS_LENGTHS = (1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 20.0)  # tried in turn for the bias diodes mnc and mpc
 RESISTOR_W = 0.35
 NFET, PFET, NATIVE = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"
 
@@ -235,10 +236,11 @@ def design(values, tables, vdd=None, vcm=VCM):
     bpc = fp - m5["vgs"]
     if bpc <= 0.05 or bnc >= vdd - 0.05:
         raise DesignError(f"the cascode biases leave no room (bpc {bpc:.3f} V, bnc {bnc:.3f} V)")
-    d.device("mpn", PFET, v["l_fold"], i_core, vdd - bnc, vgs=vsg_bp)
-    d.bias_diode("mnc", NFET, i_core, bnc)
-    d.device("mnp", NFET, v["l_bias"], i_core, bpc, vgs=nbt)
-    d.bias_diode("mpc", PFET, i_core, vdd - bpc)
+    i_bias = v["i_bias"] * ua
+    d.device("mpn", PFET, v["l_fold"], i_bias, vdd - bnc, vgs=vsg_bp)
+    d.bias_diode("mnc", NFET, i_bias, bnc)
+    d.device("mnp", NFET, v["l_bias"], i_bias, bpc, vgs=nbt)
+    d.bias_diode("mpc", PFET, i_bias, vdd - bpc)
 
     # input pair and tail
     tail = 0.4

@@ -1,0 +1,857 @@
+import csv
+import datetime
+import math
+import multiprocessing
+import os
+import platform
+import queue
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import tomli_w
+
+from . import handmodel, kit, lookup, netlist, spec, spice
+from .topology import folded_cascode as topology
+
+BENCHES = ("diff_loop", "cmfb_loop", "op")
+SAMPLERS = ("tpe", "nsga2", "pymoo-nsga2")
+BACKENDS = ("session", "batch")
+BATCH_TRIALS = 8  # trials asked of the sampler at a time, whatever the worker count, so runs repeat
+POPULATION = 24  # pymoo NSGA-II
+CANDIDATES = 5  # Pareto candidates tried on 30 samples at seven corners
+NEIGHBOURS = 2 * BATCH_TRIALS - 1  # trials drawn near the seed before the sampler takes over
+SPREAD = 0.15  # of each variable's range, either side of the seed
+MISMATCH_SAMPLES = 30
+SEED_UGF_ALLOWANCE = 1.2
+# gm/ID at the middle of each role's range but the input pair's, which sits at the top of
+# its range (and the folding sources and sinks at long L) for the offset target
+SEED_VALUES = {
+    "i_fold": 3.0, "gmid_in": 22.0, "l_in": 0.9, "gmid_fold": 9.0, "l_fold": 8.0, "gmid_pcas": 16.0,
+    "l_pcas": 1.0, "gmid_ncas": 16.0, "l_ncas": 1.0, "gmid_sink": 12.0, "l_sink": 4.0, "headroom_fold": 0.12,
+    "headroom_sink": 0.12, "i_core": 2.0, "i_bias": 1.0, "gmid_core": 12.0, "l_bias": 8.0, "core_ratio": 8, "i_cm": 1.0,
+    "gmid_cm": 20.0, "l_cm": 0.9, "r_degen": 120.0, "i_cmb": 1.3, "gmid_cmcas": 20.0, "gmid_cms": 12.0,
+    "l_cms": 4.0, "c_comp": 0.3,
+}
+SEED_TAIL = (10.0, 30.0)  # uA, bracket for the seed's tail current
+FIGURES = {
+    "diff_loop": ("dc_gain_db", "ugf_mhz", "pm_deg"),
+    "cmfb_loop": ("dc_gain_db", "ugf_mhz", "pm_deg"),
+    "op": ("total_ua", "cm_error_mv"),
+}
+PORTS = "VINP VINN VOUTP VOUTN CMSENSEP CMSENSEN VCM VDDA VSSA"
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# TRIALS
+
+@dataclass
+class Trial:
+    number: int
+    values: dict
+    origin: str = "search"  # seed or search
+    sizes: dict | None = None
+    rejected: str = ""  # reason, when rejected before simulation
+    reject_kind: str = ""  # sizing, headroom, current sigma or offset sigma
+    reject_distance: float = 0.0  # how far past the precheck's limit, relative to it
+    hand: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)  # corner -> {bench.figure: value}
+    verdicts: list = field(default_factory=list)
+    seconds: float = 0.0
+
+    @property
+    def simulated(self):
+        return bool(self.figures)
+
+    @property
+    def feasible(self):
+        return self.simulated and all(verdict.on_target for verdict in self.verdicts)
+
+    def worst(self, figure, pick):
+        return pick(values[figure] for values in self.figures.values())
+
+    @property
+    def current(self):
+        return self.worst("op.total_ua", max)
+
+    @property
+    def ugf(self):
+        return self.worst("diff_loop.ugf_mhz", min)
+
+    @property
+    def gain(self):
+        return self.worst("diff_loop.dc_gain_db", min)
+
+    def shortfalls(self):
+        """Distance of each row from its target, relative to the limit; zero or less is on target."""
+        result = []
+        for verdict in self.verdicts:
+            row = verdict.row
+            distance = row.target - verdict.value if row.sense == "min" else verdict.value - row.target
+            result.append(distance / abs(row.limit))
+        return result
+
+    def least_margin(self):
+        """Smallest margin over the limits, relative to each limit."""
+        return min(verdict.margin / abs(verdict.row.limit) for verdict in self.verdicts)
+
+
+# DECKS
+
+def bench_circuit(bench_text, corner, load_pf):
+    """A bench's netlist with the corner's supply and the spec's load."""
+    lines, found = [], set()
+    for line in bench_text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in (("vdd", f"{corner.vdd:g}"), ("cload", f"{load_pf:g}p")):
+                line, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", line)
+                if count:
+                    found.add(name)
+        lines.append(line)
+    missing = {"vdd", "cload"} - found
+    if missing:
+        raise SizingError(f"the bench sets no {' or '.join(sorted(missing))} in a .param line")
+    return "\n".join(lines) + "\n"
+
+
+def corner_deck(bench_text, corner, load_pf, params, subcircuit):
+    title, rest = bench_text.split("\n", 1)
+    return "\n".join([title, *corner.library_lines(), f".temp {corner.temp:g}", netlist.param_lines(params),
+                      subcircuit, bench_circuit(rest, corner, load_pf)])
+
+
+class Simulator:
+    """Runs the three benches of a trial at its corners, in persistent sessions or in batch runs."""
+
+    def __init__(self, spec_data, corners, root, backend="session", workers=1, seed=spice.SEED):
+        if backend not in BACKENDS:
+            raise SizingError(f"unknown backend '{backend}' ({', '.join(BACKENDS)})")
+        self.spec, self.corners, self.root = spec_data, corners, Path(root)
+        self.backend, self.seed = backend, seed
+        self.benches = {}
+        for bench in BENCHES:
+            path = spec.ROOT / "benches" / f"{bench}.sp"
+            if not path.is_file():
+                raise SizingError(f"bench {path} is missing")
+            self.benches[bench] = path.read_text()
+        self.sessions = {}
+        self.slots = list(range(workers))
+        self.lock = threading.Lock()
+        self.runs = 0
+
+    def _session(self, slot, corner, params, subcircuit):
+        key = (slot, corner.name)
+        if key not in self.sessions:
+            circuits, controls = {}, {}
+            for bench, text in self.benches.items():
+                circuit, control = spice.split_bench(corner_deck(text, corner, self.spec.load_pf, params, subcircuit))
+                circuits[bench], controls[bench] = circuit, control
+            folder = self.root / f"worker{slot}" / corner.name
+            shutil.rmtree(folder, ignore_errors=True)
+            self.sessions[key] = (spice.Session(circuits, folder, seed=self.seed), controls)
+        return self.sessions[key]
+
+    def run(self, slot, sizes, corner_names):
+        """{corner: {bench.figure: value}} of one trial."""
+        params, subcircuit = netlist.render_parametric(sizes)
+        result = {}
+        for name in corner_names:
+            corner = self.corners[name]
+            figures = {}
+            if self.backend == "session":
+                session, controls = self._session(slot, corner, params, subcircuit)
+                for bench in BENCHES:
+                    run = session.run(bench, params, controls[bench])
+                    figures.update(_figures(bench, run))
+            else:
+                for bench, text in self.benches.items():
+                    folder = self.root / f"worker{slot}" / f"{corner.name}_{bench}"
+                    shutil.rmtree(folder, ignore_errors=True)
+                    run = spice.run(corner_deck(text, corner, self.spec.load_pf, params, subcircuit), folder,
+                                    f"{bench}.sp", self.seed)
+                    figures.update(_figures(bench, run))
+            with self.lock:
+                self.runs += len(BENCHES)
+            result[name] = figures
+        return result
+
+    def close(self):
+        for session, _ in self.sessions.values():
+            session.close()
+        self.sessions.clear()
+
+
+def _figures(bench, run):
+    values = run.figures(FIGURES[bench])
+    return {f"{bench}.{name}": values[name] for name in FIGURES[bench]}
+
+
+# HAND PRECHECK
+
+class Hand:
+    """Tables of the sizing corners; the design is drawn at tt and prechecked at ss_cold."""
+
+    def __init__(self, corners, root, swap=None):
+        self.tables = {name: handmodel.Tables(corners[name], root, swap) for name in ("tt", "ss_cold")}
+
+    def design(self, values):
+        return topology.design(values, self.tables["tt"])
+
+    def model(self, sizes, corner="ss_cold"):
+        return handmodel.folded_cascode(self.tables[corner], netlist.render(sizes))
+
+
+def precheck(hand, trial, limits):
+    """Size the trial and reject it before simulation if the hand model says it cannot hold."""
+    try:
+        trial.sizes = hand.design(trial.values)
+        result = hand.model(trial.sizes)
+        trial.hand = dict(result.figures)
+        trial.hand["current_sigma_pct"] = 100 * handmodel.current_sigma(result)
+    except (topology.DesignError, netlist.SizesError, kit.KitError, handmodel.HandModelError,
+            lookup.TableError) as error:
+        trial.rejected, trial.reject_kind, trial.reject_distance = f"not sized: {error}", "sizing", 10.0
+        return False
+    headroom = [(key, margin) for key, margin, _ in result.headroom if key in handmodel.CMFB_DEVICES]
+    key, least = min(headroom, key=lambda item: item[1])
+    trial.hand["cmfb_headroom_v"] = least
+    checks = (
+        ("headroom", least < limits["headroom_v"], (limits["headroom_v"] - least) / limits["headroom_v"],
+         f"{key} has {least:.3f} V of Vds - Vdsat at ss_cold (least {limits['headroom_v']:g} V)"),
+        ("current sigma", trial.hand["current_sigma_pct"] > limits["current_sigma_pct"],
+         trial.hand["current_sigma_pct"] / limits["current_sigma_pct"] - 1,
+         f"{trial.hand['current_sigma_pct']:.2f} % by hand (most {limits['current_sigma_pct']:g} %)"),
+        ("offset sigma", trial.hand["offset_mv"] > limits["offset_sigma_mv"],
+         trial.hand["offset_mv"] / limits["offset_sigma_mv"] - 1,
+         f"{trial.hand['offset_mv']:.2f} mV by hand (most {limits['offset_sigma_mv']:g} mV)"),
+    )
+    for kind, failed, distance, words in checks:
+        if failed:
+            trial.rejected, trial.reject_kind = f"{kind}: {words}", kind
+            trial.reject_distance = sum(max(0.0, item[2]) for item in checks)
+            return False
+    return True
+
+
+def seed_values(hand, spec_data):
+    """The seed: gm/ID at the middle of each role's range, the seed lengths, and the tail
+    current at which the hand model gives the UGF target at ss_cold with an allowance for
+    extraction and the worst of 30 samples."""
+    row = spec_data.row("unity_gain_frequency")
+    goal = row.target * SEED_UGF_ALLOWANCE
+
+    def ugf(tail):
+        values = dict(SEED_VALUES, i_tail=tail)
+        return hand.model(hand.design(values)).figures["ugf_mhz"] - goal
+
+    low, high = SEED_TAIL
+    try:
+        if ugf(high) < 0:
+            tail = high
+        elif ugf(low) > 0:
+            tail = low
+        else:
+            tail = handmodel.bisect(ugf, low, high, "seed tail current", tolerance=0.05)
+    except (topology.DesignError, netlist.SizesError, handmodel.HandModelError, lookup.TableError) as error:
+        raise SizingError(f"the seed cannot be drawn: {error}") from None
+    return dict(SEED_VALUES, i_tail=round(tail, 2))
+
+
+# SEARCH
+
+def _suggest(trial_handle):
+    values = {}
+    for variable in topology.VARIABLES:
+        if variable.integer:
+            values[variable.name] = trial_handle.suggest_int(variable.name, int(variable.low), int(variable.high))
+        else:
+            values[variable.name] = trial_handle.suggest_float(variable.name, variable.low, variable.high)
+    return values
+
+
+def neighbours(values, count, seed):
+    """Trials drawn uniformly within SPREAD of each variable's range around the seed."""
+    import numpy as np
+    generator = np.random.default_rng(seed)
+    result = []
+    for _ in range(count):
+        near = {}
+        for variable in topology.VARIABLES:
+            span = (variable.high - variable.low) * SPREAD
+            value = min(max(values[variable.name] + generator.uniform(-span, span), variable.low), variable.high)
+            near[variable.name] = int(round(value)) if variable.integer else float(value)
+        result.append(near)
+    return result
+
+
+def _objectives(trial, rows):
+    """(current, UGF) and one constraint per row, zero or less when on target.
+
+    A trial rejected before simulation gets poor objectives and every constraint at one
+    plus its distance past the precheck, so that the sampler learns which way is nearer.
+    """
+    if not trial.simulated:
+        return (1e3, 0.0), [1.0 + trial.reject_distance] * len(rows)
+    return (trial.current, trial.ugf), trial.shortfalls()
+
+
+class Search:
+    def __init__(self, sampler, seed, rows):
+        self.name, self.seed, self.rows = sampler, seed, rows
+        if sampler in ("tpe", "nsga2"):
+            import optuna
+            optuna.logging.set_verbosity(optuna.logging.WARNING)
+            if sampler == "tpe":
+                chosen = optuna.samplers.TPESampler(seed=seed, n_startup_trials=2 * BATCH_TRIALS)
+            else:
+                chosen = optuna.samplers.NSGAIISampler(seed=seed, population_size=POPULATION)
+            self.study = optuna.create_study(directions=["minimize", "maximize"], sampler=chosen)
+            self.pending = {}
+        elif sampler == "pymoo-nsga2":
+            self.pymoo = None
+        else:
+            raise SizingError(f"unknown sampler '{sampler}' ({', '.join(SAMPLERS)})")
+
+    def start(self, seed_trial_values, total):
+        near = neighbours(seed_trial_values, NEIGHBOURS, self.seed)
+        if self.name == "pymoo-nsga2":
+            import numpy as np
+            from pymoo.algorithms.moo.nsga2 import NSGA2
+            from pymoo.core.problem import Problem
+            from pymoo.operators.sampling.lhs import LHS
+            low = np.array([variable.low for variable in topology.VARIABLES])
+            high = np.array([variable.high for variable in topology.VARIABLES])
+            problem = Problem(n_var=len(low), n_obj=2, n_ieq_constr=len(self.rows), xl=low, xu=high)
+            # the seed and its neighbours open the first population, a seeded Latin hypercube fills it
+            first = LHS().do(problem, POPULATION, seed=self.seed).get("X")
+            for index, values in enumerate([seed_trial_values, *near]):
+                first[index] = [values[variable.name] for variable in topology.VARIABLES]
+            self.pymoo = NSGA2(pop_size=POPULATION, sampling=first, eliminate_duplicates=True)
+            self.pymoo.setup(problem, termination=("n_evals", max(total, 1)), seed=self.seed)
+            self.queue, self.generation = [], 0
+        else:
+            for values in (seed_trial_values, *near):
+                self.study.enqueue_trial(values)
+
+    def origin(self, key):
+        first = self.generation == 1 if self.name == "pymoo-nsga2" else True
+        return "near the seed" if first and 0 < key <= NEIGHBOURS else "sampler"
+
+    def ask(self, count):
+        if self.name == "pymoo-nsga2":
+            if not self.queue:
+                self.population = self.pymoo.ask()
+                self.queue = list(range(len(self.population)))
+                self.told = {}
+                self.generation += 1
+            asked = []
+            while self.queue and len(asked) < count:
+                index = self.queue.pop(0)
+                x = self.population[index].X
+                values = {}
+                for variable, value in zip(topology.VARIABLES, x):
+                    values[variable.name] = int(round(value)) if variable.integer else float(value)
+                asked.append((index, values))
+            return asked
+        asked = []
+        for _ in range(count):
+            handle = self.study.ask()
+            values = _suggest(handle)
+            self.pending[handle.number] = handle
+            asked.append((handle.number, values))
+        return asked
+
+    def tell(self, key, trial):
+        objectives, constraints = _objectives(trial, self.rows)
+        if self.name == "pymoo-nsga2":
+            self.told[key] = (objectives, constraints)
+            if len(self.told) == len(self.population):
+                import numpy as np
+                from pymoo.core.evaluator import Evaluator
+                from pymoo.problems.static import StaticProblem
+                objective = np.array([[self.told[i][0][0], -self.told[i][0][1]] for i in range(len(self.population))])
+                constraint = np.array([self.told[i][1] for i in range(len(self.population))])
+                static = StaticProblem(self.pymoo.problem, F=objective, G=constraint)
+                Evaluator().eval(static, self.population)
+                self.pymoo.tell(infills=self.population)
+            return
+        handle = self.pending.pop(key)
+        for row, value in zip(self.rows, constraints):
+            handle.set_constraint(row.name, value)
+        self.study.tell(handle, list(objectives))
+
+
+# RUN
+
+@dataclass
+class Outcome:
+    trials: list
+    seed: Trial
+    candidates: list = field(default_factory=list)  # (trial, verdicts, skipped rows, note)
+    adopted: Trial | None = None
+    in_place: tuple | None = None  # (verdicts, skipped rows) of the design in place
+    seconds: dict = field(default_factory=dict)
+    benchmark: dict = field(default_factory=dict)
+
+
+def judge_nominal(trial, spec_data):
+    trial.verdicts = []
+    for row in spec_data.rows:
+        values = {corner: [figures[row.figure]] for corner, figures in trial.figures.items()
+                  if corner in row.corners}
+        trial.verdicts.append(spec.judge(row, values))
+
+
+def evaluate(trial, hand, simulator, spec_data, slot, corners=None, force=False):
+    start = time.monotonic()
+    passed = precheck(hand, trial, spec_data.precheck)
+    if passed or (force and trial.sizes is not None):
+        simulate(trial, simulator, spec_data, slot, corners)
+    trial.seconds = time.monotonic() - start
+    return trial
+
+
+def simulate(trial, simulator, spec_data, slot, corners=None):
+    trial.figures = simulator.run(slot, trial.sizes, corners or spec_data.corners)
+    judge_nominal(trial, spec_data)
+    return trial
+
+
+# The hand model is pure Python, and threads would take turns on the interpreter, so the
+# prechecks of a batch run in worker processes, each with the tables loaded once.
+_WORKER = {}
+
+
+def _start_worker(corners, tables_root, swap, limits):
+    _WORKER.update(hand=Hand(corners, tables_root, swap), limits=limits)
+
+
+def _precheck_in_worker(values):
+    trial = Trial(0, values)
+    precheck(_WORKER["hand"], trial, _WORKER["limits"])
+    return trial.sizes, trial.hand, trial.rejected, trial.reject_kind, trial.reject_distance
+
+
+def _simulate_on_a_slot(slots, trial, simulator, spec_data):
+    """Simulate on a free worker slot, whose sessions no other thread uses meanwhile."""
+    slot = slots.get()
+    try:
+        return simulate(trial, simulator, spec_data, slot)
+    finally:
+        slots.put(slot)
+
+
+def pareto(trials):
+    """Feasible trials that no other feasible trial beats on both current and UGF."""
+    feasible = [trial for trial in trials if trial.feasible]
+    front = []
+    for trial in feasible:
+        beaten = any(other.current <= trial.current and other.ugf >= trial.ugf
+                     and (other.current < trial.current or other.ugf > trial.ugf) for other in feasible)
+        if not beaten:
+            front.append(trial)
+    return sorted(front, key=lambda trial: -trial.least_margin())
+
+
+def search(spec_data, sampler, trials, seed, workers, out_dir, tables_root=lookup.TABLES, backend="session",
+           stream=None, swap=None):
+    stream = stream or sys.stderr
+    corners = kit.corners(spec_data.limits)
+    hand = Hand(corners, tables_root, swap)
+    simulator = Simulator(spec_data, corners, Path(out_dir) / "runs", backend, workers, seed)
+    start = time.monotonic()
+    seed_trial = Trial(0, seed_values(hand, spec_data), origin="seed")
+    if trials == 0:
+        try:
+            evaluate(seed_trial, hand, simulator, spec_data, 0)
+        finally:
+            simulator.close()
+        return [seed_trial], seed_trial, time.monotonic() - start, simulator.runs
+
+    total = trials + 1  # the seed is trial 0, asked first
+    engine = Search(sampler, seed, spec_data.rows)
+    engine.start(seed_trial.values, total)
+    done = []
+    slots = queue.Queue()
+    for slot in range(workers):
+        slots.put(slot)
+    context = multiprocessing.get_context("fork")
+    try:
+        with ProcessPoolExecutor(workers, mp_context=context, initializer=_start_worker,
+                                 initargs=(corners, tables_root, swap, spec_data.precheck)) as prechecks, \
+                ThreadPoolExecutor(workers) as simulations:
+            while len(done) < total:
+                asked = engine.ask(min(BATCH_TRIALS, total - len(done)))
+                if not asked:
+                    break
+                batch = []
+                for key, values in asked:
+                    trial = seed_trial if not done else Trial(len(done), values)
+                    trial.origin = "seed" if not done else engine.origin(key)
+                    done.append(trial)
+                    batch.append((key, trial))
+
+                # hand prechecks, then the survivors in ngspice
+                clock = time.monotonic()
+                for (key, trial), found in zip(batch, prechecks.map(_precheck_in_worker,
+                                                                    [trial.values for _, trial in batch])):
+                    trial.sizes, trial.hand, trial.rejected, trial.reject_kind, trial.reject_distance = found
+                futures = [simulations.submit(_simulate_on_a_slot, slots, trial, simulator, spec_data)
+                           for _, trial in batch if not trial.rejected]
+                for future in futures:
+                    future.result()
+                for key, trial in batch:
+                    trial.seconds = time.monotonic() - clock
+                    engine.tell(key, trial)
+                stream.write(progress_line(done, total, time.monotonic() - start) + "\n")
+                stream.flush()
+    finally:
+        simulator.close()
+    return done, seed_trial, time.monotonic() - start, simulator.runs
+
+
+def progress_line(done, total, elapsed):
+    line = f"keigm size: {len(done)}/{total} trials, {elapsed:.0f} s so far"
+    if len(done) < total:
+        line += f", about {elapsed / len(done) * (total - len(done)):.0f} s left"
+    feasible = [trial for trial in done if trial.feasible]
+    if feasible:
+        best = max(feasible, key=lambda trial: trial.least_margin())
+        line += (f"; best so far trial {best.number}: {best.current:.1f} uA, {best.ugf:.2f} MHz, "
+                 f"least margin {best.least_margin():+.3f}")
+    else:
+        line += "; none on target yet"
+    return line
+
+
+# MISMATCH ON THE WINNER
+
+SIGNOFF_CONFIG = """# written by keigm size for one candidate; signoff sim runs its benches on 30 samples
+include = "{limits}"
+name = "{name}"
+
+[[cell]]
+name = "gmc_cell"
+schematic = "{schematic}"
+ports = "{ports}"
+{benches}"""
+WHERE = re.compile(r"^(\w+) sample (\d+)$")
+
+
+def _relative(path, root):
+    try:
+        return Path(path).resolve().relative_to(Path(root).resolve()).as_posix()
+    except ValueError:
+        raise SizingError(f"{path} is outside the project root {root}; signoff reads paths from the root") from None
+
+
+def read_values(path, rows):
+    """signoff's values.csv as {row: {corner: [values by sample number]}}; any odd line fails."""
+    if not path.is_file():
+        raise SizingError(f"{path} is missing; signoff sim wrote no values")
+    found = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise SizingError(f"{path}: no row, where and value columns")
+        for number, line in enumerate(reader, 2):
+            where = WHERE.match(line["where"] or "")
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                where = None
+            if not where or not math.isfinite(value):
+                raise SizingError(f"{path}, line {number}: cannot read {line}")
+            found.setdefault(line["row"], {}).setdefault(where.group(1), {})[int(where.group(2))] = value
+    result = {}
+    for row in rows:
+        if row.name not in found:
+            continue
+        result[row.name] = {}
+        for corner, samples in found[row.name].items():
+            if sorted(samples) != list(range(1, len(samples) + 1)):
+                raise SizingError(f"{path}: row {row.name} at {corner} has samples {sorted(samples)}, not 1 to N")
+            result[row.name][corner] = [samples[number] for number in range(1, len(samples) + 1)]
+    return result
+
+
+def mismatch(sizes, name, spec_data, folder, root=spec.ROOT, stream=None):
+    """Every sampled row of the lock that has a bench, on 30 samples at each of its locked corners."""
+    stream = stream or sys.stderr
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = folder / "gmc_cell.spice"
+    schematic.write_text(netlist.render(sizes))
+    rows = spec.locked_rows(spec_data, root)
+    benches = sorted({row.bench for row in rows if row.deck.is_file()})
+    entries = "".join(f'\n[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n' for bench in benches)
+    config = folder / "signoff.toml"
+    config.write_text(SIGNOFF_CONFIG.format(limits=_relative(spec_data.limits, root), name=name,
+                                            schematic=_relative(schematic, root), ports=PORTS, benches=entries))
+    values = {}
+    for bench in benches:
+        stream.write(f"keigm size: {name}, {bench} on {MISMATCH_SAMPLES} samples at every locked corner\n")
+        command = ["signoff", "sim", _relative(config, root), bench, "--schematic", "--samples", str(MISMATCH_SAMPLES)]
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True)
+        (folder / f"{bench}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise SizingError(f"{' '.join(command)} exited with {done.returncode}: "
+                              f"{(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+        table = root / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / "values.csv"
+        values.update(read_values(table, [row for row in rows if row.bench == bench]))
+    verdicts, skipped = [], []
+    for row in rows:
+        if not row.deck.is_file():
+            skipped.append((row, f"no bench benches/{row.bench}.sp yet"))
+        elif row.name not in values:
+            raise SizingError(f"signoff sim gave no values for row {row.name} of {name}")
+        else:
+            verdicts.append(spec.judge(row, values[row.name]))
+    return verdicts, skipped
+
+
+def binding(verdicts):
+    return [verdict for verdict in verdicts if not verdict.row.stretch]
+
+
+def least_relative(verdicts):
+    return min(verdict.margin / abs(verdict.row.limit) for verdict in binding(verdicts))
+
+
+# OUTPUTS
+
+def machine():
+    model = ""
+    cpuinfo = Path("/proc/cpuinfo")
+    if cpuinfo.is_file():
+        for line in cpuinfo.read_text().splitlines():
+            if line.startswith("model name"):
+                model = line.split(":", 1)[1].strip()
+                break
+    return f"{platform.node()}, {len(os.sched_getaffinity(0))} cores ({model or platform.machine()})"
+
+
+def write_sizes(trial, path, header):
+    data = {"cell": trial.sizes["cell"], "topology": trial.sizes["topology"], "device": trial.sizes["device"]}
+    lines = [f"# {line}" for line in header]
+    Path(path).write_text("\n".join(lines) + "\n" + tomli_w.dumps(data))
+
+
+def write_trials(trials, path, front=()):
+    chosen = {trial.number for trial in front}
+    names = [variable.name for variable in topology.VARIABLES]
+    columns = ["trial", "origin", "status", "pareto", "worst_current_ua", "worst_ugf_mhz", "worst_gain_db",
+               "worst_pm_deg", "worst_cmfb_pm_deg", "least_margin", *names]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        for trial in trials:
+            if trial.simulated:
+                status = "on target" if trial.feasible else "off target"
+                figures = [trial.current, trial.ugf, trial.gain, trial.worst("diff_loop.pm_deg", min),
+                           trial.worst("cmfb_loop.pm_deg", min), trial.least_margin()]
+            else:
+                status, figures = f"rejected: {trial.rejected}", [""] * 6
+            writer.writerow([trial.number, trial.origin, status, "yes" if trial.number in chosen else "",
+                             *[f"{value:.6g}" if value != "" else "" for value in figures],
+                             *[f"{trial.values[name]:.6g}" for name in names]])
+
+
+def plot(trials, front, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    simulated = [trial for trial in trials if trial.simulated]
+    figure, axes = plt.subplots(figsize=(7, 5))
+    if simulated:
+        points = axes.scatter([trial.current for trial in simulated], [trial.ugf for trial in simulated],
+                              c=[trial.gain for trial in simulated], cmap="viridis", s=18,
+                              marker="o", edgecolors="none")
+        figure.colorbar(points, ax=axes, label="worst DC gain at the sizing corners (dB)")
+    if front:
+        ordered = sorted(front, key=lambda trial: trial.current)
+        axes.plot([trial.current for trial in ordered], [trial.ugf for trial in ordered], "r-", lw=1,
+                  label="Pareto set (on target)")
+        axes.legend(loc="lower right")
+    axes.set_xlabel("worst supply current at the sizing corners (uA)")
+    axes.set_ylabel("worst UGF at the sizing corners (MHz)")
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def _row_table(verdicts, skipped=()):
+    lines = ["| Row | Limit | Target | Worst | Where | Margin | Status |", "|---|---|---|---|---|---|---|"]
+    for verdict in verdicts:
+        row = verdict.row
+        bound = ("at least " if row.sense == "min" else "at most ") + f"{row.limit:g} {row.unit}"
+        if row.statistic == "sigma":
+            where = f"{verdict.corner}, sigma of {verdict.count}"
+        elif verdict.count > 1:
+            where = f"{verdict.corner} sample {verdict.sample + 1}"
+        else:
+            where = verdict.corner
+        status = ("hit" if verdict.hit else "MISSED") + ("" if verdict.on_target else ", off target")
+        status += " (stretch)" if row.stretch else ""
+        lines.append(f"| {row.name} | {bound} | {row.target:g} | {verdict.value:.4g} {row.unit} | {where} | "
+                     f"{verdict.margin:+.3g} | {status} |")
+    for row, reason in skipped:
+        lines.append(f"| {row.name} | {row.limit:g} {row.unit} | {row.target:g} | | | | not run: {reason} |")
+    return lines
+
+
+def report(outcome, spec_data, arguments_line, started):
+    trials = outcome.trials
+    rejected = [trial for trial in trials if trial.rejected and not trial.simulated]
+    simulated = [trial for trial in trials if trial.simulated]
+    feasible = [trial for trial in simulated if trial.feasible]
+    reasons = {}
+    for trial in rejected:
+        reasons[trial.reject_kind] = reasons.get(trial.reject_kind, 0) + 1
+    lines = [f"# keigm size report, {spec_data.cell}", "",
+             f"Command: `{arguments_line}`", "",
+             f"Started {started}, on {machine()}.", ""]
+    seconds = outcome.seconds
+    lines += ["## Run", "",
+              "| Item | Value |", "|---|---|",
+              f"| specification | {spec_data.path} (limits from {spec_data.limits}) |",
+              f"| load | {spec_data.load_pf:g} pF per output |",
+              f"| sizing corners | {', '.join(spec_data.corners)} |",
+              f"| trials | {len(trials)} (the seed and {len(trials) - 1} from the sampler) |",
+              f"| rejected before simulation | {len(rejected)} |",
+              *[f"| rejected for {kind} | {count} |" for kind, count in sorted(reasons.items())],
+              f"| simulated | {len(simulated)} |",
+              f"| on target at every sizing corner | {len(feasible)} |",
+              f"| ngspice bench runs | {outcome.benchmark.get('runs', 0)} |",
+              f"| search time | {seconds.get('search', 0):.0f} s |",
+              f"| mismatch time | {seconds.get('mismatch', 0):.0f} s |",
+              f"| total time | {seconds.get('total', 0):.0f} s |", ""]
+
+    seed = outcome.seed
+    lines += ["## Seed", "",
+              "The seed takes gm/ID and L per role from the topology's seed values and the tail current at which "
+              "the hand model gives the UGF target at ss_cold with the allowance for extraction and mismatch.", ""]
+    if seed.rejected:
+        lines += [f"Seed rejected before simulation: {seed.rejected}.", ""]
+    if seed.verdicts:
+        lines += _row_table(seed.verdicts) + [""]
+
+    lines += ["## Candidates on 30 mismatch samples at every locked corner", ""]
+    if outcome.in_place:
+        verdicts, skipped = outcome.in_place
+        lines += [f"Design in place (design/gmc_cell/sizes.toml), least relative margin on the binding rows "
+                  f"{least_relative(verdicts):+.3f}:", ""] + _row_table(verdicts, skipped) + [""]
+    if not outcome.candidates:
+        lines += ["No trial was on target at every sizing corner, so no candidate was run on mismatch.", ""]
+    for trial, verdicts, skipped, note in outcome.candidates:
+        lines += [f"### Trial {trial.number}: {note}", "",
+                  f"Nominal worst at the sizing corners: {trial.current:.2f} uA, {trial.ugf:.2f} MHz, "
+                  f"{trial.gain:.2f} dB.", ""]
+        if verdicts:
+            lines += [f"Least relative margin on the binding rows {least_relative(verdicts):+.3f}.", ""]
+            lines += _row_table(verdicts, skipped) + [""]
+    if outcome.adopted:
+        lines += ["## Result", "", f"Trial {outcome.adopted.number} meets every binding row on its worst sample and "
+                  "beats the design in place on the least relative margin. Its sizes are in sizes.toml.", ""]
+        lines += ["| Variable | Value | Unit | Role |", "|---|---|---|---|"]
+        for variable in topology.VARIABLES:
+            lines.append(f"| {variable.name} | {outcome.adopted.values[variable.name]:.4g} | {variable.unit} | "
+                         f"{variable.about} |")
+        lines.append("")
+    else:
+        lines += ["## Result", "", "No candidate met every binding row on its worst sample and beat the design "
+                  "in place, so this run wrote no sizes.toml.", ""]
+    return "\n".join(lines)
+
+
+# COMMAND
+
+def check(spec_data, row_name, out_dir, tables_root=lookup.TABLES, stream=None):
+    """Simulate the seed at tt and judge one row against its target; True when the target is met.
+
+    The target is the locked limit plus the spec's design margin, as signoff's project rows
+    hold the design's own margin over the locked limits.
+    """
+    stream = stream or sys.stdout
+    row = spec_data.row(row_name)
+    corners = kit.corners(spec_data.limits)
+    hand = Hand(corners, tables_root)
+    seed_trial = Trial(0, seed_values(hand, spec_data), origin="seed")
+    simulator = Simulator(spec_data, corners, Path(out_dir) / "check", "batch", 1)
+    try:
+        evaluate(seed_trial, hand, simulator, spec_data, 0, corners=("tt",), force=True)
+    finally:
+        simulator.close()
+    if seed_trial.rejected:
+        stream.write(f"seed: would be rejected before simulation ({seed_trial.rejected}); simulated for the check\n")
+    if not seed_trial.simulated:
+        raise SizingError(f"the seed could not be sized, so {row_name} was not judged: {seed_trial.rejected}")
+    verdict = spec.judge(row, {"tt": [seed_trial.figures["tt"][row.figure]]})
+    word = "met" if verdict.on_target else "MISSED"
+    limit = "met" if verdict.hit else "missed"
+    stream.write(f"keigm size --check {row_name}: {word} by the seed at tt, {verdict.value:.4g} {row.unit} against "
+                 f"the target of {row.target:g} {row.unit} (the locked {row.limit:g} {row.unit}, {limit}, "
+                 f"with {row.margin:g} {row.unit} of design margin)\n")
+    return verdict.on_target
+
+
+def size(spec_data, sampler, trials, seed, workers, out_dir, arguments_line, tables_root=lookup.TABLES,
+         backend="session", candidates=CANDIDATES, in_place="design/gmc_cell/sizes.toml", stream=None):
+    stream = stream or sys.stderr
+    started = datetime.datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z")
+    clock = time.monotonic()
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    trials_done, seed_trial, search_seconds, runs = search(spec_data, sampler, trials, seed, workers, out,
+                                                           tables_root, backend, stream)
+    outcome = Outcome(trials_done, seed_trial, benchmark={"runs": runs})
+    outcome.seconds["search"] = search_seconds
+    front = pareto(trials_done)
+
+    mismatch_clock = time.monotonic()
+    if candidates and front:
+        if in_place:
+            outcome.in_place = mismatch(netlist.read_sizes(in_place), f"{spec_data.cell}_in_place", spec_data,
+                                        out / "candidates" / "in_place", stream=stream)
+        bar = least_relative(outcome.in_place[0]) if outcome.in_place else -math.inf
+        for trial in front[:candidates]:
+            verdicts, skipped = mismatch(trial.sizes, f"{spec_data.cell}_trial{trial.number}", spec_data,
+                                         out / "candidates" / f"trial{trial.number}", stream=stream)
+            missed = [verdict.row.name for verdict in binding(verdicts) if not verdict.hit]
+            if missed:
+                note = f"not adopted, its worst sample misses {', '.join(missed)}"
+            elif least_relative(verdicts) <= bar:
+                note = (f"meets every binding row, but its least relative margin {least_relative(verdicts):+.3f} "
+                        f"does not beat the design in place ({bar:+.3f})")
+            else:
+                note = "adopted"
+            outcome.candidates.append((trial, verdicts, skipped, note))
+            if note == "adopted":
+                outcome.adopted = trial
+                break
+    outcome.seconds["mismatch"] = time.monotonic() - mismatch_clock
+    outcome.seconds["total"] = time.monotonic() - clock
+
+    # files
+    write_trials(trials_done, out / "trials.csv", front)
+    write_trials(front, out / "pareto.csv", front)
+    plot(trials_done, front, out / "pareto.png")
+    for stale in ("sizes.toml", f"{spec_data.cell}.spice"):
+        (out / stale).unlink(missing_ok=True)
+    if outcome.adopted:
+        header = [f"Sizes of {spec_data.cell} from keigm size, trial {outcome.adopted.number}; generated, do not edit.",
+                  f"Run: {arguments_line}", f"Started {started} on {machine()}."]
+        write_sizes(outcome.adopted, out / "sizes.toml", header)
+        netlist.write(out / "sizes.toml", out)
+    (out / "report.md").write_text(report(outcome, spec_data, arguments_line, started) + "\n")
+    return outcome
