@@ -3,7 +3,7 @@ BUILD = build/gmc_cell
 DEVICES = nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,passives
 SIZING_CORNERS = tt,ss_cold,ff_hot
 
-.PHONY: all setup netlist layout char char-ci hand signoff test ci clean
+.PHONY: all setup netlist layout char char-ci hand size size-check signoff test ci clean
 
 all: netlist layout
 
@@ -24,12 +24,21 @@ layout: netlist
 char: setup
 	$(PYTHON) -m keigm char --device $(DEVICES) --vdd 1.2
 
-# the sizing corners and the adopted lengths and finger widths only, one session per device and corner
-char-ci: netlist
-	$(PYTHON) -m keigm char --device $(DEVICES) --from-netlist $(BUILD)/gmc_cell.spice --corners $(SIZING_CORNERS) --vdd 1.2
+# the full grid at the sizing corners only: the sizer's seed and its table-swap fault look up
+# lengths and finger widths that the adopted netlist does not hold
+char-ci: setup
+	$(PYTHON) -m keigm char --device $(DEVICES) --corners $(SIZING_CORNERS) --vdd 1.2 --no-plots
 
 hand: netlist
 	$(PYTHON) -m keigm hand $(BUILD) --corners $(SIZING_CORNERS)
+
+# the adopted run: 200 trials, seed 7; its report says whether a candidate beats the design in place
+size: setup
+	$(PYTHON) -m keigm size specs/gmc_cell.toml --topology folded-cascode --cmfb diff-pair --sampler tpe --trials 200 --seed 7
+
+# the seed alone at tt, judged on the gain row (the table-swap fault runs this)
+size-check: setup
+	$(PYTHON) -m keigm size specs/gmc_cell.toml --topology folded-cascode --cmfb diff-pair --sampler tpe --trials 0 --seed 7 --check dc_gain
 
 signoff: all
 	signoff run signoff/gmc_cell.toml

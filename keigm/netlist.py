@@ -126,6 +126,18 @@ def param_lines(params):
     return "\n".join(lines)
 
 
+def template_keys(topology):
+    """Sizes keys in the order the topology's template first uses them."""
+    if topology not in TOPOLOGIES:
+        raise SizesError(f"unknown topology '{topology}'")
+    text = (TEMPLATE_DIR / TOPOLOGIES[topology]).read_text()
+    keys = []
+    for key in re.findall(r'"(\w+)"\)\s*}}', text):
+        if key not in keys:
+            keys.append(key)
+    return keys
+
+
 def devices(netlist_text):
     """Device lines of a rendered netlist as (instance, nodes, model, params)."""
     result = []

@@ -15,8 +15,6 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import tomli_w
-
 from . import handmodel, kit, lookup, netlist, spec, spice
 from .topology import folded_cascode as topology
 
@@ -545,6 +543,7 @@ schematic = "{schematic}"
 ports = "{ports}"
 {benches}"""
 WHERE = re.compile(r"^(\w+) sample (\d+)$")
+UNMEASURED = re.compile(r"^row (\w+), not measured: (.+)$", re.M)
 
 
 def _relative(path, root):
@@ -597,21 +596,30 @@ def mismatch(sizes, name, spec_data, folder, root=spec.ROOT, stream=None):
     config = folder / "signoff.toml"
     config.write_text(SIGNOFF_CONFIG.format(limits=_relative(spec_data.limits, root), name=name,
                                             schematic=_relative(schematic, root), ports=PORTS, benches=entries))
-    values = {}
+    values, unmeasured = {}, {}
     for bench in benches:
         stream.write(f"keigm size: {name}, {bench} on {MISMATCH_SAMPLES} samples at every locked corner\n")
         command = ["signoff", "sim", _relative(config, root), bench, "--schematic", "--samples", str(MISMATCH_SAMPLES)]
         done = subprocess.run(command, cwd=root, capture_output=True, text=True)
         (folder / f"{bench}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
+        bench_rows = [row for row in rows if row.bench == bench]
+        # signoff sim exits 1 when a row is missed or a sample gives no value (a measure that
+        # finds nothing) and still ends with its closing line; anything else is an error.
+        missing = {match.group(1): match.group(2) for match in UNMEASURED.finditer(done.stdout)}
+        if done.returncode not in (0, 1) or not done.stdout.rstrip().splitlines()[-1:] \
+                or not done.stdout.rstrip().splitlines()[-1].startswith("Not a sign-off."):
             raise SizingError(f"{' '.join(command)} exited with {done.returncode}: "
                               f"{(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+        unmeasured.update({row: reason for row, reason in missing.items() if row in {r.name for r in bench_rows}})
         table = root / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / "values.csv"
-        values.update(read_values(table, [row for row in rows if row.bench == bench]))
+        values.update(read_values(table, [row for row in bench_rows if row.name not in missing]))
     verdicts, skipped = [], []
     for row in rows:
         if not row.deck.is_file():
             skipped.append((row, f"no bench benches/{row.bench}.sp yet"))
+        elif row.name in unmeasured:
+            verdicts.append(spec.Verdict(row=row, value=math.nan, corner="", sample=None, count=0, margin=-math.inf,
+                                         hit=False, on_target=False, note=f"not measured: {unmeasured[row.name]}"))
         elif row.name not in values:
             raise SizingError(f"signoff sim gave no values for row {row.name} of {name}")
         else:
@@ -640,10 +648,24 @@ def machine():
     return f"{platform.node()}, {len(os.sched_getaffinity(0))} cores ({model or platform.machine()})"
 
 
+def _number(value):
+    return repr(float(value)) if not isinstance(value, int) or isinstance(value, bool) else str(value)
+
+
 def write_sizes(trial, path, header):
-    data = {"cell": trial.sizes["cell"], "topology": trial.sizes["topology"], "device": trial.sizes["device"]}
+    """Sizes in the form of design/gmc_cell/sizes.toml: one inline table a device, in template order."""
+    device = trial.sizes["device"]
+    order = netlist.template_keys(trial.sizes["topology"])
+    missing = sorted(set(device) - set(order))
+    if missing:
+        raise SizingError(f"the template has no devices {', '.join(missing)}")
     lines = [f"# {line}" for line in header]
-    Path(path).write_text("\n".join(lines) + "\n" + tomli_w.dumps(data))
+    lines += [f'cell = "{trial.sizes["cell"]}"', f'topology = "{trial.sizes["topology"]}"', "", "[device]"]
+    for key in order:
+        if key in device:
+            fields = ", ".join(f"{name} = {_number(value)}" for name, value in device[key].items())
+            lines.append(f"{key} = {{ {fields} }}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def write_trials(trials, path, front=()):
@@ -695,6 +717,9 @@ def _row_table(verdicts, skipped=()):
     for verdict in verdicts:
         row = verdict.row
         bound = ("at least " if row.sense == "min" else "at most ") + f"{row.limit:g} {row.unit}"
+        if verdict.note:
+            lines.append(f"| {row.name} | {bound} | {row.target:g} | | | | MISSED, {verdict.note} |")
+            continue
         if row.statistic == "sigma":
             where = f"{verdict.corner}, sigma of {verdict.count}"
         elif verdict.count > 1:

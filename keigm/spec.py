@@ -70,6 +70,7 @@ class Verdict:
     margin: float
     hit: bool
     on_target: bool
+    note: str = ""  # why there is no value, for a row that could not be measured
 
 
 # READING

@@ -123,3 +123,231 @@ def test_hand_current_sigma_against_30_samples(adopted_netlist, tt_tables):
     assert len(samples) == 30
     measured = statistics.stdev(samples)
     assert 1 / 1.5 < hand / measured < 1.5, (hand, measured)
+
+
+# HAND PRECHECKS
+
+class StubHand:
+    """Stands in for the tables: design gives fixed sizes, model a fixed hand result."""
+
+    def __init__(self, headroom, offset_mv=1.5):
+        self.result = type("Result", (), {})()
+        self.result.headroom = headroom
+        self.result.figures = {"offset_mv": offset_mv, "total_ua": 40.0}
+
+    def design(self, values):
+        return {"cell": "gmc_cell", "topology": "folded-cascode", "device": {}}
+
+    def model(self, sizes):
+        return self.result
+
+
+LIMITS = {"headroom_v": 0.1, "current_sigma_pct": 2.5, "offset_sigma_mv": 2.0}
+
+
+@pytest.mark.parametrize("headroom, sigma, offset, kind", [
+    ([("sa", 0.1001, 0.1), ("la", 0.2, 0.1)], 2.0, 1.5, ""),
+    ([("sa", 0.0999, 0.1), ("la", 0.2, 0.1)], 2.0, 1.5, "headroom"),
+    ([("la", 0.2, 0.1), ("sa", 0.0999, 0.1)], 2.0, 1.5, "headroom"),
+    ([("m9", 0.01, None), ("sa", 0.15, 0.1)], 2.0, 1.5, ""),
+    ([("sa", 0.15, 0.1)], 2.501, 1.5, "current sigma"),
+    ([("sa", 0.15, 0.1)], 2.499, 1.999, ""),
+    ([("sa", 0.15, 0.1)], 2.0, 2.001, "offset sigma"),
+])
+def test_precheck_rejects_just_past_each_limit(monkeypatch, headroom, sigma, offset, kind):
+    monkeypatch.setattr(handmodel, "current_sigma", lambda result: sigma / 100)
+    made = sizing.Trial(1, {})
+    passed = sizing.precheck(StubHand(headroom, offset), made, LIMITS)
+    assert passed == (kind == "")
+    assert made.reject_kind == kind
+    if kind == "headroom":
+        assert "sa has 0.100 V" in made.rejected
+
+
+def test_precheck_names_the_least_headroom_in_both_orders(monkeypatch):
+    monkeypatch.setattr(handmodel, "current_sigma", lambda result: 0.02)
+    for headroom in ([("ka", 0.05, 0.1), ("sb", 0.08, 0.1)], [("sb", 0.08, 0.1), ("ka", 0.05, 0.1)]):
+        made = sizing.Trial(1, {})
+        sizing.precheck(StubHand(headroom), made, LIMITS)
+        assert made.rejected.startswith("headroom: ka has 0.050 V")
+        assert made.reject_distance == pytest.approx(0.5)
+
+
+def test_precheck_rejects_a_design_the_tables_cannot_size():
+    class Refusing(StubHand):
+        def design(self, values):
+            raise topology.DesignError("mnc: no length fits")
+
+    made = sizing.Trial(1, {})
+    assert not sizing.precheck(Refusing([]), made, LIMITS)
+    assert (made.reject_kind, made.rejected) == ("sizing", "not sized: mnc: no length fits")
+
+
+# SAMPLERS
+
+def test_neighbours_repeat_and_stay_in_range():
+    seed_values = dict(sizing.SEED_VALUES, i_tail=29.5)
+    first, again = sizing.neighbours(seed_values, 10, 7), sizing.neighbours(seed_values, 10, 7)
+    assert first == again
+    assert first != sizing.neighbours(seed_values, 10, 8)
+    for values in first:
+        topology.check(values)
+        assert isinstance(values["core_ratio"], int)
+
+
+def test_rejected_trial_gets_graded_constraints(spec_data):
+    made = sizing.Trial(3, {}, rejected="headroom: sa", reject_kind="headroom", reject_distance=0.3)
+    objectives, constraints = sizing._objectives(made, spec_data.rows)
+    assert objectives == (1e3, 0.0)
+    assert constraints == [1.3] * len(spec_data.rows)
+
+
+def fake_figures(values):
+    # a made-up smooth response, only for driving the samplers
+    current = 30 + values["i_tail"]
+    return {corner: {"op.total_ua": current, "diff_loop.ugf_mhz": values["i_tail"] * 0.8,
+                     "diff_loop.dc_gain_db": 55.0, "diff_loop.pm_deg": 80.0, "cmfb_loop.pm_deg": 70.0,
+                     "cmfb_loop.dc_gain_db": 80.0, "cmfb_loop.ugf_mhz": 5.0, "op.cm_error_mv": 0.1}
+            for corner in ("tt", "ss_cold", "ff_hot")}
+
+
+@pytest.mark.parametrize("name", sizing.SAMPLERS)
+def test_samplers_start_from_the_seed_and_repeat(spec_data, name):
+    seed_values = dict(sizing.SEED_VALUES, i_tail=18.0)
+    runs = []
+    for _ in range(2):
+        engine = sizing.Search(name, 7, spec_data.rows)
+        engine.start(seed_values, 33)
+        asked_all = []
+        for _ in range(4):
+            asked = engine.ask(sizing.BATCH_TRIALS)
+            assert len(asked) == sizing.BATCH_TRIALS
+            for key, values in asked:
+                made = sizing.Trial(len(asked_all), values)
+                made.figures = fake_figures(values)
+                sizing.judge_nominal(made, spec_data)
+                engine.tell(key, made)
+                asked_all.append(values)
+        runs.append(asked_all)
+    assert runs[0] == runs[1]
+    assert runs[0][0] == pytest.approx(seed_values)
+    assert len({tuple(sorted(values.items())) for values in runs[0]}) > 20
+
+
+def test_progress_line_names_the_best_by_least_margin(spec_data):
+    # least margins: 48 uA leaves 0.200 of the 60 uA limit, 50 uA leaves 0.167
+    for tails in ((18.0, 20.0), (20.0, 18.0)):
+        done = []
+        for number, tail in enumerate(tails):
+            made = sizing.Trial(number, dict(i_tail=tail))
+            made.figures = fake_figures(made.values)
+            sizing.judge_nominal(made, spec_data)
+            done.append(made)
+        line = sizing.progress_line(done, 4, 10.0)
+        best = tails.index(18.0)
+        assert line == (f"keigm size: 2/4 trials, 10 s so far, about 10 s left; best so far trial {best}: "
+                        "48.0 uA, 14.40 MHz, least margin +0.200")
+
+
+# SIZES FILE
+
+def test_written_sizes_read_back(tmp_path):
+    from keigm import netlist
+    sizes = netlist.read_sizes(ROOT / "design/gmc_cell/sizes.toml")
+    made = sizing.Trial(0, {})
+    made.sizes = sizes
+    sizing.write_sizes(made, tmp_path / "sizes.toml", ["test header"])
+    again = netlist.read_sizes(tmp_path / "sizes.toml")
+    assert again["device"] == sizes["device"]
+    assert list(again["device"]) == netlist.template_keys("folded-cascode")
+    assert netlist.render(again) == netlist.render(sizes)
+
+
+# CANDIDATES ON MISMATCH, WITH A STAND-IN FOR SIGNOFF SIM
+
+FAKE_SIGNOFF = r'''#!/usr/bin/env python3
+import csv, os, sys, tomllib
+from pathlib import Path
+config, bench = sys.argv[2], sys.argv[3]
+name = tomllib.loads(Path(config).read_text())["name"]
+limits = tomllib.loads(Path("signoff/gmc_cell.limits.toml").read_text())
+values = {"diff_loop": {"dc_gain": 55.0, "unity_gain_frequency": 14.0, "phase_margin": 75.0},
+          "cmfb_loop": {"cmfb_phase_margin": 70.0}, "op": {"total_current": 45.0, "cm_error": 3.0}}[bench]
+values.update({key: float(value) for key, value in (item.split("=") for item in os.environ.get("FAKE_VALUES", "").split(",") if item)})
+broken = os.environ.get("FAKE_UNMEASURED", "")
+folder = Path("build/signoff") / f"{name}.sim.{bench}" / "spec"
+folder.mkdir(parents=True, exist_ok=True)
+with open(folder / "values.csv", "w", newline="") as handle:
+    writer = csv.writer(handle)
+    writer.writerow(["row", "where", "value", "unit", "netlist"])
+    for row, value in values.items():
+        if row == broken:
+            continue
+        for corner in [entry["name"] for entry in limits["corner"]]:
+            for sample in range(1, 31):
+                writer.writerow([row, f"{corner} sample {sample}", value - 0.01 * sample, "", "schematic"])
+if os.environ.get("FAKE_CRASH"):
+    print("Traceback: something else")
+    sys.exit(1)
+if broken in values:
+    print(f"row {broken}, not measured: 1 of 210 runs gave no value")
+print("Not a sign-off. Schematic of gmc_cell")
+sys.exit(1 if broken in values else 0)
+'''
+
+
+@pytest.fixture
+def fake_root(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    (root / "signoff").mkdir(parents=True)
+    (root / "signoff/gmc_cell.limits.toml").write_text((ROOT / "signoff/gmc_cell.limits.toml").read_text())
+    (root / "benches").mkdir()
+    for bench in ("diff_loop", "cmfb_loop", "op"):
+        (root / "benches" / f"{bench}.sp").write_text((ROOT / "benches" / f"{bench}.sp").read_text())
+    (root / "specs").mkdir()
+    (root / "specs/gmc_cell.toml").write_text(SPEC.read_text())
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "signoff").write_text(FAKE_SIGNOFF)
+    (tools / "signoff").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{__import__('os').environ['PATH']}")
+    return root
+
+
+def run_fake(root):
+    from keigm import netlist
+    spec_data = spec.load(root / "specs/gmc_cell.toml", root=root)
+    sizes = netlist.read_sizes(ROOT / "design/gmc_cell/sizes.toml")
+    return sizing.mismatch(sizes, "fake_candidate", spec_data, root / "build/candidate", root=root,
+                           stream=open(__import__("os").devnull, "w"))
+
+
+def test_candidate_rows_judged_on_their_worst_sample(fake_root):
+    verdicts, skipped = run_fake(fake_root)
+    by_name = {verdict.row.name: verdict for verdict in verdicts}
+    # the stand-in lowers each value by 0.01 a sample, so sample 30 is least and greatest is sample 1
+    assert by_name["dc_gain"].value == pytest.approx(54.7) and by_name["dc_gain"].sample == 29
+    assert by_name["total_current"].value == pytest.approx(44.99) and by_name["total_current"].sample == 0
+    assert all(verdict.hit for verdict in verdicts)
+    assert {row.name for row, _ in skipped} == {"psrr_vdd_diff", "psrr_methods_agree", "offset_sigma"}
+
+
+def test_candidate_just_past_a_limit_misses(fake_root, monkeypatch):
+    monkeypatch.setenv("FAKE_VALUES", "unity_gain_frequency=10.29")
+    verdicts, _ = run_fake(fake_root)
+    ugf = next(verdict for verdict in verdicts if verdict.row.name == "unity_gain_frequency")
+    assert (ugf.hit, round(ugf.value, 2)) == (False, 9.99)
+
+
+def test_candidate_with_an_unmeasured_row_misses_it(fake_root, monkeypatch):
+    monkeypatch.setenv("FAKE_UNMEASURED", "cmfb_phase_margin")
+    verdicts, _ = run_fake(fake_root)
+    cmfb = next(verdict for verdict in verdicts if verdict.row.name == "cmfb_phase_margin")
+    assert not cmfb.hit and cmfb.note.startswith("not measured: 1 of 210 runs")
+    assert sizing.least_relative(verdicts) == -float("inf")
+
+
+def test_signoff_failing_otherwise_is_an_error(fake_root, monkeypatch):
+    monkeypatch.setenv("FAKE_CRASH", "1")
+    with pytest.raises(sizing.SizingError, match="exited with 1"):
+        run_fake(fake_root)
