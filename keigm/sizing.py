@@ -16,27 +16,36 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import handmodel, kit, lookup, netlist, spec, spice
+from .layout import estimate
+from .layout.geometry import LayoutError
 from .topology import folded_cascode as topology
 
 BENCHES = ("diff_loop", "cmfb_loop", "op")
 SAMPLERS = ("tpe", "nsga2", "pymoo-nsga2")
 BACKENDS = ("session", "batch")
 BATCH_TRIALS = 8  # trials asked of the sampler at a time, whatever the worker count, so runs repeat
-POPULATION = 24  # pymoo NSGA-II
+POPULATION = 32  # NSGA-II, Optuna and pymoo; the seed and the starts fill the first
 CANDIDATES = 5  # Pareto candidates tried on 30 samples at seven corners
-NEIGHBOURS = 2 * BATCH_TRIALS - 1  # trials drawn near the seed before the sampler takes over
+STARTS = 4 * BATCH_TRIALS - 1  # trials screened by hand that follow the seed, before the sampler's own
+SCREEN = 1024  # draws of the hand-model search that picks those starts
 SPREAD = 0.15  # of each variable's range, either side of the seed
 MISMATCH_SAMPLES = 30
 SEED_UGF_ALLOWANCE = 1.2
 # gm/ID at the middle of each role's range but the input pair's, which sits at the top of
-# its range (and the folding sources and sinks at long L) for the offset target
+# its range for the offset target, and the CMFB cascodes and sinks, which sit higher for
+# the CMFB headroom at ss_cold. The CMFB currents and pairs are the hand design's; its
+# degeneration is heavier, for a CMFB loop of about 4 MHz at ff_hot.
 SEED_VALUES = {
-    "i_fold": 3.0, "gmid_in": 22.0, "l_in": 0.9, "gmid_fold": 9.0, "l_fold": 8.0, "gmid_pcas": 16.0,
+    "i_fold": 3.0, "gmid_in": 22.0, "l_in": 0.9, "gmid_fold": 9.0, "l_fold": 7.0, "gmid_pcas": 16.0,
     "l_pcas": 1.0, "gmid_ncas": 16.0, "l_ncas": 1.0, "gmid_sink": 12.0, "l_sink": 4.0, "headroom_fold": 0.12,
-    "headroom_sink": 0.12, "i_core": 2.0, "i_bias": 1.0, "gmid_core": 12.0, "l_bias": 8.0, "core_ratio": 8, "i_cm": 1.0,
-    "gmid_cm": 20.0, "l_cm": 0.9, "r_degen": 120.0, "i_cmb": 1.3, "gmid_cmcas": 20.0, "gmid_cms": 12.0,
-    "l_cms": 4.0, "c_comp": 0.3,
+    "headroom_sink": 0.12, "i_core": 2.5, "i_bias": 1.0, "gmid_core": 14.0, "l_bias": 6.0, "core_ratio": 8,
+    "i_cm": 0.91, "gmid_cm": 24.0, "l_cm": 0.9, "r_degen": 220.0, "i_cmb": 1.27, "gmid_cmcas": 18.0,
+    "gmid_cms": 13.0, "l_cms": 4.0, "c_comp": 0.3,
 }
+# The hand model has no figure of the CMFB loop, so the hand-model search that picks the
+# starts holds these at the seed's values and leaves them to the simulated search.
+CMFB_VARIABLES = ("i_cm", "gmid_cm", "l_cm", "r_degen", "i_cmb", "gmid_cmcas", "gmid_cms", "l_cms", "c_comp")
+SEED_GAIN_ALLOWANCE = 3.5  # dB, the hand design's hand gain at ss_cold over its worst sample at ss
 SEED_TAIL = (10.0, 30.0)  # uA, bracket for the seed's tail current
 FIGURES = {
     "diff_loop": ("dc_gain_db", "ugf_mhz", "pm_deg"),
@@ -59,7 +68,7 @@ class Trial:
     origin: str = "search"  # seed or search
     sizes: dict | None = None
     rejected: str = ""  # reason, when rejected before simulation
-    reject_kind: str = ""  # sizing, headroom, current sigma or offset sigma
+    reject_kind: str = ""  # sizing, headroom, current sigma, offset sigma or area
     reject_distance: float = 0.0  # how far past the precheck's limit, relative to it
     hand: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)  # corner -> {bench.figure: value}
@@ -219,6 +228,11 @@ def precheck(hand, trial, limits):
             lookup.TableError) as error:
         trial.rejected, trial.reject_kind, trial.reject_distance = f"not sized: {error}", "sizing", 10.0
         return False
+    try:
+        trial.hand["area_um2"] = estimate.estimate(netlist.render(trial.sizes)).area
+    except LayoutError as error:
+        trial.rejected, trial.reject_kind, trial.reject_distance = f"not sized: {error}", "sizing", 10.0
+        return False
     headroom = [(key, margin) for key, margin, _ in result.headroom if key in handmodel.CMFB_DEVICES]
     key, least = min(headroom, key=lambda item: item[1])
     trial.hand["cmfb_headroom_v"] = least
@@ -231,6 +245,8 @@ def precheck(hand, trial, limits):
         ("offset sigma", trial.hand["offset_mv"] > limits["offset_sigma_mv"],
          trial.hand["offset_mv"] / limits["offset_sigma_mv"] - 1,
          f"{trial.hand['offset_mv']:.2f} mV by hand (most {limits['offset_sigma_mv']:g} mV)"),
+        ("area", trial.hand["area_um2"] > limits["area_um2"], trial.hand["area_um2"] / limits["area_um2"] - 1,
+         f"{trial.hand['area_um2']:.0f} um2 estimated (most {limits['area_um2']:g} um2)"),
     )
     for kind, failed, distance, words in checks:
         if failed:
@@ -266,9 +282,11 @@ def seed_values(hand, spec_data):
 
 # SEARCH
 
-def _suggest(trial_handle):
-    values = {}
+def _suggest(trial_handle, held=None):
+    values = dict(held or {})
     for variable in topology.VARIABLES:
+        if variable.name in values:
+            continue
         if variable.integer:
             values[variable.name] = trial_handle.suggest_int(variable.name, int(variable.low), int(variable.high))
         else:
@@ -309,7 +327,7 @@ class Search:
             import optuna
             optuna.logging.set_verbosity(optuna.logging.WARNING)
             if sampler == "tpe":
-                chosen = optuna.samplers.TPESampler(seed=seed, n_startup_trials=2 * BATCH_TRIALS)
+                chosen = optuna.samplers.TPESampler(seed=seed, n_startup_trials=STARTS + 1)
             else:
                 chosen = optuna.samplers.NSGAIISampler(seed=seed, population_size=POPULATION)
             self.study = optuna.create_study(directions=["minimize", "maximize"], sampler=chosen)
@@ -319,8 +337,9 @@ class Search:
         else:
             raise SizingError(f"unknown sampler '{sampler}' ({', '.join(SAMPLERS)})")
 
-    def start(self, seed_trial_values, total):
-        near = neighbours(seed_trial_values, NEIGHBOURS, self.seed)
+    def start(self, seed_trial_values, starts, total):
+        """The seed first, then the starting trials, then the sampler's own."""
+        near = list(starts)[:STARTS]
         if self.name == "pymoo-nsga2":
             import numpy as np
             from pymoo.algorithms.moo.nsga2 import NSGA2
@@ -329,7 +348,7 @@ class Search:
             low = np.array([variable.low for variable in topology.VARIABLES])
             high = np.array([variable.high for variable in topology.VARIABLES])
             problem = Problem(n_var=len(low), n_obj=2, n_ieq_constr=len(self.rows), xl=low, xu=high)
-            # the seed and its neighbours open the first population, a seeded Latin hypercube fills it
+            # the seed and the starts open the first population, a seeded Latin hypercube fills the rest
             first = LHS().do(problem, POPULATION, seed=self.seed).get("X")
             for index, values in enumerate([seed_trial_values, *near]):
                 first[index] = [values[variable.name] for variable in topology.VARIABLES]
@@ -342,7 +361,7 @@ class Search:
 
     def origin(self, key):
         first = self.generation == 1 if self.name == "pymoo-nsga2" else True
-        return "near the seed" if first and 0 < key <= NEIGHBOURS else "sampler"
+        return "screened by hand" if first and 0 < key <= STARTS else "sampler"
 
     def ask(self, count):
         if self.name == "pymoo-nsga2":
@@ -477,7 +496,6 @@ def search(spec_data, sampler, trials, seed, workers, out_dir, tables_root=looku
 
     total = trials + 1  # the seed is trial 0, asked first
     engine = Search(sampler, seed, spec_data.rows)
-    engine.start(seed_trial.values, total)
     done = []
     slots = queue.Queue()
     for slot in range(workers):
@@ -487,6 +505,12 @@ def search(spec_data, sampler, trials, seed, workers, out_dir, tables_root=looku
         with ProcessPoolExecutor(workers, mp_context=context, initializer=_start_worker,
                                  initargs=(corners, tables_root, swap, spec_data.precheck)) as prechecks, \
                 ThreadPoolExecutor(workers) as simulations:
+            goal_ugf = spec_data.row("unity_gain_frequency").target * SEED_UGF_ALLOWANCE
+            goal_gain = spec_data.row("dc_gain").target + SEED_GAIN_ALLOWANCE
+            starts, screened = screen(seed_trial.values, prechecks, seed, goal_ugf, goal_gain)
+            engine.start(seed_trial.values, starts, total)
+            stream.write(f"keigm size: {len(screened)} of {SCREEN} draws of the hand-model search pass every "
+                         f"precheck at the UGF and gain goals\n")
             while len(done) < total:
                 asked = engine.ask(min(BATCH_TRIALS, total - len(done)))
                 if not asked:
@@ -515,6 +539,42 @@ def search(spec_data, sampler, trials, seed, workers, out_dir, tables_root=looku
     finally:
         simulator.close()
     return done, seed_trial, time.monotonic() - start, simulator.runs
+
+
+def screen(seed_trial_values, pool, seed, goal_ugf, goal_gain):
+    """Starting trials from a search on the hand model alone.
+
+    A seeded TPE search of SCREEN draws, begun from the seed and its neighbours, minimises
+    the hand supply current at ss_cold under every precheck and the hand UGF and gain goals
+    at ss_cold, with the CMFB variables held at the seed's. The passing draws, least current
+    first, are the starts; plain neighbours of the seed top them up where too few pass.
+    """
+    import optuna
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(direction="minimize",
+                                sampler=optuna.samplers.TPESampler(seed=seed, n_startup_trials=2 * BATCH_TRIALS))
+    held = {name: seed_trial_values[name] for name in CMFB_VARIABLES}
+    near = [dict(values, **held) for values in neighbours(seed_trial_values, SCREEN, seed)]
+    for values in near[:2 * BATCH_TRIALS]:
+        study.enqueue_trial({name: value for name, value in values.items() if name not in held})
+    passed = []
+    for _ in range(SCREEN // BATCH_TRIALS):
+        handles = [study.ask() for _ in range(BATCH_TRIALS)]
+        draws = [_suggest(handle, held) for handle in handles]
+        for handle, values, found in zip(handles, draws, pool.map(_precheck_in_worker, draws)):
+            sizes, hand, rejected, _, distance = found
+            shortfall = 1.0
+            if "ugf_mhz" in hand:
+                shortfall = (max(0.0, goal_ugf - hand["ugf_mhz"]) / goal_ugf
+                             + max(0.0, goal_gain - hand["dc_gain_db"]) / goal_gain)
+            handle.set_constraint("prechecks", distance + shortfall if rejected or shortfall else 0.0)
+            study.tell(handle, hand.get("total_ua", 1e3))
+            if not rejected and not shortfall:
+                passed.append((hand["total_ua"], values))
+    passed.sort(key=lambda item: item[0])
+    starts = [values for _, values in passed][:STARTS]
+    starts += [values for values in near if values not in starts][:STARTS - len(starts)]
+    return starts, passed
 
 
 def progress_line(done, total, elapsed):
@@ -672,7 +732,8 @@ def write_trials(trials, path, front=()):
     chosen = {trial.number for trial in front}
     names = [variable.name for variable in topology.VARIABLES]
     columns = ["trial", "origin", "status", "pareto", "worst_current_ua", "worst_ugf_mhz", "worst_gain_db",
-               "worst_pm_deg", "worst_cmfb_pm_deg", "least_margin", *names]
+               "worst_pm_deg", "worst_cmfb_pm_deg", "least_margin", "hand_offset_mv", "hand_current_sigma_pct",
+               "area_estimate_um2", *names]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(columns)
@@ -683,8 +744,9 @@ def write_trials(trials, path, front=()):
                            trial.worst("cmfb_loop.pm_deg", min), trial.least_margin()]
             else:
                 status, figures = f"rejected: {trial.rejected}", [""] * 6
+            hand = [trial.hand.get(key, "") for key in ("offset_mv", "current_sigma_pct", "area_um2")]
             writer.writerow([trial.number, trial.origin, status, "yes" if trial.number in chosen else "",
-                             *[f"{value:.6g}" if value != "" else "" for value in figures],
+                             *[f"{value:.6g}" if value != "" else "" for value in figures + hand],
                              *[f"{trial.values[name]:.6g}" for name in names]])
 
 
@@ -735,6 +797,13 @@ def _row_table(verdicts, skipped=()):
     return lines
 
 
+def _shown(path):
+    try:
+        return Path(path).resolve().relative_to(spec.ROOT).as_posix()
+    except ValueError:
+        return str(path)
+
+
 def report(outcome, spec_data, arguments_line, started):
     trials = outcome.trials
     rejected = [trial for trial in trials if trial.rejected and not trial.simulated]
@@ -749,7 +818,7 @@ def report(outcome, spec_data, arguments_line, started):
     seconds = outcome.seconds
     lines += ["## Run", "",
               "| Item | Value |", "|---|---|",
-              f"| specification | {spec_data.path} (limits from {spec_data.limits}) |",
+              f"| specification | {_shown(spec_data.path)} (limits from {_shown(spec_data.limits)}) |",
               f"| load | {spec_data.load_pf:g} pF per output |",
               f"| sizing corners | {', '.join(spec_data.corners)} |",
               f"| trials | {len(trials)} (the seed and {len(trials) - 1} from the sampler) |",
@@ -781,7 +850,9 @@ def report(outcome, spec_data, arguments_line, started):
     for trial, verdicts, skipped, note in outcome.candidates:
         lines += [f"### Trial {trial.number}: {note}", "",
                   f"Nominal worst at the sizing corners: {trial.current:.2f} uA, {trial.ugf:.2f} MHz, "
-                  f"{trial.gain:.2f} dB.", ""]
+                  f"{trial.gain:.2f} dB. Hand estimates at ss_cold: offset sigma {trial.hand['offset_mv']:.2f} mV, "
+                  f"current sigma {trial.hand['current_sigma_pct']:.2f} %, CMFB headroom "
+                  f"{trial.hand['cmfb_headroom_v']:.3f} V; area estimate {trial.hand['area_um2']:.0f} um2.", ""]
         if verdicts:
             lines += [f"Least relative margin on the binding rows {least_relative(verdicts):+.3f}.", ""]
             lines += _row_table(verdicts, skipped) + [""]

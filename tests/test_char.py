@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from keigm import char
+from keigm import char, netlist
 
 
 def test_length_range_is_geometric_with_both_ends():
@@ -50,5 +52,7 @@ def test_sizes_of_a_missing_netlist_fail(tmp_path):
         char.sizes_in_netlist(tmp_path / "none.spice", "nfet_01v8_lvt")
 
 
-def test_sizes_in_netlist(adopted_netlist):
-    assert char.sizes_in_netlist(adopted_netlist, "pfet_01v8_lvt") == ("1,4,7,20", "0.42,1.25,4,12,18,28.8")
+def test_sizes_in_netlist(tmp_path):
+    # the hand design of the second pass, frozen in tests/cases
+    path = netlist.write(Path(__file__).parent / "cases/sizes_hand.toml", tmp_path)
+    assert char.sizes_in_netlist(path, "pfet_01v8_lvt") == ("1,4,7,20", "0.42,1.25,4,12,18,28.8")

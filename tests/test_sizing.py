@@ -107,13 +107,21 @@ def test_bench_without_a_supply_parameter_fails():
 
 # HAND ESTIMATE AGAINST MISMATCH SAMPLES
 
-def test_hand_current_sigma_against_30_samples(adopted_netlist, tt_tables):
-    # the design in place at tt; the hand model read 1.92 % of 37.3 uA, and 30 samples 0.635 uA
-    result = handmodel.folded_cascode(handmodel.Tables(kit.corners()["tt"], tt_tables), adopted_netlist.read_text())
+def test_hand_current_sigma_against_30_samples(tmp_path):
+    # the hand design of the second pass at tt; the hand model read 1.92 % of 37.3 uA, and
+    # 30 samples 0.635 uA
+    from keigm import char, netlist
+    hand_netlist = netlist.write(ROOT / "tests/cases/sizes_hand.toml", tmp_path / "netlist")
+    tables = tmp_path / "char"
+    devices = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
+    l_specs = {device: char.sizes_in_netlist(hand_netlist, device)[0] for device in devices}
+    w_specs = {device: char.sizes_in_netlist(hand_netlist, device)[1] for device in devices}
+    char.characterise([*devices, char.PASSIVES], ["tt"], l_specs, w_specs, out_dir=tables, plots=False)
+    result = handmodel.folded_cascode(handmodel.Tables(kit.corners()["tt"], tables), hand_netlist.read_text())
     hand = handmodel.current_sigma(result) * result.figures["total_ua"]
     schematic = ROOT / "build/tests/sizing_op/gmc_cell.spice"
     schematic.parent.mkdir(parents=True, exist_ok=True)
-    schematic.write_text(adopted_netlist.read_text())
+    schematic.write_text(hand_netlist.read_text())
     done = subprocess.run(["signoff", "sim", "tests/cases/sizing_op.toml", "op", "--schematic", "--corner", "tt",
                            "--samples", "30"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -136,17 +144,19 @@ class StubHand:
         self.result.figures = {"offset_mv": offset_mv, "total_ua": 40.0}
 
     def design(self, values):
-        return {"cell": "gmc_cell", "topology": "folded-cascode", "device": {}}
+        from keigm import netlist
+        return netlist.read_sizes(ROOT / "tests/cases/sizes_hand.toml")
 
     def model(self, sizes):
         return self.result
 
 
-LIMITS = {"headroom_v": 0.1, "current_sigma_pct": 2.5, "offset_sigma_mv": 2.0}
+LIMITS = {"headroom_v": 0.1, "current_sigma_pct": 2.5, "offset_sigma_mv": 2.0, "area_um2": 15000.0}
 
 
 @pytest.mark.parametrize("headroom, sigma, offset, kind", [
     ([("sa", 0.1001, 0.1), ("la", 0.2, 0.1)], 2.0, 1.5, ""),
+    ([("sa", 0.15, 0.1)], 2.0, 1.5, "area"),
     ([("sa", 0.0999, 0.1), ("la", 0.2, 0.1)], 2.0, 1.5, "headroom"),
     ([("la", 0.2, 0.1), ("sa", 0.0999, 0.1)], 2.0, 1.5, "headroom"),
     ([("m9", 0.01, None), ("sa", 0.15, 0.1)], 2.0, 1.5, ""),
@@ -157,7 +167,9 @@ LIMITS = {"headroom_v": 0.1, "current_sigma_pct": 2.5, "offset_sigma_mv": 2.0}
 def test_precheck_rejects_just_past_each_limit(monkeypatch, headroom, sigma, offset, kind):
     monkeypatch.setattr(handmodel, "current_sigma", lambda result: sigma / 100)
     made = sizing.Trial(1, {})
-    passed = sizing.precheck(StubHand(headroom, offset), made, LIMITS)
+    # the hand sizes estimate at 14,978 um2, so a limit just under that rejects them
+    limits = dict(LIMITS, area_um2=14970.0) if kind == "area" else LIMITS
+    passed = sizing.precheck(StubHand(headroom, offset), made, limits)
     assert passed == (kind == "")
     assert made.reject_kind == kind
     if kind == "headroom":
@@ -217,7 +229,7 @@ def test_samplers_start_from_the_seed_and_repeat(spec_data, name):
     runs = []
     for _ in range(2):
         engine = sizing.Search(name, 7, spec_data.rows)
-        engine.start(seed_values, 33)
+        engine.start(seed_values, sizing.neighbours(seed_values, sizing.STARTS, 7), 33)
         asked_all = []
         for _ in range(4):
             asked = engine.ask(sizing.BATCH_TRIALS)
@@ -351,3 +363,15 @@ def test_signoff_failing_otherwise_is_an_error(fake_root, monkeypatch):
     monkeypatch.setenv("FAKE_CRASH", "1")
     with pytest.raises(sizing.SizingError, match="exited with 1"):
         run_fake(fake_root)
+
+
+# AREA ESTIMATE
+
+@pytest.mark.parametrize("case, width, height", [
+    ("sizes_hand.toml", 100.86, 146.485), ("sizes_seed.toml", 211.04, 136.15), ("sizes_sized.toml", 232.94, 137.83)])
+def test_area_estimate_against_drawn_layouts(case, width, height):
+    from keigm import netlist
+    from keigm.layout import estimate
+    found = estimate.estimate(netlist.render(netlist.read_sizes(ROOT / "tests/cases" / case)))
+    assert found.width == pytest.approx(width, rel=0.03)
+    assert found.height == pytest.approx(height, rel=0.03)

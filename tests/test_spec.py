@@ -29,7 +29,7 @@ def row(name):
 
 def test_live_spec_reads():
     loaded = spec.load(REAL)
-    assert loaded.corners == ("tt", "ss_cold", "ff_hot")
+    assert set(spec.SIZING_CORNERS) <= set(loaded.corners)
     assert all(row.target != row.limit for row in loaded.rows)
 
 

@@ -58,7 +58,7 @@ NAMES = tuple(variable.name for variable in VARIABLES)
 
 # widest finger per device; pairs that the layout interleaves get an even count
 FINGER_MAX = {
-    "m1": 6.0, "mt": 20.0, "m3": 30.0, "m5": 5.0, "m7": 5.0, "m9": 2.0, "mb1": 8.0, "mp2": 12.0,
+    "m1": 10.0, "mt": 20.0, "mb2": 16.0, "m3": 30.0, "m5": 5.0, "m7": 5.0, "m9": 2.0, "mb1": 8.0, "mp2": 12.0,
     "mpn": 12.0, "mnc": 4.0, "mnp": 4.0, "mpc": 4.0, "ca1": 4.0, "ta1": 4.0, "la": 20.0, "ka": 5.0,
     "na": 5.0, "sa": 3.0,
 }
@@ -256,7 +256,10 @@ def design(values, tables, vdd=None, vcm=VCM):
     d.device("mt", NFET, v["l_bias"], v["i_tail"] * ua, tail, vgs=nbt)
 
     # mb2 and rb close the constant-gm loop: Vgs(mb1) = Vgs(mb2) + I rb
-    finger, fingers = d.sizes["mb1"]["w"] / d.sizes["mb1"]["nf"], d.sizes["mb1"]["nf"] * int(v["core_ratio"])
+    # mb2 is core_ratio times mb1 in width, in fingers no wider than FINGER_MAX
+    total = d.sizes["mb1"]["w"] * int(v["core_ratio"])
+    fingers = max(1, math.ceil(total / FINGER_MAX["mb2"] - 1e-9))
+    finger = snap(total / fingers)
     d.sizes["mb2"] = {"w": snap(finger * fingers), "l": d.sizes["mb1"]["l"], "nf": fingers}
     table = tables.table(NFET)
     source = 0.05

@@ -31,20 +31,24 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `python -m keigm.mismatch [NETLIST] [--corner C]` | built: linear mismatch budget of a rendered netlist (total current, output common mode, offset) from a 1 mV gate step on every device and the catalogue's Avt, with the largest terms |
 | `keigm char --device D[,D2] [--L A:B] [--W A:B] [--vdd 1.2] [--corners LIST]` | built: device tables per locked corner under `build/char/` (`.npz`, `.csv`, `.png`), and the passives with `--device passives`; `--from-netlist NETLIST` takes the lengths and finger widths of a rendered netlist. `make char` runs the full grid, `make char-ci` the reduced one |
 | `keigm hand [BUILD_DIR] [--corners LIST] [--check]` | built: the hand model of a rendered gmc_cell from the tables, with the headroom of every device; `--check` exits 1 on a headroom miss |
-| `keigm size`, `keigm verify`, `keigm views` | not built yet; each exits with status 3 and names its row in `signoff/pending` |
+| `keigm size SPEC --topology folded-cascode --cmfb diff-pair --sampler tpe\|nsga2\|pymoo-nsga2 --trials N --seed S [--workers K] [--backend session\|batch]` | built: seeded search over corners in persistent ngspice sessions, candidates on 30 mismatch samples at seven corners through `signoff sim`, report, Pareto set and plot under `build/gmc_cell/` (`doc/sizing.md`). `--trials 0 --check ROW` simulates the seed alone at tt and exits 1 when ROW misses its target. `make size` is the adopted run, `make size-check` the check that the table-swap fault runs |
+| `keigm verify`, `keigm views` | not built yet; each exits with status 3 and names its row in `signoff/pending` |
 
 ## Where things are
 
 | Path | Contents |
 |---|---|
 | `keigm/kit.py` | device catalogue, model bins, mismatch factors, PDK paths and the locked corners |
-| `keigm/spice.py` | the batch ngspice runner: one run folder per worker, one thread per run, signoff's ngspice settings |
+| `keigm/spice.py` | the batch ngspice runner and persistent sessions: one run folder per worker, one thread per run, signoff's ngspice settings |
 | `keigm/char.py`, `keigm/lookup.py` | device sweeps and the gm/ID lookup |
 | `keigm/handmodel.py` | hand equations of the thesis's two-stage OTA and of gmc_cell, with headroom checks |
-| `keigm/topology/` | the folded-cascode netlist template |
-| `design/gmc_cell/sizes.toml` | the adopted sizes |
+| `keigm/topology/` | the folded-cascode netlist template and its design variables |
+| `keigm/spec.py`, `keigm/sizing.py` | the sizing specification with its hit-or-miss judgement, and the sizer |
+| `keigm/layout/estimate.py` | the cell area from the floorplan rows, without Magic, for the sizer |
+| `specs/gmc_cell.toml` | the sizing specification: load, supply, sizing corners, rows with their design margins, hand prechecks |
+| `design/gmc_cell/` | the adopted sizes, and the report, Pareto set and plot of the run that produced them |
 | `benches/` | ngspice decks run by signoff (`diff_loop`, `cmfb_loop`, `op`, `startup`) |
 | `tests/faults/` | the planted faults, each a patch that signoff applies to a copy |
 | `studies/` | short studies whose output the design note quotes, each with its generator |
 | `signoff/` | `gmc_cell.toml`, the copied locked limits and `pending`, the list of what is not met or not built |
-| `doc/` | design notes (`gmc_cell.md`, `char.md` on the tables and the hand model) and the design review table (`design_review.rst`) |
+| `doc/` | design notes (`gmc_cell.md`, `char.md` on the tables and the hand model, `sizing.md` on the sizer) and the design review table (`design_review.rst`) |

@@ -1,0 +1,92 @@
+# Sizing gmc_cell
+
+`keigm size` turns the specification into sizes of `gmc_cell` in the topology of `keigm/topology/folded_cascode.spice.j2`. It draws a design from gm/ID and L per device role and the branch currents, rejects by hand what cannot hold, simulates the rest at the sizing corners, and judges the best candidates on the lock's 30 mismatch samples at all seven corners before any of them may be adopted.
+
+    keigm size specs/gmc_cell.toml --topology folded-cascode --cmfb diff-pair --sampler tpe --trials 200 --seed 7
+
+`make size` runs exactly this command. The outputs go to `build/gmc_cell/`.
+
+| File | Contents |
+|---|---|
+| `report.md` | the run (command, seed, start, machine), counts of rejected and simulated trials, run times, the seed's rows, every candidate tried on mismatch with each row's worst sample, and the result |
+| `sizes.toml`, `gmc_cell.spice` | the adoptable candidate and its netlist, written only when a candidate beats the design in place |
+| `trials.csv` | every trial with its origin, status, worst figures at the sizing corners, hand estimates and design variables |
+| `pareto.csv`, `pareto.png` | the Pareto set of the trials on target (least worst current against greatest worst UGF), and the plot of current against UGF coloured by gain |
+
+## Specification
+
+`specs/gmc_cell.toml` names the load (1 pF per output), the supply, the corners each trial runs, the rows the search aims at, a design margin per row and the limits of the hand prechecks. The limits themselves come from the locked limits file. A margin is a search target on the safe side of a limit and never a change to it. `keigm/spec.py` refuses a garbled file, a missing or unknown key, a row the lock does not have, a restated limit that eases the lock, a negative margin, a corner outside the lock, a sizing corner list without tt, ss_cold and ff_hot, and a row whose bench has no deck yet.
+
+Trials run on the schematic without mismatch, so the margins hold what mismatch and extraction take. The hand design's worst extracted sample read 16 % under its nominal schematic UGF at ss_cold, 3.1 dB under its gain there, and 11 and 14 degrees under its nominal differential and CMFB phase margins at ff_hot and ff. The margins are therefore 10 dB of gain, 3.5 MHz of UGF, 18 and 22 degrees of margin and 8 uA of current. The sizing corners are tt, ss, ss_cold and ff_hot, because the hand design had its least gain and UGF at ss and draws most at ff_hot.
+
+## Design variables
+
+The search works on 28 variables (`keigm/topology/folded_cascode.py`): gm/ID and L of each device role, the tail, output-branch, core, cascode-bias and CMFB currents, the core ratio, the CMFB degeneration and the compensation capacitor. The topology maps them to widths through the tables of `keigm char` at tt, role by role at its own nodes.
+
+- The core diode `xmb1` is sized at its gm/ID, and `xmb2` is `core_ratio` times its width at the same L. The resistor `xrb` drops Vgs(mb1) - Vgs(mb2) at the core current.
+- The folding sources are sized at their gm/ID, and their Vsd is Vdsat plus `headroom_fold`, which places the folding node and, through the PMOS cascode's Vsg, the gate bias `bpc`. The sinks and `bnc` follow the same way from `headroom_sink`.
+- Mirrors take the Vgs of their reference and their own Vds, so a branch carries its current at tt in the drawn geometry.
+- Bias diodes (`xmnc`, `xmpc`) take the shortest length from 1 to 20 um whose finger the kit allows.
+- Finger counts follow the widest finger allowed per device, and the input pair keeps an even count for the common-centroid quad.
+
+A design variable outside its range, a width under the kit's minimum or a lookup off the tables rejects the trial as not sized.
+
+## Seed and hand prechecks
+
+The seed sits at the middle of each role's gm/ID range, with the input pair at the top of its range for the offset and the CMFB cascodes and sinks higher for their headroom. Its CMFB currents and pairs are those of the hand design, with heavier degeneration for a CMFB loop of about 4 MHz at ff_hot. Its tail current is the one at which the hand model gives the UGF target at ss_cold times 1.2, the allowance for extraction and the worst of 30 samples.
+
+Every trial is rejected before simulation when the hand model finds one of these.
+
+| Precheck | Limit |
+|---|---|
+| Vds - Vdsat of every CMFB device at ss_cold | at least 0.1 V (finding R4) |
+| supply-current sigma from threshold mismatch | at most 2.5 % (finding M1) |
+| input offset sigma, three terms | at most 2.5 mV |
+| cell area from the floorplan rows | at most 15,000 um2 (the lock's stretch row) |
+
+The current sigma is first order. The core's loop Vgs(mb1) = Vgs(mb2) + I rb turns a threshold step of the core devices into a core current step, every branch follows the core, and each mirror adds its own gm/ID times its threshold step. At tt on the hand design it reads 0.72 uA against 0.635 uA from `signoff sim ... op --samples 30` (`tests/test_sizing.py` holds the two within a factor of 1.5).
+
+The area estimate (`keigm/layout/estimate.py`) arranges the devices in the floorplan's rows without Magic. A finger of a group takes its L plus 1.47 um, a native finger 1.40 um more, and a row's groups are 2.5 um apart. Rows stack with 38.5 um of channels and rails. These pitches were read off three drawn layouts (the hand design, the seed and the first sized design), and the estimate lies within 1.6 % of each. The offset target lies under the hand design's 2.8 mV but above the stretch row's 2 mV. Every trial tried with both 2 mV and 15,000 um2 drew more current than the design in place and did not beat it.
+
+## Search
+
+The seed is trial 0. Before the sampler's own trials come 31 starts from a search on the hand model alone. It is a seeded TPE search of 1024 draws that minimises the hand supply current at ss_cold under every precheck, with the hand UGF at ss_cold at the seed's goal and the hand gain at ss_cold at least 3.5 dB over the gain target (the hand design's hand gain at ss_cold stood 3.3 dB over its worst sample at ss). The hand model has no figure of the CMFB loop, so this search holds the CMFB variables at the seed's and leaves them to the simulated search. The samplers then take over.
+
+| Sampler | Package |
+|---|---|
+| `tpe` | Optuna's TPE sampler, multi-objective with constraints |
+| `nsga2` | Optuna's NSGA-II sampler, population 32 |
+| `pymoo-nsga2` | pymoo's NSGA-II, population 32, first population the seed and the starts (a seeded Latin hypercube fills any place they leave) |
+
+The objectives are the worst supply current (least) and the worst UGF (greatest) over the sizing corners. Each spec row gives a constraint, its distance from the target relative to the limit. A rejected trial gets every constraint at one plus its distance past the prechecks, so the sampler learns which way is nearer. Trials go to the sampler eight at a time whatever the number of workers, so a run with the same seed repeats. The prechecks run in worker processes and the survivors in ngspice threads.
+
+## Persistent sessions
+
+Each worker keeps one session per sizing corner. A session is one interactive ngspice per bench (`ngspice -p`), loaded once with the corner's models and a netlist whose sizes are global parameters (one instance per device with `m` set to the finger count). A trial sets every parameter with `alterparam`, then `reset`, `destroy all` and the bench's control lines. One ngspice cannot hold the three benches, because ngspice keeps the deck that `alterparam` edits only for the circuit reset last.
+
+The batch runner stays the reference. `tests/test_spice_session.py` runs one trial of each bench both ways after a first trial with other sizes, and every printed figure agrees exactly. The parametric netlist agrees with the rendered one (one instance per finger) within 4e-7.
+
+`studies/size_backends.py` times the same 20 trials (the seed and its neighbours that pass the prechecks) both ways (`studies/size_backends.txt`, run of 2026-12-22 on this 8-core machine).
+
+| Workers | Batch (trials per minute) | Sessions (trials per minute) | Ratio |
+|---|---|---|---|
+| 8 | 135.9 | 155.8 | 1.15 |
+| 1 | 19.9 | 34.3 | 1.72 |
+
+The plan expected a tenfold gain, because a batch run of the kit's `libs.tech/ngspice` library spends about 6 s loading it. The combined library that keigm uses loads in about 0.35 s, and `reset` re-parses the whole deck in memory, so a session saves about half of each run (0.155 s against 0.376 s for `diff_loop`). With eight workers the start of 24 sessions takes most of that back over only 20 trials.
+
+## Candidates on mismatch
+
+The trials on target at every sizing corner form the Pareto set, ordered by their least margin relative to each limit. The first five are tried in turn. Each runs every sampled row of the lock that has a bench on its 30 samples at all seven locked corners, through `signoff sim CONFIG BENCH --schematic --samples 30` with a configuration that keigm writes beside the candidate. The values come from signoff's `values.csv` and keigm judges them with the same code as the trials. A sample that gives no value (a measure that finds nothing) counts as a miss of its row.
+
+The design in place runs the same way. A candidate is adopted when every binding row holds on its worst sample and its least relative margin on the binding rows beats that of the design in place. The PSRR rows and the offset row have no bench yet and are reported as not run.
+
+## Check and the table-swap fault
+
+`--check ROW` runs only the seed (`--trials 0`), simulates it at tt and exits 1 when the row misses its target, the locked limit plus the spec's design margin. It judges the target as signoff's project rows hold the design's own margin over the locked limits.
+
+`tests/faults/tables_swapped.patch` hands out the pfet tables for `nfet_01v8_lvt` and the nfet tables for `pfet_01v8_lvt`. The `[[fault]]` entry `tables_swapped` runs `make size-check`'s command on the patched copy. The clean seed gives 58.0 dB at tt against the 50 dB target. The swapped one gives 41.1 dB, which still passes the locked 40 dB and therefore points at the target.
+
+CI builds the full tables at tt, ss_cold and ff_hot (`make char-ci`), because the seed and the swapped seed look up lengths and finger widths that the adopted netlist does not hold. The nfet tables now run to L = 20 um, the catalogue's limit, so that the swapped lookup of the PMOS lengths stays on the table.
+
+## Adopted run
