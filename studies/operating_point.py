@@ -10,10 +10,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from keigm import kit  # noqa: E402
 
-DEVICES = [  # instance, model
-    ("xm1_1", "nfet_03v3_nvt"), ("xmt_1", "nfet_01v8_lvt"), ("xm3_1", "pfet_01v8_lvt"),
-    ("xm5_1", "pfet_01v8_lvt"), ("xm7_1", "nfet_01v8_lvt"), ("xm9_1", "nfet_01v8_lvt"),
-    ("xmb1", "nfet_01v8_lvt"), ("xmp2_1", "pfet_01v8_lvt"), ("xca1_1", "nfet_03v3_nvt"), ("xla_1", "pfet_01v8_lvt"), ("xsb_1", "nfet_01v8_lvt"), ("xnb", "nfet_01v8_lvt"), ("xkb_1", "pfet_01v8_lvt"),
+DEVICES = [  # instance, model; the first finger of a device drawn in several
+    ("xm1", "nfet_03v3_nvt"), ("xmt", "nfet_01v8_lvt"), ("xm3", "pfet_01v8_lvt"), ("xm5", "pfet_01v8_lvt"),
+    ("xm7", "nfet_01v8_lvt"), ("xm9", "nfet_01v8_lvt"), ("xmb1", "nfet_01v8_lvt"), ("xmp2", "pfet_01v8_lvt"),
+    ("xca1", "nfet_03v3_nvt"), ("xla", "pfet_01v8_lvt"), ("xsb", "nfet_01v8_lvt"), ("xnb", "nfet_01v8_lvt"),
+    ("xkb", "pfet_01v8_lvt"),
 ]
 NODES = "outp x fp sn tail nbt bp bpc bnc ca cb ta1 su".split()
 
@@ -22,10 +23,18 @@ netlist = ROOT / "build/gmc_cell/gmc_cell.spice"
 if not netlist.is_file():
     sys.exit(f"{netlist} is missing: run keigm netlist first")
 
+names = {line.split()[0] for line in netlist.read_text().splitlines() if line.lower().startswith("x")}
+instances = []
+for base, model in DEVICES:
+    instance = f"{base}_1" if f"{base}_1" in names else base
+    if instance not in names:
+        sys.exit(f"{netlist} has no {base}")
+    instances.append((instance, model))
+
 lines = [f"* operating point at {corner.name}", *corner.library_lines(), f".temp {corner.temp}", f".include {netlist}",
          f"vdd vdda 0 {corner.vdd}", "vcm vcm 0 0.5", "xdut outn outp outp outn outp outn vcm vdda 0 gmc_cell",
          ".control", "op", "print -i(vdd) " + " ".join(f"v(outp)" if n == "outp" else f"v(xdut.{n})" for n in NODES)]
-for instance, model in DEVICES:
+for instance, model in instances:
     lines.append("print " + " ".join(f"@m.xdut.{instance}.msky130_fd_pr__{model}[{q}]" for q in ("id", "gm", "gds", "vds", "vdsat")))
 lines += [".endc", ".end"]
 
@@ -44,6 +53,9 @@ for line in out.splitlines():
         found.setdefault(match[1], {})[match[2]] = float(match[3])
     elif re.match(r"(-i|v)\(", line):
         print(line.replace("xdut.", ""))
+missing = [instance for instance, _ in instances if instance not in found]
+if missing:
+    sys.exit(f"ngspice printed nothing for {', '.join(missing)}")
 for instance, q in found.items():
     print(f"{instance:8s} id {q['id'] * 1e6:7.3f} uA  gm {q['gm'] * 1e6:7.2f} uS  gm/id {q['gm'] / q['id']:5.1f}"
           f"  gds {q['gds'] * 1e9:7.1f} nS  vds {q['vds']:6.3f}  vdsat {q['vdsat']:6.3f}")

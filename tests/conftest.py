@@ -6,6 +6,7 @@ from keigm import char, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
+TWO_STAGE = ROOT / "tests/cases/two_stage_ota.spice"
 
 
 @pytest.fixture(scope="session")
@@ -15,10 +16,18 @@ def adopted_netlist(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def tt_tables(tmp_path_factory, adopted_netlist):
-    """keigm char at tt on the adopted lengths and finger widths, which also cover tests/cases/two_stage_ota.spice."""
+    """keigm char at tt on the lengths and finger widths of the adopted netlist and of tests/cases/two_stage_ota.spice."""
     out = tmp_path_factory.mktemp("char")
     l_specs, w_specs = {}, {}
     for device in DEVICES:
-        l_specs[device], w_specs[device] = char.sizes_in_netlist(adopted_netlist, device)
+        lengths, widths = set(), set()
+        for path in (adopted_netlist, TWO_STAGE):
+            if device not in Path(path).read_text():
+                continue
+            found = char.sizes_in_netlist(path, device)
+            lengths.update(found[0].split(","))
+            widths.update(found[1].split(","))
+        l_specs[device] = ",".join(sorted(lengths, key=float))
+        w_specs[device] = ",".join(sorted(widths, key=float))
     char.characterise([*DEVICES, char.PASSIVES], ["tt"], l_specs, w_specs, out_dir=out, plots=False)
     return out

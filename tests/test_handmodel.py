@@ -139,9 +139,10 @@ def test_gmc_cell_offset_has_three_terms(tt_tables, adopted_netlist):
     transconductance = result.figures["gm_us"] * 1e-6
     # by hand: 8.05, 10.9 and 5.5 mV um over the root of each device's gate area; the sinks'
     # error current reaches the output undivided, so it is referred through Gm, not gm1
-    pair = 8.05 / math.sqrt(20 * 0.9)
-    folding = 10.9 / math.sqrt(144 * 7) * m3.gm / m1.gm
-    sink = 5.5 / math.sqrt(5 * 2) * m9.gm / transconductance
+    area = {key: point.fet.w * point.fet.nf * point.fet.l for key, point in (("m1", m1), ("m3", m3), ("m9", m9))}
+    pair = 8.05 / math.sqrt(area["m1"])
+    folding = 10.9 / math.sqrt(area["m3"]) * m3.gm / m1.gm
+    sink = 5.5 / math.sqrt(area["m9"]) * m9.gm / transconductance
     assert result.figures["offset_mv"] == pytest.approx(math.sqrt(2 * (pair ** 2 + folding ** 2 + sink ** 2)), rel=1e-6)
     assert folding > 0 and sink > 0
 
@@ -174,7 +175,8 @@ def test_settle_and_bisect_report_no_solution():
 
 
 def test_adopted_sizes_render_for_the_hand_model():
-    text = netlist.render(netlist.read_sizes(Path(__file__).resolve().parent.parent / "design/gmc_cell/sizes.toml"))
+    # the hand sizes of the second pass, frozen in tests/cases
+    text = netlist.render(netlist.read_sizes(Path(__file__).resolve().parent / "cases/sizes_hand.toml"))
     fets = handmodel.fets_of(text)
     assert fets["m3"] == handmodel.Fet("m3", "pfet_01v8_lvt", 28.8, 5, 7.0)
     assert fets["m1"].model == "nfet_03v3_nvt" and fets["m1"].nf == 4

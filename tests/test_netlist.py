@@ -8,7 +8,9 @@ from keigm import kit, netlist, spice
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-ADOPTED = ROOT / "design/gmc_cell/sizes.toml"
+# the hand sizes of the second pass, frozen, so that the figures below do not follow adoption
+ADOPTED = CASES / "sizes_hand.toml"
+LIVE = ROOT / "design/gmc_cell/sizes.toml"
 
 
 def adopted():
@@ -23,6 +25,11 @@ def test_adopted_sizes_render(tmp_path):
     assert "xm1_4 fp VINP tail VSSA sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9" in text
     assert "xm1_5 " not in text
     assert " m=" not in text
+
+
+def test_live_adopted_sizes_render(tmp_path):
+    text = netlist.write(LIVE, tmp_path).read_text()
+    assert " m=" not in text and ".ends gmc_cell" in text
 
 
 def test_every_device_is_a_kit_device(tmp_path):
