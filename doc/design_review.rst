@@ -34,13 +34,13 @@ Findings on the plan
    * - R4
      - The native CMFB pairs had no Vds at ss_cold, and undegenerated pairs saturated at 0.07 V.
      - high
-     - Folded CMFB amplifier with PMOS loads near VDDA, split tails joined by ``res_xhigh_po`` and the output X on an NMOS cascode branch. The native pairs keep 0.43 V of Vds - Vdsat at ss_cold. The hand model checks 0.1 V of Vds - Vdsat on every CMFB device at ss_cold, and the adopted sizes miss it on the sinks xsa and xsb (0.063 V) and the loads xla and xlb (0.097 V), which ngspice confirms. The miss is in ``signoff/pending`` for the sizer.
-     - ``keigm hand`` in CI and ``studies/hand_vs_ngspice.txt``; ``op`` and ``cmfb_loop`` at ss_cold; ``swing`` not yet run
+     - Folded CMFB amplifier with PMOS loads near VDDA, split tails joined by ``res_xhigh_po`` and the output X on an NMOS cascode branch. The hand model checks 0.1 V of Vds - Vdsat on every CMFB device at ss_cold, and ``keigm size`` rejects every trial that misses it. The hand sizes missed it on the sinks xsa and xsb (0.063 V) and the loads xla and xlb (0.097 V). The adopted sizes keep 0.110 V or more by hand, and ngspice gives xsb 0.107 V and xla 0.134 V.
+     - the headroom precheck of ``keigm size``; ``keigm hand`` in CI, ``studies/hand_vs_ngspice.txt`` and ``studies/operating_point.txt``; ``op`` and ``cmfb_loop`` at ss_cold; ``swing`` not yet run
    * - R5
      - The kit's library sections pair ss and ff transistors with nominal passives, and without mismatch the sizer's PSRR is infinite.
      - medium
-     - ``keigm/kit.py`` reads the kit's section and swaps in the corner's resistor and capacitor files, as signoff does, and ``keigm char`` builds every table from it. The table's drain current and the fitted ``res_high_po`` agree with ``signoff sim`` at ss_cold to better than 1e-6, and the kit's own ``ss`` section would put the resistor 12.1 % low. The mismatch runs on the winner belong to the sizer.
-     - ``tests/test_corners.py`` (1 % against ``signoff sim`` at ss_cold); ``tests/test_kit.py``
+     - ``keigm/kit.py`` reads the kit's section and swaps in the corner's resistor and capacitor files, as signoff does, and ``keigm char`` builds every table from it. The table's drain current and the fitted ``res_high_po`` agree with ``signoff sim`` at ss_cold to better than 1e-6, and the kit's own ``ss`` section would put the resistor 12.1 % low. ``keigm size`` runs its trials at the locked corners that keigm composes, and its candidates on the lock's 30 samples at all seven corners through ``signoff sim``. The PSRR runs wait for the bench.
+     - ``tests/test_corners.py`` (1 % against ``signoff sim`` at ss_cold); ``tests/test_kit.py``; the candidates in ``design/gmc_cell/report.md``
    * - R6
      - Planted faults that may not fail: a PMOS cascode at 0.35 um costs about 3 dB, a half-W native device about 10 % of gm.
      - medium
@@ -49,13 +49,13 @@ Findings on the plan
    * - R7
      - The offset budget left out the NMOS sinks and took the native mismatch as 6.0 mV um.
      - medium
-     - ``keigm/kit.py`` carries 8.05 mV um for the native device, and ``keigm.mismatch`` sums every device. It gives 2.82 mV of offset sigma at tt, mostly from the input pair, and the hand model's three terms give 2.81 mV. The offset bench is not written yet.
+     - ``keigm/kit.py`` carries 8.05 mV um for the native device, and ``keigm.mismatch`` sums every device. On the hand sizes it gave 2.82 mV of offset sigma at tt, mostly from the input pair, and the hand model's three terms 2.81 mV. ``keigm size`` rejects every trial over 2.5 mV by hand, and the adopted sizes give 2.05 mV by the linear budget. The offset bench is not written yet.
      - ``offset_sigma`` not yet run
    * - R8
      - The table-swap fault read tables that CI never built, and a seed that misses UGF would catch nothing.
      - medium
-     - The reduced char runs in CI (``make char-ci``: tt, ss_cold and ff_hot, the adopted lengths and finger widths, one session per device and corner). ``--check gain`` and the fault belong to the sizer.
-     - ``make char-ci`` in ``.ci/run``; the table-swap fault not yet built
+     - The char runs in CI (``make char-ci``: the full grid at tt, ss_cold and ff_hot, with NMOS lengths to 20 um so that the swapped lookup stays on the table). ``keigm size ... --trials 0 --check dc_gain`` judges the gain row alone, against the sizer's target of 50 dB, because the swapped seed still gives 41.1 dB at tt.
+     - the fault ``tables_swapped`` in the signoff run; ``make char-ci`` in ``.ci/run``
    * - R9
      - sf and fs at -40 degC and 85 degC at 1.08 V were missing from the crossings.
      - medium
@@ -77,7 +77,7 @@ Findings on the landed first pass
    * - M1
      - The 1 x 1 um and 4 x 1 um core moved the total current with a sigma near 13 %, so the worst samples drew 66.5 uA at ff_hot and gave 9.91 MHz at ss_cold although the nominal figures passed.
      - high
-     - Core of long devices (NMOS 8 / 6 against 64 / 6, K = 8, PMOS 24 / 7), every mirror at the core's length. Sigma 1.62 % at tt after extraction, 1.98 % by the linear budget.
+     - Core of long devices, every mirror at the core's length, and a sizer precheck of 2.5 % on the hand estimate at ss_cold. The adopted sizes (NMOS 8.24 / 6 against 65.9 / 6, K = 8, PMOS 19.58 / 7) give 1.80 % at tt after extraction and 2.16 % at ss_cold, 1.83 % by the linear budget.
      - ``total_current``, ``current_margin``, ``unity_gain_frequency`` and ``ugf_margin`` on 30 samples at seven corners in the signoff run
    * - M2
      - No locked corner held the hot fast case where the PTAT bias draws most.
@@ -87,12 +87,12 @@ Findings on the landed first pass
    * - M3
      - With X a diode the CMFB loop had 16 to 19 dB of gain, and mismatch moved the output common mode by up to 101 mV.
      - high
-     - X is mirrored from the diode ``xd`` and is a high-impedance node, compensated by MiM capacitors to ``nb``. Loop gain 86 dB or more, CM error 8.8 mV or less after extraction.
+     - X is mirrored from the diode ``xd`` and is a high-impedance node, compensated by MiM capacitors to ``nb``. Loop gain 74.7 dB or more, CM error 14.0 mV or less after extraction (8.8 mV on the hand sizes, whose CMFB sinks were larger).
      - ``cmfb_loop_gain``, ``cmfb_phase_margin_design`` and ``cm_error`` on 30 samples; the fault ``cmfb_compensation_removed``
    * - M4
      - Faults that passed the locked rows. An NMOS cascode at 0.15 um cost 0.9 dB; a half-W input device left the worst PSRR sample at 46.8 dB.
      - medium
-     - The cascode fault cuts the PMOS cascode, whose stack sets the output resistance, and fails the project row ``dc_gain_margin`` (46 dB). The half-W fault waits for the PSRR bench.
+     - The cascode fault cuts the PMOS cascode, whose stack sets the output resistance, and fails the project row ``dc_gain_margin`` (46 dB) at 36.8 dB. The half-W fault waits for the PSRR bench.
      - fault ``cascode_short``; half-W fault in ``signoff/pending``
    * - M5
      - No row judged start-up.
@@ -102,7 +102,7 @@ Findings on the landed first pass
    * - M6
      - Offset sigma was 3.6 mV against the 2 mV stretch row; noise at ss was 29.1 nV/rtHz against 30.
      - low
-     - The linear budget gives 2.82 mV at tt, mostly the input pair of 20 / 0.9. Meeting 2 mV needs about twice the pair area, whose gate capacitance enters the UGF budget. The offset and noise benches are not written yet.
+     - The linear budget gave 2.82 mV at tt on the hand sizes, mostly the input pair of 20 / 0.9. The adopted pair of 37.56 / 0.9 gives 2.05 mV. In an earlier run of ``keigm size`` with a 2 mV precheck and the area precheck, the two candidates that held every binding row drew 52.4 and 53.4 uA on their worst samples against 50.1 uA of the hand sizes and did not beat them, so the sizer's precheck stands at 2.5 mV. The offset and noise benches are not written yet.
      - ``offset_sigma`` and ``input_noise`` not yet run
 
 Cases from a second reading of the plan

@@ -33,9 +33,9 @@ The kit's models are binned in width, and narrow fingers differ. At tt, a 7 um l
 
 Each locked corner is composed in `keigm/kit.py` from the kit's FET, resistor and capacitor parameter files exactly as the limits file states it, because the kit's own library sections pair every FET corner with nominal passives. `tests/test_corners.py` runs `signoff sim` on a small deck (`tests/cases/corner_point.toml`, one LVT NMOS and one `res_high_po` of 43 um) at ss_cold and holds the table's drain current and the fitted resistance to it within 1 %. Both agree to better than 1e-6, because the include lines of the two decks are the same. A corner built from the kit's `ss` section alone gives the same drain current but a resistance 12.1 % low, so only the passive figure can tell the two apart, and the test checks that it does.
 
-### Reduced characterisation in CI
+### Characterisation in CI
 
-`make char-ci` sweeps only the sizing corners (tt, ss_cold and ff_hot) and only the lengths and finger widths that the rendered netlist of the adopted sizes uses, in one session per device and corner, and fits the passives. A table written this way holds lists, and the lookup refuses a length or width between its entries instead of interpolating across a wide gap. CI runs it and then `make hand`, which prints the hand model at the three sizing corners.
+`make char-ci` sweeps the full grid at the sizing corners (tt, ss_cold and ff_hot) and fits the passives. An earlier form swept only the lengths and finger widths of the adopted netlist, but the sizer's seed and its table-swap fault look up others, and a list table refuses a length or width between its entries. The LVT NMOS tables run to L = 20 um, the catalogue's limit, so that a PMOS length looked up in the NMOS table under the swap stays on the table. CI then runs `make hand`, which prints the hand model at the three sizing corners.
 
 ## Lookup
 
@@ -73,25 +73,25 @@ The small-signal figures follow from these points.
 | offset sigma | √2 times the root sum of the pair, the folding sources scaled by gm3/gm1 and the sinks by gm9/Gm (their error current does not divide at the folding node), each Avt / √(WL) |
 | headroom | Vds - Vdsat of every device, at least 0.1 V on every CMFB device at ss_cold |
 
-The native pair's own output conductance (10 uS over four fingers at tt) takes 19 % of its signal current at the folding node, so Gm is 149 uS against gm1 of 184 uS. Without that division the hand gain read 1.8 dB high and the UGF 25 % high. At tt, Cout is 1.36 pF: 1 pF of load, 0.295 pF of MiM, 35 fF of input gate and 24 fF of CMSENSE gate.
+On the hand sizes of the second pass, the native pair's own output conductance (10 uS over four fingers at tt) takes 19 % of its signal current at the folding node, so Gm is 149 uS against gm1 of 184 uS. Without that division the hand gain read 1.8 dB high and the UGF 25 % high. At tt, Cout is 1.36 pF: 1 pF of load, 0.295 pF of MiM, 35 fF of input gate and 24 fF of CMSENSE gate.
 
-Against one nominal schematic run of each sign-off bench (`studies/hand_vs_ngspice.py`, output in `studies/hand_vs_ngspice.txt`, run of 2026-12-22 on the tables of `make char-ci`):
+Against one nominal schematic run of each sign-off bench (`studies/hand_vs_ngspice.py`, output in `studies/hand_vs_ngspice.txt`, run of 2026-12-22 on the adopted sizes and the tables of `make char-ci`):
 
 | Corner | DC gain (dB) hand / ngspice | UGF (MHz) | Phase margin (deg) | Current (uA) |
 |---|---|---|---|---|
-| tt | 58.10 / 58.22 | 17.50 / 17.30 | 85.1 / 81.3 | 37.28 / 37.32 |
-| ss_cold | 56.93 / 57.00 | 15.05 / 14.79 | 86.0 / 82.5 | 27.47 / 27.31 |
-| ff_hot | 58.45 / 58.57 | 20.15 / 19.99 | 84.5 / 80.4 | 48.87 / 49.17 |
+| tt | 58.00 / 58.02 | 18.18 / 17.72 | 83.2 / 82.2 | 36.68 / 36.63 |
+| ss_cold | 57.59 / 57.73 | 16.21 / 15.73 | 83.7 / 83.3 | 27.58 / 27.37 |
+| ff_hot | 57.58 / 57.58 | 20.56 / 20.13 | 82.6 / 81.2 | 47.58 / 47.77 |
 
-The phase margin reads 3.5 to 4 degrees high, because the model keeps only the folding pole. The offset sigma is 2.81 mV at tt, against 2.82 mV from the linear budget of `python -m keigm.mismatch`. The noise figure is 15.7 nV/rtHz at tt, against a thermal floor of 21.0 nV/rtHz that ngspice's `.noise` gives at 10 MHz (21.7 at 1 MHz, where flicker noise adds a little). The channel noise of each device in that run (`studies/noise_split.py`, output in `studies/noise_split.txt`) splits the floor 53 % to the pair, 24 % to the sinks and 22 % to the folding sources, and corresponds to γ of 1.31 for the native pair, 1.57 for the sinks and 0.79 for the folding sources, where the hand model takes 2/3. The hand figure therefore reads about a quarter low, and `tests/test_handmodel.py` holds it within 0.6 to 1.4 times the simulated floor. The noise bench will judge the row.
+The same study on the hand sizes gave the UGF within 1.7 % and the phase margin 3.5 to 4 degrees high, because the model keeps only the folding pole. The adopted sizes put that pole further out, so the margin now reads 0.4 to 1.4 degrees high, and the UGF reads 2.1 to 3.1 % high. On the hand sizes, the offset sigma is 2.81 mV at tt, against 2.82 mV from the linear budget of `python -m keigm.mismatch`. The noise figure is 15.7 nV/rtHz at tt, against a thermal floor of 21.0 nV/rtHz that ngspice's `.noise` gives at 10 MHz (21.7 at 1 MHz, where flicker noise adds a little). The channel noise of each device in that run (`studies/noise_split.py`, output in `studies/noise_split.txt`) splits the floor 53 % to the pair, 24 % to the sinks and 22 % to the folding sources, and corresponds to γ of 1.31 for the native pair, 1.57 for the sinks and 0.79 for the folding sources, where the hand model takes 2/3. The hand figure therefore reads about a quarter low, and `tests/test_handmodel.py` holds it within 0.6 to 1.4 times the simulated floor. The noise bench will judge the row.
 
 ### Headroom at ss_cold
 
-The hand model finds the CMFB sinks xsa and xsb with 0.063 V of Vds - Vdsat at ss_cold (0.07 V at tt and ff_hot), and the loads xla and xlb with 0.097 V, under the 0.1 V that the review asked of every CMFB device. The ngspice operating point agrees (`studies/operating_point.txt`: xsb 0.062 V and xla 0.095 V at ss_cold). The miss stands in `signoff/pending` as `keigm:headroom_cmfb`, for the sizer to resize. Raising the NMOS cascode gate `bnc` would lift the sinks' drains, and lowering `bpc` would free the loads, at the cost of the cascodes' own headroom and of the output swing.
+On the hand sizes the hand model found the CMFB sinks xsa and xsb with 0.063 V of Vds - Vdsat at ss_cold and the loads xla and xlb with 0.097 V, under the 0.1 V that the review asked of every CMFB device, and the ngspice operating point agreed. `keigm size` now rejects every trial that misses it before simulation. The adopted sizes keep 0.110 V or more on every CMFB device at ss_cold by hand, and ngspice gives xsb 0.107 V and xla 0.134 V (`studies/operating_point.txt`).
 
 ## Run times
 
-Full characterisation of the three devices and the passives at the seven locked corners, on the default grids (175 ngspice sessions, 0.96 GB of tables), run on 2026-12-22 on this machine (8 cores of an AMD EPYC, 23 GiB, Debian 13, ngspice 45) with
+Full characterisation of the three devices and the passives at the seven locked corners, on the default grids of that day with NMOS lengths to 8 um (175 ngspice sessions, 0.96 GB of tables), run on 2026-12-22 on this machine (8 cores of an AMD EPYC, 23 GiB, Debian 13, ngspice 45) with
 
     keigm char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,passives --vdd 1.2 --workers N
 

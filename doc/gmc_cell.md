@@ -1,6 +1,6 @@
 # gmc_cell
 
-`gmc_cell` is the transconductor of the Gm-C differential integrator of chapter 4 of the thesis "The floating-gate MOS transistor as non-volatile memory in analog circuits" (sections 4.2 to 4.6), rebuilt in SKY130 with ordinary gates. It is a folded cascode with a native NMOS input pair, a folded differential-difference CMFB amplifier and its own constant-gm bias. This note covers the second pass, which holds the locked rows on the worst of 30 mismatch samples at each of the seven locked corners after extraction.
+`gmc_cell` is the transconductor of the Gm-C differential integrator of chapter 4 of the thesis "The floating-gate MOS transistor as non-volatile memory in analog circuits" (sections 4.2 to 4.6), rebuilt in SKY130 with ordinary gates. It is a folded cascode with a native NMOS input pair, a folded differential-difference CMFB amplifier and its own constant-gm bias. This note covers the sizes adopted from `keigm size` (`doc/sizing.md`), which hold the locked rows on the worst of 30 mismatch samples at each of the seven locked corners after extraction. The hand sizes of the second pass, which they replace, are kept in `tests/cases/sizes_hand.toml`.
 
 ## Ports
 
@@ -17,25 +17,25 @@ VOUTP is in phase with VINP. Every bench ties CMSENSEP to VOUTP and CMSENSEN to 
 
 ## Circuit
 
-The netlist is rendered by `keigm netlist` from `keigm/topology/folded_cascode.spice.j2` and the hand sizes in `design/gmc_cell/sizes.toml`. Magic extracts every finger as a device of its own, so a device of nf fingers is written as nf repeated instances (`xm3_1` to `xm3_5`). No instance carries `m=`.
+The netlist is rendered by `keigm netlist` from `keigm/topology/folded_cascode.spice.j2` and the adopted sizes in `design/gmc_cell/sizes.toml`, which `keigm size` wrote (its report is `design/gmc_cell/report.md`). Magic extracts every finger as a device of its own, so a device of nf fingers is written as nf repeated instances (`xm3_1` to `xm3_5`). No instance carries `m=`.
 
 | Devices | Role | Size (total W / L, um) |
 |---|---|---|
-| xm1, xm2 | native input pair (`nfet_03v3_nvt`) | 20 / 0.9 in 4 fingers |
-| xmt | tail sink, on the core gate `nbt` | 72 / 6 in 4 fingers |
-| xm3, xm4 | PMOS folding sources, on the core gate `bp` | 144 / 7 in 5 fingers |
-| xm5, xm6 | PMOS cascodes | 16 / 1 in 4 fingers |
-| xm7, xm8 | NMOS cascodes | 8 / 1 in 2 fingers |
-| xm9, xm10 | NMOS sinks, driven by X | 5 / 2 in 5 fingers |
-| xmb1, xmb2, xrb | constant-gm core, LVT NMOS 1 : 8 with `res_high_po` of 43 um | 8 / 6 and 64 / 6 in 4 fingers |
-| xmp1, xmp2 | core PMOS mirror, xmp2 is the diode `bp` | 24 / 7 in 2 fingers each |
+| xm1, xm2 | native input pair (`nfet_03v3_nvt`) | 37.56 / 0.9 in 4 fingers |
+| xmt | tail sink, on the core gate `nbt` | 50.43 / 6 in 3 fingers |
+| xm3, xm4 | PMOS folding sources, on the core gate `bp` | 91.72 / 7 in 4 fingers |
+| xm5, xm6 | PMOS cascodes | 24.45 / 1 in 5 fingers |
+| xm7, xm8 | NMOS cascodes | 2.37 / 1 |
+| xm9, xm10 | NMOS sinks, driven by X | 4.62 / 4 in 3 fingers |
+| xmb1, xmb2, xrb | constant-gm core, LVT NMOS 1 : 8 with `res_high_po` of 39.7 um | 8.24 / 6 in 2 fingers and 65.9 / 6 in 5 fingers |
+| xmp1, xmp2 | core PMOS mirror, xmp2 is the diode `bp` | 19.58 / 7 in 2 fingers each |
 | xmpn, xmnc, xmnp, xmpc | cascode gate bias, one diode branch each | |
 | xms1 to xms3 | start-up, a weak PMOS pull-up that the core current overrides | |
-| xca1, xca2, xcb1, xcb2 | CMFB native pairs, CMSENSEP and CMSENSEN against VCM | 16 / 0.9 in 4 fingers |
-| xrda, xrdb, xta1 to xtb2 | split tails on `nbt`, joined by `res_xhigh_po` of 20 um | tails 4 / 6 |
-| xla, xlb, xka, xkb | PMOS loads on `bp` and cascodes of the folded CMFB branch | loads 36 / 7 in 2 fingers |
-| xna, xnb, xsa, xsb | NMOS cascode branch, xsa is the diode `xd` and xsb mirrors it into X | sinks 4 / 4 in 2 fingers |
-| xcca, xccb | CMFB compensation, `cap_mim_m3_1` from each output to `nb` | 12 x 12 |
+| xca1, xca2, xcb1, xcb2 | CMFB native pairs, CMSENSEP and CMSENSEN against VCM | 7.38 / 0.9 in 2 fingers |
+| xrda, xrdb, xta1 to xtb2 | split tails on `nbt`, joined by `res_xhigh_po` of 29.9 um | tails 3.14 / 6 |
+| xla, xlb, xka, xkb | PMOS loads on `bp` and cascodes of the folded CMFB branch | loads 24.44 / 7 in 2 fingers |
+| xna, xnb, xsa, xsb | NMOS cascode branch, xsa is the diode `xd` and xsb mirrors it into X | sinks 2.34 / 4 |
+| xcca, xccb | CMFB compensation, `cap_mim_m3_1` from each output to `nb` | 12.1 x 12.1 |
 
 Every NMOS on `nbt` shares the core's L of 6 um, and every PMOS on `bp` shares its L of 7 um, so the branch currents are ratios of the core current at every corner.
 
@@ -43,23 +43,23 @@ Every NMOS on `nbt` shares the core's L of 6 um, and every PMOS on `bp` shares i
 
 The first pass used a core of 1 x 1 um and 4 x 1 um devices. The sigma of its total current over mismatch was near 13 % of the mean, because the total hangs on four small devices. The linear budget of `python -m keigm.mismatch` (a 1 mV gate step on every device, weighted by the catalogue's Avt over the square root of the gate area) puts almost all of the variance on the core: the diode `xmp2` that every PMOS branch mirrors, the NMOS diode `xmb1`, and the core mirror `xmp1`. The branch devices add less than 1 % of the variance, because a branch error moves one branch while a core error moves all of them.
 
-The second pass therefore builds the core from long devices of large area and gives it a larger ratio. The NMOS pair is 8 / 6 against 64 / 6 (K = 8, 384 um2 for xmb2), which raises the voltage across `xrb` by ln 8 / ln 4 against the first pass. The PMOS mirror is 24 / 7 on each side, at gm/ID 10.3, so a threshold step moves the mirror ratio less than at gm/ID 14 of the first pass. The folding sources, the CMFB loads and every other device on `bp` follow at L = 7 um to keep their ratio to the core exact, and the devices on `nbt` at L = 6 um. Their gate area grows, and so does the capacitance on the folding nodes, which the phase margin can afford (69° after extraction).
+The core is therefore built from long devices of large area with a large ratio. The NMOS pair is 8.24 / 6 against 65.9 / 6 (K = 8), and the PMOS mirror is 19.58 / 7 on each side at gm/ID 9.1, so a threshold step moves the mirror ratio little. The folding sources, the CMFB loads and every other device on `bp` follow at L = 7 um to keep their ratio to the core exact, and the devices on `nbt` at L = 6 um. `keigm size` rejects every trial whose hand estimate of this sigma exceeds 2.5 % at ss_cold, and the adopted sizes read 2.14 % there.
 
 | Total-current sigma at tt | Source | Value |
 |---|---|---|
-| hand estimate | `python -m keigm.mismatch --corner tt` on the schematic | 1.98 % of 37.3 uA |
-| simulated, schematic | `signoff sim signoff/gmc_cell.toml op --schematic --corner tt --samples 30` | 1.70 % |
-| simulated, extracted | the signoff run named under Figures | 1.62 % |
+| hand estimate | `python -m keigm.mismatch --corner tt` on the schematic | 1.83 % of 36.6 uA |
+| simulated, schematic | `signoff sim signoff/gmc_cell.toml op --schematic --corner tt --samples 30` | 0.656 uA, 1.79 % |
+| simulated, extracted | the signoff run named under Figures | 1.80 % |
 
-The hand estimate lies within a factor of 1.23 of both simulations, inside the factor of 1.5 that the review asked for. It ignores the current-factor term of the kit's mismatch model, and it is linear, so it need not agree more closely. A sigma from 30 samples is itself uncertain by about 13 %. The remaining budget is 56 % `xmp2`, 25 % `xmb1` and 15 % `xmp1`. The step from L = 5 and 4 um to 7 and 6 um took the hand estimate from 2.50 % to 1.98 %, and the extracted sigma over 30 samples from 2.76 % to 1.62 %.
+The linear budget ignores the current-factor term of the kit's mismatch model, and a sigma from 30 samples is itself uncertain by about 13 %. The budget is 58 % `xmp2`, 22 % `xmb1` and 16 % `xmp1`.
 
-The total current still rises with temperature, because the core works near weak inversion and holds gm rather than current. It is highest at ff_hot (1.32 V, 85 °C, low R), where the worst of 30 samples draws 50.4 uA against the design's own limit of 54 uA and the specification's 60.
+The total current still rises with temperature, because the core works near weak inversion and holds gm rather than current. It is highest at ff_hot (1.32 V, 85 °C, low R), where the worst of 30 samples draws 49.0 uA against the design's own limit of 54 uA and the specification's 60.
 
 ### CMFB amplifier and its compensation
 
-X is now a high-impedance node. The branch of xka, xna and xsa ends in the diode `xd`, and xsb mirrors it into X against the cascode xkb, so the CMFB amplifier is a folded-cascode stage with a single-ended output. Its DC loop gain is 86 dB or more on every extracted sample, against 16 to 19 dB of the first pass with X as a diode.
+X is now a high-impedance node. The branch of xka, xna and xsa ends in the diode `xd`, and xsb mirrors it into X against the cascode xkb, so the CMFB amplifier is a folded-cascode stage with a single-ended output. Its DC loop gain is 74.7 dB or more on every extracted sample, against 16 to 19 dB of the first pass with X as a diode.
 
-The CMFB loop then has two high-impedance nodes, X and the outputs, and needs compensation. We compared three returns of the capacitor in a trial on the second-pass netlist with 10 x 10 um capacitors (`signoff sim ... cmfb_loop --schematic`, tt).
+The CMFB loop then has two high-impedance nodes, X and the outputs, and needs compensation. We compared three returns of the capacitor in a trial on the hand sizes of the second pass with 10 x 10 um capacitors (`signoff sim ... cmfb_loop --schematic`, tt).
 
 | Capacitor from | to | CMFB phase margin |
 |---|---|---|
@@ -72,7 +72,7 @@ The first arrangement is the one the first pass tried (-10° then). The capacito
 
 In the chosen arrangement the capacitor senses the output and returns its current through the low impedance of `nb` into X, as a current-buffer (Ahuja) compensation. The output pole moves out, X becomes the dominant pole and no signal path runs forward through the capacitor. Because `nb` is quiet for differential signals, each capacitor loads its output like a capacitor to ground. On the extraction of an earlier layout, 12 x 12 um (about 0.29 pF) against 10 x 10 um raised the worst CMFB margin from 49.6° to 71.7° and cost about 6 % of the worst UGF.
 
-The degeneration of the CMFB pairs is lighter than in the first pass (20 um of `res_xhigh_po` against 28 um, with four times the pair width), because the output common-mode error under mismatch is the current mismatch of the CMFB loads and sinks divided by the pairs' transconductance. `keigm.mismatch` gives a sigma of 4.1 mV for the common-mode output at tt, 38 % from xsa and xsb and 23 % from xla and xlb. `cm_error` is the absolute value, whose spread is 0.60 times the sigma of a centred Gaussian, so the simulated 2.61 mV over 30 schematic samples agrees with it.
+The output common-mode error under mismatch is the current mismatch of the CMFB loads and sinks divided by the pairs' transconductance. `keigm.mismatch` gives a sigma of 6.2 mV for the common-mode output at tt, 39 % from xsa and xsb and 22 % from xla and xlb. The adopted CMFB sinks are 2.34 / 4 against 4 / 4 in the hand sizes, so the worst extracted `cm_error` rose from 8.8 to 14.0 mV, inside the 15 mV stretch row. The degeneration is 29.9 um of `res_xhigh_po`, heavier than the hand sizes' 20 um, which keeps the CMFB loop near 4 MHz at ff_hot.
 
 ### Changes from the plan
 
@@ -81,22 +81,37 @@ The degeneration of the CMFB pairs is lighter than in the first pass (20 um of `
 
 ## Figures
 
-Extracted netlist, worst of 30 mismatch samples at each corner, from `signoff run signoff/gmc_cell.toml` on the layout that `make all` builds (run of 2026-12-22 on this machine, at the commit "Core PMOS at L = 7 um and NMOS at L = 6 um for a current sigma near 2 %"). `studies/worst_by_corner.py` writes the table from the run's `spec/values.csv`. UGF, current and CM error are worst at their own corner, gain and margins are least.
+Extracted netlist, worst of 30 mismatch samples at each corner, from `signoff run signoff/gmc_cell.toml` on the layout that `make all` builds (run of 2026-12-22 on this machine, at the commit "Adopt trial 0 of the 200-trial seed-7 run of keigm size"). `studies/worst_by_corner.py` writes the table from the run's `spec/values.csv`. UGF, current and CM error are worst at their own corner, gain and margins are least.
 
 | Row | tt | ss | ss_cold | ff | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
-| dc_gain (dB) | 57.7 | 53.9 | 55.7 | 59 | 58.3 | 57.2 | 58 |
-| unity_gain_frequency (MHz) | 14.8 | 12.4 | 12.4 | 18 | 17.2 | 14.6 | 14.9 |
-| phase_margin (deg) | 69.7 | 70.6 | 71 | 69 | 68.9 | 70 | 69.3 |
-| cmfb_phase_margin (deg) | 75.6 | 80.5 | 79.5 | 68.2 | 70.2 | 75.5 | 75.5 |
-| CMFB loop gain at DC (dB) | 91.5 | 86.3 | 87.8 | 92.4 | 93 | 91.7 | 90.5 |
-| total_current (uA) | 38.5 | 37 | 28.4 | 39 | 50.4 | 38 | 39 |
-| cm_error (mV, stretch) | 8.07 | 8.37 | 8.77 | 7.94 | 7.53 | 8.17 | 7.99 |
-| total_current sigma (% of mean) | 1.62 | 1.53 | 2.13 | 1.77 | 1.36 | 1.72 | 1.53 |
+| dc_gain (dB) | 57.8 | 51.5 | 57.5 | 60.5 | 57.3 | 57.5 | 57.8 |
+| unity_gain_frequency (MHz) | 15.5 | 13 | 13.7 | 18.9 | 17.7 | 15.4 | 15.7 |
+| phase_margin (deg) | 72.4 | 73.4 | 72.7 | 71.8 | 72.1 | 73.1 | 71.7 |
+| cmfb_phase_margin (deg) | 70.5 | 75.7 | 75.6 | 61.7 | 61 | 70.6 | 70.4 |
+| CMFB loop gain at DC (dB) | 89.3 | 74.7 | 85.9 | 92.5 | 90.5 | 90.3 | 86.6 |
+| total_current (uA) | 37.8 | 36.6 | 28.4 | 37.9 | 49 | 37.2 | 38.3 |
+| cm_error (mV, stretch) | 12.8 | 13.3 | 14 | 12.5 | 11.9 | 13 | 12.6 |
+| total_current sigma (% of mean) | 1.80 | 1.70 | 2.16 | 1.93 | 1.60 | 1.90 | 1.71 |
 
-Every locked row with a bench and every project row holds on its worst sample. The tightest are the current at ff_hot (50.4 uA against the design's 54) and the UGF at ss and ss_cold (12.4 MHz against the design's 11). PSRR has no bench yet and stands in `signoff/pending`.
+Every locked row with a bench and every project row holds on its worst sample. The tightest are the current at ff_hot (49.0 uA against the design's 54), the CMFB margin at ff_hot (61.0° against the design's 55) and the gain at ss (51.5 dB against the design's 46). PSRR has no bench yet and stands in `signoff/pending`.
 
-On the schematic at tt without mismatch, gm1 is 184 uS and the UGF is 17.3 MHz with the compensation capacitors and 22.0 MHz without them. Each output therefore carries about 1.69 pF, of which 1.0 pF is the load, 0.36 pF the MiM capacitor through `nb` and 0.33 pF the devices. Extraction takes the worst tt sample from 16.5 to 14.8 MHz, about 0.2 pF of wiring more.
+Against the hand sizes of the second pass, in the signoff runs of each:
+
+| Figure | Hand sizes | Adopted sizes |
+|---|---|---|
+| dc_gain, worst extracted sample (dB) | 53.9 | 51.5 |
+| unity_gain_frequency (MHz) | 12.4 | 13.0 |
+| phase_margin (deg) | 68.9 | 71.7 |
+| cmfb_phase_margin (deg) | 68.2 | 61.0 |
+| total_current (uA) | 50.4 | 49.0 |
+| least margin over the locked limits, relative to each | 0.160 (current) | 0.183 (current) |
+| cm_error (mV, stretch) | 8.8 | 14.0 |
+| area (um2, stretch) | 14,787 | 14,537 |
+| least Vds - Vdsat of a CMFB device at ss_cold, ngspice (V) | 0.062 | 0.107 |
+| offset sigma at tt, linear budget (mV) | 2.82 | 2.05 |
+
+On the schematic at tt without mismatch, gm1 is 189 uS and the UGF is 17.7 MHz (`studies/operating_point.txt`, `studies/hand_vs_ngspice.txt`).
 
 ## Crossings
 
@@ -119,10 +134,11 @@ The current at ss, 85 °C with low R and C is the tightest case of the cell. It 
 
 | Fault | Patch | Row it must fail | Figure without and with the fault |
 |---|---|---|---|
-| CMFB compensation removed | `tests/faults/cmfb_compensation_removed.patch` | `cmfb_phase_margin` (locked, 45°) | 68.2° worst; -34.5 to -41.1° over every sample with the fault, and -28 to -33° nominal on the schematic |
-| PMOS cascode xm5 cut to 0.35 um | `tests/faults/cascode_short.patch` | `dc_gain_margin` (project, 46 dB) | 53.9 dB worst; 42.5 dB worst with the fault, at ss |
+| CMFB compensation removed | `tests/faults/cmfb_compensation_removed.patch` | `cmfb_phase_margin` (locked, 45°) | 61.0° worst; -20.6 to -15.9° over every sample with the fault |
+| PMOS cascode xm5 cut to 0.35 um | `tests/faults/cascode_short.patch` | `dc_gain_margin` (project, 46 dB) | 51.5 dB worst; 36.8 dB worst with the fault, at ss |
+| nfet and pfet tables swapped in the lookup | `tests/faults/tables_swapped.patch` | `keigm size ... --trials 0 --check dc_gain` prints `--check dc_gain: MISSED` | the seed's gain at tt is 58.0 dB clean and 41.1 dB with the fault, against the sizer's target of 50 dB |
 
-Both faulty figures are from the faults check of the signoff run, on the extracted netlist. The PMOS stack sets the output resistance. At tt the folding node sees the native pair's drain conductance (10 uS) beside the folding source, so the PMOS side gives about 4 MOhm against 44 MOhm on the NMOS side, and cutting the PMOS cascode costs 11.4 dB at ss. The cut fault passes the locked 40 dB row, so it points at the project row, whose 46 dB lies between the clean and the faulty figure. An NMOS cascode cut to 0.15 um cost 0.3 dB at ss on the schematic of an earlier sizing.
+The first two faulty figures are from the faults check of the signoff run, on the extracted netlist, and the third from the check's own output (`doc/sizing.md`). The PMOS stack sets the output resistance, so cutting the PMOS cascode costs 14.7 dB at ss. The swapped tables still leave the seed over the locked 40 dB, so that fault points at the sizer's target, the locked limit plus its design margin.
 
 ## Start-up
 
@@ -138,18 +154,19 @@ Both faulty figures are from the faults check of the signoff run, on the extract
 - The input pair is two rows, D A B B A D over D B A A B D, with dummy fingers whose every terminal is on VSSA. The CMFB pairs alternate and the other matched pairs are interdigitated.
 - Every NMOS, the native devices included, and the resistors sit in one deep n-well. Its p-well taps go to VSSA and its n-well ring to VDDA. A p+ substrate ring tied to VSSA surrounds the cell.
 
-The cell is 100.9 x 146.5 um (14,787 um2), under the 15,000 um2 stretch row. DRC is clean on both decks and LVS matches in the signoff run.
+The cell is 109.6 x 132.6 um (14,537 um2), under the 15,000 um2 stretch row. `keigm size` estimated 14,861 um2 from the floorplan rows before the layout was drawn. DRC is clean on both decks and LVS matches in the signoff run (92 devices).
 
 ## Hand figures
 
 Operating point from `studies/operating_point.py tt` and `ss_cold` (output in `studies/operating_point.txt`).
 
-- Each input device carries 9.4 uA in four fingers at gm/ID 19.6, so gm1 is 184 uS at tt.
-- The folding sources sit at Vsd 0.247 V against Vdsat 0.151 V at tt, and at 0.168 V against 0.103 V at ss_cold. The cascode gate bias `bpc` is set between this headroom and that of the PMOS cascodes at ff, 85 °C, 1.08 V, where the gain is lowest.
-- The sinks sit at Vds 0.167 V against Vdsat 0.099 V at tt, and at 0.136 V against 0.074 V at ss_cold.
-- The core carries 2.09 uA in each branch at tt and 1.54 uA at ss_cold.
+- Each input device carries 8.6 uA in four fingers at gm/ID 22.0, so gm1 is 189 uS at tt.
+- The folding sources sit at Vsd 0.300 V against Vdsat 0.177 V at tt, and at 0.222 V against 0.121 V at ss_cold.
+- The sinks sit at Vds 0.256 V against Vdsat 0.139 V at tt, and at 0.192 V against 0.098 V at ss_cold.
+- The core carries 2.49 uA in each branch at tt and 1.87 uA at ss_cold.
+- The CMFB sink xsb keeps 0.107 V of Vds - Vdsat at ss_cold and the load xla 0.134 V, over the 0.1 V asked of every CMFB device.
 
-The hand model (`keigm hand`, described in `doc/char.md`) reaches the same operating point from the device tables. It gives the nominal gain within 0.12 dB, the UGF within 1.7 % and the current within 0.6 % at tt, ss_cold and ff_hot. It also finds the CMFB sinks xsa and xsb 0.063 V and the loads xla and xlb 0.097 V from the edge of saturation at ss_cold, under the 0.1 V asked of every CMFB device, and that miss is in `signoff/pending`.
+The hand model (`keigm hand`, described in `doc/char.md`) reaches the same operating point from the device tables. It gives the nominal gain within 0.13 dB, the UGF within 3.1 % and the current within 0.8 % at tt, ss_cold and ff_hot (`studies/hand_vs_ngspice.txt`). It finds every CMFB device at 0.110 V or more of Vds - Vdsat at ss_cold. At ff_hot the CMFB cascode xna has 0.075 V, which the 0.1 V rule does not cover, because the review set it at ss_cold.
 
 ## Benches
 

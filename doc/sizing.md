@@ -46,7 +46,7 @@ Every trial is rejected before simulation when the hand model finds one of these
 
 The current sigma is first order. The core's loop Vgs(mb1) = Vgs(mb2) + I rb turns a threshold step of the core devices into a core current step, every branch follows the core, and each mirror adds its own gm/ID times its threshold step. At tt on the hand design it reads 0.72 uA against 0.635 uA from `signoff sim ... op --samples 30` (`tests/test_sizing.py` holds the two within a factor of 1.5).
 
-The area estimate (`keigm/layout/estimate.py`) arranges the devices in the floorplan's rows without Magic. A finger of a group takes its L plus 1.47 um, a native finger 1.40 um more, and a row's groups are 2.5 um apart. Rows stack with 38.5 um of channels and rails. These pitches were read off three drawn layouts (the hand design, the seed and the first sized design), and the estimate lies within 1.6 % of each. The offset target lies under the hand design's 2.8 mV but above the stretch row's 2 mV. Every trial tried with both 2 mV and 15,000 um2 drew more current than the design in place and did not beat it.
+The area estimate (`keigm/layout/estimate.py`) arranges the devices in the floorplan's rows without Magic. A finger of a group takes its L plus 1.47 um, a native finger 1.40 um more, and a row's groups are 2.5 um apart. Rows stack with 38.5 um of channels and rails. These pitches were read off three drawn layouts (the hand design, the seed and the first sized design), and the estimate lies within 1.6 % of each. The offset target lies under the hand design's 2.8 mV but above the stretch row's 2 mV. In an earlier run of the sizer with a 2 mV precheck and the area precheck, the two candidates that held every binding row drew 52.4 and 53.4 uA on their worst samples against 50.1 uA of the hand design, and did not beat it.
 
 ## Search
 
@@ -90,3 +90,30 @@ The design in place runs the same way. A candidate is adopted when every binding
 CI builds the full tables at tt, ss_cold and ff_hot (`make char-ci`), because the seed and the swapped seed look up lengths and finger widths that the adopted netlist does not hold. The nfet tables now run to L = 20 um, the catalogue's limit, so that the swapped lookup of the PMOS lengths stays on the table.
 
 ## Adopted run
+
+`make size` ran on 2026-12-22 from 02:54 UTC on this machine (8 cores of an AMD EPYC) and took 5 min 16 s of wall time, against the plan's budget of 20 minutes on 8 cores. Its report is `design/gmc_cell/report.md`, with `trials.csv`, `pareto.csv` and `pareto.png` beside it.
+
+| Item | Count |
+|---|---|
+| hand-model draws for the starts that passed every precheck at the goals | 173 of 1024 |
+| trials | 201, the seed and 200 from TPE |
+| rejected before simulation | 140 (headroom 65, area 47, current sigma 13, offset sigma 9, not sized 6) |
+| simulated at the four sizing corners | 61 |
+| on target at every sizing corner | 1, the seed |
+
+Only the seed reached every target at the sizing corners, so the Pareto set held the seed alone, and the 200 trials found nothing better. The seed then ran on 30 samples at the seven corners, and so did the hand design in place (least relative margin +0.164).
+
+| Row | Limit | Hand design, worst sample | Seed, worst sample |
+|---|---|---|---|
+| dc_gain | at least 40 dB | 53.71 dB (ss, sample 29) | 50.87 dB (ss, sample 17) |
+| unity_gain_frequency | at least 10 MHz | 13.79 MHz (ss, sample 11) | 14.09 MHz (ss, sample 27) |
+| phase_margin | at least 55 deg | 80.08 deg (ff_hot, sample 23) | 81.06 deg (ff_hot, sample 7) |
+| cmfb_phase_margin | at least 45 deg | 80.17 deg (ff, sample 25) | 74.17 deg (ff, sample 7) |
+| total_current | at most 60 uA | 50.14 uA (ff_hot, sample 18) | 49.10 uA (ff_hot, sample 20) |
+| cm_error (stretch) | at most 15 mV | 11.44 mV (ss_cold, sample 29) | 11.20 mV (ss_cold, sample 28) |
+| least margin relative to each limit | | +0.164 | +0.182 |
+
+The seed beats the design in place on the least relative margin, which the current sets in both, and it keeps 0.110 V on every CMFB device at ss_cold where the hand design kept 0.063 V. Its sizes were copied to `design/gmc_cell/`, and the layout built from them is signed off as far as the open PSRR rows allow (figures in `doc/gmc_cell.md`).
+
+Earlier runs of the same command, on earlier states of the sizer that this note does not describe, taught three things. Without the area precheck the adopted candidate drew 232.9 x 137.8 um (32,107 um2), because its core ratio and folding-source length widened the second band. Candidates judged at tt, ss_cold and ff_hot alone missed their gain at ss (85 °C), which is why ss is a sizing corner. And candidates on target at the sizing corners could still fail on mismatch: in three of them a few samples fell to a gain of 10 to 18 dB or gave no CMFB margin at all, and the mismatch step rejected them.
+
