@@ -146,6 +146,16 @@ class Designer:
             vds = point["vgs"]
         raise DesignError(f"{key}: the diode voltage does not settle")
 
+    def at_headroom(self, key, model, l, current, gm_id, headroom):
+        """A source at its gm/ID whose Vds is its Vdsat plus headroom, found by iteration."""
+        vds = 0.2
+        for _ in range(ITERATIONS * 5):
+            point = self.device(key, model, l, current, vds, gm_id=gm_id)
+            if abs(point["vdsat"] + headroom - vds) < 1e-4:
+                return point
+            vds = point["vdsat"] + headroom
+        raise DesignError(f"{key}: Vds at Vdsat plus {headroom:g} V does not settle")
+
     def bias_diode(self, key, model, current, vgs):
         """A bias diode at a given Vgs: the first length from BIAS_LENGTHS whose finger fits the kit."""
         last = None
@@ -203,13 +213,8 @@ def design(values, tables, vdd=None, vcm=VCM):
     # folding sources and bp
     i_fold = v["i_fold"] * ua
     i_m3 = v["i_tail"] * ua / 2 + i_fold
-    vsd3 = 0.25
-    for _ in range(ITERATIONS * 5):
-        m3 = d.device("m3", PFET, v["l_fold"], i_m3, vsd3, gm_id=v["gmid_fold"])
-        new = m3["vdsat"] + v["headroom_fold"]
-        if abs(new - vsd3) < 1e-4:
-            break
-        vsd3 = new
+    m3 = d.at_headroom("m3", PFET, v["l_fold"], i_m3, v["gmid_fold"], v["headroom_fold"])
+    vsd3 = m3["vds"]
     d.copy("m4", "m3")
     vsg_bp = m3["vgs"]
     fp = vdd - vsd3
@@ -217,14 +222,8 @@ def design(values, tables, vdd=None, vcm=VCM):
     d.copy("mp1", "mp2")
 
     # sinks, bnc side
-    m9 = None
-    sn = 0.15
-    for _ in range(ITERATIONS * 5):
-        m9 = d.device("m9", NFET, v["l_sink"], i_fold, sn, gm_id=v["gmid_sink"])
-        new = m9["vdsat"] + v["headroom_sink"]
-        if abs(new - sn) < 1e-4:
-            break
-        sn = new
+    m9 = d.at_headroom("m9", NFET, v["l_sink"], i_fold, v["gmid_sink"], v["headroom_sink"])
+    sn = m9["vds"]
     d.copy("m10", "m9")
 
     # cascodes and their bias diodes
