@@ -25,7 +25,7 @@ Findings on the plan
      - A constant-gm core on ``res_xhigh_po`` loses gm at ss_cold and draws too much current at 85 degC with low R.
      - high
      - The core resistor is ``res_high_po``. The core device is LVT, not native: a native core with a source-follower gate lift lost regulation at sf and at ff, 85 degC.
-     - ``unity_gain_frequency`` at ss_cold and ``total_current`` at ff_hot in the signoff run; ss at 85 degC with low R in ``studies/crossings_extracted.txt`` (53.8 uA worst)
+     - ``unity_gain_frequency`` at ss_cold and ``total_current`` at ff_hot in the signoff run; ss at 85 degC with low R in ``studies/crossings_extracted.txt`` (52.9 uA worst)
    * - R3
      - The CMFB loop lay wholly inside the cell, so no bench could break it on the extracted netlist.
      - high
@@ -59,7 +59,7 @@ Findings on the plan
    * - R9
      - sf and fs at -40 degC and 85 degC at 1.08 V were missing from the crossings.
      - medium
-     - Run outside CI with every built bench on 30 samples, on the extracted netlist. The gain at ff, 1.08 V, 85 degC set the cascode gate bias.
+     - Run outside CI with every built bench on 30 samples, on the extracted netlist of the adopted sizes. The gain at ff, 1.08 V, 85 degC is the tightest case (46.3 dB against the design's 46).
      - ``studies/crossings_extracted.txt``
 
 Findings on the landed first pass

@@ -115,20 +115,20 @@ On the schematic at tt without mismatch, gm1 is 189 uS and the UGF is 17.7 MHz (
 
 ## Crossings
 
-`studies/crossings.py --extracted` runs every bench on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Its output is `studies/crossings_extracted.txt`. Every crossing holds the design's own limits, which are tighter than the locked ones.
+`studies/crossings.py --extracted` runs every bench on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Its output is `studies/crossings_extracted.txt`, run on the adopted sizes. Every crossing holds the design's own limits, which are tighter than the locked ones.
 
 | Figure | Worst of all crossings | Where | Design limit |
 |---|---|---|---|
-| dc_gain (dB) | 48.8 | ff, 1.08 V, 85 °C | at least 46 |
-| unity_gain_frequency (MHz) | 12.2 | ff, 85 °C, high R and C | at least 11 |
-| phase_margin (deg) | 69.7 | ff, -40 °C, high R and C | at least 55 |
-| CMFB loop gain at DC (dB) | 79.4 | ss, 85 °C, low R and C | at least 40 |
-| cmfb_phase_margin (deg) | 69.8 | ff, 1.08 V, 85 °C | at least 55 |
-| total_current (uA) | 53.8 | ss, 85 °C, low R and C | at most 54 |
-| cm_error (mV) | 8.5 | sf, 1.08 V, -40 °C | at most 15 |
-| start-up after 100 ns (us) | 5.0, settled in every sample | ff, 85 °C, high R and C | at most 20 |
+| dc_gain (dB) | 46.3 | ff, 1.08 V, 85 °C | at least 46 |
+| unity_gain_frequency (MHz) | 12.5 | ff, 85 °C, high R and C | at least 11 |
+| phase_margin (deg) | 72.0 | ff, -40 °C, high R and C | at least 55 |
+| CMFB loop gain at DC (dB) | 62.7 | ss, 85 °C, low R and C | at least 40 |
+| cmfb_phase_margin (deg) | 58.5 | ss, 85 °C, low R and C | at least 55 |
+| total_current (uA) | 52.9 | ss, 85 °C, low R and C | at most 54 |
+| cm_error (mV) | 13.5 | sf, 1.08 V, -40 °C | at most 15 |
+| start-up after 100 ns (us) | 3.4, settled in every sample | ff, 85 °C, high R and C | at most 20 |
 
-The current at ss, 85 °C with low R and C is the tightest case of the cell. It lies 0.2 uA inside the design's own limit and 6.2 uA inside the specification's 60 uA. The gain at ff, 1.08 V, 85 °C set the cascode gate bias (`xmpc`), which trades the headroom of the PMOS cascodes there against that of the folding sources at ss_cold.
+The gain at ff, 1.08 V, 85 °C is the tightest case of the adopted sizes. It lies 0.3 dB inside the design's own limit and 6.3 dB inside the specification's 40 dB, against 2.8 dB inside the design's limit for the hand sizes. The sizer's corners hold ss at 85 °C but not this crossing, where the low supply squeezes the PMOS cascodes at the fast corner. The current at ss, 85 °C with low R and C lies 1.1 uA inside the design's limit.
 
 ## Planted faults
 
