@@ -100,4 +100,4 @@ Full characterisation of the three devices and the passives at the seven locked 
 | 8 (`--workers 8`) | 77 s | 5 min |
 | 2 (`taskset -c 0,1`, `--workers 2`) | 264 s | 20 min |
 
-`make char-ci` (nine device sessions and three passive sessions) took 15 s in `.ci/run` on a clean clone on the same machine and day, against the plan's budget of 1 minute on 8 cores. The machine ran nothing else during the two full runs. The worker that brings the last width of a table merges, compresses and plots it while the others sweep on. This is a benchmark run, not a timed test.
+`make char-ci`, the full grid of the three devices and the passives at tt, ss_cold and ff_hot, took 48 s in `.ci/run` on a clean clone on the same machine and day, against the plan's budget of 1 minute on 8 cores. In its earlier form on the adopted lengths and widths alone it took 15 s. The machine ran nothing else during the two full runs. The worker that brings the last width of a table merges, compresses and plots it while the others sweep on. This is a benchmark run, not a timed test.

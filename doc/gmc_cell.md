@@ -166,7 +166,7 @@ Operating point from `studies/operating_point.py tt` and `ss_cold` (output in `s
 - The core carries 2.49 uA in each branch at tt and 1.87 uA at ss_cold.
 - The CMFB sink xsb keeps 0.107 V of Vds - Vdsat at ss_cold and the load xla 0.134 V, over the 0.1 V asked of every CMFB device.
 
-The hand model (`keigm hand`, described in `doc/char.md`) reaches the same operating point from the device tables. It gives the nominal gain within 0.13 dB, the UGF within 3.1 % and the current within 0.8 % at tt, ss_cold and ff_hot (`studies/hand_vs_ngspice.txt`). It finds every CMFB device at 0.110 V or more of Vds - Vdsat at ss_cold. At ff_hot the CMFB cascode xna has 0.075 V, which the 0.1 V rule does not cover, because the review set it at ss_cold.
+The hand model (`keigm hand`, described in `doc/char.md`) reaches the same operating point from the device tables. It gives the nominal gain within 0.13 dB, the UGF within 3.1 % and the current within 0.8 % at tt, ss_cold and ff_hot (`studies/hand_vs_ngspice.txt`). It finds every CMFB device at 0.110 V or more of Vds - Vdsat at ss_cold. At ff_hot the CMFB cascode xna has 0.075 V. The review set the 0.1 V rule at ss_cold, but the hand model holds every corner to it, so the case stands in `signoff/pending`.
 
 ## Benches
 
