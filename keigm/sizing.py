@@ -511,6 +511,7 @@ def search(spec_data, sampler, trials, seed, workers, out_dir, tables_root=looku
             engine.start(seed_trial.values, starts, total)
             stream.write(f"keigm size: {len(screened)} of {SCREEN} draws of the hand-model search pass every "
                          f"precheck at the UGF and gain goals\n")
+            trials_start = time.monotonic()
             while len(done) < total:
                 asked = engine.ask(min(BATCH_TRIALS, total - len(done)))
                 if not asked:
@@ -534,7 +535,8 @@ def search(spec_data, sampler, trials, seed, workers, out_dir, tables_root=looku
                 for key, trial in batch:
                     trial.seconds = time.monotonic() - clock
                     engine.tell(key, trial)
-                stream.write(progress_line(done, total, time.monotonic() - start) + "\n")
+                stream.write(progress_line(done, total, time.monotonic() - start, time.monotonic() - trials_start)
+                             + "\n")
                 stream.flush()
     finally:
         simulator.close()
@@ -577,10 +579,12 @@ def screen(seed_trial_values, pool, seed, goal_ugf, goal_gain):
     return starts, passed
 
 
-def progress_line(done, total, elapsed):
+def progress_line(done, total, elapsed, trials_elapsed=None):
+    """Trials done, time so far, time left from the pace of the trials alone, and the best so far."""
+    pace = elapsed if trials_elapsed is None else trials_elapsed
     line = f"keigm size: {len(done)}/{total} trials, {elapsed:.0f} s so far"
     if len(done) < total:
-        line += f", about {elapsed / len(done) * (total - len(done)):.0f} s left"
+        line += f", about {pace / len(done) * (total - len(done)):.0f} s left"
     feasible = [trial for trial in done if trial.feasible]
     if feasible:
         best = max(feasible, key=lambda trial: trial.least_margin())
@@ -708,6 +712,18 @@ def machine():
     return f"{platform.node()}, {len(os.sched_getaffinity(0))} cores ({model or platform.machine()})"
 
 
+def sources():
+    """The commit of the sources, and whether the work tree differs from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spec.ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spec.ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no git commit"
+    return f"commit {commit}" + (" with changes not committed" if changed else "")
+
+
 def _number(value):
     return repr(float(value)) if not isinstance(value, int) or isinstance(value, bool) else str(value)
 
@@ -750,7 +766,7 @@ def write_trials(trials, path, front=()):
                              *[f"{trial.values[name]:.6g}" for name in names]])
 
 
-def plot(trials, front, path):
+def plot(trials, front, path, adopted=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -763,8 +779,12 @@ def plot(trials, front, path):
         figure.colorbar(points, ax=axes, label="worst DC gain at the sizing corners (dB)")
     if front:
         ordered = sorted(front, key=lambda trial: trial.current)
-        axes.plot([trial.current for trial in ordered], [trial.ugf for trial in ordered], "r-", lw=1,
-                  label="Pareto set (on target)")
+        axes.plot([trial.current for trial in ordered], [trial.ugf for trial in ordered], "o-", color="red", lw=1,
+                  markersize=10, markerfacecolor="none", label="Pareto set (on target)")
+    if adopted is not None:
+        axes.plot([adopted.current], [adopted.ugf], "*", color="black", markersize=12,
+                  label=f"adopted, trial {adopted.number}")
+    if front or adopted is not None:
         axes.legend(loc="lower right")
     axes.set_xlabel("worst supply current at the sizing corners (uA)")
     axes.set_ylabel("worst UGF at the sizing corners (MHz)")
@@ -814,7 +834,7 @@ def report(outcome, spec_data, arguments_line, started):
         reasons[trial.reject_kind] = reasons.get(trial.reject_kind, 0) + 1
     lines = [f"# keigm size report, {spec_data.cell}", "",
              f"Command: `{arguments_line}`", "",
-             f"Started {started}, on {machine()}.", ""]
+             f"Started {started}, on {machine()}, sources at {sources()}.", ""]
     seconds = outcome.seconds
     lines += ["## Run", "",
               "| Item | Value |", "|---|---|",
@@ -941,7 +961,7 @@ def size(spec_data, sampler, trials, seed, workers, out_dir, arguments_line, tab
     # files
     write_trials(trials_done, out / "trials.csv", front)
     write_trials(front, out / "pareto.csv", front)
-    plot(trials_done, front, out / "pareto.png")
+    plot(trials_done, front, out / "pareto.png", outcome.adopted)
     for stale in ("sizes.toml", f"{spec_data.cell}.spice"):
         (out / stale).unlink(missing_ok=True)
     if outcome.adopted:

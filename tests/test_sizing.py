@@ -259,6 +259,8 @@ def test_progress_line_names_the_best_by_least_margin(spec_data):
         best = tails.index(18.0)
         assert line == (f"keigm size: 2/4 trials, 10 s so far, about 10 s left; best so far trial {best}: "
                         "48.0 uA, 14.40 MHz, least margin +0.200")
+        # the time left follows the pace of the trials, not the seed and the starts before them
+        assert ", about 4 s left;" in sizing.progress_line(done, 4, 10.0, 4.0)
 
 
 # SIZES FILE

@@ -146,9 +146,9 @@ class Designer:
             vds = point["vgs"]
         raise DesignError(f"{key}: the diode voltage does not settle")
 
-    def at_headroom(self, key, model, l, current, gm_id, headroom):
-        """A source at its gm/ID whose Vds is its Vdsat plus headroom, found by iteration."""
-        vds = 0.2
+    def at_headroom(self, key, model, l, current, gm_id, headroom, start):
+        """A source at its gm/ID whose Vds is its Vdsat plus headroom, found by iteration from start."""
+        vds = start
         for _ in range(ITERATIONS * 5):
             point = self.device(key, model, l, current, vds, gm_id=gm_id)
             if abs(point["vdsat"] + headroom - vds) < 1e-4:
@@ -213,7 +213,7 @@ def design(values, tables, vdd=None, vcm=VCM):
     # folding sources and bp
     i_fold = v["i_fold"] * ua
     i_m3 = v["i_tail"] * ua / 2 + i_fold
-    m3 = d.at_headroom("m3", PFET, v["l_fold"], i_m3, v["gmid_fold"], v["headroom_fold"])
+    m3 = d.at_headroom("m3", PFET, v["l_fold"], i_m3, v["gmid_fold"], v["headroom_fold"], start=0.25)
     vsd3 = m3["vds"]
     d.copy("m4", "m3")
     vsg_bp = m3["vgs"]
@@ -222,7 +222,7 @@ def design(values, tables, vdd=None, vcm=VCM):
     d.copy("mp1", "mp2")
 
     # sinks, bnc side
-    m9 = d.at_headroom("m9", NFET, v["l_sink"], i_fold, v["gmid_sink"], v["headroom_sink"])
+    m9 = d.at_headroom("m9", NFET, v["l_sink"], i_fold, v["gmid_sink"], v["headroom_sink"], start=0.15)
     sn = m9["vds"]
     d.copy("m10", "m9")
 

@@ -79,6 +79,22 @@ The output common-mode error under mismatch is the current mismatch of the CMFB 
 - **Core device.** The plan asks for a native core device with lifted gates. A trial deck of the first pass lost regulation at sf, 27 °C and at ff, 85 °C, 1.08 V, so the core is LVT, as the plan's open question allows.
 - **CMFB compensation.** The plan returned the capacitor to the source of the NMOS cascode M7, M8 of the output stack. That is the arrangement with the right-half-plane zero above. The capacitor now returns to the cascode source inside the CMFB amplifier.
 
+## Sizing run
+
+The sizes come from `make size` (`keigm size specs/gmc_cell.toml --topology folded-cascode --cmfb diff-pair --sampler tpe --trials 200 --seed 7`), run on 2026-12-22 from 02:54 UTC on this machine, whose report is `design/gmc_cell/report.md` (`doc/sizing.md` describes the run). Its seed, trial 0, was the only trial on target at the sizing corners. Before adoption it ran on the lock's 30 mismatch samples at all seven corners on the schematic, beside the hand sizes in place.
+
+| Row | Limit | Hand design, worst sample | Seed, worst sample |
+|---|---|---|---|
+| dc_gain | at least 40 dB | 53.71 dB (ss, sample 29) | 50.87 dB (ss, sample 17) |
+| unity_gain_frequency | at least 10 MHz | 13.79 MHz (ss, sample 11) | 14.09 MHz (ss, sample 27) |
+| phase_margin | at least 55 deg | 80.08 deg (ff_hot, sample 23) | 81.06 deg (ff_hot, sample 7) |
+| cmfb_phase_margin | at least 45 deg | 80.17 deg (ff, sample 25) | 74.17 deg (ff, sample 7) |
+| total_current | at most 60 uA | 50.14 uA (ff_hot, sample 18) | 49.10 uA (ff_hot, sample 20) |
+| cm_error (stretch) | at most 15 mV | 11.44 mV (ss_cold, sample 29) | 11.20 mV (ss_cold, sample 28) |
+| least margin relative to each limit | | +0.164 | +0.182 |
+
+The PSRR and offset rows have no bench yet and were not run. The table is on the schematic, and the figures below are on the extraction.
+
 ## Figures
 
 Extracted netlist, worst of 30 mismatch samples at each corner, from `signoff run signoff/gmc_cell.toml` on the layout that `make all` builds (run of 2026-12-22 on this machine, at the commit "Adopt trial 0 of the 200-trial seed-7 run of keigm size"). `studies/worst_by_corner.py` writes the table from the run's `spec/values.csv`. UGF, current and CM error are worst at their own corner, gain and margins are least.

@@ -101,17 +101,17 @@ CI builds the full tables at tt, ss_cold and ff_hot (`make char-ci`), because th
 | simulated at the four sizing corners | 61 |
 | on target at every sizing corner | 1, the seed |
 
-Only the seed reached every target at the sizing corners, so the Pareto set held the seed alone, and the 200 trials found nothing better. The seed then ran on 30 samples at the seven corners, and so did the hand design in place (least relative margin +0.164).
+Only the seed reached every target at the sizing corners, so the Pareto set held the seed alone, and the 200 trials found nothing better. The seed then ran on 30 samples at the seven corners, and so did the hand design in place. The worst samples of both are tabled in `doc/gmc_cell.md` (Sizing run).
 
-| Row | Limit | Hand design, worst sample | Seed, worst sample |
-|---|---|---|---|
-| dc_gain | at least 40 dB | 53.71 dB (ss, sample 29) | 50.87 dB (ss, sample 17) |
-| unity_gain_frequency | at least 10 MHz | 13.79 MHz (ss, sample 11) | 14.09 MHz (ss, sample 27) |
-| phase_margin | at least 55 deg | 80.08 deg (ff_hot, sample 23) | 81.06 deg (ff_hot, sample 7) |
-| cmfb_phase_margin | at least 45 deg | 80.17 deg (ff, sample 25) | 74.17 deg (ff, sample 7) |
-| total_current | at most 60 uA | 50.14 uA (ff_hot, sample 18) | 49.10 uA (ff_hot, sample 20) |
-| cm_error (stretch) | at most 15 mV | 11.44 mV (ss_cold, sample 29) | 11.20 mV (ss_cold, sample 28) |
-| least margin relative to each limit | | +0.164 | +0.182 |
+The other two samplers ran the same 200 trials with seed 7 and no mismatch step (`--candidates 0`, outputs under `build/`), on 2026-12-22 on this machine.
+
+| Sampler | Rejected by hand | Simulated | On target | Search time |
+|---|---|---|---|---|
+| `tpe` (the adopted run) | 140 | 61 | 1 | 201 s |
+| `nsga2` | 169 | 32 | 1 | 207 s |
+| `pymoo-nsga2` | 76 | 125 | 4 | 258 s |
+
+pymoo's NSGA-II breeds its offspring from the seed and the starts, so it stays in the narrow region that passes the prechecks and found three more trials on target. Each of them has a smaller least relative margin than the seed (+0.195, +0.200 and +0.181 against +0.204), so the seed would still be the first candidate.
 
 The seed beats the design in place on the least relative margin, which the current sets in both, and it keeps 0.110 V on every CMFB device at ss_cold where the hand design kept 0.063 V. Its sizes were copied to `design/gmc_cell/`, and the layout built from them is signed off as far as the open PSRR rows allow (figures in `doc/gmc_cell.md`).
 
