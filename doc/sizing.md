@@ -8,7 +8,7 @@
 
 | File | Contents |
 |---|---|
-| `report.md` | the run (command, seed, start, machine), counts of rejected and simulated trials, run times, the seed's rows, every candidate tried on mismatch with each row's worst sample, and the result |
+| `report.md` | the run (command, seed, start, machine and the commit of the sources), counts of rejected and simulated trials, run times, the seed's rows, every candidate tried on mismatch with each row's worst sample, and the result |
 | `sizes.toml`, `gmc_cell.spice` | the adoptable candidate and its netlist, written only when a candidate beats the design in place |
 | `trials.csv` | every trial with its origin, status, worst figures at the sizing corners, hand estimates and design variables |
 | `pareto.csv`, `pareto.png` | the Pareto set of the trials on target (least worst current against greatest worst UGF), and the plot of current against UGF coloured by gain |
@@ -91,7 +91,9 @@ CI builds the full tables at tt, ss_cold and ff_hot (`make char-ci`), because th
 
 ## Adopted run
 
-`make size` ran on 2026-12-22 from 02:54 UTC on this machine (8 cores of an AMD EPYC) and took 5 min 16 s of wall time, against the plan's budget of 20 minutes on 8 cores. Its report is `design/gmc_cell/report.md`, with `trials.csv`, `pareto.csv` and `pareto.png` beside it.
+`make size` ran on 2026-12-22 from 02:54 UTC on this machine (8 cores of an AMD EPYC) and took 5 min 16 s of wall time, against the plan's budget of 20 minutes on 8 cores. Its report is `design/gmc_cell/report.md`, with `trials.csv` and `pareto.csv` beside it.
+
+The same command ran again at 03:40 UTC at commit 1a80e2f, with `--in-place tests/cases/sizes_hand.toml`, because after adoption the design in place is the seed itself. Every trial came out the same as in the first run, and it adopted trial 0 again in 6 min 4 s. `design/gmc_cell/pareto.png` is the plot of that second run, which marks the Pareto set and the adopted trial. The first run's plot drew the Pareto set as a line, which a set of one point does not show.
 
 | Item | Count |
 |---|---|
