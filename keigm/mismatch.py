@@ -8,6 +8,10 @@ from . import kit, spice
 
 STEP = 1e-3  # volts of threshold shift per device
 FIGURES = ("total_ua", "cm_mv", "offset_mv")
+# A 1 mV gate step moves the outputs by a few mV at most. More means that the step's operating
+# point left the base solution (ngspice found another state), so the step is tried the other way.
+JUMP = {"total_ua": None, "cm_mv": 50.0, "offset_mv": 50.0}
+JUMP_CURRENT = 0.05  # of the base current
 
 
 class MismatchError(RuntimeError):
@@ -49,7 +53,7 @@ def with_gate_sources(netlist_text):
     return "\n".join(lines) + "\n", names
 
 
-def deck(netlist_text, corner, names, cell="gmc_cell"):
+def deck(netlist_text, corner, names, cell="gmc_cell", step=STEP):
     out = [f"* mismatch budget of {cell} at {corner.name}", *corner.library_lines(), f".temp {corner.temp}",
            netlist_text, f"vdd vdda 0 {corner.vdd}", "vcm vcm 0 0.5",
            f"xdut outn outp outp outn outp outn vcm vdda 0 {cell}", "cl1 outp 0 1p", "cl2 outn 0 1p",
@@ -58,7 +62,7 @@ def deck(netlist_text, corner, names, cell="gmc_cell"):
            ".control", "op", "echo base $&i(vdd) $&v(outp) $&v(outn) $&v(vcm)"]
     for instance, _, _ in names:
         source = f"@v.xdut.vmm_{instance}[dc]"
-        out += [f"alter {source} = {STEP}", "op",
+        out += [f"alter {source} = {step}", "op",
                 f"echo step {instance} $&i(vdd) $&v(outp) $&v(outn) $&v(vcm)", f"alter {source} = 0"]
     out += [".endc", ".end"]
     return "\n".join(out) + "\n"
@@ -88,12 +92,24 @@ def parse(output, names):
     return base, steps
 
 
-def terms(base, steps, names):
+def jumped(base, steps):
+    """Instances whose step left the base operating point."""
+    found = []
+    for instance, figures in steps.items():
+        if abs(figures["total_ua"] - base["total_ua"]) > JUMP_CURRENT * abs(base["total_ua"]) or any(
+                abs(figures[figure] - base[figure]) > limit for figure, limit in JUMP.items() if limit):
+            found.append(instance)
+    return found
+
+
+def terms(base, steps, names, step_of=None):
+    """Slopes per mV of threshold; step_of gives the step in volts of an instance that was not stepped by STEP."""
     result = []
     for instance, model, params in names:
         sizes = dict(word.split("=", 1) for word in params if "=" in word)
         sigma = sigma_vth_mv(model, float(sizes["w"]), float(sizes["l"]))
-        slopes = {figure: (steps[instance][figure] - base[figure]) / (STEP * 1e3) for figure in FIGURES}
+        step = (step_of or {}).get(instance, STEP)
+        slopes = {figure: (steps[instance][figure] - base[figure]) / (step * 1e3) for figure in FIGURES}
         result.append(Term(instance, sigma, slopes))
     return result
 
@@ -121,13 +137,27 @@ def run(netlist_path, corner):
     if not path.is_file():
         raise MismatchError(f"netlist {path} is missing")
     text, names = with_gate_sources(path.read_text())
-    with tempfile.TemporaryDirectory() as folder:
-        try:
-            result = spice.run(deck(text, corner, names), Path(folder), "budget.sp")
-        except spice.SpiceError as error:
-            raise MismatchError(f"ngspice failed on {path.name}: {error}") from None
-    base, steps = parse(result.log, names)
-    return base, terms(base, steps, names)
+
+    def simulate(listed, step):
+        with tempfile.TemporaryDirectory() as folder:
+            try:
+                result = spice.run(deck(text, corner, listed, step=step), Path(folder), "budget.sp")
+            except spice.SpiceError as error:
+                raise MismatchError(f"ngspice failed on {path.name}: {error}") from None
+        return parse(result.log, listed)
+
+    base, steps = simulate(names, STEP)
+    step_of = {}
+    retry = [entry for entry in names if entry[0] in jumped(base, steps)]
+    if retry:
+        again_base, again = simulate(retry, -STEP)
+        still = jumped(again_base, again) + jumped(base, {instance: again[instance] for instance in again})
+        if still:
+            raise MismatchError(f"a 1 mV step on {', '.join(sorted(set(still))[:5])} leaves the operating point "
+                                f"at {corner.name} either way, so the budget is not linear there")
+        steps.update(again)
+        step_of = {instance: -STEP for instance, _, _ in retry}
+    return base, terms(base, steps, names, step_of)
 
 
 def main(argv=None):

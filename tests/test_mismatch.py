@@ -105,3 +105,56 @@ def test_mirror_slope_is_its_gm(tmp_path):
     slope = {term.instance: term.slopes["total_ua"] for term in terms}
     assert slope["xmb"] == pytest.approx(gm * 1e3, rel=0.05)
     assert abs(slope["xma"]) > 0
+
+
+# STEPS THAT LEAVE THE OPERATING POINT
+
+BASE = {"total_ua": 50.0, "cm_mv": 0.05, "offset_mv": 0.0}
+
+
+@pytest.mark.parametrize("figure, change, left", [
+    ("cm_mv", 49.9, False), ("cm_mv", 50.1, True), ("offset_mv", -50.1, True),
+    ("total_ua", 2.49, False), ("total_ua", -2.51, True),
+])
+def test_step_just_past_each_jump_bound_is_a_jump(figure, change, left):
+    moved = dict(BASE, **{figure: BASE[figure] + change})
+    assert mismatch.jumped(BASE, {"xma": dict(BASE), "xmb": moved}) == (["xmb"] if left else [])
+
+
+def test_negative_step_gives_the_same_slope_sign():
+    steps = {"xma": dict(BASE, cm_mv=BASE["cm_mv"] + 2.0), "xmb": dict(BASE, cm_mv=BASE["cm_mv"] - 2.0)}
+    slopes = {term.instance: term.slopes["cm_mv"]
+              for term in mismatch.terms(BASE, steps, NAMES, {"xmb": -mismatch.STEP})}
+    assert slopes == {"xma": pytest.approx(2.0), "xmb": pytest.approx(2.0)}
+
+
+def budget_logs(monkeypatch, logs):
+    """spice.run answers each call with the next of logs, as budget runs would."""
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(text)
+        return type("Result", (), {"log": logs[len(calls) - 1]})()
+
+    monkeypatch.setattr(spice, "run", run)
+    return calls
+
+
+def test_jumped_step_is_retried_the_other_way(monkeypatch):
+    first = output(["-5e-5", "0.50005", "0.50005", "0.5"], {"xma": ["-5e-5", "0.5012", "0.5012", "0.5"],
+                                                          "xmb": ["-4.5e-5", "0.059", "0.059", "0.5"]})
+    second = output(["-5e-5", "0.50005", "0.50005", "0.5"], {"xmb": ["-5e-5", "0.4994", "0.4994", "0.5"]})
+    calls = budget_logs(monkeypatch, [first, second])
+    base, found = mismatch.run(CASES / "mirror_cell.spice", kit.corners()["tt"])
+    slopes = {term.instance: term.slopes["cm_mv"] for term in found}
+    assert slopes["xma"] == pytest.approx(1.15) and slopes["xmb"] == pytest.approx(0.65)
+    assert len(calls) == 2 and "alter @v.xdut.vmm_xmb[dc] = -0.001" in calls[1] and "vmm_xma[dc] =" not in calls[1]
+
+
+def test_step_that_jumps_both_ways_fails(monkeypatch):
+    jump = output(["-5e-5", "0.50005", "0.50005", "0.5"], {"xma": ["-5e-5", "0.5012", "0.5012", "0.5"],
+                                                         "xmb": ["-4.5e-5", "0.059", "0.059", "0.5"]})
+    again = output(["-5e-5", "0.50005", "0.50005", "0.5"], {"xmb": ["-4.5e-5", "0.9", "0.9", "0.5"]})
+    budget_logs(monkeypatch, [jump, again])
+    with pytest.raises(mismatch.MismatchError, match="step on xmb leaves the operating point at tt either way"):
+        mismatch.run(CASES / "mirror_cell.spice", kit.corners()["tt"])
