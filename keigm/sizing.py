@@ -9,13 +9,16 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import threading
 import time
+import tomllib
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import handmodel, kit, lookup, netlist, spec, spice
+from . import mismatch as linear
 from .layout import estimate
 from .layout.geometry import LayoutError
 from .topology import folded_cascode as topology
@@ -33,14 +36,16 @@ MISMATCH_SAMPLES = 30
 SEED_UGF_ALLOWANCE = 1.2
 # gm/ID at the middle of each role's range but the input pair's, which sits at the top of
 # its range for the offset target, and the CMFB cascodes and sinks, which sit higher for
-# the CMFB headroom at ss_cold. The CMFB currents and pairs are the hand design's; its
-# degeneration is heavier, for a CMFB loop of about 4 MHz at ff_hot.
+# the CMFB headroom at ss_cold. The CMFB is sized for a hand common-mode sigma under
+# 4.5 mV: pairs at 1.3 uA in weak inversion with 153 kohm, which keeps the 0.2 V of linear
+# range of the earlier 0.91 uA and 220 kohm at 1.4 times the transconductance, CMFB sinks
+# at 6 um, and 0.4 pF of compensation for the faster loop.
 SEED_VALUES = {
     "i_fold": 3.0, "gmid_in": 22.0, "l_in": 0.9, "gmid_fold": 9.0, "l_fold": 7.0, "gmid_pcas": 16.0,
     "l_pcas": 1.0, "gmid_ncas": 16.0, "l_ncas": 1.0, "gmid_sink": 12.0, "l_sink": 4.0, "headroom_fold": 0.12,
     "headroom_sink": 0.12, "i_core": 2.5, "i_bias": 1.0, "gmid_core": 14.0, "l_bias": 6.0, "core_ratio": 8,
-    "i_cm": 0.91, "gmid_cm": 24.0, "l_cm": 0.9, "r_degen": 220.0, "i_cmb": 1.27, "gmid_cmcas": 18.0,
-    "gmid_cms": 13.0, "l_cms": 4.0, "c_comp": 0.3,
+    "i_cm": 1.3, "gmid_cm": 26.0, "l_cm": 0.9, "r_degen": 153.0, "i_cmb": 1.1, "gmid_cmcas": 18.0,
+    "gmid_cms": 13.0, "l_cms": 6.0, "c_comp": 0.4,
 }
 # The hand model has no figure of the CMFB loop, so the hand-model search that picks the
 # starts holds these at the seed's values and leaves them to the simulated search.
@@ -53,6 +58,7 @@ FIGURES = {
     "op": ("total_ua", "cm_error_mv"),
 }
 PORTS = "VINP VINN VOUTP VOUTN CMSENSEP CMSENSEN VCM VDDA VSSA"
+SIGNOFF_PROJECT = "signoff/gmc_cell.toml"
 
 
 class SizingError(RuntimeError):
@@ -68,7 +74,7 @@ class Trial:
     origin: str = "search"  # seed or search
     sizes: dict | None = None
     rejected: str = ""  # reason, when rejected before simulation
-    reject_kind: str = ""  # sizing, headroom, current sigma, offset sigma or area
+    reject_kind: str = ""  # sizing, headroom, current sigma, offset sigma, area or cm sigma
     reject_distance: float = 0.0  # how far past the precheck's limit, relative to it
     hand: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)  # corner -> {bench.figure: value}
@@ -216,11 +222,24 @@ class Hand:
     def model(self, sizes, corner="ss_cold"):
         return handmodel.folded_cascode(self.tables[corner], netlist.render(sizes))
 
+    def cm_sigma(self, sizes, corner="ss_cold"):
+        """Output common-mode sigma in mV by the linear mismatch budget, one ngspice run."""
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "gmc_cell.spice"
+            path.write_text(netlist.render(sizes))
+            _, terms = linear.run(path, self.tables[corner].corner)
+        return linear.budget(terms, "cm_mv")[0]
 
-def precheck(hand, trial, limits):
-    """Size the trial and reject it before simulation if the hand model says it cannot hold."""
+
+def precheck(hand, trial, limits, cm=True, drawn=False):
+    """Size the trial and reject it before simulation if the hand model says it cannot hold.
+
+    The common-mode sigma costs an ngspice run, so it is taken last and only with cm. With
+    drawn, the trial's sizes are taken as they are (the design in place has no variables).
+    """
     try:
-        trial.sizes = hand.design(trial.values)
+        if not drawn:
+            trial.sizes = hand.design(trial.values)
         result = hand.model(trial.sizes)
         trial.hand = dict(result.figures)
         trial.hand["current_sigma_pct"] = 100 * handmodel.current_sigma(result)
@@ -253,6 +272,17 @@ def precheck(hand, trial, limits):
             trial.rejected, trial.reject_kind = f"{kind}: {words}", kind
             trial.reject_distance = sum(max(0.0, item[2]) for item in checks)
             return False
+    if not cm:
+        return True
+    try:
+        trial.hand["cm_sigma_mv"] = sigma = hand.cm_sigma(trial.sizes)
+    except linear.MismatchError as error:
+        trial.rejected, trial.reject_kind, trial.reject_distance = f"not sized: {error}", "sizing", 10.0
+        return False
+    if sigma > limits["cm_sigma_mv"]:
+        trial.rejected = f"cm sigma: {sigma:.2f} mV by hand at ss_cold (most {limits['cm_sigma_mv']:g} mV)"
+        trial.reject_kind, trial.reject_distance = "cm sigma", sigma / limits["cm_sigma_mv"] - 1
+        return False
     return True
 
 
@@ -416,6 +446,7 @@ class Outcome:
     candidates: list = field(default_factory=list)  # (trial, verdicts, skipped rows, note)
     adopted: Trial | None = None
     in_place: tuple | None = None  # (verdicts, skipped rows) of the design in place
+    in_place_rejected: str = ""  # the precheck that the design in place fails, if any
     seconds: dict = field(default_factory=dict)
     benchmark: dict = field(default_factory=dict)
 
@@ -452,10 +483,14 @@ def _start_worker(corners, tables_root, swap, limits):
     _WORKER.update(hand=Hand(corners, tables_root, swap), limits=limits)
 
 
-def _precheck_in_worker(values):
+def _precheck_in_worker(values, cm=True):
     trial = Trial(0, values)
-    precheck(_WORKER["hand"], trial, _WORKER["limits"])
+    precheck(_WORKER["hand"], trial, _WORKER["limits"], cm)
     return trial.sizes, trial.hand, trial.rejected, trial.reject_kind, trial.reject_distance
+
+
+def _screen_in_worker(values):
+    return _precheck_in_worker(values, cm=False)
 
 
 def _simulate_on_a_slot(slots, trial, simulator, spec_data):
@@ -549,7 +584,8 @@ def screen(seed_trial_values, pool, seed, goal_ugf, goal_gain):
     A seeded TPE search of SCREEN draws, begun from the seed and its neighbours, minimises
     the hand supply current at ss_cold under every precheck and the hand UGF and gain goals
     at ss_cold, with the CMFB variables held at the seed's. The passing draws, least current
-    first, are the starts; plain neighbours of the seed top them up where too few pass.
+    first, are the starts; plain neighbours of the seed top them up where too few pass. The
+    common-mode sigma, which hangs mostly on the held CMFB, is left to the search's precheck.
     """
     import optuna
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -563,7 +599,7 @@ def screen(seed_trial_values, pool, seed, goal_ugf, goal_gain):
     for _ in range(SCREEN // BATCH_TRIALS):
         handles = [study.ask() for _ in range(BATCH_TRIALS)]
         draws = [_suggest(handle, held) for handle in handles]
-        for handle, values, found in zip(handles, draws, pool.map(_precheck_in_worker, draws)):
+        for handle, values, found in zip(handles, draws, pool.map(_screen_in_worker, draws)):
             sizes, hand, rejected, _, distance = found
             shortfall = 1.0
             if "ugf_mhz" in hand:
@@ -647,6 +683,25 @@ def read_values(path, rows):
     return result
 
 
+def bench_entry(bench, root=spec.ROOT):
+    """The bench's [[bench]] table from the project's signoff configuration, post script and all."""
+    path = Path(root) / SIGNOFF_PROJECT
+    if not path.is_file():
+        raise SizingError(f"{path} is missing; the candidates run the benches that it configures")
+    try:
+        entries = tomllib.loads(path.read_text()).get("bench", [])
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    for entry in entries:
+        if entry.get("name") == bench:
+            keys = sorted(set(entry) - {"name", "deck", "post"})
+            if keys:
+                raise SizingError(f"{path}: bench {bench} has {', '.join(keys)}, which keigm size does not pass on")
+            post = f'post = "{entry["post"]}"\n' if "post" in entry else ""
+            return f'\n[[bench]]\nname = "{bench}"\ndeck = "{entry["deck"]}"\n{post}'
+    raise SizingError(f"{path} configures no bench {bench}")
+
+
 def mismatch(sizes, name, spec_data, folder, root=spec.ROOT, stream=None):
     """Every sampled row of the lock that has a bench, on 30 samples at each of its locked corners."""
     stream = stream or sys.stderr
@@ -656,7 +711,7 @@ def mismatch(sizes, name, spec_data, folder, root=spec.ROOT, stream=None):
     schematic.write_text(netlist.render(sizes))
     rows = spec.locked_rows(spec_data, root)
     benches = sorted({row.bench for row in rows if row.deck.is_file()})
-    entries = "".join(f'\n[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n' for bench in benches)
+    entries = "".join(bench_entry(bench, root) for bench in benches)
     config = folder / "signoff.toml"
     config.write_text(SIGNOFF_CONFIG.format(limits=_relative(spec_data.limits, root), name=name,
                                             schematic=_relative(schematic, root), ports=PORTS, benches=entries))
@@ -693,6 +748,11 @@ def mismatch(sizes, name, spec_data, folder, root=spec.ROOT, stream=None):
 
 def binding(verdicts):
     return [verdict for verdict in verdicts if not verdict.row.stretch]
+
+
+def adoption_bar(verdicts, rejected):
+    """The least relative margin that a candidate must beat: the design in place's, unless it fails a precheck."""
+    return -math.inf if rejected else least_relative(verdicts)
 
 
 def least_relative(verdicts):
@@ -749,7 +809,7 @@ def write_trials(trials, path, front=()):
     names = [variable.name for variable in topology.VARIABLES]
     columns = ["trial", "origin", "status", "pareto", "worst_current_ua", "worst_ugf_mhz", "worst_gain_db",
                "worst_pm_deg", "worst_cmfb_pm_deg", "least_margin", "hand_offset_mv", "hand_current_sigma_pct",
-               "area_estimate_um2", *names]
+               "area_estimate_um2", "hand_cm_sigma_mv", *names]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(columns)
@@ -760,7 +820,7 @@ def write_trials(trials, path, front=()):
                            trial.worst("cmfb_loop.pm_deg", min), trial.least_margin()]
             else:
                 status, figures = f"rejected: {trial.rejected}", [""] * 6
-            hand = [trial.hand.get(key, "") for key in ("offset_mv", "current_sigma_pct", "area_um2")]
+            hand = [trial.hand.get(key, "") for key in ("offset_mv", "current_sigma_pct", "area_um2", "cm_sigma_mv")]
             writer.writerow([trial.number, trial.origin, status, "yes" if trial.number in chosen else "",
                              *[f"{value:.6g}" if value != "" else "" for value in figures + hand],
                              *[f"{trial.values[name]:.6g}" for name in names]])
@@ -865,13 +925,17 @@ def report(outcome, spec_data, arguments_line, started):
         verdicts, skipped = outcome.in_place
         lines += [f"Design in place (design/gmc_cell/sizes.toml), least relative margin on the binding rows "
                   f"{least_relative(verdicts):+.3f}:", ""] + _row_table(verdicts, skipped) + [""]
+        if outcome.in_place_rejected:
+            lines += [f"The design in place fails the precheck ({outcome.in_place_rejected}), so it sets no bar "
+                      "that a candidate must beat.", ""]
     if not outcome.candidates:
         lines += ["No trial was on target at every sizing corner, so no candidate was run on mismatch.", ""]
     for trial, verdicts, skipped, note in outcome.candidates:
         lines += [f"### Trial {trial.number}: {note}", "",
                   f"Nominal worst at the sizing corners: {trial.current:.2f} uA, {trial.ugf:.2f} MHz, "
                   f"{trial.gain:.2f} dB. Hand estimates at ss_cold: offset sigma {trial.hand['offset_mv']:.2f} mV, "
-                  f"current sigma {trial.hand['current_sigma_pct']:.2f} %, CMFB headroom "
+                  f"current sigma {trial.hand['current_sigma_pct']:.2f} %, common-mode sigma "
+                  f"{trial.hand['cm_sigma_mv']:.2f} mV, CMFB headroom "
                   f"{trial.hand['cmfb_headroom_v']:.3f} V; area estimate {trial.hand['area_um2']:.0f} um2.", ""]
         if verdicts:
             lines += [f"Least relative margin on the binding rows {least_relative(verdicts):+.3f}.", ""]
@@ -936,10 +1000,17 @@ def size(spec_data, sampler, trials, seed, workers, out_dir, arguments_line, tab
 
     mismatch_clock = time.monotonic()
     if candidates and front:
+        bar = -math.inf
         if in_place:
-            outcome.in_place = mismatch(netlist.read_sizes(in_place), f"{spec_data.cell}_in_place", spec_data,
+            # A design in place that fails a precheck of today's specification sets no bar.
+            placed = Trial(-1, {}, origin="in place")
+            placed.sizes = netlist.read_sizes(in_place)
+            hand = Hand(kit.corners(spec_data.limits), tables_root)
+            outcome.in_place_rejected = "" if precheck(hand, placed, spec_data.precheck, drawn=True) \
+                else placed.rejected
+            outcome.in_place = mismatch(placed.sizes, f"{spec_data.cell}_in_place", spec_data,
                                         out / "candidates" / "in_place", stream=stream)
-        bar = least_relative(outcome.in_place[0]) if outcome.in_place else -math.inf
+            bar = adoption_bar(outcome.in_place[0], outcome.in_place_rejected)
         for trial in front[:candidates]:
             verdicts, skipped = mismatch(trial.sizes, f"{spec_data.cell}_trial{trial.number}", spec_data,
                                          out / "candidates" / f"trial{trial.number}", stream=stream)

@@ -13,7 +13,8 @@ SIZING_CORNERS = ("tt", "ss_cold", "ff_hot")
 TOP_KEYS = {"cell": str, "topology": str, "cmfb": str, "limits": str, "load_pf": float, "vdd": float,
             "corners": list, "row": list, "precheck": dict}
 ROW_KEYS = {"name": str, "margin": float, "min": float, "max": float}
-PRECHECK_KEYS = {"headroom_v": float, "current_sigma_pct": float, "offset_sigma_mv": float, "area_um2": float}
+PRECHECK_KEYS = {"headroom_v": float, "current_sigma_pct": float, "offset_sigma_mv": float, "area_um2": float,
+                 "cm_sigma_mv": float}
 STATISTICS = ("worst", "sigma")
 KINDS = {str: "a string", float: "a number", int: "a whole number", bool: "true or false", list: "a list",
          dict: "a table"}

@@ -226,6 +226,20 @@ def test_cmfb_pairs_interdigitated():
     assert order == ["xca1", "xcb2", "xca2", "xcb1"]
 
 
+@pytest.mark.parametrize("tail_l, cascode_l, row", [(8.0, 1.0, "bottom"), (1.0, 8.0, "top")])
+def test_bias_diode_ends_the_narrower_of_its_rows(tail_l, cascode_l, row):
+    # the tail sits in the row hung from band 1, the output cascode in the row on band 2's rail
+    records = [record("xmt", ["tail", "nbt", "VSSA", "VSSA"], "nfet_01v8_lvt", l=tail_l),
+               record("xm7", ["VOUTN", "bnc", "sn", "VSSA"], "nfet_01v8_lvt", l=cascode_l),
+               record("xmnc", ["bnc", "bnc", "VSSA", "VSSA"], "nfet_01v8_lvt", l=12.0)]
+    bands = floorplan.arrange(devices.classify(records))
+    holding = next((band, side) for band in bands for side in ("bottom", "top")
+                   if getattr(band, side) and "xmnc" in [device.instance for device in getattr(band, side).items])
+    partner = "xm7" if row == "bottom" else "xmt"
+    assert holding[1] == row
+    assert partner in [device.instance for device in getattr(holding[0], row).items]
+
+
 def test_hung_rows_face_down():
     bands = floorplan.arrange(small_devices(PAIR))
     for band in bands:

@@ -138,10 +138,12 @@ def test_hand_current_sigma_against_30_samples(tmp_path):
 class StubHand:
     """Stands in for the tables: design gives fixed sizes, model a fixed hand result."""
 
-    def __init__(self, headroom, offset_mv=1.5):
+    def __init__(self, headroom, offset_mv=1.5, cm_mv=4.0):
         self.result = type("Result", (), {})()
         self.result.headroom = headroom
         self.result.figures = {"offset_mv": offset_mv, "total_ua": 40.0}
+        self.cm_mv = cm_mv
+        self.cm_runs = 0
 
     def design(self, values):
         from keigm import netlist
@@ -150,8 +152,13 @@ class StubHand:
     def model(self, sizes):
         return self.result
 
+    def cm_sigma(self, sizes):
+        self.cm_runs += 1
+        return self.cm_mv
 
-LIMITS = {"headroom_v": 0.1, "current_sigma_pct": 2.5, "offset_sigma_mv": 2.0, "area_um2": 15000.0}
+
+LIMITS = {"headroom_v": 0.1, "current_sigma_pct": 2.5, "offset_sigma_mv": 2.0, "area_um2": 15000.0,
+          "cm_sigma_mv": 4.5}
 
 
 @pytest.mark.parametrize("headroom, sigma, offset, kind", [
@@ -167,8 +174,8 @@ LIMITS = {"headroom_v": 0.1, "current_sigma_pct": 2.5, "offset_sigma_mv": 2.0, "
 def test_precheck_rejects_just_past_each_limit(monkeypatch, headroom, sigma, offset, kind):
     monkeypatch.setattr(handmodel, "current_sigma", lambda result: sigma / 100)
     made = sizing.Trial(1, {})
-    # the hand sizes estimate at 14,978 um2, so a limit just under that rejects them
-    limits = dict(LIMITS, area_um2=14970.0) if kind == "area" else LIMITS
+    # the hand sizes estimate at 14,887 um2, so a limit just under that rejects them
+    limits = dict(LIMITS, area_um2=14880.0) if kind == "area" else LIMITS
     passed = sizing.precheck(StubHand(headroom, offset), made, limits)
     assert passed == (kind == "")
     assert made.reject_kind == kind
@@ -193,6 +200,77 @@ def test_precheck_rejects_a_design_the_tables_cannot_size():
     made = sizing.Trial(1, {})
     assert not sizing.precheck(Refusing([]), made, LIMITS)
     assert (made.reject_kind, made.rejected) == ("sizing", "not sized: mnc: no length fits")
+
+
+@pytest.mark.parametrize("cm_mv, kind", [(4.499, ""), (4.501, "cm sigma")])
+def test_precheck_rejects_just_past_the_cm_sigma(monkeypatch, cm_mv, kind):
+    monkeypatch.setattr(handmodel, "current_sigma", lambda result: 0.02)
+    made = sizing.Trial(1, {})
+    passed = sizing.precheck(StubHand([("sa", 0.15, 0.1)], cm_mv=cm_mv), made, LIMITS)
+    assert passed == (kind == "")
+    assert made.reject_kind == kind
+    assert made.hand["cm_sigma_mv"] == cm_mv
+    if kind:
+        assert made.rejected == "cm sigma: 4.50 mV by hand at ss_cold (most 4.5 mV)"
+        assert made.reject_distance == pytest.approx(0.001 / 4.5)
+
+
+def test_precheck_takes_the_cm_sigma_last_and_only_when_asked(monkeypatch):
+    monkeypatch.setattr(handmodel, "current_sigma", lambda result: 0.02)
+    hand = StubHand([("sa", 0.05, 0.1)], cm_mv=9.0)
+    assert not sizing.precheck(hand, sizing.Trial(1, {}), LIMITS)
+    assert hand.cm_runs == 0
+    hand = StubHand([("sa", 0.15, 0.1)], cm_mv=9.0)
+    assert sizing.precheck(hand, sizing.Trial(1, {}), LIMITS, cm=False)
+    assert hand.cm_runs == 0
+
+
+def test_precheck_rejects_a_design_whose_budget_cannot_run(monkeypatch):
+    from keigm import mismatch
+
+    class Failing(StubHand):
+        def cm_sigma(self, sizes):
+            raise mismatch.MismatchError("ngspice printed no operating point")
+
+    monkeypatch.setattr(handmodel, "current_sigma", lambda result: 0.02)
+    made = sizing.Trial(1, {})
+    assert not sizing.precheck(Failing([("sa", 0.15, 0.1)]), made, LIMITS)
+    assert (made.reject_kind, made.rejected) == ("sizing", "not sized: ngspice printed no operating point")
+
+
+def test_cm_sigma_of_the_hand_sizes_is_the_budget_at_ss_cold():
+    from keigm import mismatch, netlist
+    # the budget needs the corner alone, not the tables
+    hand = object.__new__(sizing.Hand)
+    hand.tables = {"ss_cold": type("Tables", (), {"corner": kit.corners()["ss_cold"]})()}
+    sizes = netlist.read_sizes(ROOT / "tests/cases/sizes_hand.toml")
+    path = ROOT / "build" / "test_cm_sigma" / "gmc_cell.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist.render(sizes))
+    _, terms = mismatch.run(path, kit.corners()["ss_cold"])
+    assert hand.cm_sigma(sizes) == pytest.approx(mismatch.budget(terms, "cm_mv")[0], rel=1e-9)
+
+
+def test_precheck_of_drawn_sizes_takes_them_as_they_are(monkeypatch):
+    class Undrawable(StubHand):
+        def design(self, values):
+            raise AssertionError("drawn sizes are never redrawn")
+
+    monkeypatch.setattr(handmodel, "current_sigma", lambda result: 0.02)
+    placed = sizing.Trial(-1, {})
+    placed.sizes = StubHand([]).design({})
+    assert not sizing.precheck(Undrawable([("sa", 0.15, 0.1)], cm_mv=6.2), placed, LIMITS, drawn=True)
+    assert placed.rejected == "cm sigma: 6.20 mV by hand at ss_cold (most 4.5 mV)"
+
+
+def test_design_in_place_failing_a_precheck_sets_no_bar():
+    row = spec.Row(name="dc_gain", figure="diff_loop.dc_gain_db", bench="diff_loop", deck=ROOT / "benches/diff_loop.sp",
+                   sense="min", limit=40.0, margin=10.0, target=50.0, unit="dB", samples=30, statistic="worst",
+                   corners=("tt",), stretch=False)
+    verdicts = [spec.Verdict(row=row, value=48.0, corner="tt", sample=1, count=30, margin=8.0, hit=True,
+                             on_target=False)]
+    assert sizing.adoption_bar(verdicts, "") == pytest.approx(0.2)
+    assert sizing.adoption_bar(verdicts, "cm sigma: 6.20 mV") == -float("inf")
 
 
 # SAMPLERS
@@ -286,7 +364,13 @@ config, bench = sys.argv[2], sys.argv[3]
 name = tomllib.loads(Path(config).read_text())["name"]
 limits = tomllib.loads(Path("signoff/gmc_cell.limits.toml").read_text())
 values = {"diff_loop": {"dc_gain": 55.0, "unity_gain_frequency": 14.0, "phase_margin": 75.0},
-          "cmfb_loop": {"cmfb_phase_margin": 70.0}, "op": {"total_current": 45.0, "cm_error": 3.0}}[bench]
+          "cmfb_loop": {"cmfb_phase_margin": 70.0}, "op": {"total_current": 45.0, "cm_error": 3.0},
+          "psrr": {"psrr_vdd_diff": 65.0, "psrr_methods_agree": 0.5}}[bench]
+# the candidate's configuration must carry the psrr bench's post script
+entry = next(entry for entry in tomllib.loads(Path(config).read_text())["bench"] if entry["name"] == bench)
+if bench == "psrr" and entry.get("post") != "python3 -m keigm.checks.psrr_fft":
+    print("psrr has no post script", file=sys.stderr)
+    sys.exit(2)
 values.update({key: float(value) for key, value in (item.split("=") for item in os.environ.get("FAKE_VALUES", "").split(",") if item)})
 broken = os.environ.get("FAKE_UNMEASURED", "")
 folder = Path("build/signoff") / f"{name}.sim.{bench}" / "spec"
@@ -316,8 +400,9 @@ def fake_root(tmp_path, monkeypatch):
     (root / "signoff").mkdir(parents=True)
     (root / "signoff/gmc_cell.limits.toml").write_text((ROOT / "signoff/gmc_cell.limits.toml").read_text())
     (root / "benches").mkdir()
-    for bench in ("diff_loop", "cmfb_loop", "op"):
+    for bench in ("diff_loop", "cmfb_loop", "op", "psrr"):
         (root / "benches" / f"{bench}.sp").write_text((ROOT / "benches" / f"{bench}.sp").read_text())
+    (root / "signoff/gmc_cell.toml").write_text((ROOT / "signoff/gmc_cell.toml").read_text())
     (root / "specs").mkdir()
     (root / "specs/gmc_cell.toml").write_text(SPEC.read_text())
     tools = tmp_path / "tools"
@@ -343,7 +428,27 @@ def test_candidate_rows_judged_on_their_worst_sample(fake_root):
     assert by_name["dc_gain"].value == pytest.approx(54.7) and by_name["dc_gain"].sample == 29
     assert by_name["total_current"].value == pytest.approx(44.99) and by_name["total_current"].sample == 0
     assert all(verdict.hit for verdict in verdicts)
-    assert {row.name for row, _ in skipped} == {"psrr_vdd_diff", "psrr_methods_agree", "offset_sigma"}
+    assert {row.name for row, _ in skipped} == {"offset_sigma"}
+    assert by_name["psrr_vdd_diff"].value == pytest.approx(64.7)
+
+
+@pytest.mark.parametrize("change, error", [
+    (lambda text: text.replace('post = "python3 -m keigm.checks.psrr_fft"\n', ""), "exited with 2"),
+    (lambda text: text.replace('name = "psrr"', 'name = "psrr_old"'), "configures no bench psrr"),
+    (lambda text: text.replace('post = "python3', 'minutes = 5\npost = "python3'), "minutes, which keigm size"),
+    (lambda text: text.replace('[[bench]]', '[[bench', 1), "gmc_cell.toml: "),
+])
+def test_candidate_configuration_follows_the_project_benches(fake_root, change, error):
+    path = fake_root / "signoff/gmc_cell.toml"
+    path.write_text(change(path.read_text()))
+    with pytest.raises(sizing.SizingError, match=error):
+        run_fake(fake_root)
+
+
+def test_candidate_without_the_project_configuration_fails(fake_root):
+    (fake_root / "signoff/gmc_cell.toml").unlink()
+    with pytest.raises(sizing.SizingError, match="gmc_cell.toml is missing"):
+        run_fake(fake_root)
 
 
 def test_candidate_just_past_a_limit_misses(fake_root, monkeypatch):
@@ -369,8 +474,10 @@ def test_signoff_failing_otherwise_is_an_error(fake_root, monkeypatch):
 
 # AREA ESTIMATE
 
+# Outlines that keigm layout drew from each case; the sized case was drawn again once the NMOS
+# bias diode went to the narrower of its rows, which took 24 um off its widest row.
 @pytest.mark.parametrize("case, width, height", [
-    ("sizes_hand.toml", 100.86, 146.485), ("sizes_seed.toml", 211.04, 136.15), ("sizes_sized.toml", 232.94, 137.83)])
+    ("sizes_hand.toml", 100.86, 146.485), ("sizes_seed.toml", 211.04, 136.15), ("sizes_sized.toml", 208.98, 137.83)])
 def test_area_estimate_against_drawn_layouts(case, width, height):
     from keigm import netlist
     from keigm.layout import estimate

@@ -69,13 +69,16 @@ BANDS = (
     # bias resistor and sinks; degeneration resistors and CMFB sinks
     ("n", [("xrb",), ("xm9", "xm10")], "n", [("xrda", "xrdb"), ("xsa", "xsb")]),
     # input pair and CMFB input pairs; input pair, tail and NMOS bias
-    ("n", [PAIR, ("xca1", "xcb2", "xca2", "xcb1")], "n", [PAIR, ("xmt",), ("xmb2",), ("xmnc",)]),
-    # cascode sinks, CMFB tails, NMOS bias and start-up; PMOS bias, start-up and CMFB loads
+    ("n", [PAIR, ("xca1", "xcb2", "xca2", "xcb1")], "n", [PAIR, ("xmt",), ("xmb2",)]),
+    # cascode sinks, CMFB tails, NMOS bias and start-up; PMOS bias and CMFB loads
     ("n", [("xm7", "xm8"), ("xna", "xnb"), ("xta1", "xtb2", "xta2", "xtb1"), ("xmb1", "xmnp", "xms1", "xms3")],
      "p", [("xmp1", "xmp2"), ("xms2",), ("xla", "xlb")]),
     # folding sources; cascodes, CMFB cascodes, cascode bias and the CMFB compensation
     ("p", [("xm3", "xm4")], "p", [("xm5", "xm6"), ("xka", "xkb"), ("xmpc", "xmpn"), ("xcca", "xccb")]),
 )
+# The NMOS cascode bias diode matches nothing, so it ends the narrower of the two rows that
+# can take it (row numbers count from the bottom, from 0).
+EITHER = {"xmnc": (3, 4)}
 CRITICAL = ("fp", "fn", "VOUTP", "VOUTN", "x")  # first choice of spine columns and track sides
 
 
@@ -178,6 +181,13 @@ def arrange(device_list, bands=BANDS):
             rows.append(row)
     if pair_rows:
         raise LayoutError("the floorplan places only one row of the input pair")
+
+    # the bias diode, in the narrower of its rows
+    from .estimate import along
+    for name, choices in EITHER.items():
+        if name in by_base and max(choices) < len(rows):
+            spans = [sum(along(device) for device in rows[index].items) for index in choices]
+            rows[choices[spans.index(min(spans))]].groups.append(by_base.pop(name))
 
     # devices the floorplan does not name: NMOS in the first row of its kind, PMOS in the last
     for name, fingers in by_base.items():

@@ -58,8 +58,8 @@ NAMES = tuple(variable.name for variable in VARIABLES)
 
 # widest finger per device; pairs that the layout interleaves get an even count
 FINGER_MAX = {
-    "m1": 10.0, "mt": 20.0, "mb2": 16.0, "m3": 30.0, "m5": 5.0, "m7": 5.0, "m9": 2.0, "mb1": 8.0, "mp2": 12.0,
-    "mpn": 12.0, "mnc": 4.0, "mnp": 4.0, "mpc": 4.0, "ca1": 4.0, "ta1": 4.0, "la": 20.0, "ka": 5.0,
+    "m1": 12.0, "mt": 20.0, "mb2": 16.0, "m3": 30.0, "m5": 5.0, "m7": 5.0, "m9": 2.0, "mb1": 8.0, "mp2": 12.0,
+    "mpn": 12.0, "mnc": 4.0, "mnp": 4.0, "mpc": 4.0, "ca1": 8.0, "ta1": 5.0, "la": 20.0, "ka": 10.0,
     "na": 5.0, "sa": 3.0,
 }
 EVEN = ("m1",)
@@ -98,7 +98,7 @@ def _length(model, value):
     entry = kit.device(model)
     # the native top bin ends just under 0.908, so native lengths round down on a 5 nm grid
     grid = 0.005 if model == NATIVE else GRID
-    return min(max(math.floor(value / grid + 1e-9) * grid, entry.l_min), entry.l_max)
+    return min(max(round(math.floor(value / grid + 1e-9) * grid, 6), entry.l_min), entry.l_max)
 
 
 class Designer:

@@ -37,3 +37,4 @@ headroom_v = 0.1          # least Vds - Vdsat of every CMFB device at ss_cold
 current_sigma_pct = 2.5   # most hand estimate of the supply current's mismatch sigma
 offset_sigma_mv = 2.0     # most hand estimate of the input offset sigma
 area_um2 = 15000          # most cell area estimated from the floorplan rows (the lock's stretch row)
+cm_sigma_mv = 4.5         # most hand estimate of the output common-mode sigma at ss_cold, so that 15 mV lies past three sigma

@@ -15,3 +15,4 @@ headroom_v = 0.1
 current_sigma_pct = 2.5
 offset_sigma_mv = 2.0
 area_um2 = 15000
+cm_sigma_mv = 4.5

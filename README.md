@@ -28,7 +28,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 |---|---|
 | `keigm netlist [SIZES] [--out DIR]` | built: renders `build/gmc_cell/gmc_cell.spice` and refuses any size outside the kit's model bins |
 | `keigm layout build/gmc_cell` | built: Magic Tcl, `.mag` and GDS |
-| `python -m keigm.mismatch [NETLIST] [--corner C]` | built: linear mismatch budget of a rendered netlist (total current, output common mode, offset) from a 1 mV gate step on every device and the catalogue's Avt, with the largest terms |
+| `python -m keigm.mismatch [NETLIST] [--corner C]` | built: linear mismatch budget of a rendered netlist (total current, output common mode, offset) from a 1 mV gate step on every device and the catalogue's Avt, with the largest terms; `keigm size` rejects every trial whose common-mode sigma by this budget exceeds 4.5 mV at ss_cold |
 | `keigm char --device D[,D2] [--L A:B] [--W A:B] [--vdd 1.2] [--corners LIST]` | built: device tables per locked corner under `build/char/` (`.npz`, `.csv`, `.png`), and the passives with `--device passives`; `--from-netlist NETLIST` takes the lengths and finger widths of a rendered netlist. `make char` runs the full grid, `make char-ci` the reduced one |
 | `keigm hand [BUILD_DIR] [--corners LIST] [--check]` | built: the hand model of a rendered gmc_cell from the tables, with the headroom of every device; `--check` exits 1 on a headroom miss |
 | `keigm size SPEC --topology folded-cascode --cmfb diff-pair --sampler tpe\|nsga2\|pymoo-nsga2 --trials N --seed S [--workers K] [--backend session\|batch]` | built: seeded search over corners in persistent ngspice sessions, candidates on 30 mismatch samples at seven corners through `signoff sim`, report, Pareto set and plot under `build/gmc_cell/` (`doc/sizing.md`). `--trials 0 --check ROW` simulates the seed alone at tt and exits 1 when ROW misses its target. `make size` is the adopted run, `make size-check` the check that the table-swap fault runs |
@@ -47,7 +47,8 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `keigm/layout/estimate.py` | the cell area from the floorplan rows, without Magic, for the sizer |
 | `specs/gmc_cell.toml` | the sizing specification: load, supply, sizing corners, rows with their design margins, hand prechecks |
 | `design/gmc_cell/` | the adopted sizes, and the report, Pareto set and plot of the run that produced them |
-| `benches/` | ngspice decks run by signoff (`diff_loop`, `cmfb_loop`, `op`, `startup`) |
+| `benches/` | ngspice decks run by signoff (`diff_loop`, `cmfb_loop`, `op`, `startup`, `psrr`) |
+| `keigm/checks/` | the project's own measurements that signoff runs as post scripts: `psrr_fft.py` reads the psrr bench's transient by a coherent FFT and prints its difference from the .ac figure |
 | `tests/faults/` | the planted faults, each a patch that signoff applies to a copy |
 | `studies/` | short studies whose output the design note quotes, each with its generator |
 | `signoff/` | `gmc_cell.toml`, the copied locked limits and `pending`, the list of what is not met or not built |
