@@ -6,9 +6,11 @@ vcm vcm 0 0.5
 xdut outn outp outp outn outp outn vcm vdda vssa gmc_cell
 cl1 outp 0 {cload}
 cl2 outn 0 {cload}
-* The cell also has a false DC solution with X at 0 V and both outputs near VDDA. The solver
-* starts from the intended one; the startup bench shows that power-up reaches it.
-.nodeset v(outp)=0.5 v(outn)=0.5
+* The cell also has a false DC solution with X at 0 V and both outputs near VDDA, and with
+* signoff's settings the solver can land on a spurious one with the CMFB folding nodes ca and cb
+* below ground (ff_hot, one extracted sample). It starts from the intended one; the startup
+* bench shows that power-up reaches it.
+.nodeset v(outp)=0.5 v(outn)=0.5 v(xdut.ca)=0.8 v(xdut.cb)=0.8
 
 .control
 op

@@ -58,7 +58,7 @@ def deck(netlist_text, corner, names, cell="gmc_cell", step=STEP):
            netlist_text, f"vdd vdda 0 {corner.vdd}", "vcm vcm 0 0.5",
            f"xdut outn outp outp outn outp outn vcm vdda 0 {cell}", "cl1 outp 0 1p", "cl2 outn 0 1p",
            # the same start as the benches, away from the false solution with X at 0 V
-           ".nodeset v(outp)=0.5 v(outn)=0.5",
+           ".nodeset v(outp)=0.5 v(outn)=0.5 v(xdut.ca)=0.8 v(xdut.cb)=0.8",
            ".control", "op", "echo base $&i(vdd) $&v(outp) $&v(outn) $&v(vcm)"]
     for instance, _, _ in names:
         source = f"@v.xdut.vmm_{instance}[dc]"

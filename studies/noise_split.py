@@ -22,7 +22,7 @@ def deck(corner, text):
         "* thermal noise floor of gmc_cell, one summary point", *corner.library_lines(), f".temp {corner.temp}",
         text, f"vdd vdda 0 {corner.vdd}", "vcm vcm 0 0.5", "vip inp 0 dc 0.5 ac 1", "vin inn 0 dc 0.5",
         "xdut inp inn outp outn outp outn vcm vdda 0 gmc_cell", "cl1 outp 0 1p", "cl2 outn 0 1p",
-        ".nodeset v(outp)=0.5 v(outn)=0.5", ".control",
+        ".nodeset v(outp)=0.5 v(outn)=0.5 v(xdut.ca)=0.8 v(xdut.cb)=0.8", ".control",
         f"noise v(outp,outn) vip dec 1 {FREQUENCY:g} {FREQUENCY:g} 1", "setplot noise1", "print all",
         ".endc", ".end"]) + "\n"
 
