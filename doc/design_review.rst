@@ -39,7 +39,7 @@ Findings on the plan
    * - R5
      - The kit's library sections pair ss and ff transistors with nominal passives, and without mismatch the sizer's PSRR is infinite.
      - medium
-     - ``keigm/kit.py`` reads the kit's section and swaps in the corner's resistor and capacitor files, as signoff does, and ``keigm char`` builds every table from it. The table's drain current and the fitted ``res_high_po`` agree with ``signoff sim`` at ss_cold to better than 1e-6, and the kit's own ``ss`` section would put the resistor 12.1 % low. ``keigm size`` runs its trials at the locked corners that keigm composes, and its candidates on the lock's 30 samples at all seven corners through ``signoff sim``. The PSRR runs wait for the bench.
+     - ``keigm/kit.py`` reads the kit's section and swaps in the corner's resistor and capacitor files, as signoff does, and ``keigm char`` builds every table from it. The table's drain current and the fitted ``res_high_po`` agree with ``signoff sim`` at ss_cold to better than 1e-6, and the kit's own ``ss`` section would put the resistor 12.1 % low. ``keigm size`` runs its trials at the locked corners that keigm composes, and its candidates on the lock's 30 samples at all seven corners through ``signoff sim``, the psrr bench included.
      - ``tests/test_corners.py`` (1 % against ``signoff sim`` at ss_cold); ``tests/test_kit.py``; the candidates in ``design/gmc_cell/report.md``
    * - R6
      - Planted faults that may not fail: a PMOS cascode at 0.35 um costs about 3 dB, a half-W native device about 10 % of gm.
@@ -92,8 +92,8 @@ Findings on the landed first pass
    * - M4
      - Faults that passed the locked rows. An NMOS cascode at 0.15 um cost 0.9 dB; a half-W input device left the worst PSRR sample at 46.8 dB.
      - medium
-     - The cascode fault cuts the PMOS cascode, whose stack sets the output resistance, and fails the project row ``dc_gain_margin`` (46 dB) at 36.8 dB. The half-W fault waits for the PSRR bench.
-     - fault ``cascode_short``; half-W fault in ``signoff/pending``
+     - The cascode fault cuts the PMOS cascode, whose stack sets the output resistance, and fails the project row ``dc_gain_margin`` (46 dB). The half-W fault moves the worst PSRR sample from 64.6 to 52.5 dB after extraction and fails the project row ``psrr_margin`` (55 dB).
+     - faults ``cascode_short`` and ``half_input_width`` in the signoff run
    * - M5
      - No row judged start-up.
      - medium
@@ -125,10 +125,28 @@ Cases from a second reading of the plan
    * - S2
      - The cascode and half-W faults passed the 40 dB gain and 40 dB PSRR rows.
      - high
-     - Project rows between the clean and the faulty figures. The cascode fault fails ``dc_gain_margin``; with the PMOS cascode cut it also falls to 39.4 dB at ss on the schematic. The half-W fault will point at a PSRR margin row.
-     - fault ``cascode_short``; half-W fault in ``signoff/pending``
+     - Project rows between the clean and the faulty figures. The cascode fault fails ``dc_gain_margin``. The half-W fault fails ``psrr_margin`` (55 dB), which lies between the faulty worst sample (52.5 dB) and the clean worst of 300 samples at ss_cold (58.6 dB).
+     - faults ``cascode_short`` and ``half_input_width`` in the signoff run
    * - S3
      - PSRR samples only at tt would miss a supply path near saturation at ss_cold.
      - medium
-     - The lock runs the 30 PSRR samples at every locked corner. The bench is not written yet.
-     - ``psrr_vdd_diff`` not yet run
+     - The lock runs the 30 PSRR samples at every locked corner. The worst extracted sample is 64.6 dB at ss_cold, and 58.6 dB on 300 samples there.
+     - ``psrr_vdd_diff`` and ``psrr_margin`` in the signoff run
+
+Findings on the sized design
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - With 300 samples at ss, ss_cold and ff_hot, 14 of 900 samples put the output common mode more than 15 mV from VCM (up to 22.3 mV), while the 30 gated samples read at most 14.0 mV, and a redraw of the same circuit failed ``startup_settled`` at ss. The CM sigma was 5.5 to 6 mV.
+     - high
+     - CMFB pairs at 1.3 uA and gm/ID 26 with 153 kohm of degeneration, which keeps their 0.2 V of linear range at 1.4 times the transconductance, CMFB sinks at 6 um, and 0.4 pF of compensation for the faster loop. ``keigm size`` rejects every trial whose hand CM sigma by the linear budget exceeds 4.5 mV at ss_cold. The adopted sizes give 3.5 to 4.2 mV by hand over the seven corners (6.2 mV at tt before). On 300 extracted samples one of 900 lies past 15 mV (15.5 mV at ss_cold, sample 59), with an RMS of 3.5 to 4.1 mV.
+     - the CM-sigma precheck of ``keigm size``; ``studies/cm_tail_extracted.txt``; ``cm_error``, ``startup_settled`` on 30 samples in the signoff run
