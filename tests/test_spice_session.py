@@ -170,7 +170,7 @@ def test_circuit_that_fails_to_load_names_it(tmp_path):
 
 def test_bench_splits_into_circuit_and_control():
     circuit, control = spice.split_bench((ROOT / "benches/op.sp").read_text())
-    assert circuit.startswith("* op: ") and circuit.endswith("v(outp)=0.5 v(outn)=0.5\n\n.end\n")
+    assert circuit.startswith("* op: ") and circuit.endswith("v(xdut.ca)=0.8 v(xdut.cb)=0.8\n\n.end\n")
     assert control.startswith("op\n") and control.endswith("print total_ua cm_error_mv\n")
     assert spice.global_params(circuit) == {"vdd", "cload"}
 
