@@ -2,6 +2,17 @@
 
 `gmc_cell` is the transconductor of the Gm-C differential integrator of chapter 4 of the thesis "The floating-gate MOS transistor as non-volatile memory in analog circuits" (sections 4.2 to 4.6), rebuilt in SKY130 with ordinary gates. It is a folded cascode with a native NMOS input pair, a folded differential-difference CMFB amplifier and its own constant-gm bias. This note covers the sizes adopted from `keigm size` (`doc/sizing.md`), which hold the locked rows on the worst of 30 mismatch samples at each of the seven locked corners after extraction. The hand sizes of the second pass, which they replace, are kept in `tests/cases/sizes_hand.toml`.
 
+## Release state of issue 14
+
+The sizes in `design/gmc_cell/sizes.toml` are now trial 14 of the `make size` run of 2026-12-22 07:00 UTC (`design/gmc_cell/report.md`), sized for a hand common-mode sigma under 4.5 mV (review finding N1). The sections below that quote figures of the earlier sizes say so where they were not run again. The figures of the new sizes are these.
+
+- Signoff run of 2026-12-22 (commit "Session test follows the benches' nodeset line" and its parents), extracted, worst of 30 samples: gain 49.0 dB (ss), UGF 13.1 MHz (ss), phase margin 73.5 deg (ff), CMFB phase margin 60.6 deg (ff), current 51.8 uA (ff_hot), PSRR from VDDA to the differential output 64.6 dB (ss_cold), method difference 0.074 dB, cm_error 9.55 mV, area 14,546 um2. Verdict SIGNOFF PASS with 4 of 4 faults caught.
+- PSRR by corner (`studies/psrr_by_corner.py` on that run, output `studies/psrr_extracted.txt`). The common-mode supply rejection is poor (19.0 dB from VDDA at ss, 8.5 dB from VSSA at ss_cold), because the CMFB loop has little gain at 1 MHz.
+- FFT floor (`studies/psrr_floor.py`, output `studies/psrr_floor.txt`): on the schematic without mismatch the transient reads 211 to 219 dB, so the floor lies more than 140 dB under the worst sample. On the mismatch samples the two methods agree within 0.074 dB.
+- Common-mode tail (`studies/cm_tail.py`, output `studies/cm_tail_extracted.txt`): 1 of 900 extracted samples at ss, ss_cold and ff_hot lies past 15 mV (15.5 mV, ss_cold sample 59), RMS 3.5 to 4.1 mV, against 14 of 900 and up to 22.3 mV before. The hand sigma is 3.5 to 4.2 mV over the seven corners. The change cost 2.2 uA at tt (38.8 against 36.6 uA by the budget's operating point) and 9 um2 of area (14,546 against 14,537 um2).
+- Half-W fault: the worst extracted PSRR sample falls from 64.6 to 52.5 dB (ff), under the project row `psrr_margin` of 55 dB, which the clean cell holds on 300 samples at ss_cold (58.6 dB). The hand estimate made first (38 dB at ss, from the output common-mode ripple) did not hold, because the tail source sets the pair's common-mode current.
+- Crossings (`studies/crossings_extracted.txt`, run again on these sizes): four cases miss the design's own limits and are listed in `signoff/pending`.
+
 ## Ports
 
 | Port | Direction | Meaning |
