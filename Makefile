@@ -2,6 +2,7 @@ PYTHON ?= .venv/bin/python
 BUILD = build/gmc_cell
 DEVICES = nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,passives
 SIZING_CORNERS = tt,ss_cold,ff_hot
+CHAR_CI = build/char/char-ci.done
 
 .PHONY: all setup netlist layout char char-ci hand size size-check signoff test ci clean
 
@@ -28,6 +29,12 @@ char: setup
 # lengths and finger widths that the adopted netlist does not hold
 char-ci: setup
 	$(PYTHON) -m keigm char --device $(DEVICES) --corners $(SIZING_CORNERS) --vdd 1.2 --no-plots
+	touch $(CHAR_CI)
+
+# the table-swap fault of the sign-off reads these tables, so a fresh machine makes them once
+$(CHAR_CI): .venv/bin/keigm
+	$(PYTHON) -m keigm char --device $(DEVICES) --corners $(SIZING_CORNERS) --vdd 1.2 --no-plots
+	touch $@
 
 hand: netlist
 	$(PYTHON) -m keigm hand $(BUILD) --corners $(SIZING_CORNERS)
@@ -40,7 +47,7 @@ size: setup
 size-check: setup
 	$(PYTHON) -m keigm size specs/gmc_cell.toml --topology folded-cascode --cmfb diff-pair --sampler tpe --trials 0 --seed 7 --check dc_gain
 
-signoff: all
+signoff: all $(CHAR_CI)
 	signoff run signoff/gmc_cell.toml
 
 test: setup

@@ -8,7 +8,7 @@ Both commands do all set-up on a fresh machine of the project's kind (Debian wit
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the main job: renders the netlist from `design/gmc_cell/sizes.toml`, writes the layout with Magic, and runs `signoff run signoff/gmc_cell.toml` |
+| `make signoff` | the main job: renders the netlist from `design/gmc_cell/sizes.toml`, writes the layout with Magic, makes the reduced device tables once (the table-swap fault reads them), and runs `signoff run signoff/gmc_cell.toml` |
 | `make test` | the tests that CI runs (pytest) |
 
 CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netlist and layout from source, runs the reduced characterisation (`make char-ci`) and prints the hand model (`make hand`), prints `signoff/pending` and ends with signoff's verdict.
