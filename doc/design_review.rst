@@ -25,7 +25,7 @@ Findings on the plan
      - A constant-gm core on ``res_xhigh_po`` loses gm at ss_cold and draws too much current at 85 degC with low R.
      - high
      - The core resistor is ``res_high_po``. The core device is LVT, not native: a native core with a source-follower gate lift lost regulation at sf and at ff, 85 degC.
-     - ``unity_gain_frequency`` at ss_cold and ``total_current`` at ff_hot in the signoff run; ss at 85 degC with low R in ``studies/crossings_extracted.txt`` (52.9 uA worst)
+     - ``unity_gain_frequency`` at ss_cold and ``total_current`` at ff_hot in the signoff run; ss at 85 degC with low R in ``studies/crossings_extracted.txt`` (56.1 uA worst on trial 14, over the design's 54 uA and under the locked 60 uA)
    * - R3
      - The CMFB loop lay wholly inside the cell, so no bench could break it on the extracted netlist.
      - high
@@ -34,7 +34,7 @@ Findings on the plan
    * - R4
      - The native CMFB pairs had no Vds at ss_cold, and undegenerated pairs saturated at 0.07 V.
      - high
-     - Folded CMFB amplifier with PMOS loads near VDDA, split tails joined by ``res_xhigh_po`` and the output X on an NMOS cascode branch. The hand model checks 0.1 V of Vds - Vdsat on every CMFB device at ss_cold, and ``keigm size`` rejects every trial that misses it. The hand sizes missed it on the sinks xsa and xsb (0.063 V) and the loads xla and xlb (0.097 V). The adopted sizes keep 0.110 V or more by hand, and ngspice gives xsb 0.107 V and xla 0.134 V.
+     - Folded CMFB amplifier with PMOS loads near VDDA, split tails joined by ``res_xhigh_po`` and the output X on an NMOS cascode branch. The hand model checks 0.1 V of Vds - Vdsat on every CMFB device at ss_cold, and ``keigm size`` rejects every trial that misses it. The hand sizes missed it on the sinks xsa and xsb (0.063 V) and the loads xla and xlb (0.097 V). The adopted sizes (trial 14) keep 0.113 V or more by hand at ss_cold, and ngspice gives xsb 0.110 V and xla 0.121 V there. At ff_hot the hand model gives the CMFB cascode xna 0.085 V, which stands in ``signoff/pending``.
      - the headroom precheck of ``keigm size``; ``keigm hand`` in CI, ``studies/hand_vs_ngspice.txt`` and ``studies/operating_point.txt``; ``op`` and ``cmfb_loop`` at ss_cold; ``swing`` not yet run
    * - R5
      - The kit's library sections pair ss and ff transistors with nominal passives, and without mismatch the sizer's PSRR is infinite.
@@ -49,17 +49,17 @@ Findings on the plan
    * - R7
      - The offset budget left out the NMOS sinks and took the native mismatch as 6.0 mV um.
      - medium
-     - ``keigm/kit.py`` carries 8.05 mV um for the native device, and ``keigm.mismatch`` sums every device. On the hand sizes it gave 2.82 mV of offset sigma at tt, mostly from the input pair, and the hand model's three terms 2.81 mV. ``keigm size`` rejects every trial over 2.5 mV by hand, and the adopted sizes give 2.05 mV by the linear budget. The offset bench is not written yet.
+     - ``keigm/kit.py`` carries 8.05 mV um for the native device, and ``keigm.mismatch`` sums every device. On the hand sizes it gave 2.82 mV of offset sigma at tt, mostly from the input pair, and the hand model's three terms 2.81 mV. ``keigm size`` rejects every trial over 2.5 mV by hand, and the adopted sizes give 1.97 mV at tt by the linear budget. The offset bench is not written yet.
      - ``offset_sigma`` not yet run
    * - R8
      - The table-swap fault read tables that CI never built, and a seed that misses UGF would catch nothing.
      - medium
-     - The char runs in CI (``make char-ci``: the full grid at tt, ss_cold and ff_hot, with NMOS lengths to 20 um so that the swapped lookup stays on the table). ``keigm size ... --trials 0 --check dc_gain`` judges the gain row alone, against the sizer's target of 50 dB, because the swapped seed still gives 41.1 dB at tt.
+     - The char runs in CI (``make char-ci``: the full grid at tt, ss_cold and ff_hot, with NMOS lengths to 20 um so that the swapped lookup stays on the table). ``keigm size ... --trials 0 --check dc_gain`` judges the gain row alone, against the sizer's target of 50 dB, because the swapped seed still gives 41.3 dB at tt.
      - the fault ``tables_swapped`` in the signoff run; ``make char-ci`` in ``.ci/run``
    * - R9
      - sf and fs at -40 degC and 85 degC at 1.08 V were missing from the crossings.
      - medium
-     - Run outside CI with every built bench on 30 samples, on the extracted netlist of the adopted sizes. The gain at ff, 1.08 V, 85 degC is the tightest case (46.3 dB against the design's 46).
+     - Run outside CI with every built bench on 30 samples, on the extracted netlist of the adopted sizes. On trial 14 the gain misses the design's 46 dB at ff and fs, 1.08 V, 85 degC (43.1 and 44.1 dB) and at ss, 85 degC with low R and C (45.1 dB), and the current misses the design's 54 uA there (56.1 uA); each holds the locked limit and stands in ``signoff/pending``.
      - ``studies/crossings_extracted.txt``
 
 Findings on the landed first pass
@@ -77,7 +77,7 @@ Findings on the landed first pass
    * - M1
      - The 1 x 1 um and 4 x 1 um core moved the total current with a sigma near 13 %, so the worst samples drew 66.5 uA at ff_hot and gave 9.91 MHz at ss_cold although the nominal figures passed.
      - high
-     - Core of long devices, every mirror at the core's length, and a sizer precheck of 2.5 % on the hand estimate at ss_cold. The adopted sizes (NMOS 8.24 / 6 against 65.9 / 6, K = 8, PMOS 19.58 / 7) give 1.80 % at tt after extraction and 2.16 % at ss_cold, 1.83 % by the linear budget.
+     - Core of long devices, every mirror at the core's length, and a sizer precheck of 2.5 % on the hand estimate at ss_cold. The adopted sizes (NMOS 8.16 / 5.25 against 65.3 / 5.25, K = 8, PMOS 12.88 / 8.04) give 1.92 % at tt after extraction and 2.40 % at ss_cold on 30 samples, 1.67 % at tt on 300 schematic samples and 1.81 % by the linear budget.
      - ``total_current``, ``current_margin``, ``unity_gain_frequency`` and ``ugf_margin`` on 30 samples at seven corners in the signoff run
    * - M2
      - No locked corner held the hot fast case where the PTAT bias draws most.
@@ -87,7 +87,7 @@ Findings on the landed first pass
    * - M3
      - With X a diode the CMFB loop had 16 to 19 dB of gain, and mismatch moved the output common mode by up to 101 mV.
      - high
-     - X is mirrored from the diode ``xd`` and is a high-impedance node, compensated by MiM capacitors to ``nb``. Loop gain 74.7 dB or more, CM error 14.0 mV or less after extraction (8.8 mV on the hand sizes, whose CMFB sinks were larger).
+     - X is mirrored from the diode ``xd`` and is a high-impedance node, compensated by MiM capacitors to ``nb``. Loop gain 73.8 dB or more, CM error 9.55 mV or less after extraction on 30 samples; see N1 for the tail on 300.
      - ``cmfb_loop_gain``, ``cmfb_phase_margin_design`` and ``cm_error`` on 30 samples; the fault ``cmfb_compensation_removed``
    * - M4
      - Faults that passed the locked rows. An NMOS cascode at 0.15 um cost 0.9 dB; a half-W input device left the worst PSRR sample at 46.8 dB.
@@ -102,7 +102,7 @@ Findings on the landed first pass
    * - M6
      - Offset sigma was 3.6 mV against the 2 mV stretch row; noise at ss was 29.1 nV/rtHz against 30.
      - low
-     - The linear budget gave 2.82 mV at tt on the hand sizes, mostly the input pair of 20 / 0.9. The adopted pair of 37.56 / 0.9 gives 2.05 mV. In an earlier run of ``keigm size`` with a 2 mV precheck and the area precheck, the two candidates that held every binding row drew 52.4 and 53.4 uA on their worst samples against 50.1 uA of the hand sizes and did not beat them, so the sizer's precheck stands at 2.5 mV. The offset and noise benches are not written yet.
+     - The linear budget gave 2.82 mV at tt on the hand sizes, mostly the input pair of 20 / 0.9. The adopted pair of 41.12 / 0.89 gives 1.97 mV at tt. In an earlier run of ``keigm size`` with a 2 mV precheck and the area precheck, the two candidates that held every binding row drew 52.4 and 53.4 uA on their worst samples against 50.1 uA of the hand sizes and did not beat them, so the sizer's precheck stands at 2.5 mV. The offset and noise benches are not written yet.
      - ``offset_sigma`` and ``input_noise`` not yet run
 
 Cases from a second reading of the plan
@@ -148,5 +148,5 @@ Findings on the sized design
    * - N1
      - With 300 samples at ss, ss_cold and ff_hot, 14 of 900 samples put the output common mode more than 15 mV from VCM (up to 22.3 mV), while the 30 gated samples read at most 14.0 mV, and a redraw of the same circuit failed ``startup_settled`` at ss. The CM sigma was 5.5 to 6 mV.
      - high
-     - CMFB pairs at 1.3 uA and gm/ID 26 with 153 kohm of degeneration, which keeps their 0.2 V of linear range at 1.4 times the transconductance, CMFB sinks at 6 um, and 0.4 pF of compensation for the faster loop. ``keigm size`` rejects every trial whose hand CM sigma by the linear budget exceeds 4.5 mV at ss_cold. The adopted sizes give 3.5 to 4.2 mV by hand over the seven corners (6.2 mV at tt before). On 300 extracted samples one of 900 lies past 15 mV (15.5 mV at ss_cold, sample 59), with an RMS of 3.5 to 4.1 mV.
+     - CMFB pairs at 1.3 uA and gm/ID 26 with 153 kohm of degeneration, which keeps their 0.2 V of linear range at 1.4 times the transconductance, CMFB sinks at 6 um, and 0.4 pF of compensation for the faster loop. ``keigm size`` rejects every trial whose hand CM sigma by the linear budget exceeds 4.5 mV at ss_cold. The adopted sizes give 3.5 to 4.2 mV by hand over the seven corners (6.2 mV at tt and 6.87 mV at ss_cold before). On 300 extracted samples one of 900 lies past 15 mV (15.5 mV at ss_cold, sample 59), with an RMS of 3.5 to 4.1 mV.
      - the CM-sigma precheck of ``keigm size``; ``studies/cm_tail_extracted.txt``; ``cm_error``, ``startup_settled`` on 30 samples in the signoff run

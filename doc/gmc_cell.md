@@ -1,17 +1,8 @@
 # gmc_cell
 
-`gmc_cell` is the transconductor of the Gm-C differential integrator of chapter 4 of the thesis "The floating-gate MOS transistor as non-volatile memory in analog circuits" (sections 4.2 to 4.6), rebuilt in SKY130 with ordinary gates. It is a folded cascode with a native NMOS input pair, a folded differential-difference CMFB amplifier and its own constant-gm bias. This note covers the sizes adopted from `keigm size` (`doc/sizing.md`), which hold the locked rows on the worst of 30 mismatch samples at each of the seven locked corners after extraction. The hand sizes of the second pass, which they replace, are kept in `tests/cases/sizes_hand.toml`.
+`gmc_cell` is the transconductor of the Gm-C differential integrator of chapter 4 of the thesis "The floating-gate MOS transistor as non-volatile memory in analog circuits" (sections 4.2 to 4.6), rebuilt in SKY130 with ordinary gates. It is a folded cascode with a native NMOS input pair, a folded differential-difference CMFB amplifier and its own constant-gm bias. This note covers the sizes of trial 14 of `keigm size` (`doc/sizing.md`), adopted for a hand common-mode sigma under 4.5 mV (review finding N1). They hold every locked row and every project row on the worst of 30 mismatch samples at each of the seven locked corners after extraction. The hand sizes of the second pass are kept in `tests/cases/sizes_hand.toml`, and trial 0 of the first adopted run, which these sizes replace, in the history of `design/gmc_cell/sizes.toml`.
 
-## Release state of issue 14
-
-The sizes in `design/gmc_cell/sizes.toml` are now trial 14 of the `make size` run of 2026-12-22 07:00 UTC (`design/gmc_cell/report.md`), sized for a hand common-mode sigma under 4.5 mV (review finding N1). The sections below that quote figures of the earlier sizes say so where they were not run again. The figures of the new sizes are these.
-
-- Signoff run of 2026-12-22 (commit "Session test follows the benches' nodeset line" and its parents), extracted, worst of 30 samples: gain 49.0 dB (ss), UGF 13.1 MHz (ss), phase margin 73.5 deg (ff), CMFB phase margin 60.6 deg (ff), current 51.8 uA (ff_hot), PSRR from VDDA to the differential output 64.6 dB (ss_cold), method difference 0.074 dB, cm_error 9.55 mV, area 14,546 um2. Verdict SIGNOFF PASS with 4 of 4 faults caught.
-- PSRR by corner (`studies/psrr_by_corner.py` on that run, output `studies/psrr_extracted.txt`). The common-mode supply rejection is poor (19.0 dB from VDDA at ss, 8.5 dB from VSSA at ss_cold), because the CMFB loop has little gain at 1 MHz.
-- FFT floor (`studies/psrr_floor.py`, output `studies/psrr_floor.txt`): on the schematic without mismatch the transient reads 211 to 219 dB, so the floor lies more than 140 dB under the worst sample. On the mismatch samples the two methods agree within 0.074 dB.
-- Common-mode tail (`studies/cm_tail.py`, output `studies/cm_tail_extracted.txt`): 1 of 900 extracted samples at ss, ss_cold and ff_hot lies past 15 mV (15.5 mV, ss_cold sample 59), RMS 3.5 to 4.1 mV, against 14 of 900 and up to 22.3 mV before. The hand sigma is 3.5 to 4.2 mV over the seven corners. The change cost 2.2 uA at tt (38.8 against 36.6 uA by the budget's operating point) and 9 um2 of area (14,546 against 14,537 um2).
-- Half-W fault: the worst extracted PSRR sample falls from 64.6 to 52.5 dB (ff), under the project row `psrr_margin` of 55 dB, which the clean cell holds on 300 samples at ss_cold (58.6 dB). The hand estimate made first (38 dB at ss, from the output common-mode ripple) did not hold, because the tail source sets the pair's common-mode current.
-- Crossings (`studies/crossings_extracted.txt`, run again on these sizes): four cases miss the design's own limits and are listed in `signoff/pending`.
+Unless a figure names another run, the figures of this note come from the signoff run of 2026-12-22, 14:34 to 14:41 UTC, on this machine (`make signoff` on the sources of the commit "make signoff makes the reduced device tables once on a fresh machine"), verdict SIGNOFF PASS, 16 of 16 rows and 4 of 4 faults. CI (`.ci/run` on a clean clone with an empty HOME) is timed under Benches.
 
 ## Ports
 
@@ -32,43 +23,44 @@ The netlist is rendered by `keigm netlist` from `keigm/topology/folded_cascode.s
 
 | Devices | Role | Size (total W / L, um) |
 |---|---|---|
-| xm1, xm2 | native input pair (`nfet_03v3_nvt`) | 37.56 / 0.9 in 4 fingers |
-| xmt | tail sink, on the core gate `nbt` | 50.43 / 6 in 3 fingers |
-| xm3, xm4 | PMOS folding sources, on the core gate `bp` | 91.72 / 7 in 4 fingers |
-| xm5, xm6 | PMOS cascodes | 24.45 / 1 in 5 fingers |
-| xm7, xm8 | NMOS cascodes | 2.37 / 1 |
-| xm9, xm10 | NMOS sinks, driven by X | 4.62 / 4 in 3 fingers |
-| xmb1, xmb2, xrb | constant-gm core, LVT NMOS 1 : 8 with `res_high_po` of 39.7 um | 8.24 / 6 in 2 fingers and 65.9 / 6 in 5 fingers |
-| xmp1, xmp2 | core PMOS mirror, xmp2 is the diode `bp` | 19.58 / 7 in 2 fingers each |
+| xm1, xm2 | native input pair (`nfet_03v3_nvt`) | 41.12 / 0.89 in 4 fingers |
+| xmt | tail sink, on the core gate `nbt` | 60.36 / 5.25 in 4 fingers |
+| xm3, xm4 | PMOS folding sources, on the core gate `bp` | 72.63 / 8.04 in 3 fingers |
+| xm5, xm6 | PMOS cascodes | 24.9 / 0.89 in 5 fingers |
+| xm7, xm8 | NMOS cascodes | 1.71 / 1.13 |
+| xm9, xm10 | NMOS sinks, driven by X | 4.74 / 3.66 in 3 fingers |
+| xmb1, xmb2, xrb | constant-gm core, LVT NMOS 1 : 8 with `res_high_po` of 41.51 um | 8.16 / 5.25 in 2 fingers and 65.3 / 5.25 in 5 fingers |
+| xmp1, xmp2 | core PMOS mirror, xmp2 is the diode `bp` | 12.88 / 8.04 in 2 fingers each |
 | xmpn, xmnc, xmnp, xmpc | cascode gate bias, one diode branch each | |
 | xms1 to xms3 | start-up, a weak PMOS pull-up that the core current overrides | |
-| xca1, xca2, xcb1, xcb2 | CMFB native pairs, CMSENSEP and CMSENSEN against VCM | 7.38 / 0.9 in 2 fingers |
-| xrda, xrdb, xta1 to xtb2 | split tails on `nbt`, joined by `res_xhigh_po` of 29.9 um | tails 3.14 / 6 |
-| xla, xlb, xka, xkb | PMOS loads on `bp` and cascodes of the folded CMFB branch | loads 24.44 / 7 in 2 fingers |
-| xna, xnb, xsa, xsb | NMOS cascode branch, xsa is the diode `xd` and xsb mirrors it into X | sinks 2.34 / 4 |
-| xcca, xccb | CMFB compensation, `cap_mim_m3_1` from each output to `nb` | 12.1 x 12.1 |
+| xca1, xca2, xcb1, xcb2 | CMFB native pairs, CMSENSEP and CMSENSEN against VCM | 20.25 / 0.9 in 3 fingers |
+| xrda, xrdb, xta1 to xtb2 | split tails on `nbt`, joined by `res_xhigh_po` of 20.77 um | tails 4.58 / 5.25 |
+| xla, xlb, xka, xkb | PMOS loads on `bp` and cascodes of the folded CMFB branch | loads 21.28 / 8.04 in 2 fingers, cascodes 29.7 / 0.89 in 3 fingers |
+| xna, xnb, xsa, xsb | NMOS cascode branch, xsa is the diode `xd` and xsb mirrors it into X | sinks 3.24 / 6 in 2 fingers |
+| xcca, xccb | CMFB compensation, `cap_mim_m3_1` from each output to `nb` | 13.99 x 13.99 |
 
-Every NMOS on `nbt` shares the core's L of 6 um, and every PMOS on `bp` shares its L of 7 um, so the branch currents are ratios of the core current at every corner.
+Every NMOS on `nbt` shares the core's L of 5.25 um, and every PMOS on `bp` shares its L of 8.04 um, so the branch currents are ratios of the core current at every corner.
 
 ### Bias
 
 The first pass used a core of 1 x 1 um and 4 x 1 um devices. The sigma of its total current over mismatch was near 13 % of the mean, because the total hangs on four small devices. The linear budget of `python -m keigm.mismatch` (a 1 mV gate step on every device, weighted by the catalogue's Avt over the square root of the gate area) puts almost all of the variance on the core: the diode `xmp2` that every PMOS branch mirrors, the NMOS diode `xmb1`, and the core mirror `xmp1`. The branch devices add less than 1 % of the variance, because a branch error moves one branch while a core error moves all of them.
 
-The core is therefore built from long devices of large area with a large ratio. The NMOS pair is 8.24 / 6 against 65.9 / 6 (K = 8), and the PMOS mirror is 19.58 / 7 on each side at gm/ID 9.1, so a threshold step moves the mirror ratio little. The folding sources, the CMFB loads and every other device on `bp` follow at L = 7 um to keep their ratio to the core exact, and the devices on `nbt` at L = 6 um. `keigm size` rejects every trial whose hand estimate of this sigma exceeds 2.5 % at ss_cold, and the adopted sizes read 2.14 % there.
+The core is therefore built from long devices of large area with a large ratio. The NMOS pair is 8.16 / 5.25 against 65.3 / 5.25 (K = 8), and the PMOS mirror is 12.88 / 8.04 on each side at gm/ID 7.7 at tt, so a threshold step moves the mirror ratio little. The folding sources, the CMFB loads and every other device on `bp` follow at L = 8.04 um to keep their ratio to the core exact, and the devices on `nbt` at L = 5.25 um. `keigm size` rejects every trial whose hand estimate of this sigma exceeds 2.5 % at ss_cold, and the adopted sizes read 2.15 % there (`design/gmc_cell/report.md`).
 
 | Total-current sigma at tt | Source | Value |
 |---|---|---|
-| hand estimate | `python -m keigm.mismatch --corner tt` on the schematic | 1.83 % of 36.6 uA |
-| simulated, schematic | `signoff sim signoff/gmc_cell.toml op --schematic --corner tt --samples 30` | 0.656 uA, 1.79 % |
-| simulated, extracted | the signoff run named under Figures | 1.80 % |
+| hand estimate | `python -m keigm.mismatch --corner tt` on the rendered netlist, run on 2026-12-22 | 1.81 % of 38.8 uA |
+| simulated, schematic, 300 samples | `signoff sim signoff/gmc_cell.toml op --schematic --corner tt --samples 300`, run on 2026-12-22 | 0.648 uA of 38.8 uA, 1.67 % |
+| simulated, schematic, 30 samples | the same with `--samples 30` | 0.519 uA of 38.5 uA, 1.35 % |
+| simulated, extracted, 30 samples | the signoff run named at the top | 1.92 % |
 
-The linear budget ignores the current-factor term of the kit's mismatch model, and a sigma from 30 samples is itself uncertain by about 13 %. The budget is 58 % `xmp2`, 22 % `xmb1` and 16 % `xmp1`.
+The linear budget ignores the current-factor term of the kit's mismatch model, and a sigma from 30 samples is itself uncertain by about 13 %, which the spread of the two 30-sample figures shows. The budget at tt is 55 % `xmp2`, 28 % `xmb1` and 13 % `xmp1`.
 
-The total current still rises with temperature, because the core works near weak inversion and holds gm rather than current. It is highest at ff_hot (1.32 V, 85 °C, low R), where the worst of 30 samples draws 49.0 uA against the design's own limit of 54 uA and the specification's 60.
+The total current still rises with temperature, because the core works near weak inversion and holds gm rather than current. Of the locked corners it is highest at ff_hot (1.32 V, 85 °C, low R), where the worst of 30 samples draws 51.8 uA against the design's own limit of 54 uA and the specification's 60. The crossing ss at 85 °C with low R and C draws more (under Crossings).
 
 ### CMFB amplifier and its compensation
 
-X is now a high-impedance node. The branch of xka, xna and xsa ends in the diode `xd`, and xsb mirrors it into X against the cascode xkb, so the CMFB amplifier is a folded-cascode stage with a single-ended output. Its DC loop gain is 74.7 dB or more on every extracted sample, against 16 to 19 dB of the first pass with X as a diode.
+X is now a high-impedance node. The branch of xka, xna and xsa ends in the diode `xd`, and xsb mirrors it into X against the cascode xkb, so the CMFB amplifier is a folded-cascode stage with a single-ended output. Its DC loop gain is 73.8 dB or more on every extracted sample, against 16 to 19 dB of the first pass with X as a diode.
 
 The CMFB loop then has two high-impedance nodes, X and the outputs, and needs compensation. We compared three returns of the capacitor in a trial on the hand sizes of the second pass with 10 x 10 um capacitors (`signoff sim ... cmfb_loop --schematic`, tt).
 
@@ -83,7 +75,11 @@ The first arrangement is the one the first pass tried (-10° then). The capacito
 
 In the chosen arrangement the capacitor senses the output and returns its current through the low impedance of `nb` into X, as a current-buffer (Ahuja) compensation. The output pole moves out, X becomes the dominant pole and no signal path runs forward through the capacitor. Because `nb` is quiet for differential signals, each capacitor loads its output like a capacitor to ground. On the extraction of an earlier layout, 12 x 12 um (about 0.29 pF) against 10 x 10 um raised the worst CMFB margin from 49.6° to 71.7° and cost about 6 % of the worst UGF.
 
-The output common-mode error under mismatch is the current mismatch of the CMFB loads and sinks divided by the pairs' transconductance. `keigm.mismatch` gives a sigma of 6.2 mV for the common-mode output at tt, 39 % from xsa and xsb and 22 % from xla and xlb. The adopted CMFB sinks are 2.34 / 4 against 4 / 4 in the hand sizes, so the worst extracted `cm_error` rose from 8.8 to 14.0 mV, inside the 15 mV stretch row. The degeneration is 29.9 um of `res_xhigh_po`, heavier than the hand sizes' 20 um, which keeps the CMFB loop near 4 MHz at ff_hot.
+The output common-mode error under mismatch is the current mismatch of the CMFB loads, tails and sinks divided by the pairs' transconductance. Trial 0 of the first adopted run held `cm_error` at 14.0 mV on the worst of 30 samples, but a 300-sample draw put 14 of 900 samples at ss, ss_cold and ff_hot past the 15 mV stretch row, up to 22.3 mV (review finding N1). `keigm size` now rejects every trial whose hand sigma of the common-mode output exceeds 4.5 mV at ss_cold, about a third of 15 mV, by the same linear budget (`doc/sizing.md`). Trial 14 reads 4.22 mV there and 3.82 mV at tt, against 6.87 mV at ss_cold for trial 0. At tt the budget is 28 % from the loads xla and xlb, 28 % from the four tail halves xta1 to xtb2 and 19 % from the sinks xsa and xsb. The CMFB pairs are 20.25 / 0.9 in 3 fingers at gm/ID 25.9, against 7.38 / 0.9 in 2 fingers, and carry 1.3 uA each; the sinks are 3.24 / 6 against 2.34 / 4.
+
+The worst extracted `cm_error` is now 9.55 mV (ss_cold sample 30). On 300 extracted samples per corner (`studies/cm_tail.py`, output `studies/cm_tail_extracted.txt`, run on 2026-12-22 on these sizes), 1 of 900 samples at ss, ss_cold and ff_hot lies past 15 mV (15.54 mV, ss_cold sample 59), and the RMS is 3.5 to 4.1 mV, in line with the hand sigma. The tail is shorter but not gone. A Gaussian of the measured RMS expects about 0.2 samples of 900 past 15 mV, so one such sample is not out of line with it, and the 15 mV stretch row holds no margin at four sigma. The change cost 2.2 uA at tt (38.8 against 36.6 uA by the budget's operating point) and 9 um2 of area (14,546 against 14,537 um2).
+
+The degeneration is 20.77 um of `res_xhigh_po`, and the compensation capacitors are 13.99 x 13.99 um (about 0.4 pF). The CMFB loop crosses unity between 4.6 and 5.2 MHz at ff_hot and between 3.3 and 3.6 MHz at tt on the extracted samples.
 
 ### Changes from the plan
 
@@ -92,80 +88,93 @@ The output common-mode error under mismatch is the current mismatch of the CMFB 
 
 ## Sizing run
 
-The sizes come from `make size` (`keigm size specs/gmc_cell.toml --topology folded-cascode --cmfb diff-pair --sampler tpe --trials 200 --seed 7`), run on 2026-12-22 from 02:54 UTC on this machine, whose report is `design/gmc_cell/report.md` (`doc/sizing.md` describes the run). Its seed, trial 0, was the only trial on target at the sizing corners. Before adoption it ran on the lock's 30 mismatch samples at all seven corners on the schematic, beside the hand sizes in place.
+The sizes come from `make size` (`keigm size specs/gmc_cell.toml --topology folded-cascode --cmfb diff-pair --sampler tpe --trials 200 --seed 7`), run on 2026-12-22 from 07:00 UTC on this machine, whose report is `design/gmc_cell/report.md` (`doc/sizing.md` describes the run). Of 201 trials, 162 were rejected by the hand prechecks before simulation (1 of them for the common-mode sigma), 39 were simulated and 4 were on target at every sizing corner. The design in place, trial 0 of the earlier run, failed the common-mode sigma precheck (6.87 mV at ss_cold against 4.5 mV) and so set no bar. Trial 14 ran on the lock's 30 mismatch samples at all seven corners on the schematic, beside trial 0.
 
-| Row | Limit | Hand design, worst sample | Seed, worst sample |
+| Row | Limit | Trial 0, worst sample | Trial 14, worst sample |
 |---|---|---|---|
-| dc_gain | at least 40 dB | 53.71 dB (ss, sample 29) | 50.87 dB (ss, sample 17) |
-| unity_gain_frequency | at least 10 MHz | 13.79 MHz (ss, sample 11) | 14.09 MHz (ss, sample 27) |
-| phase_margin | at least 55 deg | 80.08 deg (ff_hot, sample 23) | 81.06 deg (ff_hot, sample 7) |
-| cmfb_phase_margin | at least 45 deg | 80.17 deg (ff, sample 25) | 74.17 deg (ff, sample 7) |
-| total_current | at most 60 uA | 50.14 uA (ff_hot, sample 18) | 49.10 uA (ff_hot, sample 20) |
-| cm_error (stretch) | at most 15 mV | 11.44 mV (ss_cold, sample 29) | 11.20 mV (ss_cold, sample 28) |
-| least margin relative to each limit | | +0.164 | +0.182 |
+| dc_gain | at least 40 dB | 50.87 dB (ss, sample 17) | 48.96 dB (ss, sample 2) |
+| unity_gain_frequency | at least 10 MHz | 14.09 MHz (ss, sample 27) | 14.44 MHz (ss, sample 14) |
+| phase_margin | at least 55 deg | 81.06 deg (ff_hot, sample 7) | 82.06 deg (ff_hot, sample 23) |
+| cmfb_phase_margin | at least 45 deg | 74.17 deg (ff, sample 7) | 79.71 deg (ff, sample 12) |
+| psrr_vdd_diff | at least 40 dB | 63.08 dB (ss_cold, sample 8) | 60.84 dB (ss_cold, sample 8) |
+| psrr_methods_agree | at most 3 dB | 0.032 dB (ss, sample 20) | 0.084 dB (tt, sample 20) |
+| total_current | at most 60 uA | 49.10 uA (ff_hot, sample 20) | 51.62 uA (ff_hot, sample 2) |
+| cm_error (stretch) | at most 15 mV | 11.20 mV (ss_cold, sample 28) | 8.54 mV (ss_cold, sample 2) |
+| least margin relative to each limit | | +0.182 | +0.140 |
 
-The PSRR and offset rows have no bench yet and were not run. The table is on the schematic, and the figures below are on the extraction.
+Trial 14 gives up relative margin (the current at ff_hot binds) for a common-mode error whose hand sigma lies under 4.5 mV. The table is on the schematic, and the figures below are on the extraction.
 
 ## Figures
 
-Extracted netlist, worst of 30 mismatch samples at each corner, from `signoff run signoff/gmc_cell.toml` on the layout that `make all` builds (run of 2026-12-22 on this machine, at the commit "Adopt trial 0 of the 200-trial seed-7 run of keigm size"). `studies/worst_by_corner.py` writes the table from the run's `spec/values.csv`. UGF, current and CM error are worst at their own corner, gain and margins are least.
+Extracted netlist, worst of 30 mismatch samples at each corner, from the signoff run named at the top. `studies/worst_by_corner.py build/signoff/gmc_cell/spec/values.csv` writes the table from the run's values. UGF, current and CM error are worst at their own corner, gain and margins are least.
 
 | Row | tt | ss | ss_cold | ff | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
-| dc_gain (dB) | 57.8 | 51.5 | 57.5 | 60.5 | 57.3 | 57.5 | 57.8 |
-| unity_gain_frequency (MHz) | 15.5 | 13 | 13.7 | 18.9 | 17.7 | 15.4 | 15.7 |
-| phase_margin (deg) | 72.4 | 73.4 | 72.7 | 71.8 | 72.1 | 73.1 | 71.7 |
-| cmfb_phase_margin (deg) | 70.5 | 75.7 | 75.6 | 61.7 | 61 | 70.6 | 70.4 |
-| CMFB loop gain at DC (dB) | 89.3 | 74.7 | 85.9 | 92.5 | 90.5 | 90.3 | 86.6 |
-| total_current (uA) | 37.8 | 36.6 | 28.4 | 37.9 | 49 | 37.2 | 38.3 |
-| cm_error (mV, stretch) | 12.8 | 13.3 | 14 | 12.5 | 11.9 | 13 | 12.6 |
-| total_current sigma (% of mean) | 1.80 | 1.70 | 2.16 | 1.93 | 1.60 | 1.90 | 1.71 |
+| dc_gain (dB) | 55.6 | 49 | 55.4 | 58.1 | 55.4 | 55.4 | 55.6 |
+| unity_gain_frequency (MHz) | 15.8 | 13.1 | 14 | 19.3 | 17.9 | 15.6 | 15.9 |
+| phase_margin (deg) | 74.4 | 75.5 | 74.4 | 73.5 | 74.2 | 75.2 | 73.7 |
+| cmfb_phase_margin (deg) | 75.9 | 81.4 | 80.2 | 60.6 | 64.3 | 76.1 | 75.4 |
+| CMFB loop gain at DC (dB) | 87.7 | 73.8 | 84.7 | 90.9 | 88.9 | 88.6 | 85.4 |
+| total_current (uA) | 40.3 | 39.1 | 30.8 | 40.7 | 51.8 | 39.9 | 40.9 |
+| cm_error (mV, stretch) | 8.76 | 9.08 | 9.55 | 8.73 | 8.17 | 8.77 | 8.77 |
+| total_current sigma (% of mean) | 1.92 | 1.80 | 2.40 | 2.08 | 1.63 | 2.05 | 1.80 |
 
-Every locked row with a bench and every project row holds on its worst sample. The tightest are the current at ff_hot (49.0 uA against the design's 54), the CMFB margin at ff_hot (61.0° against the design's 55) and the gain at ss (51.5 dB against the design's 46). PSRR has no bench yet and stands in `signoff/pending`.
+Every locked row and every project row holds on its worst sample. The tightest are the current at ff_hot (51.8 uA against the design's 54), the CMFB margin at ff (60.6° against the design's 55) and the gain at ss (49.0 dB against the design's 46). The start-up row settles in every sample, within 3.8 us at worst (fs, 100 ns ramp).
 
-Against the hand sizes of the second pass, in the signoff runs of each:
+### PSRR
 
-| Figure | Hand sizes | Adopted sizes |
-|---|---|---|
-| dc_gain, worst extracted sample (dB) | 53.9 | 51.5 |
-| unity_gain_frequency (MHz) | 12.4 | 13.0 |
-| phase_margin (deg) | 68.9 | 71.7 |
-| cmfb_phase_margin (deg) | 68.2 | 61.0 |
-| total_current (uA) | 50.4 | 49.0 |
-| least margin over the locked limits, relative to each | 0.160 (current) | 0.183 (current) |
-| cm_error (mV, stretch) | 8.8 | 14.0 |
-| area (um2, stretch) | 14,787 | 14,537 |
-| least Vds - Vdsat of a CMFB device at ss_cold, ngspice (V) | 0.062 | 0.107 |
-| offset sigma at tt, linear budget (mV) | 2.82 | 2.05 |
+`benches/psrr.sp` gives the gain from VDDA and from VSSA to the differential and to the common-mode output at 1 MHz by .ac, each over the differential gain of the `diff_loop` configuration at the same frequency, and again the VDDA-to-differential figure from a 10 mV, 1 MHz sine on VDDA read by a coherent single-bin DFT over eight whole periods after 4 us of settling (`keigm/checks/psrr_fft.py`, the bench's post script). Worst sample per corner, with the sample number, from `studies/psrr_by_corner.py` on the signoff run (output `studies/psrr_extracted.txt`):
 
-On the schematic at tt without mismatch, gm1 is 189 uS and the UGF is 17.7 MHz (`studies/operating_point.txt`, `studies/hand_vs_ngspice.txt`).
+| Figure | tt | ss | ss_cold | ff | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|
+| VDDA to differential, .ac (dB) | 67.1 (#25) | 68.7 (#25) | 64.6 (#4) | 68.2 (#25) | 67.6 (#25) | 66.3 (#25) | 68.0 (#25) |
+| VDDA to differential, transient FFT (dB) | 67.1 (#25) | 68.7 (#25) | 64.6 (#4) | 68.2 (#25) | 67.6 (#25) | 66.3 (#25) | 68.0 (#25) |
+| difference of the two methods (dB) | 0.0021 (#24) | 0.0167 (#15) | 0.0738 (#15) | 0.000933 (#15) | 0.00105 (#24) | 0.00581 (#15) | 0.00506 (#24) |
+| VDDA to common mode (dB) | 37.9 (#22) | 19.0 (#3) | 30.0 (#9) | 43.4 (#22) | 41.2 (#22) | 39.1 (#22) | 32.9 (#3) |
+| VSSA to differential (dB) | 59.8 (#24) | 59.9 (#10) | 54.6 (#24) | 60.4 (#10) | 63.2 (#24) | 59.8 (#10) | 59.8 (#24) |
+| VSSA to common mode (dB) | 10.0 (#20) | 10.0 (#29) | 8.5 (#29) | 12.3 (#20) | 12.1 (#20) | 9.9 (#20) | 10.3 (#29) |
+
+Both locked PSRR rows hold on all 210 samples: 64.6 dB against 40 dB, and the two methods within 0.074 dB against 3 dB. The differential figures exist only through mismatch. The common-mode rejection is poor, because the CMFB loop has little gain left at 1 MHz (it crosses unity near 3 to 5 MHz): a supply step reaches the output common mode nearly whole from VSSA and 19 dB down from VDDA at ss. No locked row holds the common-mode figures; the integrator sees them only through its own common-mode rejection.
+
+The numerical floor of the transient method (`studies/psrr_floor.py`, output `studies/psrr_floor.txt`, run on 2026-12-22) was found first, on the schematic without mismatch, whose true differential supply response is zero by symmetry. The transient reads 211 to 219 dB and .ac 228 to 249 dB over the seven corners, so the floor lies more than 140 dB under the worst sample, far past the 20 dB asked. The bench's step (5 ns) and ngspice's default tolerances were kept.
+
+The tests of the FFT script (`tests/test_psrr_fft.py`) hold a pure sine on a whole number of periods within 0.1 dB, refuse a record that is not a whole number of periods, keep a 2 MHz tone out of the 1 MHz bin, fail on a missing or garbled waveform file, and run the bench on a behavioural cell (`tests/cases/gmc_supply_macro.sp`) whose supply gain is known, holding both methods to the hand value.
 
 ## Crossings
 
-`studies/crossings.py --extracted` runs every bench on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Its output is `studies/crossings_extracted.txt`, run on the adopted sizes. Every crossing holds the design's own limits, which are tighter than the locked ones.
+`studies/crossings.py --extracted` runs every bench on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Its output is `studies/crossings_extracted.txt`, run on 2026-12-22 on trial 14. Four cases miss the design's own limits, which are tighter than the locked ones; each holds the locked limit, and all four stand in `signoff/pending`.
 
 | Figure | Worst of all crossings | Where | Design limit |
 |---|---|---|---|
-| dc_gain (dB) | 46.3 | ff, 1.08 V, 85 °C | at least 46 |
+| dc_gain (dB) | 43.1, missed | ff, 1.08 V, 85 °C | at least 46 |
+| dc_gain (dB) | 44.1, missed | fs, 1.08 V, 85 °C | at least 46 |
+| dc_gain (dB) | 45.1, missed | ss, 85 °C, low R and C | at least 46 |
 | unity_gain_frequency (MHz) | 12.5 | ff, 85 °C, high R and C | at least 11 |
-| phase_margin (deg) | 72.0 | ff, -40 °C, high R and C | at least 55 |
-| CMFB loop gain at DC (dB) | 62.7 | ss, 85 °C, low R and C | at least 40 |
-| cmfb_phase_margin (deg) | 58.5 | ss, 85 °C, low R and C | at least 55 |
-| total_current (uA) | 52.9 | ss, 85 °C, low R and C | at most 54 |
-| cm_error (mV) | 13.5 | sf, 1.08 V, -40 °C | at most 15 |
-| start-up after 100 ns (us) | 3.4, settled in every sample | ff, 85 °C, high R and C | at most 20 |
+| phase_margin (deg) | 73.7 | ff, -40 °C, high R and C | at least 55 |
+| CMFB loop gain at DC (dB) | 61.1 | ss, 85 °C, low R and C | at least 40 |
+| cmfb_phase_margin (deg) | 62.0 | ss, 85 °C, low R and C | at least 55 |
+| total_current (uA) | 56.1, missed | ss, 85 °C, low R and C | at most 54 |
+| cm_error (mV) | 9.3 | ss, 85 °C, low R and C | at most 15 |
+| start-up after 100 ns (us) | 4.1, settled in every sample | ff, 85 °C, high R and C | at most 20 |
 
-The gain at ff, 1.08 V, 85 °C is the tightest case of the adopted sizes. It lies 0.3 dB inside the design's own limit and 6.3 dB inside the specification's 40 dB, against 2.8 dB inside the design's limit for the hand sizes. The sizer's corners hold ss at 85 °C but not this crossing, where the low supply squeezes the PMOS cascodes at the fast corner. The current at ss, 85 °C with low R and C lies 1.1 uA inside the design's limit.
+The gain at ff and fs, 1.08 V, 85 °C falls because the low supply squeezes the NMOS output stack when the NMOS is fast and hot; even at ff_hot, at 1.32 V, the hand model gives the NMOS cascode xm7 0.062 V and the sink xm9 0.096 V of Vds - Vdsat. Trial 0 held 46.3 dB at the first of these crossings. The sizer's corners hold ss at 85 °C but not these crossings. The current at ss, 85 °C with low R and C is set by the core, whose current rises as the resistor falls. The cascode bias that holds the gain at the low-supply crossings is issue 15's work (review finding N3).
 
 ## Planted faults
 
 | Fault | Patch | Row it must fail | Figure without and with the fault |
 |---|---|---|---|
-| CMFB compensation removed | `tests/faults/cmfb_compensation_removed.patch` | `cmfb_phase_margin` (locked, 45°) | 61.0° worst; -20.6 to -15.9° over every sample with the fault |
-| PMOS cascode xm5 cut to 0.35 um | `tests/faults/cascode_short.patch` | `dc_gain_margin` (project, 46 dB) | 51.5 dB worst; 36.8 dB worst with the fault, at ss |
-| nfet and pfet tables swapped in the lookup | `tests/faults/tables_swapped.patch` | `keigm size ... --trials 0 --check dc_gain` prints `--check dc_gain: MISSED` | the seed's gain at tt is 58.0 dB clean and 41.1 dB with the fault, against the sizer's target of 50 dB |
+| CMFB compensation removed | `tests/faults/cmfb_compensation_removed.patch` | `cmfb_phase_margin` (locked, 45°) | 60.6° worst; -35.1 to -29.7° over every sample with the fault |
+| PMOS cascode xm5 cut to 0.35 um | `tests/faults/cascode_short.patch` | `dc_gain_margin` (project, 46 dB) | 49.0 dB worst; 35.6 dB worst with the fault (ss sample 22), 80 of 210 samples under 46 dB |
+| input device xm1 at half W, every finger | `tests/faults/half_input_width.patch` | `psrr_margin` (project, 55 dB) | 64.6 dB worst; 52.5 dB worst with the fault (ff sample 2), 23 of 210 samples under 55 dB |
+| nfet and pfet tables swapped in the lookup | `tests/faults/tables_swapped.patch` | `keigm size ... --trials 0 --check dc_gain` prints `--check dc_gain: MISSED` | the seed's gain at tt is 58.08 dB clean and 41.32 dB with the fault, against the sizer's target of 50 dB |
 
-The first two faulty figures are from the faults check of the signoff run, on the extracted netlist, and the third from the check's own output (`doc/sizing.md`). The PMOS stack sets the output resistance, so cutting the PMOS cascode costs 14.7 dB at ss. The swapped tables still leave the seed over the locked 40 dB, so that fault points at the sizer's target, the locked limit plus its design margin.
+The first three faulty figures are from the faults check of the signoff run, on the extracted netlist, and the fourth from the check's own output (`doc/sizing.md`). The PMOS stack sets the output resistance, so cutting the PMOS cascode costs 13.4 dB at ss. The swapped tables still leave the seed over the locked 40 dB, so that fault points at the sizer's target, the locked limit plus its design margin.
+
+### The half-W fault and the PSRR margin
+
+Half W on xm1 alone makes the pair unequal: at the same gate-source voltage xm1 carries about a third of the tail current and xm2 about two thirds, so a supply ripple that moves the tail current or the folding nodes reaches the two outputs unequally. The worst sample falls from 64.6 to 52.5 dB. The hand estimate made before the run gave 38 dB at ss, from the output common-mode ripple times the gm imbalance of the pair. It did not hold: the tail source, not the supply, sets the pair's common-mode current, so the ripple that the pair converts is the small one at the tail node and not the output common mode. The estimate is wrong by some 15 dB, and it is kept here as it was made.
+
+The project row `psrr_margin` holds the worst VDDA-to-differential sample at 55 dB on 30 samples at every corner. The design's own margin is this: the clean cell holds 64.6 dB on the 30 gated samples and 58.6 dB on 300 extracted samples at ss_cold (`signoff sim signoff/gmc_cell.toml psrr --corner ss_cold --samples 300`, run on 2026-12-22 at 15:00 UTC on these sizes, sample 233; the two methods agree within 0.22 dB on those 300), so 55 dB lies 3.6 dB under the clean cell's tail on a tenfold draw, and 2.5 dB over the faulty worst sample. The margin to the fault is small on both sides; a redraw of the faulty cell could put its worst sample over 55 dB.
 
 ## Start-up
 
@@ -180,20 +189,23 @@ The first two faulty figures are from the faults check of the signoff run, on th
 - The two MiM capacitors hang from the top VDDA rail beside the PMOS cascodes. Tracks and neighbours keep 1.2 um from a capacitor's bottom plate (capm.2b, capm.11).
 - The input pair is two rows, D A B B A D over D B A A B D, with dummy fingers whose every terminal is on VSSA. The CMFB pairs alternate and the other matched pairs are interdigitated.
 - Every NMOS, the native devices included, and the resistors sit in one deep n-well. Its p-well taps go to VSSA and its n-well ring to VDDA. A p+ substrate ring tied to VSSA surrounds the cell.
+- The NMOS cascode bias diode xmnc (0.56 / 16 um) matches nothing, so the floorplan puts it at the end of whichever of its two candidate rows is narrower (`EITHER` in `keigm/layout/floorplan.py`); with trial 14's sizes it lands in the row of the NMOS cascodes.
 
-The cell is 109.6 x 132.6 um (14,537 um2), under the 15,000 um2 stretch row. `keigm size` estimated 14,861 um2 from the floorplan rows before the layout was drawn. DRC is clean on both decks and LVS matches in the signoff run (92 devices).
+The cell is 109.18 x 133.10 um (14,546 um2), under the 15,000 um2 stretch row. `keigm size` estimated 14,747 um2 from the floorplan rows before the layout was drawn. DRC is clean on both decks and LVS matches in the signoff run (91 devices and 9 ports).
 
 ## Hand figures
 
-Operating point from `studies/operating_point.py tt` and `ss_cold` (output in `studies/operating_point.txt`).
+Operating point from `studies/operating_point.py tt` and `ss_cold` on the schematic without mismatch (output in `studies/operating_point.txt`, run on 2026-12-22 on trial 14).
 
-- Each input device carries 8.6 uA in four fingers at gm/ID 22.0, so gm1 is 189 uS at tt.
-- The folding sources sit at Vsd 0.300 V against Vdsat 0.177 V at tt, and at 0.222 V against 0.121 V at ss_cold.
-- The sinks sit at Vds 0.256 V against Vdsat 0.139 V at tt, and at 0.192 V against 0.098 V at ss_cold.
-- The core carries 2.49 uA in each branch at tt and 1.87 uA at ss_cold.
-- The CMFB sink xsb keeps 0.107 V of Vds - Vdsat at ss_cold and the load xla 0.134 V, over the 0.1 V asked of every CMFB device.
+- Each input device carries 9.52 uA in four fingers at gm/ID 22.0, so gm1 is 209 uS at tt.
+- The folding sources sit at Vsd 0.314 V against Vdsat 0.213 V at tt, and at 0.234 V against 0.147 V at ss_cold.
+- The sinks sit at Vds 0.220 V against Vdsat 0.135 V at tt, and at 0.166 V against 0.095 V at ss_cold.
+- The core carries 2.28 uA in each branch at tt and 1.73 uA at ss_cold.
+- The CMFB sink xsb keeps 0.110 V of Vds - Vdsat at ss_cold and the load xla 0.121 V, over the 0.1 V asked of every CMFB device.
 
-The hand model (`keigm hand`, described in `doc/char.md`) reaches the same operating point from the device tables. It gives the nominal gain within 0.13 dB, the UGF within 3.1 % and the current within 0.8 % at tt, ss_cold and ff_hot (`studies/hand_vs_ngspice.txt`). It finds every CMFB device at 0.110 V or more of Vds - Vdsat at ss_cold. At ff_hot the CMFB cascode xna has 0.075 V. The review set the 0.1 V rule at ss_cold, but the hand model holds every corner to it, so the case stands in `signoff/pending`.
+The output stacks hold less than the CMFB devices: 0.087 V on the folding sources and 0.071 V on the sinks at ss_cold. No rule of the review holds them to 0.1 V; they set the swing, which issue 15 measures.
+
+The hand model (`keigm hand`, described in `doc/char.md`) reaches the same operating point from the device tables. It gives the nominal gain within 0.14 dB, the UGF within 2.0 % and the current within 0.3 % at tt, ss_cold and ff_hot (`studies/hand_vs_ngspice.txt`, run on 2026-12-22 on trial 14). It finds every CMFB device at 0.113 V or more of Vds - Vdsat at ss_cold. At ff_hot the CMFB cascode xna has 0.085 V. The review set the 0.1 V rule at ss_cold, but the hand model holds every corner to it, so the case stands in `signoff/pending`.
 
 ## Benches
 
@@ -203,5 +215,8 @@ The hand model (`keigm hand`, described in `doc/char.md`) reaches the same opera
 | `cmfb_loop` | `dc_gain_db`, `ugf_mhz`, `pm_deg` | common-mode Tian probe between the outputs and CMSENSEP, CMSENSEN, differential loop closed |
 | `op` | `total_ua`, `cm_error_mv` | operating point in unity feedback |
 | `startup` | `settled`, `settle_us`, `op_ua` | supply ramp from 0 V in `{ramp}`, read 20 us after it |
+| `psrr` | `diff_gain_db`, `vdd_diff_db`, `vdd_cm_db`, `vss_diff_db`, `vss_cm_db` by .ac; `vdd_diff_fft_db`, `method_delta_db` from the post script | .ac at 1 MHz in the `diff_loop` configuration, and a 10 mV, 1 MHz sine on VDDA read by a coherent DFT (`keigm/checks/psrr_fft.py`) |
 
-`tests/test_benches.py` runs the loop and op decks on a behavioural cell (`tests/cases/gmc_macro.sp`) whose loop gains, poles, current and common-mode offset are known, and holds the printed figures to the hand values (0.1 dB, 2 % and 1°).
+Every deck and the mismatch budget start the CMFB folding nodes `ca` and `cb` at 0.8 V with `.nodeset`. Under signoff's settings one extracted sample at ff_hot otherwise solved to a second DC point with `ca` near -1 V and a dead CMFB loop; the nodeset is a starting point for the solver and forces no node.
+
+`tests/test_benches.py` runs the loop and op decks on a behavioural cell (`tests/cases/gmc_macro.sp`) whose loop gains, poles, current and common-mode offset are known, and holds the printed figures to the hand values (0.1 dB, 2 % and 1°). `tests/test_psrr_fft.py` does the same for the psrr deck and its post script.

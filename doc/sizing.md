@@ -33,7 +33,7 @@ A design variable outside its range, a width under the kit's minimum or a lookup
 
 ## Seed and hand prechecks
 
-The seed sits at the middle of each role's gm/ID range, with the input pair at the top of its range for the offset and the CMFB cascodes and sinks higher for their headroom. Its CMFB currents and pairs are those of the hand design, with heavier degeneration for a CMFB loop of about 4 MHz at ff_hot. Its tail current is the one at which the hand model gives the UGF target at ss_cold times 1.2, the allowance for extraction and the worst of 30 samples.
+The seed sits at the middle of each role's gm/ID range, with the input pair at the top of its range for the offset and the CMFB cascodes and sinks higher for their headroom. Its CMFB pairs carry 1.3 uA at gm/ID 26 with 153 kohm of degeneration, its CMFB sinks are 6 um long and its compensation capacitors about 0.4 pF, chosen for a common-mode sigma under 4.5 mV (review finding N1) with the CMFB loop near 5 MHz at ff_hot. Its tail current is the one at which the hand model gives the UGF target at ss_cold times 1.2, the allowance for extraction and the worst of 30 samples.
 
 Every trial is rejected before simulation when the hand model finds one of these.
 
@@ -43,6 +43,9 @@ Every trial is rejected before simulation when the hand model finds one of these
 | supply-current sigma from threshold mismatch | at most 2.5 % (finding M1) |
 | input offset sigma, three terms | at most 2.5 mV |
 | cell area from the floorplan rows | at most 15,000 um2 (the lock's stretch row) |
+| output common-mode sigma from threshold mismatch at ss_cold | at most 4.5 mV (finding N1) |
+
+The common-mode sigma comes from the linear budget of `keigm.mismatch`: a 1 mV gate step on every device of the rendered netlist, one ngspice operating point each, weighted by the catalogue's Avt over the square root of the gate area. It runs only on trials that pass the other prechecks and is skipped in the hand-model search for the starts, because it needs ngspice. A gate step that moves the operating point off the base solution (the CMFB has a second, dead DC point) is tried with the opposite sign. 4.5 mV is about a third of the 15 mV stretch row, so a sample past 15 mV lies beyond three sigma.
 
 The current sigma is first order. The core's loop Vgs(mb1) = Vgs(mb2) + I rb turns a threshold step of the core devices into a core current step, every branch follows the core, and each mirror adds its own gm/ID times its threshold step. At tt on the hand design it reads 0.72 uA against 0.635 uA from `signoff sim ... op --samples 30` (`tests/test_sizing.py` holds the two within a factor of 1.5).
 
@@ -77,23 +80,36 @@ The plan expected a tenfold gain, because a batch run of the kit's `libs.tech/ng
 
 ## Candidates on mismatch
 
-The trials on target at every sizing corner form the Pareto set, ordered by their least margin relative to each limit. The first five are tried in turn. Each runs every sampled row of the lock that has a bench on its 30 samples at all seven locked corners, through `signoff sim CONFIG BENCH --schematic --samples 30` with a configuration that keigm writes beside the candidate. The values come from signoff's `values.csv` and keigm judges them with the same code as the trials. A sample that gives no value (a measure that finds nothing) counts as a miss of its row.
+The trials on target at every sizing corner form the Pareto set, ordered by their least margin relative to each limit. The first five are tried in turn. Each runs every sampled row of the lock that has a bench on its 30 samples at all seven locked corners, through `signoff sim CONFIG BENCH --schematic --samples 30` with a configuration that keigm writes beside the candidate from the bench entries of `signoff/gmc_cell.toml`, post scripts included. The values come from signoff's `values.csv` and keigm judges them with the same code as the trials. A sample that gives no value (a measure that finds nothing) counts as a miss of its row.
 
-The design in place runs the same way. A candidate is adopted when every binding row holds on its worst sample and its least relative margin on the binding rows beats that of the design in place. The PSRR rows and the offset row have no bench yet and are reported as not run.
+The design in place runs the same way. A candidate is adopted when every binding row holds on its worst sample and its least relative margin on the binding rows beats that of the design in place. A design in place that fails a precheck sets no bar, so a precheck added later can replace it with a candidate of less margin that holds it. The offset row has no bench yet and is reported as not run.
 
 ## Check and the table-swap fault
 
 `--check ROW` runs only the seed (`--trials 0`), simulates it at tt and exits 1 when the row misses its target, the locked limit plus the spec's design margin. It judges the target as signoff's project rows hold the design's own margin over the locked limits.
 
-`tests/faults/tables_swapped.patch` hands out the pfet tables for `nfet_01v8_lvt` and the nfet tables for `pfet_01v8_lvt`. The `[[fault]]` entry `tables_swapped` runs `make size-check`'s command on the patched copy. The clean seed gives 58.0 dB at tt against the 50 dB target. The swapped one gives 41.1 dB, which still passes the locked 40 dB and therefore points at the target.
+`tests/faults/tables_swapped.patch` hands out the pfet tables for `nfet_01v8_lvt` and the nfet tables for `pfet_01v8_lvt`. The `[[fault]]` entry `tables_swapped` runs `make size-check`'s command on the patched copy. The clean seed gives 58.08 dB at tt against the 50 dB target. The swapped one gives 41.32 dB (faults check of the signoff run named in `doc/gmc_cell.md`), which still passes the locked 40 dB and therefore points at the target.
 
 CI builds the full tables at tt, ss_cold and ff_hot (`make char-ci`), because the seed and the swapped seed look up lengths and finger widths that the adopted netlist does not hold. The nfet tables now run to L = 20 um, the catalogue's limit, so that the swapped lookup of the PMOS lengths stays on the table.
 
 ## Adopted run
 
-`make size` ran on 2026-12-22 from 02:54 UTC on this machine (8 cores of an AMD EPYC) and took 5 min 16 s of wall time, against the plan's budget of 20 minutes on 8 cores. Its report is `design/gmc_cell/report.md`, with `trials.csv` and `pareto.csv` beside it.
+`make size` ran on 2026-12-22 from 07:00 UTC on this machine (8 cores of an AMD EPYC), with the common-mode sigma precheck, and took 8 min 2 s of wall time (249 s of search and 233 s on mismatch), against the plan's budget of 20 minutes on 8 cores. Its report is `design/gmc_cell/report.md`, with `trials.csv`, `pareto.csv` and `pareto.png` beside it, all written by that run.
 
-The same command ran again at 03:40 UTC at commit 1a80e2f, with `--in-place tests/cases/sizes_hand.toml`, because after adoption the design in place is the seed itself. Every trial came out the same as in the first run, and it adopted trial 0 again in 6 min 4 s. `design/gmc_cell/pareto.png` is the plot of that second run, which marks the Pareto set and the adopted trial. The first run's plot drew the Pareto set as a line, which a set of one point does not show.
+| Item | Count |
+|---|---|
+| trials | 201, the seed and 200 from TPE |
+| rejected before simulation | 162 (headroom 58, area 44, current sigma 37, not sized 16, offset sigma 6, common-mode sigma 1) |
+| simulated at the four sizing corners | 39 |
+| on target at every sizing corner | 4 |
+
+The design in place was then trial 0 of the run of 02:54 UTC below. It failed the new precheck (6.87 mV at ss_cold) and set no bar. Trial 14, the first candidate, held every binding row on its worst schematic sample at the seven corners (least relative margin +0.140, the current at ff_hot) and was adopted. It reads 4.22 mV of common-mode sigma, 1.95 mV of offset sigma, 2.15 % of current sigma and 0.113 V of CMFB headroom at ss_cold by hand, and 14,747 um2 by the area estimate. The worst samples of trial 0 and trial 14 are tabled in `doc/gmc_cell.md` (Sizing run).
+
+The same command ran again after the adoption, with trial 14 in place. Every trial came out the same, and no candidate beat the design in place, so it adopted nothing. `design/gmc_cell/sizes.toml` of that adoption writes some lengths with float artifacts (8.040000000000001); the lengths are now rounded on their grid before they are written, and the rendered netlist reads 8.04.
+
+### Earlier run: trial 0
+
+`make size` ran first on 2026-12-22 from 02:54 UTC, without the common-mode sigma precheck, and took 5 min 16 s. The same command ran again at 03:40 UTC at commit 1a80e2f, with `--in-place tests/cases/sizes_hand.toml`, because after adoption the design in place is the seed itself. Every trial came out the same as in the first run, and it adopted trial 0 again in 6 min 4 s.
 
 | Item | Count |
 |---|---|
@@ -103,19 +119,19 @@ The same command ran again at 03:40 UTC at commit 1a80e2f, with `--in-place test
 | simulated at the four sizing corners | 61 |
 | on target at every sizing corner | 1, the seed |
 
-Only the seed reached every target at the sizing corners, so the Pareto set held the seed alone, and the 200 trials found nothing better. The seed then ran on 30 samples at the seven corners, and so did the hand design in place. The worst samples of both are tabled in `doc/gmc_cell.md` (Sizing run).
+Only the seed reached every target at the sizing corners, so the Pareto set held the seed alone, and the 200 trials found nothing better. The seed then ran on 30 samples at the seven corners, and so did the hand design in place.
 
-The other two samplers ran the same 200 trials with seed 7 and no mismatch step (`--candidates 0`, outputs under `build/`), on 2026-12-22 on this machine.
+The other two samplers ran the same 200 trials with seed 7 and no mismatch step on the sizer of that run (`--candidates 0`, outputs under `build/`), on 2026-12-22 on this machine.
 
 | Sampler | Rejected by hand | Simulated | On target | Search time |
 |---|---|---|---|---|
-| `tpe` (the adopted run) | 140 | 61 | 1 | 201 s |
+| `tpe` (the run of 02:54 UTC) | 140 | 61 | 1 | 201 s |
 | `nsga2` | 169 | 32 | 1 | 207 s |
 | `pymoo-nsga2` | 76 | 125 | 4 | 258 s |
 
 pymoo's NSGA-II breeds its offspring from the seed and the starts, so it stays in the narrow region that passes the prechecks and found three more trials on target. Each of them has a smaller least relative margin than the seed (+0.195, +0.200 and +0.181 against +0.204), so the seed would still be the first candidate.
 
-The seed beats the design in place on the least relative margin, which the current sets in both, and it keeps 0.110 V on every CMFB device at ss_cold where the hand design kept 0.063 V. Its sizes were copied to `design/gmc_cell/`, and the layout built from them is signed off as far as the open PSRR rows allow (figures in `doc/gmc_cell.md`).
+The seed beat the hand design on the least relative margin, which the current set in both, and it kept 0.110 V on every CMFB device at ss_cold where the hand design kept 0.063 V. It was adopted and signed off, until a 300-sample draw found its common-mode tail (finding N1) and the run of 07:00 UTC replaced it.
 
 Earlier runs of the same command, on earlier states of the sizer that this note does not describe, taught three things. Without the area precheck the adopted candidate drew 232.9 x 137.8 um (32,107 um2), because its core ratio and folding-source length widened the second band. Candidates judged at tt, ss_cold and ff_hot alone missed their gain at ss (85 °C), which is why ss is a sizing corner. And candidates on target at the sizing corners could still fail on mismatch: in three of them a few samples fell to a gain of 10 to 18 dB or gave no CMFB margin at all, and the mismatch step rejected them.
 
