@@ -220,3 +220,5 @@ The hand model (`keigm hand`, described in `doc/char.md`) reaches the same opera
 Every deck and the mismatch budget start the CMFB folding nodes `ca` and `cb` at 0.8 V with `.nodeset`. Under signoff's settings one extracted sample at ff_hot otherwise solved to a second DC point with `ca` near -1 V and a dead CMFB loop; the nodeset is a starting point for the solver and forces no node.
 
 `tests/test_benches.py` runs the loop and op decks on a behavioural cell (`tests/cases/gmc_macro.sp`) whose loop gains, poles, current and common-mode offset are known, and holds the printed figures to the hand values (0.1 dB, 2 % and 1°). `tests/test_psrr_fft.py` does the same for the psrr deck and its post script.
+
+`.ci/run` on a clean clone of the commit "Design note, review and sizing note give the figures of trial 14 with their runs", with an empty HOME, ran on this machine on 2026-12-22 from 15:13 UTC in 10 min 5 s: 397 tests passed, the reduced characterisation, the hand model and the sign-off, whose verdict was SIGNOFF PASS.
