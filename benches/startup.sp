@@ -27,6 +27,8 @@ set check_time = "$&check"
 * The run goes 5 us past the check, so a cell that settles late reads more than 20 us.
 let stop = ramp + 25u
 set stop_time = "$&stop"
+let last = stop - 20n
+set last_time = "$&last"
 
 * ramp, 20 us and a little more
 tran 10n $stop_time 0 20n
@@ -35,9 +37,11 @@ let cm_error_mv = abs((v(outp) + v(outn))/2 - v(vcm))*1e3
 * A cell that is dead at the operating point too would otherwise match its own zero current.
 let live = $op_current gt 1
 let violated = (live eq 0) or (abs(supply_ua - $op_current) gt 0.05*$op_current) or (cm_error_mv gt 15)
-meas tran supply_end find supply_ua at=$check_time
-meas tran cm_end find cm_error_mv at=$check_time
-let settled = live and (abs(supply_end - $op_current) le 0.05*$op_current) and (cm_end le 15)
+* settled: in band from the check to the end, so a cell that drifts out again fails. The
+* measure at the last step fails on a transient that stopped early, and then no verdict is printed.
+meas tran supply_last find supply_ua at=$last_time
+let after_check = time ge $check_time
+let settled = live and (vecmax(violated*after_check) eq 0) and (supply_last eq supply_last)
 let settle_us = (vecmax(time*violated) - ramp)*1e6
 if settle_us lt 0
   let settle_us = 0

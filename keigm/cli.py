@@ -5,7 +5,6 @@ from pathlib import Path
 from . import kit, netlist
 
 NOT_BUILT = {
-    "verify": "verify is not built yet (signoff/pending: keigm:verify)",
     "views": "the views are not built yet (signoff/pending: keigm:views)",
 }
 
@@ -92,6 +91,17 @@ def _size(arguments):
     return 1
 
 
+def _verify(arguments):
+    from . import verify
+    try:
+        commands = verify.commands(arguments.config, arguments.build_dir, arguments.corners, arguments.mc,
+                                   arguments.seed, arguments.schematic, arguments.out)
+    except verify.VerifyError as error:
+        print(f"keigm verify: {error}", file=sys.stderr)
+        return 2
+    return verify.run(commands)
+
+
 def _not_built(arguments):
     print(f"keigm {arguments.command}: {NOT_BUILT[arguments.command]}", file=sys.stderr)
     return 3
@@ -147,6 +157,25 @@ def main(argv=None):
     command.add_argument("--tables", default="build/char")
     command.add_argument("--out", default="build/gmc_cell")
     command.set_defaults(run=_size, argv=None)
+
+    command = commands.add_parser(
+        "verify", help="run every bench of the configuration through signoff sim, which judges the rows",
+        description="Runs signoff sim on every [[bench]] of the configuration, one bench after another, and shows "
+                    "signoff's output as it comes. Every bench runs even after one fails; the exit status is the "
+                    "first non-zero status of signoff sim, or 0. The extracted netlist is simulated, so the layout "
+                    "must exist unless --schematic is given. A corner outside the lock, a missing build folder, "
+                    "configuration or signoff, or a wrong --mc stops it with status 2 before any simulation.")
+    command.add_argument("build_dir", nargs="?", default="build/gmc_cell",
+                         help="the folder of the built cell, as the configuration's [[cell]] names it")
+    command.add_argument("--corners", help="comma-separated locked corners; default each row's own")
+    command.add_argument("--mc", type=int, help="mismatch samples for the rows that have any, 0 to leave those rows "
+                                                "out; default each row's own")
+    command.add_argument("--seed", type=int, help="draw of mismatch samples; default signoff's fixed draw")
+    command.add_argument("--schematic", action="store_true", help="simulate the schematic even where there is a layout")
+    command.add_argument("--config", default="signoff/gmc_cell.toml")
+    command.add_argument("--out", help="signoff's logs in one subfolder per bench; default signoff's own "
+                                       "build/signoff/NAME.sim.BENCH")
+    command.set_defaults(run=_verify)
 
     for name in NOT_BUILT:
         command = commands.add_parser(name, help=f"not built yet: {NOT_BUILT[name]}")

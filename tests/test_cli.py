@@ -21,9 +21,8 @@ def test_layout_command_refuses_a_folder_without_netlist(tmp_path, capsys):
 
 
 def test_commands_not_built_exit_non_zero(capsys):
-    for name in ("verify", "views"):
-        assert cli.main([name]) == 3
-        assert "signoff/pending" in capsys.readouterr().err
+    assert cli.main(["views"]) == 3
+    assert "signoff/pending" in capsys.readouterr().err
 
 
 def test_size_refuses_a_missing_spec(tmp_path, capsys):
