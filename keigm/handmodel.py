@@ -5,7 +5,9 @@ from dataclasses import dataclass, field
 from . import kit, lookup, netlist
 
 BOLTZMANN = 1.380649e-23
-GAMMA = 2 / 3  # long-channel thermal noise factor; the kit's BSIM4 gives more (doc/char.md)
+# Channel thermal noise over 4kT gm of each device model, read from the kit's BSIM4 at tt
+# (studies/noise_split.py); the long-channel 2/3 puts the native pair and the sinks at half.
+GAMMA = {"nfet_03v3_nvt": 1.3, "nfet_01v8_lvt": 1.65, "pfet_01v8_lvt": 0.8}
 CMFB_HEADROOM = 0.1  # V of Vds - Vdsat on every CMFB device at ss_cold
 ITERATIONS = 60
 STARTUP_NODE = 0.02  # V at su once the core runs
@@ -340,7 +342,9 @@ def folded_cascode(tables, netlist_text, vcm=0.5, c_load=1e-12, vdd=None):
     # the pair's and the folding sources' noise divides at the folding node as the signal
     # does, while the sinks' noise reaches the output whole
     division = transconductance / gm1
-    noise = math.sqrt(2 * 4 * BOLTZMANN * kelvin * GAMMA * (m1.gm + m3.gm + m9.gm / division ** 2)) / gm1
+    gamma = {name: GAMMA[fets[name].model] for name in ("m1", "m3", "m9")}
+    noise = math.sqrt(2 * 4 * BOLTZMANN * kelvin * (gamma["m1"] * m1.gm + gamma["m3"] * m3.gm
+                                                   + gamma["m9"] * m9.gm / division ** 2)) / gm1
     offset = offset_sigma(points, division)
     # the start-up source is always on; its sink holds su within a few tens of mV of ground
     if "ms2" in fets:

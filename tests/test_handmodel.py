@@ -5,6 +5,8 @@ import pytest
 
 from keigm import handmodel, kit, lookup, mismatch, netlist, spice
 
+ROOT = Path(__file__).parent.parent
+
 CASES = Path(__file__).parent / "cases"
 TWO_STAGE = CASES / "two_stage_ota.spice"
 
@@ -184,21 +186,17 @@ def test_adopted_sizes_render_for_the_hand_model():
 
 # NOISE AND OFFSET AGAINST A SECOND SIMULATION
 
-def test_gmc_cell_thermal_noise_against_ngspice(tt_tables, adopted_netlist, tmp_path):
-    # At 10 MHz the flicker noise is gone and the input-referred density is the thermal floor.
-    # The hand figure takes gamma = 2/3, while the kit's BSIM4 gives the native pair and the
-    # sinks more, so it reads about a quarter low; 0.6 to 1.4 still catches a factor of 2.
+def test_gmc_cell_thermal_noise_against_the_noise_bench(tt_tables, adopted_netlist, tmp_path):
+    # benches/noise.sp at 1 MHz, where flicker noise adds about 2 % to the thermal floor; the hand
+    # figure takes each model's gamma from the kit's BSIM4, so 0.85 to 1.15 catches a factor of
+    # the square root of 2
     corner = kit.corners()["tt"]
     text = Path(adopted_netlist).read_text()
-    deck = "\n".join([
-        "* input noise of gmc_cell", *corner.library_lines(), f".temp {corner.temp}", text,
-        f"vdd vdda 0 {corner.vdd}", "vcm vcm 0 0.5", "vip inp 0 dc 0.5 ac 1", "vin inn 0 dc 0.5",
-        "xdut inp inn outp outn outp outn vcm vdda 0 gmc_cell", "cl1 outp 0 1p", "cl2 outn 0 1p",
-        ".nodeset v(outp)=0.5 v(outn)=0.5", ".control", "noise v(outp,outn) vip dec 1 1e7 1e7",
-        "setplot noise1", "echo input_nv = $&inoise_spectrum", ".endc", ".end"]) + "\n"
-    simulated = spice.run(deck, tmp_path).figures(["input_nv"])["input_nv"] * 1e9
+    bench = (ROOT / "benches/noise.sp").read_text().splitlines()
+    deck = "\n".join([bench[0], *corner.library_lines(), f".temp {corner.temp}", text, *bench[1:]]) + "\n"
+    simulated = spice.run(deck, tmp_path).figures(["input_nv"])["input_nv"]
     hand = handmodel.folded_cascode(handmodel.Tables(corner, tt_tables), text).figures["noise_nv"]
-    assert 0.6 <= hand / simulated <= 1.4, (hand, simulated)
+    assert 0.85 <= hand / simulated <= 1.15, (hand, simulated)
 
 
 def test_gmc_cell_offset_against_the_linear_budget(tt_tables, adopted_netlist):

@@ -69,7 +69,7 @@ The small-signal figures follow from these points.
 | UGF | Gm / (2 pi Cout), Cout = load + MiM + input gates + CMSENSE gates + cascode overlap |
 | folding pole | (g5 + gds1 + gds3) / (2 pi Cfold), Cfold = Cgg5 + half the overlap of xm1 and xm3 |
 | phase margin | 90° less the phase of the folding pole at the UGF |
-| input noise | thermal only, the root of 2 · 4kT γ (gm1 + gm3 + gm9 / d²) / gm1², γ = 2/3, d = Gm / gm1 (the sinks' noise does not divide at the folding node) |
+| input noise | thermal only, the root of 2 · 4kT (γ1 gm1 + γ3 gm3 + γ9 gm9 / d²) / gm1², d = Gm / gm1 (the sinks' noise does not divide at the folding node), γ per device model from the kit's BSIM4: 1.3 native, 1.65 LVT NMOS, 0.8 LVT PMOS |
 | offset sigma | √2 times the root sum of the pair, the folding sources scaled by gm3/gm1 and the sinks by gm9/Gm (their error current does not divide at the folding node), each Avt / √(WL) |
 | headroom | Vds - Vdsat of every device, at least 0.1 V on every CMFB device at ss_cold |
 
@@ -83,7 +83,7 @@ Against one nominal schematic run of each sign-off bench (`studies/hand_vs_ngspi
 | ss_cold | 57.59 / 57.73 | 16.21 / 15.73 | 83.7 / 83.3 | 27.58 / 27.37 |
 | ff_hot | 57.58 / 57.58 | 20.56 / 20.13 | 82.6 / 81.2 | 47.58 / 47.77 |
 
-The same study on the hand sizes gave the UGF within 1.7 % and the phase margin 3.5 to 4 degrees high, because the model keeps only the folding pole. The adopted sizes put that pole further out, so the margin now reads 0.4 to 1.4 degrees high, and the UGF reads 2.1 to 3.1 % high. On the hand sizes, the offset sigma is 2.81 mV at tt, against 2.82 mV from the linear budget of `python -m keigm.mismatch`. The noise figure is 15.7 nV/rtHz at tt, against a thermal floor of 21.0 nV/rtHz that ngspice's `.noise` gives at 10 MHz (21.7 at 1 MHz, where flicker noise adds a little). The channel noise of each device in that run (`studies/noise_split.py`, output in `studies/noise_split.txt`) splits the floor 53 % to the pair, 24 % to the sinks and 22 % to the folding sources, and corresponds to γ of 1.31 for the native pair, 1.57 for the sinks and 0.79 for the folding sources, where the hand model takes 2/3. The hand figure therefore reads about a quarter low, and `tests/test_handmodel.py` holds it within 0.6 to 1.4 times the simulated floor. The noise bench will judge the row.
+The same study on the hand sizes gave the UGF within 1.7 % and the phase margin 3.5 to 4 degrees high, because the model keeps only the folding pole. The adopted sizes put that pole further out, so the margin now reads 0.4 to 1.4 degrees high, and the UGF reads 2.1 to 3.1 % high. On the hand sizes, the offset sigma is 2.81 mV at tt, against 2.82 mV from the linear budget of `python -m keigm.mismatch`. On the hand sizes, the hand noise figure with the long-channel γ of 2/3 was 15.7 nV/rtHz at tt, against a thermal floor of 21.0 nV/rtHz from ngspice's `.noise` at 10 MHz. The channel noise of each device (`studies/noise_split.py`) gave γ of 1.31 for the native pair, 1.57 for the sinks and 0.79 for the folding sources on those sizes, and 1.30, 1.72 and 0.83 on trial 14 (output in `studies/noise_split.txt`, run on 2026-12-22, floor 18.42 nV/rtHz at 10 MHz, 60 % from the pair). The hand model now takes 1.3, 1.65 and 0.8 per model. On trial 14 it gives 18.26 nV/rtHz at tt against 18.74 from `benches/noise.sp` at 1 MHz, where flicker noise adds about 2 %, and `tests/test_handmodel.py` holds the two within 0.85 to 1.15.
 
 ### Headroom at ss_cold
 
