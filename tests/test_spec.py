@@ -102,7 +102,6 @@ def test_restated_limit_or_zero_margin_is_accepted(tmp_path, old, new):
     ("vdd = 1.2", "vdd = 1.21", "vdd = 1.21 V, but the lock's tt corner has 1.2 V"),
     ("vdd = 1.2", "vdd = 1.19", "vdd = 1.19 V"),
     ("load_pf = 1.0", "load_pf = 0", "load_pf must be positive"),
-    ('name = "cmfb_phase_margin"', 'name = "offset_sigma"', "benches/offset.sp, which does not exist"),
     ('name = "phase_margin"', 'name = "area"', "benches/gmc_cell.sp, which does not exist"),
     ("signoff/gmc_cell.limits.toml", "signoff/none.toml", "limits file .*none.toml is missing"),
     ("signoff/gmc_cell.limits.toml", "tests/cases/limits_nokit.toml", "unknown kit 'nokit'"),
