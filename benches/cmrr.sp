@@ -12,8 +12,8 @@ cl2 outn 0 {cload}
 * bench shows that power-up reaches it.
 .nodeset v(outp)=0.5 v(outn)=0.5 v(xdut.ca)=0.8 v(xdut.cb)=0.8
 
-* feedback wires outp to inn and outn to inp, with the input source in series: differential first,
-* then common mode. Both pass the same closed loop, so their ratio is the cell's rejection.
+* feedback wires outp to inn and outn to inp, with the input source in series: 1 V differential
+* first, then 1 V common mode. Both pass the same closed loop, so their ratio is the cell's rejection.
 vfp outp inn dc 0 ac 0.5
 vfn outn inp dc 0 ac -0.5
 
@@ -23,7 +23,8 @@ vfn outn inp dc 0 ac -0.5
 
 .control
 ac dec 10 100 10meg
-alter @vfn[acmag]=0.5
+alter @vfp[acmag]=1
+alter @vfn[acmag]=1
 ac dec 10 100 10meg
 let diff_db = db(ac1.v(outp) - ac1.v(outn))
 let cm_db = db(ac2.v(outp) - ac2.v(outn))
