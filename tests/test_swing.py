@@ -215,3 +215,16 @@ def test_no_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert swing.main([]) == 2
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+# Past the knees the input of a saturated cell can stall, so that one step of it is tiny and the
+# ratio reads a gain far over the true peak (ss sample 101 of a 300-sample run read 64.9 dB there
+# against a 56.5 dB peak). The knee curve with one such step in its lower tail must still read the
+# lobe of the operating point: 60 dB and the knee curve's swing.
+def test_spike_in_the_saturated_tail_is_not_the_peak(tmp_path):
+    def spiky(k):
+        return 1e5 if k == -330 else knee(k)
+
+    result = swing.measure(folder_with(tmp_path, ramp_text(ramp_points(spiky))))
+    assert result["peak_gain_db"] == pytest.approx(60.0, abs=1e-9)
+    assert result["swing_vppd"] == pytest.approx(2 * crossing(0.3, db(505), 0.30001, 20.0, 40.0), rel=1e-9)

@@ -74,13 +74,37 @@ def edge(curve, peak, threshold, step):
                      f"(vod {curve[k][0]:.3f} V); the sweep is too short to find the swing")
 
 
+def lobe_peak(curve, gain_db):
+    """Index of the peak gain of the lobe that holds the operating point (vod nearest 0).
+
+    Past the edges of the swing the cell saturates, and there the input can stall or turn back, so
+    a ratio of two tiny steps can read any gain. The peak is therefore sought only where the gain
+    holds gain_db without a break from the operating point, or, when the operating point itself
+    lies under gain_db, by climbing from it to the nearest maximum.
+    """
+    start = min(range(len(curve)), key=lambda k: abs(curve[k][0]))
+    if curve[start][1] >= gain_db:
+        low = high = start
+        while low > 0 and curve[low - 1][1] >= gain_db:
+            low -= 1
+        while high < len(curve) - 1 and curve[high + 1][1] >= gain_db:
+            high += 1
+        return max(range(low, high + 1), key=lambda k: curve[k][1])
+    peak = start
+    while True:
+        better = [k for k in (peak - 1, peak + 1) if 0 <= k < len(curve) and curve[k][1] > curve[peak][1]]
+        if not better:
+            return peak
+        peak = max(better, key=lambda k: curve[k][1])
+
+
 def measure(folder, gain_db=GAIN_DB, window_db=PEAK_WINDOW_DB):
     folder = Path(folder)
     curve = gains_db(read_ramp(folder / RAMP))
-    peak = max(range(len(curve)), key=lambda k: curve[k][1])
+    peak = lobe_peak(curve, gain_db)
     peak_db = curve[peak][1]
     if math.isinf(peak_db):
-        raise SwingError("no point of the sweep gives a gain: the input never follows the output")
+        raise SwingError("the input never follows the output at the operating point: the gain there is not finite")
     result = {"peak_gain_db": peak_db}
     for name, threshold in (("swing_vppd", gain_db), ("swing_1db_vppd", peak_db - window_db)):
         if peak_db < threshold:
