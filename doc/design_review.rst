@@ -35,7 +35,7 @@ Findings on the plan
      - The native CMFB pairs had no Vds at ss_cold, and undegenerated pairs saturated at 0.07 V.
      - high
      - Folded CMFB amplifier with PMOS loads near VDDA, split tails joined by ``res_xhigh_po`` and the output X on an NMOS cascode branch. The hand model checks 0.1 V of Vds - Vdsat on every CMFB device at ss_cold, and ``keigm size`` rejects every trial that misses it. The hand sizes missed it on the sinks xsa and xsb (0.063 V) and the loads xla and xlb (0.097 V). The adopted sizes (trial 14) keep 0.113 V or more by hand at ss_cold, and ngspice gives xsb 0.110 V and xla 0.121 V there. At ff_hot the hand model gives the CMFB cascode xna 0.085 V, which stands in ``signoff/pending``.
-     - the headroom precheck of ``keigm size``; ``keigm hand`` in CI, ``studies/hand_vs_ngspice.txt`` and ``studies/operating_point.txt``; ``op`` and ``cmfb_loop`` at ss_cold; ``swing`` not yet run
+     - the headroom precheck of ``keigm size``; ``keigm hand`` in CI, ``studies/hand_vs_ngspice.txt`` and ``studies/operating_point.txt``; ``op`` and ``cmfb_loop`` at ss_cold; ``swing`` in the signoff run
    * - R5
      - The kit's library sections pair ss and ff transistors with nominal passives, and without mismatch the sizer's PSRR is infinite.
      - medium
@@ -49,8 +49,8 @@ Findings on the plan
    * - R7
      - The offset budget left out the NMOS sinks and took the native mismatch as 6.0 mV um.
      - medium
-     - ``keigm/kit.py`` carries 8.05 mV um for the native device, and ``keigm.mismatch`` sums every device. On the hand sizes it gave 2.82 mV of offset sigma at tt, mostly from the input pair, and the hand model's three terms 2.81 mV. ``keigm size`` rejects every trial over 2.5 mV by hand, and the adopted sizes give 1.97 mV at tt by the linear budget. The offset bench is not written yet.
-     - ``offset_sigma`` not yet run
+     - ``keigm/kit.py`` carries 8.05 mV um for the native device, and ``keigm.mismatch`` sums every device. On the hand sizes it gave 2.82 mV of offset sigma at tt, mostly from the input pair, and the hand model's three terms 2.81 mV. ``keigm size`` rejects every trial over 2.5 mV by hand, and the adopted sizes give 1.97 mV at tt by the linear budget. The offset bench reads 1.80 to 1.83 mV on 30 extracted samples per corner.
+     - ``offset_sigma`` in the signoff run
    * - R8
      - The table-swap fault read tables that CI never built, and a seed that misses UGF would catch nothing.
      - medium
@@ -59,7 +59,7 @@ Findings on the plan
    * - R9
      - sf and fs at -40 degC and 85 degC at 1.08 V were missing from the crossings.
      - medium
-     - Run outside CI with every built bench on 30 samples, on the extracted netlist of the adopted sizes. On trial 14 the gain misses the design's 46 dB at ff and fs, 1.08 V, 85 degC (43.1 and 44.1 dB) and at ss, 85 degC with low R and C (45.1 dB), and the current misses the design's 54 uA there (56.1 uA); each holds the locked limit and stands in ``signoff/pending``.
+     - Run outside CI with every built bench on 30 samples, on the extracted netlist of the adopted sizes. On trial 14 the gain missed the design's 46 dB at ff and fs, 1.08 V, 85 degC (43.1 and 44.1 dB) and at ss, 85 degC with low R and C (45.1 dB); the longer PMOS cascodes of N3 mend all three. The current misses the design's 54 uA at ss, 85 degC with low R and C; it holds the locked 60 uA and stands in ``signoff/pending``.
      - ``studies/crossings_extracted.txt``
 
 Findings on the landed first pass
@@ -102,8 +102,8 @@ Findings on the landed first pass
    * - M6
      - Offset sigma was 3.6 mV against the 2 mV stretch row; noise at ss was 29.1 nV/rtHz against 30.
      - low
-     - The linear budget gave 2.82 mV at tt on the hand sizes, mostly the input pair of 20 / 0.9. The adopted pair of 41.12 / 0.89 gives 1.97 mV at tt. In an earlier run of ``keigm size`` with a 2 mV precheck and the area precheck, the two candidates that held every binding row drew 52.4 and 53.4 uA on their worst samples against 50.1 uA of the hand sizes and did not beat them, so the sizer's precheck stands at 2.5 mV. The offset and noise benches are not written yet.
-     - ``offset_sigma`` and ``input_noise`` not yet run
+     - The linear budget gave 2.82 mV at tt on the hand sizes, mostly the input pair of 20 / 0.9. The adopted pair of 41.12 / 0.89 gives 1.97 mV at tt, and the offset bench 1.80 to 1.83 mV on 30 extracted samples at each corner and 1.98 mV on 300 schematic samples at tt. The noise bench reads 22.9 nV/rtHz at ss, the worst corner. In an earlier run of ``keigm size`` with a 2 mV precheck and the area precheck, the two candidates that held every binding row drew 52.4 and 53.4 uA on their worst samples against 50.1 uA of the hand sizes and did not beat them, so the sizer's precheck stands at 2.5 mV.
+     - ``offset_sigma`` and ``input_noise`` in the signoff run
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -150,3 +150,18 @@ Findings on the sized design
      - high
      - CMFB pairs at 1.3 uA and gm/ID 26 with 153 kohm of degeneration, which keeps their 0.2 V of linear range at 1.4 times the transconductance, CMFB sinks at 6 um, and 0.4 pF of compensation for the faster loop. ``keigm size`` rejects every trial whose hand CM sigma by the linear budget exceeds 4.5 mV at ss_cold. The adopted sizes give 3.5 to 4.2 mV by hand over the seven corners (6.2 mV at tt and 6.87 mV at ss_cold before). On 300 extracted samples one of 900 lies past 15 mV (15.5 mV at ss_cold, sample 59), with an RMS of 3.5 to 4.1 mV.
      - the CM-sigma precheck of ``keigm size``; ``studies/cm_tail_extracted.txt``; ``cm_error``, ``startup_settled`` on 30 samples in the signoff run
+   * - N2
+     - Systematic offset unseen. One input device at half W gives some 30 to 40 mV of input offset, and no bench printed it; a sigma statistic over samples would not see it either.
+     - high
+     - ``benches/offset.sp`` prints each sample's input offset. The project row ``offset_worst`` holds the worst absolute sample at 8 mV, about four hand sigmas (1.97 mV at tt by ``python -m keigm.mismatch``). The half-W patch has a second ``[[fault]]`` entry on it, and the faulty cell reads 21.6 to 43.1 mV on every extracted sample against 4.20 mV clean.
+     - ``offset_worst`` and ``offset_sigma`` in the signoff run; the fault ``half_input_width_offset``
+   * - N3
+     - Output-stack headroom unseen. Half W on the NMOS output cascode xm7 moved no row, and at ff, 1.08 V, 85 degC the gain fell under the design's 46 dB (43.0 dB worst of 300 samples on trial 14).
+     - high
+     - ``benches/swing.sp`` measures the output range where the DC gain holds 40 dB. Project rows hold 0.92 Vppd at the corners of 1.2 V and over (``swing_margin``) and 0.55 Vppd at 1.08 V (``swing_low_supply``), and the xm7 fault fails the first (0.877 against 1.007 V worst extracted, on 4 of 150 samples). At the crossing the PMOS stack, not the NMOS one, set the gain: the native input devices' gds is fixed by DIBL at their longest length, so the PMOS cascodes went from L 0.89 to 1.5 um at the same gm/ID. The gain there is 49.5 dB worst of 300 extracted samples, at 76 um2 and 4 to 5 degrees of phase margin. Raising the PMOS cascode bias instead topped out near 49 dB nominal and squeezed the folding sources at every corner. The 0.8 Vppd stretch row is still not met at ss (0.69 Vppd).
+     - ``swing_margin``, ``swing_low_supply`` and the fault ``nmos_cascode_half_width`` in the signoff run; the crossing in ``doc/gmc_cell.md`` (Crossings)
+   * - N4
+     - Bench tests that cannot fail: the probe's current injected in common mode, ``abs()`` dropped from the CM error and the dead-cell threshold at 25 uA passed the tests, and a loop with no unity crossing printed a number.
+     - medium
+     - A behavioural cell with input current and a negative CM offset, and each one-line error applied by a patch to a copy of the deck, which the hand-figure tests then fail. A loop without a crossing gives no UGF and ngspice's error voids the run. The start-up deck now judges ``settled`` over the last 5 us as well as at the check.
+     - ``tests/test_benches.py``, ``tests/test_startup_bench.py``, ``tests/cases/bench_errors/``

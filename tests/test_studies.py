@@ -35,7 +35,9 @@ def values(gain, current):
     result = {}
     for corner in worst_by_corner.CORNERS:
         for row, _, _ in worst_by_corner.ROWS:
-            result[row, corner] = [50.0] * 30
+            result[row[0] if isinstance(row, tuple) else row, corner] = [50.0] * 30
+        for row, _ in worst_by_corner.NOMINAL:
+            result[row, corner] = [1.5]
         result["dc_gain", corner] = list(gain)
         result["total_current", corner] = list(current)
     return result
@@ -48,6 +50,22 @@ def test_worst_is_least_gain_and_greatest_current(order):
     text = worst_by_corner.table(values(gain, current))
     assert "| dc_gain (dB) | 45 |" in text
     assert "| total_current (uA) | 59 |" in text
+
+
+# The swing has its own row at the 1.08 V corners; a corner takes the first row that it has.
+def test_swing_row_by_corner():
+    table = values([50.0] * 30, [30.0] * 30)
+    for corner in ("ss", "ss_cold"):
+        del table["swing_margin", corner]
+        table["swing_low_supply", corner] = [0.6] * 29 + [0.55]
+    assert "| swing (Vppd, 40 dB) | 50 | 0.55 | 0.55 | 50 |" in worst_by_corner.table(table)
+
+
+def test_nominal_row_with_two_values_fails():
+    broken = values([50.0] * 30, [30.0] * 30)
+    broken["input_noise", "tt"] = [1.0, 2.0]
+    with pytest.raises(SystemExit, match="input_noise at tt has no single value"):
+        worst_by_corner.table(broken)
 
 
 def test_corner_short_of_samples_fails():

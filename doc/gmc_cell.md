@@ -1,8 +1,8 @@
 # gmc_cell
 
-`gmc_cell` is the transconductor of the Gm-C differential integrator of chapter 4 of the thesis "The floating-gate MOS transistor as non-volatile memory in analog circuits" (sections 4.2 to 4.6), rebuilt in SKY130 with ordinary gates. It is a folded cascode with a native NMOS input pair, a folded differential-difference CMFB amplifier and its own constant-gm bias. This note covers the sizes of trial 14 of `keigm size` (`doc/sizing.md`), adopted for a hand common-mode sigma under 4.5 mV (review finding N1). They hold every locked row and every project row on the worst of 30 mismatch samples at each of the seven locked corners after extraction. The hand sizes of the second pass are kept in `tests/cases/sizes_hand.toml`, and trial 0 of the first adopted run, which these sizes replace, in the history of `design/gmc_cell/sizes.toml`.
+`gmc_cell` is the transconductor of the Gm-C differential integrator of chapter 4 of the thesis "The floating-gate MOS transistor as non-volatile memory in analog circuits" (sections 4.2 to 4.6), rebuilt in SKY130 with ordinary gates. It is a folded cascode with a native NMOS input pair, a folded differential-difference CMFB amplifier and its own constant-gm bias. This note covers the sizes of trial 14 of `keigm size` (`doc/sizing.md`), adopted for a hand common-mode sigma under 4.5 mV (review finding N1), with the PMOS cascodes xm5 and xm6 lengthened by hand afterwards for the gain at low supply (under Crossings). They hold every locked row and every project row on the worst of 30 mismatch samples at each of the seven locked corners after extraction. The hand sizes of the second pass are kept in `tests/cases/sizes_hand.toml`, and trial 0 of the first adopted run, which these sizes replace, in the history of `design/gmc_cell/sizes.toml`.
 
-Unless a figure names another run, the figures of this note come from the signoff run of 2026-12-22, 14:34 to 14:41 UTC, on this machine (`make signoff` on the sources of the commit "make signoff makes the reduced device tables once on a fresh machine"), verdict SIGNOFF PASS, 16 of 16 rows and 4 of 4 faults. CI (`.ci/run` on a clean clone with an empty HOME) is timed under Benches.
+Unless a figure names another run, the figures of this note come from the signoff run of 2026-12-22, 16:28 to 16:41 UTC, on this machine (`make signoff` on the sources of the commit "PMOS cascodes m5, m6 at L 1.5 um and W 41.95 um"), verdict SIGNOFF PASS, 21 of 21 rows and 6 of 6 faults. CI (`.ci/run` on a clean clone with an empty HOME) is timed under Benches.
 
 ## Ports
 
@@ -26,7 +26,7 @@ The netlist is rendered by `keigm netlist` from `keigm/topology/folded_cascode.s
 | xm1, xm2 | native input pair (`nfet_03v3_nvt`) | 41.12 / 0.89 in 4 fingers |
 | xmt | tail sink, on the core gate `nbt` | 60.36 / 5.25 in 4 fingers |
 | xm3, xm4 | PMOS folding sources, on the core gate `bp` | 72.63 / 8.04 in 3 fingers |
-| xm5, xm6 | PMOS cascodes | 24.9 / 0.89 in 5 fingers |
+| xm5, xm6 | PMOS cascodes, lengthened by hand after the sizing run (under Crossings) | 41.95 / 1.5 in 5 fingers |
 | xm7, xm8 | NMOS cascodes | 1.71 / 1.13 |
 | xm9, xm10 | NMOS sinks, driven by X | 4.74 / 3.66 in 3 fingers |
 | xmb1, xmb2, xrb | constant-gm core, LVT NMOS 1 : 8 with `res_high_po` of 41.51 um | 8.16 / 5.25 in 2 fingers and 65.3 / 5.25 in 5 fingers |
@@ -77,7 +77,7 @@ In the chosen arrangement the capacitor senses the output and returns its curren
 
 The output common-mode error under mismatch is the current mismatch of the CMFB loads, tails and sinks divided by the pairs' transconductance. Trial 0 of the first adopted run held `cm_error` at 14.0 mV on the worst of 30 samples, but a 300-sample draw put 14 of 900 samples at ss, ss_cold and ff_hot past the 15 mV stretch row, up to 22.3 mV (review finding N1). `keigm size` now rejects every trial whose hand sigma of the common-mode output exceeds 4.5 mV at ss_cold, about a third of 15 mV, by the same linear budget (`doc/sizing.md`). Trial 14 reads 4.22 mV there and 3.82 mV at tt, against 6.87 mV at ss_cold for trial 0. At tt the budget is 28 % from the loads xla and xlb, 28 % from the four tail halves xta1 to xtb2 and 19 % from the sinks xsa and xsb. The CMFB pairs are 20.25 / 0.9 in 3 fingers at gm/ID 25.9, against 7.38 / 0.9 in 2 fingers, and carry 1.3 uA each; the sinks are 3.24 / 6 against 2.34 / 4.
 
-The worst extracted `cm_error` is now 9.55 mV (ss_cold sample 30). On 300 extracted samples per corner (`studies/cm_tail.py`, output `studies/cm_tail_extracted.txt`, run on 2026-12-22 on these sizes), 1 of 900 samples at ss, ss_cold and ff_hot lies past 15 mV (15.54 mV, ss_cold sample 59), and the RMS is 3.5 to 4.1 mV, in line with the hand sigma. The tail is shorter but not gone. A Gaussian of the measured RMS expects about 0.2 samples of 900 past 15 mV, so one such sample is not out of line with it, and the 15 mV stretch row holds no margin at four sigma. The change cost 2.2 uA at tt (38.8 against 36.6 uA by the budget's operating point) and 9 um2 of area (14,546 against 14,537 um2).
+The worst extracted `cm_error` is now 9.95 mV (ss_cold sample 12). On 300 extracted samples per corner (`studies/cm_tail.py`, output `studies/cm_tail_extracted.txt`, run on 2026-12-22 on trial 14 before the cascode change, which leaves the schematic's cm_error within 0.01 mV), 1 of 900 samples at ss, ss_cold and ff_hot lies past 15 mV (15.54 mV, ss_cold sample 59), and the RMS is 3.5 to 4.1 mV, in line with the hand sigma. The tail is shorter but not gone. A Gaussian of the measured RMS expects about 0.2 samples of 900 past 15 mV, so one such sample is not out of line with it, and the 15 mV stretch row holds no margin at four sigma. The change cost 2.2 uA at tt (38.8 against 36.6 uA by the budget's operating point) and 9 um2 of area (14,546 against 14,537 um2).
 
 The degeneration is 20.77 um of `res_xhigh_po`, and the compensation capacitors are 13.99 x 13.99 um (about 0.4 pF). The CMFB loop crosses unity between 4.6 and 5.2 MHz at ff_hot and between 3.3 and 3.6 MHz at tt on the extracted samples.
 
@@ -110,16 +110,16 @@ Extracted netlist, worst of 30 mismatch samples at each corner, from the signoff
 
 | Row | tt | ss | ss_cold | ff | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
-| dc_gain (dB) | 55.6 | 49 | 55.4 | 58.1 | 55.4 | 55.4 | 55.6 |
-| unity_gain_frequency (MHz) | 15.8 | 13.1 | 14 | 19.3 | 17.9 | 15.6 | 15.9 |
-| phase_margin (deg) | 74.4 | 75.5 | 74.4 | 73.5 | 74.2 | 75.2 | 73.7 |
-| cmfb_phase_margin (deg) | 75.9 | 81.4 | 80.2 | 60.6 | 64.3 | 76.1 | 75.4 |
-| CMFB loop gain at DC (dB) | 87.7 | 73.8 | 84.7 | 90.9 | 88.9 | 88.6 | 85.4 |
-| total_current (uA) | 40.3 | 39.1 | 30.8 | 40.7 | 51.8 | 39.9 | 40.9 |
-| cm_error (mV, stretch) | 8.76 | 9.08 | 9.55 | 8.73 | 8.17 | 8.77 | 8.77 |
-| total_current sigma (% of mean) | 1.92 | 1.80 | 2.40 | 2.08 | 1.63 | 2.05 | 1.80 |
+| dc_gain (dB) | 61.4 | 56.3 | 60.8 | 63.1 | 60.8 | 61 | 61.7 |
+| unity_gain_frequency (MHz) | 15.3 | 12.8 | 13.5 | 18.7 | 17.5 | 15.2 | 15.5 |
+| phase_margin (deg) | 70.5 | 71.4 | 72.2 | 70.1 | 68.8 | 71.7 | 69.2 |
+| cmfb_phase_margin (deg) | 74.7 | 80.5 | 79.2 | 60.2 | 63.3 | 74.9 | 74.4 |
+| CMFB loop gain at DC (dB) | 88.5 | 74.6 | 85.5 | 91.1 | 89.6 | 89.4 | 86.2 |
+| total_current (uA) | 39.9 | 38.8 | 30.5 | 40.3 | 51.2 | 39.5 | 40.4 |
+| cm_error (mV, stretch) | 9.36 | 9.68 | 9.95 | 9.26 | 8.91 | 9.32 | 9.42 |
+| total_current sigma (% of mean) | 1.65 | 1.58 | 2.09 | 1.74 | 1.40 | 1.80 | 1.52 |
 
-Every locked row and every project row holds on its worst sample. The tightest are the current at ff_hot (51.8 uA against the design's 54), the CMFB margin at ff (60.6° against the design's 55) and the gain at ss (49.0 dB against the design's 46). The start-up row settles in every sample, within 3.8 us at worst (fs, 100 ns ramp).
+Every locked row and every project row holds on its worst sample. The tightest are the current at ff_hot (51.2 uA against the design's 54), the CMFB margin at ff (60.2° against the design's 55) and the UGF at ss (12.8 MHz against the design's 11). The start-up row settles in every sample. Of the stretch rows, noise, offset sigma, CM error and area are met, and the swing is not met at ss (under Offset, CMRR, noise and swing).
 
 ### PSRR
 
@@ -127,58 +127,106 @@ Every locked row and every project row holds on its worst sample. The tightest a
 
 | Figure | tt | ss | ss_cold | ff | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
-| VDDA to differential, .ac (dB) | 67.1 (#25) | 68.7 (#25) | 64.6 (#4) | 68.2 (#25) | 67.6 (#25) | 66.3 (#25) | 68.0 (#25) |
-| VDDA to differential, transient FFT (dB) | 67.1 (#25) | 68.7 (#25) | 64.6 (#4) | 68.2 (#25) | 67.6 (#25) | 66.3 (#25) | 68.0 (#25) |
-| difference of the two methods (dB) | 0.0021 (#24) | 0.0167 (#15) | 0.0738 (#15) | 0.000933 (#15) | 0.00105 (#24) | 0.00581 (#15) | 0.00506 (#24) |
-| VDDA to common mode (dB) | 37.9 (#22) | 19.0 (#3) | 30.0 (#9) | 43.4 (#22) | 41.2 (#22) | 39.1 (#22) | 32.9 (#3) |
-| VSSA to differential (dB) | 59.8 (#24) | 59.9 (#10) | 54.6 (#24) | 60.4 (#10) | 63.2 (#24) | 59.8 (#10) | 59.8 (#24) |
-| VSSA to common mode (dB) | 10.0 (#20) | 10.0 (#29) | 8.5 (#29) | 12.3 (#20) | 12.1 (#20) | 9.9 (#20) | 10.3 (#29) |
+| VDDA to differential, .ac (dB) | 70.1 (#30) | 72.7 (#28) | 63.1 (#18) | 69.2 (#30) | 71.9 (#30) | 68.9 (#30) | 71.3 (#30) |
+| VDDA to differential, transient FFT (dB) | 70.1 (#30) | 72.7 (#28) | 63.0 (#18) | 69.2 (#30) | 71.9 (#30) | 68.9 (#30) | 71.3 (#30) |
+| difference of the two methods (dB) | 0.124 (#25) | 0.125 (#27) | 0.151 (#25) | 0.00402 (#14) | 0.0231 (#13) | 0.0387 (#25) | 0.0625 (#25) |
+| VDDA to common mode (dB) | 37.0 (#6) | 19.2 (#22) | 30.0 (#17) | 41.4 (#3) | 40.0 (#4) | 37.5 (#4) | 33.0 (#18) |
+| VSSA to differential (dB) | 59.2 (#18) | 59.1 (#18) | 53.5 (#18) | 59.4 (#18) | 62.7 (#18) | 58.8 (#18) | 59.3 (#18) |
+| VSSA to common mode (dB) | 10.0 (#4) | 10.0 (#29) | 8.5 (#4) | 12.2 (#4) | 12.0 (#4) | 9.9 (#4) | 10.3 (#4) |
 
-Both locked PSRR rows hold on all 210 samples: 64.6 dB against 40 dB, and the two methods within 0.074 dB against 3 dB. The differential figures exist only through mismatch. The common-mode rejection is poor, because the CMFB loop has little gain left at 1 MHz (it crosses unity near 3 to 5 MHz): a supply step reaches the output common mode nearly whole from VSSA and 19 dB down from VDDA at ss. No locked row holds the common-mode figures; the integrator sees them only through its own common-mode rejection.
+Both locked PSRR rows hold on all 210 samples: 63.1 dB against 40 dB, and the two methods within 0.151 dB against 3 dB. On 300 extracted samples at ss_cold the worst reads 60.5 dB (`signoff sim signoff/gmc_cell.toml psrr --corner ss_cold --samples 300`, run on 2026-12-22 at 16:50 UTC). The differential figures exist only through mismatch. The common-mode rejection is poor, because the CMFB loop has little gain left at 1 MHz (it crosses unity near 3 to 5 MHz): a supply step reaches the output common mode nearly whole from VSSA and 19 dB down from VDDA at ss. No locked row holds the common-mode figures; the integrator sees them only through its own common-mode rejection.
 
-The numerical floor of the transient method (`studies/psrr_floor.py`, output `studies/psrr_floor.txt`, run on 2026-12-22) was found first, on the schematic without mismatch, whose true differential supply response is zero by symmetry. The transient reads 211 to 219 dB and .ac 228 to 249 dB over the seven corners, so the floor lies more than 140 dB under the worst sample, far past the 20 dB asked. The bench's step (5 ns) and ngspice's default tolerances were kept.
+The numerical floor of the transient method (`studies/psrr_floor.py`, output `studies/psrr_floor.txt`) was found first, on the schematic without mismatch, whose true differential supply response is zero by symmetry. On the present sizes (run on 2026-12-22 at 16:48 UTC) the transient reads 209 to 225 dB and .ac 229 to 258 dB over the seven corners, so the floor lies more than 140 dB under the worst sample, far past the 20 dB asked. Trial 14 before the cascode change read 211 to 219 dB. The bench's step (5 ns) and ngspice's default tolerances were kept.
 
 The tests of the FFT script (`tests/test_psrr_fft.py`) hold a pure sine on a whole number of periods within 0.1 dB, refuse a record that is not a whole number of periods, keep a 2 MHz tone out of the 1 MHz bin, fail on a missing or garbled waveform file, and run the bench on a behavioural cell (`tests/cases/gmc_supply_macro.sp`) whose supply gain is known, holding both methods to the hand value.
 
+### Offset, CMRR, noise and swing
+
+Extracted netlist, from the signoff run named at the top (`studies/worst_by_corner.py`). Worst of 30 samples per corner, except the stretch rows of one nominal value per corner and the offset sigma.
+
+| Figure | tt | ss | ss_cold | ff | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|
+| offset, worst absolute (mV) | 4.16 | 4.2 | 4.18 | 4.12 | 4.17 | 4.19 | 4.13 |
+| offset sigma of 30 samples (mV, stretch) | 1.82 | 1.83 | 1.81 | 1.8 | 1.82 | 1.82 | 1.81 |
+| CMRR at 1 kHz (dB) | 77.8 | 75.7 | 77.6 | 79.6 | 78.2 | 76.8 | 78.6 |
+| CMRR at 1 MHz (dB) | 73 | 72.6 | 69.8 | 73.1 | 75.5 | 73.3 | 72.5 |
+| input noise at 1 MHz, nominal (nV/rtHz, stretch) | 18.7 | 22.9 | 16.4 | 14.3 | 20 | 18.9 | 18.5 |
+| swing where the gain holds 40 dB (Vppd) | 1.16 | 0.649 | 1.22 | 1.21 | 1.01 | 1.16 | 1.13 |
+| swing, nominal (Vppd, stretch) | 1.19 | 0.691 | 1.28 | 1.28 | 1.04 | 1.2 | 1.15 |
+
+**Offset.** `benches/offset.sp` reads the differential input at which the cell balances in unity feedback. The offset rows compare as follows at tt.
+
+| Offset at tt | Source | Value |
+|---|---|---|
+| hand sigma | `python -m keigm.mismatch --corner tt`, 46 % each from xm1 and xm2 | 1.97 mV |
+| sigma, schematic, 300 samples | `signoff sim signoff/gmc_cell.toml offset --schematic --corner tt --samples 300`, run on 2026-12-22 on trial 14 before the cascode change | 1.98 mV, worst 6.60 mV |
+| sigma, extracted, 30 samples | the signoff run | 1.82 mV, worst 4.16 mV |
+
+The stretch row `offset_sigma` (2 mV) holds at every corner on this draw, but a 30-sample sigma is uncertain by about 13 %, and the schematic draw of trial 14 before the cascode change read 2.12 to 2.15 mV. The project row `offset_worst` holds the worst absolute sample at 8 mV, about four hand sigmas, so that a systematic offset fails where a sigma would not see it. The half-W input fault reads 21.9 to 43.8 mV on every sample (faults check of the run of 15:33 UTC on trial 14 before the cascode change).
+
+**CMRR.** `benches/cmrr.sp` divides the gain from a 1 V differential source in the feedback wires by the gain from a 1 V common-mode source at the same place, at 1 kHz and 1 MHz. The differential response to the common mode lives only in mismatch. The project rows `cmrr_low_frequency` and `cmrr_1mhz` hold 60 dB: at 60 dB the 15 mV common-mode error that a preceding stage may carry moves the differential input by 15 uV. The clean cell held 65.3 dB on 300 schematic samples at ss on trial 14 before the cascode change.
+
+**Noise.** `benches/noise.sp` runs `.noise` with the input source in one feedback wire, so the output noise over that source's gain is the noise at the cell's input. It is 18.7 nV/rtHz at 1 MHz at tt and 41 nV/rtHz at 10 kHz, where flicker noise dominates. The hand model, with each device model's γ from the kit (`doc/char.md`), gives 18.2 nV/rtHz at tt, and `tests/test_handmodel.py` holds the two within 15 %. The worst corner is ss at 22.9 nV/rtHz, under the 30 of the stretch row.
+
+**Swing.** `benches/swing.sp` ramps a source in the feedback wires slowly from +0.9 to -0.9 V, so that the differential output follows it across its range, and `keigm/checks/swing.py` takes the incremental gain as the change of the output over the change of the input at each point. The swing is the range of the output around the peak where the gain holds the 40 dB of the gain row. A DC sweep of the same deck gave the same swing within 0.2 % at ss and the same gains as an .ac run at three points, but it restarts the solver at most points and landed once on the false operating point.
+
+By hand at tt, the output stays in its flat region while every device of both stacks keeps Vds over Vdsat. The source of the NMOS cascode sits at 0.221 V and xm7 has a Vdsat of 0.128 V, so the low side ends at 0.349 V. The folding node sits at 0.906 V and xm5 has 0.081 V, so the high side ends at 0.825 V (`studies/operating_point.txt`). Around the 0.5 V common mode the low side allows 0.151 V, so both outputs swing together over 0.60 Vppd before a device leaves saturation. The bench reads 0.42 Vppd within 1 dB of the peak and 1.16 Vppd at 40 dB, because the gain falls slowly past the edge. The low side limits at tt, and at ss (0.394 V against 0.666 V by the same reading) and ff_hot (0.438 V against 0.847 V) as well.
+
+The stretch row `swing` (0.8 Vppd, nominal) is not met at ss, where the cell reads 0.69 Vppd at 1.08 V and 85 °C. The project rows hold the design's own swing on 30 samples: `swing_margin` 0.92 Vppd at the corners of 1.2 V and over, and `swing_low_supply` 0.55 Vppd at the 1.08 V corners.
+
 ## Crossings
 
-`studies/crossings.py --extracted` runs every bench on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Its output is `studies/crossings_extracted.txt`, run on 2026-12-22 on trial 14. Four cases miss the design's own limits, which are tighter than the locked ones; each holds the locked limit, and all four stand in `signoff/pending`.
+`studies/crossings.py --extracted` runs the loop, op and start-up benches on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Its output is `studies/crossings_extracted.txt`, run on 2026-12-22 at 16:44 UTC on the present sizes. One case misses the design's own limits, which are tighter than the locked ones; it holds the locked limit and stands in `signoff/pending`.
 
 | Figure | Worst of all crossings | Where | Design limit |
 |---|---|---|---|
-| dc_gain (dB) | 43.1, missed | ff, 1.08 V, 85 °C | at least 46 |
-| dc_gain (dB) | 44.1, missed | fs, 1.08 V, 85 °C | at least 46 |
-| dc_gain (dB) | 45.1, missed | ss, 85 °C, low R and C | at least 46 |
-| unity_gain_frequency (MHz) | 12.5 | ff, 85 °C, high R and C | at least 11 |
-| phase_margin (deg) | 73.7 | ff, -40 °C, high R and C | at least 55 |
-| CMFB loop gain at DC (dB) | 61.1 | ss, 85 °C, low R and C | at least 40 |
-| cmfb_phase_margin (deg) | 62.0 | ss, 85 °C, low R and C | at least 55 |
-| total_current (uA) | 56.1, missed | ss, 85 °C, low R and C | at most 54 |
-| cm_error (mV) | 9.3 | ss, 85 °C, low R and C | at most 15 |
+| dc_gain (dB) | 51.0 | ff, 1.08 V, 85 °C | at least 46 |
+| unity_gain_frequency (MHz) | 12.2 | ff, 85 °C, high R and C | at least 11 |
+| phase_margin (deg) | 69.7 | fs, 1.08 V, 85 °C | at least 55 |
+| CMFB loop gain at DC (dB) | 61.7 | ss, 85 °C, low R and C | at least 40 |
+| cmfb_phase_margin (deg) | 61.5 | ss, 85 °C, low R and C | at least 55 |
+| total_current (uA) | 55.5, missed | ss, 85 °C, low R and C | at most 54 |
+| cm_error (mV) | 9.8 | ss, 85 °C, low R and C | at most 15 |
 | start-up after 100 ns (us) | 4.1, settled in every sample | ff, 85 °C, high R and C | at most 20 |
 
-The gain at ff and fs, 1.08 V, 85 °C falls because the low supply squeezes the NMOS output stack when the NMOS is fast and hot; even at ff_hot, at 1.32 V, the hand model gives the NMOS cascode xm7 0.062 V and the sink xm9 0.096 V of Vds - Vdsat. Trial 0 held 46.3 dB at the first of these crossings. The sizer's corners hold ss at 85 °C but not these crossings. The current at ss, 85 °C with low R and C is set by the core, whose current rises as the resistor falls. The cascode bias that holds the gain at the low-supply crossings is issue 15's work (review finding N3).
+### The gain at low supply
+
+On trial 14 as the sizer wrote it, the gain at ff, 1.08 V, 85 °C was 45.1 dB without mismatch and 43.0 dB on the worst of 300 samples (`signoff sim signoff/gmc_cell.toml diff_loop --schematic --corner ff --at vdd=1.08 --at temp=85 --samples 300`), under the design's 46 dB. An .ac output-impedance deck at that point split the output resistance into 1.06 Mohm from the PMOS stack and 34.5 Mohm from the NMOS stack, so the PMOS side set the gain, not the NMOS cascode that the review suspected. The PMOS side is gm5 ro5 times the folding node's resistance, and the folding node sees 18.4 uS from the native input devices against 2.2 uS from the folding sources. The native devices' gds barely falls with more Vds (4.9 to 4.5 uS per finger from 0.15 to 0.40 V, set by DIBL), and their length is at its longest bin, so the lever is the intrinsic gain of the PMOS cascode.
+
+| Attempt | Nominal (dB) | Worst of 300 (dB) |
+|---|---|---|
+| trial 14 as written | 45.1 | 43.0 |
+| PMOS cascode bias raised (xmpc W 0.48 to 0.64 um) | 48.1 | 46.9 |
+| PMOS cascodes at L 1.2 um | 50.1 | 48.0 |
+| PMOS cascodes at L 1.5 um, W 41.95 um (adopted) | 52.0 | 49.8, extracted 49.5 |
+| L 1.2 um with xmpc W 0.56 um | 51.7 | 50.3 |
+
+The bias route tops out near 49 dB, because raising bpc takes Vsd from the folding sources, whose Vsd the bias branch holds independent of the supply; at xmpc W 0.8 um the folding sources reach the edge of saturation and every locked corner loses 1 to 2 dB. The adopted change keeps the bias and lengthens one device pair at the same gm/ID. It cost 76 um2 of area, 0.1 uA of current, 4 to 5 degrees of phase margin (68.8° worst extracted against 73.5°) and 0.3 MHz of worst UGF (12.8 against 13.1 MHz), and it raised the worst gain at the locked corners from 49.0 to 56.3 dB. At ff_hot the swing where the gain holds 40 dB reads 1.007 Vppd on the worst extracted sample; the low side, which the NMOS cascode bias sets, still limits it. The attempts ran in a separate clone on 2026-12-22 between 15:10 and 16:15 UTC (schematic, 300 samples at the crossing).
+
+The sizer writes `design/gmc_cell/sizes.toml`, and a new `make size` run would overwrite the change; the file's header says so. The sizer's corners do not hold this crossing.
 
 ## Planted faults
 
 | Fault | Patch | Row it must fail | Figure without and with the fault |
 |---|---|---|---|
-| CMFB compensation removed | `tests/faults/cmfb_compensation_removed.patch` | `cmfb_phase_margin` (locked, 45°) | 60.6° worst; -35.1 to -29.7° over every sample with the fault |
-| PMOS cascode xm5 cut to 0.35 um | `tests/faults/cascode_short.patch` | `dc_gain_margin` (project, 46 dB) | 49.0 dB worst; 35.6 dB worst with the fault (ss sample 22), 80 of 210 samples under 46 dB |
-| input device xm1 at half W, every finger | `tests/faults/half_input_width.patch` | `psrr_margin` (project, 55 dB) | 64.6 dB worst; 52.5 dB worst with the fault (ff sample 2), 23 of 210 samples under 55 dB |
+| CMFB compensation removed | `tests/faults/cmfb_compensation_removed.patch` | `cmfb_phase_margin` (locked, 45°) | 60.2° worst; -35.1 to -30.0° over every sample with the fault |
+| PMOS cascode xm5 cut to 0.35 um | `tests/faults/cascode_short.patch` | `dc_gain_margin` (project, 46 dB) | 56.3 dB worst; 34.7 dB worst with the fault (ss sample 8), 90 of 210 samples under 46 dB |
+| input device xm1 at half W, every finger | `tests/faults/half_input_width.patch` | `psrr_margin` (project, 55 dB) | 63.1 dB worst; 53.1 dB worst with the fault (ff sample 28), 27 of 210 samples under 55 dB |
+| the same patch, second entry | `tests/faults/half_input_width.patch` | `offset_worst` (project, 8 mV) | 4.20 mV worst; 21.6 to 43.1 mV on every sample with the fault |
+| NMOS cascode xm7 at half W | `tests/faults/nmos_cascode_half_width.patch` | `swing_margin` (project, 0.92 Vppd) | 1.007 V worst; 0.877 V worst with the fault (ff_hot sample 8), 4 of 150 samples under 0.92 V |
 | nfet and pfet tables swapped in the lookup | `tests/faults/tables_swapped.patch` | `keigm size ... --trials 0 --check dc_gain` prints `--check dc_gain: MISSED` | the seed's gain at tt is 58.08 dB clean and 41.32 dB with the fault, against the sizer's target of 50 dB |
 
-The first three faulty figures are from the faults check of the signoff run, on the extracted netlist, and the fourth from the check's own output (`doc/sizing.md`). The PMOS stack sets the output resistance, so cutting the PMOS cascode costs 13.4 dB at ss. The swapped tables still leave the seed over the locked 40 dB, so that fault points at the sizer's target, the locked limit plus its design margin.
+The faulty figures are from the faults check of the signoff run, on the extracted netlist, and the last from the check's own output (`doc/sizing.md`). The PMOS stack sets the output resistance, so cutting the PMOS cascode costs 21.5 dB at ss. The xm7 fault fails its row on 4 of 150 samples only; it moves the swing at ff_hot by about 0.12 V and the design's 0.92 V lies 0.087 V under the clean worst sample, so a redraw could pass it. The swapped tables still leave the seed over the locked 40 dB, so that fault points at the sizer's target, the locked limit plus its design margin.
 
 ### The half-W fault and the PSRR margin
 
-Half W on xm1 alone makes the pair unequal: at the same gate-source voltage xm1 carries about a third of the tail current and xm2 about two thirds, so a supply ripple that moves the tail current or the folding nodes reaches the two outputs unequally. The worst sample falls from 64.6 to 52.5 dB. The hand estimate made before the run gave 38 dB at ss, from the output common-mode ripple times the gm imbalance of the pair. It did not hold: the tail source, not the supply, sets the pair's common-mode current, so the ripple that the pair converts is the small one at the tail node and not the output common mode. The estimate is wrong by some 15 dB, and it is kept here as it was made.
+Half W on xm1 alone makes the pair unequal. The loop holds both devices at the same current, so xm1 runs at twice the current density of xm2, with about 11 % less gm and 33 mV more Vgs, which is the fault's offset. A ripple of the tail current then splits by the gm ratio, and about 6 % of it reaches the output as a differential signal. The worst sample falls from 63.1 to 53.1 dB (64.6 to 52.5 dB on trial 14 before the cascode change). The hand estimate made before the run gave 38 dB at ss, from the output common-mode ripple times the gm imbalance of the pair. It did not hold: the tail source, not the supply, sets the pair's common-mode current, so the ripple that the pair converts is the small one at the tail node and not the output common mode. The estimate is wrong by some 15 dB, and it is kept here as it was made.
 
-The project row `psrr_margin` holds the worst VDDA-to-differential sample at 55 dB on 30 samples at every corner. The design's own margin is this: the clean cell holds 64.6 dB on the 30 gated samples and 58.6 dB on 300 extracted samples at ss_cold (`signoff sim signoff/gmc_cell.toml psrr --corner ss_cold --samples 300`, run on 2026-12-22 at 15:00 UTC on these sizes, sample 233; the two methods agree within 0.22 dB on those 300), so 55 dB lies 3.6 dB under the clean cell's tail on a tenfold draw, and 2.5 dB over the faulty worst sample. The margin to the fault is small on both sides; a redraw of the faulty cell could put its worst sample over 55 dB.
+The project row `psrr_margin` holds the worst VDDA-to-differential sample at 55 dB on 30 samples at every corner. The design's own margin is this: the clean cell holds 63.1 dB on the 30 gated samples and 60.5 dB on 300 extracted samples at ss_cold (sample 118 of the run named above; 58.6 dB on trial 14 before the cascode change), so 55 dB lies 5.5 dB under the clean cell's tail on a tenfold draw, and 1.9 dB over the faulty worst sample. The margin to the fault is small on both sides; a redraw of the faulty cell could put its worst sample over 55 dB.
 
 ## Start-up
 
-`benches/startup.sp` ramps the supply from 0 V in 100 ns and in 10 us with the cell in unity feedback. Twenty microseconds after the ramp it checks that the supply current is within 5 % of the operating point and the output common mode within 15 mV of VCM (`settled`), and it prints how long that took (`settle_us`). The transient runs 5 us past that point, so a cell that settles late reads more than 20 us and fails `startup_time` as well. A cell whose operating-point current is under 1 uA counts as dead. The deck uses gear integration, because the trapezoidal method left the current ringing by a few per cent after the fast ramp. `tests/test_startup_bench.py` holds the deck to behavioural cells with hand figures: an RC cell, each limit from both sides, a latch that stays off, a dead cell and two cells that make ngspice fail.
+`benches/startup.sp` ramps the supply from 0 V in 100 ns and in 10 us with the cell in unity feedback. From twenty microseconds after the ramp to the end of the run 5 us later, it checks that the supply current stays within 5 % of the operating point and the output common mode within 15 mV of VCM (`settled`), and it prints how long the cell took to get there (`settle_us`). A cell that settles late reads more than 20 us and fails `startup_time` as well, and a transient that stops early prints no verdict. A cell whose operating-point current is under 1 uA counts as dead. The deck uses gear integration, because the trapezoidal method left the current ringing by a few per cent after the fast ramp. `tests/test_startup_bench.py` holds the deck to behavioural cells with hand figures: an RC cell, each limit from both sides, a latch that stays off, a dead cell, a cell just under and just over 1 uA, a cell that leaves the band after the check and two cells that make ngspice fail.
 
 ## Layout
 
@@ -191,21 +239,22 @@ The project row `psrr_margin` holds the worst VDDA-to-differential sample at 55 
 - Every NMOS, the native devices included, and the resistors sit in one deep n-well. Its p-well taps go to VSSA and its n-well ring to VDDA. A p+ substrate ring tied to VSSA surrounds the cell.
 - The NMOS cascode bias diode xmnc (0.56 / 16 um) matches nothing, so the floorplan puts it at the end of whichever of its two candidate rows is narrower (`EITHER` in `keigm/layout/floorplan.py`); with trial 14's sizes it lands in the row of the NMOS cascodes.
 
-The cell is 109.18 x 133.10 um (14,546 um2), under the 15,000 um2 stretch row. `keigm size` estimated 14,747 um2 from the floorplan rows before the layout was drawn. DRC is clean on both decks and LVS matches in the signoff run (91 devices and 9 ports).
+The cell is 109.18 x 133.80 um (14,622 um2), under the 15,000 um2 stretch row; the longer PMOS cascodes took 76 um2. `keigm size` estimated 14,747 um2 from the floorplan rows before the layout was drawn. DRC is clean on both decks and LVS matches in the signoff run (91 devices and 9 ports).
 
 ## Hand figures
 
-Operating point from `studies/operating_point.py tt` and `ss_cold` on the schematic without mismatch (output in `studies/operating_point.txt`, run on 2026-12-22 on trial 14).
+Operating point from `studies/operating_point.py tt` and `ss_cold` on the schematic without mismatch (output in `studies/operating_point.txt`, run on 2026-12-22 on the present sizes).
 
-- Each input device carries 9.52 uA in four fingers at gm/ID 22.0, so gm1 is 209 uS at tt.
-- The folding sources sit at Vsd 0.314 V against Vdsat 0.213 V at tt, and at 0.234 V against 0.147 V at ss_cold.
-- The sinks sit at Vds 0.220 V against Vdsat 0.135 V at tt, and at 0.166 V against 0.095 V at ss_cold.
+- Each input device carries 9.53 uA in four fingers at gm/ID 22.0, so gm1 is 210 uS at tt.
+- The folding sources sit at Vsd 0.294 V against Vdsat 0.213 V at tt, and at 0.219 V against 0.147 V at ss_cold.
+- The PMOS cascodes sit at Vsd 0.406 V against Vdsat 0.081 V at tt.
+- The sinks sit at Vds 0.221 V against Vdsat 0.134 V at tt, and at 0.167 V against 0.094 V at ss_cold.
 - The core carries 2.28 uA in each branch at tt and 1.73 uA at ss_cold.
 - The CMFB sink xsb keeps 0.110 V of Vds - Vdsat at ss_cold and the load xla 0.121 V, over the 0.1 V asked of every CMFB device.
 
-The output stacks hold less than the CMFB devices: 0.087 V on the folding sources and 0.071 V on the sinks at ss_cold. No rule of the review holds them to 0.1 V; they set the swing, which issue 15 measures.
+The output stacks hold less than the CMFB devices: 0.072 V on the folding sources and 0.073 V on the sinks at ss_cold. No rule of the review holds them to 0.1 V; the swing bench measures what they leave.
 
-The hand model (`keigm hand`, described in `doc/char.md`) reaches the same operating point from the device tables. It gives the nominal gain within 0.14 dB, the UGF within 2.0 % and the current within 0.3 % at tt, ss_cold and ff_hot (`studies/hand_vs_ngspice.txt`, run on 2026-12-22 on trial 14). It finds every CMFB device at 0.113 V or more of Vds - Vdsat at ss_cold. At ff_hot the CMFB cascode xna has 0.085 V. The review set the 0.1 V rule at ss_cold, but the hand model holds every corner to it, so the case stands in `signoff/pending`.
+The hand model (`keigm hand`, described in `doc/char.md`) reaches the same operating point from the device tables. It gives the nominal gain within 0.21 dB, the UGF within 2.3 % and the current within 0.3 % at tt, ss_cold and ff_hot (`studies/hand_vs_ngspice.txt`, run on 2026-12-22 on the present sizes). Its phase margin reads 0.5 to 3.6 degrees low, with the folding pole at 71 to 78 MHz by hand since the PMOS cascodes were lengthened (174 MHz before at tt). It finds every CMFB device at 0.113 V or more of Vds - Vdsat at ss_cold. At ff_hot the CMFB cascode xna has 0.085 V. The review set the 0.1 V rule at ss_cold, but the hand model holds every corner to it, so the case stands in `signoff/pending`.
 
 ## Benches
 
@@ -216,9 +265,15 @@ The hand model (`keigm hand`, described in `doc/char.md`) reaches the same opera
 | `op` | `total_ua`, `cm_error_mv` | operating point in unity feedback |
 | `startup` | `settled`, `settle_us`, `op_ua` | supply ramp from 0 V in `{ramp}`, read 20 us after it |
 | `psrr` | `diff_gain_db`, `vdd_diff_db`, `vdd_cm_db`, `vss_diff_db`, `vss_cm_db` by .ac; `vdd_diff_fft_db`, `method_delta_db` from the post script | .ac at 1 MHz in the `diff_loop` configuration, and a 10 mV, 1 MHz sine on VDDA read by a coherent DFT (`keigm/checks/psrr_fft.py`) |
+| `offset` | `offset_mv`, `offset_abs_mv` | operating point in unity feedback; the differential input at which the cell balances |
+| `cmrr` | `cmrr_1k_db`, `cmrr_1meg_db` | .ac in the `diff_loop` configuration, 1 V differential and then 1 V common mode in the feedback wires |
+| `noise` | `input_nv` (1 MHz), `input_10k_nv` | `.noise` with the input source in one feedback wire |
+| `swing` | `peak_gain_db`, `swing_vppd`, `swing_1db_vppd` from the post script | a slow ramp of the differential output in unity feedback, gain by central differences (`keigm/checks/swing.py`) |
 
 Every deck and the mismatch budget start the CMFB folding nodes `ca` and `cb` at 0.8 V with `.nodeset`. Under signoff's settings one extracted sample at ff_hot otherwise solved to a second DC point with `ca` near -1 V and a dead CMFB loop; the nodeset is a starting point for the solver and forces no node.
 
-`tests/test_benches.py` runs the loop and op decks on a behavioural cell (`tests/cases/gmc_macro.sp`) whose loop gains, poles, current and common-mode offset are known, and holds the printed figures to the hand values (0.1 dB, 2 % and 1°). `tests/test_psrr_fft.py` does the same for the psrr deck and its post script.
+`tests/test_benches.py` runs the loop and op decks on a behavioural cell (`tests/cases/gmc_macro.sp`) whose loop gains, poles, current and common-mode offset are known, and holds the printed figures to the hand values (0.1 dB, 2 % and 1°). `tests/test_psrr_fft.py` does the same for the psrr deck and its post script, and `tests/test_new_benches.py` and `tests/test_swing.py` for the offset, cmrr, noise and swing decks and the swing script, each with a case just past its project limit and missing or garbled input. A second behavioural cell (`tests/cases/gmc_macro_loaded.sp`) draws current at its inputs and sense pins and has a negative common-mode offset, so that the current half of each Tian probe and the `abs()` of the common-mode error count. Each of these one-line errors is applied to a copy of its deck by a patch under `tests/cases/bench_errors/`, and the hand-figure test fails on it: the probe's current injected in common mode in `diff_loop` (UGF 13.44 against 10.06 MHz on the loaded cell) and in differential mode in `cmfb_loop`, `abs()` dropped from the common-mode error, and the start-up dead-cell threshold at 25 uA. A cell whose loop never crosses unity gives no UGF or margin, and ngspice's error voids the run. The cmrr behavioural test caught the first cmrr deck, which drove 0.5 V of common mode and read 6.02 dB high.
+
+`tests/test_startup_bench.py` adds the 1 uA dead-cell threshold from both sides and a cell that is in band at the check and leaves it 2 us later; the start-up deck now judges `settled` from the check to the end of the run, 5 us after it. A cell that leaves the band later than that is not seen.
 
 `.ci/run` on a clean clone of the commit "Design note, review and sizing note give the figures of trial 14 with their runs", with an empty HOME, ran on this machine on 2026-12-22 from 15:13 UTC in 10 min 5 s: 397 tests passed, the reduced characterisation, the hand model and the sign-off, whose verdict was SIGNOFF PASS.
