@@ -82,7 +82,7 @@ The plan expected a tenfold gain, because a batch run of the kit's `libs.tech/ng
 
 The trials on target at every sizing corner form the Pareto set, ordered by their least margin relative to each limit. The first five are tried in turn. Each runs every sampled row of the lock that has a bench on its 30 samples at all seven locked corners, through `signoff sim CONFIG BENCH --schematic --samples 30` with a configuration that keigm writes beside the candidate from the bench entries of `signoff/gmc_cell.toml`, post scripts included. The values come from signoff's `values.csv` and keigm judges them with the same code as the trials. A sample that gives no value (a measure that finds nothing) counts as a miss of its row.
 
-The design in place runs the same way. A candidate is adopted when every binding row holds on its worst sample and its least relative margin on the binding rows beats that of the design in place. A design in place that fails a precheck sets no bar, so a precheck added later can replace it with a candidate of less margin that holds it. The offset row has no bench yet and is reported as not run.
+The design in place runs the same way. A candidate is adopted when every binding row holds on its worst sample and its least relative margin on the binding rows beats that of the design in place. A design in place that fails a precheck sets no bar, so a precheck added later can replace it with a candidate of less margin that holds it. Every sampled row of the lock has a bench now.
 
 ## Check and the table-swap fault
 
@@ -104,6 +104,8 @@ CI builds the full tables at tt, ss_cold and ff_hot (`make char-ci`), because th
 | on target at every sizing corner | 4 |
 
 The design in place was then trial 0 of the run of 02:54 UTC below. It failed the new precheck (6.87 mV at ss_cold) and set no bar. Trial 14, the first candidate, held every binding row on its worst schematic sample at the seven corners (least relative margin +0.140, the current at ff_hot) and was adopted. It reads 4.22 mV of common-mode sigma, 1.95 mV of offset sigma, 2.15 % of current sigma and 0.113 V of CMFB headroom at ss_cold by hand, and 14,747 um2 by the area estimate. The worst samples of trial 0 and trial 14 are tabled in `doc/gmc_cell.md` (Sizing run).
+
+After the run the PMOS cascodes m5 and m6 were lengthened by hand from L 0.89 to 1.5 um at the same gm/ID, for the gain at ff, 1.08 V, 85 °C, a crossing that the sizing corners do not hold (`doc/gmc_cell.md`, Crossings). The header of `design/gmc_cell/sizes.toml` records the change, and a new `make size` would overwrite it.
 
 The same command ran again after the adoption, with trial 14 in place. Every trial came out the same, and no candidate beat the design in place, so it adopted nothing. `design/gmc_cell/sizes.toml` of that adoption writes some lengths with float artifacts (8.040000000000001); the lengths are now rounded on their grid before they are written, and the rendered netlist reads 8.04.
 
