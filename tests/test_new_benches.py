@@ -158,3 +158,36 @@ def test_swing_matches_hand(gain, tmp_path):
     assert values["swing_1db_vppd"] == pytest.approx(hand["swing_1db_vppd"], abs=2e-3)
     if gain < 100:
         assert values["swing_vppd"] == 0.0
+
+
+# LIMITS AND BROKEN INPUT
+
+# k = 10^(-dB/20) puts a flat rejection 0.1 dB either side of the cmrr rows' 60 dB.
+@pytest.mark.parametrize("cmrr_db, over", [(60.1, True), (59.9, False)])
+def test_cmrr_limit_edge(cmrr_db, over, tmp_path):
+    values = run_bench("cmrr", tmp_path, "gmc_macro_cmrr.sp", cm_ratio=10 ** (-cmrr_db / 20), cm_zero_hz=1e15)
+    for name in ("cmrr_1k_db", "cmrr_1meg_db"):
+        assert values[name] == pytest.approx(cmrr_db, abs=0.01)
+        assert (values[name] >= 60) == over
+
+
+# 4kT R = (30 nV)^2 at R = 54.32 kOhm; 1 % of R either side puts the density 0.5 % off the 30 nV/rtHz
+# of the stretch row.
+@pytest.mark.parametrize("scale, over", [(1.01, True), (0.99, False)])
+def test_noise_limit_edge(scale, over, tmp_path):
+    resistance = scale * (30e-9) ** 2 / (4 * BOLTZMANN * KELVIN)
+    values = run_bench("noise", tmp_path, "gmc_macro_noise.sp", gain=1000, noise_in_r=resistance,
+                       noise_out_r=1e-3, noise_shaped_r=1e-3, noise_shaped_hz=1e15)
+    assert (values["input_nv"] > 30) == over
+
+
+# A cell file that is missing or garbled must void the run, never print a figure.
+@pytest.mark.parametrize("bench", ["offset", "cmrr", "noise", "swing"])
+@pytest.mark.parametrize("cell", ["no_such_cell.sp", "garbled"])
+def test_broken_cell_fails(bench, cell, tmp_path):
+    if cell == "garbled":
+        (tmp_path / "garbled.sp").write_text(".subckt gmc_cell VINP VINN VOUTP VOUTN CMSENSEP CMSENSEN VCM VDDA VSSA\n"
+                                             "rbad VINP\n.ends gmc_cell\n")
+        cell = tmp_path / "garbled.sp"
+    with pytest.raises(spice.SpiceError):
+        run_bench(bench, tmp_path, cell)
