@@ -10,6 +10,7 @@ from keigm.layout.geometry import MagCell, Rect, Transform, units
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "layout_small.spice"
 PAIR = CASES / "layout_pair.spice"
+ADOPTED_SCRIPT = CASES / "gmc_cell_layout.tcl"  # written by tests/cases/make_layout_fixture.py
 
 
 def small_devices(path=SMALL):
@@ -107,6 +108,15 @@ def test_nmos_body_off_ground_fails():
     records = [("xn1", ["a", "b", "c", "VDDA"], "sky130_fd_pr__nfet_01v8_lvt", {"w": 1.0, "l": 1.0})]
     with pytest.raises(layout.LayoutError, match="body on VDDA"):
         devices.classify(records)
+
+
+# The survey runs Magic to read the generators' footprints back; the script is rendered
+# from them as build() does, without the second run that draws the cell.
+def test_adopted_sizes_give_the_stored_script(adopted_netlist, tmp_path):
+    bands = floorplan.arrange(devices.read(adopted_netlist))
+    footprints = layout.survey(floorplan.devices_of(bands), tmp_path / "survey")
+    script = tcl.layout_script(floorplan.plan(bands, footprints), "gmc_cell")
+    assert script.encode() == ADOPTED_SCRIPT.read_bytes()
 
 
 # WELLS AND RINGS

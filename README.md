@@ -46,6 +46,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `keigm/topology/` | the folded-cascode netlist template and its design variables |
 | `keigm/spec.py`, `keigm/sizing.py` | the sizing specification with its hit-or-miss judgement, and the sizer |
 | `keigm/layout/estimate.py` | the cell area from the floorplan rows, without Magic, for the sizer |
+| `keigm/layout/floorplan.py` and its steps | the band and row description and `arrange()` (`floorplan.py`), the cell rules (`rules.py`), device footprints read back from Magic (`footprints.py`), the placer (`placer.py`), wells, rings and rails (`rings.py`), pin stubs (`stubs.py`), the router (`router.py`) and the drawing with its spacing check (`drawing.py`) |
 | `specs/gmc_cell.toml` | the sizing specification: load, supply, sizing corners, rows with their design margins, hand prechecks |
 | `design/gmc_cell/` | the adopted sizes, and the report, Pareto set and plot of the run that produced them |
 | `benches/` | ngspice decks run by signoff (`diff_loop`, `cmfb_loop`, `op`, `startup`, `psrr`, `offset`, `cmrr`, `noise`, `swing`) |
