@@ -4,7 +4,7 @@ DEVICES = nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,passives
 SIZING_CORNERS = tt,ss_cold,ff_hot
 CHAR_CI = build/char/char-ci.done
 
-.PHONY: all setup netlist layout char char-ci hand size size-check signoff test ci clean
+.PHONY: all setup netlist layout guard-ring char char-ci hand size size-check signoff test ci clean
 
 all: netlist layout
 
@@ -20,6 +20,11 @@ netlist: setup
 
 layout: netlist
 	$(PYTHON) -m keigm layout $(BUILD)
+
+# the substrate guard ring of the built cell, by KLayout; PYTHON_EXE names a Python with the klayout module
+guard-ring:
+	@test -n "$(PYTHON_EXE)" || { echo "guard-ring: PYTHON_EXE is not set; it must name a Python with the klayout module" >&2; exit 2; }
+	$(PYTHON_EXE) -m keigm.checks.guard_ring $(BUILD)/gmc_cell.gds
 
 # every device on its full grid at every locked corner
 char: setup

@@ -11,7 +11,7 @@ Both commands do all set-up on a fresh machine of the project's kind (Debian wit
 | `make signoff` | the main job: renders the netlist from `design/gmc_cell/sizes.toml`, writes the layout with Magic, makes the reduced device tables once (the table-swap fault reads them), and runs `signoff run signoff/gmc_cell.toml` |
 | `make test` | the tests that CI runs (pytest) |
 
-CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netlist and layout from source, runs the reduced characterisation (`make char-ci`) and prints the hand model (`make hand`), prints `signoff/pending` and ends with signoff's verdict.
+CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netlist and layout from source, runs the guard-ring check on the built GDS (`make guard-ring`), runs the reduced characterisation (`make char-ci`) and prints the hand model (`make hand`), prints `signoff/pending` and ends with signoff's verdict.
 
 ## Tools the project needs
 
@@ -19,7 +19,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 |---|---|
 | `signoff` | the project's sign-off: DRC on both decks, LVS, extraction, the specification over corners and mismatch, views and planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | every bench, with `sky130A/libs.tech/combined/sky130.lib.spice` |
-| Magic 8.3, netgen, KLayout 0.30 | layout from Magic's device generators, extraction and LVS (through signoff) |
+| Magic 8.3, netgen, KLayout 0.30 | layout from Magic's device generators, extraction and LVS (through signoff), and the guard-ring check, which runs under the Python that `PYTHON_EXE` names and that must import `klayout.db` (CI takes `python3` when it is unset) |
 | Python 3.11 | keigm itself, with numpy, scipy, optuna, pymoo, jinja2, tomli-w and matplotlib (all from PyPI) |
 
 ## Commands
@@ -50,7 +50,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `specs/gmc_cell.toml` | the sizing specification: load, supply, sizing corners, rows with their design margins, hand prechecks |
 | `design/gmc_cell/` | the adopted sizes, and the report, Pareto set and plot of the run that produced them |
 | `benches/` | ngspice decks run by signoff (`diff_loop`, `cmfb_loop`, `op`, `startup`, `psrr`, `offset`, `cmrr`, `noise`, `swing`) |
-| `keigm/checks/` | the project's own measurements that signoff runs as post scripts: `psrr_fft.py` reads the psrr bench's transient by a coherent FFT and prints its difference from the .ac figure, and `swing.py` reads the swing bench's ramp and prints the output range where the DC gain holds 40 dB and where it stays within 1 dB of its peak |
+| `keigm/checks/` | the project's own measurements that signoff runs as post scripts: `psrr_fft.py` reads the psrr bench's transient by a coherent FFT and prints its difference from the .ac figure, `swing.py` reads the swing bench's ramp and prints the output range where the DC gain holds 40 dB and where it stays within 1 dB of its peak, and `guard_ring.py` (KLayout Python, `make guard-ring`) passes only when a contacted p+ substrate ring tied to VSSA closes around every device of the GDS with no gap over 1 um |
 | `tests/faults/` | the planted faults, each a patch that signoff applies to a copy |
 | `studies/` | short studies whose output the design note quotes, each with its generator |
 | `signoff/` | `gmc_cell.toml`, the copied locked limits and `pending`, the list of what is not met or not built |
