@@ -237,6 +237,8 @@ The project row `psrr_margin` holds the worst VDDA-to-differential sample at 55 
 - The two MiM capacitors hang from the top VDDA rail beside the PMOS cascodes. Tracks and neighbours keep 1.2 um from a capacitor's bottom plate (capm.2b, capm.11).
 - The input pair is two rows, D A B B A D over D B A A B D, with dummy fingers whose every terminal is on VSSA. The CMFB pairs alternate and the other matched pairs are interdigitated.
 - Every NMOS, the native devices included, and the resistors sit in one deep n-well. Its p-well taps go to VSSA and its n-well ring to VDDA. A p+ substrate ring tied to VSSA surrounds the cell.
+- Every finger of the input quad, the dummies included, has its own contacted p-tap ring from Magic's generator, tied to VSSA through the row rails. Two such ring sides lie between the quad and each neighbour: the CMFB pair xca1 3.7 um to its right, the tail 3.5 um, the degeneration resistor xrda 2.9 um below and the NMOS cascode row 2.8 um above (diffusion or poly to the quad's diffusion). We give the quad no ring of its own. The per-finger rings tap the p-well more densely than one ring around the group would, every finger sees the same surroundings, the coupling through the shared p-well reaches both halves of the common-centroid quad alike, and a group ring would have to enclose the routing channel between the quad's two rows. If the inputs need to be quieter, the quad's rings should get their own strap to the VSSA pin instead of sharing the rail that returns the CMFB sinks' current.
+- `keigm/checks/guard_ring.py` (KLayout Python, `make guard-ring`) passes only when a closed loop of tap, p+ implant, contacts and local interconnect, outside every n-well, surrounds every diffusion, poly and MiM plate of the cell, with every ring contact tied to the VSSA label and no gap between contacts over 1 um. On the built cell it reads a loop of 1412 contacts, 108.58 x 132.69 um, around 95 device shapes, with its largest gap 0.30 um at the corners (run of 2026-12-22 at 17:15 UTC on the present sizes). The fault `guard_ring_deleted` takes the ring out of the generator, and the check then finds no substrate tap.
 - The NMOS cascode bias diode xmnc (0.56 / 16 um) matches nothing, so the floorplan puts it at the end of whichever of its two candidate rows is narrower (`EITHER` in `keigm/layout/floorplan.py`); with trial 14's sizes it lands in the row of the NMOS cascodes.
 
 The cell is 109.18 x 133.80 um (14,622 um2), under the 15,000 um2 stretch row; the longer PMOS cascodes took 76 um2. `keigm size` estimated 14,747 um2 from the floorplan rows before the layout was drawn. DRC is clean on both decks and LVS matches in the signoff run (91 devices and 9 ports).
