@@ -19,7 +19,7 @@ netlist: setup
 	$(PYTHON) -m keigm netlist design/gmc_cell/sizes.toml --out $(BUILD)
 
 layout: netlist
-	$(PYTHON) -m keigm layout $(BUILD)
+	$(PYTHON) -m keigm layout $(BUILD) --draw-only
 
 # the substrate guard ring of the built cell, by KLayout; PYTHON_EXE names a Python with the klayout module
 guard-ring:

@@ -1,4 +1,5 @@
 import argparse
+import subprocess
 import sys
 from pathlib import Path
 
@@ -15,13 +16,36 @@ def _netlist(arguments):
 
 
 def _layout(arguments):
-    from . import layout
+    from . import layout, verify
     from .layout.geometry import UNIT_UM
+    if not arguments.draw_only:
+        # the checks that follow must be possible before Magic runs
+        try:
+            checks = [("signoff run", ["signoff", "run", str(arguments.config), "--only", "drc,lvs,pex"])]
+            checks += [(f"keigm verify {bench}", command) for bench, command in verify.commands(
+                arguments.config, arguments.build_dir, arguments.corners, arguments.mc, arguments.seed,
+                schematic=False, out=None, need_layout=False)]
+        except verify.VerifyError as error:
+            print(f"keigm layout: {error}", file=sys.stderr)
+            return 2
     plan, files = layout.build(arguments.build_dir)
     width, height = plan.size.width * UNIT_UM, plan.size.height * UNIT_UM
     print(f"keigm layout: {len(plan.footprints)} devices, {width:.2f} x {height:.2f} um")
     for kind, path in files.items():
         print(f"  {kind}: {path}")
+    if arguments.draw_only:
+        return 0
+
+    # DRC, LVS and extraction, then the benches on the extraction; signoff judges, keigm shows
+    statuses = []
+    for name, command in checks:
+        print(f"== {' '.join(command)}", flush=True)
+        status = subprocess.run(command).returncode
+        statuses.append((name, 128 - status if status < 0 else status))
+        if name == "signoff run" and status:
+            break
+    print("keigm layout: " + ", ".join(f"{name} exited {status}" for name, status in statuses), flush=True)
+    return next((status for _, status in statuses if status), 0)
 
 
 def _char(arguments):
@@ -116,8 +140,14 @@ def main(argv=None):
     command.add_argument("--out", default="build/gmc_cell")
     command.set_defaults(run=_netlist)
 
-    command = commands.add_parser("layout", help="write the Magic layout of a built cell")
+    command = commands.add_parser("layout", help="write the Magic layout of a built cell, then run DRC, LVS and "
+                                                 "extraction through signoff and keigm verify on the extraction")
     command.add_argument("build_dir", nargs="?", default="build/gmc_cell")
+    command.add_argument("--draw-only", action="store_true", help="stop after the GDS (make all)")
+    command.add_argument("--config", default="signoff/gmc_cell.toml")
+    command.add_argument("--corners", default="tt", help="corners of the verify step (default tt)")
+    command.add_argument("--mc", type=int, default=0, help="mismatch samples of the verify step (default 0)")
+    command.add_argument("--seed", type=int, default=3)
     command.set_defaults(run=_layout)
 
     command = commands.add_parser("char", help="sweep devices in ngspice and write gm/ID tables per locked corner")

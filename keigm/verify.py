@@ -123,7 +123,7 @@ def _cells(build_dir, configuration, schematic):
                               "for the extracted netlist, or give --schematic to simulate the schematic")
 
 
-def commands(config, build_dir, corners=None, samples=None, seed=None, schematic=False, out=None):
+def commands(config, build_dir, corners=None, samples=None, seed=None, schematic=False, out=None, need_layout=True):
     if samples is not None and (samples < 0 or samples == 1):
         raise VerifyError(f"--mc takes 0 (mismatch rows left out) or 2 or more samples, not {samples}")
     build_dir = Path(build_dir)
@@ -131,7 +131,7 @@ def commands(config, build_dir, corners=None, samples=None, seed=None, schematic
         raise VerifyError(f"build folder {build_dir} is missing; run make all")
     configuration = load(config)
     names = _corners(corners, configuration) if corners is not None else None
-    _cells(build_dir, configuration, schematic)
+    _cells(build_dir, configuration, schematic or not need_layout)
     program = shutil.which("signoff")
     if program is None:
         raise VerifyError("signoff is not on PATH; keigm verify runs every bench through signoff sim")

@@ -212,3 +212,66 @@ def test_refuses_when_signoff_is_not_on_path(project, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(empty))
     assert _verify(project) == 2
     assert "signoff is not on PATH" in capsys.readouterr().err
+
+
+# KEIGM LAYOUT: DRAW, THEN SIGNOFF'S DRC, LVS AND EXTRACTION, THEN VERIFY ON THE EXTRACTION
+
+# signoff run exits with FAKE_RUN_STATUS, signoff sim with FAKE_SIM_STATUS_<bench>
+FAKE_FLOW = """#!/bin/sh
+for word in "$@"; do printf '%s\\t' "$word"; done >> "$FAKE_LOG"
+printf '\\n' >> "$FAKE_LOG"
+if [ "$1" = run ]; then exit "${FAKE_RUN_STATUS:-0}"; fi
+eval "status=\\${FAKE_SIM_STATUS_$3:-0}"
+exit "$status"
+"""
+
+
+@pytest.fixture
+def drawn(project, monkeypatch):
+    (project.root / "bin" / "signoff").write_text(FAKE_FLOW)
+    from keigm import layout
+    from keigm.layout.geometry import UNIT_UM
+    size = SimpleNamespace(width=100 / UNIT_UM, height=120 / UNIT_UM)
+    monkeypatch.setattr(layout, "build", lambda build_dir: (SimpleNamespace(size=size, footprints=[1, 2]), {}))
+    return project
+
+
+def _layout(project, *options):
+    return cli.main(["layout", str(project.build), "--config", str(project.config), *options])
+
+
+def test_draw_only_runs_no_signoff(drawn, capsys):
+    assert _layout(drawn, "--draw-only") == 0
+    assert _calls(drawn) == []
+    assert "2 devices, 100.00 x 120.00 um" in capsys.readouterr().out
+
+
+def test_layout_runs_drc_lvs_pex_then_every_bench_on_the_extraction(drawn):
+    assert _layout(drawn) == 0
+    config = str(drawn.config)
+    assert _calls(drawn) == [
+        ["run", config, "--only", "drc,lvs,pex"],
+        ["sim", config, "alpha", "--corner", "tt", "--samples", "0", "--seed", "3"],
+        ["sim", config, "beta", "--corner", "tt", "--samples", "0", "--seed", "3"],
+    ]
+
+
+def test_failed_signoff_run_stops_before_verify(drawn, monkeypatch):
+    monkeypatch.setenv("FAKE_RUN_STATUS", "1")
+    assert _layout(drawn) == 1
+    assert [call[0] for call in _calls(drawn)] == ["run"]
+
+
+@pytest.mark.parametrize("alpha, beta", [(0, 4), (4, 0), (3, 4)])
+def test_layout_exits_with_the_first_failing_bench(drawn, monkeypatch, alpha, beta):
+    monkeypatch.setenv("FAKE_SIM_STATUS_alpha", str(alpha))
+    monkeypatch.setenv("FAKE_SIM_STATUS_beta", str(beta))
+    assert _layout(drawn) == (alpha or beta)
+    assert len(_calls(drawn)) == 3
+
+
+def test_layout_refuses_an_unknown_corner_before_drawing(drawn, monkeypatch):
+    from keigm import layout
+    monkeypatch.setattr(layout, "build", lambda build_dir: pytest.fail("drew the layout"))
+    assert _layout(drawn, "--corners", "tt,nocorner") == 2
+    assert _calls(drawn) == []

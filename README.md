@@ -27,7 +27,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | Command | State |
 |---|---|
 | `keigm netlist [SIZES] [--out DIR]` | built: renders `build/gmc_cell/gmc_cell.spice` and refuses any size outside the kit's model bins |
-| `keigm layout build/gmc_cell` | built: Magic Tcl, `.mag` and GDS |
+| `keigm layout build/gmc_cell [--draw-only] [--corners LIST] [--mc N] [--seed S]` | built: Magic Tcl, `.mag` and GDS, then `signoff run signoff/gmc_cell.toml --only drc,lvs,pex` and `keigm verify` on the extraction (tt and no mismatch unless told), showing their output and exiting with the first non-zero status; it judges nothing itself. `--draw-only` stops after the GDS, as `make all` does |
 | `python -m keigm.mismatch [NETLIST] [--corner C]` | built: linear mismatch budget of a rendered netlist (total current, output common mode, offset) from a 1 mV gate step on every device and the catalogue's Avt, with the largest terms; `keigm size` rejects every trial whose common-mode sigma by this budget exceeds 4.5 mV at ss_cold |
 | `keigm char --device D[,D2] [--L A:B] [--W A:B] [--vdd 1.2] [--corners LIST]` | built: device tables per locked corner under `build/char/` (`.npz`, `.csv`, `.png`), and the passives with `--device passives`; `--from-netlist NETLIST` takes the lengths and finger widths of a rendered netlist. `make char` runs the full grid, `make char-ci` the reduced one |
 | `keigm hand [BUILD_DIR] [--corners LIST] [--check]` | built: the hand model of a rendered gmc_cell from the tables, with the headroom of every device; `--check` exits 1 on a headroom miss |
