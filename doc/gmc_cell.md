@@ -230,7 +230,7 @@ The project row `psrr_margin` holds the worst VDDA-to-differential sample at 55 
 
 ## Layout
 
-`keigm layout build/gmc_cell` writes `gmc_cell.tcl` and runs Magic twice. The first run places every device from Magic's own generators in a scratch folder, and the terminal positions are read back from the cells Magic wrote. The second run places, routes and labels the cell and writes `gmc_cell.mag` and the GDS.
+`keigm layout build/gmc_cell` writes `gmc_cell.tcl` and runs Magic twice. The first run places every device from Magic's own generators in a scratch folder, and the terminal positions are read back from the cells Magic wrote. The second run places, routes and labels the cell and writes `gmc_cell.mag` and the GDS. It then runs signoff's DRC, LVS and extraction and `keigm verify` on the extraction, and exits with their status; `make all` stops after the GDS (`--draw-only`). The steps live in `keigm/layout/`: the band and row description in `floorplan.py`, then `placer.py`, `rings.py`, `stubs.py`, `router.py` and `drawing.py`. The split moved code only, and `tests/test_layout.py` holds the Tcl of the adopted sizes to a copy written before it (`tests/cases/gmc_cell_layout.tcl`, by `tests/cases/make_layout_fixture.py`).
 
 - Four bands from the bottom hold the bias resistor, the sinks, the degeneration resistors and the CMFB sinks, then the input-pair quad with the CMFB pairs, the tail and the core's xmb2, then the NMOS cascodes, CMFB tails and NMOS bias under the PMOS bias and CMFB loads, and last the folding sources under the PMOS cascodes, the cascode bias and the capacitors. Each band is a row on its lower rail, a routing channel and a row hung from its upper rail.
 - Drain and source stubs step a full stub pitch away from the gate contact, and a finger moves away from its neighbour where their stubs would meet, so any legal length builds (the planted fault draws xm5 at 0.35 um). A run of fingers that share a ring gets one row of ring contacts.
