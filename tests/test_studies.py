@@ -8,6 +8,7 @@ import cm_tail  # noqa: E402
 import crossings  # noqa: E402
 import psrr_by_corner  # noqa: E402
 import psrr_floor  # noqa: E402
+import rc_worst  # noqa: E402
 import worst_by_corner  # noqa: E402
 
 LINE = ("startup ff_hot_low_supply ramp=100n mismatch: op_ua=42.867..46.129(sigma 0.837), settled=1, "
@@ -204,3 +205,32 @@ def test_floor_line_missing_or_garbled_fails(text, error):
     corner = "tt" if "tt" in error else "ss_cold"
     with pytest.raises(ValueError, match=error):
         psrr_floor.parse(text, corner)
+
+
+# studies/rc_worst.py: the least of each figure per corner over the run logs of one bench
+
+def rc_logs(tmp_path, gains):
+    for corner in rc_worst.CORNERS:
+        for sample, gain in enumerate(gains, 1):
+            folder = tmp_path / f"{corner}_sample_{sample}"
+            folder.mkdir()
+            (folder / "run.log").write_text(f"dc_gain_db = {gain}\nugf_mhz = 15\npm_deg = 70\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rc_worst_is_the_least(order, tmp_path):
+    values = rc_worst.worst(rc_logs(tmp_path, [50.0 + sample for sample in range(30)][::order]))
+    assert min(values["dc_gain_db"]["ss"]) == 50.0
+
+
+def test_rc_worst_fails_on_a_missing_figure(tmp_path):
+    folder = rc_logs(tmp_path, [50.0] * 30)
+    (folder / "tt_sample_3" / "run.log").write_text("dc_gain_db = 50\nugf_mhz = 15\n")
+    with pytest.raises(SystemExit, match="prints no pm_deg"):
+        rc_worst.worst(folder)
+
+
+def test_rc_worst_fails_short_of_samples(tmp_path):
+    with pytest.raises(SystemExit, match="29 samples"):
+        rc_worst.worst(rc_logs(tmp_path, [50.0] * 29))

@@ -243,6 +243,21 @@ The project row `psrr_margin` holds the worst VDDA-to-differential sample at 55 
 
 The cell is 109.18 x 133.80 um (14,622 um2), under the 15,000 um2 stretch row; the longer PMOS cascodes took 76 um2. `keigm size` estimated 14,747 um2 from the floorplan rows before the layout was drawn. DRC is clean on both decks and LVS matches in the signoff run (91 devices and 9 ports).
 
+### Wire resistance
+
+The sign-off extracts capacitance only. A signoff run with `parasitics = "rc"` on the cell (a clone of the present sources, 2026-12-22 from 17:14 UTC) extracts 17,575 wire resistors against 298 capacitors of the C-only netlist, and each sample of `diff_loop` took about 30 s against about 2 s. The run was stopped after `diff_loop`, whose 210 samples took 19 minutes, because every row at that pace would not fit CI's hour, so the other rows have no RC figures yet (`signoff/pending`). Worst of 30 samples per corner (`studies/rc_worst.py`, output `studies/rc_diff_loop.txt`) against the C-only run named at the top:
+
+| Figure | Extraction | tt | ss | ss_cold | ff | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| dc_gain (dB) | C | 61.4 | 56.3 | 60.8 | 63.1 | 60.8 | 61 | 61.7 |
+| | RC | 61.4 | 56.2 | 60.8 | 63 | 60.7 | 60.9 | 61.6 |
+| unity_gain_frequency (MHz) | C | 15.3 | 12.8 | 13.5 | 18.7 | 17.5 | 15.2 | 15.5 |
+| | RC | 15.2 | 12.8 | 13.4 | 18.6 | 17.3 | 15.1 | 15.4 |
+| phase_margin (deg) | C | 70.5 | 71.4 | 72.2 | 70.1 | 68.8 | 71.7 | 69.2 |
+| | RC | 70.7 | 71.5 | 72.4 | 70.3 | 69 | 71.9 | 69.3 |
+
+Wire resistance costs at most 0.2 MHz of UGF (1.1 % at ff_hot) and 0.1 dB of gain, and the phase margin rises by 0.1 to 0.2 degrees. No row of this bench loses margin that matters, so we have not traced the loss to a wire.
+
 ## Hand figures
 
 Operating point from `studies/operating_point.py tt` and `ss_cold` on the schematic without mismatch (output in `studies/operating_point.txt`, run on 2026-12-22 on the present sizes).
