@@ -293,4 +293,4 @@ Every deck and the mismatch budget start the CMFB folding nodes `ca` and `cb` at
 
 `tests/test_startup_bench.py` adds the 1 uA dead-cell threshold from both sides and a cell that is in band at the check and leaves it 2 us later; the start-up deck now judges `settled` from the check to the end of the run, 5 us after it. A cell that leaves the band later than that is not seen.
 
-`.ci/run` on a clean clone of the commit "Sizing note: the hand change of the PMOS cascodes after the run", with an empty HOME, ran on this machine on 2026-12-22 from 16:53 UTC in 16 min 5 s: 489 tests passed, the reduced characterisation, the hand model and the sign-off, whose verdict was SIGNOFF PASS with 6 of 6 faults. The same run on trial 14 before the new benches took 10 min 5 s.
+`.ci/run` on a clean clone of the commit "RC extraction of diff_loop outside CI", with an empty HOME, ran on this machine on 2026-12-22 from 18:04 UTC in 18 min 21 s: 546 tests passed, the guard-ring check on the built cell, the reduced characterisation, the hand model and the sign-off, whose verdict was SIGNOFF PASS with 7 of 7 faults. The same run took 16 min 5 s before the guard-ring fault (from 16:53 UTC) and 10 min 5 s on trial 14 before the new benches.
