@@ -19,12 +19,10 @@ def _layout(arguments):
     from . import layout, verify
     from .layout.geometry import UNIT_UM
     if not arguments.draw_only:
-        # the checks that follow must be possible before Magic runs
+        # the benches that follow must be possible before Magic runs
         try:
-            checks = [("signoff run", ["signoff", "run", str(arguments.config), "--only", "drc,lvs,pex"])]
-            checks += [(f"keigm verify {bench}", command) for bench, command in verify.commands(
-                arguments.config, arguments.build_dir, arguments.corners, arguments.mc, arguments.seed,
-                schematic=False, out=None, need_layout=False)]
+            benches = verify.commands(arguments.config, arguments.build_dir, arguments.corners, arguments.mc,
+                                      arguments.seed, need_layout=False)
         except verify.VerifyError as error:
             print(f"keigm layout: {error}", file=sys.stderr)
             return 2
@@ -37,15 +35,13 @@ def _layout(arguments):
         return 0
 
     # DRC, LVS and extraction, then the benches on the extraction; signoff judges, keigm shows
-    statuses = []
-    for name, command in checks:
-        print(f"== {' '.join(command)}", flush=True)
-        status = subprocess.run(command).returncode
-        statuses.append((name, 128 - status if status < 0 else status))
-        if name == "signoff run" and status:
-            break
-    print("keigm layout: " + ", ".join(f"{name} exited {status}" for name, status in statuses), flush=True)
-    return next((status for _, status in statuses if status), 0)
+    command = ["signoff", "run", str(arguments.config), "--only", "drc,lvs,pex"]
+    print(f"== {' '.join(command)}", flush=True)
+    status = subprocess.run(command).returncode
+    if status:
+        print(f"keigm layout: signoff run exited {status}", flush=True)
+        return 128 - status if status < 0 else status
+    return verify.run(benches)
 
 
 def _char(arguments):
