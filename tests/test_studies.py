@@ -1,10 +1,13 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "studies"))
 import cm_tail  # noqa: E402
+import aggressor_corners  # noqa: E402
+import aggressor_hand  # noqa: E402
 import crossings  # noqa: E402
 import psrr_by_corner  # noqa: E402
 import psrr_floor  # noqa: E402
@@ -234,3 +237,81 @@ def test_rc_worst_fails_on_a_missing_figure(tmp_path):
 def test_rc_worst_fails_short_of_samples(tmp_path):
     with pytest.raises(SystemExit, match="29 samples"):
         rc_worst.worst(rc_logs(tmp_path, [50.0] * 29))
+
+
+# studies/aggressor_corners.py: the worst differential disturbance per corner, with the largest bounce and common mode
+
+def aggressor_logs(tmp_path, disturbances):
+    for corner in aggressor_corners.CORNERS:
+        for sample, disturbance in enumerate(disturbances, 1):
+            folder = tmp_path / f"{corner}_sample_{sample}"
+            folder.mkdir()
+            (folder / "run.log").write_text(f"bounce_peak_mv = {1 + sample / 100}\ndiff_peak_mv = {disturbance}\n"
+                                            f"cm_peak_mv = {0.05 - sample / 1000}\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_aggressor_worst_is_the_greatest(order, tmp_path):
+    disturbances = [1e-3 + 1e-5 * sample for sample in range(30)][::order]
+    table = aggressor_corners.worst(aggressor_corners.read(aggressor_logs(tmp_path, disturbances)))
+    assert table["ff_hot"]["diff_uv"] == pytest.approx(1.29)
+    assert table["ff_hot"]["sample"] == (30 if order == 1 else 1)
+    assert table["ff_hot"]["bounce_mv"] == pytest.approx(1.3)
+    assert table["ff_hot"]["cm_uv"] == pytest.approx(49)
+
+
+def test_aggressor_missing_figure_fails(tmp_path):
+    folder = aggressor_logs(tmp_path, [1e-3] * 30)
+    (folder / "ss_sample_4" / "run.log").write_text("bounce_peak_mv = 1\ndiff_peak_mv = 0.001\n")
+    with pytest.raises(ValueError, match="prints no cm_peak_mv"):
+        aggressor_corners.read(folder)
+
+
+def test_aggressor_short_of_samples_fails(tmp_path):
+    with pytest.raises(ValueError, match="29 samples"):
+        aggressor_corners.read(aggressor_logs(tmp_path, [1e-3] * 29))
+
+
+# studies/aggressor_hand.py: the bounce times the rejection at its strongest harmonic
+
+def aggressor_waves(strongest, rejection):
+    """A bounce of 1 mV at one harmonic of 50 MHz and 0.2 mV at another, after a quiet start, and the
+    differential output that a flat rejection makes of it."""
+    time = np.arange(0, 0.6e-6, 50e-12)
+    other = 3 if strongest != 3 else 5
+    running = time > 0.1e-6
+    bounce = running * (1e-3 * np.sin(2 * np.pi * strongest * 50e6 * time)
+                        + 0.2e-3 * np.sin(2 * np.pi * other * 50e6 * time))
+    tran = np.column_stack([time, 1.2 + bounce, 2e-3 + rejection * bounce])
+    frequencies = 50e6 * np.arange(1, 61)
+    ac = np.column_stack([frequencies, np.where(frequencies == strongest * 50e6, rejection, rejection / 10)])
+    return tran, ac
+
+
+@pytest.mark.parametrize("strongest", [2, 20])
+def test_aggressor_hand_takes_the_strongest_harmonic(strongest):
+    tran, ac = aggressor_waves(strongest, 1e-3)
+    figures = aggressor_hand.analyse(tran, ac, rejection_1meg=1e-4)
+    assert figures["harmonic_mhz"] == pytest.approx(50 * strongest)
+    assert figures["rejection_db"] == pytest.approx(60)
+    assert figures["diff_peak_uv"] == pytest.approx(figures["hand_uv"], rel=1e-3)
+    assert figures["rejection_1meg_db"] == pytest.approx(80)
+
+
+def test_aggressor_hand_rejects_a_rejection_file_off_the_harmonics():
+    tran, ac = aggressor_waves(2, 1e-3)
+    ac[:, 0] *= 1.5
+    with pytest.raises(ValueError, match="where harmonic 2 should be"):
+        aggressor_hand.analyse(tran, ac, rejection_1meg=1e-4)
+
+
+def test_aggressor_hand_needs_the_quiet_start():
+    tran, ac = aggressor_waves(2, 1e-3)
+    with pytest.raises(ValueError, match="quiet interval"):
+        aggressor_hand.analyse(tran[tran[:, 0] > 0.2e-6], ac, rejection_1meg=1e-4)
+
+
+def test_aggressor_hand_patch_needs_its_supply_line():
+    with pytest.raises(ValueError, match="one vsupply line"):
+        aggressor_hand.patch("* deck\nvdd vdda 0 1.2\n.control\n.endc\n.end\n")

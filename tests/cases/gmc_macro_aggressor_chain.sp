@@ -1,0 +1,7 @@
+* behavioural sky130_fd_sc_hd__inv_4 with a known supply current, for checking the aggressor bench's shared supply
+* The output inverts the input and draws nothing from VPWR. From the start of the chain, each stage
+* draws a raised cosine at the clock rate from VPWR, stage_current at its peak.
+.subckt sky130_fd_sc_hd__inv_4 A VGND VNB VPB VPWR Y
+by Y VGND v = v(VPWR,VGND) - v(A,VGND)
+bsupply VPWR VGND i = time > {toggle} ? {stage_current}/2*(1 - cos(2*pi*{fclock}*(time - {toggle}))) : 0
+.ends sky130_fd_sc_hd__inv_4
