@@ -49,7 +49,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `keigm/layout/floorplan.py` and its steps | the band and row description and `arrange()` (`floorplan.py`), the cell rules (`rules.py`), device footprints read back from Magic (`footprints.py`), the placer (`placer.py`), wells, rings and rails (`rings.py`), pin stubs (`stubs.py`), the router (`router.py`) and the drawing with its spacing check (`drawing.py`) |
 | `specs/gmc_cell.toml` | the sizing specification: load, supply, sizing corners, rows with their design margins, hand prechecks |
 | `design/gmc_cell/` | the adopted sizes, and the report, Pareto set and plot of the run that produced them |
-| `benches/` | ngspice decks run by signoff (`diff_loop`, `cmfb_loop`, `op`, `startup`, `psrr`, `offset`, `cmrr`, `noise`, `swing`) |
+| `benches/` | ngspice decks run by signoff (`diff_loop`, `cmfb_loop`, `op`, `startup`, `psrr`, `offset`, `cmrr`, `noise`, `swing`, `aggressor`) |
 | `keigm/checks/` | the project's own measurements that signoff runs as post scripts: `psrr_fft.py` reads the psrr bench's transient by a coherent FFT and prints its difference from the .ac figure, `swing.py` reads the swing bench's ramp and prints the output range where the DC gain holds 40 dB and where it stays within 1 dB of its peak, and `guard_ring.py` (KLayout Python, `make guard-ring`) passes only when a contacted p+ substrate ring tied to VSSA closes around every device of the GDS with no gap over 1 um |
 | `tests/faults/` | the planted faults, each a patch that signoff applies to a copy |
 | `studies/` | short studies whose output the design note quotes, each with its generator |

@@ -174,6 +174,29 @@ By hand at tt, the output stays in its flat region while every device of both st
 
 The stretch row `swing` (0.8 Vppd, nominal) is not met at ss, where the cell reads 0.69 Vppd at 1.08 V and 85 °C. The project rows hold the design's own swing on 30 samples: `swing_margin` 0.92 Vppd at the corners of 1.2 V and over, and `swing_low_supply` 0.55 Vppd at the 1.08 V corners.
 
+### Aggressor
+
+`benches/aggressor.sp` places the cell in the unity feedback of `diff_loop`, with 1 pF per output, beside a chain of eight `sky130_fd_sc_hd__inv_4` cells from the kit's own library that toggles at 50 MHz (50 ps edges, 100 fF on the last stage). One supply feeds both rails through a 1 nH bond wire and 1 ohm of shared pad and trace, and the rails then split on the die through 0.5 ohm each. This is the usual case of a small mixed-signal die with one supply pad, where the analog and digital rails part only on the die. The digital rail has 20 pF of decoupling, which puts the die-package resonance near 1.1 GHz, and VDDA has none of its own. Ground returns are ideal, so only the shared supply couples the chain to the cell. From 0.4 to 0.6 us, after the chain has run for 0.3 us, the deck prints the peak deviation of the differential output, of the output common mode and of VDDA from their values before the chain starts. It runs at reltol 1e-5, because on tt samples 1 and 5 the default left the differential peak off by up to a factor of three.
+
+Extracted netlist, worst of 30 samples per corner, from the signoff run of 2026-12-22 from 20:39 UTC in a clean clone of the commit "Aggressor bench" (`studies/aggressor_corners.py`, output `studies/aggressor_extracted.txt`):
+
+| Figure | tt | ss | ss_cold | ff | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|
+| differential disturbance, worst sample (uV) | 0.539 (#1) | 0.222 (#9) | 0.170 (#12) | 1.35 (#30) | 1.63 (#30) | 0.413 (#7) | 0.591 (#1) |
+| bounce on VDDA, largest (mV) | 0.619 | 0.258 | 0.219 | 1.32 | 1.73 | 0.462 | 0.698 |
+| common-mode disturbance, largest (uV) | 43.0 | 20.2 | 14.8 | 91.4 | 123 | 32.6 | 48.1 |
+
+The project row `aggressor_disturbance` holds the differential disturbance at 2 uV on 30 samples at every corner. The limit is the design's own. The worst bounce (1.73 mV at ff_hot) times the worst 1 MHz PSRR of the run (63.1 dB at ss_cold) gives 1.2 uV, and we allow 1.6 times that, because the bounce is strongest near 1 GHz, where the worst sample rejects it by 60.5 dB, 2.6 dB under the worst 1 MHz figure, and 1.5 dB is kept for another draw. The worst sample reads 1.63 uV. The bounce grows with the speed of the inverters, so the fast corners are worst, and the common mode follows the poor common-mode supply rejection of the PSRR section.
+
+Unlike the 1 MHz PSRR, the disturbance does not come from mismatch alone. The extracted cell without mismatch reads 0.51 uV at tt (`signoff sim signoff/gmc_cell.toml aggressor --corner tt --samples 0`, run on 2026-12-22 at 20:37 UTC), because the layout couples VDDA unequally to the two outputs, and at the bounce's harmonics this coupling sets the rejection to about 60 dB on every sample. `studies/aggressor_hand.py` reruns one sample with an AC source on the supply, finds the largest harmonic of the bounce in the window and multiplies the bounce peak by the rejection from VDDA to the differential output at that harmonic (output `studies/aggressor_hand.txt`).
+
+| Sample | Bounce (mV) | Largest harmonic | Rejection there (dB) | Hand (uV) | Simulated (uV) | Simulated over hand |
+|---|---|---|---|---|---|---|
+| ff_hot #30 | 1.679 | 1000 MHz | 60.53 | 1.58 | 1.628 | 1.031 |
+| tt #1 | 0.609 | 1000 MHz | 60.92 | 0.547 | 0.539 | 0.985 |
+
+The rejection of the same samples at 1 MHz is 71.9 and 77.6 dB, so the sample's own 1 MHz PSRR would predict a disturbance 3.8 and 6.7 times too small. The row's limit takes the worst 1 MHz figure over every sample and corner, which lies close to the rejection near 1 GHz, but a cell with better 1 MHz PSRR would not be quieter here. `tests/test_aggressor_bench.py` runs the deck on a behavioural cell and a behavioural chain whose supply currents are known, and holds the bounce to the hand impedance of the shared network within 0.3 % at 50 and 250 MHz, each output peak to its share of the bounce, and a share 2 % either side of the 2 uV limit to its side. A missing or garbled cell and a kit without the standard cells void the run.
+
 ## Crossings
 
 `studies/crossings.py --extracted` runs the loop, op and start-up benches on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Its output is `studies/crossings_extracted.txt`, run on 2026-12-22 at 16:44 UTC on the present sizes. One case misses the design's own limits, which are tighter than the locked ones; it holds the locked limit and stands in `signoff/pending`.
@@ -286,6 +309,7 @@ The hand model (`keigm hand`, described in `doc/char.md`) reaches the same opera
 | `cmrr` | `cmrr_1k_db`, `cmrr_1meg_db` | .ac in the `diff_loop` configuration, 1 V differential and then 1 V common mode in the feedback wires |
 | `noise` | `input_nv` (1 MHz), `input_10k_nv` | `.noise` with the input source in one feedback wire |
 | `swing` | `peak_gain_db`, `swing_vppd`, `swing_1db_vppd` from the post script | a slow ramp of the differential output in unity feedback, gain by central differences (`keigm/checks/swing.py`) |
+| `aggressor` | `diff_peak_mv`, `cm_peak_mv`, `bounce_peak_mv` | a chain of `sky130_fd_sc_hd__inv_4` toggling at 50 MHz on a rail that shares a bond wire and pad with VDDA, peaks over 0.4 to 0.6 us |
 
 Every deck and the mismatch budget start the CMFB folding nodes `ca` and `cb` at 0.8 V with `.nodeset`. Under signoff's settings one extracted sample at ff_hot otherwise solved to a second DC point with `ca` near -1 V and a dead CMFB loop; the nodeset is a starting point for the solver and forces no node.
 
