@@ -11,6 +11,7 @@ import aggressor_hand  # noqa: E402
 import crossings  # noqa: E402
 import psrr_by_corner  # noqa: E402
 import psrr_floor  # noqa: E402
+import rc_every_row  # noqa: E402
 import rc_worst  # noqa: E402
 import worst_by_corner  # noqa: E402
 
@@ -315,3 +316,51 @@ def test_aggressor_hand_needs_the_quiet_start():
 def test_aggressor_hand_patch_needs_its_supply_line():
     with pytest.raises(ValueError, match="one vsupply line"):
         aggressor_hand.patch("* deck\nvdd vdda 0 1.2\n.control\n.endc\n.end\n")
+
+
+# studies/rc_every_row.py: every row on the samples that the C and RC runs share
+
+def row_logs(spec, bench, folders_and_values, name="gain_db", log="run.log"):
+    for folder, value in folders_and_values:
+        path = spec / bench / folder
+        path.mkdir(parents=True)
+        (path / log).write_text(f"{name} = {value}\n")
+    return spec
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("bound", ["min", "max"])
+def test_rc_row_worst_both_orders(order, bound, tmp_path):
+    values = [50.0 + sample for sample in range(5)][::order]
+    spec = row_logs(tmp_path, "loop", [(f"tt_sample_{sample}", value) for sample, value in enumerate(values, 1)])
+    row = {"name": "gain", "figure": "loop.gain_db", bound: 40, "samples": 30, "corners": ["tt"]}
+    value, where = rc_every_row.worst(row, spec, ["tt"])
+    assert value == (50.0 if bound == "min" else 54.0)
+    assert where == f"tt_sample_{values.index(value) + 1}"
+
+
+def test_rc_row_reads_conditions_and_post_logs(tmp_path):
+    folders = [(f"ss_ramp_{ramp}_sample_{sample}", sample + (10 if ramp == "10u" else 0))
+               for ramp in ("100n", "10u") for sample in range(1, 6)]
+    spec = row_logs(tmp_path, "startup", folders, name="settle_us", log="post.log")
+    row = {"name": "time", "figure": "startup.settle_us", "max": 20, "samples": 30, "at": {"ramp": ["100n", "10u"]}}
+    assert rc_every_row.worst(row, spec, ["ss"]) == (15.0, "ss_ramp_10u_sample_5")
+
+
+def test_rc_row_sigma_of_the_shared_samples(tmp_path):
+    spec = row_logs(tmp_path, "offset", [(f"tt_sample_{sample}", value) for sample, value in enumerate([1, 2, 3, 4, 5], 1)])
+    row = {"name": "sigma", "figure": "offset.gain_db", "max": 2, "samples": 30, "statistic": "sigma"}
+    value, where = rc_every_row.worst(row, spec, ["tt"])
+    assert value == pytest.approx(1.5811, rel=1e-4)
+    assert where == "tt, sigma of 5"
+
+
+def test_rc_row_missing_sample_or_figure_fails(tmp_path):
+    spec = row_logs(tmp_path, "loop", [(f"tt_sample_{sample}", 50) for sample in range(1, 5)])
+    row = {"name": "gain", "figure": "loop.gain_db", "min": 40, "samples": 30}
+    with pytest.raises(ValueError, match="tt_sample_5 prints no gain_db"):
+        rc_every_row.worst(row, spec, ["tt"])
+    (spec / "loop" / "tt_sample_5").mkdir()
+    (spec / "loop" / "tt_sample_5" / "run.log").write_text("gain_db = garbled\n")
+    with pytest.raises(ValueError):
+        rc_every_row.worst(row, spec, ["tt"])
