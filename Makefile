@@ -4,7 +4,7 @@ DEVICES = nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,passives
 SIZING_CORNERS = tt,ss_cold,ff_hot
 CHAR_CI = build/char/char-ci.done
 
-.PHONY: all setup netlist layout guard-ring char char-ci hand size size-check signoff test ci clean
+.PHONY: all setup netlist layout guard-ring views model-check datasheet char char-ci hand size size-check signoff test ci clean
 
 all: netlist layout
 
@@ -25,6 +25,22 @@ layout: netlist
 guard-ring:
 	@test -n "$(PYTHON_EXE)" || { echo "guard-ring: PYTHON_EXE is not set; it must name a Python with the klayout module" >&2; exit 2; }
 	$(PYTHON_EXE) -m keigm.checks.guard_ring $(BUILD)/gmc_cell.gds
+
+# symbol, testbench, LEF, model parameters and OSDI under $(BUILD)/views, and the model against the
+# transistors; signoff holds the committed views to these. Kept out of all: a fault's netlist that
+# breaks a measurement would stop the fault's build.
+views: layout
+	$(PYTHON) -m keigm views $(BUILD) --no-datasheet
+
+# the model check alone, on the committed parameters (the fault model_gm_doubled runs this)
+model-check: netlist
+	mkdir -p $(BUILD)/views
+	openvaf -o $(BUILD)/views/gmc_cell.osdi views/gmc_cell.va
+	$(PYTHON) -m keigm.checks.model_match --netlist $(BUILD)/gmc_cell.spice --params views/gmc_cell_params.spice --osdi $(BUILD)/views/gmc_cell.osdi
+
+# the datasheet and its plots from the last signoff run, on that run's extracted netlist
+datasheet: setup
+	$(PYTHON) -m keigm.views.datasheet build/signoff/gmc_cell --netlist build/signoff/gmc_cell/netlists/gmc_cell.spice --model-notes views/gmc_cell_model_notes.md --run-name "$(RUN_NAME)"
 
 # every device on its full grid at every locked corner
 char: setup
@@ -52,7 +68,7 @@ size: setup
 size-check: setup
 	$(PYTHON) -m keigm size specs/gmc_cell.toml --topology folded-cascode --cmfb diff-pair --sampler tpe --trials 0 --seed 7 --check dc_gain
 
-signoff: all $(CHAR_CI)
+signoff: all views $(CHAR_CI)
 	signoff run signoff/gmc_cell.toml
 
 test: setup

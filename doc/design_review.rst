@@ -165,3 +165,8 @@ Findings on the sized design
      - medium
      - A behavioural cell with input current and a negative CM offset, and each one-line error applied by a patch to a copy of the deck, which the hand-figure tests then fail. A loop without a crossing gives no UGF and ngspice's error voids the run. The start-up deck now judges ``settled`` over the last 5 us as well as at the check.
      - ``tests/test_benches.py``, ``tests/test_startup_bench.py``, ``tests/cases/bench_errors/``
+   * - N5
+     - Model binning depends on ngspice's compatibility mode. Without ``ngbehavior=hsa`` the native device at L = 0.6 um draws 41 to 50 % more current at the same bias, and a 1 um wide LVT device at 0.15 um 4 % more at ff_hot. A view simulated with other settings than signoff's would not describe the signed-off cell.
+     - medium
+     - Every simulation of a view runs with signoff's ngspice settings through ``keigm/spice.py``, which writes them, ``ngbehavior=hsa`` among them, into each run folder's ``.spiceinit``. The xschem testbench says so in its own text and code block, and ``keigm views`` writes the ``.spiceinit`` beside its netlist, because ngspice reads the compatibility mode before the circuit and a control block sets it too late. The Verilog-A comparison and the measurement of the model's parameters run their decks the same way.
+     - the model comparison of ``make views`` in CI (``keigm/checks/model_match.py``); ``tests/test_views_symbol.py`` runs the testbench's netlist at tt

@@ -5,10 +5,6 @@ from pathlib import Path
 
 from . import kit, netlist
 
-NOT_BUILT = {
-    "views": "the views are not built yet (signoff/pending: keigm:views)",
-}
-
 
 def _netlist(arguments):
     target = netlist.write(arguments.sizes, arguments.out)
@@ -42,6 +38,28 @@ def _layout(arguments):
         print(f"keigm layout: signoff run exited {status}", flush=True)
         return 128 - status if status < 0 else status
     return verify.run(benches)
+
+
+def _views(arguments):
+    from . import views
+    from .checks import model_match
+    from .views import datasheet
+    out = Path(arguments.out) if arguments.out else Path(arguments.build_dir) / "views"
+    files = views.build(arguments.build_dir, out)
+    for kind, path in files.items():
+        print(f"  {kind}: {path}", flush=True)
+
+    # the model against the transistors, with the parameters just measured
+    print("== model against the transistor netlist", flush=True)
+    status = model_match.main(["--netlist", str(Path(arguments.build_dir) / "gmc_cell.spice"),
+                               "--params", str(files["parameters"]), "--osdi", str(files["osdi"])])
+    if arguments.no_datasheet:
+        return status
+    sheet = datasheet.write(arguments.run, arguments.datasheet_out,
+                            netlist=Path(arguments.run) / "netlists/gmc_cell.spice",
+                            model_notes=views.SOURCE / "gmc_cell_model_notes.md")
+    print(f"  datasheet: {sheet}")
+    return status
 
 
 def _char(arguments):
@@ -122,11 +140,6 @@ def _verify(arguments):
     return verify.run(commands)
 
 
-def _not_built(arguments):
-    print(f"keigm {arguments.command}: {NOT_BUILT[arguments.command]}", file=sys.stderr)
-    return 3
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="keigm", description="gm/ID sizing, layout and sign-off of gmc_cell")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -203,10 +216,19 @@ def main(argv=None):
                                        "build/signoff/NAME.sim.BENCH")
     command.set_defaults(run=_verify)
 
-    for name in NOT_BUILT:
-        command = commands.add_parser(name, help=f"not built yet: {NOT_BUILT[name]}")
-        command.add_argument("rest", nargs=argparse.REMAINDER)
-        command.set_defaults(run=_not_built)
+    command = commands.add_parser(
+        "views", help="xschem symbol and testbench, LEF, Verilog-A model parameters and OSDI, model check, datasheet",
+        description="Writes the views of a built cell into OUT (default BUILD_DIR/views): the xschem symbol and its "
+                    "testbench, held to the netlist's port order through xschem's netlist; the LEF by Magic; the "
+                    "Verilog-A model's parameters measured on the transistor netlist and the model compiled by "
+                    "OpenVAF. It then compares the model with the transistors and writes the datasheet from a "
+                    "finished signoff run. The exit status is that of the model comparison.")
+    command.add_argument("build_dir", nargs="?", default="build/gmc_cell")
+    command.add_argument("--out", help="folder of the built views (default BUILD_DIR/views)")
+    command.add_argument("--run", default="build/signoff/gmc_cell", help="the signoff run of the datasheet")
+    command.add_argument("--datasheet-out", default="views", help="folder of the datasheet and its plots")
+    command.add_argument("--no-datasheet", action="store_true", help="stop after the model comparison")
+    command.set_defaults(run=_views)
 
     arguments = parser.parse_args(argv)
     from .layout.geometry import LayoutError
@@ -217,12 +239,17 @@ def main(argv=None):
     from .spec import SpecError
     from .sizing import SizingError
     from .topology.folded_cascode import DesignError
+    from .views import ViewsError
+    from .views.datasheet import DatasheetError
+    from .views.model import ModelError
+    from .views.symbol import ViewError
     if arguments.command == "size":
         arguments.argv = ["keigm", *(sys.argv[1:] if argv is None else argv)]
     try:
         return arguments.run(arguments) or 0
     except (kit.KitError, netlist.SizesError, LayoutError, CharError, HandModelError, TableError,
-            SpiceError, SpecError, SizingError, DesignError) as error:
+            SpiceError, SpecError, SizingError, DesignError, ViewsError, ViewError, ModelError,
+            DatasheetError) as error:
         print(f"keigm {arguments.command}: {error}", file=sys.stderr)
         return 2
 

@@ -20,9 +20,9 @@ def test_layout_command_refuses_a_folder_without_netlist(tmp_path, capsys):
     assert "keigm layout:" in capsys.readouterr().err
 
 
-def test_commands_not_built_exit_non_zero(capsys):
-    assert cli.main(["views"]) == 3
-    assert "signoff/pending" in capsys.readouterr().err
+def test_views_command_refuses_a_folder_without_netlist(tmp_path, capsys):
+    assert cli.main(["views", str(tmp_path), "--no-datasheet"]) == 2
+    assert "gmc_cell.spice is missing" in capsys.readouterr().err
 
 
 def test_size_refuses_a_missing_spec(tmp_path, capsys):

@@ -8,10 +8,10 @@ Both commands do all set-up on a fresh machine of the project's kind (Debian wit
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the main job: renders the netlist from `design/gmc_cell/sizes.toml`, writes the layout with Magic, makes the reduced device tables once (the table-swap fault reads them), and runs `signoff run signoff/gmc_cell.toml` |
+| `make signoff` | the main job: renders the netlist from `design/gmc_cell/sizes.toml`, writes the layout with Magic, builds the views (`make views`, which signoff's rebuilt check compares with the committed ones), makes the reduced device tables once (the table-swap fault reads them), and runs `signoff run signoff/gmc_cell.toml` |
 | `make test` | the tests that CI runs (pytest) |
 
-CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netlist and layout from source, runs the guard-ring check on the built GDS (`make guard-ring`), runs the reduced characterisation (`make char-ci`) and prints the hand model (`make hand`), prints `signoff/pending` and ends with signoff's verdict.
+CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netlist and layout from source, runs the guard-ring check on the built GDS (`make guard-ring`), builds the views and compares the Verilog-A model with the transistors (`make views`), runs the reduced characterisation (`make char-ci`) and prints the hand model (`make hand`), prints `signoff/pending` and ends with signoff's verdict.
 
 ## Tools the project needs
 
@@ -19,6 +19,8 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 |---|---|
 | `signoff` | the project's sign-off: DRC on both decks, LVS, extraction, the specification over corners and mismatch, views and planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. |
 | ngspice 45 | every bench, with `sky130A/libs.tech/combined/sky130.lib.spice` |
+| xschem | the symbol and its testbench, netlisted in batch by `keigm views` |
+| OpenVAF | compiles the Verilog-A model `views/gmc_cell.va` to OSDI for ngspice |
 | Magic 8.3, netgen, KLayout 0.30 | layout from Magic's device generators, extraction and LVS (through signoff), and the guard-ring check, which runs under the Python that `PYTHON_EXE` names and that must import `klayout.db` (CI takes `python3` when it is unset) |
 | Python 3.11 | keigm itself, with numpy, scipy, optuna, pymoo, jinja2, tomli-w and matplotlib (all from PyPI) |
 
@@ -33,7 +35,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `keigm hand [BUILD_DIR] [--corners LIST] [--check]` | built: the hand model of a rendered gmc_cell from the tables, with the headroom of every device; `--check` exits 1 on a headroom miss |
 | `keigm size SPEC --topology folded-cascode --cmfb diff-pair --sampler tpe\|nsga2\|pymoo-nsga2 --trials N --seed S [--workers K] [--backend session\|batch]` | built: seeded search over corners in persistent ngspice sessions, candidates on 30 mismatch samples at seven corners through `signoff sim`, report, Pareto set and plot under `build/gmc_cell/` (`doc/sizing.md`). `--trials 0 --check ROW` simulates the seed alone at tt and exits 1 when ROW misses its target. `make size` is the adopted run, `make size-check` the check that the table-swap fault runs |
 | `keigm verify [BUILD_DIR] --corners LIST --mc N --seed S [--schematic]` | built: runs `signoff sim` on every bench that `signoff/gmc_cell.toml` lists (`--config`), with those corners, samples and seed, and shows its output as it comes. signoff judges the rows, and keigm verify judges nothing itself. The extracted netlist is simulated, so a folder without the layout is refused unless `--schematic` is given. Every bench runs, and the exit status is the first non-zero status of signoff. A corner outside the lock, a missing folder, configuration or `signoff`, or `--mc` under 0 or equal to 1 stops it with status 2 before any simulation. `--out DIR` gives each bench's logs their own folder |
-| `keigm views` | not built yet; it exits with status 3 and names its row in `signoff/pending` |
+| `keigm views [BUILD_DIR] [--out DIR] [--run RUN] [--datasheet-out DIR] [--no-datasheet]` | built: writes into `BUILD_DIR/views` the xschem symbol and its testbench (held to the netlist's port order through xschem's batch netlist of the testbench), the LEF by Magic's `lef write`, the Verilog-A model's parameters measured on the transistor netlist at tt, ss_cold and ff_hot, and the model compiled by OpenVAF; then compares the model with the transistors (`keigm/checks/model_match.py`) and writes `views/gmc_cell_datasheet.md` with its plots from the signoff run RUN (default `build/signoff/gmc_cell`). Its exit status is the comparison's. `make views` stops before the datasheet, `make datasheet` writes the datasheet alone and `make model-check` compares the committed parameters |
 
 ## Where things are
 
@@ -47,10 +49,12 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `keigm/spec.py`, `keigm/sizing.py` | the sizing specification with its hit-or-miss judgement, and the sizer |
 | `keigm/layout/estimate.py` | the cell area from the floorplan rows, without Magic, for the sizer |
 | `keigm/layout/floorplan.py` and its steps | the band and row description and `arrange()` (`floorplan.py`), the cell rules (`rules.py`), device footprints read back from Magic (`footprints.py`), the placer (`placer.py`), wells, rings and rails (`rings.py`), pin stubs (`stubs.py`), the router (`router.py`) and the drawing with its spacing check (`drawing.py`) |
+| `views/` | the committed views: `gmc_cell.sym` and `gmc_cell_tb.sch` (xschem), `gmc_cell.lef`, the Verilog-A model `gmc_cell.va` with its parameters per corner `gmc_cell_params.spice` and notes, and the datasheet `gmc_cell_datasheet.md` with its plots. signoff holds the symbol, testbench, LEF and parameters to the ones `make views` builds |
+| `keigm/views/` | the generators of the views (`symbol.py`, `lef.py`, `model.py`, `datasheet.py`) |
 | `specs/gmc_cell.toml` | the sizing specification: load, supply, sizing corners, rows with their design margins, hand prechecks |
 | `design/gmc_cell/` | the adopted sizes, and the report, Pareto set and plot of the run that produced them |
 | `benches/` | ngspice decks run by signoff (`diff_loop`, `cmfb_loop`, `op`, `startup`, `psrr`, `offset`, `cmrr`, `noise`, `swing`, `aggressor`) |
-| `keigm/checks/` | the project's own measurements that signoff runs as post scripts: `psrr_fft.py` reads the psrr bench's transient by a coherent FFT and prints its difference from the .ac figure, `swing.py` reads the swing bench's ramp and prints the output range where the DC gain holds 40 dB and where it stays within 1 dB of its peak, and `guard_ring.py` (KLayout Python, `make guard-ring`) passes only when a contacted p+ substrate ring tied to VSSA closes around every device of the GDS with no gap over 1 um |
+| `keigm/checks/` | the project's own measurements that signoff runs as post scripts: `psrr_fft.py` reads the psrr bench's transient by a coherent FFT and prints its difference from the .ac figure, `swing.py` reads the swing bench's ramp and prints the output range where the DC gain holds 40 dB and where it stays within 1 dB of its peak, `model_match.py` compares the Verilog-A model with the transistors on the `diff_loop` and `op` benches at tt, ss_cold and ff_hot (1 dB of gain, 10 % of UGF, 5 degrees of phase margin, 10 mV of output common mode, 5 % of supply current), and `guard_ring.py` (KLayout Python, `make guard-ring`) passes only when a contacted p+ substrate ring tied to VSSA closes around every device of the GDS with no gap over 1 um |
 | `tests/faults/` | the planted faults, each a patch that signoff applies to a copy |
 | `studies/` | short studies whose output the design note quotes, each with its generator |
 | `signoff/` | `gmc_cell.toml`, the copied locked limits and `pending`, the list of what is not met or not built |
