@@ -281,6 +281,28 @@ The sign-off extracts capacitance only. A signoff run with `parasitics = "rc"` o
 
 Wire resistance costs at most 0.2 MHz of UGF (1.1 % at ff_hot) and 0.1 dB of gain, and the phase margin rises by 0.1 to 0.2 degrees. No row of this bench loses margin that matters, so we have not traced the loss to a wire.
 
+## Views
+
+`keigm views build/gmc_cell` writes the views of the built cell into `build/gmc_cell/views/`, and signoff holds the committed copies under `views/` to them (`[[rebuilt]]`). CI builds them with `make views` before the sign-off.
+
+| View | File | Made by | Checked by |
+|---|---|---|---|
+| xschem symbol | `views/gmc_cell.sym` | `keigm/views/symbol.py` from the `.subckt` line of the netlist | xschem's batch netlist of the testbench, whose instance line must carry the testbench's nets in the port order of the netlist (`tests/test_views_symbol.py` fails a symbol with a pin missing or two pins exchanged) |
+| testbench | `views/gmc_cell_tb.sch` | `keigm/views/symbol.py` | the cell in the unity feedback of `diff_loop` with 1 pF per output, run at tt by the test (output common mode 0.50004 V) |
+| abstract | `views/gmc_cell.lef` | Magic's `lef write` on a copy of the layout, with each port's class and use set | signoff's `lef` check (size 109.18 x 133.83 um, 9 pins, no metal outside a PIN or OBS) |
+| Verilog-A model | `views/gmc_cell.va`, parameters in `views/gmc_cell_params.spice` | the model by hand, its parameters measured on the schematic netlist at tt, ss_cold and ff_hot by `keigm/views/model.py` | `keigm/checks/model_match.py` in `make views`, and the fault `model_gm_doubled` |
+| datasheet | `views/gmc_cell_datasheet.md` and its plots | `keigm/views/datasheet.py` from a signoff run | the worst value and status of every row against signoff's own table of the run |
+
+The model holds the differential transconductance with a tanh limit, the output resistance and capacitance, one non-dominant pole, the CMFB loop as a transconductance with one pole, the offset as a parameter and the supply current. Its parameters are measured with four small decks per corner (short-circuit transconductance, output admittance, the `cmfb_loop` bench fitted by two poles, and the `op` bench), never typed in. Against the transistor netlist on the `diff_loop` and `op` benches (`make views`, run on 2026-12-22 at 21:30 UTC):
+
+| Corner | DC gain, transistors / model (dB) | UGF (MHz) | Phase margin (deg) | Output common mode (mV) | Supply current (uA) |
+|---|---|---|---|---|---|
+| tt | 61.654 / 61.655 | 17.665 / 17.439 (-1.3 %) | 78.34 / 78.31 | 500.04 / 500.04 | 38.705 / 38.71 |
+| ss_cold | 61.167 / 61.168 | 15.708 / 15.601 (-0.7 %) | 80.90 / 80.81 | 500.02 / 500.02 | 29.285 / 29.28 |
+| ff_hot | 61.117 / 61.116 | 20.011 / 19.604 (-2.0 %) | 75.82 / 75.88 | 500.05 / 500.05 | 49.912 / 49.91 |
+
+The limits are 1 dB, 10 %, 5 degrees, 10 mV and 5 %. The UGF is the tightest, at 2 % against 10 %, because the model leaves out the doublet of the transconductance. The common mode and the current agree almost by construction, since both parameters come from the same `op` bench, so those two figures catch a wrong corner or a unit slip rather than a weak model. The gain, UGF and phase margin come from separate open-loop decks and are the real test. With the transconductance doubled in the model the check reads 6.02 dB more gain, 87.5 % more UGF and 9.9 degrees less margin at tt and fails (`tests/test_model_match.py` and the fault). The model describes the schematic; the extracted cell has some 1.7 MHz less UGF and 7 degrees less phase margin at tt. What the model leaves out is listed in `views/gmc_cell_model_notes.md` and repeated in the datasheet.
+
 ## Hand figures
 
 Operating point from `studies/operating_point.py tt` and `ss_cold` on the schematic without mismatch (output in `studies/operating_point.txt`, run on 2026-12-22 on the present sizes).
