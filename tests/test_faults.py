@@ -10,7 +10,7 @@ PATCHES = sorted((ROOT / "tests/faults").glob("*.patch"))
 def test_every_fault_has_a_patch():
     assert [path.name for path in PATCHES] == ["cascode_short.patch", "cmfb_compensation_removed.patch",
                                               "guard_ring_deleted.patch", "half_input_width.patch",
-                                              "nmos_cascode_half_width.patch",
+                                              "model_gm_doubled.patch", "nmos_cascode_half_width.patch",
                                               "tables_swapped.patch"]
 
 

@@ -293,7 +293,7 @@ Wire resistance costs at most 0.2 MHz of UGF (1.1 % at ff_hot) and 0.1 dB of gai
 | Verilog-A model | `views/gmc_cell.va`, parameters in `views/gmc_cell_params.spice` | the model by hand, its parameters measured on the schematic netlist at tt, ss_cold and ff_hot by `keigm/views/model.py` | `keigm/checks/model_match.py` in `make views`, and the fault `model_gm_doubled` |
 | datasheet | `views/gmc_cell_datasheet.md` and its plots | `keigm/views/datasheet.py` from a signoff run | the worst value and status of every row against signoff's own table of the run |
 
-The model holds the differential transconductance with a tanh limit, the output resistance and capacitance, one non-dominant pole, the CMFB loop as a transconductance with one pole, the offset as a parameter and the supply current. Its parameters are measured with four small decks per corner (short-circuit transconductance, output admittance, the `cmfb_loop` bench fitted by two poles, and the `op` bench), never typed in. Against the transistor netlist on the `diff_loop` and `op` benches (`make views`, run on 2026-12-22 at 21:30 UTC):
+The model holds the differential transconductance with a tanh limit, the output resistance and capacitance, one non-dominant pole, the CMFB loop as a transconductance with one pole, the offset as a parameter and the supply current. Its parameters are measured with four small decks per corner (short-circuit transconductance, output admittance, the `cmfb_loop` bench fitted by two poles, and the `op` bench), never typed in. Against the transistor netlist on the `diff_loop` and `op` benches (`keigm views build/gmc_cell --no-datasheet`, run on 2026-12-22 at 21:11 UTC):
 
 | Corner | DC gain, transistors / model (dB) | UGF (MHz) | Phase margin (deg) | Output common mode (mV) | Supply current (uA) |
 |---|---|---|---|---|---|
