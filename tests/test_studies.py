@@ -9,6 +9,7 @@ import cm_tail  # noqa: E402
 import aggressor_corners  # noqa: E402
 import aggressor_hand  # noqa: E402
 import crossings  # noqa: E402
+import margin_gap  # noqa: E402
 import psrr_by_corner  # noqa: E402
 import psrr_floor  # noqa: E402
 import rc_every_row  # noqa: E402
@@ -364,3 +365,61 @@ def test_rc_row_missing_sample_or_figure_fails(tmp_path):
     (spec / "loop" / "tt_sample_5" / "run.log").write_text("gain_db = garbled\n")
     with pytest.raises(ValueError):
         rc_every_row.worst(row, spec, ["tt"])
+
+
+# studies/margin_gap.py: each sizing row's margin from the gap between the nominal schematic and the worst extracted sample
+
+NOMINAL_LOG = """diff_loop tt: dc_gain_db=61.6, ugf_mhz=17.6, pm_deg=78.3
+diff_loop ss: dc_gain_db=56.8, ugf_mhz=14.7, pm_deg=78.7
+cmfb_loop tt: dc_gain_db=88.9, ugf_mhz=3.3, pm_deg=86.9
+cmfb_loop ss: dc_gain_db=77.0, ugf_mhz=2.4, pm_deg=89.8
+op tt: total_ua=38.7, cm_error_mv=0.03
+op ss: total_ua=37.6, cm_error_mv=0.14
+row dc_gain, met: 56.8 dB (at least 40) at ss
+"""
+
+
+def values_csv(tmp_path, rows):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},{where},{value},x,layout\n"
+                                                                  for row, where, value in rows))
+    return path
+
+
+@pytest.mark.parametrize("sense, order, expected", [("min", 1, 50.0), ("min", -1, 50.0), ("max", 1, 52.0),
+                                                      ("max", -1, 52.0)])
+def test_margin_gap_worst_sample_both_orders(tmp_path, sense, order, expected):
+    rows = [("gain", f"tt sample {n}", value) for n, value in enumerate([50.0, 51.0, 52.0][::order], 1)]
+    value, where = margin_gap.worst_sample(values_csv(tmp_path, rows), "gain", sense)
+    assert value == expected
+
+
+def test_margin_gap_reads_only_the_sizing_corners():
+    found = margin_gap.nominal(NOMINAL_LOG, ["ss"])
+    assert found["diff_loop.ugf_mhz", "ss"] == 14.7
+    assert ("diff_loop.ugf_mhz", "tt") not in found
+
+
+def test_margin_gap_hand_point(tmp_path):
+    spec = tmp_path / "spec.toml"
+    spec.write_text('corners = ["tt", "ss"]\n')
+    csv_path = values_csv(tmp_path, [("dc_gain", "ss sample 1", 56.0), ("unity_gain_frequency", "ss sample 2", 13.0),
+                                     ("phase_margin", "tt sample 3", 70.0), ("cmfb_phase_margin", "ss sample 4", 60.0),
+                                     ("total_current", "tt sample 5", 40.7)])
+    table = {entry["row"]: entry for entry in margin_gap.gaps(NOMINAL_LOG, csv_path, spec)}
+    # gain: 56.8 nominal at ss less 56.0 extracted, 1.2 x 0.8 over the project bar 46, which is 6 over 40
+    assert table["dc_gain"]["margin"] == pytest.approx(6 + 1.2 * 0.8)
+    # current: 40.7 extracted over 38.7 nominal, 1.2 x 2 under the project bar 54, which is 6 under 60
+    assert table["total_current"]["gap"] == pytest.approx(2.0)
+    assert table["total_current"]["margin"] == pytest.approx(6 + 1.2 * 2.0)
+    # phase margin has no project row: 78.3 at tt less 70
+    assert table["phase_margin"]["margin"] == pytest.approx(1.2 * 8.3)
+
+
+def test_margin_gap_missing_row_or_corner_fails(tmp_path):
+    with pytest.raises(ValueError, match="no values of row gain"):
+        margin_gap.worst_sample(values_csv(tmp_path, [("other", "tt sample 1", 1.0)]), "gain", "min")
+    spec = tmp_path / "spec.toml"
+    spec.write_text('corners = ["tt", "ff"]\n')
+    with pytest.raises(ValueError, match="lacks diff_loop.dc_gain_db"):
+        margin_gap.gaps(NOMINAL_LOG, values_csv(tmp_path, [("dc_gain", "tt sample 1", 50.0)]), spec)
