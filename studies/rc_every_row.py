@@ -64,6 +64,10 @@ def compare(config, c_folder, rc_folder):
         if row["figure"].split(".")[0] not in benches:
             continue  # rows of the layout, such as the area
         limit = ("at least " if "min" in row else "at most ") + f"{row.get('min', row.get('max'))} {row.get('unit', '')}"
+        bench = row["figure"].split(".")[0]
+        if not (Path(rc_folder) / bench).is_dir():
+            table.append((row["name"], limit.strip(), *worst(row, c_folder, corners), None, f"{bench} not run with RC"))
+            continue
         c_value, c_where = worst(row, c_folder, corners)
         rc_value, rc_where = worst(row, rc_folder, corners)
         table.append((row["name"] + (" (stretch)" if row.get("stretch") else ""), limit.strip(),
@@ -81,4 +85,7 @@ if __name__ == "__main__":
     print("| Row | Limit | C, worst | Where | RC, worst | Where | RC - C |")
     print("|---|---|---|---|---|---|---|")
     for name, limit, c_value, c_where, rc_value, rc_where in table:
+        if rc_value is None:
+            print(f"| {name} | {limit} | {c_value:.4g} | {c_where} | | {rc_where} | |")
+            continue
         print(f"| {name} | {limit} | {c_value:.4g} | {c_where} | {rc_value:.4g} | {rc_where} | {rc_value - c_value:+.3g} |")

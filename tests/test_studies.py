@@ -423,3 +423,13 @@ def test_margin_gap_missing_row_or_corner_fails(tmp_path):
     spec.write_text('corners = ["tt", "ff"]\n')
     with pytest.raises(ValueError, match="lacks diff_loop.dc_gain_db"):
         margin_gap.gaps(NOMINAL_LOG, values_csv(tmp_path, [("dc_gain", "tt sample 1", 50.0)]), spec)
+
+
+def test_rc_row_bench_absent_from_the_rc_run_is_printed_as_not_run(tmp_path):
+    c_spec = row_logs(tmp_path / "c", "loop", [(f"tt_sample_{sample}", 50) for sample in range(1, 6)])
+    (tmp_path / "rc").mkdir()
+    config = tmp_path / "config.toml"
+    config.write_text('[[corner]]\nname = "tt"\n\n[[bench]]\nname = "loop"\n\n'
+                      '[[spec]]\nname = "gain"\nfigure = "loop.gain_db"\nmin = 40\nsamples = 30\n')
+    (name, limit, c_value, c_where, rc_value, rc_where), = rc_every_row.compare(config, c_spec, tmp_path / "rc")
+    assert (c_value, rc_value, rc_where) == (50.0, None, "loop not run with RC")
