@@ -1,5 +1,6 @@
 import csv
 import math
+import sys
 import threading
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,6 +21,9 @@ L_RATIO = 1.25  # largest step between neighbouring lengths of a range
 W_GRID = (0.42, 0.7, 1.0, 2.0, 3.0, 5.0, 7.0)
 AC_HZ = 1e6
 PASSIVES = "passives"
+BOLTZMANN = 1.380649e-23  # J/K
+CHARGE = 1.602176634e-19  # C
+KELVIN = 273.15
 
 # the full grid of each device: every width bin, NMOS lengths up to 8 um and PMOS up to
 # the 20 um of the start-up source
@@ -207,6 +211,33 @@ def deck(device, corner, l_values, w_values, vdd):
     return "\n".join(lines) + "\n", vgs, vds
 
 
+# PHYSICAL BOUND
+
+def thermal_voltage(temp):
+    """kT/q in volts at a temperature in Celsius."""
+    try:
+        kelvin = float(temp) + KELVIN
+    except (TypeError, ValueError):
+        raise CharError(f"temperature '{temp}' is not a number") from None
+    if not math.isfinite(kelvin) or kelvin <= 0:
+        raise CharError(f"temperature {temp} C is not above absolute zero")
+    return BOLTZMANN * kelvin / CHARGE
+
+
+def over_bound(current, gm, temp):
+    """Points whose gm/ID passes 1/UT at the temperature, which no MOSFET reaches."""
+    # the same clamp of ID as the lookup's gm/ID
+    gm_id = np.asarray(gm, dtype=float) / np.maximum(np.asarray(current, dtype=float), 1e-30)
+    return gm_id > 1 / thermal_voltage(temp)
+
+
+def bound_line(data):
+    marked = np.asarray(data["nonphysical"])
+    temp = float(data["temp"])
+    return (f"{data['device']} {data['corner']}: {int(marked.sum())} of {marked.size} points over 1/UT "
+            f"({1 / thermal_voltage(temp):.1f} /V at {temp:g} C)")
+
+
 # TABLES
 
 def parse(run, device, l_values, w_values, vgs, vds):
@@ -253,7 +284,7 @@ def table(device, corner, l_values, l_mode, w_values, w_mode, vgs, vds, vdd, arr
         "process": corner.process, "vdd": corner.vdd, "temp": corner.temp, "res": corner.res,
         "cap": corner.cap, "sweep_vdd": vdd, "l_mode": l_mode, "w_mode": w_mode,
         "w": np.array(w_values), "l": np.array(l_values), "vsb": np.array(VSB), "vds": vds, "vgs": vgs,
-        **arrays,
+        **arrays, "nonphysical": over_bound(arrays["id"], arrays["gm"], corner.temp),
     }
 
 
@@ -279,7 +310,8 @@ def write_csv(data, path):
         out = csv.writer(handle)
         out.writerow([f"# keigm char {data['device']} at {data['corner']}, W = {width:g} um per finger, "
                       f"Vsb = 0 V, Vds = {vds:g} V; the .npz holds every W, Vds and Vsb"])
-        out.writerow(["l_um", "vgs_v", "id_w_a_per_um", "gm_id_per_v", "gm_gds", "ft_hz", "cgg_w_f_per_um"])
+        out.writerow(["l_um", "vgs_v", "id_w_a_per_um", "gm_id_per_v", "gm_gds", "ft_hz", "cgg_w_f_per_um",
+                      "nonphysical"])
         for il, l_value in enumerate(data["l"]):
             for ig, vgs in enumerate(data["vgs"]):
                 point = {quantity: float(data[quantity][iw, il, ib, iv, ig]) for quantity in STORED}
@@ -287,7 +319,7 @@ def write_csv(data, path):
                 out.writerow([f"{l_value:g}", f"{vgs:.3f}", f"{current / width:.6e}",
                               f"{point['gm'] / current:.5g}", f"{point['gm'] / max(point['gds'], 1e-30):.5g}",
                               f"{point['gm'] / (2 * math.pi * max(point['cgg'], 1e-30)):.5g}",
-                              f"{point['cgg'] / width:.5e}"])
+                              f"{point['cgg'] / width:.5e}", int(data["nonphysical"][iw, il, ib, iv, ig])])
 
 
 def plot(data, out_dir):
@@ -385,11 +417,12 @@ def parse_passives(run, corner):
 # RUN
 
 def characterise(devices, corner_names, l_specs, w_specs, vdd=1.2, out_dir="build/char", workers=None,
-                 plots=True, limits_file=kit.LIMITS_FILE, stream=None):
+                 plots=True, limits_file=kit.LIMITS_FILE, stream=None, report=None):
     """Sweep every device at every corner and write one table per device and corner.
 
     A width range runs one session per finger width, merged afterwards, so that the cores
-    share the work; a width list runs all its widths in one session.
+    share the work; a width list runs all its widths in one session. Each table's count of
+    points over 1/UT goes to report (standard output unless given).
     """
     if not 0.5 <= vdd <= 2.0:
         raise CharError(f"--vdd {vdd:g} is outside 0.5 to 2.0 V")
@@ -421,6 +454,7 @@ def characterise(devices, corner_names, l_specs, w_specs, vdd=1.2, out_dir="buil
                 plans[job] = (group, chunk, vgs, vds)
 
     parts, parts_lock = {}, threading.Lock()
+    counts = {}
 
     def merge(group):
         corner, l_values, l_mode, w_values, w_mode, count = groups[group]
@@ -434,6 +468,7 @@ def characterise(devices, corner_names, l_specs, w_specs, vdd=1.2, out_dir="buil
         merged = {quantity: np.concatenate(values, axis=0) for quantity, values in arrays.items()}
         data = table(group[0], corner, l_values, l_mode, w_values, w_mode, vgs, vds, vdd, merged)
         target = write(data, out_dir)
+        counts[group] = bound_line(data)
         if plots:
             with PLOT_LOCK:
                 plot(data, out_dir)
@@ -467,4 +502,6 @@ def characterise(devices, corner_names, l_specs, w_specs, vdd=1.2, out_dir="buil
     for group, (*_, count) in groups.items():
         if len(parts.get(group, [])) != count:
             raise CharError(f"{group[0]} at {group[1]}: {len(parts.get(group, []))} of {count} width sessions came back")
+    for group in groups:
+        print(counts[group], file=report if report is not None else sys.stdout)
     return written

@@ -14,6 +14,7 @@ AXES = ("w", "l", "vsb", "vds", "vgs")
 KEYS = ("gm_id", "id_w", "vgs")
 LOGARITHMIC = ("id", "gm", "gds", "gmbs", "cgg")
 EDGE = 1e-9  # volts and um of rounding allowed at a table edge
+WEIGHTLESS = 1e-9  # a grid neighbour this close to zero weight is not drawn on
 
 
 class TableError(ValueError):
@@ -24,6 +25,9 @@ class Table:
     """One device at one corner: the quantities at a point of (finger W, L, Vsb, Vds) and one of gm/ID, ID/W or Vgs.
 
     Voltages are magnitudes, so a PMOS query uses Vsg, Vsd and Vbs as positive numbers.
+    No lookup returns or interpolates from a point whose gm/ID passes 1/UT at the table's
+    temperature. Tables written before keigm char stored that mark get it from their own
+    gm/ID and temperature.
     """
 
     def __init__(self, data, source="table"):
@@ -68,12 +72,66 @@ class Table:
         if len(self.axes["vgs"]) < 3 or len(self.axes["vds"]) < 2:
             raise TableError(f"{source}: too few Vgs or Vds points to interpolate")
         self.raw = raw
+        self._mark(data, source, shape)
         grid = (np.log(self.axes["w"]), np.log(self.axes["l"]), self.axes["vsb"], self.axes["vds"])
         # quantities that span decades are interpolated as logarithms
         stacked = np.stack([np.log(np.maximum(raw[quantity], 1e-300)) if quantity in LOGARITHMIC else raw[quantity]
                             for quantity in char.STORED], axis=-1)
         self._curves = _grid_interpolator(grid, stacked)
         self._overlap = _grid_interpolator(grid[:3], overlap)
+
+    # PHYSICAL BOUND
+
+    def _mark(self, data, source, shape):
+        if "temp" not in data:
+            raise TableError(f"{source}: table lacks its temperature 'temp', which the bound 1/UT needs; "
+                             f"rebuild the tables with keigm char")
+        try:
+            self.temp = float(data["temp"])
+            self.bound = 1 / char.thermal_voltage(self.temp)
+        except (TypeError, ValueError, char.CharError) as error:
+            raise TableError(f"{source}: garbled temperature ({error})") from None
+        self.marked = char.over_bound(self.raw["id"], self.raw["gm"], self.temp)
+        self.marks_stored = "nonphysical" in data
+        if self.marks_stored:
+            stored = np.asarray(data["nonphysical"])
+            if stored.dtype != bool or stored.shape != shape:
+                raise TableError(f"{source}: the mark of points over 1/UT is {stored.dtype} of shape {stored.shape}, "
+                                 f"not bool of {shape}; rebuild the tables with keigm char")
+            differ = int(np.count_nonzero(stored != self.marked))
+            if differ:
+                raise TableError(f"{source}: the mark of points over 1/UT disagrees with gm/ID and {self.temp:g} C "
+                                 f"at {differ} points; rebuild the tables with keigm char")
+
+    def _nodes(self, name, value):
+        """Indices of the grid points that interpolation at value draws on, along one axis."""
+        values = self.axes[name]
+        if len(values) == 1:
+            return [0]
+        grid, x = (np.log(values), math.log(value)) if name in ("w", "l") else (values, value)
+        k = min(max(int(np.searchsorted(grid, x, side="right")) - 1, 0), len(grid) - 2)
+        fraction = (x - grid[k]) / (grid[k + 1] - grid[k])
+        if fraction <= WEIGHTLESS:
+            return [k]
+        if fraction >= 1 - WEIGHTLESS:
+            return [k + 1]
+        return [k, k + 1]
+
+    def _bound_text(self):
+        return f"1/UT = {self.bound:.2f} /V at {self.temp:g} C"
+
+    def _refuse_marked(self, where, corner_nodes, vgs_nodes):
+        index = np.ix_(*corner_nodes, vgs_nodes)
+        marked = self.marked[index]
+        if not marked.any():
+            return
+        gm_id = self.raw["gm"][index] / np.maximum(self.raw["id"][index], 1e-30)
+        worst = np.unravel_index(np.argmax(np.where(marked, gm_id, -np.inf)), marked.shape)
+        node = {name: self.axes[name][nodes[k]] for name, nodes, k in zip(AXES, (*corner_nodes, vgs_nodes), worst)}
+        raise TableError(f"{where}: the lookup draws on a table point over the physical bound, gm/ID = "
+                         f"{gm_id[worst]:.2f} /V against {self._bound_text()} (W = {node['w']:g} um, "
+                         f"L = {node['l']:g} um, Vsb = {node['vsb']:g} V, Vds = {node['vds']:g} V, "
+                         f"Vgs = {node['vgs']:g} V)")
 
     # GRID
 
@@ -93,6 +151,7 @@ class Table:
         return value
 
     def _base(self, w, l, vds, vsb):
+        """The stored curves at one point, their overlap and the grid points per axis they draw on."""
         w = self._size("w", w, self.w_mode)
         l = self._size("l", l, self.l_mode)
         vds = self._check("vds", vds)
@@ -100,22 +159,39 @@ class Table:
         values = self._curves((math.log(w), math.log(l), vsb, vds))
         base = {quantity: values[:, k] for k, quantity in enumerate(char.STORED)}
         overlap = float(self._overlap((math.log(w), math.log(l), vsb)))
-        return base, overlap
+        nodes = [self._nodes(name, value) for name, value in zip(AXES, (w, l, vsb, vds))]
+        return base, overlap, nodes
 
-    def curves(self, w, l, vds, vsb=0.0):
-        """Every derived quantity along the Vgs axis at (finger W, L, Vds, Vsb)."""
-        base, overlap = self._base(w, l, vds, vsb)
-        return derive(_linear(base), self.axes["vgs"], w, overlap)
+    def curves(self, w, l, vds, vsb=0.0, marked=False):
+        """Every derived quantity along the Vgs axis at (finger W, L, Vds, Vsb).
+
+        A curve that draws on a point over 1/UT is refused, unless marked is set, which adds
+        the boolean curve 'nonphysical' instead.
+        """
+        base, overlap, nodes = self._base(w, l, vds, vsb)
+        curves = derive(_linear(base), self.axes["vgs"], w, overlap)
+        over = self.marked[np.ix_(*nodes)].any(axis=(0, 1, 2, 3)) | (curves["gm_id"] > self.bound)
+        if marked:
+            curves["nonphysical"] = over
+        elif over.any():
+            where = f"{self.device} at {self.corner}, W = {w:g} um, L = {l:g} um, Vds = {vds:g} V, Vsb = {vsb:g} V"
+            vgs_nodes = [int(np.argmax(over))]
+            self._refuse_marked(where, nodes, vgs_nodes)
+            raise TableError(f"{where}: gm/ID = {curves['gm_id'][vgs_nodes[0]]:.2f} /V at Vgs = "
+                             f"{self.axes['vgs'][vgs_nodes[0]]:g} V passes {self._bound_text()}")
+        return curves
 
     def at(self, w, l, vds, vsb=0.0, **key):
         """Quantities at one point of a finger of width w; the key is exactly one of gm_id, id_w or vgs."""
         if len(key) != 1 or next(iter(key)) not in KEYS:
             raise TableError(f"give exactly one of {', '.join(KEYS)}, not {', '.join(key) or 'none'}")
         (name, target), = key.items()
-        base, overlap = self._base(w, l, vds, vsb)
+        base, overlap, nodes = self._base(w, l, vds, vsb)
         curves = derive(_linear(base), self.axes["vgs"], w, overlap)
         vgs_axis = self.axes["vgs"]
         where = f"{self.device} at {self.corner}, W = {w:g} um, L = {l:g} um, Vds = {vds:g} V, Vsb = {vsb:g} V"
+        if name == "gm_id" and target > self.bound:
+            raise TableError(f"{where}: gm/ID = {target:g} /V passes the physical bound {self._bound_text()}")
         if name == "vgs":
             vgs = self._check("vgs", target)
         elif name == "id_w":
@@ -144,7 +220,10 @@ class Table:
                 else:
                     high = middle
             vgs = 0.5 * (low + high)
+        self._refuse_marked(where, nodes, self._nodes("vgs", vgs))
         point = _point(base, vgs_axis, vgs, w, overlap)
+        if point["gm_id"] > self.bound:
+            raise TableError(f"{where}: the interpolated gm/ID = {point['gm_id']:.2f} /V passes {self._bound_text()}")
         point.update(w=w, l=l, vds=vds, vsb=vsb)
         return point
 
@@ -194,6 +273,8 @@ def read(path):
     try:
         with open(path, "rb") as handle, np.load(handle, allow_pickle=False) as data:
             return Table({key: data[key] for key in data.files}, source=str(path))
+    except TableError:
+        raise
     except (zipfile.BadZipFile, zlib.error, OSError, ValueError, EOFError) as error:
         raise TableError(f"{path}: unreadable table ({error})") from None
 

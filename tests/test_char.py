@@ -1,8 +1,10 @@
+import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from keigm import char, netlist
+from keigm import char, cli, lookup, netlist
 
 
 def test_length_range_is_geometric_with_both_ends():
@@ -56,3 +58,21 @@ def test_sizes_in_netlist(tmp_path):
     # the hand design of the second pass, frozen in tests/cases
     path = netlist.write(Path(__file__).parent / "cases/sizes_hand.toml", tmp_path)
     assert char.sizes_in_netlist(path, "pfet_01v8_lvt") == ("1,4,7,20", "0.42,1.25,4,12,18,28.8")
+
+
+# points over 1/UT
+
+def test_char_prints_the_count_over_the_bound(tmp_path, capsys):
+    # the narrowest long native finger, where BSIM's gm/ID passes 1/UT below about 1 pA
+    assert cli.main(["char", "--device", "nfet_03v3_nvt", "--L", "0.905", "--W", "0.42", "--corners", "tt,ss_cold",
+                     "--no-plots", "--workers", "1", "--out", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    for corner, bound in (("tt", "38.7 /V at 27 C"), ("ss_cold", "49.8 /V at -40 C")):
+        found = re.search(rf"^nfet_03v3_nvt {corner}: (\d+) of (\d+) points over 1/UT \({re.escape(bound)}\)$",
+                          printed, re.M)
+        assert found, printed
+        with np.load(tmp_path / "nfet_03v3_nvt" / f"{corner}.npz") as data:
+            marked = data["nonphysical"]
+            assert int(found[1]) == int(marked.sum()) > 0 and int(found[2]) == marked.size
+            assert marked.size == 6 * len(data["vds"]) * len(data["vgs"])
+        assert lookup.load("nfet_03v3_nvt", corner, root=tmp_path).marks_stored

@@ -218,3 +218,17 @@ def test_unknown_size_mode_is_refused(tmp_path):
     write(tmp_path, table_data(l_mode="grid"))
     with pytest.raises(lookup.TableError, match="neither range nor list"):
         lookup.load(DEVICE, "tt", root=tmp_path)
+
+
+def test_missing_temperature_is_refused(tmp_path):
+    data = table_data()
+    del data["temp"]
+    write(tmp_path, data)
+    with pytest.raises(lookup.TableError, match="lacks its temperature 'temp', which the bound 1/UT needs"):
+        lookup.load(DEVICE, "tt", root=tmp_path)
+
+
+def test_table_without_the_mark_of_points_over_the_bound_loads(table):
+    # tables of keigm char before the mark existed
+    assert not table.marks_stored and not table.marked.any()
+    assert table.bound == pytest.approx(1 / 0.0258649, rel=1e-5)

@@ -43,6 +43,18 @@ Each locked corner is composed in `keigm/kit.py` from the kit's FET, resistor an
 
 Held to ngspice operating points of gmc_cell at tt, the lookups on its own lengths and widths give gm within 0.3 % and gds within 1.5 %, except for the sinks xm9 and xm10 (7 %), which sit 70 mV from the edge of saturation, where gds bends fastest between the 50 mV Vds points (`tests/test_handmodel.py`).
 
+### Points over 1/UT
+
+No MOSFET reaches a gm/ID above 1/UT, where UT = kT/q at the table's temperature, yet BSIM4 gives such points on the narrowest long native finger in deep weak inversion. `keigm char` marks them in the `nonphysical` array of the `.npz` and in the column of the same name in the `.csv`, and it prints their count per table. The run of 2026-12-22 from 21:24 UTC (`keigm char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,passives --corners tt,ss_cold,ff_hot --vdd 1.2 --no-plots --workers 2`, the grid of `make char-ci`) found them only in the native tables at tt and ss_cold. All of them lie at W = 0.42 um and L = 0.905 um.
+
+| Table | Points over 1/UT | 1/UT |
+|---|---|---|
+| nfet_03v3_nvt at tt | 4416 of 590976 | 38.7 /V at 27 C |
+| nfet_03v3_nvt at ss_cold | 7848 of 590976 | 49.8 /V at -40 C |
+| nfet_03v3_nvt at ff_hot, and both LVT devices at tt, ss_cold and ff_hot | 0 | |
+
+Most of these points carry less than 1 pA, and 685 (tt) and 1227 (ss_cold) lie above it. The review counted 683 at tt with k rounded to 8.617e-5 eV/K. The lookup refuses a gm/ID request above 1/UT, and it refuses any lookup whose interpolation in W, L, Vsb, Vds or Vgs draws on a marked point, with an error that names the device, the corner, the gm/ID and the bound. Tables written before the mark existed get it from their own gm/ID and temperature when they load, and a table without its temperature is refused. The sizer's gm/ID stays under 26 /V, so neither the sizer nor the hand model comes near these points, and `make hand` and `make size-check` print the same figures as before the mark. `tests/test_physical_bound.py` holds a point just above and just below the bound at 27 C and at -40 C.
+
 ## Hand model
 
 ### Two-stage OTA of the thesis
