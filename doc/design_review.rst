@@ -170,3 +170,8 @@ Findings on the sized design
      - medium
      - Every simulation of a view runs with signoff's ngspice settings through ``keigm/spice.py``, which writes them, ``ngbehavior=hsa`` among them, into each run folder's ``.spiceinit``. The xschem testbench says so in its own text and code block, and ``keigm views`` writes the ``.spiceinit`` beside its netlist, because ngspice reads the compatibility mode before the circuit and a control block sets it too late. The Verilog-A comparison and the measurement of the model's parameters run their decks the same way.
      - the model comparison of ``make views`` in CI (``keigm/checks/model_match.py``); ``tests/test_views_symbol.py`` runs the testbench's netlist at tt
+   * - N7
+     - Nonphysical table points. The native tables hold points with gm/ID above 1/UT (685 over 1 pA at tt and 1227 at ss_cold, 4416 and 7848 in all), every one at W = 0.42 um and L = 0.905 um in deep weak inversion.
+     - low
+     - ``keigm char`` marks every point over 1/UT at the table's temperature and prints the count per table, and ``keigm/lookup.py`` refuses a request or an interpolation that reaches a marked point. Tables written before the mark get it when they load. The sizer's gm/ID stays under 26 /V, and the hand model and the sizer's check print the same figures as before.
+     - ``tests/test_physical_bound.py``, ``tests/test_char.py``, ``tests/test_lookup.py``; the counts in ``doc/char.md`` (Points over 1/UT)

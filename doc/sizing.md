@@ -78,6 +78,8 @@ The batch runner stays the reference. `tests/test_spice_session.py` runs one tri
 
 The plan expected a tenfold gain, because a batch run of the kit's `libs.tech/ngspice` library spends about 6 s loading it. The combined library that keigm uses loads in about 0.35 s, and `reset` re-parses the whole deck in memory, so a session saves about half of each run (0.155 s against 0.376 s for `diff_loop`). With eight workers the start of 24 sessions takes most of that back over only 20 trials.
 
+The gain we count on is the one measured here, 1.15 times with eight workers and 1.72 times with one, and we no longer plan on a tenfold gain from sessions. Sessions stay the default because they are never slower.
+
 ## Candidates on mismatch
 
 The trials on target at every sizing corner form the Pareto set, ordered by their least margin relative to each limit. The first five are tried in turn. Each runs every sampled row of the lock that has a bench on its 30 samples at all seven locked corners, through `signoff sim CONFIG BENCH --schematic --samples 30` with a configuration that keigm writes beside the candidate from the bench entries of `signoff/gmc_cell.toml`, post scripts included. The values come from signoff's `values.csv` and keigm judges them with the same code as the trials. A sample that gives no value (a measure that finds nothing) counts as a miss of its row.
