@@ -183,7 +183,7 @@ def main(argv=None):
     command.add_argument("spec", help="sizing specification, such as specs/gmc_cell.toml")
     command.add_argument("--topology", default="folded-cascode", choices=["folded-cascode"])
     command.add_argument("--cmfb", default="diff-pair", choices=["diff-pair"])
-    command.add_argument("--sampler", default="tpe", choices=["tpe", "nsga2", "pymoo-nsga2"])
+    command.add_argument("--sampler", default="tpe", choices=["tpe", "nsga2", "pymoo-nsga2", "random"])
     command.add_argument("--trials", type=int, default=200, help="trials after the seed; 0 runs the seed alone")
     command.add_argument("--seed", type=int, default=7)
     command.add_argument("--workers", type=int, help="trials at a time; default one per core")

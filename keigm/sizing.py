@@ -24,7 +24,7 @@ from .layout.geometry import LayoutError
 from .topology import folded_cascode as topology
 
 BENCHES = ("diff_loop", "cmfb_loop", "op")
-SAMPLERS = ("tpe", "nsga2", "pymoo-nsga2")
+SAMPLERS = ("tpe", "nsga2", "pymoo-nsga2", "random")
 BACKENDS = ("session", "batch")
 BATCH_TRIALS = 8  # trials asked of the sampler at a time, whatever the worker count, so runs repeat
 POPULATION = 32  # NSGA-II, Optuna and pymoo; the seed and the starts fill the first
@@ -353,13 +353,15 @@ def _objectives(trial, rows):
 class Search:
     def __init__(self, sampler, seed, rows):
         self.name, self.seed, self.rows = sampler, seed, rows
-        if sampler in ("tpe", "nsga2"):
+        if sampler in ("tpe", "nsga2", "random"):
             import optuna
             optuna.logging.set_verbosity(optuna.logging.WARNING)
             if sampler == "tpe":
                 chosen = optuna.samplers.TPESampler(seed=seed, n_startup_trials=STARTS + 1)
-            else:
+            elif sampler == "nsga2":
                 chosen = optuna.samplers.NSGAIISampler(seed=seed, population_size=POPULATION)
+            else:
+                chosen = optuna.samplers.RandomSampler(seed=seed)
             self.study = optuna.create_study(directions=["minimize", "maximize"], sampler=chosen)
             self.pending = {}
         elif sampler == "pymoo-nsga2":

@@ -324,6 +324,34 @@ def test_samplers_start_from_the_seed_and_repeat(spec_data, name):
     assert len({tuple(sorted(values.items())) for values in runs[0]}) > 20
 
 
+
+def test_random_sampler_draws_the_same_whatever_it_is_told(spec_data):
+    # the same seed gives the same draws after the starts, however good the told figures
+    seed_values = dict(sizing.SEED_VALUES, i_tail=18.0)
+    runs = []
+    for scale in (0.8, 1.6):
+        engine = sizing.Search("random", 11, spec_data.rows)
+        engine.start(seed_values, sizing.neighbours(seed_values, sizing.STARTS, 11), 49)
+        asked_all = []
+        for _ in range(6):
+            for key, values in engine.ask(sizing.BATCH_TRIALS):
+                made = sizing.Trial(len(asked_all), values)
+                made.figures = fake_figures(dict(values, i_tail=values["i_tail"] * scale))
+                sizing.judge_nominal(made, spec_data)
+                engine.tell(key, made)
+                asked_all.append(values)
+        runs.append(asked_all)
+    assert runs[0] == runs[1]
+    assert runs[0][0] == pytest.approx(seed_values)
+    drawn = runs[0][sizing.STARTS + 1:]
+    assert len(drawn) == 16
+    for variable in topology.VARIABLES:
+        assert all(variable.low <= values[variable.name] <= variable.high for values in drawn)
+    other = sizing.Search("random", 23, spec_data.rows)
+    other.start(seed_values, sizing.neighbours(seed_values, sizing.STARTS, 11), 49)
+    assert [values for _, values in other.ask(sizing.STARTS + 1)] == runs[0][:sizing.STARTS + 1]
+    assert [values for _, values in other.ask(8)] != drawn[:8]
+
 def test_progress_line_names_the_best_by_least_margin(spec_data):
     # least margins: 48 uA leaves 0.200 of the 60 uA limit, 50 uA leaves 0.167
     for tails in ((18.0, 20.0), (20.0, 18.0)):

@@ -60,6 +60,7 @@ The seed is trial 0. Before the sampler's own trials come 31 starts from a searc
 | `tpe` | Optuna's TPE sampler, multi-objective with constraints |
 | `nsga2` | Optuna's NSGA-II sampler, population 32 |
 | `pymoo-nsga2` | pymoo's NSGA-II, population 32, first population the seed and the starts (a seeded Latin hypercube fills any place they leave) |
+| `random` | Optuna's random sampler, seeded; it ignores what it is told and serves as the baseline of the search |
 
 The objectives are the worst supply current (least) and the worst UGF (greatest) over the sizing corners. Each spec row gives a constraint, its distance from the target relative to the limit. A rejected trial gets every constraint at one plus its distance past the prechecks, so the sampler learns which way is nearer. Trials go to the sampler eight at a time whatever the number of workers, so a run with the same seed repeats. The prechecks run in worker processes and the survivors in ngspice threads.
 
