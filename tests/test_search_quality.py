@@ -17,7 +17,8 @@ HEADROOM = "headroom: la has 0.084 V of Vds - Vdsat at ss_cold (least 0.1 V)"
 
 @pytest.fixture(scope="module")
 def spec_data():
-    return spec.load(ROOT / "specs/gmc_cell.toml")
+    # the margins of the first sizing run, which the hand-made trials follow
+    return spec.load(ROOT / "tests/cases/gmc_cell_spec_first_margins.toml")
 
 
 def summary_of(name, spec_data):
@@ -249,6 +250,7 @@ def test_summary_of_earlier_runs_goes_under_out(tmp_path, capsys):
     (folder / "report.md").write_text("Command: `keigm size --sampler tpe --trials 13 --seed 7 --workers 2`\n"
                                       "| search time | 9 s |\n")
     assert search_quality.main(["--no-run", "--trials", "13", "--seeds", "7", "--samplers", "tpe",
+                                "--spec", str(ROOT / "tests/cases/gmc_cell_spec_first_margins.toml"),
                                 "--out", str(tmp_path)]) == 0
     assert "| tpe | 7 | 14 | 8 | 6 | 3 | 1 | 1 | 9 |" in (tmp_path / "search_quality.txt").read_text()
     assert "2 workers" in capsys.readouterr().out

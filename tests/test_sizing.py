@@ -9,7 +9,7 @@ from keigm import handmodel, kit, spec, sizing
 from keigm.topology import folded_cascode as topology
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = ROOT / "specs/gmc_cell.toml"
+SPEC = ROOT / "tests/cases/gmc_cell_spec_first_margins.toml"  # the margins of the first sizing run, which the fake figures follow
 
 
 @pytest.fixture(scope="module")
