@@ -65,7 +65,9 @@ def compare(config, c_folder, rc_folder):
             continue  # rows of the layout, such as the area
         limit = ("at least " if "min" in row else "at most ") + f"{row.get('min', row.get('max'))} {row.get('unit', '')}"
         bench = row["figure"].split(".")[0]
-        if not (Path(rc_folder) / bench).is_dir():
+        wanted = [Path(rc_folder) / bench / folder for corner in row.get("corners", corners)
+                  for folder in folders(row, corner)]
+        if not any(path.is_dir() for path in wanted):
             table.append((row["name"], limit.strip(), *worst(row, c_folder, corners), None, f"{bench} not run with RC"))
             continue
         c_value, c_where = worst(row, c_folder, corners)

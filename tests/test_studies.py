@@ -13,6 +13,7 @@ import margin_gap  # noqa: E402
 import psrr_by_corner  # noqa: E402
 import psrr_floor  # noqa: E402
 import rc_every_row  # noqa: E402
+import rc_wires  # noqa: E402
 import rc_worst  # noqa: E402
 import worst_by_corner  # noqa: E402
 
@@ -433,3 +434,43 @@ def test_rc_row_bench_absent_from_the_rc_run_is_printed_as_not_run(tmp_path):
                       '[[spec]]\nname = "gain"\nfigure = "loop.gain_db"\nmin = 40\nsamples = 30\n')
     (name, limit, c_value, c_where, rc_value, rc_where), = rc_every_row.compare(config, c_spec, tmp_path / "rc")
     assert (c_value, rc_value, rc_where) == (50.0, None, "loop not run with RC")
+
+
+# studies/rc_wires.py: the RC netlist with the wire resistors of chosen nets shorted
+
+RC_NETLIST = """.subckt gmc_cell VDDA VSSA X
+Rw0 VDDA VDDA__label1xn0 12.5
+Rw1 VSSA__label2xn0 VSSA__label2xn1 3.25
+Rw2 x__n1 x__n2 40
+Rw3 x.t1 x 2
+C0 x VSSA 1f
+.ends
+"""
+
+
+@pytest.mark.parametrize("group, shorted_names", [(("VDDA",), ["Rw0"]), (("VSSA",), ["Rw1"]),
+                                                  (None, ["Rw2", "Rw3"]), ((), [])])
+def test_rc_wires_shorts_only_the_chosen_nets(group, shorted_names):
+    text, count = rc_wires.shorted(RC_NETLIST, group)
+    values = {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("Rw")}
+    assert count == len(shorted_names)
+    assert sorted(name for name, value in values.items() if float(value) == rc_wires.SHORT_OHM) == shorted_names
+    assert "C0 x VSSA 1f" in text
+
+
+def test_rc_wires_refuses_a_resistor_across_two_nets():
+    with pytest.raises(ValueError, match="joins two nets"):
+        rc_wires.shorted("Rw9 VDDA__a VSSA__b 5\n", ("VDDA",))
+
+
+def test_rc_row_with_only_nominal_rc_runs_is_not_run_and_a_partial_one_fails(tmp_path):
+    c_spec = row_logs(tmp_path / "c", "loop", [(f"tt_sample_{sample}", 50) for sample in range(1, 6)])
+    rc_spec = row_logs(tmp_path / "rc", "loop", [("tt", 49)])
+    config = tmp_path / "config.toml"
+    config.write_text('[[corner]]\nname = "tt"\n\n[[bench]]\nname = "loop"\n\n'
+                      '[[spec]]\nname = "gain"\nfigure = "loop.gain_db"\nmin = 40\nsamples = 30\n')
+    (*_, rc_value, rc_where), = rc_every_row.compare(config, c_spec, rc_spec)
+    assert (rc_value, rc_where) == (None, "loop not run with RC")
+    row_logs(rc_spec, "loop", [("tt_sample_1", 49)])
+    with pytest.raises(ValueError, match="tt_sample_2 prints no gain_db"):
+        rc_every_row.compare(config, c_spec, rc_spec)
