@@ -186,7 +186,7 @@ Extracted netlist, worst of 30 samples per corner, from the signoff run of 2026-
 | bounce on VDDA, largest (mV) | 0.619 | 0.258 | 0.219 | 1.32 | 1.73 | 0.462 | 0.698 |
 | common-mode disturbance, largest (uV) | 43.0 | 20.2 | 14.8 | 91.4 | 123 | 32.6 | 48.1 |
 
-The project row `aggressor_disturbance` holds the differential disturbance at 2 uV on 30 samples at every corner. The limit is the design's own. The worst bounce (1.73 mV at ff_hot) times the worst 1 MHz PSRR of the run (63.1 dB at ss_cold) gives 1.2 uV, and we allow 1.6 times that, because the bounce is strongest near 1 GHz, where the worst sample rejects it by 60.5 dB, 2.6 dB under the worst 1 MHz figure, and 1.5 dB is kept for another draw. The worst sample reads 1.63 uV. The bounce grows with the speed of the inverters, so the fast corners are worst, and the common mode follows the poor common-mode supply rejection of the PSRR section.
+The project row `aggressor_disturbance` holds the differential disturbance at 2 uV on 30 samples at every corner. The limit is the design's own. The worst bounce (1.73 mV at ff_hot) times the worst 1 MHz PSRR of the run (63.1 dB at ss_cold) gives 1.2 uV, and we allow 1.6 times that, because the bounce is strongest near 1 GHz, where the worst sample rejects it by 60.5 dB, 2.6 dB under the worst 1 MHz figure, and 1.5 dB is kept for another draw. The worst sample reads 1.63 uV on the C-only extraction and 1.88 uV with wire resistance (under Wire resistance). The bounce grows with the speed of the inverters, so the fast corners are worst, and the common mode follows the poor common-mode supply rejection of the PSRR section.
 
 Unlike the 1 MHz PSRR, the disturbance does not come from mismatch alone. The extracted cell without mismatch reads 0.51 uV at tt (`signoff sim signoff/gmc_cell.toml aggressor --corner tt --samples 0`, run on 2026-12-22 at 20:37 UTC), because the layout couples VDDA unequally to the two outputs, and at the bounce's harmonics this coupling sets the rejection to about 60 dB on every sample. `studies/aggressor_hand.py` reruns one sample with an AC source on the supply, finds the largest harmonic of the bounce in the window and multiplies the bounce peak by the rejection from VDDA to the differential output at that harmonic (output `studies/aggressor_hand.txt`).
 
@@ -268,18 +268,40 @@ The cell is 109.18 x 133.80 um (14,622 um2), under the 15,000 um2 stretch row; t
 
 ### Wire resistance
 
-The sign-off extracts capacitance only. A signoff run with `parasitics = "rc"` on the cell (a clone of the present sources, 2026-12-22 from 17:14 UTC) extracts 17,575 wire resistors against 298 capacitors of the C-only netlist, and each sample of `diff_loop` took about 30 s against about 2 s. The run was stopped after `diff_loop`, whose 210 samples took 19 minutes, because every row at that pace would not fit CI's hour, so the other rows have no RC figures yet (`signoff/pending`). Worst of 30 samples per corner (`studies/rc_worst.py`, output `studies/rc_diff_loop.txt`) against the C-only run named at the top:
+The sign-off extracts capacitance only. With `parasitics = "rc"` on the cell the extraction holds 17,575 wire resistors (13,546 on VSSA and 3,564 on VDDA, mostly in the rings and rails) against 298 capacitors of the C-only netlist. ngspice's default sparse solver spends most of each run factoring that matrix and needs 545 iterations of gmin stepping at the operating point. With `[spice] options = "klu"` a `diff_loop` sample takes 12 s against 49 s, with the same figures to the last printed digit, but a sample of every bench still takes about 5.5 CPU-minutes (psrr 2 minutes, the swing ramp 10 minutes) against about 20 s with C only. Every row on 30 samples at seven corners would take some 2.5 hours on eight cores, past CI's hour, so `report.json` shows pex with C only and the item stays in `signoff/pending` (keigm:rc_every_row). ngspice 45 runs no `.noise` under KLU, so the noise bench ran with the default solver.
 
-| Figure | Extraction | tt | ss | ss_cold | ff | ff_hot | sf | fs |
-|---|---|---|---|---|---|---|---|---|
-| dc_gain (dB) | C | 61.4 | 56.3 | 60.8 | 63.1 | 60.8 | 61 | 61.7 |
-| | RC | 61.4 | 56.2 | 60.8 | 63 | 60.7 | 60.9 | 61.6 |
-| unity_gain_frequency (MHz) | C | 15.3 | 12.8 | 13.5 | 18.7 | 17.5 | 15.2 | 15.5 |
-| | RC | 15.2 | 12.8 | 13.4 | 18.6 | 17.3 | 15.1 | 15.4 |
-| phase_margin (deg) | C | 70.5 | 71.4 | 72.2 | 70.1 | 68.8 | 71.7 | 69.2 |
-| | RC | 70.7 | 71.5 | 72.4 | 70.3 | 69 | 71.9 | 69.3 |
+We ran every row with RC on samples 1 to 5 of each corner instead, in a scratch clone with `parasitics = "rc"` and KLU, and set them beside the same samples of the C-only signoff run of 20:39 UTC (`studies/rc_every_row.py`, output `studies/rc_every_row.txt`). The swing bench ran with RC without mismatch only, so its two sampled project rows have no RC figure.
 
-Wire resistance costs at most 0.2 MHz of UGF (1.1 % at ff_hot) and 0.1 dB of gain, and the phase margin rises by 0.1 to 0.2 degrees. No row of this bench loses margin that matters, so we have not traced the loss to a wire.
+| Row | Limit | C, worst of samples 1 to 5 | RC, same samples | RC - C |
+|---|---|---|---|---|
+| dc_gain, dc_gain_margin | 40 dB, 46 dB | 56.57 (ss #3) | 56.50 | -0.07 |
+| unity_gain_frequency, ugf_margin | 10 MHz, 11 MHz | 12.85 (ss #4) | 12.77 | -0.08 |
+| phase_margin | 55 deg | 69.09 (ff_hot #3) | 69.24 | +0.15 |
+| cmfb_phase_margin, cmfb_phase_margin_design | 45 deg, 55 deg | 62.54 (ff #5) | 62.46 | -0.07 |
+| cmfb_loop_gain | 40 dB | 75.93 (ss #1) | 75.70 | -0.24 |
+| psrr_vdd_diff, psrr_margin | 40 dB, 55 dB | 68.65 (ss_cold #2) | 68.66 | +0.01 |
+| psrr_methods_agree | 3 dB | 0.142 (ss_cold #3) | 0.135 | -0.006 |
+| total_current, current_margin | 60 uA, 54 uA | 50.11 (ff_hot #1) | 50.13 | +0.02 |
+| startup_settled, startup_time | 1, 20 us | 1, 3.753 us | 1, 3.758 us | +0.005 us |
+| cmrr_low_frequency, cmrr_1mhz | 60 dB | 75.81, 76.93 | 75.86, 76.98 | +0.05 |
+| offset_worst | 8 mV | 3.809 (ff_hot #1) | 3.816 | +0.007 |
+| aggressor_disturbance | 2 uV | 1.603 uV (ff_hot #1) | 1.877 uV | +0.274 uV |
+| input_noise (stretch, nominal) | 30 nV/rtHz | 22.85 (ss) | 23.09 | +0.24 |
+| offset_sigma (stretch, sigma of 5) | 2 mV | 1.620 (ff_hot) | 1.625 | +0.005 |
+| cm_error (stretch) | 15 mV | 6.876 (ss_cold #2) | 6.879 | +0.003 |
+| swing (stretch, nominal) | 0.8 Vppd | 0.6914 (ss) | 0.6881 | -0.003 |
+
+Wire resistance moves no row by more than a quarter of its unit, and none by a share of its margin that matters, except the aggressor row. There the differential disturbance rises by 8 to 20 % on every sample (most at ff_hot), while the bounce on VDDA falls by 1 to 3 %. The worst C-only sample, ff_hot #30, reads 1.884 uV with RC against 1.628 uV, so the row keeps about 6 % of margin with RC against 19 % without. `studies/rc_wires.py` reruns ff_hot #1 with the wire resistors of one group of nets shorted to 1 mohm (run on 2026-12-22 from 22:27 UTC, output `studies/rc_wires.txt`):
+
+| Wire resistors shorted | Resistors | Bounce (mV) | Differential (uV) | Common mode (uV) |
+|---|---|---|---|---|
+| none | 0 | 1.647 | 1.877 | 117.9 |
+| VDDA | 3564 | 1.68 | 1.632 | 120.6 |
+| VSSA | 13546 | 1.647 | 1.872 | 117.9 |
+| VDDA and VSSA | 17110 | 1.68 | 1.628 | 120.5 |
+| signals | 465 | 1.647 | 1.847 | 117.7 |
+
+The VDDA wiring does it. With its resistors shorted the disturbance returns to within 2 % of the C-only figure, while the far larger VSSA network changes nothing and the signal nets take off 1.6 %. We read this as the bounce reaching the two halves of the cell unequally through the VDDA rails, but we have not traced it to one segment of them. The RC figures of `diff_loop` on all 30 samples (`studies/rc_diff_loop.txt`, run of 17:14 UTC with the default solver) agree with the table above: at most 0.2 MHz of UGF and 0.1 dB of gain lost.
 
 ## Views
 
