@@ -81,6 +81,17 @@ The plan expected a tenfold gain, because a batch run of the kit's `libs.tech/ng
 
 The gain we count on is the one measured here, 1.15 times with eight workers and 1.72 times with one, and we no longer plan on a tenfold gain from sessions. Sessions stay the default because they are never slower.
 
+We also tried InSpice 1.5, the maintained fork of PySpice, as a third backend. Each worker is a process of its own with one libngspice, which reads signoff's settings from the `.spiceinit` of its run folder, and every run sources the same deck as the batch runner. `studies/size_inspice.py` runs 20 trials (the seed and the first of 889 neighbours that pass today's prechecks) at the four sizing corners through batch runs, sessions and InSpice (`studies/size_inspice.txt`, run of 2026-12-22 from 22:23 UTC on this 8-core machine under a load average of 9 to 13 from other jobs).
+
+| Workers | Batch | Sessions | InSpice | Sessions to batch | InSpice to batch |
+|---|---|---|---|---|---|
+| 8 | 52.8 | 56.8 | 41.1 | 1.07 | 0.78 |
+| 1 | 15.2 | 27.2 | 2.0 | 1.79 | 0.13 |
+
+The figures are trials per minute. All 640 figures agree exactly with the batch runner at both worker counts, and every InSpice log shows the hsa mode. InSpice is slower all the same. Every run parses the deck and the model library afresh, as a batch run does, and a libngspice grows slower with every deck it has loaded (0.31 s for the first `op` run, 0.57 s for the thirtieth). Interactive ngspice slows in the same way when it sources a deck again and again, so the cause lies in ngspice and not in InSpice. We keep batch runs as the reference and sessions as the default, and do not adopt InSpice, so the project does not depend on it and CI does not install it. InSpice 1.6.3 does not import on Python 3.11 (an f-string that only Python 3.12 parses), so the study ran on 1.5. `tests/test_size_inspice.py` tests the study's comparison of figures, not InSpice itself.
+
+`studies/size_backends.py` no longer runs at the present sources: only 7 of its 201 neighbours pass today's prechecks, the common-mode sigma among them, so its figures above are those of its run before that precheck and with three sizing corners.
+
 ## Candidates on mismatch
 
 The trials on target at every sizing corner form the Pareto set, ordered by their least margin relative to each limit. The first five are tried in turn. Each runs every sampled row of the lock that has a bench on its 30 samples at all seven locked corners, through `signoff sim CONFIG BENCH --schematic --samples 30` with a configuration that keigm writes beside the candidate from the bench entries of `signoff/gmc_cell.toml`, post scripts included. The values come from signoff's `values.csv` and keigm judges them with the same code as the trials. A sample that gives no value (a measure that finds nothing) counts as a miss of its row.
