@@ -4,7 +4,7 @@ DEVICES = nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,passives
 SIZING_CORNERS = tt,ss_cold,ff_hot
 CHAR_CI = build/char/char-ci.done
 
-.PHONY: all setup netlist layout guard-ring views model-check datasheet char char-ci hand size size-check signoff test ci clean
+.PHONY: all setup netlist layout guard-ring views model-check datasheet char char-ci hand size size-4pf size-check signoff test ci clean
 
 all: netlist layout
 
@@ -63,6 +63,10 @@ hand: netlist
 # the adopted run: 200 trials, seed 7; its report says whether a candidate beats the design in place
 size: setup
 	$(PYTHON) -m keigm size specs/gmc_cell.toml --topology folded-cascode --cmfb diff-pair --sampler tpe --trials 200 --seed 7
+
+# the same search at 4 pF per output; the report prints every row hit or missed, the seed beside the winner
+size-4pf: setup
+	$(PYTHON) -m keigm size specs/gmc_cell_4pf.toml --topology folded-cascode --cmfb diff-pair --sampler tpe --trials 200 --seed 7 --out design/gmc_cell_4pf --in-place ""
 
 # the seed alone at tt, judged on the gain row (the table-swap fault runs this)
 size-check: setup

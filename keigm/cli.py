@@ -1,4 +1,5 @@
 import argparse
+import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -117,7 +118,7 @@ def _size(arguments):
             raise sizing.SizingError("--check runs the seed alone; give --trials 0")
         return 0 if sizing.check(spec_data, arguments.check, arguments.out, arguments.tables) else 1
     workers = arguments.workers or sizing.spice.default_workers()
-    line = " ".join(arguments.argv)
+    line = shlex.join(arguments.argv)
     outcome = sizing.size(spec_data, arguments.sampler, arguments.trials, arguments.seed, workers, arguments.out,
                           line, arguments.tables, arguments.backend, arguments.candidates,
                           arguments.in_place or None)

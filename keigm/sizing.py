@@ -211,16 +211,17 @@ def _figures(bench, run):
 # HAND PRECHECK
 
 class Hand:
-    """Tables of the sizing corners; the design is drawn at tt and prechecked at ss_cold."""
+    """Tables of the sizing corners; the design is drawn at tt and prechecked at ss_cold, at the spec's load."""
 
-    def __init__(self, corners, root, swap=None):
+    def __init__(self, corners, root, swap=None, load_pf=1.0):
         self.tables = {name: handmodel.Tables(corners[name], root, swap) for name in ("tt", "ss_cold")}
+        self.load_pf = load_pf
 
     def design(self, values):
         return topology.design(values, self.tables["tt"])
 
     def model(self, sizes, corner="ss_cold"):
-        return handmodel.folded_cascode(self.tables[corner], netlist.render(sizes))
+        return handmodel.folded_cascode(self.tables[corner], netlist.render(sizes), c_load=self.load_pf * 1e-12)
 
     def cm_sigma(self, sizes, corner="ss_cold"):
         """Output common-mode sigma in mV by the linear mismatch budget, one ngspice run."""
@@ -449,8 +450,23 @@ class Outcome:
     adopted: Trial | None = None
     in_place: tuple | None = None  # (verdicts, skipped rows) of the design in place
     in_place_rejected: str = ""  # the precheck that the design in place fails, if any
+    in_place_trial: Trial | None = None
+    sampled: dict = field(default_factory=dict)  # trial number -> (verdicts, skipped rows) on mismatch
+    stand_in: Trial | None = None  # the best trial, run on mismatch when none is on target
     seconds: dict = field(default_factory=dict)
     benchmark: dict = field(default_factory=dict)
+
+    def winner(self):
+        """The trial shown beside the seed, and what it is; None when no trial but the seed ran on mismatch."""
+        if self.adopted:
+            return self.adopted, "adopted"
+        if self.candidates:
+            trial = max(self.candidates, key=lambda candidate: least_relative(candidate[1]))[0]
+            return trial, "the candidate with the greatest least relative margin on mismatch, not adopted"
+        if self.stand_in:
+            return self.stand_in, ("not on target at the sizing corners, the trial with the greatest least relative "
+                                   "margin there, not adopted")
+        return None
 
 
 def judge_nominal(trial, spec_data):
@@ -481,8 +497,8 @@ def simulate(trial, simulator, spec_data, slot, corners=None):
 _WORKER = {}
 
 
-def _start_worker(corners, tables_root, swap, limits):
-    _WORKER.update(hand=Hand(corners, tables_root, swap), limits=limits)
+def _start_worker(corners, tables_root, swap, limits, load_pf):
+    _WORKER.update(hand=Hand(corners, tables_root, swap, load_pf), limits=limits)
 
 
 def _precheck_in_worker(values, cm=True):
@@ -520,7 +536,7 @@ def search(spec_data, sampler, trials, seed, workers, out_dir, tables_root=looku
            stream=None, swap=None):
     stream = stream or sys.stderr
     corners = kit.corners(spec_data.limits)
-    hand = Hand(corners, tables_root, swap)
+    hand = Hand(corners, tables_root, swap, spec_data.load_pf)
     simulator = Simulator(spec_data, corners, Path(out_dir) / "runs", backend, workers, seed)
     start = time.monotonic()
     seed_trial = Trial(0, seed_values(hand, spec_data), origin="seed")
@@ -540,7 +556,7 @@ def search(spec_data, sampler, trials, seed, workers, out_dir, tables_root=looku
     context = multiprocessing.get_context("fork")
     try:
         with ProcessPoolExecutor(workers, mp_context=context, initializer=_start_worker,
-                                 initargs=(corners, tables_root, swap, spec_data.precheck)) as prechecks, \
+                                 initargs=(corners, tables_root, swap, spec_data.precheck, spec_data.load_pf)) as prechecks, \
                 ThreadPoolExecutor(workers) as simulations:
             goal_ugf = spec_data.row("unity_gain_frequency").target * SEED_UGF_ALLOWANCE
             goal_gain = spec_data.row("dc_gain").target + SEED_GAIN_ALLOWANCE
@@ -644,8 +660,15 @@ name = "gmc_cell"
 schematic = "{schematic}"
 ports = "{ports}"
 {benches}"""
-WHERE = re.compile(r"^(\w+) sample (\d+)$")
+WHERE = re.compile(r"^(\w+)((?: \w+=\S+)*)(?: sample (\d+)|, sigma of (\d+) samples)$")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.+)$", re.M)
+LOAD = re.compile(r"\bcload=([0-9.]+(?:e-?\d+)?)p\b", re.I)
+
+
+@dataclass(frozen=True)
+class Sigma:
+    value: float
+    count: int  # samples that it was taken over
 
 
 def _relative(path, root):
@@ -655,11 +678,13 @@ def _relative(path, root):
         raise SizingError(f"{path} is outside the project root {root}; signoff reads paths from the root") from None
 
 
-def read_values(path, rows):
-    """signoff's values.csv as {row: {corner: [values by sample number]}}; any odd line fails."""
+def read_values(path, rows, changes=""):
+    """signoff's values.csv as {row: {corner: [values by sample number]}}, or {row: {corner: Sigma}} for a
+    sigma row; every line must carry the changes given with --at, such as " cload=4p". Any odd line fails."""
     if not path.is_file():
         raise SizingError(f"{path} is missing; signoff sim wrote no values")
-    found = {}
+    statistic = {row.name: row.statistic for row in rows}
+    found, sigmas = {}, {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
@@ -672,9 +697,21 @@ def read_values(path, rows):
                 where = None
             if not where or not math.isfinite(value):
                 raise SizingError(f"{path}, line {number}: cannot read {line}")
-            found.setdefault(line["row"], {}).setdefault(where.group(1), {})[int(where.group(2))] = value
+            if where.group(2) != changes:
+                raise SizingError(f"{path}, line {number}: ran at '{where.group(2).strip() or 'no change'}', "
+                                  f"not at '{changes.strip() or 'no change'}'")
+            kind = "sigma" if where.group(4) else "worst"
+            if statistic.get(line["row"], kind) != kind:
+                raise SizingError(f"{path}, line {number}: a {kind} line for the {statistic[line['row']]} row "
+                                  f"{line['row']}")
+            if kind == "sigma":
+                sigmas.setdefault(line["row"], {})[where.group(1)] = Sigma(value, int(where.group(4)))
+            else:
+                found.setdefault(line["row"], {}).setdefault(where.group(1), {})[int(where.group(3))] = value
     result = {}
     for row in rows:
+        if row.name in sigmas:
+            result[row.name] = sigmas[row.name]
         if row.name not in found:
             continue
         result[row.name] = {}
@@ -683,6 +720,43 @@ def read_values(path, rows):
                 raise SizingError(f"{path}: row {row.name} at {corner} has samples {sorted(samples)}, not 1 to N")
             result[row.name][corner] = [samples[number] for number in range(1, len(samples) + 1)]
     return result
+
+
+def judge_sigma(row, sigmas):
+    """Verdict of a sigma row from signoff's sigma at each corner; the greatest, the first on a tie."""
+    if not sigmas:
+        raise SizingError(f"row {row.name}: no sigma to judge")
+    corner, worst = max(sigmas.items(), key=lambda item: item[1].value)
+    return spec.Verdict(row=row, value=worst.value, corner=corner, sample=None, count=worst.count,
+                        margin=row.limit - worst.value, hit=worst.value <= row.limit,
+                        on_target=worst.value <= row.target)
+
+
+def load_changes(benches, load_pf, root=spec.ROOT):
+    """The --at that sets the spec's load, empty when every bench already holds it as its cload."""
+    changes = []
+    for bench in benches:
+        deck = Path(root) / "benches" / f"{bench}.sp"
+        declared = [LOAD.search(line) for line in deck.read_text().splitlines() if line.lower().startswith(".param")]
+        declared = [float(match.group(1)) for match in declared if match]
+        if len(declared) != 1:
+            raise SizingError(f"{deck} sets cload in {len(declared)} .param lines, not one, so the load cannot be "
+                              "set")
+        changes.append(declared[0])
+    if all(math.isclose(value, load_pf) for value in changes):
+        return []
+    return [f"cload={load_pf:g}p"]
+
+
+def not_run(row, cell, samples=MISMATCH_SAMPLES):
+    """Why the mismatch stage leaves a row of the lock out, or "" when it runs it."""
+    if row.bench == cell:
+        return "a figure of the layout, and the candidates run on the schematic"
+    if row.samples < 2:
+        return f"judged without mismatch samples on the {row.bench} bench; keigm size runs the rows on {samples}"
+    if not row.deck.is_file():
+        return f"no bench benches/{row.bench}.sp yet"
+    return ""
 
 
 def bench_entry(bench, root=spec.ROOT):
@@ -704,16 +778,19 @@ def bench_entry(bench, root=spec.ROOT):
     raise SizingError(f"{path} configures no bench {bench}")
 
 
-def mismatch(sizes, name, spec_data, folder, root=spec.ROOT, stream=None):
-    """Every sampled row of the lock that has a bench, on 30 samples at each of its locked corners."""
+def mismatch(sizes, name, spec_data, folder, root=spec.ROOT, stream=None, cores=None):
+    """Every row of the lock, on 30 samples at each of its locked corners where it has samples and a bench,
+    at the spec's load; the others come back with the reason that they were not run."""
     stream = stream or sys.stderr
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     schematic = folder / "gmc_cell.spice"
     schematic.write_text(netlist.render(sizes))
-    rows = spec.locked_rows(spec_data, root)
-    benches = sorted({row.bench for row in rows if row.deck.is_file()})
+    every = spec.locked_rows(spec_data, root, every=True)
+    rows = [row for row in every if not not_run(row, spec_data.cell)]
+    benches = sorted({row.bench for row in rows})
     entries = "".join(bench_entry(bench, root) for bench in benches)
+    at = load_changes(benches, spec_data.load_pf, root)
     config = folder / "signoff.toml"
     config.write_text(SIGNOFF_CONFIG.format(limits=_relative(spec_data.limits, root), name=name,
                                             schematic=_relative(schematic, root), ports=PORTS, benches=entries))
@@ -721,8 +798,10 @@ def mismatch(sizes, name, spec_data, folder, root=spec.ROOT, stream=None):
     for bench in benches:
         stream.write(f"keigm size: {name}, {bench} on {MISMATCH_SAMPLES} samples at every locked corner\n")
         command = ["signoff", "sim", _relative(config, root), bench, "--schematic", "--samples", str(MISMATCH_SAMPLES)]
+        command += [word for change in at for word in ("--at", change)]
+        command += ["-j", str(cores)] if cores else []
         done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-        (folder / f"{bench}.log").write_text(done.stdout + done.stderr)
+        (folder / f"{bench}.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
         bench_rows = [row for row in rows if row.bench == bench]
         # signoff sim exits 1 when a row is missed or a sample gives no value (a measure that
         # finds nothing) and still ends with its closing line; anything else is an error.
@@ -733,16 +812,19 @@ def mismatch(sizes, name, spec_data, folder, root=spec.ROOT, stream=None):
                               f"{(done.stderr or done.stdout).strip().splitlines()[-1:]}")
         unmeasured.update({row: reason for row, reason in missing.items() if row in {r.name for r in bench_rows}})
         table = root / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / "values.csv"
-        values.update(read_values(table, [row for row in bench_rows if row.name not in missing]))
+        values.update(read_values(table, [row for row in bench_rows if row.name not in missing],
+                                  "".join(f" {change}" for change in at)))
     verdicts, skipped = [], []
-    for row in rows:
-        if not row.deck.is_file():
-            skipped.append((row, f"no bench benches/{row.bench}.sp yet"))
+    for row in every:
+        if reason := not_run(row, spec_data.cell):
+            skipped.append((row, reason))
         elif row.name in unmeasured:
             verdicts.append(spec.Verdict(row=row, value=math.nan, corner="", sample=None, count=0, margin=-math.inf,
                                          hit=False, on_target=False, note=f"not measured: {unmeasured[row.name]}"))
         elif row.name not in values:
             raise SizingError(f"signoff sim gave no values for row {row.name} of {name}")
+        elif row.statistic == "sigma":
+            verdicts.append(judge_sigma(row, values[row.name]))
         else:
             verdicts.append(spec.judge(row, values[row.name]))
     return verdicts, skipped
@@ -759,6 +841,69 @@ def adoption_bar(verdicts, rejected):
 
 def least_relative(verdicts):
     return min(verdict.margin / abs(verdict.row.limit) for verdict in binding(verdicts))
+
+
+# HAND REASONS
+
+def _ugf_need(hand, ugf_mhz):
+    """Gm in uS for a UGF into the hand model's output capacitance, and the supply in uA that it takes
+    when the tail grows at the pair's gm/ID and the rest of the supply stays."""
+    gm_need = 2 * math.pi * ugf_mhz * hand["c_out_pf"]  # MHz times pF gives uS
+    gm_id = hand["gm1_us"] / (hand["tail_ua"] / 2)
+    tail_need = 2 * gm_need * hand["gm1_us"] / hand["gm_us"] / gm_id
+    return gm_need, gm_id, tail_need, hand["total_ua"] + tail_need - hand["tail_ua"]
+
+
+def _reason_gain(row, hand, ugf_target, load_pf):
+    need = 10 ** (row.limit / 20) / hand["gm_us"]  # Mohm, as V/V over uS
+    return (f"by hand {hand['dc_gain_db']:.1f} dB at ss_cold, Gm {hand['gm_us']:.0f} uS into R_out "
+            f"{hand['r_out_mohm']:.1f} Mohm, and {row.limit:g} dB needs {need:.1f} Mohm at that Gm")
+
+
+def _reason_ugf(row, hand, ugf_target, load_pf):
+    gm_need, _, _, _ = _ugf_need(hand, ugf_target)
+    return (f"by hand {hand['ugf_mhz']:.1f} MHz at ss_cold, Gm {hand['gm_us']:.0f} uS into {hand['c_out_pf']:.2f} pF, "
+            f"and {ugf_target:g} MHz needs Gm = 2 pi UGF C = {gm_need:.0f} uS")
+
+
+def _reason_current(row, hand, ugf_target, load_pf):
+    gm_need, gm_id, tail_need, supply = _ugf_need(hand, ugf_target)
+    return (f"the hand model needs {supply:.0f} uA at ss_cold for the UGF target of {ugf_target:g} MHz at "
+            f"{load_pf:g} pF (Gm {gm_need:.0f} uS into {hand['c_out_pf']:.2f} pF, a tail of {tail_need:.1f} uA at the "
+            f"pair's gm/ID of {gm_id:.1f}), {supply / hand['total_ua']:.2f} times the {hand['total_ua']:.1f} uA that "
+            "it gives this trial there")
+
+
+def _reason_phase(row, hand, ugf_target, load_pf):
+    return (f"by hand {hand['pm_deg']:.0f} deg at ss_cold from the folding pole at {hand['fold_pole_mhz']:.0f} MHz "
+            f"against a UGF of {hand['ugf_mhz']:.1f} MHz")
+
+
+HAND_REASONS = {
+    "dc_gain": _reason_gain,
+    "unity_gain_frequency": _reason_ugf,
+    "total_current": _reason_current,
+    "phase_margin": _reason_phase,
+    "cmfb_phase_margin": lambda *_: "the hand model has no figure of the CMFB loop",
+    "psrr_vdd_diff": lambda *_: "the hand model has no PSRR figure",
+    "psrr_methods_agree": lambda *_: "the hand model has no PSRR figure",
+    "cm_error": lambda row, hand, *_: (f"hand common-mode sigma {hand['cm_sigma_mv']:.2f} mV at ss_cold, so three "
+                                       f"sigma is {3 * hand['cm_sigma_mv']:.1f} mV"),
+    "offset_sigma": lambda row, hand, *_: f"hand offset sigma {hand['offset_mv']:.2f} mV at ss_cold",
+    "input_noise": lambda row, hand, *_: f"hand noise {hand['noise_nv']:.1f} nV/rtHz at ss_cold",
+    "area": lambda row, hand, *_: f"area estimate {hand['area_um2']:.0f} um2",
+}
+
+
+def hand_reason(row, hand, spec_data):
+    """A reason for a miss of the row from the trial's hand figures at ss_cold, at the spec's load."""
+    reason = HAND_REASONS.get(row.name)
+    if reason is None:
+        return "no hand figure of this row"
+    try:
+        return reason(row, hand, spec_data.row("unity_gain_frequency").target, spec_data.load_pf)
+    except (KeyError, ZeroDivisionError):
+        return "the hand model gave no figure for this trial"
 
 
 # OUTPUTS
@@ -856,26 +1001,72 @@ def plot(trials, front, path, adopted=None):
     plt.close(figure)
 
 
-def _row_table(verdicts, skipped=()):
+def _where(verdict):
+    if verdict.row.statistic == "sigma":
+        return f"{verdict.corner}, sigma of {verdict.count}"
+    if verdict.count > 1:
+        return f"{verdict.corner} sample {verdict.sample + 1}"
+    return verdict.corner
+
+
+def _status(verdict):
+    status = "MISSED" if not verdict.hit else "hit" if verdict.on_target else "hit, off target"
+    return status + (" (stretch)" if verdict.row.stretch else "")
+
+
+def _bound(row):
+    return ("at least " if row.sense == "min" else "at most ") + f"{row.limit:g} {row.unit}"
+
+
+def _row_table(verdicts, skipped=(), reason=None):
+    """One line a row; with reason, a miss carries the hand reason that reason(row) gives."""
     lines = ["| Row | Limit | Target | Worst | Where | Margin | Status |", "|---|---|---|---|---|---|---|"]
     for verdict in verdicts:
         row = verdict.row
-        bound = ("at least " if row.sense == "min" else "at most ") + f"{row.limit:g} {row.unit}"
+        why = f"; {reason(row)}" if reason and not verdict.hit else ""
         if verdict.note:
-            lines.append(f"| {row.name} | {bound} | {row.target:g} | | | | MISSED, {verdict.note} |")
+            lines.append(f"| {row.name} | {_bound(row)} | {row.target:g} | | | | MISSED, {verdict.note}{why} |")
             continue
-        if row.statistic == "sigma":
-            where = f"{verdict.corner}, sigma of {verdict.count}"
-        elif verdict.count > 1:
-            where = f"{verdict.corner} sample {verdict.sample + 1}"
-        else:
-            where = verdict.corner
-        status = ("hit" if verdict.hit else "MISSED") + ("" if verdict.on_target else ", off target")
-        status += " (stretch)" if row.stretch else ""
-        lines.append(f"| {row.name} | {bound} | {row.target:g} | {verdict.value:.4g} {row.unit} | {where} | "
-                     f"{verdict.margin:+.3g} | {status} |")
-    for row, reason in skipped:
-        lines.append(f"| {row.name} | {row.limit:g} {row.unit} | {row.target:g} | | | | not run: {reason} |")
+        lines.append(f"| {row.name} | {_bound(row)} | {row.target:g} | {verdict.value:.4g} {row.unit} | "
+                     f"{_where(verdict)} | {verdict.margin:+.3g} | {_status(verdict)}{why} |")
+    for row, words in skipped:
+        lines.append(f"| {row.name} | {_bound(row)} | {row.target:g} | | | | not run: {words} |")
+    return lines
+
+
+def _cell(verdict):
+    if verdict.note:
+        return f"MISSED, {verdict.note}"
+    return f"{verdict.value:.4g} {verdict.row.unit} at {_where(verdict)}, {_status(verdict)}"
+
+
+def side_by_side(runs, spec_data):
+    """Every row of the lock for the seed and the trial beside it on mismatch, with a hand reason for each miss.
+
+    runs holds (trial, label, (verdicts, skipped rows)) for each column.
+    """
+    lines = ["| Row | Limit | Target | " + " | ".join(label for _, label, _ in runs) + " | Hand reason of a miss |",
+             "|---|---|---" + "|---" * len(runs) + "|---|"]
+    found = []
+    for _, _, (verdicts, skipped) in runs:
+        found.append({verdict.row.name: verdict for verdict in verdicts} | {row.name: words for row, words in skipped})
+    rows = [verdict.row for verdict in runs[0][2][0]] + [row for row, _ in runs[0][2][1]]
+    order = [row.name for row in spec.locked_rows(spec_data, every=True)]
+    rows.sort(key=lambda row: order.index(row.name) if row.name in order else len(order))
+    for row in rows:
+        cells, reasons = [], []
+        for (trial, _, _), by_name in zip(runs, found):
+            label = "seed" if trial.origin == "seed" else f"trial {trial.number}"
+            item = by_name.get(row.name)
+            if isinstance(item, spec.Verdict):
+                cells.append(_cell(item))
+                if not item.hit:
+                    reasons.append(f"{label}, {hand_reason(row, trial.hand, spec_data)}")
+            else:
+                cells.append("not run")
+                if item and f"not run: {item}" not in reasons:
+                    reasons.append(f"not run: {item}")
+        lines.append(f"| {row.name} | {_bound(row)} | {row.target:g} | {' | '.join(cells)} | {'; '.join(reasons)} |")
     return lines
 
 
@@ -886,7 +1077,7 @@ def _shown(path):
         return str(path)
 
 
-def report(outcome, spec_data, arguments_line, started):
+def report(outcome, spec_data, arguments_line, started, in_place=None):
     trials = outcome.trials
     rejected = [trial for trial in trials if trial.rejected and not trial.simulated]
     simulated = [trial for trial in trials if trial.simulated]
@@ -914,6 +1105,27 @@ def report(outcome, spec_data, arguments_line, started):
               f"| total time | {seconds.get('total', 0):.0f} s |", ""]
 
     seed = outcome.seed
+    lines += ["## Every row on 30 samples, the seed beside the winner", ""]
+    shown = outcome.winner()
+    if seed.number in outcome.sampled:
+        runs = [(seed, f"Seed, trial {seed.number}", outcome.sampled[seed.number])]
+        if shown and shown[0] is not seed:
+            other, words = shown
+            runs.append((other, f"Trial {other.number}", outcome.sampled[other.number]))
+            beside = f"for the seed and trial {other.number} ({words})"
+        elif shown:
+            beside = f"for the seed, which is also the trial beside it ({shown[1]})"
+        else:
+            beside = "for the seed alone, since no other trial was simulated"
+        lines += [f"Every row of the lock ({_shown(spec_data.limits)}) on the worst of {MISMATCH_SAMPLES} mismatch "
+                  f"samples at each of its locked corners, on the schematic at {spec_data.load_pf:g} pF per output, "
+                  f"{beside}. A miss gives its reason from the trial's hand figures at ss_cold.", ""]
+        lines += side_by_side(runs, spec_data) + [""]
+    elif seed.sizes is None:
+        lines += [f"The seed could not be sized ({seed.rejected}), so it did not run on mismatch.", ""]
+    else:
+        lines += ["This run had no mismatch stage (--candidates 0).", ""]
+
     lines += ["## Seed", "",
               "The seed takes gm/ID and L per role from the topology's seed values and the tail current at which "
               "the hand model gives the UGF target at ss_cold with the allowance for extraction and mismatch.", ""]
@@ -922,37 +1134,69 @@ def report(outcome, spec_data, arguments_line, started):
     if seed.verdicts:
         lines += _row_table(seed.verdicts) + [""]
 
+    def reason_of(trial):
+        return lambda row: hand_reason(row, trial.hand, spec_data)
+
     lines += ["## Candidates on 30 mismatch samples at every locked corner", ""]
     if outcome.in_place:
         verdicts, skipped = outcome.in_place
-        lines += [f"Design in place (design/gmc_cell/sizes.toml), least relative margin on the binding rows "
-                  f"{least_relative(verdicts):+.3f}:", ""] + _row_table(verdicts, skipped) + [""]
+        lines += [f"Design in place ({_shown(in_place) if in_place else 'given'}), least relative margin on the "
+                  f"binding rows {least_relative(verdicts):+.3f}:", ""]
+        lines += _row_table(verdicts, skipped, reason_of(outcome.in_place_trial)) + [""]
         if outcome.in_place_rejected:
             lines += [f"The design in place fails the precheck ({outcome.in_place_rejected}), so it sets no bar "
                       "that a candidate must beat.", ""]
-    if not outcome.candidates:
-        lines += ["No trial was on target at every sizing corner, so no candidate was run on mismatch.", ""]
-    for trial, verdicts, skipped, note in outcome.candidates:
-        lines += [f"### Trial {trial.number}: {note}", "",
-                  f"Nominal worst at the sizing corners: {trial.current:.2f} uA, {trial.ugf:.2f} MHz, "
-                  f"{trial.gain:.2f} dB. Hand estimates at ss_cold: offset sigma {trial.hand['offset_mv']:.2f} mV, "
-                  f"current sigma {trial.hand['current_sigma_pct']:.2f} %, common-mode sigma "
-                  f"{trial.hand['cm_sigma_mv']:.2f} mV, CMFB headroom "
-                  f"{trial.hand['cmfb_headroom_v']:.3f} V; area estimate {trial.hand['area_um2']:.0f} um2.", ""]
+    shown_trials = [(trial, verdicts, skipped, note) for trial, verdicts, skipped, note in outcome.candidates]
+    if outcome.stand_in:
+        trial = outcome.stand_in
+        lines += [f"No trial was on target at every sizing corner, so trial {trial.number}, the one with the greatest "
+                  f"least relative margin there ({trial.least_margin():+.3f}), ran on mismatch in place of a winner.", ""]
+        shown_trials.append((trial, *outcome.sampled[trial.number],
+                             "not on target at the sizing corners, run in place of a winner, not adopted"))
+    elif not outcome.candidates:
+        lines += ["No candidate was run on mismatch (--candidates 0)." if not outcome.sampled else
+                  "No trial was on target at every sizing corner, and none was simulated, so no trial ran on "
+                  "mismatch in place of a winner.", ""]
+    if seed.number in outcome.sampled and all(trial.number != seed.number for trial, *_ in shown_trials):
+        shown_trials.append((seed, *outcome.sampled[seed.number], "the seed, run on mismatch"
+                             + (" beside the winner" if outcome.winner() else "")
+                             + ("" if seed.feasible else ", not on target at the sizing corners")))
+    for trial, verdicts, skipped, note in shown_trials:
+        lines += [f"### Trial {trial.number}: {note}", ""]
+        if trial.simulated:
+            lines += [f"Nominal worst at the sizing corners: {trial.current:.2f} uA, {trial.ugf:.2f} MHz, "
+                      f"{trial.gain:.2f} dB, least relative margin {trial.least_margin():+.3f}."]
+        if trial.rejected:
+            lines += [f"Rejected before simulation: {trial.rejected}."]
+        hand = trial.hand
+        words = [f"{label} {hand[key]:{form}} {unit}" for key, label, form, unit in (
+            ("offset_mv", "offset sigma", ".2f", "mV"), ("current_sigma_pct", "current sigma", ".2f", "%"),
+            ("cm_sigma_mv", "common-mode sigma", ".2f", "mV"), ("cmfb_headroom_v", "CMFB headroom", ".3f", "V"),
+            ("area_um2", "area estimate", ".0f", "um2")) if key in hand]
+        if words:
+            lines += [f"Hand estimates at ss_cold: {', '.join(words)}."]
+        lines.append("")
         if verdicts:
             lines += [f"Least relative margin on the binding rows {least_relative(verdicts):+.3f}.", ""]
-            lines += _row_table(verdicts, skipped) + [""]
+            lines += _row_table(verdicts, skipped, reason_of(trial)) + [""]
+    beats = " and beats the design in place on the least relative margin" if outcome.in_place else ""
     if outcome.adopted:
-        lines += ["## Result", "", f"Trial {outcome.adopted.number} meets every binding row on its worst sample and "
-                  "beats the design in place on the least relative margin. Its sizes are in sizes.toml.", ""]
+        lines += ["## Result", "", f"Trial {outcome.adopted.number} meets every binding row on its worst sample"
+                  f"{beats}. Its sizes are in sizes.toml.", ""]
         lines += ["| Variable | Value | Unit | Role |", "|---|---|---|---|"]
         for variable in topology.VARIABLES:
             lines.append(f"| {variable.name} | {outcome.adopted.values[variable.name]:.4g} | {variable.unit} | "
                          f"{variable.about} |")
         lines.append("")
+    elif outcome.candidates:
+        lines += ["## Result", "", "No candidate met every binding row on its worst sample"
+                  + (" and beat the design in place" if outcome.in_place else "") + ", so this run wrote no sizes.toml.",
+                  ""]
+    elif feasible:
+        lines += ["## Result", "", "No candidate was run on mismatch, so this run wrote no sizes.toml.", ""]
     else:
-        lines += ["## Result", "", "No candidate met every binding row on its worst sample and beat the design "
-                  "in place, so this run wrote no sizes.toml.", ""]
+        lines += ["## Result", "", "No trial was on target at every sizing corner, so none was a candidate and this "
+                  "run wrote no sizes.toml.", ""]
     return "\n".join(lines)
 
 
@@ -967,7 +1211,7 @@ def check(spec_data, row_name, out_dir, tables_root=lookup.TABLES, stream=None):
     stream = stream or sys.stdout
     row = spec_data.row(row_name)
     corners = kit.corners(spec_data.limits)
-    hand = Hand(corners, tables_root)
+    hand = Hand(corners, tables_root, load_pf=spec_data.load_pf)
     seed_trial = Trial(0, seed_values(hand, spec_data), origin="seed")
     simulator = Simulator(spec_data, corners, Path(out_dir) / "check", "batch", 1)
     try:
@@ -987,35 +1231,47 @@ def check(spec_data, row_name, out_dir, tables_root=lookup.TABLES, stream=None):
     return verdict.on_target
 
 
-def size(spec_data, sampler, trials, seed, workers, out_dir, arguments_line, tables_root=lookup.TABLES,
-         backend="session", candidates=CANDIDATES, in_place="design/gmc_cell/sizes.toml", stream=None):
-    stream = stream or sys.stderr
-    started = datetime.datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z")
-    clock = time.monotonic()
-    out = Path(out_dir)
-    out.mkdir(parents=True, exist_ok=True)
-    trials_done, seed_trial, search_seconds, runs = search(spec_data, sampler, trials, seed, workers, out,
-                                                           tables_root, backend, stream)
-    outcome = Outcome(trials_done, seed_trial, benchmark={"runs": runs})
-    outcome.seconds["search"] = search_seconds
-    front = pareto(trials_done)
+def scratch(out, root=spec.ROOT):
+    """Folder of the ngspice runs and the candidates' signoff runs: the out folder when it lies under build/,
+    else a folder of build/size named after it, since signoff reads its paths from the project root."""
+    out, build = Path(out).resolve(), Path(root).resolve() / "build"
+    if out.is_relative_to(build):
+        return out
+    shown = out.relative_to(Path(root).resolve()) if out.is_relative_to(Path(root).resolve()) else out
+    return build / "size" / re.sub(r"[^\w.-]+", "_", shown.as_posix()).strip("_")
 
-    mismatch_clock = time.monotonic()
-    if candidates and front:
+
+def sample_stage(outcome, spec_data, work, candidates=CANDIDATES, in_place=None, tables_root=lookup.TABLES,
+                 stream=None, cores=None, root=spec.ROOT):
+    """Pareto candidates, the design in place and the seed on 30 samples at every locked corner; the best
+    trial too when no trial is on target, so that the seed has a trial beside it."""
+    stream = stream or sys.stderr
+    stem = spec_data.path.stem
+
+    def sampled(trial, name=None):
+        if trial.number not in outcome.sampled:
+            name = name or f"trial{trial.number}"
+            outcome.sampled[trial.number] = mismatch(trial.sizes, f"{stem}_{name}", spec_data,
+                                                     Path(work) / "candidates" / name, root, stream, cores)
+        return outcome.sampled[trial.number]
+
+    if not candidates:
+        return outcome
+    front = pareto(outcome.trials)
+    if front:
         bar = -math.inf
         if in_place:
             # A design in place that fails a precheck of today's specification sets no bar.
             placed = Trial(-1, {}, origin="in place")
             placed.sizes = netlist.read_sizes(in_place)
-            hand = Hand(kit.corners(spec_data.limits), tables_root)
+            hand = Hand(kit.corners(spec_data.limits), tables_root, load_pf=spec_data.load_pf)
             outcome.in_place_rejected = "" if precheck(hand, placed, spec_data.precheck, drawn=True) \
                 else placed.rejected
-            outcome.in_place = mismatch(placed.sizes, f"{spec_data.cell}_in_place", spec_data,
-                                        out / "candidates" / "in_place", stream=stream)
+            outcome.in_place_trial = placed
+            outcome.in_place = sampled(placed, "in_place")
             bar = adoption_bar(outcome.in_place[0], outcome.in_place_rejected)
         for trial in front[:candidates]:
-            verdicts, skipped = mismatch(trial.sizes, f"{spec_data.cell}_trial{trial.number}", spec_data,
-                                         out / "candidates" / f"trial{trial.number}", stream=stream)
+            verdicts, skipped = sampled(trial)
             missed = [verdict.row.name for verdict in binding(verdicts) if not verdict.hit]
             if missed:
                 note = f"not adopted, its worst sample misses {', '.join(missed)}"
@@ -1028,6 +1284,32 @@ def size(spec_data, sampler, trials, seed, workers, out_dir, arguments_line, tab
             if note == "adopted":
                 outcome.adopted = trial
                 break
+    else:
+        simulated = [trial for trial in outcome.trials if trial.simulated]
+        if simulated:
+            outcome.stand_in = max(simulated, key=lambda trial: trial.least_margin())
+            sampled(outcome.stand_in)
+    if outcome.seed.sizes is not None:
+        sampled(outcome.seed)
+    return outcome
+
+
+def size(spec_data, sampler, trials, seed, workers, out_dir, arguments_line, tables_root=lookup.TABLES,
+         backend="session", candidates=CANDIDATES, in_place="design/gmc_cell/sizes.toml", stream=None):
+    stream = stream or sys.stderr
+    started = datetime.datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z")
+    clock = time.monotonic()
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    work = scratch(out)
+    trials_done, seed_trial, search_seconds, runs = search(spec_data, sampler, trials, seed, workers, work,
+                                                           tables_root, backend, stream)
+    outcome = Outcome(trials_done, seed_trial, benchmark={"runs": runs})
+    outcome.seconds["search"] = search_seconds
+    front = pareto(trials_done)
+
+    mismatch_clock = time.monotonic()
+    sample_stage(outcome, spec_data, work, candidates, in_place, tables_root, stream, workers)
     outcome.seconds["mismatch"] = time.monotonic() - mismatch_clock
     outcome.seconds["total"] = time.monotonic() - clock
 
@@ -1042,5 +1324,5 @@ def size(spec_data, sampler, trials, seed, workers, out_dir, arguments_line, tab
                   f"Run: {arguments_line}", f"Started {started} on {machine()}."]
         write_sizes(outcome.adopted, out / "sizes.toml", header)
         netlist.write(out / "sizes.toml", out)
-    (out / "report.md").write_text(report(outcome, spec_data, arguments_line, started) + "\n")
+    (out / "report.md").write_text(report(outcome, spec_data, arguments_line, started, in_place) + "\n")
     return outcome

@@ -240,8 +240,9 @@ def load(path, root=None):
                 rows=tuple(rows), precheck=precheck)
 
 
-def locked_rows(spec_data, root=None):
-    """Every sampled row of the lock as a Row, with the spec's margin where the spec lists it.
+def locked_rows(spec_data, root=None, every=False):
+    """Every sampled row of the lock as a Row, with the spec's margin where the spec lists it;
+    with every, the rows without samples too.
 
     A row whose bench has no deck yet comes back too; the caller says it was not run.
     """
@@ -250,7 +251,7 @@ def locked_rows(spec_data, root=None):
     margins = {row.name: row.margin for row in spec_data.rows}
     rows = []
     for name, entry in locked.items():
-        if _take(entry, "samples", int, f"{spec_data.limits}, [[spec]] {name}", 1) < 2:
+        if not every and _take(entry, "samples", int, f"{spec_data.limits}, [[spec]] {name}", 1) < 2:
             continue
         lock = _locked_row(entry, spec_data.limits, corners)
         margin = margins.get(name, 0.0)

@@ -33,6 +33,17 @@ def test_live_spec_reads():
     assert all(row.target != row.limit for row in loaded.rows)
 
 
+def test_4pf_spec_differs_only_in_the_load():
+    first, second = REAL.read_text().splitlines(), (ROOT / "specs/gmc_cell_4pf.toml").read_text().splitlines()
+    assert len(first) == len(second)
+    changed = [(a, b) for a, b in zip(first, second) if a != b]
+    assert [(a.split("#")[0].strip(), b.split("#")[0].strip()) for a, b in changed] == [
+        ("load_pf = 1.0", "load_pf = 4.0")]
+    one, four = spec.load(REAL), spec.load(ROOT / "specs/gmc_cell_4pf.toml")
+    assert (one.load_pf, four.load_pf) == (1.0, 4.0)
+    assert dataclasses.replace(four, path=one.path, load_pf=1.0) == one
+
+
 def test_case_spec_follows_the_lock():
     loaded = spec.load(CASE)
     assert [row.name for row in loaded.rows] == [

@@ -96,7 +96,13 @@ The figures are trials per minute. All 640 figures agree exactly with the batch 
 
 The trials on target at every sizing corner form the Pareto set, ordered by their least margin relative to each limit. The first five are tried in turn. Each runs every sampled row of the lock that has a bench on its 30 samples at all seven locked corners, through `signoff sim CONFIG BENCH --schematic --samples 30` with a configuration that keigm writes beside the candidate from the bench entries of `signoff/gmc_cell.toml`, post scripts included. The values come from signoff's `values.csv` and keigm judges them with the same code as the trials. A sample that gives no value (a measure that finds nothing) counts as a miss of its row.
 
-The design in place runs the same way. A candidate is adopted when every binding row holds on its worst sample and its least relative margin on the binding rows beats that of the design in place. A design in place that fails a precheck sets no bar, so a precheck added later can replace it with a candidate of less margin that holds it. Every sampled row of the lock has a bench now.
+The design in place runs the same way. A candidate is adopted when every binding row holds on its worst sample and its least relative margin on the binding rows beats that of the design in place. A design in place that fails a precheck sets no bar, so a precheck added later can replace it with a candidate of less margin that holds it.
+
+The seed always runs on mismatch as well, on target or not, and the report tables every row of the lock for the seed beside the winner. When no trial is on target at the sizing corners, the trial with the greatest least relative margin there runs in place of a winner and is never adopted. A sigma row (offset_sigma) is read from signoff's sigma at each corner. Rows that the lock judges without samples (input_noise, swing) and the area, a figure of the layout, are printed as not run with the reason. Each miss carries a reason from the trial's hand figures at ss_cold. For the UGF and the current it is the Gm that the UGF target needs into the hand model's output capacitance (2 pi UGF C), and the supply that follows when the tail grows at the pair's gm/ID.
+
+The load of the specification reaches the sizing benches through their `.param cload`, the hand model through its output capacitance, and `signoff sim` through `--at cload=4p` wherever a bench declares another load than the specification's. Runs whose out folder lies outside `build/` keep their ngspice and signoff work under `build/size/`, because signoff reads its paths from the project root.
+
+The reader of signoff's values failed on the sigma line of `offset_sigma` from the moment `benches/offset.sp` existed, so `make size` stopped at its candidates between that change and this one. The sizing runs quoted above predate the offset bench.
 
 ## Check and the table-swap fault
 
