@@ -157,3 +157,20 @@ The seed beat the hand design on the least relative margin, which the current se
 
 Earlier runs of the same command, on earlier states of the sizer that this note does not describe, taught three things. Without the area precheck the adopted candidate drew 232.9 x 137.8 um (32,107 um2), because its core ratio and folding-source length widened the second band. Candidates judged at tt, ss_cold and ff_hot alone missed their gain at ss (85 °C), which is why ss is a sizing corner. And candidates on target at the sizing corners could still fail on mismatch: in three of them a few samples fell to a gain of 10 to 18 dB or gave no CMFB margin at all, and the mismatch step rejected them.
 
+
+## Re-size for 4 pF
+
+`specs/gmc_cell_4pf.toml` differs from the 1 pF file only in the load, and `make size-4pf` runs the same search with it into `design/gmc_cell_4pf/`.
+
+### Hand estimate
+
+The differential loop of gmc_cell has no compensation capacitor of its own. The load at each output sets the dominant pole, so the UGF is the input pair's gm over the whole capacitance at an output. At 1 pF that is 1.63 pF on the extracted cell: the load, 0.47 pF of the cell's own output and input capacitance (the Verilog-A model's parameters at tt) and 0.15 pF of wiring, which is the ratio of the nominal schematic UGF at ss to the extracted one (14.69 against 13.30 MHz). At 4 pF it is 4.63 pF. The adopted design's worst extracted sample gives 12.85 MHz at ss, so 10 MHz at 4 pF needs 2.21 times its gm, and the design's own 11 MHz 2.43 times. The CMFB's 0.4 pF compensation sits in the common-mode loop and does not enter this sum.
+
+At the same gm/ID the pair's current scales with its gm. Today the two input devices carry 19.1 uA at tt, the two cascode branches 6.1 uA, and the CMFB and the bias 13.5 uA, 38.7 uA in all, and the worst corner (ff_hot) draws 1.32 times tt. The hand estimate at 4 pF is then:
+
+| Goal | gm over today's | Current at tt | Current at the worst corner | Against |
+|---|---|---|---|---|
+| 10 MHz (locked) | 2.21 | 61.8 uA | 81.7 uA | 60 uA (locked) |
+| 11 MHz (the design's own) | 2.43 | 66.0 uA | 87.3 uA | 54 uA (the design's own) |
+
+Held to 60 uA at the worst corner, the pair gets 25.7 uA at tt and the UGF falls to about 6.1 MHz. Even at the pair's highest useful gm/ID (26 /V, its value at ss_cold, against 22 /V at tt) the 10 MHz design still draws some 73 uA at the worst corner. The hand model therefore expects the re-size to miss the UGF row or the current row, and cannot meet both, so the report must print one of them as missed. The tail current of the search space also tops out at 30 uA, under the 42 uA that 10 MHz needs, so we expect the UGF to be the row that misses. The other rows have no reason to miss by hand, except that the CMFB loop sees four times the load and nothing in the hand model describes it.
