@@ -17,7 +17,17 @@
 
 `specs/gmc_cell.toml` names the load (1 pF per output), the supply, the corners each trial runs, the rows the search aims at, a design margin per row and the limits of the hand prechecks. The limits themselves come from the locked limits file. A margin is a search target on the safe side of a limit and never a change to it. `keigm/spec.py` refuses a garbled file, a missing or unknown key, a row the lock does not have, a restated limit that eases the lock, a negative margin, a corner outside the lock, a sizing corner list without tt, ss_cold and ff_hot, and a row whose bench has no deck yet.
 
-Trials run on the schematic without mismatch, so the margins hold what mismatch and extraction take. The hand design's worst extracted sample read 16 % under its nominal schematic UGF at ss_cold, 3.1 dB under its gain there, and 11 and 14 degrees under its nominal differential and CMFB phase margins at ff_hot and ff. The margins are therefore 10 dB of gain, 3.5 MHz of UGF, 18 and 22 degrees of margin and 8 uA of current. The sizing corners are tt, ss, ss_cold and ff_hot, because the hand design had its least gain and UGF at ss and draws most at ff_hot.
+Trials run on the schematic without mismatch at the sizing corners, so the margins hold what mismatch, extraction and the other corners take. Each margin is 1.2 times the measured gap between the adopted design's worst nominal schematic figure at the sizing corners (`studies/nominal_schematic.txt`, run of 21:28 UTC) and its worst extracted sample over the seven corners (signoff run of 2026-12-22 from 20:39 UTC), set over the project row of `signoff/gmc_cell.toml` where one exists and over the locked limit otherwise (`studies/margin_gap.py`). The factor 1.2 covers another draw and a design near the adopted one.
+
+| Row | Nominal schematic, worst sizing corner | Worst extracted sample | Gap | Bar | Margin over the locked limit | First margin |
+|---|---|---|---|---|---|---|
+| dc_gain | 56.83 dB (ss) | 56.27 dB (ss #18) | 0.56 dB | 46 dB | 6.7 dB | 10 dB |
+| unity_gain_frequency | 14.69 MHz (ss) | 12.85 MHz (ss #4) | 1.84 MHz | 11 MHz | 3.2 MHz | 3.5 MHz |
+| phase_margin | 75.82 deg (ff_hot) | 68.81 deg (ff_hot #13) | 7.0 deg | 55 deg | 8.4 deg | 18 deg |
+| cmfb_phase_margin | 82.80 deg (ff_hot) | 60.24 deg (ff #19) | 22.6 deg | 55 deg | 37.1 deg | 22 deg |
+| total_current | 49.91 uA (ff_hot) | 51.18 uA (ff_hot #10) | 1.26 uA | 54 uA | 7.5 uA | 8 uA |
+
+The first margins were two to three times the gaps of the hand design on gain and phase margin, and under the gap on the CMFB phase margin, which the layout's capacitance on the CMFB nodes takes (82.8 degrees nominal at ff_hot on the schematic, 64.4 on the extraction without mismatch at ff). The sizing corners are tt, ss, ss_cold and ff_hot, because the hand design had its least gain and UGF at ss and draws most at ff_hot.
 
 ## Design variables
 
@@ -174,3 +184,22 @@ At the same gm/ID the pair's current scales with its gm. Today the two input dev
 | 11 MHz (the design's own) | 2.43 | 66.0 uA | 87.3 uA | 54 uA (the design's own) |
 
 Held to 60 uA at the worst corner, the pair gets 25.7 uA at tt and the UGF falls to about 6.1 MHz. Even at the pair's highest useful gm/ID (26 /V, its value at ss_cold, against 22 /V at tt) the 10 MHz design still draws some 73 uA at the worst corner. The hand model therefore expects the re-size to miss the UGF row or the current row, and cannot meet both, so the report must print one of them as missed. The tail current of the search space also tops out at 30 uA, under the 42 uA that 10 MHz needs, so we expect the UGF to be the row that misses. The other rows have no reason to miss by hand, except that the CMFB loop sees four times the load and nothing in the hand model describes it.
+
+### The run
+
+`make size-4pf` ran on 2026-12-22 from 23:00 UTC at commit 0f7d0b6 with four workers (`--workers 4`, the rest of the machine busy), and took 15 min (375 s of search, 528 s on mismatch). Its report, trials, Pareto set and plot are in `design/gmc_cell_4pf/`. Of the 201 trials, 200 were rejected by hand (area 69, current sigma 65, headroom 44, offset sigma 10, cm sigma 7, not sized 5), the seed among them for an area estimate of 17,021 um2. Trial 122 was the only one simulated, and nothing was on target, so the seed and trial 122 ran on 30 samples at the seven corners and nothing was adopted. The table sets the 4 pF seed beside the 1 pF seed of the run of 22:49 UTC on the same margins (`studies/search_attempts/tpe_seed7/report.md`), worst of 30 schematic samples.
+
+| Row | Limit | 1 pF, seed | 4 pF, seed | 4 pF, trial 122 | Hand reason of the 4 pF misses |
+|---|---|---|---|---|---|
+| dc_gain | 40 dB | 50.82 dB, hit | 50.86 dB, hit | 46.43 dB, hit | |
+| unity_gain_frequency | 10 MHz | 13.86 MHz, hit | 6.885 MHz (ss), missed | 5.411 MHz (ss_cold), missed | 13.2 MHz needs 381 uS into 4.59 pF, and the seed has 219 uS |
+| phase_margin | 55 deg | 80.98 deg, hit | 85.25 deg, hit | 87.43 deg, hit | |
+| cmfb_phase_margin | 45 deg | 76.04 deg, hit | 34.02 deg (ff), missed | 33.62 deg (ff), missed | the hand model has no figure of the CMFB loop |
+| psrr_vdd_diff | 40 dB | 63.52 dB, hit | 65.76 dB, hit | 62.67 dB, hit | |
+| psrr_methods_agree | 3 dB | 0.162 dB, hit | 0.027 dB, hit | 0.179 dB, hit | |
+| total_current | 60 uA | 52.70 uA, hit | 68.72 uA (ff_hot), missed | 67.76 uA (ff_hot), missed | the UGF target needs 56 uA at ss_cold, 1.45 times the seed's |
+| offset_sigma (stretch) | 2 mV | 2.139 mV, missed | 1.804 mV, hit | 2.216 mV, missed | |
+| cm_error (stretch) | 15 mV | 10.47 mV, hit | 11.16 mV, hit | 8.569 mV, hit | |
+| input_noise, swing (stretch), area (stretch) | | not run | not run | not run | judged without samples or on the layout |
+
+As the hand estimate expected, the re-size cannot hold the UGF and the current together at 4 pF. The seed reaches only 6.9 MHz while it draws 68.7 uA, because its tail stops at the 30 uA top of the search space, and every trial that would carry more fails the hand prechecks. The CMFB phase margin, which the hand model does not describe, falls from 76 to 34 degrees at ff. The CMFB amplifier's 0.4 pF compensation was set for 1 pF, and with four times the load the output pole of the common-mode loop moves down towards the amplifier's own. These three rows stay missed at 4 pF, and release 1 is the 1 pF cell.
