@@ -202,4 +202,4 @@ Held to 60 uA at the worst corner, the pair gets 25.7 uA at tt and the UGF falls
 | cm_error (stretch) | 15 mV | 10.47 mV, hit | 11.16 mV, hit | 8.569 mV, hit | |
 | input_noise, swing (stretch), area (stretch) | | not run | not run | not run | judged without samples or on the layout |
 
-As the hand estimate expected, the re-size cannot hold the UGF and the current together at 4 pF. The seed reaches only 6.9 MHz while it draws 68.7 uA, because its tail stops at the 30 uA top of the search space, and every trial that would carry more fails the hand prechecks. The CMFB phase margin, which the hand model does not describe, falls from 76 to 34 degrees at ff. The CMFB amplifier's 0.4 pF compensation was set for 1 pF, and with four times the load the output pole of the common-mode loop moves down towards the amplifier's own. These three rows stay missed at 4 pF, and release 1 is the 1 pF cell.
+As the hand estimate expected, the re-size cannot hold the UGF and the current together at 4 pF. The seed reaches only 6.9 MHz while it draws 68.7 uA, because its tail stops at the 30 uA top of the search space, and every trial that would carry more fails the hand prechecks. The CMFB phase margin, which the hand model does not describe, falls from 76 to 34 degrees at ff. We have not traced that loss. The CMFB amplifier's 0.4 pF compensation was set for 1 pF, and four times the load would move the output pole of the common-mode loop down towards the amplifier's own, which would explain it. These three rows stay missed at 4 pF, and release 1 is the 1 pF cell.
