@@ -168,6 +168,29 @@ The seed beat the hand design on the least relative margin, which the current se
 Earlier runs of the same command, on earlier states of the sizer that this note does not describe, taught three things. Without the area precheck the adopted candidate drew 232.9 x 137.8 um (32,107 um2), because its core ratio and folding-source length widened the second band. Candidates judged at tt, ss_cold and ff_hot alone missed their gain at ss (85 °C), which is why ss is a sizing corner. And candidates on target at the sizing corners could still fail on mismatch: in three of them a few samples fell to a gain of 10 to 18 dB or gave no CMFB margin at all, and the mismatch step rejected them.
 
 
+## Search quality
+
+`studies/search_quality.py` runs each sampler's search alone (`--candidates 0`), 200 trials after the seed for seeds 7, 11 and 23, with the prechecks of `keigm size` and the first margins (now `tests/cases/gmc_cell_spec_first_margins.toml`), and tables what each precheck and target removed (`studies/search_quality.txt`, run of 2026-12-22 from 21:55 UTC in a clean clone, 58 min with seven workers). The random sampler is Optuna's, seeded, as a baseline.
+
+| Sampler | Simulated of 201, by seed 7, 11, 23 | On target | Of them the sampler's own | First own trial on target |
+|---|---|---|---|---|
+| `tpe` | 39, 57, 47 | 4, 1, 0 | 1, 1, 0 | 114, 154, none |
+| `nsga2` | 32, 32, 32 | 3, 0, 0 | 0, 0, 0 | none |
+| `pymoo-nsga2` | 118, 133, 138 | 33, 18, 0 | 30, 18, 0 | 34, 47, none |
+| `random` | 32, 32, 32 | 3, 0, 0 | 0, 0, 0 | none |
+
+Three findings follow from it.
+
+- The hand prechecks reject every one of the random sampler's own 507 draws and every one of Optuna NSGA-II's, so both simulate only the seed and the 31 starts that the hand screen picks. Of the 2217 trials that could be sized, 1254 fail the area estimate (294 on that alone), 780 the CMFB headroom, 778 the current sigma and 613 the offset sigma. Only pymoo's NSGA-II, which breeds from the seed and the starts, and TPE, which learns from each rejection's distance past its precheck, keep simulating.
+- Of the 662 simulated trials off target, 375 miss the gain target of 50 dB (275 on it alone, by a median 1.9 dB) and 382 the current target of 52 uA (283 alone, by 2.6 uA). The UGF and the phase margins almost never bind. These two targets held 10 dB and 8 uA of margin, against a measured gap of 0.56 dB and 1.26 uA.
+- The seed itself is off target at the first margins by 0.04 uA (52.04 uA at ff_hot, as in the adopted run of 07:00 UTC), so the seed of the present sizer is not the seed that finding N6 counted as the only trial on target.
+
+## Search attempts
+
+We then changed what the study shows: the margins come from measurement (under Specification), which opens the gain and the current and closes the CMFB phase margin, and two attempts use the sampler that stays in the region that passes the prechecks. Each attempt is a full `keigm size` run at 1 pF with its candidates on 30 samples at the seven corners on the schematic, the seed beside them, and the design in place as the bar. Reports and trials are under `studies/search_attempts/`.
+
+ATTEMPTS_TABLE
+
 ## Re-size for 4 pF
 
 `specs/gmc_cell_4pf.toml` differs from the 1 pF file only in the load, and `make size-4pf` runs the same search with it into `design/gmc_cell_4pf/`.
