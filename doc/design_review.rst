@@ -170,6 +170,11 @@ Findings on the sized design
      - medium
      - Every simulation of a view runs with signoff's ngspice settings through ``keigm/spice.py``, which writes them, ``ngbehavior=hsa`` among them, into each run folder's ``.spiceinit``. The xschem testbench says so in its own text and code block, and ``keigm views`` writes the ``.spiceinit`` beside its netlist, because ngspice reads the compatibility mode before the circuit and a control block sets it too late. The Verilog-A comparison and the measurement of the model's parameters run their decks the same way.
      - the model comparison of ``make views`` in CI (``keigm/checks/model_match.py``); ``tests/test_views_symbol.py`` runs the testbench's netlist at tt
+   * - N6
+     - The search adds nothing. Of 201 trials at 1 pF only the seed was on target at the sizing corners. The design margins were two to three times the measured gap between the nominal schematic and the worst extracted sample.
+     - high
+     - The margins now come from the measured gap (``studies/margin_gap.py``, 1.2 times the gap over the project rows). ``studies/search_quality.py`` measured four samplers against a random one at equal trials: the hand prechecks reject every draw of the random sampler and of Optuna's NSGA-II, and the gain and current targets removed most of what was simulated. With the measured margins, TPE and pymoo's NSGA-II find trials of their own on target at the sizing corners, but each of the four tried on 30 samples at seven corners misses ``psrr_methods_agree``, the transient PSRR disagreeing with the .ac figure by up to 38 dB on 87 to 112 of the 210 samples. In the one sample read closely (trial 160 of the third attempt, fs sample 13) the output common mode still drifts by 1.5 mV over the record that starts 4 us into the transient, where the design in place stays within 1 uV. After three recorded attempts no candidate beats the seed, and ``keigm:search_gain`` stands in ``signoff/pending``.
+     - ``studies/search_quality.txt``; ``studies/search_attempts/``; ``doc/sizing.md`` (Search quality, Search attempts)
    * - N7
      - Nonphysical table points. The native tables hold points with gm/ID above 1/UT (685 over 1 pA at tt and 1227 at ss_cold, 4416 and 7848 in all), every one at W = 0.42 um and L = 0.905 um in deep weak inversion.
      - low

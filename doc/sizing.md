@@ -189,7 +189,15 @@ Three findings follow from it.
 
 We then changed what the study shows: the margins come from measurement (under Specification), which opens the gain and the current and closes the CMFB phase margin, and two attempts use the sampler that stays in the region that passes the prechecks. Each attempt is a full `keigm size` run at 1 pF with its candidates on 30 samples at the seven corners on the schematic, the seed beside them, and the design in place as the bar. Reports and trials are under `studies/search_attempts/`.
 
-ATTEMPTS_TABLE
+| Attempt | Sampler and seed | Simulated | On target (the sampler's own) | Candidates tried on mismatch | Outcome |
+|---|---|---|---|---|---|
+| 1, run of 22:49 UTC | `tpe`, 7 | 58 | 3 (3) | 157, 112, then the seed | 157 misses `cmfb_phase_margin` on one sample (-37.8 degrees, ff_hot #2) and `psrr_methods_agree` (33.8 dB, 112 of 210 samples outside), 112 misses `psrr_methods_agree` (31.5 dB, 101 outside) |
+| 2, run of 23:15 UTC | `pymoo-nsga2`, 7 | 159 | 17 (17) | 142, stopped during its psrr bench | 142 holds every other binding row with a least relative margin of +0.115, under the seed's +0.122, whatever its PSRR |
+| 3, run of 23:15 UTC | `pymoo-nsga2`, 11 | 155 | 75 (73) | 160, 131, stopped after them | 160 misses `psrr_methods_agree` (34.5 dB, 105 outside), 131 misses it too (38.1 dB, 87 outside); on the other binding rows they hold +0.184 and +0.171 |
+
+The seed runs beside the candidates with a least relative margin of +0.122 on the schematic samples (the current at ff_hot binds), and the design in place holds +0.141. The search now finds trials of its own on target at every sizing corner, so the margins were the first thing in its way. But every candidate tried on mismatch misses `psrr_methods_agree`, where the transient PSRR disagrees with the .ac figure on about half of the samples, in either direction. In trial 160's fs sample 13 the .ac reads 95.4 dB and the transient 60.9 dB, and the output common mode still drifts by 1.5 mV over the 8 us record that starts 4 us into the transient, where the design in place stays within 1 uV. The candidates' CMFB loops read 87 to 95 degrees of phase margin at the sizing corners, over the seed's 79, and their gain sits close to the new target (47.2 to 50.0 dB against 46.7). We read the drift as a slow pole-zero pair in the common-mode loop that the sizing corners' .ac figures do not show, but we have not traced it. A precheck or a target on the settling of the output common mode, which the nominal runs do not measure today, is what the search needs next.
+
+Attempts 2 and 3 were stopped after one and two candidates for the session's time, and their trial tables come from the same commands rerun with `--candidates 0`, which repeat their searches exactly. The rows printed for each candidate are in `studies/search_attempts/candidates.txt`. After three recorded attempts no candidate beats the seed on 30 samples at seven corners, nothing was adopted, and `keigm:search_gain` stands in `signoff/pending`.
 
 ## Re-size for 4 pF
 
