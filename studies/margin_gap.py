@@ -57,9 +57,10 @@ def gaps(nominal_text, values_csv, spec_path, config=ROOT / "signoff/gmc_cell.to
     spec = tomllib.loads(Path(spec_path).read_text())
     corners = spec["corners"]
     bars = bases(config, limits)
+    found = nominal(nominal_text, corners)
     table = []
     for name, (figure, row, sense, project) in ROWS.items():
-        figures = [(nominal(nominal_text, corners).get((figure, corner)), corner) for corner in corners]
+        figures = [(found.get((figure, corner)), corner) for corner in corners]
         if any(value is None for value, _ in figures):
             raise ValueError(f"the nominal run lacks {figure} at a sizing corner ({', '.join(corners)})")
         schematic, corner = (min if sense == "min" else max)(figures)
