@@ -429,8 +429,7 @@ sys.exit(1 if broken in values else 0)
 '''
 
 
-@pytest.fixture
-def fake_root(tmp_path, monkeypatch):
+def make_fake_root(tmp_path, monkeypatch):
     root = tmp_path / "project"
     (root / "signoff").mkdir(parents=True)
     (root / "signoff/gmc_cell.limits.toml").write_text((ROOT / "signoff/gmc_cell.limits.toml").read_text())
@@ -448,6 +447,11 @@ def fake_root(tmp_path, monkeypatch):
     (tools / "signoff").chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:{__import__('os').environ['PATH']}")
     return root
+
+
+@pytest.fixture
+def fake_root(tmp_path, monkeypatch):
+    return make_fake_root(tmp_path, monkeypatch)
 
 
 def run_fake(root, name="gmc_cell"):
@@ -730,3 +734,42 @@ def test_area_estimate_against_drawn_layouts(case, width, height):
     found = estimate.estimate(netlist.render(netlist.read_sizes(ROOT / "tests/cases" / case)))
     assert found.width == pytest.approx(width, rel=0.03)
     assert found.height == pytest.approx(height, rel=0.03)
+
+
+# THE REPORT OF A FIXED SMALL RUN, HELD BYTE FOR BYTE
+
+REPORT_CASES = {
+    "adopted": ("gmc_cell", [(0, 56.0, 14.0), (1, 50.0, 14.0), (2, 51.0, 14.5)], ""),
+    "missed_4pf": ("gmc_cell_4pf", [(0, 56.0, 14.0), (1, 50.0, 14.0)], "total_current=70"),
+}
+
+
+def small_run(root, name, trials, values, monkeypatch, tmp_path):
+    """The stand-in's run of report(), trials.csv and pareto.csv, with the machine and the commit fixed."""
+    monkeypatch.setenv("FAKE_VALUES", values)
+    monkeypatch.setattr(sizing, "machine", lambda: "a test machine, 8 cores")
+    monkeypatch.setattr(sizing, "sources", lambda: "commit 0000000")
+    monkeypatch.setattr(spec, "ROOT", root.resolve())
+    spec_data = spec.load(root / "specs" / f"{name}.toml", root=root)
+    made = [sized_trial(number, current, ugf, spec_data) for number, current, ugf in trials]
+    rejected = sizing.Trial(len(made), dict(sizing.SEED_VALUES, i_tail=22.0), origin="sampler")
+    rejected.rejected, rejected.reject_kind = "area: 15200 um2 estimated (most 15000 um2)", "area"
+    made.append(rejected)
+    outcome = sizing.Outcome(made, made[0], benchmark={"runs": 12})
+    outcome.seconds.update(search=10.0, mismatch=20.0, total=30.0)
+    sizing.sample_stage(outcome, spec_data, root / "build/size", in_place=None, root=root,
+                        stream=open(__import__("os").devnull, "w"))
+    front = sizing.pareto(made)
+    sizing.write_trials(made, tmp_path / "trials.csv", front)
+    sizing.write_trials(front, tmp_path / "pareto.csv", front)
+    text = sizing.report(outcome, spec_data, f"keigm size specs/{name}.toml --trials {len(trials)}", "2026-12-23 03:00 UTC")
+    return "\n".join([text, "== trials.csv", (tmp_path / "trials.csv").read_text(), "== pareto.csv",
+                      (tmp_path / "pareto.csv").read_text()])
+
+
+@pytest.mark.parametrize("case", sorted(REPORT_CASES))
+def test_report_of_a_fixed_small_run_is_unchanged(fake_root, monkeypatch, tmp_path, case):
+    name, trials, values = REPORT_CASES[case]
+    text = small_run(fake_root, name, trials, values, monkeypatch, tmp_path)
+    fixture = ROOT / "tests/cases" / f"size_report_{case}.md"
+    assert text == fixture.read_text(), f"the report differs from {fixture.name}"

@@ -1,0 +1,146 @@
+# keigm size report, gmc_cell
+
+Command: `keigm size specs/gmc_cell.toml --trials 3`
+
+Started 2026-12-23 03:00 UTC, on a test machine, 8 cores, sources at commit 0000000.
+
+## Run
+
+| Item | Value |
+|---|---|
+| specification | specs/gmc_cell.toml (limits from signoff/gmc_cell.limits.toml) |
+| load | 1 pF per output |
+| sizing corners | tt, ss, ss_cold, ff_hot |
+| trials | 4 (the seed and 3 from the sampler) |
+| rejected before simulation | 1 |
+| rejected for area | 1 |
+| simulated | 3 |
+| on target at every sizing corner | 2 |
+| ngspice bench runs | 12 |
+| search time | 10 s |
+| mismatch time | 20 s |
+| total time | 30 s |
+
+## Every row on 30 samples, the seed beside the winner
+
+Every row of the lock (signoff/gmc_cell.limits.toml) on the worst of 30 mismatch samples at each of its locked corners, on the schematic at 1 pF per output, for the seed and trial 1 (adopted). A miss gives its reason from the trial's hand figures at ss_cold.
+
+| Row | Limit | Target | Seed, trial 0 | Trial 1 | Hand reason of a miss |
+|---|---|---|---|---|---|
+| dc_gain | at least 40 dB | 50 | 54.7 dB at tt sample 30, hit | 54.7 dB at tt sample 30, hit |  |
+| unity_gain_frequency | at least 10 MHz | 13.5 | 13.7 MHz at tt sample 30, hit | 13.7 MHz at tt sample 30, hit |  |
+| phase_margin | at least 55 deg | 73 | 74.7 deg at tt sample 30, hit | 74.7 deg at tt sample 30, hit |  |
+| cmfb_phase_margin | at least 45 deg | 67 | 69.7 deg at tt sample 30, hit | 69.7 deg at tt sample 30, hit |  |
+| psrr_vdd_diff | at least 40 dB | 40 | 64.7 dB at tt sample 30, hit | 64.7 dB at tt sample 30, hit |  |
+| psrr_methods_agree | at most 3 dB | 3 | 0.49 dB at tt sample 1, hit | 0.49 dB at tt sample 1, hit |  |
+| total_current | at most 60 uA | 52 | 44.99 uA at tt sample 1, hit | 44.99 uA at tt sample 1, hit |  |
+| input_noise | at most 30 nV/rtHz | 30 | not run | not run | not run: judged without mismatch samples on the noise bench; keigm size runs the rows on 30 |
+| offset_sigma | at most 2 mV | 2 | 1.56 mV at fs, sigma of 30, hit (stretch) | 1.56 mV at fs, sigma of 30, hit (stretch) |  |
+| cm_error | at most 15 mV | 15 | 2.99 mV at tt sample 1, hit (stretch) | 2.99 mV at tt sample 1, hit (stretch) |  |
+| swing | at least 0.8 V | 0.8 | not run | not run | not run: judged without mismatch samples on the swing bench; keigm size runs the rows on 30 |
+| area | at most 15000 um2 | 15000 | not run | not run | not run: a figure of the layout, and the candidates run on the schematic |
+
+## Seed
+
+The seed takes gm/ID and L per role from the topology's seed values and the tail current at which the hand model gives the UGF target at ss_cold with the allowance for extraction and mismatch.
+
+| Row | Limit | Target | Worst | Where | Margin | Status |
+|---|---|---|---|---|---|---|
+| dc_gain | at least 40 dB | 50 | 55 dB | tt | +15 | hit |
+| unity_gain_frequency | at least 10 MHz | 13.5 | 14 MHz | tt | +4 | hit |
+| phase_margin | at least 55 deg | 73 | 80 deg | tt | +25 | hit |
+| cmfb_phase_margin | at least 45 deg | 67 | 70 deg | tt | +25 | hit |
+| total_current | at most 60 uA | 52 | 56 uA | tt | +4 | hit, off target |
+
+## Candidates on 30 mismatch samples at every locked corner
+
+### Trial 1: adopted
+
+Nominal worst at the sizing corners: 50.00 uA, 14.00 MHz, 55.00 dB, least relative margin +0.167.
+Hand estimates at ss_cold: offset sigma 1.90 mV, current sigma 2.00 %, common-mode sigma 4.00 mV, CMFB headroom 0.110 V, area estimate 14000 um2.
+
+Least relative margin on the binding rows +0.250.
+
+| Row | Limit | Target | Worst | Where | Margin | Status |
+|---|---|---|---|---|---|---|
+| dc_gain | at least 40 dB | 50 | 54.7 dB | tt sample 30 | +14.7 | hit |
+| unity_gain_frequency | at least 10 MHz | 13.5 | 13.7 MHz | tt sample 30 | +3.7 | hit |
+| phase_margin | at least 55 deg | 73 | 74.7 deg | tt sample 30 | +19.7 | hit |
+| cmfb_phase_margin | at least 45 deg | 67 | 69.7 deg | tt sample 30 | +24.7 | hit |
+| psrr_vdd_diff | at least 40 dB | 40 | 64.7 dB | tt sample 30 | +24.7 | hit |
+| psrr_methods_agree | at most 3 dB | 3 | 0.49 dB | tt sample 1 | +2.51 | hit |
+| total_current | at most 60 uA | 52 | 44.99 uA | tt sample 1 | +15 | hit |
+| offset_sigma | at most 2 mV | 2 | 1.56 mV | fs, sigma of 30 | +0.44 | hit (stretch) |
+| cm_error | at most 15 mV | 15 | 2.99 mV | tt sample 1 | +12 | hit (stretch) |
+| input_noise | at most 30 nV/rtHz | 30 | | | | not run: judged without mismatch samples on the noise bench; keigm size runs the rows on 30 |
+| swing | at least 0.8 V | 0.8 | | | | not run: judged without mismatch samples on the swing bench; keigm size runs the rows on 30 |
+| area | at most 15000 um2 | 15000 | | | | not run: a figure of the layout, and the candidates run on the schematic |
+
+### Trial 0: the seed, run on mismatch beside the winner, not on target at the sizing corners
+
+Nominal worst at the sizing corners: 56.00 uA, 14.00 MHz, 55.00 dB, least relative margin +0.067.
+Hand estimates at ss_cold: offset sigma 1.90 mV, current sigma 2.00 %, common-mode sigma 4.00 mV, CMFB headroom 0.110 V, area estimate 14000 um2.
+
+Least relative margin on the binding rows +0.250.
+
+| Row | Limit | Target | Worst | Where | Margin | Status |
+|---|---|---|---|---|---|---|
+| dc_gain | at least 40 dB | 50 | 54.7 dB | tt sample 30 | +14.7 | hit |
+| unity_gain_frequency | at least 10 MHz | 13.5 | 13.7 MHz | tt sample 30 | +3.7 | hit |
+| phase_margin | at least 55 deg | 73 | 74.7 deg | tt sample 30 | +19.7 | hit |
+| cmfb_phase_margin | at least 45 deg | 67 | 69.7 deg | tt sample 30 | +24.7 | hit |
+| psrr_vdd_diff | at least 40 dB | 40 | 64.7 dB | tt sample 30 | +24.7 | hit |
+| psrr_methods_agree | at most 3 dB | 3 | 0.49 dB | tt sample 1 | +2.51 | hit |
+| total_current | at most 60 uA | 52 | 44.99 uA | tt sample 1 | +15 | hit |
+| offset_sigma | at most 2 mV | 2 | 1.56 mV | fs, sigma of 30 | +0.44 | hit (stretch) |
+| cm_error | at most 15 mV | 15 | 2.99 mV | tt sample 1 | +12 | hit (stretch) |
+| input_noise | at most 30 nV/rtHz | 30 | | | | not run: judged without mismatch samples on the noise bench; keigm size runs the rows on 30 |
+| swing | at least 0.8 V | 0.8 | | | | not run: judged without mismatch samples on the swing bench; keigm size runs the rows on 30 |
+| area | at most 15000 um2 | 15000 | | | | not run: a figure of the layout, and the candidates run on the schematic |
+
+## Result
+
+Trial 1 meets every binding row on its worst sample. Its sizes are in sizes.toml.
+
+| Variable | Value | Unit | Role |
+|---|---|---|---|
+| i_tail | 20 | uA | input pair tail current |
+| i_fold | 3 | uA | current of each output branch |
+| gmid_in | 22 | 1/V | native input pair |
+| l_in | 0.9 | um | native input pair |
+| gmid_fold | 9 | 1/V | PMOS folding sources and the bp mirrors |
+| l_fold | 7 | um | PMOS folding sources and the bp mirrors |
+| gmid_pcas | 16 | 1/V | PMOS cascodes |
+| l_pcas | 1 | um | PMOS cascodes and the CMFB PMOS cascodes |
+| gmid_ncas | 16 | 1/V | NMOS cascodes |
+| l_ncas | 1 | um | NMOS cascodes and the CMFB NMOS cascodes |
+| gmid_sink | 12 | 1/V | NMOS sinks driven by the CMFB |
+| l_sink | 4 | um | NMOS sinks |
+| headroom_fold | 0.12 | V | Vds - Vdsat of the folding sources at tt, set by bpc |
+| headroom_sink | 0.12 | V | Vds - Vdsat of the sinks at tt, set by bnc |
+| i_core | 2.5 | uA | constant-gm core branch |
+| i_bias | 1 | uA | each cascode bias branch, bnc and bpc |
+| gmid_core | 14 | 1/V | core diode mb1 and the nbt mirrors |
+| l_bias | 6 | um | core, tail and CMFB tail NMOS |
+| core_ratio | 8 |  | fingers of mb2 per finger of mb1 |
+| i_cm | 1.3 | uA | each CMFB pair device |
+| gmid_cm | 26 | 1/V | native CMFB pairs |
+| l_cm | 0.9 | um | native CMFB pairs |
+| r_degen | 153 | kohm | CMFB degeneration rda and rdb |
+| i_cmb | 1.1 | uA | CMFB folded branch |
+| gmid_cmcas | 18 | 1/V | CMFB cascodes ka, kb, na, nb |
+| gmid_cms | 13 | 1/V | CMFB sinks sa and sb |
+| l_cms | 6 | um | CMFB sinks |
+| c_comp | 0.4 | pF | CMFB compensation MiM per side |
+
+== trials.csv
+trial,origin,status,pareto,worst_current_ua,worst_ugf_mhz,worst_gain_db,worst_pm_deg,worst_cmfb_pm_deg,least_margin,hand_offset_mv,hand_current_sigma_pct,area_estimate_um2,hand_cm_sigma_mv,i_tail,i_fold,gmid_in,l_in,gmid_fold,l_fold,gmid_pcas,l_pcas,gmid_ncas,l_ncas,gmid_sink,l_sink,headroom_fold,headroom_sink,i_core,i_bias,gmid_core,l_bias,core_ratio,i_cm,gmid_cm,l_cm,r_degen,i_cmb,gmid_cmcas,gmid_cms,l_cms,c_comp
+0,seed,off target,,56,14,55,80,70,0.0666667,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+1,sampler,on target,yes,50,14,55,80,70,0.166667,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+2,sampler,on target,yes,51,14.5,55,80,70,0.15,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+3,sampler,rejected: area: 15200 um2 estimated (most 15000 um2),,,,,,,,,,,,22,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+
+== pareto.csv
+trial,origin,status,pareto,worst_current_ua,worst_ugf_mhz,worst_gain_db,worst_pm_deg,worst_cmfb_pm_deg,least_margin,hand_offset_mv,hand_current_sigma_pct,area_estimate_um2,hand_cm_sigma_mv,i_tail,i_fold,gmid_in,l_in,gmid_fold,l_fold,gmid_pcas,l_pcas,gmid_ncas,l_ncas,gmid_sink,l_sink,headroom_fold,headroom_sink,i_core,i_bias,gmid_core,l_bias,core_ratio,i_cm,gmid_cm,l_cm,r_degen,i_cmb,gmid_cmcas,gmid_cms,l_cms,c_comp
+1,sampler,on target,yes,50,14,55,80,70,0.166667,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+2,sampler,on target,yes,51,14.5,55,80,70,0.15,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
