@@ -747,8 +747,8 @@ REPORT_CASES = {
 def small_run(root, name, trials, values, monkeypatch, tmp_path):
     """The stand-in's run of report(), trials.csv and pareto.csv, with the machine and the commit fixed."""
     monkeypatch.setenv("FAKE_VALUES", values)
-    monkeypatch.setattr(sizing, "machine", lambda: "a test machine, 8 cores")
-    monkeypatch.setattr(sizing, "sources", lambda: "commit 0000000")
+    monkeypatch.setattr(sizing.reporting, "machine", lambda: "a test machine, 8 cores")
+    monkeypatch.setattr(sizing.reporting, "sources", lambda: "commit 0000000")
     monkeypatch.setattr(spec, "ROOT", root.resolve())
     spec_data = spec.load(root / "specs" / f"{name}.toml", root=root)
     made = [sized_trial(number, current, ugf, spec_data) for number, current, ugf in trials]

@@ -1,0 +1,132 @@
+import tempfile
+from pathlib import Path
+
+from .. import handmodel, kit, lookup, netlist
+from .. import mismatch as linear
+from ..layout import estimate
+from ..layout.geometry import LayoutError
+from ..topology import folded_cascode as topology
+from .trials import SizingError
+
+SEED_UGF_ALLOWANCE = 1.2
+# gm/ID at the middle of each role's range but the input pair's, which sits at the top of
+# its range for the offset target, and the CMFB cascodes and sinks, which sit higher for
+# the CMFB headroom at ss_cold. The CMFB is sized for a hand common-mode sigma under
+# 4.5 mV: pairs at 1.3 uA in weak inversion with 153 kohm, which keeps the 0.2 V of linear
+# range of the earlier 0.91 uA and 220 kohm at 1.4 times the transconductance, CMFB sinks
+# at 6 um, and 0.4 pF of compensation for the faster loop.
+SEED_VALUES = {
+    "i_fold": 3.0, "gmid_in": 22.0, "l_in": 0.9, "gmid_fold": 9.0, "l_fold": 7.0, "gmid_pcas": 16.0,
+    "l_pcas": 1.0, "gmid_ncas": 16.0, "l_ncas": 1.0, "gmid_sink": 12.0, "l_sink": 4.0, "headroom_fold": 0.12,
+    "headroom_sink": 0.12, "i_core": 2.5, "i_bias": 1.0, "gmid_core": 14.0, "l_bias": 6.0, "core_ratio": 8,
+    "i_cm": 1.3, "gmid_cm": 26.0, "l_cm": 0.9, "r_degen": 153.0, "i_cmb": 1.1, "gmid_cmcas": 18.0,
+    "gmid_cms": 13.0, "l_cms": 6.0, "c_comp": 0.4,
+}
+# The hand model has no figure of the CMFB loop, so the hand-model search that picks the
+# starts holds these at the seed's values and leaves them to the simulated search.
+CMFB_VARIABLES = ("i_cm", "gmid_cm", "l_cm", "r_degen", "i_cmb", "gmid_cmcas", "gmid_cms", "l_cms", "c_comp")
+SEED_GAIN_ALLOWANCE = 3.5  # dB, the hand design's hand gain at ss_cold over its worst sample at ss
+SEED_TAIL = (10.0, 30.0)  # uA, bracket for the seed's tail current
+
+
+# HAND PRECHECK
+
+class Hand:
+    """Tables of the sizing corners; the design is drawn at tt and prechecked at ss_cold, at the spec's load."""
+
+    def __init__(self, corners, root, swap=None, load_pf=1.0):
+        self.tables = {name: handmodel.Tables(corners[name], root, swap) for name in ("tt", "ss_cold")}
+        self.load_pf = load_pf
+
+    def design(self, values):
+        return topology.design(values, self.tables["tt"])
+
+    def model(self, sizes, corner="ss_cold"):
+        return handmodel.folded_cascode(self.tables[corner], netlist.render(sizes), c_load=self.load_pf * 1e-12)
+
+    def cm_sigma(self, sizes, corner="ss_cold"):
+        """Output common-mode sigma in mV by the linear mismatch budget, one ngspice run."""
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "gmc_cell.spice"
+            path.write_text(netlist.render(sizes))
+            _, terms = linear.run(path, self.tables[corner].corner)
+        return linear.budget(terms, "cm_mv")[0]
+
+
+def precheck(hand, trial, limits, cm=True, drawn=False):
+    """Size the trial and reject it before simulation if the hand model says it cannot hold.
+
+    The common-mode sigma costs an ngspice run, so it is taken last and only with cm. With
+    drawn, the trial's sizes are taken as they are (the design in place has no variables).
+    """
+    try:
+        if not drawn:
+            trial.sizes = hand.design(trial.values)
+        result = hand.model(trial.sizes)
+        trial.hand = dict(result.figures)
+        trial.hand["current_sigma_pct"] = 100 * handmodel.current_sigma(result)
+    except (topology.DesignError, netlist.SizesError, kit.KitError, handmodel.HandModelError,
+            lookup.TableError) as error:
+        trial.rejected, trial.reject_kind, trial.reject_distance = f"not sized: {error}", "sizing", 10.0
+        return False
+    try:
+        trial.hand["area_um2"] = estimate.estimate(netlist.render(trial.sizes)).area
+    except LayoutError as error:
+        trial.rejected, trial.reject_kind, trial.reject_distance = f"not sized: {error}", "sizing", 10.0
+        return False
+    headroom = [(key, margin) for key, margin, _ in result.headroom if key in handmodel.CMFB_DEVICES]
+    key, least = min(headroom, key=lambda item: item[1])
+    trial.hand["cmfb_headroom_v"] = least
+    checks = (
+        ("headroom", least < limits["headroom_v"], (limits["headroom_v"] - least) / limits["headroom_v"],
+         f"{key} has {least:.3f} V of Vds - Vdsat at ss_cold (least {limits['headroom_v']:g} V)"),
+        ("current sigma", trial.hand["current_sigma_pct"] > limits["current_sigma_pct"],
+         trial.hand["current_sigma_pct"] / limits["current_sigma_pct"] - 1,
+         f"{trial.hand['current_sigma_pct']:.2f} % by hand (most {limits['current_sigma_pct']:g} %)"),
+        ("offset sigma", trial.hand["offset_mv"] > limits["offset_sigma_mv"],
+         trial.hand["offset_mv"] / limits["offset_sigma_mv"] - 1,
+         f"{trial.hand['offset_mv']:.2f} mV by hand (most {limits['offset_sigma_mv']:g} mV)"),
+        ("area", trial.hand["area_um2"] > limits["area_um2"], trial.hand["area_um2"] / limits["area_um2"] - 1,
+         f"{trial.hand['area_um2']:.0f} um2 estimated (most {limits['area_um2']:g} um2)"),
+    )
+    for kind, failed, distance, words in checks:
+        if failed:
+            trial.rejected, trial.reject_kind = f"{kind}: {words}", kind
+            trial.reject_distance = sum(max(0.0, item[2]) for item in checks)
+            return False
+    if not cm:
+        return True
+    try:
+        trial.hand["cm_sigma_mv"] = sigma = hand.cm_sigma(trial.sizes)
+    except linear.MismatchError as error:
+        trial.rejected, trial.reject_kind, trial.reject_distance = f"not sized: {error}", "sizing", 10.0
+        return False
+    if sigma > limits["cm_sigma_mv"]:
+        trial.rejected = f"cm sigma: {sigma:.2f} mV by hand at ss_cold (most {limits['cm_sigma_mv']:g} mV)"
+        trial.reject_kind, trial.reject_distance = "cm sigma", sigma / limits["cm_sigma_mv"] - 1
+        return False
+    return True
+
+
+def seed_values(hand, spec_data):
+    """The seed: gm/ID at the middle of each role's range, the seed lengths, and the tail
+    current at which the hand model gives the UGF target at ss_cold with an allowance for
+    extraction and the worst of 30 samples."""
+    row = spec_data.row("unity_gain_frequency")
+    goal = row.target * SEED_UGF_ALLOWANCE
+
+    def ugf(tail):
+        values = dict(SEED_VALUES, i_tail=tail)
+        return hand.model(hand.design(values)).figures["ugf_mhz"] - goal
+
+    low, high = SEED_TAIL
+    try:
+        if ugf(high) < 0:
+            tail = high
+        elif ugf(low) > 0:
+            tail = low
+        else:
+            tail = handmodel.bisect(ugf, low, high, "seed tail current", tolerance=0.05)
+    except (topology.DesignError, netlist.SizesError, handmodel.HandModelError, lookup.TableError) as error:
+        raise SizingError(f"the seed cannot be drawn: {error}") from None
+    return dict(SEED_VALUES, i_tail=round(tail, 2))

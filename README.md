@@ -46,7 +46,8 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `keigm/char.py`, `keigm/lookup.py` | device sweeps and the gm/ID lookup |
 | `keigm/handmodel.py` | hand equations of the thesis's two-stage OTA and of gmc_cell, with headroom checks |
 | `keigm/topology/` | the folded-cascode netlist template and its design variables |
-| `keigm/spec.py`, `keigm/sizing.py` | the sizing specification with its hit-or-miss judgement, and the sizer |
+| `keigm/spec.py` | the sizing specification with its hit-or-miss judgement |
+| `keigm/sizing/` | the sizer along its steps: trials and verdicts (`trials.py`), the sizing benches in sessions or batch runs (`decks.py`), the seed and the hand prechecks (`prechecks.py`), the samplers and the search (`searching.py`), the candidates on mismatch through `signoff sim` (`candidates.py`), and the report, trials table and plot (`reporting.py`); `keigm size` itself is in `__init__.py` |
 | `keigm/layout/estimate.py` | the cell area from the floorplan rows, without Magic, for the sizer |
 | `keigm/layout/floorplan.py` and its steps | the band and row description and `arrange()` (`floorplan.py`), the cell rules (`rules.py`), device footprints read back from Magic (`footprints.py`), the placer (`placer.py`), wells, rings and rails (`rings.py`), pin stubs (`stubs.py`), the router (`router.py`) and the drawing with its spacing check (`drawing.py`) |
 | `views/` | the committed views: `gmc_cell.sym` and `gmc_cell_tb.sch` (xschem), `gmc_cell.lef`, the Verilog-A model `gmc_cell.va` with its parameters per corner `gmc_cell_params.spice` and notes, and the datasheet `gmc_cell_datasheet.md` with its plots. signoff holds the symbol, testbench, LEF and parameters to the ones `make views` builds |
