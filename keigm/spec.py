@@ -39,6 +39,7 @@ class Row:
     statistic: str  # worst or sigma
     corners: tuple
     stretch: bool
+    project: bool = False  # a row of the project's signoff configuration, not of the lock
 
 
 @dataclass(frozen=True)
@@ -238,6 +239,29 @@ def load(path, root=None):
     return Spec(path=path, cell=values["cell"], topology=values["topology"], cmfb=values["cmfb"],
                 limits=limits, load_pf=values["load_pf"], vdd=values["vdd"], corners=tuple(names),
                 rows=tuple(rows), precheck=precheck)
+
+
+def project_rows(spec_data, config, root=None):
+    """The [[spec]] rows of the project's signoff configuration, the design's own margins over the lock, as
+    Rows with no further margin; each is judged like a locked row and none is stretch."""
+    root = ROOT if root is None else Path(root)
+    config = Path(config)
+    if not config.is_file():
+        raise SpecError(f"signoff configuration {config} is missing")
+    try:
+        entries = tomllib.loads(config.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{config} is not valid TOML: {error}") from None
+    corners, locked = _lock(spec_data.limits, spec_data.path)
+    rows = []
+    for index, entry in enumerate(entries, 1):
+        name = _take(entry, "name", str, f"{config}, [[spec]] {index}")
+        if name in locked:
+            raise SpecError(f"{config}, [[spec]] {name}: the lock holds a row of that name")
+        lock = _locked_row(entry, config, corners)
+        rows.append(Row(name=name, deck=root / "benches" / f"{lock['bench']}.sp", margin=0.0, target=lock["limit"],
+                        project=True, **lock))
+    return rows
 
 
 def locked_rows(spec_data, root=None, every=False):

@@ -1,4 +1,4 @@
-import csv
+import dataclasses
 import statistics
 import subprocess
 from pathlib import Path
@@ -54,44 +54,6 @@ def test_pareto_keeps_the_trials_nothing_beats_in_both_orders():
         assert {item.number for item in sizing.pareto(order)} == {1, 2}
 
 
-# SIGNOFF VALUES
-
-def write_values(path, lines):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["row", "where", "value", "unit", "netlist"])
-        writer.writerows(lines)
-    return path
-
-
-def test_values_come_back_by_corner_and_sample_number(tmp_path, spec_data):
-    rows = [spec_data.row("dc_gain")]
-    path = write_values(tmp_path / "values.csv", [["dc_gain", "tt sample 2", "51", "dB", "schematic"],
-                                                  ["dc_gain", "tt sample 1", "52", "dB", "schematic"],
-                                                  ["dc_gain", "ss sample 1", "48", "dB", "schematic"]])
-    values = sizing.read_values(path, rows)
-    assert values == {"dc_gain": {"tt": [52.0, 51.0], "ss": [48.0]}}
-    verdict = spec.judge(rows[0], values["dc_gain"])
-    assert (verdict.corner, verdict.sample, verdict.hit) == ("ss", 0, True)
-
-
-@pytest.mark.parametrize("line, error", [
-    (["dc_gain", "tt sample x", "51", "dB", "schematic"], "cannot read"),
-    (["dc_gain", "tt sample 1", "fifty", "dB", "schematic"], "cannot read"),
-    (["dc_gain", "tt sample 1", "nan", "dB", "schematic"], "cannot read"),
-    (["dc_gain", "tt sample 2", "51", "dB", "schematic"], "not 1 to N"),
-])
-def test_garbled_values_fail(tmp_path, spec_data, line, error):
-    path = write_values(tmp_path / "values.csv", [line])
-    with pytest.raises(sizing.SizingError, match=error):
-        sizing.read_values(path, [spec_data.row("dc_gain")])
-
-
-def test_missing_values_fail(tmp_path, spec_data):
-    with pytest.raises(sizing.SizingError, match="missing"):
-        sizing.read_values(tmp_path / "values.csv", [spec_data.row("dc_gain")])
-
-
 # DECKS
 
 def test_bench_takes_the_corner_supply_and_the_load():
@@ -125,7 +87,8 @@ def test_hand_current_sigma_against_30_samples(tmp_path):
     done = subprocess.run(["signoff", "sim", "tests/cases/sizing_op.toml", "op", "--schematic", "--corner", "tt",
                            "--samples", "30"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    rows = [row for row in spec.locked_rows(spec.load(SPEC)) if row.name == "total_current"]
+    rows = [dataclasses.replace(row, corners=("tt",)) for row in spec.locked_rows(spec.load(SPEC))
+            if row.name == "total_current"]
     values = sizing.read_values(ROOT / "build/signoff/sizing_op.sim.op/spec/values.csv", rows)
     samples = values["total_current"]["tt"]
     assert len(samples) == 30
@@ -161,24 +124,26 @@ LIMITS = {"headroom_v": 0.1, "current_sigma_pct": 2.5, "offset_sigma_mv": 2.0, "
           "cm_sigma_mv": 4.5}
 
 
-@pytest.mark.parametrize("headroom, sigma, offset, kind", [
-    ([("sa", 0.1001, 0.1), ("la", 0.2, 0.1)], 2.0, 1.5, ""),
-    ([("sa", 0.15, 0.1)], 2.0, 1.5, "area"),
-    ([("sa", 0.0999, 0.1), ("la", 0.2, 0.1)], 2.0, 1.5, "headroom"),
-    ([("la", 0.2, 0.1), ("sa", 0.0999, 0.1)], 2.0, 1.5, "headroom"),
-    ([("m9", 0.01, None), ("sa", 0.15, 0.1)], 2.0, 1.5, ""),
-    ([("sa", 0.15, 0.1)], 2.501, 1.5, "current sigma"),
-    ([("sa", 0.15, 0.1)], 2.499, 1.999, ""),
-    ([("sa", 0.15, 0.1)], 2.0, 2.001, "offset sigma"),
+@pytest.mark.parametrize("headroom, sigma, offset, kind, stretch", [
+    ([("sa", 0.1001, 0.1), ("la", 0.2, 0.1)], 2.0, 1.5, "", ""),
+    ([("sa", 0.15, 0.1)], 2.0, 1.5, "", "area"),
+    ([("sa", 0.0999, 0.1), ("la", 0.2, 0.1)], 2.0, 1.5, "headroom", ""),
+    ([("la", 0.2, 0.1), ("sa", 0.0999, 0.1)], 2.0, 1.5, "headroom", ""),
+    ([("m9", 0.01, None), ("sa", 0.15, 0.1)], 2.0, 1.5, "", ""),
+    ([("sa", 0.15, 0.1)], 2.501, 1.5, "current sigma", ""),
+    ([("sa", 0.15, 0.1)], 2.499, 1.999, "", ""),
+    ([("sa", 0.15, 0.1)], 2.0, 2.001, "", "offset sigma"),
 ])
-def test_precheck_rejects_just_past_each_limit(monkeypatch, headroom, sigma, offset, kind):
+def test_precheck_rejects_just_past_each_limit(monkeypatch, headroom, sigma, offset, kind, stretch):
     monkeypatch.setattr(handmodel, "current_sigma", lambda result: sigma / 100)
     made = sizing.Trial(1, {})
-    # the hand sizes estimate at 14,887 um2, so a limit just under that rejects them
-    limits = dict(LIMITS, area_um2=14880.0) if kind == "area" else LIMITS
+    # the hand sizes estimate at 14,887 um2, so a limit just under that misses them
+    limits = dict(LIMITS, area_um2=14880.0) if stretch == "area" else LIMITS
     passed = sizing.precheck(StubHand(headroom, offset), made, limits)
     assert passed == (kind == "")
     assert made.reject_kind == kind
+    # a stretch precheck ranks the trial and never rejects it
+    assert [item[0] for item in made.stretch_missed] == ([stretch] if stretch else [])
     if kind == "headroom":
         assert "sa has 0.100 V" in made.rejected
 
@@ -203,16 +168,27 @@ def test_precheck_rejects_a_design_the_tables_cannot_size():
 
 
 @pytest.mark.parametrize("cm_mv, kind", [(4.499, ""), (4.501, "cm sigma")])
-def test_precheck_rejects_just_past_the_cm_sigma(monkeypatch, cm_mv, kind):
+def test_precheck_ranks_just_past_the_cm_sigma(monkeypatch, cm_mv, kind):
     monkeypatch.setattr(handmodel, "current_sigma", lambda result: 0.02)
     made = sizing.Trial(1, {})
-    passed = sizing.precheck(StubHand([("sa", 0.15, 0.1)], cm_mv=cm_mv), made, LIMITS)
-    assert passed == (kind == "")
-    assert made.reject_kind == kind
-    assert made.hand["cm_sigma_mv"] == cm_mv
+    assert sizing.precheck(StubHand([("sa", 0.15, 0.1)], cm_mv=cm_mv), made, LIMITS)
+    assert made.reject_kind == "" and made.hand["cm_sigma_mv"] == cm_mv
     if kind:
-        assert made.rejected == "cm sigma: 4.50 mV by hand at ss_cold (most 4.5 mV)"
-        assert made.reject_distance == pytest.approx(0.001 / 4.5)
+        ((missed, words, distance),) = made.stretch_missed
+        assert (missed, words) == ("cm sigma", "4.50 mV by hand at ss_cold (most 4.5 mV)")
+        assert distance == pytest.approx(0.001 / 4.5)
+    else:
+        assert made.stretch_missed == []
+
+
+def test_precheck_rejects_a_binding_miss_whatever_the_stretch_misses(monkeypatch):
+    # a current sigma over its limit rejects; the offset and area misses beside it count in the distance
+    # of neither, since they only rank
+    monkeypatch.setattr(handmodel, "current_sigma", lambda result: 0.03)
+    made = sizing.Trial(1, {})
+    assert not sizing.precheck(StubHand([("sa", 0.15, 0.1)], offset_mv=3.0), made, dict(LIMITS, area_um2=14880.0))
+    assert made.reject_kind == "current sigma"
+    assert made.reject_distance == pytest.approx(0.2)
 
 
 def test_precheck_takes_the_cm_sigma_last_and_only_when_asked(monkeypatch):
@@ -259,8 +235,10 @@ def test_precheck_of_drawn_sizes_takes_them_as_they_are(monkeypatch):
     monkeypatch.setattr(handmodel, "current_sigma", lambda result: 0.02)
     placed = sizing.Trial(-1, {})
     placed.sizes = StubHand([]).design({})
-    assert not sizing.precheck(Undrawable([("sa", 0.15, 0.1)], cm_mv=6.2), placed, LIMITS, drawn=True)
-    assert placed.rejected == "cm sigma: 6.20 mV by hand at ss_cold (most 4.5 mV)"
+    assert sizing.precheck(Undrawable([("sa", 0.15, 0.1)], cm_mv=6.2), placed, LIMITS, drawn=True)
+    assert placed.stretch_missed[0][:2] == ("cm sigma", "6.20 mV by hand at ss_cold (most 4.5 mV)")
+    assert not sizing.precheck(Undrawable([("sa", 0.05, 0.1)]), placed, LIMITS, drawn=True)
+    assert placed.rejected.startswith("headroom: sa has 0.050 V")
 
 
 def test_design_in_place_failing_a_precheck_sets_no_bar():
@@ -383,345 +361,6 @@ def test_written_sizes_read_back(tmp_path):
     assert netlist.render(again) == netlist.render(sizes)
 
 
-# CANDIDATES ON MISMATCH, WITH A STAND-IN FOR SIGNOFF SIM
-
-FAKE_SIGNOFF = r'''#!/usr/bin/env python3
-import csv, os, sys, tomllib
-from pathlib import Path
-config, bench = sys.argv[2], sys.argv[3]
-name = tomllib.loads(Path(config).read_text())["name"]
-changes = "".join(f" {sys.argv[index + 1]}" for index, word in enumerate(sys.argv) if word == "--at")
-with open("build/fake_signoff_calls", "a") as calls:
-    calls.write(" ".join(sys.argv[1:]) + "\n")
-limits = tomllib.loads(Path("signoff/gmc_cell.limits.toml").read_text())
-values = {"diff_loop": {"dc_gain": 55.0, "unity_gain_frequency": 14.0, "phase_margin": 75.0},
-          "cmfb_loop": {"cmfb_phase_margin": 70.0}, "op": {"total_current": 45.0, "cm_error": 3.0},
-          "psrr": {"psrr_vdd_diff": 65.0, "psrr_methods_agree": 0.5}, "offset": {"offset_sigma": 1.5}}[bench]
-# the candidate's configuration must carry the psrr bench's post script
-entry = next(entry for entry in tomllib.loads(Path(config).read_text())["bench"] if entry["name"] == bench)
-if bench == "psrr" and entry.get("post") != "python3 -m keigm.checks.psrr_fft":
-    print("psrr has no post script", file=sys.stderr)
-    sys.exit(2)
-values.update({key: float(value) for key, value in (item.split("=") for item in os.environ.get("FAKE_VALUES", "").split(",") if item)})
-broken = os.environ.get("FAKE_UNMEASURED", "")
-folder = Path("build/signoff") / f"{name}.sim.{bench}" / "spec"
-folder.mkdir(parents=True, exist_ok=True)
-with open(folder / "values.csv", "w", newline="") as handle:
-    writer = csv.writer(handle)
-    writer.writerow(["row", "where", "value", "unit", "netlist"])
-    for row, value in values.items():
-        if row == broken:
-            continue
-        for number, corner in enumerate(entry["name"] for entry in limits["corner"]):
-            if row == "offset_sigma":
-                writer.writerow([row, f"{corner}{changes}, sigma of 30 samples", value + 0.01 * number, "",
-                                 "schematic"])
-                continue
-            for sample in range(1, 31):
-                writer.writerow([row, f"{corner}{changes} sample {sample}", value - 0.01 * sample, "", "schematic"])
-if os.environ.get("FAKE_CRASH"):
-    print("Traceback: something else")
-    sys.exit(1)
-if broken in values:
-    print(f"row {broken}, not measured: 1 of 210 runs gave no value")
-print("Not a sign-off. Schematic of gmc_cell")
-sys.exit(1 if broken in values else 0)
-'''
-
-
-def make_fake_root(tmp_path, monkeypatch):
-    root = tmp_path / "project"
-    (root / "signoff").mkdir(parents=True)
-    (root / "signoff/gmc_cell.limits.toml").write_text((ROOT / "signoff/gmc_cell.limits.toml").read_text())
-    (root / "benches").mkdir()
-    for bench in ("diff_loop", "cmfb_loop", "op", "psrr", "offset"):
-        (root / "benches" / f"{bench}.sp").write_text((ROOT / "benches" / f"{bench}.sp").read_text())
-    (root / "signoff/gmc_cell.toml").write_text((ROOT / "signoff/gmc_cell.toml").read_text())
-    (root / "specs").mkdir()
-    (root / "specs/gmc_cell.toml").write_text(SPEC.read_text())
-    (root / "specs/gmc_cell_4pf.toml").write_text(SPEC.read_text().replace("load_pf = 1.0", "load_pf = 4.0"))
-    (root / "build").mkdir()
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    (tools / "signoff").write_text(FAKE_SIGNOFF)
-    (tools / "signoff").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{__import__('os').environ['PATH']}")
-    return root
-
-
-@pytest.fixture
-def fake_root(tmp_path, monkeypatch):
-    return make_fake_root(tmp_path, monkeypatch)
-
-
-def run_fake(root, name="gmc_cell"):
-    from keigm import netlist
-    spec_data = spec.load(root / "specs" / f"{name}.toml", root=root)
-    sizes = netlist.read_sizes(ROOT / "design/gmc_cell/sizes.toml")
-    return sizing.mismatch(sizes, "fake_candidate", spec_data, root / "build/candidate", root=root,
-                           stream=open(__import__("os").devnull, "w"))
-
-
-def test_candidate_rows_judged_on_their_worst_sample(fake_root):
-    verdicts, skipped = run_fake(fake_root)
-    by_name = {verdict.row.name: verdict for verdict in verdicts}
-    # the stand-in lowers each value by 0.01 a sample, so sample 30 is least and greatest is sample 1
-    assert by_name["dc_gain"].value == pytest.approx(54.7) and by_name["dc_gain"].sample == 29
-    assert by_name["total_current"].value == pytest.approx(44.99) and by_name["total_current"].sample == 0
-    assert all(verdict.hit for verdict in verdicts)
-    assert dict((row.name, words.split(",")[0]) for row, words in skipped) == {
-        "input_noise": "judged without mismatch samples on the noise bench; keigm size runs the rows on 30",
-        "swing": "judged without mismatch samples on the swing bench; keigm size runs the rows on 30",
-        "area": "a figure of the layout"}
-    assert by_name["psrr_vdd_diff"].value == pytest.approx(64.7)
-    # the stand-in's sigma grows by 0.01 a corner, so fs, the last, is the greatest
-    offset = by_name["offset_sigma"]
-    assert (offset.value, offset.corner, offset.sample, offset.count) == (pytest.approx(1.56), "fs", None, 30)
-    assert "--at" not in (fake_root / "build/fake_signoff_calls").read_text()
-
-
-@pytest.mark.parametrize("change, error", [
-    (lambda text: text.replace('post = "python3 -m keigm.checks.psrr_fft"\n', ""), "exited with 2"),
-    (lambda text: text.replace('name = "psrr"', 'name = "psrr_old"'), "configures no bench psrr"),
-    (lambda text: text.replace('post = "python3', 'minutes = 5\npost = "python3'), "minutes, which keigm size"),
-    (lambda text: text.replace('[[bench]]', '[[bench', 1), "gmc_cell.toml: "),
-])
-def test_candidate_configuration_follows_the_project_benches(fake_root, change, error):
-    path = fake_root / "signoff/gmc_cell.toml"
-    path.write_text(change(path.read_text()))
-    with pytest.raises(sizing.SizingError, match=error):
-        run_fake(fake_root)
-
-
-def test_candidate_without_the_project_configuration_fails(fake_root):
-    (fake_root / "signoff/gmc_cell.toml").unlink()
-    with pytest.raises(sizing.SizingError, match="gmc_cell.toml is missing"):
-        run_fake(fake_root)
-
-
-def test_candidate_just_past_a_limit_misses(fake_root, monkeypatch):
-    monkeypatch.setenv("FAKE_VALUES", "unity_gain_frequency=10.29")
-    verdicts, _ = run_fake(fake_root)
-    ugf = next(verdict for verdict in verdicts if verdict.row.name == "unity_gain_frequency")
-    assert (ugf.hit, round(ugf.value, 2)) == (False, 9.99)
-
-
-def test_candidate_with_an_unmeasured_row_misses_it(fake_root, monkeypatch):
-    monkeypatch.setenv("FAKE_UNMEASURED", "cmfb_phase_margin")
-    verdicts, _ = run_fake(fake_root)
-    cmfb = next(verdict for verdict in verdicts if verdict.row.name == "cmfb_phase_margin")
-    assert not cmfb.hit and cmfb.note.startswith("not measured: 1 of 210 runs")
-    assert sizing.least_relative(verdicts) == -float("inf")
-
-
-def test_signoff_failing_otherwise_is_an_error(fake_root, monkeypatch):
-    monkeypatch.setenv("FAKE_CRASH", "1")
-    with pytest.raises(sizing.SizingError, match="exited with 1"):
-        run_fake(fake_root)
-
-
-# LOAD OF THE MISMATCH STAGE
-
-def test_values_carry_the_changes_given_with_at(tmp_path, spec_data):
-    rows = [spec_data.row("dc_gain")]
-    path = write_values(tmp_path / "values.csv", [["dc_gain", "tt cload=4p sample 1", "51", "dB", "schematic"]])
-    assert sizing.read_values(path, rows, " cload=4p") == {"dc_gain": {"tt": [51.0]}}
-    # a run at the bench's own load, when 4 pF was asked, and the other way round
-    with pytest.raises(sizing.SizingError, match="ran at 'cload=4p', not at 'no change'"):
-        sizing.read_values(path, rows)
-    path = write_values(tmp_path / "values.csv", [["dc_gain", "tt sample 1", "51", "dB", "schematic"]])
-    with pytest.raises(sizing.SizingError, match="ran at 'no change', not at 'cload=4p'"):
-        sizing.read_values(path, rows, " cload=4p")
-
-
-def sigma_row():
-    return next(row for row in spec.locked_rows(spec.load(SPEC)) if row.name == "offset_sigma")
-
-
-def test_sigma_rows_come_back_per_corner_and_the_greatest_is_judged(tmp_path):
-    row = sigma_row()
-    for lines in ([["offset_sigma", "tt, sigma of 30 samples", "1.9", "mV", "schematic"],
-                   ["offset_sigma", "ss, sigma of 30 samples", "2.01", "mV", "schematic"]],
-                  [["offset_sigma", "ss, sigma of 30 samples", "2.01", "mV", "schematic"],
-                   ["offset_sigma", "tt, sigma of 30 samples", "1.9", "mV", "schematic"]]):
-        values = sizing.read_values(write_values(tmp_path / "values.csv", lines), [row])
-        verdict = sizing.judge_sigma(row, values["offset_sigma"])
-        assert (verdict.value, verdict.corner, verdict.count, verdict.hit) == (2.01, "ss", 30, False)
-        assert verdict.margin == pytest.approx(-0.01)
-    verdict = sizing.judge_sigma(row, {"tt": sizing.Sigma(1.999, 30)})
-    assert verdict.hit and verdict.on_target
-
-
-@pytest.mark.parametrize("line, error", [
-    (["offset_sigma", "tt sample 1", "1.9", "mV", "schematic"], "a worst line for the sigma row"),
-    (["offset_sigma", "tt, sigma of x samples", "1.9", "mV", "schematic"], "cannot read"),
-    (["offset_sigma", "tt, sigma of 30 samples", "inf", "mV", "schematic"], "cannot read"),
-])
-def test_garbled_sigma_values_fail(tmp_path, line, error):
-    with pytest.raises(sizing.SizingError, match=error):
-        sizing.read_values(write_values(tmp_path / "values.csv", [line]), [sigma_row()])
-
-
-def test_load_goes_to_signoff_only_where_a_bench_holds_another(tmp_path):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches/a.sp").write_text("* a\n.param vdd=1.2 cload=1p\n")
-    (tmp_path / "benches/b.sp").write_text("* b\n.param vdd=1.2 cload=1p ripple=10m\n")
-    assert sizing.load_changes(["a", "b"], 1.0, tmp_path) == []
-    assert sizing.load_changes(["a", "b"], 4.0, tmp_path) == ["cload=4p"]
-    assert sizing.load_changes(["a"], 1.01, tmp_path) == ["cload=1.01p"]
-    (tmp_path / "benches/b.sp").write_text("* b\n.param vdd=1.2\ncl1 outp 0 1p\n")
-    with pytest.raises(sizing.SizingError, match="b.sp sets cload in 0 .param lines"):
-        sizing.load_changes(["a", "b"], 4.0, tmp_path)
-
-
-def test_live_benches_take_the_load_from_signoff():
-    assert sizing.load_changes(["diff_loop", "cmfb_loop", "op", "psrr", "offset"], 4.0) == ["cload=4p"]
-
-
-def test_4pf_mismatch_runs_every_bench_at_4pf(fake_root):
-    verdicts, _ = run_fake(fake_root, "gmc_cell_4pf")
-    calls = (fake_root / "build/fake_signoff_calls").read_text().splitlines()
-    assert sorted(call.split()[2] for call in calls) == ["cmfb_loop", "diff_loop", "offset", "op", "psrr"]
-    assert all(" --at cload=4p" in call for call in calls)
-    assert all(verdict.hit for verdict in verdicts)
-
-
-# SEED BESIDE THE WINNER
-
-HAND_POINT = {"gm1_us": 200.0, "tail_ua": 20.0, "gm_us": 180.0, "c_out_pf": 4.5, "total_ua": 50.0, "ugf_mhz": 6.37,
-              "dc_gain_db": 50.0, "r_out_mohm": 1.75, "pm_deg": 80.0, "fold_pole_mhz": 40.0, "offset_mv": 1.9,
-              "noise_nv": 20.0, "current_sigma_pct": 2.0, "cm_sigma_mv": 4.0, "cmfb_headroom_v": 0.11,
-              "area_um2": 14000.0}
-
-
-def test_hand_reasons_on_a_hand_point(fake_root):
-    # UGF 13.5 MHz into 4.5 pF needs Gm = 2 pi 13.5 MHz 4.5 pF = 381.7 uS; with 180 of the pair's
-    # 200 uS reaching the output and the pair at gm/ID 200 / 10 = 20, a tail of
-    # 2 x 381.7 / 0.9 / 20 = 42.4 uA, and the supply grows by 22.4 uA to 72 uA
-    spec_data = spec.load(fake_root / "specs/gmc_cell_4pf.toml", root=fake_root)
-    assert spec_data.row("unity_gain_frequency").target == 13.5
-    reason = sizing.hand_reason(spec_data.row("total_current"), HAND_POINT, spec_data)
-    assert reason == ("the hand model needs 72 uA at ss_cold for the UGF target of 13.5 MHz at 4 pF (Gm 382 uS "
-                      "into 4.50 pF, a tail of 42.4 uA at the pair's gm/ID of 20.0), 1.45 times the 50.0 uA that it "
-                      "gives this trial there")
-    assert sizing.hand_reason(spec_data.row("unity_gain_frequency"), HAND_POINT, spec_data).endswith(
-        "13.5 MHz needs Gm = 2 pi UGF C = 382 uS")
-    # 40 dB is 100 V/V, which over 180 uS needs 0.56 Mohm
-    assert sizing.hand_reason(spec_data.row("dc_gain"), HAND_POINT, spec_data).endswith("needs 0.6 Mohm at that Gm")
-    assert sizing.hand_reason(spec_data.row("total_current"), {}, spec_data) == \
-        "the hand model gave no figure for this trial"
-
-
-def figures_for(current, ugf):
-    return {corner: {"op.total_ua": current, "diff_loop.ugf_mhz": ugf, "diff_loop.dc_gain_db": 55.0,
-                     "diff_loop.pm_deg": 80.0, "cmfb_loop.pm_deg": 70.0, "cmfb_loop.dc_gain_db": 80.0,
-                     "cmfb_loop.ugf_mhz": 5.0, "op.cm_error_mv": 0.1} for corner in ("tt", "ss_cold", "ff_hot")}
-
-
-def sized_trial(number, current, ugf, spec_data):
-    from keigm import netlist
-    made = sizing.Trial(number, dict(sizing.SEED_VALUES, i_tail=20.0), origin="seed" if number == 0 else "sampler")
-    made.sizes = netlist.read_sizes(ROOT / "design/gmc_cell/sizes.toml")
-    made.hand = dict(HAND_POINT)
-    made.figures = figures_for(current, ugf)
-    sizing.judge_nominal(made, spec_data)
-    return made
-
-
-def stage(root, name, trials):
-    spec_data = spec.load(root / "specs" / f"{name}.toml", root=root)
-    made = [sized_trial(number, current, ugf, spec_data) for number, current, ugf in trials]
-    outcome = sizing.Outcome(made, made[0])
-    sizing.sample_stage(outcome, spec_data, root / "build/size", in_place=None, root=root,
-                        stream=open(__import__("os").devnull, "w"))
-    return outcome, sizing.report(outcome, spec_data, "keigm size test", "today")
-
-
-def test_seed_runs_on_mismatch_beside_the_adopted_trial(fake_root):
-    # the seed draws 56 uA, past the target of 52, so it is off target; trial 1 is on target
-    outcome, text = stage(fake_root, "gmc_cell", [(0, 56.0, 14.0), (1, 50.0, 14.0)])
-    assert outcome.adopted.number == 1
-    assert sorted(outcome.sampled) == [0, 1]
-    assert "| Row | Limit | Target | Seed, trial 0 | Trial 1 | Hand reason of a miss |" in text
-    assert "for the seed and trial 1 (adopted)" in text
-    assert "### Trial 0: the seed, run on mismatch beside the winner, not on target at the sizing corners" in text
-    assert "| area | at most 15000 um2 | 15000 | not run | not run | not run: a figure of the layout" in text
-    section = text.split("## Every row")[1].split("## Seed")[0]
-    assert len([line for line in section.splitlines() if line.startswith("| ")]) == 1 + 12
-
-
-@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
-def test_best_trial_runs_in_place_of_a_winner_when_none_is_on_target(fake_root, order):
-    # least relative margins at the sizing corners: 58 uA leaves 2/60, 59 uA 1/60; the UGF of
-    # 11 MHz is under the target of 13.5 in both
-    currents = {1: 58.0, 2: 59.0}
-    outcome, text = stage(fake_root, "gmc_cell", [(0, 59.5, 11.0), *[(n, currents[n], 11.0) for n in order]])
-    assert outcome.adopted is None and not outcome.candidates
-    assert outcome.stand_in.number == 1
-    assert sorted(outcome.sampled) == [0, 1]
-    assert "No trial was on target at every sizing corner, so trial 1, the one with the greatest least relative " \
-           "margin there (+0.033), ran on mismatch in place of a winner." in text
-    assert "### Trial 1: not on target at the sizing corners, run in place of a winner, not adopted" in text
-    assert "for the seed and trial 1 (not on target at the sizing corners" in text
-    assert "no sizes.toml" in text
-
-
-def test_seed_that_is_the_best_trial_runs_once(fake_root):
-    outcome, text = stage(fake_root, "gmc_cell", [(0, 57.0, 11.0), (1, 59.0, 11.0)])
-    assert outcome.stand_in.number == 0
-    calls = (fake_root / "build/fake_signoff_calls").read_text().splitlines()
-    assert len(calls) == 5
-    assert "for the seed, which is also the trial beside it (not on target at the sizing corners" in text
-    assert "| Row | Limit | Target | Seed, trial 0 | Hand reason of a miss |" in text
-
-
-def test_miss_prints_its_figure_and_hand_reason(fake_root, monkeypatch):
-    # the stand-in reads 70 uA less 0.01 a sample, so the worst is 69.99 uA at sample 1
-    monkeypatch.setenv("FAKE_VALUES", "total_current=70")
-    outcome, text = stage(fake_root, "gmc_cell_4pf", [(0, 56.0, 14.0), (1, 50.0, 14.0)])
-    assert outcome.adopted is None
-    row = next(line for line in text.split("## Seed")[0].splitlines() if line.startswith("| total_current"))
-    assert "| 69.99 uA at tt sample 1, MISSED |" in row
-    assert "seed, the hand model needs 72 uA at ss_cold for the UGF target of 13.5 MHz at 4 pF" in row
-    assert "trial 1, the hand model needs 72 uA" in row
-    assert "on the schematic at 4 pF per output" in text
-    assert "### Trial 1: not adopted, its worst sample misses total_current" in text
-    assert "| total_current | at most 60 uA | 52 | 69.99 uA | tt sample 1 | -9.99 | MISSED; the hand model needs" \
-        in text
-
-
-def test_seed_rejected_before_simulation_still_runs_on_mismatch(fake_root):
-    spec_data = spec.load(fake_root / "specs/gmc_cell_4pf.toml", root=fake_root)
-    made = [sized_trial(number, 50.0, 14.0, spec_data) for number in (0, 1)]
-    for trial in made:
-        trial.figures, trial.verdicts = {}, []
-        trial.rejected, trial.reject_kind = "area: 17021 um2 estimated (most 15000 um2)", "area"
-    outcome = sizing.Outcome(made, made[0])
-    sizing.sample_stage(outcome, spec_data, fake_root / "build/size", root=fake_root,
-                        stream=open(__import__("os").devnull, "w"))
-    assert sorted(outcome.sampled) == [0] and outcome.stand_in is None
-    text = sizing.report(outcome, spec_data, "keigm size test", "today")
-    assert "for the seed alone, since no other trial was simulated" in text
-    assert "| total_current | at most 60 uA | 52 | 44.99 uA at tt sample 1, hit |  |" in text
-    assert "Rejected before simulation: area: 17021 um2" in text
-
-
-def test_no_mismatch_stage_without_candidates(fake_root):
-    spec_data = spec.load(fake_root / "specs/gmc_cell.toml", root=fake_root)
-    made = [sized_trial(0, 50.0, 14.0, spec_data)]
-    outcome = sizing.Outcome(made, made[0])
-    sizing.sample_stage(outcome, spec_data, fake_root / "build/size", candidates=0, root=fake_root)
-    assert not outcome.sampled
-    assert "(--candidates 0)" in sizing.report(outcome, spec_data, "keigm size test", "today")
-
-
-def test_scratch_lies_under_build(tmp_path):
-    assert sizing.scratch(tmp_path / "build/gmc_cell", tmp_path) == (tmp_path / "build/gmc_cell").resolve()
-    assert sizing.scratch(tmp_path / "design/gmc_cell_4pf", tmp_path) == \
-        (tmp_path / "build/size/design_gmc_cell_4pf").resolve()
-    assert sizing.scratch(Path("/tmp/h/smoke"), tmp_path) == (tmp_path / "build/size/tmp_h_smoke").resolve()
-
-
 # AREA ESTIMATE
 
 # Outlines that keigm layout drew from each case; the sized case was drawn again once the NMOS
@@ -734,42 +373,3 @@ def test_area_estimate_against_drawn_layouts(case, width, height):
     found = estimate.estimate(netlist.render(netlist.read_sizes(ROOT / "tests/cases" / case)))
     assert found.width == pytest.approx(width, rel=0.03)
     assert found.height == pytest.approx(height, rel=0.03)
-
-
-# THE REPORT OF A FIXED SMALL RUN, HELD BYTE FOR BYTE
-
-REPORT_CASES = {
-    "adopted": ("gmc_cell", [(0, 56.0, 14.0), (1, 50.0, 14.0), (2, 51.0, 14.5)], ""),
-    "missed_4pf": ("gmc_cell_4pf", [(0, 56.0, 14.0), (1, 50.0, 14.0)], "total_current=70"),
-}
-
-
-def small_run(root, name, trials, values, monkeypatch, tmp_path):
-    """The stand-in's run of report(), trials.csv and pareto.csv, with the machine and the commit fixed."""
-    monkeypatch.setenv("FAKE_VALUES", values)
-    monkeypatch.setattr(sizing.reporting, "machine", lambda: "a test machine, 8 cores")
-    monkeypatch.setattr(sizing.reporting, "sources", lambda: "commit 0000000")
-    monkeypatch.setattr(spec, "ROOT", root.resolve())
-    spec_data = spec.load(root / "specs" / f"{name}.toml", root=root)
-    made = [sized_trial(number, current, ugf, spec_data) for number, current, ugf in trials]
-    rejected = sizing.Trial(len(made), dict(sizing.SEED_VALUES, i_tail=22.0), origin="sampler")
-    rejected.rejected, rejected.reject_kind = "area: 15200 um2 estimated (most 15000 um2)", "area"
-    made.append(rejected)
-    outcome = sizing.Outcome(made, made[0], benchmark={"runs": 12})
-    outcome.seconds.update(search=10.0, mismatch=20.0, total=30.0)
-    sizing.sample_stage(outcome, spec_data, root / "build/size", in_place=None, root=root,
-                        stream=open(__import__("os").devnull, "w"))
-    front = sizing.pareto(made)
-    sizing.write_trials(made, tmp_path / "trials.csv", front)
-    sizing.write_trials(front, tmp_path / "pareto.csv", front)
-    text = sizing.report(outcome, spec_data, f"keigm size specs/{name}.toml --trials {len(trials)}", "2026-12-23 03:00 UTC")
-    return "\n".join([text, "== trials.csv", (tmp_path / "trials.csv").read_text(), "== pareto.csv",
-                      (tmp_path / "pareto.csv").read_text()])
-
-
-@pytest.mark.parametrize("case", sorted(REPORT_CASES))
-def test_report_of_a_fixed_small_run_is_unchanged(fake_root, monkeypatch, tmp_path, case):
-    name, trials, values = REPORT_CASES[case]
-    text = small_run(fake_root, name, trials, values, monkeypatch, tmp_path)
-    fixture = ROOT / "tests/cases" / f"size_report_{case}.md"
-    assert text == fixture.read_text(), f"the report differs from {fixture.name}"

@@ -4,8 +4,9 @@ import time
 from pathlib import Path
 
 from .. import kit, lookup, netlist, spec
-from .candidates import (CANDIDATES, MISMATCH_SAMPLES, PORTS, SIGNOFF_PROJECT, Sigma, adoption_bar, bench_entry,
-                         judge_sigma, load_changes, mismatch, not_run, read_values, sample_stage, scratch)
+from .candidates import (BENCH_ORDER, CANDIDATES, MISMATCH_SAMPLES, PORTS, SIGNOFF_PROJECT, Sigma, adoption_bar,
+                         bench_entry, candidate_rows, judge_sigma, judge_values, load_changes, mismatch, not_run,
+                         read_values, sample_stage, scratch)
 from .decks import BACKENDS, BENCHES, FIGURES, Simulator, bench_circuit, corner_deck, simulate
 from .prechecks import (CMFB_VARIABLES, SEED_GAIN_ALLOWANCE, SEED_TAIL, SEED_UGF_ALLOWANCE, SEED_VALUES, Hand,
                         precheck, seed_values)
@@ -13,7 +14,8 @@ from .reporting import (HAND_REASONS, hand_reason, machine, plot, report, side_b
                         write_trials)
 from .searching import (BATCH_TRIALS, POPULATION, SAMPLERS, SCREEN, SPREAD, STARTS, Search, _objectives, evaluate,
                         neighbours, pareto, progress_line, screen, search)
-from .trials import Outcome, SizingError, Trial, binding, judge_nominal, least_relative
+from .trials import (Outcome, SizingError, Trial, binding, guaranteed_fom, hard_misses, judge_nominal,
+                     least_relative, stretch_lost)
 
 # COMMAND
 

@@ -53,12 +53,20 @@ class Hand:
         return linear.budget(terms, "cm_mv")[0]
 
 
+# The prechecks of the stretch rows (offset sigma, area, common-mode sigma) rank a trial: one that
+# misses them is still simulated and may still be a candidate, behind those that hold them.
+STRETCH_PRECHECKS = ("offset sigma", "area", "cm sigma")
+
+
 def precheck(hand, trial, limits, cm=True, drawn=False):
-    """Size the trial and reject it before simulation if the hand model says it cannot hold.
+    """Size the trial and reject it before simulation if the hand model says that it cannot hold a binding
+    row or a design rule (CMFB headroom, current sigma); a stretch precheck that it misses goes to
+    trial.stretch_missed, and the trial passes.
 
     The common-mode sigma costs an ngspice run, so it is taken last and only with cm. With
     drawn, the trial's sizes are taken as they are (the design in place has no variables).
     """
+    trial.stretch_missed = []
     try:
         if not drawn:
             trial.sizes = hand.design(trial.values)
@@ -90,10 +98,11 @@ def precheck(hand, trial, limits, cm=True, drawn=False):
          f"{trial.hand['area_um2']:.0f} um2 estimated (most {limits['area_um2']:g} um2)"),
     )
     for kind, failed, distance, words in checks:
-        if failed:
+        if failed and kind not in STRETCH_PRECHECKS:
             trial.rejected, trial.reject_kind = f"{kind}: {words}", kind
-            trial.reject_distance = sum(max(0.0, item[2]) for item in checks)
+            trial.reject_distance = sum(max(0.0, item[2]) for item in checks if item[0] not in STRETCH_PRECHECKS)
             return False
+    trial.stretch_missed = [(kind, words, distance) for kind, failed, distance, words in checks if failed]
     if not cm:
         return True
     try:
@@ -102,9 +111,8 @@ def precheck(hand, trial, limits, cm=True, drawn=False):
         trial.rejected, trial.reject_kind, trial.reject_distance = f"not sized: {error}", "sizing", 10.0
         return False
     if sigma > limits["cm_sigma_mv"]:
-        trial.rejected = f"cm sigma: {sigma:.2f} mV by hand at ss_cold (most {limits['cm_sigma_mv']:g} mV)"
-        trial.reject_kind, trial.reject_distance = "cm sigma", sigma / limits["cm_sigma_mv"] - 1
-        return False
+        trial.stretch_missed.append(("cm sigma", f"{sigma:.2f} mV by hand at ss_cold (most "
+                                     f"{limits['cm_sigma_mv']:g} mV)", sigma / limits["cm_sigma_mv"] - 1))
     return True
 
 

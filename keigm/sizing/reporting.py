@@ -8,7 +8,7 @@ from pathlib import Path
 from .. import netlist, spec
 from ..topology import folded_cascode as topology
 from .candidates import MISMATCH_SAMPLES
-from .trials import SizingError, least_relative
+from .trials import SizingError, guaranteed_fom, least_relative
 
 # HAND REASONS
 
@@ -66,6 +66,10 @@ def hand_reason(row, hand, spec_data):
     """A reason for a miss of the row from the trial's hand figures at ss_cold, at the spec's load."""
     reason = HAND_REASONS.get(row.name)
     if reason is None:
+        # a project row takes the reason of the locked row of its figure, held to its own limit
+        kin = [locked.name for locked in spec.locked_rows(spec_data, every=True) if locked.figure == row.figure]
+        reason = HAND_REASONS.get(kin[0]) if kin else None
+    if reason is None:
         return "no hand figure of this row"
     try:
         return reason(row, hand, spec_data.row("unity_gain_frequency").target, spec_data.load_pf)
@@ -121,7 +125,7 @@ def write_sizes(trial, path, header):
 def write_trials(trials, path, front=()):
     chosen = {trial.number for trial in front}
     names = [variable.name for variable in topology.VARIABLES]
-    columns = ["trial", "origin", "status", "pareto", "worst_current_ua", "worst_ugf_mhz", "worst_gain_db",
+    columns = ["trial", "origin", "status", "pareto", "stretch_prechecks_missed", "worst_current_ua", "worst_ugf_mhz", "worst_gain_db",
                "worst_pm_deg", "worst_cmfb_pm_deg", "least_margin", "hand_offset_mv", "hand_current_sigma_pct",
                "area_estimate_um2", "hand_cm_sigma_mv", *names]
     with open(path, "w", newline="") as handle:
@@ -136,6 +140,7 @@ def write_trials(trials, path, front=()):
                 status, figures = f"rejected: {trial.rejected}", [""] * 6
             hand = [trial.hand.get(key, "") for key in ("offset_mv", "current_sigma_pct", "area_um2", "cm_sigma_mv")]
             writer.writerow([trial.number, trial.origin, status, "yes" if trial.number in chosen else "",
+                             "; ".join(kind for kind, *_ in trial.stretch_missed),
                              *[f"{value:.6g}" if value != "" else "" for value in figures + hand],
                              *[f"{trial.values[name]:.6g}" for name in names]])
 
@@ -176,6 +181,13 @@ def _where(verdict):
     return verdict.corner
 
 
+def _figure(value, form=".4g"):
+    """A figure in four digits, whole from 10,000 up (an area), where the g format would go to an exponent."""
+    if abs(value) >= 1e4 and math.isfinite(value):
+        return f"{value:{form[0] if form[0] == '+' else ''}.0f}"
+    return f"{value:{form}}"
+
+
 def _status(verdict):
     status = "MISSED" if not verdict.hit else "hit" if verdict.on_target else "hit, off target"
     return status + (" (stretch)" if verdict.row.stretch else "")
@@ -194,8 +206,8 @@ def _row_table(verdicts, skipped=(), reason=None):
         if verdict.note:
             lines.append(f"| {row.name} | {_bound(row)} | {row.target:g} | | | | MISSED, {verdict.note}{why} |")
             continue
-        lines.append(f"| {row.name} | {_bound(row)} | {row.target:g} | {verdict.value:.4g} {row.unit} | "
-                     f"{_where(verdict)} | {verdict.margin:+.3g} | {_status(verdict)}{why} |")
+        lines.append(f"| {row.name} | {_bound(row)} | {row.target:g} | {_figure(verdict.value)} {row.unit} | "
+                     f"{_where(verdict)} | {_figure(verdict.margin, '+.3g')} | {_status(verdict)}{why} |")
     for row, words in skipped:
         lines.append(f"| {row.name} | {_bound(row)} | {row.target:g} | | | | not run: {words} |")
     return lines
@@ -204,7 +216,7 @@ def _row_table(verdicts, skipped=(), reason=None):
 def _cell(verdict):
     if verdict.note:
         return f"MISSED, {verdict.note}"
-    return f"{verdict.value:.4g} {verdict.row.unit} at {_where(verdict)}, {_status(verdict)}"
+    return f"{_figure(verdict.value)} {verdict.row.unit} at {_where(verdict)}, {_status(verdict)}"
 
 
 def side_by_side(runs, spec_data):
@@ -234,7 +246,14 @@ def side_by_side(runs, spec_data):
                 if item and f"not run: {item}" not in reasons:
                     reasons.append(f"not run: {item}")
         lines.append(f"| {row.name} | {_bound(row)} | {row.target:g} | {' | '.join(cells)} | {'; '.join(reasons)} |")
+    foms = [guaranteed_fom(verdicts, spec_data.load_pf) for _, _, (verdicts, _) in runs]
+    lines.append("| guaranteed FOM | | | " + " | ".join(_fom(fom) for fom in foms) + " | worst-sample UGF times the "
+                 "load over the worst-sample current |")
     return lines
+
+
+def _fom(fom):
+    return "not measured" if fom is None else f"{fom:.0f} MHz pF/mA"
 
 
 def _shown(path):
@@ -261,6 +280,8 @@ def _run_section(outcome, spec_data):
             f"| rejected before simulation | {len(rejected)} |",
             *[f"| rejected for {kind} | {count} |" for kind, count in sorted(reasons.items())],
             f"| simulated | {len(simulated)} |",
+            f"| simulated although a stretch precheck missed (ranked behind) | "
+            f"{len([trial for trial in simulated if trial.stretch_missed])} |",
             f"| on target at every sizing corner | {len([trial for trial in simulated if trial.feasible])} |",
             f"| ngspice bench runs | {outcome.benchmark.get('runs', 0)} |",
             f"| search time | {seconds.get('search', 0):.0f} s |",
@@ -304,7 +325,7 @@ def _seed_section(seed):
     return lines
 
 
-def _trial_section(trial, verdicts, skipped, note, reason):
+def _trial_section(trial, verdicts, skipped, note, reason, load_pf):
     lines = [f"### Trial {trial.number}: {note}", ""]
     if trial.simulated:
         lines += [f"Nominal worst at the sizing corners: {trial.current:.2f} uA, {trial.ugf:.2f} MHz, "
@@ -318,9 +339,14 @@ def _trial_section(trial, verdicts, skipped, note, reason):
         ("area_um2", "area estimate", ".0f", "um2")) if key in hand]
     if words:
         lines += [f"Hand estimates at ss_cold: {', '.join(words)}."]
+    if trial.stretch_missed:
+        lines += [f"Stretch prechecks missed, so ranked behind the trials that hold them: "
+                  f"{'; '.join(f'{kind}, {words}' for kind, words, _ in trial.stretch_missed)}."]
     lines.append("")
     if verdicts:
-        lines += [f"Least relative margin on the binding rows {least_relative(verdicts):+.3f}.", ""]
+        fom = guaranteed_fom(verdicts, load_pf)
+        lines += [f"Least relative margin on the binding rows {least_relative(verdicts):+.3f}, guaranteed FOM "
+                  f"{_fom(fom)}.", ""]
         lines += _row_table(verdicts, skipped, reason) + [""]
     return lines
 
@@ -334,7 +360,8 @@ def _candidates_section(outcome, spec_data, in_place):
     if outcome.in_place:
         verdicts, skipped = outcome.in_place
         lines += [f"Design in place ({_shown(in_place) if in_place else 'given'}), least relative margin on the "
-                  f"binding rows {least_relative(verdicts):+.3f}:", ""]
+                  f"binding rows {least_relative(verdicts):+.3f}, guaranteed FOM "
+                  f"{_fom(guaranteed_fom(verdicts, spec_data.load_pf))}:", ""]
         lines += _row_table(verdicts, skipped, reason_of(outcome.in_place_trial)) + [""]
         if outcome.in_place_rejected:
             lines += [f"The design in place fails the precheck ({outcome.in_place_rejected}), so it sets no bar "
@@ -355,7 +382,7 @@ def _candidates_section(outcome, spec_data, in_place):
                              + (" beside the winner" if outcome.winner() else "")
                              + ("" if seed.feasible else ", not on target at the sizing corners")))
     for trial, verdicts, skipped, note in shown_trials:
-        lines += _trial_section(trial, verdicts, skipped, note, reason_of(trial))
+        lines += _trial_section(trial, verdicts, skipped, note, reason_of(trial), spec_data.load_pf)
     return lines
 
 

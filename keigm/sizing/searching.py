@@ -172,7 +172,7 @@ def _start_worker(corners, tables_root, swap, limits, load_pf):
 def _precheck_in_worker(values, cm=True):
     trial = Trial(0, values)
     precheck(_WORKER["hand"], trial, _WORKER["limits"], cm)
-    return trial.sizes, trial.hand, trial.rejected, trial.reject_kind, trial.reject_distance
+    return trial.sizes, trial.hand, trial.rejected, trial.reject_kind, trial.reject_distance, trial.stretch_missed
 
 
 def _screen_in_worker(values):
@@ -189,7 +189,8 @@ def _simulate_on_a_slot(slots, trial, simulator, spec_data):
 
 
 def pareto(trials):
-    """Feasible trials that no other feasible trial beats on both current and UGF."""
+    """Feasible trials that no other feasible trial beats on both current and UGF, those that hold every
+    stretch precheck first, then by their least relative margin."""
     feasible = [trial for trial in trials if trial.feasible]
     front = []
     for trial in feasible:
@@ -197,7 +198,7 @@ def pareto(trials):
                      and (other.current < trial.current or other.ugf > trial.ugf) for other in feasible)
         if not beaten:
             front.append(trial)
-    return sorted(front, key=lambda trial: -trial.least_margin())
+    return sorted(front, key=lambda trial: (len(trial.stretch_missed), -trial.least_margin()))
 
 
 def search(spec_data, sampler, trials, seed, workers, out_dir, tables_root=lookup.TABLES, backend="session",
@@ -248,7 +249,8 @@ def search(spec_data, sampler, trials, seed, workers, out_dir, tables_root=looku
                 clock = time.monotonic()
                 for (key, trial), found in zip(batch, prechecks.map(_precheck_in_worker,
                                                                     [trial.values for _, trial in batch])):
-                    trial.sizes, trial.hand, trial.rejected, trial.reject_kind, trial.reject_distance = found
+                    (trial.sizes, trial.hand, trial.rejected, trial.reject_kind, trial.reject_distance,
+                     trial.stretch_missed) = found
                 futures = [simulations.submit(_simulate_on_a_slot, slots, trial, simulator, spec_data)
                            for _, trial in batch if not trial.rejected]
                 for future in futures:
@@ -286,7 +288,10 @@ def screen(seed_trial_values, pool, seed, goal_ugf, goal_gain):
         handles = [study.ask() for _ in range(BATCH_TRIALS)]
         draws = [_suggest(handle, held) for handle in handles]
         for handle, values, found in zip(handles, draws, pool.map(_screen_in_worker, draws)):
-            sizes, hand, rejected, _, distance = found
+            # the starts hold the stretch prechecks too, so a stretch miss counts here as a rejection does
+            sizes, hand, rejected, _, distance, stretch_missed = found
+            distance += sum(item[2] for item in stretch_missed)
+            rejected = rejected or "; ".join(item[1] for item in stretch_missed)
             shortfall = 1.0
             if "ugf_mhz" in hand:
                 shortfall = (max(0.0, goal_ugf - hand["ugf_mhz"]) / goal_ugf

@@ -23,6 +23,7 @@ class Trial:
     figures: dict = field(default_factory=dict)  # corner -> {bench.figure: value}
     verdicts: list = field(default_factory=list)
     seconds: float = 0.0
+    stretch_missed: list = field(default_factory=list)  # (kind, words, distance) of each stretch precheck missed
 
     @property
     def simulated(self):
@@ -97,7 +98,28 @@ def judge_nominal(trial, spec_data):
 
 
 def binding(verdicts):
-    return [verdict for verdict in verdicts if not verdict.row.stretch]
+    """The verdicts of the lock's binding rows."""
+    return [verdict for verdict in verdicts if not verdict.row.stretch and not verdict.row.project]
+
+
+def hard_misses(verdicts):
+    """Names of the binding and project rows that a candidate misses; any one stops its adoption."""
+    return [verdict.row.name for verdict in verdicts if not verdict.hit and not verdict.row.stretch]
+
+
+def stretch_lost(verdicts, bar_verdicts):
+    """Names of the stretch rows that the design in place holds and the candidate misses."""
+    held = {verdict.row.name for verdict in bar_verdicts if verdict.row.stretch and verdict.hit}
+    return [verdict.row.name for verdict in verdicts
+            if verdict.row.stretch and not verdict.hit and verdict.row.name in held]
+
+
+def guaranteed_fom(verdicts, load_pf):
+    """Worst-sample UGF times the load over the worst-sample current, in MHz pF/mA; None without both rows."""
+    found = {verdict.row.name: verdict for verdict in verdicts if not verdict.note}
+    if "unity_gain_frequency" not in found or "total_current" not in found:
+        return None
+    return found["unity_gain_frequency"].value * load_pf / found["total_current"].value * 1000
 
 
 def adoption_bar(verdicts, rejected):

@@ -9,15 +9,15 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 
-import test_sizing  # noqa: E402
+import test_size_candidates as cases  # noqa: E402
 
 
 def main():
-    for case, (name, trials, values) in sorted(test_sizing.REPORT_CASES.items()):
+    for case, (name, trials, values) in sorted(cases.REPORT_CASES.items()):
         with tempfile.TemporaryDirectory() as folder, pytest.MonkeyPatch.context() as monkeypatch:
-            root = test_sizing.make_fake_root(Path(folder), monkeypatch)
+            root = cases.make_fake_root(Path(folder), monkeypatch)
             monkeypatch.chdir(root)
-            text = test_sizing.small_run(root, name, trials, values, monkeypatch, Path(folder))
+            text = cases.small_run(root, name, trials, values, monkeypatch, Path(folder))
         fixture = Path(__file__).parent / f"size_report_{case}.md"
         fixture.write_text(text)
         print(f"wrote {fixture.relative_to(ROOT)}")

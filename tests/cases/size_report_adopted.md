@@ -13,8 +13,9 @@ Started 2026-12-23 03:00 UTC, on a test machine, 8 cores, sources at commit 0000
 | sizing corners | tt, ss, ss_cold, ff_hot |
 | trials | 4 (the seed and 3 from the sampler) |
 | rejected before simulation | 1 |
-| rejected for area | 1 |
+| rejected for current sigma | 1 |
 | simulated | 3 |
+| simulated although a stretch precheck missed (ranked behind) | 0 |
 | on target at every sizing corner | 2 |
 | ngspice bench runs | 12 |
 | search time | 10 s |
@@ -34,11 +35,26 @@ Every row of the lock (signoff/gmc_cell.limits.toml) on the worst of 30 mismatch
 | psrr_vdd_diff | at least 40 dB | 40 | 64.7 dB at tt sample 30, hit | 64.7 dB at tt sample 30, hit |  |
 | psrr_methods_agree | at most 3 dB | 3 | 0.49 dB at tt sample 1, hit | 0.49 dB at tt sample 1, hit |  |
 | total_current | at most 60 uA | 52 | 44.99 uA at tt sample 1, hit | 44.99 uA at tt sample 1, hit |  |
-| input_noise | at most 30 nV/rtHz | 30 | not run | not run | not run: judged without mismatch samples on the noise bench; keigm size runs the rows on 30 |
+| input_noise | at most 30 nV/rtHz | 30 | 20 nV/rtHz at tt, hit (stretch) | 20 nV/rtHz at tt, hit (stretch) |  |
 | offset_sigma | at most 2 mV | 2 | 1.56 mV at fs, sigma of 30, hit (stretch) | 1.56 mV at fs, sigma of 30, hit (stretch) |  |
 | cm_error | at most 15 mV | 15 | 2.99 mV at tt sample 1, hit (stretch) | 2.99 mV at tt sample 1, hit (stretch) |  |
-| swing | at least 0.8 V | 0.8 | not run | not run | not run: judged without mismatch samples on the swing bench; keigm size runs the rows on 30 |
-| area | at most 15000 um2 | 15000 | not run | not run | not run: a figure of the layout, and the candidates run on the schematic |
+| swing | at least 0.8 V | 0.8 | 1.3 V at tt, hit (stretch) | 1.3 V at tt, hit (stretch) |  |
+| area | at most 15000 um2 | 15000 | 14000 um2 at the hand area estimate, hit (stretch) | 14000 um2 at the hand area estimate, hit (stretch) |  |
+| dc_gain_margin | at least 46 dB | 46 | 54.7 dB at tt sample 30, hit | 54.7 dB at tt sample 30, hit |  |
+| ugf_margin | at least 11 MHz | 11 | 13.7 MHz at tt sample 30, hit | 13.7 MHz at tt sample 30, hit |  |
+| current_margin | at most 54 uA | 54 | 44.99 uA at tt sample 1, hit | 44.99 uA at tt sample 1, hit |  |
+| cmfb_loop_gain | at least 40 dB | 40 | 46.85 dB at tt sample 30, hit | 46.85 dB at tt sample 30, hit |  |
+| cmfb_phase_margin_design | at least 55 deg | 55 | 69.7 deg at tt sample 30, hit | 69.7 deg at tt sample 30, hit |  |
+| psrr_margin | at least 55 dB | 55 | 64.7 dB at tt sample 30, hit | 64.7 dB at tt sample 30, hit |  |
+| startup_settled | at least 1  | 1 | 1  at tt ramp=100n sample 30, hit | 1  at tt ramp=100n sample 30, hit |  |
+| startup_time | at most 20 us | 20 | 15.98 us at tt ramp=100n sample 1, hit | 15.98 us at tt ramp=100n sample 1, hit |  |
+| cmrr_low_frequency | at least 60 dB | 60 | 70.13 dB at tt sample 30, hit | 70.13 dB at tt sample 30, hit |  |
+| cmrr_1mhz | at least 60 dB | 60 | 70.13 dB at tt sample 30, hit | 70.13 dB at tt sample 30, hit |  |
+| aggressor_disturbance | at most 0.002 mV | 0.002 | 0.001598 mV at tt sample 1, hit | 0.001598 mV at tt sample 1, hit |  |
+| offset_worst | at most 8 mV | 8 | 6.394 mV at tt sample 1, hit | 6.394 mV at tt sample 1, hit |  |
+| swing_margin | at least 0.92 V | 0.92 | 1 V at tt sample 30, hit | 1 V at tt sample 30, hit |  |
+| swing_low_supply | at least 0.55 V | 0.55 | 1 V at ss sample 30, hit | 1 V at ss sample 30, hit |  |
+| guaranteed FOM | | | 305 MHz pF/mA | 305 MHz pF/mA | worst-sample UGF times the load over the worst-sample current |
 
 ## Seed
 
@@ -59,7 +75,7 @@ The seed takes gm/ID and L per role from the topology's seed values and the tail
 Nominal worst at the sizing corners: 50.00 uA, 14.00 MHz, 55.00 dB, least relative margin +0.167.
 Hand estimates at ss_cold: offset sigma 1.90 mV, current sigma 2.00 %, common-mode sigma 4.00 mV, CMFB headroom 0.110 V, area estimate 14000 um2.
 
-Least relative margin on the binding rows +0.250.
+Least relative margin on the binding rows +0.250, guaranteed FOM 305 MHz pF/mA.
 
 | Row | Limit | Target | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -70,18 +86,32 @@ Least relative margin on the binding rows +0.250.
 | psrr_vdd_diff | at least 40 dB | 40 | 64.7 dB | tt sample 30 | +24.7 | hit |
 | psrr_methods_agree | at most 3 dB | 3 | 0.49 dB | tt sample 1 | +2.51 | hit |
 | total_current | at most 60 uA | 52 | 44.99 uA | tt sample 1 | +15 | hit |
+| input_noise | at most 30 nV/rtHz | 30 | 20 nV/rtHz | tt | +10 | hit (stretch) |
 | offset_sigma | at most 2 mV | 2 | 1.56 mV | fs, sigma of 30 | +0.44 | hit (stretch) |
 | cm_error | at most 15 mV | 15 | 2.99 mV | tt sample 1 | +12 | hit (stretch) |
-| input_noise | at most 30 nV/rtHz | 30 | | | | not run: judged without mismatch samples on the noise bench; keigm size runs the rows on 30 |
-| swing | at least 0.8 V | 0.8 | | | | not run: judged without mismatch samples on the swing bench; keigm size runs the rows on 30 |
-| area | at most 15000 um2 | 15000 | | | | not run: a figure of the layout, and the candidates run on the schematic |
+| swing | at least 0.8 V | 0.8 | 1.3 V | tt | +0.5 | hit (stretch) |
+| area | at most 15000 um2 | 15000 | 14000 um2 | the hand area estimate | +1e+03 | hit (stretch) |
+| dc_gain_margin | at least 46 dB | 46 | 54.7 dB | tt sample 30 | +8.7 | hit |
+| ugf_margin | at least 11 MHz | 11 | 13.7 MHz | tt sample 30 | +2.7 | hit |
+| current_margin | at most 54 uA | 54 | 44.99 uA | tt sample 1 | +9.01 | hit |
+| cmfb_loop_gain | at least 40 dB | 40 | 46.85 dB | tt sample 30 | +6.85 | hit |
+| cmfb_phase_margin_design | at least 55 deg | 55 | 69.7 deg | tt sample 30 | +14.7 | hit |
+| psrr_margin | at least 55 dB | 55 | 64.7 dB | tt sample 30 | +9.7 | hit |
+| startup_settled | at least 1  | 1 | 1  | tt ramp=100n sample 30 | +0 | hit |
+| startup_time | at most 20 us | 20 | 15.98 us | tt ramp=100n sample 1 | +4.02 | hit |
+| cmrr_low_frequency | at least 60 dB | 60 | 70.13 dB | tt sample 30 | +10.1 | hit |
+| cmrr_1mhz | at least 60 dB | 60 | 70.13 dB | tt sample 30 | +10.1 | hit |
+| aggressor_disturbance | at most 0.002 mV | 0.002 | 0.001598 mV | tt sample 1 | +0.000402 | hit |
+| offset_worst | at most 8 mV | 8 | 6.394 mV | tt sample 1 | +1.61 | hit |
+| swing_margin | at least 0.92 V | 0.92 | 1 V | tt sample 30 | +0.08 | hit |
+| swing_low_supply | at least 0.55 V | 0.55 | 1 V | ss sample 30 | +0.45 | hit |
 
 ### Trial 0: the seed, run on mismatch beside the winner, not on target at the sizing corners
 
 Nominal worst at the sizing corners: 56.00 uA, 14.00 MHz, 55.00 dB, least relative margin +0.067.
 Hand estimates at ss_cold: offset sigma 1.90 mV, current sigma 2.00 %, common-mode sigma 4.00 mV, CMFB headroom 0.110 V, area estimate 14000 um2.
 
-Least relative margin on the binding rows +0.250.
+Least relative margin on the binding rows +0.250, guaranteed FOM 305 MHz pF/mA.
 
 | Row | Limit | Target | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -92,11 +122,25 @@ Least relative margin on the binding rows +0.250.
 | psrr_vdd_diff | at least 40 dB | 40 | 64.7 dB | tt sample 30 | +24.7 | hit |
 | psrr_methods_agree | at most 3 dB | 3 | 0.49 dB | tt sample 1 | +2.51 | hit |
 | total_current | at most 60 uA | 52 | 44.99 uA | tt sample 1 | +15 | hit |
+| input_noise | at most 30 nV/rtHz | 30 | 20 nV/rtHz | tt | +10 | hit (stretch) |
 | offset_sigma | at most 2 mV | 2 | 1.56 mV | fs, sigma of 30 | +0.44 | hit (stretch) |
 | cm_error | at most 15 mV | 15 | 2.99 mV | tt sample 1 | +12 | hit (stretch) |
-| input_noise | at most 30 nV/rtHz | 30 | | | | not run: judged without mismatch samples on the noise bench; keigm size runs the rows on 30 |
-| swing | at least 0.8 V | 0.8 | | | | not run: judged without mismatch samples on the swing bench; keigm size runs the rows on 30 |
-| area | at most 15000 um2 | 15000 | | | | not run: a figure of the layout, and the candidates run on the schematic |
+| swing | at least 0.8 V | 0.8 | 1.3 V | tt | +0.5 | hit (stretch) |
+| area | at most 15000 um2 | 15000 | 14000 um2 | the hand area estimate | +1e+03 | hit (stretch) |
+| dc_gain_margin | at least 46 dB | 46 | 54.7 dB | tt sample 30 | +8.7 | hit |
+| ugf_margin | at least 11 MHz | 11 | 13.7 MHz | tt sample 30 | +2.7 | hit |
+| current_margin | at most 54 uA | 54 | 44.99 uA | tt sample 1 | +9.01 | hit |
+| cmfb_loop_gain | at least 40 dB | 40 | 46.85 dB | tt sample 30 | +6.85 | hit |
+| cmfb_phase_margin_design | at least 55 deg | 55 | 69.7 deg | tt sample 30 | +14.7 | hit |
+| psrr_margin | at least 55 dB | 55 | 64.7 dB | tt sample 30 | +9.7 | hit |
+| startup_settled | at least 1  | 1 | 1  | tt ramp=100n sample 30 | +0 | hit |
+| startup_time | at most 20 us | 20 | 15.98 us | tt ramp=100n sample 1 | +4.02 | hit |
+| cmrr_low_frequency | at least 60 dB | 60 | 70.13 dB | tt sample 30 | +10.1 | hit |
+| cmrr_1mhz | at least 60 dB | 60 | 70.13 dB | tt sample 30 | +10.1 | hit |
+| aggressor_disturbance | at most 0.002 mV | 0.002 | 0.001598 mV | tt sample 1 | +0.000402 | hit |
+| offset_worst | at most 8 mV | 8 | 6.394 mV | tt sample 1 | +1.61 | hit |
+| swing_margin | at least 0.92 V | 0.92 | 1 V | tt sample 30 | +0.08 | hit |
+| swing_low_supply | at least 0.55 V | 0.55 | 1 V | ss sample 30 | +0.45 | hit |
 
 ## Result
 
@@ -134,13 +178,13 @@ Trial 1 meets every binding row on its worst sample. Its sizes are in sizes.toml
 | c_comp | 0.4 | pF | CMFB compensation MiM per side |
 
 == trials.csv
-trial,origin,status,pareto,worst_current_ua,worst_ugf_mhz,worst_gain_db,worst_pm_deg,worst_cmfb_pm_deg,least_margin,hand_offset_mv,hand_current_sigma_pct,area_estimate_um2,hand_cm_sigma_mv,i_tail,i_fold,gmid_in,l_in,gmid_fold,l_fold,gmid_pcas,l_pcas,gmid_ncas,l_ncas,gmid_sink,l_sink,headroom_fold,headroom_sink,i_core,i_bias,gmid_core,l_bias,core_ratio,i_cm,gmid_cm,l_cm,r_degen,i_cmb,gmid_cmcas,gmid_cms,l_cms,c_comp
-0,seed,off target,,56,14,55,80,70,0.0666667,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
-1,sampler,on target,yes,50,14,55,80,70,0.166667,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
-2,sampler,on target,yes,51,14.5,55,80,70,0.15,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
-3,sampler,rejected: area: 15200 um2 estimated (most 15000 um2),,,,,,,,,,,,22,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+trial,origin,status,pareto,stretch_prechecks_missed,worst_current_ua,worst_ugf_mhz,worst_gain_db,worst_pm_deg,worst_cmfb_pm_deg,least_margin,hand_offset_mv,hand_current_sigma_pct,area_estimate_um2,hand_cm_sigma_mv,i_tail,i_fold,gmid_in,l_in,gmid_fold,l_fold,gmid_pcas,l_pcas,gmid_ncas,l_ncas,gmid_sink,l_sink,headroom_fold,headroom_sink,i_core,i_bias,gmid_core,l_bias,core_ratio,i_cm,gmid_cm,l_cm,r_degen,i_cmb,gmid_cmcas,gmid_cms,l_cms,c_comp
+0,seed,off target,,,56,14,55,80,70,0.0666667,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+1,sampler,on target,yes,,50,14,55,80,70,0.166667,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+2,sampler,on target,yes,,51,14.5,55,80,70,0.15,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+3,sampler,rejected: current sigma: 2.60 % by hand (most 2.5 %),,,,,,,,,,,,,22,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
 
 == pareto.csv
-trial,origin,status,pareto,worst_current_ua,worst_ugf_mhz,worst_gain_db,worst_pm_deg,worst_cmfb_pm_deg,least_margin,hand_offset_mv,hand_current_sigma_pct,area_estimate_um2,hand_cm_sigma_mv,i_tail,i_fold,gmid_in,l_in,gmid_fold,l_fold,gmid_pcas,l_pcas,gmid_ncas,l_ncas,gmid_sink,l_sink,headroom_fold,headroom_sink,i_core,i_bias,gmid_core,l_bias,core_ratio,i_cm,gmid_cm,l_cm,r_degen,i_cmb,gmid_cmcas,gmid_cms,l_cms,c_comp
-1,sampler,on target,yes,50,14,55,80,70,0.166667,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
-2,sampler,on target,yes,51,14.5,55,80,70,0.15,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+trial,origin,status,pareto,stretch_prechecks_missed,worst_current_ua,worst_ugf_mhz,worst_gain_db,worst_pm_deg,worst_cmfb_pm_deg,least_margin,hand_offset_mv,hand_current_sigma_pct,area_estimate_um2,hand_cm_sigma_mv,i_tail,i_fold,gmid_in,l_in,gmid_fold,l_fold,gmid_pcas,l_pcas,gmid_ncas,l_ncas,gmid_sink,l_sink,headroom_fold,headroom_sink,i_core,i_bias,gmid_core,l_bias,core_ratio,i_cm,gmid_cm,l_cm,r_degen,i_cmb,gmid_cmcas,gmid_cms,l_cms,c_comp
+1,sampler,on target,yes,,50,14,55,80,70,0.166667,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+2,sampler,on target,yes,,51,14.5,55,80,70,0.15,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
