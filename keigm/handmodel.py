@@ -2,6 +2,9 @@ import math
 import re
 from dataclasses import dataclass, field
 
+import numpy as np
+import scipy.linalg
+
 from . import kit, lookup, netlist
 
 BOLTZMANN = 1.380649e-23
@@ -425,3 +428,373 @@ def report(result):
         mark = "" if limit is None else (f"  limit {limit:g} V, " + ("met" if margin >= limit else "MISSED"))
         lines.append(f"  {key:5s} {margin:7.3f} V{mark}")
     return "\n".join(lines)
+
+
+# GMC_CELL, COMMON-MODE LOOP
+
+LOOP_GRID = np.logspace(0, 9, 361)  # Hz, 40 points a decade as in benches/cmfb_loop.sp
+COMPENSATION_NODES = ("nb", "vssa")  # the current buffer as drawn, or a plain load for comparison
+# Nodes of the common-mode half circuit. The two halves are merged into one, so a matched
+# pair of devices counts twice and a node such as the output stands for VOUTP and VOUTN
+# together: ta and tv are the sources of the sensing and the VCM devices of both pairs.
+CM_NODES = ("ta", "tv", "ca", "cb", "xd", "na", "x", "nb", "sn", "out", "fp", "tail", "bnc", "bpc", "bp", "nbt", "rs")
+SENSE = "sense"  # both sensing gates, where the loop is broken
+
+
+def _compensation(netlist_text):
+    """Size of the MiM capacitor of each output and the node its other plate goes to."""
+    found = {}
+    for instance, nodes, model, params in netlist.devices(netlist_text):
+        name = instance.lower()[1:]
+        if name not in ("cca", "ccb"):
+            continue
+        if "cap_mim" not in model or len(nodes) != 2 or "w" not in params or "l" not in params:
+            raise HandModelError(f"{instance} is not a two-terminal MiM capacitor with w and l")
+        ends = [node.lower() for node in nodes]
+        output = "voutp" if name == "cca" else "voutn"
+        if output not in ends:
+            raise HandModelError(f"{instance} does not touch {output.upper()} ({' '.join(nodes)})")
+        other = ends[1 - ends.index(output)]
+        if other not in COMPENSATION_NODES:
+            raise HandModelError(f"{instance} goes from {output.upper()} to {other}; the CMFB loop model "
+                                 f"knows {' and '.join(COMPENSATION_NODES)} only")
+        found[name] = (params["w"], params["l"], other)
+    for name in ("cca", "ccb"):
+        if name not in found:
+            raise HandModelError(f"the netlist has no compensation capacitor {name}")
+    if found["cca"] != found["ccb"]:
+        raise HandModelError("cca and ccb differ; the CMFB loop model takes the two halves as equal")
+    return found["cca"]
+
+
+def _positive(name, value):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+        raise HandModelError(f"{name} must be a positive number of farads, not {value!r}")
+    return float(value)
+
+
+def _gate_charge(table, fet, vds, vsb, vgs):
+    """Intrinsic gate charge of a device at (Vgs, Vds, Vsb), integrated along Vgs from the table's first point."""
+    curves = table.curves(fet.w, fet.l, vds, vsb, marked=True)
+    axis = table.axes["vgs"]
+    cgg = curves["cgg_w"] * fet.w * fet.nf
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (cgg[1:] + cgg[:-1]) * np.diff(axis))])
+    return float(np.interp(vgs, axis, charge)), float(cgg[0])
+
+
+def gate_split(tables, point, step_vds=0.025, step_vsb=0.075):
+    """Intrinsic gate capacitance of a point split into gate-source, gate-drain and gate-body parts.
+
+    The tables hold only cgg = dQg/dVgs. Its integral along Vgs gives Qg up to a term that,
+    with the channel off at the table's first Vgs, answers to Vgb alone, so that the
+    derivative of that term along Vsb is the first point's cgg. Then cgd = -dQg/dVds and
+    cgs = cgg - cgd - dQg/dVsb, from differences of the integral at neighbouring Vds and Vsb.
+    Against ngspice at the adopted design's points at tt, cgd agrees within 8 % and cgs
+    within 10 % on every device of the CMFB loop.
+    """
+    table = tables.table(point.fet.model)
+    vds_axis, vsb_axis = table.axes["vds"], table.axes["vsb"]
+    low, high = max(point.vds - step_vds, vds_axis[0]), min(point.vds + step_vds, vds_axis[-1])
+    charge_dd = (_gate_charge(table, point.fet, high, point.vsb, point.vgs)[0]
+                 - _gate_charge(table, point.fet, low, point.vsb, point.vgs)[0]) / (high - low)
+    low, high = max(point.vsb - step_vsb, vsb_axis[0]), min(point.vsb + step_vsb, vsb_axis[-1])
+    upper, off_upper = _gate_charge(table, point.fet, point.vds, high, point.vgs)
+    lower, off_lower = _gate_charge(table, point.fet, point.vds, low, point.vgs)
+    charge_sb = (upper - lower) / (high - low) + 0.5 * (off_upper + off_lower)
+    cgg = point.cgg
+    cgd = min(max(-charge_dd, 0.0), cgg)
+    cgs = min(max(cgg - cgd - charge_sb, 0.0), cgg - cgd)
+    return cgs, cgd, cgg - cgs - cgd
+
+
+class CmfbCircuit:
+    """Conductance and capacitance matrices of the common-mode half circuit, driven at the sensing gates.
+
+    Node voltages follow (G + sC) v = (g + s c) v_sense, where g and c carry the sensing
+    gates' transconductance and capacitance into the nodes they touch.
+    """
+
+    def __init__(self):
+        size = len(CM_NODES)
+        self.index = {node: k for k, node in enumerate(CM_NODES)}
+        self.g = np.zeros((size, size))
+        self.c = np.zeros((size, size))
+        self.drive_g = np.zeros(size)
+        self.drive_c = np.zeros(size)
+
+    def _between(self, matrix, drive, a, b, value):
+        for node, other in ((a, b), (b, a)):
+            if node in (None, SENSE):
+                continue
+            k = self.index[node]
+            matrix[k, k] += value
+            if other == SENSE:
+                drive[k] += value
+            elif other is not None:
+                matrix[k, self.index[other]] -= value
+
+    def conductance(self, a, b, value):
+        self._between(self.g, self.drive_g, a, b, value)
+
+    def capacitance(self, a, b, value):
+        self._between(self.c, self.drive_c, a, b, value)
+
+    def vccs(self, a, b, plus, minus, value):
+        """A current value (v_plus - v_minus) from node a through the element to node b."""
+        for node, sign in ((a, 1.0), (b, -1.0)):
+            if node is None:
+                continue
+            k = self.index[node]
+            for control, weight in ((plus, value), (minus, -value)):
+                if control == SENSE:
+                    self.drive_g[k] -= sign * weight
+                elif control is not None:
+                    self.g[k, self.index[control]] += sign * weight
+
+    def transistor(self, point, drain, gate, source, split, count=1):
+        """i_ds = gm (vg - vs) - gmb vs + gds (vd - vs) with the body at AC ground, for NMOS and PMOS alike.
+
+        split is (cgs, cgd, cgb) of gate_split; half the overlap goes to each of source and drain.
+        """
+        cgs, cgd, cgb = split
+        self.vccs(drain, source, gate, source, count * point.gm)
+        self.vccs(drain, source, None, source, count * point.gmb)
+        self.conductance(drain, source, count * point.gds)
+        self.capacitance(gate, source, count * (cgs + point.cov / 2))
+        self.capacitance(gate, drain, count * (cgd + point.cov / 2))
+        self.capacitance(gate, None, count * cgb)
+
+    def response(self, frequency):
+        """Node voltages per volt on the sensing gates, one row per frequency."""
+        s = 2j * math.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+        matrices = self.g[None, :, :] + s[:, None, None] * self.c[None, :, :]
+        drives = self.drive_g[None, :] + s[:, None] * self.drive_c[None, :]
+        return np.linalg.solve(matrices, drives[..., None])[..., 0]
+
+    def loop(self, frequency):
+        """Loop gain T(f) = -v_out / v_sense, positive at DC for negative feedback."""
+        return -self.response(frequency)[:, self.index["out"]]
+
+    def poles(self):
+        """Natural frequencies of the broken loop in Hz (negative real part when stable)."""
+        values = scipy.linalg.eigvals(self.g, -self.c)
+        return sorted((complex(value) / (2 * math.pi) for value in values if np.isfinite(value)), key=abs)
+
+    def ground_capacitance(self, node):
+        """Capacitance from a node to AC ground and to the sensing gates."""
+        k = self.index[node]
+        return float(self.c[k].sum())
+
+
+def cmfb_circuit(tables, netlist_text, c_load=1e-12, vdd=None, vcm=0.5, c_comp=None, operating_point=None):
+    """The common-mode half circuit of gmc_cell at one corner, as benches/cmfb_loop.sp sees it.
+
+    The bench ties each input to the opposite output, so the input pair follows the common
+    mode and its tail's conductance loads the folding nodes; the model does the same.
+    """
+    c_load = _positive("c_load", c_load)
+    w, l, node = _compensation(netlist_text)
+    passive = passives_of(netlist_text)
+    for name in ("rda", "rdb"):
+        if name not in passive:
+            raise HandModelError(f"the netlist has no degeneration resistor {name}")
+    if passive["rda"] != passive["rdb"]:
+        raise HandModelError("rda and rdb differ; the CMFB loop model takes the two pairs as equal")
+    op = operating_point or folded_cascode(tables, netlist_text, vcm=vcm, c_load=c_load, vdd=vdd)
+    p = op.points
+    c_mim = tables.passives.capacitance(w, l) if c_comp is None else _positive("c_comp", c_comp)
+    model, rw, rl = passive["rda"]
+    r_degen = tables.passives.resistance(model, rw, rl)
+    r_core = op.figures["r_core_kohm"] * 1e3
+    circuit = CmfbCircuit()
+    splits = {}
+
+    def add(key, drain, gate, source, count=1):
+        if key not in splits:
+            splits[key] = gate_split(tables, p[key])
+        circuit.transistor(p[key], drain, gate, source, splits[key], count)
+
+    # differential-difference pairs, two of each device
+    add("ca1", "ca", SENSE, "ta", 2)
+    add("ca1", "cb", None, "tv", 2)
+    add("ta1", "ta", "nbt", None, 2)
+    add("ta1", "tv", "nbt", None, 2)
+    circuit.conductance("ta", "tv", 2 / r_degen)
+
+    # folded branch and the cascoded diode
+    add("la", "ca", "bp", None)
+    add("la", "cb", "bp", None)
+    add("ka", "xd", "bpc", "ca")
+    add("kb", "x", "bpc", "cb")
+    add("na", "xd", "bnc", "na")
+    add("sa", "na", "xd", None)
+    add("nb", "x", "bnc", "nb")
+    add("sb", "nb", "xd", None)
+
+    # output branches, both sides
+    add("m9", "sn", "x", None, 2)
+    add("m7", "out", "bnc", "sn", 2)
+    add("m5", "out", "bpc", "fp", 2)
+    add("m3", "fp", "bp", None, 2)
+    add("m1", "fp", "out", "tail", 2)
+    add("mt", "tail", "nbt", None)
+
+    # bias: every gate bias is a diode node that the signal reaches through gate capacitance
+    # and the tails' and loads' drains, so the core and both cascode branches are kept
+    add("mb1", "nbt", "nbt", None)
+    add("mb2", "bp", "nbt", "rs")
+    circuit.conductance("rs", None, 1 / r_core)
+    add("mp1", "nbt", "bp", None)
+    add("mp2", "bp", "bp", None)
+    add("mnc", "bnc", "bnc", None)
+    add("mpn", "bnc", "bp", None)
+    add("mpc", "bpc", "bpc", None)
+    add("mnp", "bpc", "nbt", None)
+
+    # load, compensation and the sensing gates seen from the outputs
+    circuit.capacitance("out", None, 2 * c_load)
+    circuit.capacitance("out", None if node == "vssa" else "nb", 2 * c_mim)
+    sense = p["ca1"]
+    cgs, cgd, cgb = splits["ca1"]
+    degeneration = 1 / (sense.gm + sense.gmb + sense.gds) + r_degen
+    follow = sense.gm * degeneration / (1 + (sense.gm + sense.gmb + sense.gds) * degeneration)
+    circuit.capacitance("out", None, 2 * ((cgs + sense.cov / 2) * (1 - follow) + cgd + sense.cov / 2 + cgb))
+    circuit.values = {"corner": op.corner, "c_load": c_load, "c_mim": c_mim, "node": node, "r_degen": r_degen,
+                      "points": p}
+    return circuit
+
+
+def _crossing(circuit, low, high):
+    """Frequency where |T| falls through 1 between low and high, by bisection in log f."""
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        if abs(circuit.loop(middle)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+        if high / low < 1 + 1e-7:
+            break
+    return math.sqrt(low * high)
+
+
+def cmfb_figures(circuit):
+    """DC gain, UGF and phase margin of the loop, its poles, and the hand estimates that explain them."""
+    loop = circuit.loop(LOOP_GRID)
+    dc = circuit.loop(0.0)[0]
+    if dc.real <= 0:
+        raise HandModelError(f"the CMFB loop is not negative at DC (T = {dc.real:.3g})")
+    below = np.nonzero(np.abs(loop) < 1)[0]
+    if abs(dc) <= 1 or len(below) == 0:
+        raise HandModelError(f"the CMFB loop gain does not cross 0 dB between DC "
+                             f"({20 * math.log10(abs(dc)):.1f} dB) and {LOOP_GRID[-1]:.3g} Hz")
+    first = below[0]
+    low = LOOP_GRID[first - 1] if first else 0.5 * LOOP_GRID[0]
+    ugf = _crossing(circuit, low, LOOP_GRID[first])
+    # phase unwrapped from DC along the grid up to the crossing
+    path = np.append(LOOP_GRID[LOOP_GRID < ugf], ugf)
+    phase = np.unwrap(np.angle(np.append(dc, circuit.loop(path))))
+    pm = 180 + math.degrees(phase[-1])
+
+    # the stages at DC: X and the outputs as impedances, the sensing pairs as a current into X
+    values = circuit.values
+    p = values["points"]
+    index = circuit.index
+    impedance = np.linalg.inv(circuit.g)
+    r_x = impedance[index["x"], index["x"]]
+    r_out = impedance[index["out"], index["out"]]
+    g_x = circuit.response(0.0)[0].real[index["x"]] / r_x
+    poles = circuit.poles()
+    figures = {
+        "gain_db": 20 * math.log10(abs(dc)), "ugf_hz": ugf, "pm_deg": pm,
+        "gx_us": g_x * 1e6, "r_x_mohm": r_x / 1e6, "gm_sink_us": 2 * p["m9"].gm * 1e6, "r_out_mohm": r_out / 1e6,
+        "c_comp_pf": values["c_mim"] * 1e12, "c_load_pf": values["c_load"] * 1e12,
+        "c_x_ff": circuit.ground_capacitance("x") * 1e15, "c_out_ff": circuit.ground_capacitance("out") * 1e15,
+        "p1_hz": abs(poles[0]), "unstable_poles": sum(1 for pole in poles if pole.real >= 0),
+    }
+    figures.update(_estimates(circuit, g_x))
+    figures["poles_hz"] = tuple(poles)
+    return figures
+
+
+def _estimates(circuit, g_x):
+    """Hand estimates of the compensated loop from the X, nb and output nodes alone.
+
+    With G the buffer cascode's gm + gmb + gds, Gm2 the sinks' gm, Cc both MiM capacitors,
+    Cx, Cnb and Cout the nodes' capacitance to ground (Cout without Cc), the three nodes
+    give the denominator b0 + b1 s + b2 s^2 + b3 s^3 with b1 = G Gm2 Cc, b2 = Cx G (Cout + Cc)
+    and b3 = Cx (Cout (Cnb + Cc) + Cc Cnb). Past the dominant pole the UGF is Gx / Cc, and
+    the two other poles form a pair at w0 = sqrt(b1 / b3), near sqrt(G Gm2 / (Cx Cout)),
+    with Q = sqrt(b1 b3) / b2. The buffer adds a zero at G / (Cnb + Cc).
+    """
+    values = circuit.values
+    p = values["points"]
+    two_pi = 2 * math.pi
+    c_xd = circuit.ground_capacitance("xd")
+    estimates = {"mirror_pole_hz": p["sa"].gm / (two_pi * c_xd)}
+    if values["node"] != "nb":
+        return estimates
+    c_comp = 2 * values["c_mim"]
+    c_x = circuit.ground_capacitance("x")
+    c_out = circuit.ground_capacitance("out")
+    c_nb = circuit.ground_capacitance("nb")
+    buffer = p["nb"].gm + p["nb"].gmb + p["nb"].gds
+    sink = 2 * p["m9"].gm
+    b1 = buffer * sink * c_comp
+    b2 = c_x * buffer * (c_out + c_comp)
+    b3 = c_x * (c_out * (c_nb + c_comp) + c_comp * c_nb)
+    estimates.update({
+        "ugf_estimate_hz": g_x / (two_pi * c_comp),
+        "pair_estimate_hz": math.sqrt(b1 / b3) / two_pi,
+        "pair_q_estimate": math.sqrt(b1 * b3) / b2,
+        "buffer_zero_hz": buffer / (two_pi * (c_nb + c_comp)),
+    })
+    return estimates
+
+
+def cmfb_loop(tables, netlist_text, c_load=1e-12, vdd=None, vcm=0.5, c_comp=None, operating_point=None):
+    """Common-mode loop of gmc_cell at one corner as benches/cmfb_loop.sp measures it.
+
+    c_load is the load of each output in farads, c_comp overrides the MiM of each side, and
+    operating_point takes a folded_cascode result of the same tables and netlist.
+    """
+    circuit = cmfb_circuit(tables, netlist_text, c_load, vdd, vcm, c_comp, operating_point)
+    figures = cmfb_figures(circuit)
+    figures["corner"] = circuit.values["corner"]
+    return figures
+
+
+def compensation_for_margin(tables, netlist_text, target_pm_deg, c_load=1e-12, vdd=None, vcm=0.5,
+                            operating_point=None):
+    """Side in um of the square MiM of each output, the least on the 0.01 um grid that gives the
+    CMFB loop target_pm_deg at this corner and load, within the sides the passives allow.
+
+    The margin rises with the capacitor, because the UGF falls as Gx / Cc while the pair
+    set by G Gm2 / (Cx Cout) stays; a side is refused when even the largest misses.
+    """
+    op = operating_point or folded_cascode(tables, netlist_text, vcm=vcm, c_load=c_load, vdd=vdd)
+    fit = tables.passives.capacitor
+
+    def margin(side):
+        c_comp = tables.passives.capacitance(side, side)
+        try:
+            return cmfb_loop(tables, netlist_text, c_load, vdd, vcm, c_comp, op)["pm_deg"]
+        except HandModelError:
+            return -math.inf  # no crossing: the capacitor is too small to tell
+
+    low, high = fit["side_min"], fit["side_max"]
+    best = margin(high)
+    if best < target_pm_deg:
+        raise HandModelError(f"the largest MiM ({high:g} um a side) gives {best:.1f} deg of CMFB phase margin at "
+                             f"{tables.corner.name}, under {target_pm_deg:g}")
+    if margin(low) >= target_pm_deg:
+        return low
+    while high - low > 0.01 + 1e-9:
+        middle = round(0.5 * (low + high), 2)
+        if middle in (low, high):
+            break
+        if margin(middle) >= target_pm_deg:
+            high = middle
+        else:
+            low = middle
+    return high
+
