@@ -99,8 +99,11 @@ def _hand(arguments):
     for name in names:
         if name not in corners:
             raise kit.KitError(f"corner '{name}' is not a locked corner ({', '.join(corners)})")
-        result = handmodel.folded_cascode(handmodel.Tables(corners[name], arguments.tables), text)
+        tables = handmodel.Tables(corners[name], arguments.tables)
+        result = handmodel.folded_cascode(tables, text)
         print(handmodel.report(result))
+        loop = handmodel.cmfb_loop(tables, text, arguments.load * 1e-12, operating_point=result)
+        print(handmodel.cmfb_report(loop))
         missed += len(result.violations())
     return 1 if missed and arguments.check else 0
 
@@ -177,6 +180,7 @@ def main(argv=None):
     command.add_argument("build_dir", nargs="?", default="build/gmc_cell")
     command.add_argument("--corners", default="tt,ss_cold,ff_hot")
     command.add_argument("--tables", default="build/char")
+    command.add_argument("--load", type=float, default=1.0, help="load of each output in pF, for the CMFB loop")
     command.add_argument("--check", action="store_true", help="exit 1 when a headroom constraint is missed")
     command.set_defaults(run=_hand)
 

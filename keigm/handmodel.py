@@ -798,3 +798,13 @@ def compensation_for_margin(tables, netlist_text, target_pm_deg, c_load=1e-12, v
             low = middle
     return high
 
+
+def cmfb_report(figures):
+    lines = [f"CMFB loop at {figures['corner']}, {figures['c_load_pf']:g} pF per output, "
+             f"{figures['c_comp_pf']:.3g} pF of MiM per output:"]
+    for name in ("gain_db", "ugf_hz", "pm_deg", "gx_us", "r_x_mohm", "r_out_mohm", "c_x_ff", "c_out_ff", "p1_hz",
+                 "ugf_estimate_hz", "pair_estimate_hz", "pair_q_estimate", "buffer_zero_hz", "mirror_pole_hz"):
+        if name in figures:
+            lines.append(f"cmfb_{name} = {figures[name]:.4g}")
+    return "\n".join(lines)
+

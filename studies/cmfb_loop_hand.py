@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import dataclasses
 import re
 import subprocess
 import sys
@@ -20,6 +21,9 @@ CORNERS = ("tt", "ff", "ff_hot", "ss_cold")
 LOADS = (1e-12, 4e-12)
 BENCH_PARAMS = ".param vdd=1.2 cload=1p"
 TARGETS = (45.0, 55.0)  # deg, the locked row and the project's design row
+SPEC_TARGET = 82.1  # deg, specs/gmc_cell.toml and specs/gmc_cell_4pf.toml: 45 and a margin of 37.1
+ABLATION_CASES = (("tt", 1e-12), ("tt", 4e-12), ("ff", 4e-12))
+BIAS_NODES = ("bnc", "bpc", "bp", "nbt", "rs")
 
 
 def bench_deck(corner, netlist_text, c_load):
@@ -65,6 +69,24 @@ def with_side(netlist_text, side):
     return text
 
 
+def ablated(tables, text, c_load, part):
+    """The loop with one part of the model taken out, to show what each part is worth."""
+    point = handmodel.folded_cascode(tables, text)
+    split = handmodel.gate_split
+    try:
+        if part == "gate capacitance whole at the source":
+            handmodel.gate_split = lambda tables, point: (point.cgg, 0.0, 0.0)
+        if part == "native pairs without drain conductance":
+            point.points = dict(point.points, ca1=dataclasses.replace(point.points["ca1"], gds=0.0))
+        circuit = handmodel.cmfb_circuit(tables, text, c_load, operating_point=point)
+    finally:
+        handmodel.gate_split = split
+    if part == "bias nodes at AC ground":
+        for node in BIAS_NODES:
+            circuit.conductance(node, None, 1e3)
+    return handmodel.cmfb_figures(circuit)
+
+
 def main():
     for path in (NETLIST, TABLES / "passives/ff.toml"):
         if not path.is_file():
@@ -90,6 +112,17 @@ def main():
                     measured = bench(corners[name], text, c_load, RUNS / f"seed_{name}_{c_load * 1e12:g}p")
                 print(line(design, name, c_load, hand, measured))
 
+    # what each part of the model is worth, on the adopted design
+    print("# the adopted design with one part of the model taken out (bench as above)")
+    measured = {(name, c_load): bench(corners[name], designs["adopted"], c_load,
+                                      RUNS / f"ablation_{name}_{c_load * 1e12:g}p")
+                for name, c_load in ABLATION_CASES}
+    for part in ("bias nodes at AC ground", "gate capacitance whole at the source",
+                 "native pairs without drain conductance"):
+        for name, c_load in ABLATION_CASES:
+            hand = ablated(handmodel.Tables(corners[name], TABLES), designs["adopted"], c_load, part)
+            print(line("adopted", name, c_load, hand, measured[name, c_load]) + f"  {part}")
+
     # the MiM that brings the 4 pF seed to each target at ff, checked on the bench
     print("# MiM side per output for the CMFB phase margin at ff, 4 pF, nominal, seed 4 pF")
     tables_tt = handmodel.Tables(corners["tt"], TABLES)
@@ -103,6 +136,15 @@ def main():
         print(f"target {target:g} deg: side {side:g} um, {tables_tt.passives.capacitance(side, side) * 1e12:.3f} pF "
               f"at tt, {tables_ff.passives.capacitance(side, side) * 1e12:.3f} pF at ff; "
               + line("seed 4 pF", "ff", 4e-12, hand, measured))
+
+    # the same rule by hand at the sizing corner ff_hot, up to the spec's target of 45 + 37.1 deg
+    print("# MiM side per output by hand at ff_hot, 4 pF")
+    tables_hot = handmodel.Tables(corners["ff_hot"], TABLES)
+    for design, text in designs.items():
+        for target in (*TARGETS, SPEC_TARGET):
+            side = handmodel.compensation_for_margin(tables_hot, text, target, 4e-12)
+            print(f"{design}, target {target:g} deg: side {side:g} um, "
+                  f"{tables_tt.passives.capacitance(side, side) * 1e12:.3f} pF at tt")
 
 
 if __name__ == "__main__":

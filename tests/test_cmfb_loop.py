@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from keigm import char, handmodel, kit, lookup, netlist, spice
+from keigm import char, cli, handmodel, kit, lookup, netlist, spice
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "studies"))
 import cmfb_loop_hand  # noqa: E402
@@ -15,10 +15,11 @@ SEED_4PF = CASES / "sizes_4pf_seed.toml"
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
 
 # When the test was written the hand model and benches/cmfb_loop.sp agreed within 0.55 dB in
-# gain, 1.7 % in UGF and 1.8 degrees in phase margin on the adopted design and the 4 pF seed at
-# tt, ff, ff_hot and ss_cold, 1 and 4 pF (studies/cmfb_loop_hand.txt). 1.5 dB, 10 % and 4 degrees
-# leave room for the lookup's interpolation yet catch a factor of 2 (6 dB, 50 % of UGF), one pair
-# of the CMFB amplifier lost (6 dB) and the compensation on the wrong node (margin below zero).
+# gain, 1.7 % in UGF and 1.8 degrees in phase margin on the tables of make char-ci at tt, ff,
+# ff_hot and ss_cold, 1 and 4 pF (studies/cmfb_loop_hand.txt), and within 0.12 dB, 1.6 % and
+# 1.9 degrees on the tables of these sizes alone that the test makes. 1.5 dB, 10 % and 4 degrees
+# still catch a factor of 2 (6 dB, 50 % of UGF), one pair of the CMFB amplifier lost (6 dB) and
+# the compensation on the wrong node (a margin below zero).
 GAIN_TOLERANCE_DB = 1.5
 UGF_TOLERANCE = 0.10
 PM_TOLERANCE_DEG = 4.0
@@ -124,6 +125,15 @@ def test_mim_for_a_margin_holds_on_the_bench(tables, designs, bench_figures, tmp
     simulated = cmfb_loop_hand.bench(kit.corners()["ff"], resized, 4e-12, tmp_path)
     assert bench_figures("seed", "ff", 4e-12)["pm_deg"] < 45.0
     assert simulated["pm_deg"] == pytest.approx(45.0, abs=PM_TOLERANCE_DEG)
+
+
+def test_keigm_hand_prints_the_cmfb_loop(tt_tables, adopted_netlist, capsys):
+    build = str(Path(adopted_netlist).parent)
+    assert cli.main(["hand", build, "--corners", "tt", "--tables", str(tt_tables), "--load", "4"]) == 0
+    printed = capsys.readouterr().out
+    assert "CMFB loop at tt, 4 pF per output" in printed
+    margin = float(re.search(r"^cmfb_pm_deg = (\S+)$", printed, re.M).group(1))
+    assert margin == pytest.approx(57.8, abs=PM_TOLERANCE_DEG)  # the bench at tt, 4 pF
 
 
 # GATE CAPACITANCE SPLIT

@@ -32,7 +32,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `keigm layout build/gmc_cell [--draw-only] [--corners LIST] [--mc N] [--seed S]` | built: Magic Tcl, `.mag` and GDS, then `signoff run signoff/gmc_cell.toml --only drc,lvs,pex` and `keigm verify` on the extraction (tt and no mismatch unless told), showing their output and exiting with the first non-zero status; it judges nothing itself. `--draw-only` stops after the GDS, as `make all` does |
 | `python -m keigm.mismatch [NETLIST] [--corner C]` | built: linear mismatch budget of a rendered netlist (total current, output common mode, offset) from a 1 mV gate step on every device and the catalogue's Avt, with the largest terms; `keigm size` rejects every trial whose common-mode sigma by this budget exceeds 4.5 mV at ss_cold |
 | `keigm char --device D[,D2] [--L A:B] [--W A:B] [--vdd 1.2] [--corners LIST]` | built: device tables per locked corner under `build/char/` (`.npz`, `.csv`, `.png`), and the passives with `--device passives`; `--from-netlist NETLIST` takes the lengths and finger widths of a rendered netlist. `make char` runs the full grid, `make char-ci` the reduced one |
-| `keigm hand [BUILD_DIR] [--corners LIST] [--check]` | built: the hand model of a rendered gmc_cell from the tables, with the headroom of every device; `--check` exits 1 on a headroom miss |
+| `keigm hand [BUILD_DIR] [--corners LIST] [--load PF] [--check]` | built: the hand model of a rendered gmc_cell from the tables, with the headroom of every device and the CMFB loop (gain, UGF, phase margin and its poles) at `--load` pF per output (1 unless told); `--check` exits 1 on a headroom miss |
 | `keigm size SPEC --topology folded-cascode --cmfb diff-pair --sampler tpe\|nsga2\|pymoo-nsga2\|random --trials N --seed S [--workers K] [--backend session\|batch]` | built: seeded search over corners in persistent ngspice sessions, candidates on 30 mismatch samples at seven corners through `signoff sim`, report, Pareto set and plot under `build/gmc_cell/` (`doc/sizing.md`). `--trials 0 --check ROW` simulates the seed alone at tt and exits 1 when ROW misses its target. `make size` is the adopted run, `make size-4pf` the same search at 4 pF per output (`specs/gmc_cell_4pf.toml`, report under `design/gmc_cell_4pf/`), `make size-check` the check that the table-swap fault runs. The report tables every row of the lock on 30 samples at seven corners for the seed beside the winner, each miss with its figure and hand reason |
 | `keigm verify [BUILD_DIR] --corners LIST --mc N --seed S [--schematic]` | built: runs `signoff sim` on every bench that `signoff/gmc_cell.toml` lists (`--config`), with those corners, samples and seed, and shows its output as it comes. signoff judges the rows, and keigm verify judges nothing itself. The extracted netlist is simulated, so a folder without the layout is refused unless `--schematic` is given. Every bench runs, and the exit status is the first non-zero status of signoff. A corner outside the lock, a missing folder, configuration or `signoff`, or `--mc` under 0 or equal to 1 stops it with status 2 before any simulation. `--out DIR` gives each bench's logs their own folder |
 | `keigm views [BUILD_DIR] [--out DIR] [--run RUN] [--datasheet-out DIR] [--no-datasheet]` | built: writes into `BUILD_DIR/views` the xschem symbol and its testbench (held to the netlist's port order through xschem's batch netlist of the testbench), the LEF by Magic's `lef write`, the Verilog-A model's parameters measured on the transistor netlist at tt, ss_cold and ff_hot, and the model compiled by OpenVAF; then compares the model with the transistors (`keigm/checks/model_match.py`) and writes `views/gmc_cell_datasheet.md` with its plots from the signoff run RUN (default `build/signoff/gmc_cell`). Its exit status is the comparison's. `make views` stops before the datasheet, `make datasheet` writes the datasheet alone and `make model-check` compares the committed parameters |
@@ -44,7 +44,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `keigm/kit.py` | device catalogue, model bins, mismatch factors, PDK paths and the locked corners |
 | `keigm/spice.py` | the batch ngspice runner and persistent sessions: one run folder per worker, one thread per run, signoff's ngspice settings |
 | `keigm/char.py`, `keigm/lookup.py` | device sweeps and the gm/ID lookup |
-| `keigm/handmodel.py` | hand equations of the thesis's two-stage OTA and of gmc_cell, with headroom checks |
+| `keigm/handmodel.py` | hand equations of the thesis's two-stage OTA and of gmc_cell, with headroom checks, and the nodal model of the CMFB loop |
 | `keigm/topology/` | the folded-cascode netlist template and its design variables |
 | `keigm/spec.py`, `keigm/sizing.py` | the sizing specification with its hit-or-miss judgement, and the sizer |
 | `keigm/layout/estimate.py` | the cell area from the floorplan rows, without Magic, for the sizer |

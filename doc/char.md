@@ -101,6 +101,92 @@ The same study on the hand sizes gave the UGF within 1.7 % and the phase margin 
 
 On the hand sizes the hand model found the CMFB sinks xsa and xsb with 0.063 V of Vds - Vdsat at ss_cold and the loads xla and xlb with 0.097 V, under the 0.1 V that the review asked of every CMFB device, and the ngspice operating point agreed. `keigm size` now rejects every trial that misses it before simulation. The adopted sizes keep 0.110 V or more on every CMFB device at ss_cold by hand, and ngspice gives xsb 0.107 V and xla 0.134 V (`studies/operating_point.txt`).
 
+### CMFB loop
+
+`handmodel.cmfb_loop(tables, netlist_text, c_load, vdd=None, vcm=0.5, c_comp=None, operating_point=None)` gives the common-mode loop of gmc_cell as `benches/cmfb_loop.sp` measures it. It returns a dictionary with the DC gain, the UGF and the phase margin, the poles of the loop and the hand estimates that explain them, and `keigm hand --load PF` prints it. `c_load` is the load of each output in farads, `c_comp` replaces the MiM of each output, and `operating_point` takes the `folded_cascode` result of the same tables and netlist.
+
+The loop has too many coupled nodes for a product of stage gains, so the model solves the small-signal common-mode half circuit built from the table points of `folded_cascode`. Both halves are merged into one, so every matched pair of devices counts twice, VOUTP and VOUTN become one node loaded with 2 c_load, and the two MiM capacitors become 2 Cc from that node to nb. The loop is broken at the sensing gates, which load the outputs with their own capacitance, and T = -v_out / v_sense follows from (G + sC) v = (g + sc) v_sense. The UGF is the first crossing of 0 dB, and the margin is 180 degrees plus the phase of T there, unwrapped from DC, as in the bench.
+
+| Node | Where it is |
+|---|---|
+| ta, tv | sources of the sensing devices (ca1, cb1) and of the devices on VCM (ca2, cb2), joined by rda and rdb |
+| ca, cb | folding nodes of the CMFB branch, at the sources of the cascodes ka and kb |
+| xd, na | the cascoded diode of sa and na |
+| x, nb | the high-impedance node X, and the source of the buffer cascode nb where the MiM capacitors return |
+| sn, out, fp, tail | the sinks' drains, the outputs, the folding nodes and the input pair's tail (the bench ties each input to the opposite output) |
+| bnc, bpc, bp, nbt, rs | the cascode gate biases, the constant-gm core and its resistor |
+
+Each device is gm, gmb and gds between its nodes, with its gate capacitance split into gate-source, gate-drain and gate-body parts and half the overlap (cov) at each of source and drain. The tables hold only cgg = dQg/dVgs, so `handmodel.gate_split` integrates cgg along Vgs into the gate charge at neighbouring Vds and Vsb. With the channel off at the table's first Vgs, cgd = -dQg/dVds and cgs = cgg - cgd - dQg/dVsb. On the adopted design at tt this puts cgs within 10 % of ngspice on every device of the loop and cgd within 8 % wherever it passes 1 fF, and `tests/test_cmfb_loop.py` holds nine of them within 12 %.
+
+Three parts of the model carry most of its accuracy. Taking each out of the model in turn on the adopted design gives these errors against the bench (`studies/cmfb_loop_hand.txt`):
+
+| Part taken out | Error |
+|---|---|
+| drain conductance of the native pairs | gain 11.5 dB high at tt |
+| bias nodes bnc, bpc, bp, nbt and rs, held at AC ground | margin at 4 pF 12.5 degrees low at tt and 9.9 low at ff |
+| gate capacitance split, cgg whole at the source | margin at 4 pF 4.2 degrees high at tt and 5.8 high at ff |
+
+The devices on VCM see the swing of cb, which follows X through the output conductance of kb, and with a gm/gds near 17 they pull the degeneration node, so the native pairs lower the resistance at X. The cascode gate biases are diodes of 300 to 340 kOhm, and the cascodes' gates ride on them through their gate capacitance. The PMOS cascodes ka, kb and m5 sit in moderate inversion with most of their gate capacitance to the body (41 of 52 fF on ka), so a model that puts it at the source adds about 40 fF to each of ca and cb.
+
+The dictionary also holds hand estimates from the X, nb and output nodes alone. G is gm + gmb + gds of the buffer cascode nb, Gm2 = 2 gm9, Cc stands for both MiM capacitors, and Cx, Cnb and Cout are the nodes' capacitance to ground (Cout without Cc).
+
+| Key | Estimate |
+|---|---|
+| `gx_us` | Gx, the current into X per volt of common mode through both paths (the DC solution at X over the resistance there) |
+| `p1_hz` | the dominant pole, near 1 / (2 pi Rx Gm2 Rout Cc) |
+| `ugf_estimate_hz` | Gx / (2 pi Cc), the UGF past the dominant pole |
+| `pair_estimate_hz`, `pair_q_estimate` | the non-dominant pair of X and the outputs, w0 = sqrt(b1 / b3) near sqrt(G Gm2 / (Cx Cout)) and Q = sqrt(b1 b3) / b2, with b1 = G Gm2 Cc, b2 = Cx G (Cout + Cc) and b3 = Cx (Cout (Cnb + Cc) + Cc Cnb) |
+| `buffer_zero_hz` | G / (2 pi (Cnb + Cc)), the left-half-plane zero of the current buffer |
+| `mirror_pole_hz` | gm of sa over 2 pi times the capacitance at xd |
+| `poles_hz` | every pole of the broken loop, from the generalised eigenvalues of G and C |
+
+On the adopted design at tt the UGF estimate reads 5 to 8 % under the solved UGF and the pair estimate within 10 % of the solved pair.
+
+#### Against the bench
+
+`studies/cmfb_loop_hand.py` (output in `studies/cmfb_loop_hand.txt`, run of 2026-12-23 from 03:26 UTC) compares the model on the tables of `build/char` with nominal schematic runs of the bench. The adopted design runs through `signoff sim signoff/gmc_cell.toml cmfb_loop --schematic --samples 0 --at cload=1p,4p`, and the seed of the 4 pF sizing run (`tests/cases/sizes_4pf_seed.toml`, trial 0 of `design/gmc_cell_4pf/report.md`) runs through the same deck in `keigm.spice`. `make char-ci` makes tables at the sizing corners only, so the ff tables came from `keigm char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,passives --corners ff --vdd 1.2 --no-plots --workers 2` (run of 2026-12-23 from 02:55 UTC, 57 s).
+
+| Design | Corner | Load (pF) | Gain (dB) hand / bench | UGF (MHz) hand / bench | Margin (deg) hand / bench |
+|---|---|---|---|---|---|
+| adopted | tt | 1 | 88.72 / 88.97 | 3.283 / 3.280 | 87.5 / 87.0 |
+| adopted | tt | 4 | 88.72 / 88.97 | 3.363 / 3.332 | 57.1 / 57.8 |
+| adopted | ff | 1 | 91.39 / 91.67 | 4.604 / 4.608 | 81.0 / 80.6 |
+| adopted | ff | 4 | 91.39 / 91.67 | 4.212 / 4.242 | 42.5 / 42.8 |
+| adopted | ff_hot | 1 | 89.92 / 90.05 | 4.387 / 4.352 | 82.9 / 82.8 |
+| adopted | ff_hot | 4 | 89.92 / 90.05 | 4.131 / 4.129 | 44.7 / 46.5 |
+| adopted | ss_cold | 1 | 85.56 / 86.10 | 2.577 / 2.574 | 90.1 / 89.4 |
+| adopted | ss_cold | 4 | 85.56 / 86.10 | 2.707 / 2.683 | 64.2 / 64.7 |
+| seed 4 pF | tt | 1 | 87.09 / 87.27 | 3.312 / 3.333 | 85.0 / 84.3 |
+| seed 4 pF | tt | 4 | 87.09 / 87.27 | 3.262 / 3.300 | 52.0 / 50.8 |
+| seed 4 pF | ff | 1 | 90.04 / 90.33 | 4.599 / 4.659 | 77.9 / 77.2 |
+| seed 4 pF | ff | 4 | 90.04 / 90.33 | 4.036 / 4.104 | 39.8 / 38.1 |
+| seed 4 pF | ff_hot | 1 | 88.53 / 88.54 | 4.428 / 4.457 | 79.7 / 79.1 |
+| seed 4 pF | ff_hot | 4 | 88.53 / 88.54 | 3.955 / 4.012 | 41.0 / 39.7 |
+| seed 4 pF | ss_cold | 1 | 83.65 / 84.17 | 2.588 / 2.594 | 87.7 / 87.1 |
+| seed 4 pF | ss_cold | 4 | 83.65 / 84.17 | 2.641 / 2.663 | 59.1 / 58.5 |
+
+The model agrees within 0.55 dB, 1.7 % and 1.8 degrees. On tables of the two designs' own lengths and widths, which the test makes, it agrees within 0.12 dB, 1.6 % and 1.9 degrees at tt and ff. `tests/test_cmfb_loop.py` holds it within 1.5 dB, 10 % and 4 degrees on the adopted design at tt and ff, 1 and 4 pF, and on the 4 pF seed at ff, 4 pF. The same test shows that these tolerances catch the MiM capacitors moved from nb to VSSA in the model (a margin below zero) and a doubled MiM (the UGF about half).
+
+#### Why 4 pF misses at ff
+
+Past the dominant pole the loop is Gx / (s Cc), so the UGF hardly moves with the load (4.60 MHz at 1 pF and 4.21 MHz at 4 pF at ff on the adopted design). The pair of X and the outputs falls with the root of the output capacitance, from 11.2 MHz (Q of 2.2) at 1 pF to 7.0 MHz (Q of 1.1) at 4 pF, so the margin falls from 81.0 to 42.5 degrees (80.6 and 42.8 on the bench). ff is the worst corner because its MiM is at the low corner (0.351 pF per output against 0.400 pF at tt) while Gx is at its highest (18.7 uS against 15.6 uS at tt). The 4 pF seed has the same MiM and reads 39.8 degrees by hand and 38.1 on the bench, and its worst of 30 samples was 34.0.
+
+A larger MiM restores the margin, because it lowers the UGF and leaves the pair where it is. More current or a higher gm/ID in the buffer cascode nb (G), or sinks with more gm for their gate capacitance (Gm2 / Cx), move the pair up instead. `handmodel.compensation_for_margin` returns the least side on the 0.01 um grid that meets a margin at one corner and load. On the 4 pF seed at ff, 4 pF:
+
+| Target (deg) | Side (um) | MiM at tt (pF) | MiM at ff (pF) | Margin (deg) hand / bench |
+|---|---|---|---|---|
+| 45 | 14.63 | 0.437 | 0.384 | 45.0 / 43.5 |
+| 55 | 15.78 | 0.508 | 0.446 | 55.1 / 53.8 |
+
+The 30 mismatch samples took 4.1 degrees off the seed's nominal margin at ff, and extraction takes more. At 1 pF the sizing specifications measured 22.6 degrees between the nominal schematic at the sizing corners and the worst extracted sample. At ff_hot, the sizing corner whose tables `make char-ci` makes, the margin of 82.1 degrees that `specs/gmc_cell_4pf.toml` asks (45 and 37.1 of margin) needs 0.676 pF at tt on the adopted design and 0.728 pF on the seed, past the top of the `c_comp` range (0.5 pF).
+
+#### Limits of the model
+
+- It models the schematic. Layout capacitance on X, nb and the bias nodes is not in it.
+- The schematic instances carry no junction areas, so neither ngspice nor the model has drain or source junction capacitance.
+- BSIM's charge partition between drain and source (the non-reciprocal capacitances) is left out.
+- The tables of ff exist only where `keigm char --corners ff` has run.
+
 ## Run times
 
 Full characterisation of the three devices and the passives at the seven locked corners, on the default grids of that day with NMOS lengths to 8 um (175 ngspice sessions, 0.96 GB of tables), run on 2026-12-22 on this machine (8 cores of an AMD EPYC, 23 GiB, Debian 13, ngspice 45) with
