@@ -15,6 +15,7 @@ TOP_KEYS = {"cell": str, "topology": str, "cmfb": str, "limits": str, "load_pf":
 ROW_KEYS = {"name": str, "margin": float, "min": float, "max": float}
 PRECHECK_KEYS = {"headroom_v": float, "current_sigma_pct": float, "offset_sigma_mv": float, "area_um2": float,
                  "cm_sigma_mv": float}
+OPTIONAL_PRECHECK_KEYS = {"cmfb_pm_deg": float}
 STATISTICS = ("worst", "sigma")
 KINDS = {str: "a string", float: "a number", int: "a whole number", bool: "true or false", list: "a list",
          dict: "a table"}
@@ -220,8 +221,10 @@ def load(path, root=None):
 
     # prechecks
     where = f"{path}, [precheck]"
-    _known(values["precheck"], PRECHECK_KEYS, where)
+    _known(values["precheck"], {**PRECHECK_KEYS, **OPTIONAL_PRECHECK_KEYS}, where)
     precheck = {key: _take(values["precheck"], key, kind, where) for key, kind in PRECHECK_KEYS.items()}
+    precheck.update({key: _take(values["precheck"], key, kind, where) for key, kind in OPTIONAL_PRECHECK_KEYS.items()
+                     if key in values["precheck"]})
     for key, value in precheck.items():
         if value <= 0:
             raise SpecError(f"{where}: {key} must be positive, not {value:g}")

@@ -241,6 +241,51 @@ def test_precheck_of_drawn_sizes_takes_them_as_they_are(monkeypatch):
     assert placed.rejected.startswith("headroom: sa has 0.050 V")
 
 
+class LoopHand(StubHand):
+    """A stub with a hand CMFB loop whose margin is fixed, and a MiM that the target needs."""
+
+    def __init__(self, pm_deg, needed_pf=0.45, ugf_mhz=None):
+        super().__init__([("sa", 0.15, 0.1)])
+        self.pm_deg, self.needed_pf, self.asked = pm_deg, needed_pf, []
+        self.result.figures["ugf_mhz"] = ugf_mhz
+
+    def cmfb(self, sizes):
+        return {"pm_deg": self.pm_deg}
+
+    def compensation(self, sizes, target_pm_deg):
+        self.asked.append(target_pm_deg)
+        if self.needed_pf is None:
+            raise handmodel.HandModelError("the largest MiM (30 um a side) gives 70.0 deg of CMFB phase margin")
+        return self.needed_pf
+
+
+@pytest.mark.parametrize("pm_deg, kind", [(78.01, ""), (77.99, "cmfb margin")])
+def test_precheck_rejects_just_past_the_hand_cmfb_margin(monkeypatch, pm_deg, kind):
+    monkeypatch.setattr(handmodel, "current_sigma", lambda result: 0.02)
+    made = sizing.Trial(1, {})
+    assert sizing.precheck(LoopHand(pm_deg), made, dict(LIMITS, cmfb_pm_deg=78.0)) == (kind == "")
+    assert made.reject_kind == kind and made.hand["cmfb_pm_deg"] == pm_deg
+    if kind:
+        assert made.rejected == "cmfb margin: 78.0 deg of CMFB phase margin by hand at ff_hot (least 78 deg)"
+    # without the key in the specification no loop is asked for
+    made = sizing.Trial(1, {})
+    assert sizing.precheck(LoopHand(10.0), made, LIMITS) and "cmfb_pm_deg" not in made.hand
+
+
+@pytest.mark.parametrize("needed, chosen, noted", [(0.45, 0.45, False), (1.3, 1.0, True), (0.05, 0.1, True),
+                                                   (None, 1.0, True)])
+def test_seed_takes_the_mim_of_the_hand_cmfb_target_within_its_range(spec_data, needed, chosen, noted):
+    # the stub's UGF sits over the goal at every tail, so the tail is the bracket's low end
+    hand = LoopHand(80.0, needed, ugf_mhz=100.0)
+    notes = []
+    values = sizing.seed_values(hand, spec_data, notes)
+    assert values["c_comp"] == chosen and values["i_tail"] == sizing.SEED_TAIL[0]
+    assert hand.asked == [spec_data.row("cmfb_phase_margin").target + sizing.SEED_CMFB_ALLOWANCE]
+    assert bool(notes) == noted
+    if needed is None:
+        assert "the largest MiM" in notes[0] and "takes 1 pF" in notes[0]
+
+
 def test_design_in_place_failing_a_precheck_sets_no_bar():
     row = spec.Row(name="dc_gain", figure="diff_loop.dc_gain_db", bench="diff_loop", deck=ROOT / "benches/diff_loop.sp",
                    sense="min", limit=40.0, margin=10.0, target=50.0, unit="dB", samples=30, statistic="worst",

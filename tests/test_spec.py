@@ -98,6 +98,8 @@ def test_restated_limit_or_zero_margin_is_accepted(tmp_path, old, new):
     ("offset_sigma_mv = 2.0", "offset_sigma = 2.0", "\\[precheck\\]: unknown key 'offset_sigma'"),
     ("offset_sigma_mv = 2.0", "", "\\[precheck\\] lacks 'offset_sigma_mv'"),
     ("headroom_v = 0.1", "headroom_v = 0", "headroom_v must be positive"),
+    ("headroom_v = 0.1", "headroom_v = 0.1\ncmfb_pm_deg = 0", "cmfb_pm_deg must be positive"),
+    ("headroom_v = 0.1", 'headroom_v = 0.1\ncmfb_pm_deg = "78"', "'cmfb_pm_deg' must be a number"),
     ('name = "dc_gain"', 'name = "dc_gain_margin"', "row 1 \\(dc_gain_margin\\): .* has no \\[\\[spec\\]\\] row"),
     ('name = "phase_margin"', 'name = "dc_gain"', "row 3: row 'dc_gain' is listed twice"),
     ('name = "dc_gain"\nmargin = 6\n', 'name = "dc_gain"\nmargin = 6\nmin = 39.999\n', "min = 39.999 eases"),
@@ -234,3 +236,9 @@ def test_verdict_lines():
         "dc_gain  52.31 dB  hit  worst ss_cold sample 13  margin +12.31 (target +6)")
     assert spec.format_verdict(spec.judge(row("total_current"), {"ff_hot": [61.5]})) == (
         "total_current  61.50 uA  MISSED  at ff_hot  margin -1.50 (target +6)")
+
+
+def test_hand_cmfb_margin_precheck_is_optional(tmp_path):
+    assert "cmfb_pm_deg" not in spec.load(write(tmp_path, BASE)).precheck
+    loaded = spec.load(write(tmp_path, BASE.replace("headroom_v = 0.1", "headroom_v = 0.1\ncmfb_pm_deg = 78", 1)))
+    assert loaded.precheck["cmfb_pm_deg"] == 78.0

@@ -1,3 +1,4 @@
+import math
 import tempfile
 from pathlib import Path
 
@@ -27,6 +28,11 @@ SEED_VALUES = {
 CMFB_VARIABLES = ("i_cm", "gmid_cm", "l_cm", "r_degen", "i_cmb", "gmid_cmcas", "gmid_cms", "l_cms", "c_comp")
 SEED_GAIN_ALLOWANCE = 3.5  # dB, the hand design's hand gain at ss_cold over its worst sample at ss
 SEED_TAIL = (10.0, 30.0)  # uA, bracket for the seed's tail current
+# The CMFB loop has its least margin at ff_hot among the sizing corners, and the hand loop reads up
+# to 1.9 degrees over the bench at 4 pF (doc/char.md, CMFB loop), so the seed's MiM aims 2 degrees
+# over the row's target there.
+CMFB_CORNER = "ff_hot"
+SEED_CMFB_ALLOWANCE = 2.0
 
 
 # HAND PRECHECK
@@ -36,7 +42,23 @@ class Hand:
 
     def __init__(self, corners, root, swap=None, load_pf=1.0):
         self.tables = {name: handmodel.Tables(corners[name], root, swap) for name in ("tt", "ss_cold")}
+        self.corners, self.root, self.swap = corners, root, swap
         self.load_pf = load_pf
+
+    def table(self, corner):
+        if corner not in self.tables:
+            self.tables[corner] = handmodel.Tables(self.corners[corner], self.root, self.swap)
+        return self.tables[corner]
+
+    def cmfb(self, sizes, corner=CMFB_CORNER):
+        """The CMFB loop by hand at the corner of its least margin among the sizing corners, at the spec's load."""
+        return handmodel.cmfb_loop(self.table(corner), netlist.render(sizes), c_load=self.load_pf * 1e-12)
+
+    def compensation(self, sizes, target_pm_deg, corner=CMFB_CORNER):
+        """The MiM per side in pF at tt that gives the CMFB loop target_pm_deg by hand at the corner."""
+        side = handmodel.compensation_for_margin(self.table(corner), netlist.render(sizes), target_pm_deg,
+                                                 c_load=self.load_pf * 1e-12)
+        return self.tables["tt"].passives.capacitance(side, side) * 1e12
 
     def design(self, values):
         return topology.design(values, self.tables["tt"])
@@ -97,6 +119,14 @@ def precheck(hand, trial, limits, cm=True, drawn=False):
         ("area", trial.hand["area_um2"] > limits["area_um2"], trial.hand["area_um2"] / limits["area_um2"] - 1,
          f"{trial.hand['area_um2']:.0f} um2 estimated (most {limits['area_um2']:g} um2)"),
     )
+    if "cmfb_pm_deg" in limits:
+        try:
+            trial.hand["cmfb_pm_deg"] = pm = hand.cmfb(trial.sizes)["pm_deg"]
+        except handmodel.HandModelError as error:
+            trial.rejected, trial.reject_kind, trial.reject_distance = f"not sized: {error}", "sizing", 10.0
+            return False
+        checks += (("cmfb margin", pm < limits["cmfb_pm_deg"], (limits["cmfb_pm_deg"] - pm) / limits["cmfb_pm_deg"],
+                    f"{pm:.1f} deg of CMFB phase margin by hand at {CMFB_CORNER} (least {limits['cmfb_pm_deg']:g} deg)"),)
     for kind, failed, distance, words in checks:
         if failed and kind not in STRETCH_PRECHECKS:
             trial.rejected, trial.reject_kind = f"{kind}: {words}", kind
@@ -116,25 +146,47 @@ def precheck(hand, trial, limits, cm=True, drawn=False):
     return True
 
 
-def seed_values(hand, spec_data):
-    """The seed: gm/ID at the middle of each role's range, the seed lengths, and the tail
-    current at which the hand model gives the UGF target at ss_cold with an allowance for
-    extraction and the worst of 30 samples."""
-    row = spec_data.row("unity_gain_frequency")
-    goal = row.target * SEED_UGF_ALLOWANCE
+def seed_values(hand, spec_data, notes=None):
+    """The seed: gm/ID at the middle of each role's range, the seed lengths, the tail current at
+    which the hand model gives the UGF target at ss_cold with an allowance for extraction and the
+    worst of 30 samples, and the MiM that gives the hand CMFB loop its target at ff_hot.
+
+    The MiM loads the outputs, so the tail is drawn, then the MiM at that tail, then the tail again.
+    notes, a list, takes a line when the MiM that the target needs lies outside the variable's range.
+    """
+    goal = spec_data.row("unity_gain_frequency").target * SEED_UGF_ALLOWANCE
+    values = dict(SEED_VALUES)
 
     def ugf(tail):
-        values = dict(SEED_VALUES, i_tail=tail)
-        return hand.model(hand.design(values)).figures["ugf_mhz"] - goal
+        return hand.model(hand.design(dict(values, i_tail=tail))).figures["ugf_mhz"] - goal
 
-    low, high = SEED_TAIL
-    try:
+    def tail():
+        low, high = SEED_TAIL
         if ugf(high) < 0:
-            tail = high
-        elif ugf(low) > 0:
-            tail = low
-        else:
-            tail = handmodel.bisect(ugf, low, high, "seed tail current", tolerance=0.05)
+            return high
+        if ugf(low) > 0:
+            return low
+        return round(handmodel.bisect(ugf, low, high, "seed tail current", tolerance=0.05), 2)
+
+    try:
+        values["i_tail"] = tail()
+        if hasattr(hand, "compensation"):
+            target = spec_data.row("cmfb_phase_margin").target + SEED_CMFB_ALLOWANCE
+            variable = next(variable for variable in topology.VARIABLES if variable.name == "c_comp")
+            try:
+                needed = hand.compensation(hand.design(values), target)
+            except handmodel.HandModelError as error:
+                needed, words = math.inf, f"{error}"
+            else:
+                words = f"it needs {needed:.3f} pF per side"
+            chosen = round(min(max(needed, variable.low), variable.high), 3)
+            if notes is not None and chosen != round(needed, 3):
+                notes.append(f"the seed's MiM for {target:g} deg of hand CMFB margin at {CMFB_CORNER}: {words}, "
+                             f"outside the range of c_comp ({variable.low:g} to {variable.high:g} pF), so it "
+                             f"takes {chosen:g} pF")
+            if chosen != values["c_comp"]:
+                values["c_comp"] = chosen
+                values["i_tail"] = tail()
     except (topology.DesignError, netlist.SizesError, handmodel.HandModelError, lookup.TableError) as error:
         raise SizingError(f"the seed cannot be drawn: {error}") from None
-    return dict(SEED_VALUES, i_tail=round(tail, 2))
+    return values

@@ -127,7 +127,7 @@ def write_trials(trials, path, front=()):
     names = [variable.name for variable in topology.VARIABLES]
     columns = ["trial", "origin", "status", "pareto", "stretch_prechecks_missed", "worst_current_ua", "worst_ugf_mhz", "worst_gain_db",
                "worst_pm_deg", "worst_cmfb_pm_deg", "least_margin", "hand_offset_mv", "hand_current_sigma_pct",
-               "area_estimate_um2", "hand_cm_sigma_mv", *names]
+               "area_estimate_um2", "hand_cm_sigma_mv", "hand_cmfb_pm_deg", *names]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(columns)
@@ -138,7 +138,8 @@ def write_trials(trials, path, front=()):
                            trial.worst("cmfb_loop.pm_deg", min), trial.least_margin()]
             else:
                 status, figures = f"rejected: {trial.rejected}", [""] * 6
-            hand = [trial.hand.get(key, "") for key in ("offset_mv", "current_sigma_pct", "area_um2", "cm_sigma_mv")]
+            hand = [trial.hand.get(key, "") for key in ("offset_mv", "current_sigma_pct", "area_um2", "cm_sigma_mv",
+                                                         "cmfb_pm_deg")]
             writer.writerow([trial.number, trial.origin, status, "yes" if trial.number in chosen else "",
                              "; ".join(kind for kind, *_ in trial.stretch_missed),
                              *[f"{value:.6g}" if value != "" else "" for value in figures + hand],
@@ -318,6 +319,8 @@ def _seed_section(seed):
     lines = ["## Seed", "",
              "The seed takes gm/ID and L per role from the topology's seed values and the tail current at which "
              "the hand model gives the UGF target at ss_cold with the allowance for extraction and mismatch.", ""]
+    for note in seed.notes:
+        lines += [f"Note that {note}.", ""]
     if seed.rejected:
         lines += [f"Seed rejected before simulation: {seed.rejected}.", ""]
     if seed.verdicts:
@@ -336,6 +339,7 @@ def _trial_section(trial, verdicts, skipped, note, reason, load_pf):
     words = [f"{label} {hand[key]:{form}} {unit}" for key, label, form, unit in (
         ("offset_mv", "offset sigma", ".2f", "mV"), ("current_sigma_pct", "current sigma", ".2f", "%"),
         ("cm_sigma_mv", "common-mode sigma", ".2f", "mV"), ("cmfb_headroom_v", "CMFB headroom", ".3f", "V"),
+        ("cmfb_pm_deg", "CMFB phase margin at ff_hot", ".1f", "deg"),
         ("area_um2", "area estimate", ".0f", "um2")) if key in hand]
     if words:
         lines += [f"Hand estimates at ss_cold: {', '.join(words)}."]

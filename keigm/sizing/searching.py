@@ -208,7 +208,8 @@ def search(spec_data, sampler, trials, seed, workers, out_dir, tables_root=looku
     hand = Hand(corners, tables_root, swap, spec_data.load_pf)
     simulator = Simulator(spec_data, corners, Path(out_dir) / "runs", backend, workers, seed)
     start = time.monotonic()
-    seed_trial = Trial(0, seed_values(hand, spec_data), origin="seed")
+    notes = []
+    seed_trial = Trial(0, seed_values(hand, spec_data, notes), origin="seed", notes=notes)
     if trials == 0:
         try:
             evaluate(seed_trial, hand, simulator, spec_data, 0)

@@ -24,6 +24,7 @@ class Trial:
     verdicts: list = field(default_factory=list)
     seconds: float = 0.0
     stretch_missed: list = field(default_factory=list)  # (kind, words, distance) of each stretch precheck missed
+    notes: list = field(default_factory=list)  # lines for the report, such as how the seed was drawn
 
     @property
     def simulated(self):

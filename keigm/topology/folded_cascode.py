@@ -52,7 +52,7 @@ VARIABLES = (
     Variable("gmid_cmcas", 14.0, 24.0, "1/V", "CMFB cascodes ka, kb, na, nb"),
     Variable("gmid_cms", 8.0, 18.0, "1/V", "CMFB sinks sa and sb"),
     Variable("l_cms", 1.0, 6.0, "um", "CMFB sinks"),
-    Variable("c_comp", 0.1, 0.5, "pF", "CMFB compensation MiM per side"),
+    Variable("c_comp", 0.1, 1.0, "pF", "CMFB compensation MiM per side"),
 )
 NAMES = tuple(variable.name for variable in VARIABLES)
 

@@ -178,13 +178,13 @@ Trial 1 meets every binding row on its worst sample. Its sizes are in sizes.toml
 | c_comp | 0.4 | pF | CMFB compensation MiM per side |
 
 == trials.csv
-trial,origin,status,pareto,stretch_prechecks_missed,worst_current_ua,worst_ugf_mhz,worst_gain_db,worst_pm_deg,worst_cmfb_pm_deg,least_margin,hand_offset_mv,hand_current_sigma_pct,area_estimate_um2,hand_cm_sigma_mv,i_tail,i_fold,gmid_in,l_in,gmid_fold,l_fold,gmid_pcas,l_pcas,gmid_ncas,l_ncas,gmid_sink,l_sink,headroom_fold,headroom_sink,i_core,i_bias,gmid_core,l_bias,core_ratio,i_cm,gmid_cm,l_cm,r_degen,i_cmb,gmid_cmcas,gmid_cms,l_cms,c_comp
-0,seed,off target,,,56,14,55,80,70,0.0666667,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
-1,sampler,on target,yes,,50,14,55,80,70,0.166667,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
-2,sampler,on target,yes,,51,14.5,55,80,70,0.15,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
-3,sampler,rejected: current sigma: 2.60 % by hand (most 2.5 %),,,,,,,,,,,,,22,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+trial,origin,status,pareto,stretch_prechecks_missed,worst_current_ua,worst_ugf_mhz,worst_gain_db,worst_pm_deg,worst_cmfb_pm_deg,least_margin,hand_offset_mv,hand_current_sigma_pct,area_estimate_um2,hand_cm_sigma_mv,hand_cmfb_pm_deg,i_tail,i_fold,gmid_in,l_in,gmid_fold,l_fold,gmid_pcas,l_pcas,gmid_ncas,l_ncas,gmid_sink,l_sink,headroom_fold,headroom_sink,i_core,i_bias,gmid_core,l_bias,core_ratio,i_cm,gmid_cm,l_cm,r_degen,i_cmb,gmid_cmcas,gmid_cms,l_cms,c_comp
+0,seed,off target,,,56,14,55,80,70,0.0666667,1.9,2,14000,4,,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+1,sampler,on target,yes,,50,14,55,80,70,0.166667,1.9,2,14000,4,,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+2,sampler,on target,yes,,51,14.5,55,80,70,0.15,1.9,2,14000,4,,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+3,sampler,rejected: current sigma: 2.60 % by hand (most 2.5 %),,,,,,,,,,,,,,22,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
 
 == pareto.csv
-trial,origin,status,pareto,stretch_prechecks_missed,worst_current_ua,worst_ugf_mhz,worst_gain_db,worst_pm_deg,worst_cmfb_pm_deg,least_margin,hand_offset_mv,hand_current_sigma_pct,area_estimate_um2,hand_cm_sigma_mv,i_tail,i_fold,gmid_in,l_in,gmid_fold,l_fold,gmid_pcas,l_pcas,gmid_ncas,l_ncas,gmid_sink,l_sink,headroom_fold,headroom_sink,i_core,i_bias,gmid_core,l_bias,core_ratio,i_cm,gmid_cm,l_cm,r_degen,i_cmb,gmid_cmcas,gmid_cms,l_cms,c_comp
-1,sampler,on target,yes,,50,14,55,80,70,0.166667,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
-2,sampler,on target,yes,,51,14.5,55,80,70,0.15,1.9,2,14000,4,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+trial,origin,status,pareto,stretch_prechecks_missed,worst_current_ua,worst_ugf_mhz,worst_gain_db,worst_pm_deg,worst_cmfb_pm_deg,least_margin,hand_offset_mv,hand_current_sigma_pct,area_estimate_um2,hand_cm_sigma_mv,hand_cmfb_pm_deg,i_tail,i_fold,gmid_in,l_in,gmid_fold,l_fold,gmid_pcas,l_pcas,gmid_ncas,l_ncas,gmid_sink,l_sink,headroom_fold,headroom_sink,i_core,i_bias,gmid_core,l_bias,core_ratio,i_cm,gmid_cm,l_cm,r_degen,i_cmb,gmid_cmcas,gmid_cms,l_cms,c_comp
+1,sampler,on target,yes,,50,14,55,80,70,0.166667,1.9,2,14000,4,,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
+2,sampler,on target,yes,,51,14.5,55,80,70,0.15,1.9,2,14000,4,,20,3,22,0.9,9,7,16,1,16,1,12,4,0.12,0.12,2.5,1,14,6,8,1.3,26,0.9,153,1.1,18,13,6,0.4
