@@ -623,3 +623,17 @@ def test_report_of_a_fixed_small_run_is_unchanged(fake_root, monkeypatch, tmp_pa
     text = small_run(fake_root, name, trials, values, monkeypatch, tmp_path)
     fixture = ROOT / "tests/cases" / f"size_report_{case}.md"
     assert text == fixture.read_text(), f"the report differs from {fixture.name}"
+
+
+def test_trade_ends_and_the_hand_model_beside_them(fake_root):
+    # at 60 uA the hand tail is 60 - (50 - 20) = 30 uA, gm1 = 15 uA x 20 /V = 300 uS, Gm 270 uS,
+    # so 270 / (2 pi 4.5 pF) = 9.55 MHz; 10 MHz needs Gm 282.7 uS, a tail of 31.4 uA and 61.4 uA in all
+    _, text = stage(fake_root, "gmc_cell", [(0, 56.0, 14.0), (1, 50.0, 9.0), (2, 61.0, 16.0), (3, 58.0, 12.0)])
+    section = text.split("## UGF against current")[1].split("## Result")[0]
+    assert "| best UGF at 60 uA | 0 | 14.00 MHz | 56.0 uA | 9.55 MHz at 60 uA |" in section
+    assert "| least current at 10 MHz | 0 | 14.00 MHz | 56.0 uA | 61.4 uA for 10 MHz |" in section
+    # in the other order of the trials the same ends are found
+    _, text = stage(fake_root, "gmc_cell", [(0, 59.0, 9.5), (3, 58.0, 12.0), (2, 61.0, 16.0), (1, 50.0, 9.0)])
+    section = text.split("## UGF against current")[1].split("## Result")[0]
+    assert "| best UGF at 60 uA | 3 | 12.00 MHz | 58.0 uA |" in section
+    assert "| least current at 10 MHz | 3 | 12.00 MHz | 58.0 uA |" in section

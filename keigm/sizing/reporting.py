@@ -390,6 +390,42 @@ def _candidates_section(outcome, spec_data, in_place):
     return lines
 
 
+def _ugf_at(hand, current_ua):
+    """UGF in MHz by hand when the supply is current_ua and the tail takes all that differs."""
+    gm_id = hand["gm1_us"] / (hand["tail_ua"] / 2)
+    tail = current_ua - (hand["total_ua"] - hand["tail_ua"])
+    return max(tail, 0.0) / 2 * gm_id * hand["gm_us"] / hand["gm1_us"] / (2 * math.pi * hand["c_out_pf"])
+
+
+def _trade_section(outcome, spec_data):
+    """The two ends of the UGF against current trade among the simulated trials, beside the hand model's."""
+    ugf_limit = spec_data.row("unity_gain_frequency").limit
+    current_limit = spec_data.row("total_current").limit
+    simulated = [trial for trial in outcome.trials if trial.simulated]
+    under = [trial for trial in simulated if trial.current <= current_limit]
+    over = [trial for trial in simulated if trial.ugf >= ugf_limit]
+    lines = ["## UGF against current", "",
+             f"The two ends of the trade at {spec_data.load_pf:g} pF per output: the greatest worst UGF of a trial "
+             f"whose worst current holds {current_limit:g} uA, and the least worst current of a trial whose worst "
+             f"UGF holds {ugf_limit:g} MHz, both nominal at the sizing corners whatever the other rows. The hand "
+             "model gives the seed's figures at ss_cold, where the UGF is least, and the tail alone moves.", "",
+             "| End | Trial | Worst UGF | Worst current | Hand model |", "|---|---|---|---|---|"]
+    hand = outcome.seed.hand
+    try:
+        hand_ugf = f"{_ugf_at(hand, current_limit):.2f} MHz at {current_limit:g} uA"
+        hand_current = f"{_ugf_need(hand, ugf_limit)[3]:.1f} uA for {ugf_limit:g} MHz"
+    except (KeyError, ZeroDivisionError):
+        hand_ugf = hand_current = "no hand figure of the seed"
+    for label, found, words in ((f"best UGF at {current_limit:g} uA", under, hand_ugf),
+                                (f"least current at {ugf_limit:g} MHz", over, hand_current)):
+        if not found:
+            lines.append(f"| {label} | none simulated | | | {words} |")
+            continue
+        best = max(found, key=lambda trial: trial.ugf) if found is under else min(found, key=lambda trial: trial.current)
+        lines.append(f"| {label} | {best.number} | {best.ugf:.2f} MHz | {best.current:.1f} uA | {words} |")
+    return lines + [""]
+
+
 def _result_section(outcome):
     beats = " and beats the design in place on the least relative margin" if outcome.in_place else ""
     if outcome.adopted:
@@ -419,5 +455,6 @@ def report(outcome, spec_data, arguments_line, started, in_place=None):
     lines += _every_row_section(outcome, spec_data)
     lines += _seed_section(outcome.seed)
     lines += _candidates_section(outcome, spec_data, in_place)
+    lines += _trade_section(outcome, spec_data)
     lines += _result_section(outcome)
     return "\n".join(lines)

@@ -142,6 +142,15 @@ Least relative margin on the binding rows +0.250, guaranteed FOM 305 MHz pF/mA.
 | swing_margin | at least 0.92 V | 0.92 | 1 V | tt sample 30 | +0.08 | hit |
 | swing_low_supply | at least 0.55 V | 0.55 | 1 V | ss sample 30 | +0.45 | hit |
 
+## UGF against current
+
+The two ends of the trade at 1 pF per output: the greatest worst UGF of a trial whose worst current holds 60 uA, and the least worst current of a trial whose worst UGF holds 10 MHz, both nominal at the sizing corners whatever the other rows. The hand model gives the seed's figures at ss_cold, where the UGF is least, and the tail alone moves.
+
+| End | Trial | Worst UGF | Worst current | Hand model |
+|---|---|---|---|---|
+| best UGF at 60 uA | 2 | 14.50 MHz | 51.0 uA | 9.55 MHz at 60 uA |
+| least current at 10 MHz | 1 | 14.00 MHz | 50.0 uA | 61.4 uA for 10 MHz |
+
 ## Result
 
 Trial 1 meets every binding row on its worst sample. Its sizes are in sizes.toml.
