@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "studies"))
+import cm_settling  # noqa: E402
 import cm_tail  # noqa: E402
 import aggressor_corners  # noqa: E402
 import aggressor_hand  # noqa: E402
@@ -474,3 +475,50 @@ def test_rc_row_with_only_nominal_rc_runs_is_not_run_and_a_partial_one_fails(tmp
     row_logs(rc_spec, "loop", [("tt_sample_1", 49)])
     with pytest.raises(ValueError, match="tt_sample_2 prints no gain_db"):
         rc_every_row.compare(config, c_spec, rc_spec)
+
+
+# CM SETTLING
+
+ATTEMPT = Path(__file__).parent.parent / "studies/search_attempts/pymoo_seed11/trials.csv"
+
+
+def test_settling_takes_the_seed_and_the_trials_on_target():
+    found = cm_settling.on_target(ATTEMPT)
+    assert 0 in found and 160 in found and found[160][2] == "on target"
+    assert len(found) == 76  # 75 on target and the seed, which is off target in this attempt
+    assert found[160][1] == pytest.approx(87.0876)
+
+
+@pytest.mark.parametrize("edit", ["missing", "column", "value", "no_seed"])
+def test_settling_trials_missing_or_garbled_fail(edit, tmp_path):
+    lines = ATTEMPT.read_text().splitlines()
+    path = tmp_path / "trials.csv"
+    if edit == "column":
+        lines[0] = lines[0].replace("worst_cmfb_pm_deg", "cmfb_pm")
+    elif edit == "value":
+        index = next(k for k, line in enumerate(lines) if line.startswith("160,"))
+        lines[index] = lines[index].replace(",0.964151,", ",low,")
+    elif edit == "no_seed":
+        lines = [line for line in lines if not line.startswith("0,")]
+    if edit != "missing":
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(cm_settling.StudyError):
+        cm_settling.on_target(path)
+
+
+@pytest.mark.parametrize("sigma", [-1.5e6, 1.5e6])
+def test_settling_fit_finds_a_damped_or_growing_sine(sigma):
+    times = np.arange(0, 4e-6, 5e-9)
+    values = 0.5 + 1e-5 * np.exp(sigma * times) * np.cos(2 * np.pi * 10.9e6 * times + 0.3)
+    frequency, found, _, residual = cm_settling.fit_mode(times, values, 0.5e-6, 3.5e-6)
+    assert frequency == pytest.approx(10.9e6, rel=1e-3)
+    assert found == pytest.approx(sigma, rel=1e-2)
+    assert residual < 1e-3
+
+
+@pytest.mark.parametrize("values, start", [(np.full(800, 0.5), 0.5e-6), (None, 3.9e-6)], ids=["flat", "short"])
+def test_settling_fit_refuses_a_flat_or_short_record(values, start):
+    times = np.arange(0, 4e-6, 5e-9)
+    values = np.sin(2 * np.pi * 1e7 * times) if values is None else values
+    with pytest.raises(cm_settling.StudyError):
+        cm_settling.fit_mode(times, values, start, 4e-6)
