@@ -35,8 +35,9 @@ class StudyError(RuntimeError):
 
 # TRIALS OF THE ATTEMPTS
 
-def on_target(path):
-    """{trial: variables} of every trial on target at every sizing corner, and the seed, from a trials.csv."""
+def on_target(path, statuses=("on target",)):
+    """{trial: (variables, CMFB phase margin, status)} of the seed and every trial of a trials.csv whose status
+    is one of statuses (by default those on target at every sizing corner)."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"{path} is missing")
@@ -48,7 +49,7 @@ def on_target(path):
         if missing:
             raise StudyError(f"{path}: no column {', '.join(sorted(missing))}")
         for number, row in enumerate(reader, 2):
-            if row["status"] != "on target" and row["trial"] != "0":
+            if row["status"] not in statuses and row["trial"] != "0":
                 continue
             try:
                 values = {variable.name: (int(float(row[variable.name])) if variable.integer
@@ -268,6 +269,29 @@ def survey(out):
         "hold a limit cycle at one corner or more.")
 
 
+def scatter(out):
+    """cm_step at tt on every trial simulated off target, by the CMFB phase margin that the search read."""
+    corners = {"tt": kit.corners()["tt"]}
+    tables = handmodel.Tables(corners["tt"], lookup.TABLES)
+    jobs = []
+    for attempt in ATTEMPTS:
+        for trial, (values, cmfb_pm, status) in on_target(ROOT / "studies/search_attempts" / attempt / "trials.csv",
+                                                          ("off target",)).items():
+            if trial:
+                jobs.append((f"{attempt}_{trial}_off", topology.design(values, tables), cmfb_pm))
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda job: settle_at_corners(job[0], job[1], corners), jobs))
+    bins = ((0, 70), (70, 75), (75, 80), (80, 82.1), (82.1, 85), (85, 90), (90, 180))
+    out(f"\ncm_step at tt without mismatch on the {len(jobs)} trials simulated off target, by the worst CMFB phase "
+        "margin that the search read at the sizing corners (its target is 82.1 deg)")
+    out("| CMFB phase margin (deg) | trials | settle within 4 us | limit cycle |")
+    out("|---|---|---|---|")
+    for low, high in bins:
+        chosen = [(verdict, tails) for (_, _, pm), (verdict, tails) in zip(jobs, results) if low <= pm < high]
+        out(f"| {low:g} to {high:g} | {len(chosen)} | {sum(verdict.hit for verdict, _ in chosen)} | "
+            f"{sum(tails['tt'] > CYCLE_UV for _, tails in chosen)} |")
+
+
 def mismatch(out):
     folder = WORK / "adopted"
     shutil.rmtree(folder, ignore_errors=True)
@@ -298,6 +322,7 @@ if __name__ == "__main__":
     try:
         trace(out)
         survey(out)
+        scatter(out)
         mismatch(out)
     except (StudyError, settling.SettlingError, spice.SpiceError, OSError, KeyError) as error:
         sys.exit(f"cm_settling: {error}")
