@@ -281,9 +281,12 @@ def scatter(out):
                 jobs.append((f"{attempt}_{trial}_off", topology.design(values, tables), cmfb_pm))
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda job: settle_at_corners(job[0], job[1], corners), jobs))
-    bins = ((0, 70), (70, 75), (75, 80), (80, 82.1), (82.1, 85), (85, 90), (90, 180))
+    bins = ((-180, 0), (0, 80), (80, 82.1), (82.1, 85), (85, 90), (90, 180))
     out(f"\ncm_step at tt without mismatch on the {len(jobs)} trials simulated off target, by the worst CMFB phase "
         "margin that the search read at the sizing corners (its target is 82.1 deg)")
+    outside = [pm for _, _, pm in jobs if not any(low <= pm < high for low, high in bins)]
+    if outside:
+        raise StudyError(f"CMFB phase margins outside the table: {outside}")
     out("| CMFB phase margin (deg) | trials | settle within 4 us | limit cycle |")
     out("|---|---|---|---|")
     for low, high in bins:
@@ -292,19 +295,89 @@ def scatter(out):
             f"{sum(tails['tt'] > CYCLE_UV for _, tails in chosen)} |")
 
 
-def mismatch(out):
-    folder = WORK / "adopted"
+def run_deck(text, folder, name):
     shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    schematic = folder / "gmc_cell.spice"
-    schematic.write_text(netlist.render(netlist.read_sizes(ROOT / "design/gmc_cell/sizes.toml")))
-    config = write_config(folder, schematic, ("cm_step",))
-    config.write_text(config.read_text() + f'\n[[spec]]\nname = "cm_settling"\nfigure = "cm_step.settle_us"\n'
-                      f'max = {settling.LIMIT_US:g}\nunit = "us"\nsamples = 30\ncorners = ["tt", "ss_cold"]\n')
-    command, printed = signoff_sim(config, "cm_step", "tt,ss_cold", folder / "sim")
-    out(f"\nThe adopted design on 30 samples: {command}")
-    for line in printed.splitlines():
-        if line.startswith("row cm_settling"):
+    return spice.run(text, folder, name)
+
+
+def damping(out):
+    """The ringing of the common mode after the step on the adopted design and the seed, fitted from 0.6 to 4 us."""
+    tables = handmodel.Tables(kit.corners()["tt"], lookup.TABLES)
+    designs = {"adopted": netlist.read_sizes(ROOT / "design/gmc_cell/sizes.toml"),
+               "seed": topology.design(on_target(ROOT / "studies/search_attempts" / ATTEMPTS[0] / "trials.csv")[0][0],
+                                       tables)}
+    out("\nThe ringing after the step, fitted from 0.6 to 4 us as A exp(sigma t) cos(2 pi f t + phi) + c")
+    out("| Design | Corner | settle_us | f (MHz) | 1/sigma (us) | damping ratio | residual |")
+    out("|---|---|---|---|---|---|---|")
+    for name, sizes in designs.items():
+        for corner in SIZING_CORNERS:
+            text = settling.deck(netlist.render(sizes), kit.corners()[corner])
+            text = text.replace("print settle_us tail_pp_uv\n", "print settle_us tail_pp_uv\nlinearize cm\nwrdata step.txt cm\n")
+            folder = WORK / "damping" / name / corner
+            run = run_deck(text, folder, "cm_step.sp")
+            times, columns = read_columns(folder / "step.txt", ("cm",))
+            frequency, sigma, _, residual = fit_mode(times, columns["cm"], 0.6e-6, 4e-6)
+            ratio = -sigma / math.hypot(sigma, 2 * math.pi * frequency)
+            out(f"| {name} | {corner} | {run.figures(['settle_us'])['settle_us']:.2f} | {frequency / 1e6:.2f} | "
+                f"{-1e6 / sigma:.3f} | {ratio:.3f} | {residual:.2g} |")
+
+
+VARIANTS = (
+    ("as drawn", None),
+    ("50 fF more on X", lambda text: text.replace(".ends gmc_cell", "cstudy x VSSA 50f\n.ends gmc_cell")),
+    ("200 fF more on X", lambda text: text.replace(".ends gmc_cell", "cstudy x VSSA 200f\n.ends gmc_cell")),
+    ("50 fF more on nb", lambda text: text.replace(".ends gmc_cell", "cstudy nb VSSA 50f\n.ends gmc_cell")),
+    ("compensation capacitors at half", lambda text: re.sub(
+        r"^(xcc[ab] .* w=)(\S+) l=(\S+)", lambda m: f"{m[1]}{float(m[2]) / 2 ** 0.5:.2f} l={float(m[3]) / 2 ** 0.5:.2f}",
+        text, flags=re.M)),
+    ("compensation capacitors at twice", lambda text: re.sub(
+        r"^(xcc[ab] .* w=)(\S+) l=(\S+)", lambda m: f"{m[1]}{float(m[2]) * 2 ** 0.5:.2f} l={float(m[3]) * 2 ** 0.5:.2f}",
+        text, flags=re.M)),
+)
+
+
+def variants(out):
+    """Which capacitance sets the ringing: one change at a time on the netlist, at tt."""
+    tt = kit.corners()["tt"]
+    designs = {"adopted": netlist.read_sizes(ROOT / "design/gmc_cell/sizes.toml"),
+               "trial 160": netlist.read_sizes(ROOT / "tests/cases/sizes_trial160.toml")}
+    out("\nOne change at a time on the netlist at tt: cm_step and the first crossing that cmfb_loop reads")
+    out("| Design | Change | settle_us | tail_pp_uv | cmfb_loop ugf_mhz | cmfb_loop pm_deg |")
+    out("|---|---|---|---|---|---|")
+    for name, sizes in designs.items():
+        base = netlist.render(sizes)
+        for label, change in VARIANTS:
+            text = change(base) if change else base
+            if change and text == base:
+                raise StudyError(f"{label} changes nothing in the netlist of {name}")
+            folder = WORK / "variants" / re.sub(r"\W+", "_", f"{name} {label}")
+            step = run_deck(settling.deck(text, tt), folder / "step", "cm_step.sp").figures(settling.FIGURES)
+            loop = run_deck(settling.deck(text, tt, bench=ROOT / "benches/cmfb_loop.sp"), folder / "loop",
+                            "cmfb_loop.sp").figures(["ugf_mhz", "pm_deg"])
+            out(f"| {name} | {label} | {step['settle_us']:.2f} | {step['tail_pp_uv']:.3g} | {loop['ugf_mhz']:.2f} | "
+                f"{loop['pm_deg']:.1f} |")
+
+
+def mismatch(out):
+    """cm_step through signoff sim on 30 samples: the adopted design at tt and ss_cold, trial 160 at fs."""
+    runs = (("adopted", ROOT / "design/gmc_cell/sizes.toml", "tt,ss_cold"),
+            ("trial160", ROOT / "tests/cases/sizes_trial160.toml", "fs"))
+    for name, sizes, corners in runs:
+        folder = WORK / f"samples_{name}"
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        schematic = folder / "gmc_cell.spice"
+        schematic.write_text(netlist.render(netlist.read_sizes(sizes)))
+        config = write_config(folder, schematic, ("cm_step",))
+        config.write_text(config.read_text() + f'\n[[spec]]\nname = "cm_settling"\nfigure = "cm_step.settle_us"\n'
+                          f'max = {settling.LIMIT_US:g}\nunit = "us"\nsamples = 30\n'
+                          "corners = [" + ", ".join(f'"{corner}"' for corner in corners.split(",")) + "]\n")
+        command, printed = signoff_sim(config, "cm_step", corners, folder / "sim")
+        rows = [line for line in printed.splitlines() if line.startswith("row cm_settling")]
+        if not rows:
+            raise StudyError(f"{command} printed no row cm_settling")
+        out(f"\n{sizes.relative_to(ROOT)} on 30 samples: {command}")
+        for line in rows:
             out(f"  {line}")
 
 
@@ -321,6 +394,8 @@ if __name__ == "__main__":
     out(f"# studies/cm_settling.py at commit {commit or 'unknown'}, started {started}, {WORKERS} ngspice at a time")
     try:
         trace(out)
+        damping(out)
+        variants(out)
         survey(out)
         scatter(out)
         mismatch(out)
