@@ -180,3 +180,8 @@ Findings on the sized design
      - low
      - ``keigm char`` marks every point over 1/UT at the table's temperature and prints the count per table, and ``keigm/lookup.py`` refuses a request or an interpolation that reaches a marked point. Tables written before the mark get it when they load. The sizer's gm/ID stays under 26 /V, and the hand model and the sizer's check print the same figures as before.
      - ``tests/test_physical_bound.py``, ``tests/test_char.py``, ``tests/test_lookup.py``; the counts in ``doc/char.md`` (Points over 1/UT)
+   * - N8
+     - Oscillating cells read as stable. Every one of the 95 trials on target of the three search attempts holds a common-mode limit cycle near 10 MHz at tt and ss_cold without mismatch, while ``cmfb_loop`` reads 83.5 to 95.6 degrees at the first unity crossing of its loop gain and misses the later crossings of the resonance. ``psrr_methods_agree`` caught it on about half of the samples, and N6 read it as a drift of the output common mode. The design in place carries the same mode with a damping ratio of 0.014 to 0.031 at the sizing corners.
+     - high
+     - ``benches/cm_step.sp`` and ``keigm/settling.py`` measure the settling time of the output common mode after a 1 mV step on VCM and judge it against 4 us over the corners. The figure flags every trial on target of the three attempts and passes the design in place (3.37 us at tt) and the seed (0.69 us at ss_cold). The sizer does not call it yet, and ``doc/sizing.md`` says how it is to. The CMFB phase-margin row still reads the first crossing, and its search target of 82.1 degrees favours the resonance.
+     - ``tests/test_settling.py``; ``studies/cm_settling.txt``; ``doc/sizing.md`` (Search attempts)

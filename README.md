@@ -47,13 +47,14 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `keigm/handmodel.py` | hand equations of the thesis's two-stage OTA and of gmc_cell, with headroom checks |
 | `keigm/topology/` | the folded-cascode netlist template and its design variables |
 | `keigm/spec.py`, `keigm/sizing.py` | the sizing specification with its hit-or-miss judgement, and the sizer |
+| `keigm/settling.py` | runs `benches/cm_step.sp` and judges the settling time of the output common mode against 4 us over the corners, the figure that the sizer is to add (`doc/sizing.md`, Search attempts) |
 | `keigm/layout/estimate.py` | the cell area from the floorplan rows, without Magic, for the sizer |
 | `keigm/layout/floorplan.py` and its steps | the band and row description and `arrange()` (`floorplan.py`), the cell rules (`rules.py`), device footprints read back from Magic (`footprints.py`), the placer (`placer.py`), wells, rings and rails (`rings.py`), pin stubs (`stubs.py`), the router (`router.py`) and the drawing with its spacing check (`drawing.py`) |
 | `views/` | the committed views: `gmc_cell.sym` and `gmc_cell_tb.sch` (xschem), `gmc_cell.lef`, the Verilog-A model `gmc_cell.va` with its parameters per corner `gmc_cell_params.spice` and notes, and the datasheet `gmc_cell_datasheet.md` with its plots. signoff holds the symbol, testbench, LEF and parameters to the ones `make views` builds |
 | `keigm/views/` | the generators of the views (`symbol.py`, `lef.py`, `model.py`, `datasheet.py`) |
 | `specs/gmc_cell.toml` | the sizing specification: load, supply, sizing corners, rows with their design margins, hand prechecks |
 | `design/gmc_cell/` | the adopted sizes, and the report, Pareto set and plot of the run that produced them |
-| `benches/` | ngspice decks run by signoff (`diff_loop`, `cmfb_loop`, `op`, `startup`, `psrr`, `offset`, `cmrr`, `noise`, `swing`, `aggressor`) |
+| `benches/` | ngspice decks run by signoff (`diff_loop`, `cmfb_loop`, `op`, `startup`, `psrr`, `offset`, `cmrr`, `noise`, `swing`, `aggressor`), and `cm_step`, which signoff does not run yet |
 | `keigm/checks/` | the project's own measurements that signoff runs as post scripts: `psrr_fft.py` reads the psrr bench's transient by a coherent FFT and prints its difference from the .ac figure, `swing.py` reads the swing bench's ramp and prints the output range where the DC gain holds 40 dB and where it stays within 1 dB of its peak, `model_match.py` compares the Verilog-A model with the transistors on the `diff_loop` and `op` benches at tt, ss_cold and ff_hot (1 dB of gain, 10 % of UGF, 5 degrees of phase margin, 10 mV of output common mode, 5 % of supply current), and `guard_ring.py` (KLayout Python, `make guard-ring`) passes only when a contacted p+ substrate ring tied to VSSA closes around every device of the GDS with no gap over 1 um |
 | `tests/faults/` | the planted faults, each a patch that signoff applies to a copy |
 | `studies/` | short studies whose output the design note quotes, each with its generator |

@@ -195,9 +195,73 @@ We then changed what the study shows: the margins come from measurement (under S
 | 2, run of 23:15 UTC | `pymoo-nsga2`, 7 | 159 | 17 (17) | 142, stopped during its psrr bench | 142 holds every other binding row with a least relative margin of +0.115, under the seed's +0.122, whatever its PSRR |
 | 3, run of 23:15 UTC | `pymoo-nsga2`, 11 | 155 | 75 (73) | 160, 131, stopped after them | 160 misses `psrr_methods_agree` (34.5 dB, 105 outside), 131 misses it too (38.1 dB, 87 outside); on the other binding rows they hold +0.184 and +0.171 |
 
-The seed runs beside the candidates with a least relative margin of +0.122 on the schematic samples (the current at ff_hot binds), and the design in place holds +0.141. The search now finds trials of its own on target at every sizing corner, so the margins were the first thing in its way. But every candidate tried on mismatch misses `psrr_methods_agree`, where the transient PSRR disagrees with the .ac figure on about half of the samples, in either direction. In trial 160's fs sample 13 the .ac reads 95.4 dB and the transient 60.9 dB, and the output common mode still drifts by 1.5 mV over the 8 us record that starts 4 us into the transient, where the design in place stays within 1 uV. The candidates' CMFB loops read 87 to 95 degrees of phase margin at the sizing corners, over the seed's 79, and their gain sits close to the new target (47.2 to 50.0 dB against 46.7). We read the drift as a slow pole-zero pair in the common-mode loop that the sizing corners' .ac figures do not show, but we have not traced it. A precheck or a target on the settling of the output common mode, which the nominal runs do not measure today, is what the search needs next.
+The seed runs beside the candidates with a least relative margin of +0.122 on the schematic samples (the current at ff_hot binds), and the design in place holds +0.141. The search now finds trials of its own on target at every sizing corner, so the margins were the first thing in its way. But every candidate tried on mismatch misses `psrr_methods_agree`, where the transient PSRR disagrees with the .ac figure on about half of the samples, in either direction. In trial 160's fs sample 13 the .ac reads 95.4 dB and the transient 60.9 dB. The candidates' CMFB loops read 87 to 95 degrees of phase margin at the sizing corners, over the seed's 79, and their gain sits close to the new target (47.2 to 50.0 dB against 46.7). The next subsection traces the disagreement to an oscillation of the common-mode loop near 10 MHz, which every trial on target of the three attempts carries without mismatch.
 
 Attempts 2 and 3 were stopped after one and two candidates for the session's time, and their trial tables come from the same commands rerun with `--candidates 0`, which repeat their searches exactly. The rows printed for each candidate are in `studies/search_attempts/candidates.txt`. After three recorded attempts no candidate beats the seed on 30 samples at seven corners, nothing was adopted, and `keigm:search_gain` stands in `signoff/pending`.
+
+### The candidates' common mode oscillates
+
+The disagreement of the two PSRR methods is neither a drift nor a wrong start of the transient. The common-mode loop of every trial on target in the three attempts oscillates near 10 MHz without mismatch, and the `cmfb_loop` bench does not see it, because it reads the phase margin at the first unity crossing of the loop gain only.
+
+`studies/cm_settling.py` traced it (`studies/cm_settling.txt`, run of 2026-12-23 from 03:52 UTC at commit 36b94df, three ngspice at a time). It draws trial 160 of the third attempt again from its variables and runs `signoff sim CONFIG psrr --schematic --corner fs --samples 30` on it. This repeats the recorded miss exactly (34.53 dB at fs sample 13, 22 of 30 samples outside), so the sizes are the searched ones. It then runs the deck of sample 13, with its mismatch, under another control block.
+
+- The transient starts on the operating point of the .ac analyses. Its first point equals the .op on every node, with the supply sine and without it, so no nodeset, second DC solution or start of the sine is involved.
+- With the 10 mV sine, the output common mode grows from the 0.6 mV of the ripple to 82 mV peak to peak at 4 us, and from 5 us on it holds a limit cycle of 145 to 148 mV peak to peak. X swings by 273 to 279 mV, nb by 137 mV and xd by 63 mV, while the bias nodes of the core and the cascodes (nbt, bp, bpc, bnc) carry only the ripple. The FFT record of 4 to 12 us lies wholly inside the cycle, and the transient figure reads its leakage into the 1 MHz bin.
+- Without the sine, the same sample sits on its operating point, and a mode at 10.96 MHz grows out of the numerical noise with an exponent of +1.57e6 /s (a factor of e every 0.64 us), the same on X, nb, xd and the output common mode, largest on X. It reaches the limit cycle after 11 us. The operating point is unstable, so the .ac figures describe a state that the circuit does not keep.
+- `cmfb_loop` on the same sample reads 3.03 MHz and 89.3 degrees at the first crossing. The loop gain then dips to -3.9 dB at 6.3 MHz, rises to +3.9 dB at 10 MHz and crosses unity twice more, near 8.9 and 11.2 MHz, where the phase has fallen to -194 degrees.
+
+The mode belongs to the current-buffer compensation of the CMFB amplifier. Each output's capacitor returns its current through nb and the cascode xnb into X, and X drives the sinks m9 and m10 back onto the outputs. One change at a time on the netlist at tt shows what sets it.
+
+| Change at tt | adopted, settle_us | adopted, cmfb_loop pm_deg | trial 160, settle_us | trial 160, cmfb_loop pm_deg |
+|---|---|---|---|---|
+| as drawn | 3.37 | 87.0 | 7.90 | 89.6 |
+| 50 fF more on X | 0.99 | 83.3 | 5.46 | 86.9 |
+| 200 fF more on X | 0.57 | 70.9 | 0.80 | 77.6 |
+| 50 fF more on nb | 7.90 | 88.2 | 7.90 | 90.9 |
+| compensation capacitors at half | 0.44 | 48.3 | 0.68 | 56.1 |
+| compensation capacitors at twice | 7.90 | 99.9 | 7.90 | 100.0 |
+
+Capacitance on X damps the mode, and capacitance on nb or a larger compensation capacitor makes it grow. The phase margin that `cmfb_loop` reads moves the other way. Every change that damps the ringing lowers it, and the doubled capacitor reads 100 degrees on a cell that oscillates. A settling time of 7.90 us means that the cell never settles in the run.
+
+The design in place carries the same mode, damped just enough. After a 1 mV step on VCM its common mode rings as below, fitted from 0.6 to 4 us.
+
+| Corner | adopted, f (MHz) | adopted, damping ratio | adopted, settle_us | seed, f (MHz) | seed, damping ratio | seed, settle_us |
+|---|---|---|---|---|---|---|
+| tt | 11.05 | 0.014 | 3.37 | 10.81 | 0.075 | 0.63 |
+| ss | 9.70 | 0.031 | 1.72 | 9.33 | 0.086 | 0.62 |
+| ss_cold | 9.85 | 0.017 | 3.01 | 9.72 | 0.077 | 0.69 |
+| ff_hot | 11.97 | 0.028 | 1.60 | 11.56 | 0.081 | 0.58 |
+
+Over the three attempts, all 95 trials on target hold a limit cycle at tt and at ss_cold without mismatch, 41 of them at all four sizing corners. Their worst CMFB phase margin at the sizing corners reads 83.5 to 95.6 degrees. The seed reads 79.3 degrees, under the target of 82.1 degrees that the margin of 37.1 degrees sets. The first-crossing figure rises as the damping falls (table above), so that target favours the resonance. But the trials simulated off target oscillate as well, whatever margin the search read. Of 274, 268 hold a limit cycle at tt and 4 settle within 4 us.
+
+| CMFB phase margin read by the search (deg) | Trials off target | Settle within 4 us at tt | Limit cycle at tt |
+|---|---|---|---|
+| -180 to 0 | 14 | 0 | 14 |
+| 0 to 80 | 1 | 0 | 0 |
+| 80 to 82.1 | 1 | 0 | 1 |
+| 82.1 to 85 | 13 | 1 | 12 |
+| 85 to 90 | 182 | 3 | 178 |
+| 90 to 180 | 63 | 0 | 63 |
+
+The margin of 37.1 degrees was set from the gap between 82.8 degrees on the nominal schematic and 60.2 degrees on the worst extracted sample (under Specification). The layout adds capacitance on the CMFB nodes, which lowers the first-crossing figure in the same way as the 50 fF on X above, so part of that gap may be the layout damping the mode rather than a loss of margin. We have not run `cm_step` on the extraction.
+
+#### Settling figure for the sizer
+
+`benches/cm_step.sp` steps VCM by 1 mV at 100 ns in the unity feedback of `diff_loop`, with the tolerances of the psrr bench and trapezoidal integration, which does not damp the ringing. It prints `settle_us`, the last time at which the common mode lies more than 1 % of the step from its mean over 7 to 8 us, counted from the end of the step, and `tail_pp_uv`, its peak to peak over the last 2 us. A cell that never settles reads 7.90 us. One run takes about 2 s. `keigm/settling.py` runs the bench and judges the longest time over the corners against 4 us, the time that the psrr bench gives its transient before the FFT record.
+
+| Function | Use |
+|---|---|
+| `settling.judge(figures, corners, limit_us=4.0)` | judges `{corner: {"cm_step.settle_us": value}}`, as `Trial.figures` holds them, and returns `Settling(value, corner, limit, hit, distance)` with the longest time, its corner and `(value - limit) / limit`. A missing corner or figure, or a time that is not a finite number of at least zero, raises `SettlingError` |
+| `settling.run(sizes, corner, folder, load_pf=1.0)` | one batch run of the bench on sizes (a table or a sizes file) at a kit corner, with a time-out of 300 s, and returns `settle_us` and `tail_pp_uv`. Sizes that do not render, a missing bench, an ngspice error, a missing figure and the time-out raise `SettlingError` |
+| `settling.check(sizes, corners, folder, load_pf=1.0)` | `run` at each corner of `{name: kit corner}` and `judge`, returning the verdict and the figures |
+
+The sizer does not call it yet, because `keigm/sizing.py` is being split into modules. It is to run `cm_step` as a fourth bench of every simulated trial (`"cm_step"` in `BENCHES` and `settling.FIGURES` under it in `FIGURES`), so that the sessions run it at the sizing corners with the other three, and then to call `settling.judge(trial.figures, spec_data.corners)` after `judge_nominal`. A trial whose verdict misses is off target, and its `distance` joins the rows' shortfalls as one more constraint of the sampler. `tests/test_settling.py` runs the bench once in a session, as the sizer would, and once in batch, and the figures agree.
+
+`tests/test_settling.py` holds the bench to a behavioural pole pair at 10 MHz whose hand settling time lies just under and just past the limit (3.904 and 4.103 us), to a growing mode and a fast one, and refuses a missing corner, a garbled figure, garbled or missing sizes, a bench without its load, a run without its printed figure, a crash and the time-out. On the cell at tt the design in place reads 3.37 us, the seed 0.63 us and trial 160 7.90 us.
+
+On 30 samples the design in place settles on every sample, in 2.27 to 4.27 us at tt and ss_cold, with one sample past 4 us (tt sample 23). Trial 160 never settles on any of its 30 samples at fs, where `psrr_methods_agree` passes 8 of them, so the PSRR row catches the oscillation only where its leakage happens to reach the 1 MHz bin.
+
+With this figure none of the 95 trials on target of the three attempts would have stayed on target, and only the seed and the design in place are known to hold it. The search needs the figure and a new look at the CMFB phase-margin row before its next attempt. Reading the margin at every crossing of `cmfb_loop` would need a finer frequency grid, because on 40 points per decade the phase of a sharp resonance can turn by more than 180 degrees between two points, and ngspice's `cph` then unwraps it the wrong way.
 
 ## Re-size for 4 pF
 
