@@ -18,13 +18,16 @@ icp 0 outp dc 0 ac 0
 vcn outn sensen dc 0 ac 1
 icn 0 outn dc 0 ac 0
 
+* The loop of the cell has a second pole pair near 10 MHz (X, nb and the outputs through the
+* compensation), which can peak past 0 dB again after the first crossing. 200 points a decade
+* keep the phase continuous across it.
 .control
-ac dec 40 1 1g
+ac dec 200 1 1g
 alter @vcp[acmag]=0
 alter @vcn[acmag]=0
 alter @icp[acmag]=1
 alter @icn[acmag]=1
-ac dec 40 1 1g
+ac dec 200 1 1g
 let ip1 = (ac1.i(vcp) + ac1.i(vcn))/2
 let ip2 = (ac2.i(vcp) + ac2.i(vcn))/2
 let vp1 = (ac1.v(outp) + ac1.v(outn))/2
@@ -35,8 +38,19 @@ let loop_deg = 180/pi*cph(loop)
 meas ac dc_gain_db find loop_db at=10
 meas ac ugf when loop_db=0
 meas ac phase_ugf find loop_deg at=ugf
+meas ac ugf_last when loop_db=0 fall=LAST
+meas ac phase_last find loop_deg at=ugf_last
 let ugf_mhz = ugf/1e6
+let last_mhz = ugf_last/1e6
+* the margin is the least of the first crossing and the last falling one
 let pm_deg = 180 + phase_ugf
-print ugf_mhz pm_deg
+if phase_last < phase_ugf
+  let pm_deg = 180 + phase_last
+end
+* gain margin: how far the loop stays under 0 dB wherever its phase is past -180 degrees;
+* 400 dB stands for a phase that never gets there
+let past = loop_deg lt -180
+let gm_db = -vecmax(loop_db * past - 400 * (1 - past))
+print ugf_mhz last_mhz pm_deg gm_db
 .endc
 .end

@@ -432,7 +432,8 @@ def report(result):
 
 # GMC_CELL, COMMON-MODE LOOP
 
-LOOP_GRID = np.logspace(0, 9, 361)  # Hz, 40 points a decade as in benches/cmfb_loop.sp
+LOOP_GRID = np.logspace(0, 9, 1801)  # Hz, 200 points a decade as in benches/cmfb_loop.sp
+NO_GAIN_MARGIN_DB = 400.0  # the bench's stand-in where the phase never passes -180 degrees
 COMPENSATION_NODES = ("nb", "vssa")  # the current buffer as drawn, or a plain load for comparison
 # Nodes of the common-mode half circuit. The two halves are merged into one, so a matched
 # pair of devices counts twice and a node such as the output stands for VOUTP and VOUTN
@@ -695,6 +696,19 @@ def cmfb_figures(circuit):
     phase = np.unwrap(np.angle(np.append(dc, circuit.loop(path))))
     pm = 180 + math.degrees(phase[-1])
 
+    # every later falling crossing and the gain margin, as the bench reads them: the pole pair of X,
+    # nb and the outputs can lift the loop past 0 dB again
+    grid_phase = np.degrees(np.unwrap(np.angle(np.append(dc, loop))))[1:]
+    above = np.abs(loop) >= 1
+    falls = [index for index in range(first + 1, len(LOOP_GRID)) if above[index - 1] and not above[index]]
+    last_ugf = ugf
+    if falls:
+        last_ugf = _crossing(circuit, LOOP_GRID[falls[-1] - 1], LOOP_GRID[falls[-1]])
+        turn = np.degrees(np.angle(circuit.loop(last_ugf)[0] / loop[falls[-1] - 1]))
+        pm = min(pm, 180 + grid_phase[falls[-1] - 1] + turn)
+    past = grid_phase < -180
+    gain_margin = -20 * math.log10(np.abs(loop[past]).max()) if past.any() else NO_GAIN_MARGIN_DB
+
     # the stages at DC: X and the outputs as impedances, the sensing pairs as a current into X
     values = circuit.values
     p = values["points"]
@@ -705,7 +719,8 @@ def cmfb_figures(circuit):
     g_x = circuit.response(0.0)[0].real[index["x"]] / r_x
     poles = circuit.poles()
     figures = {
-        "gain_db": 20 * math.log10(abs(dc)), "ugf_hz": ugf, "pm_deg": pm,
+        "gain_db": 20 * math.log10(abs(dc)), "ugf_hz": ugf, "pm_deg": pm, "last_ugf_hz": last_ugf,
+        "gm_db": gain_margin,
         "gx_us": g_x * 1e6, "r_x_mohm": r_x / 1e6, "gm_sink_us": 2 * p["m9"].gm * 1e6, "r_out_mohm": r_out / 1e6,
         "c_comp_pf": values["c_mim"] * 1e12, "c_load_pf": values["c_load"] * 1e12,
         "c_x_ff": circuit.ground_capacitance("x") * 1e15, "c_out_ff": circuit.ground_capacitance("out") * 1e15,

@@ -13,6 +13,7 @@ CASES = ROOT / "tests/cases"
 MACRO = CASES / "gmc_macro.sp"
 LOADED = CASES / "gmc_macro_loaded.sp"
 FLAT = CASES / "gmc_macro_flat.sp"
+RESONANT = CASES / "gmc_macro_resonant.sp"
 ERRORS = CASES / "bench_errors"
 
 
@@ -109,6 +110,45 @@ def test_deliberate_error_fails_hand_figures(bench, error, tmp_path):
     patched = figures(bench, tmp_path / "patched", error=error)
     with pytest.raises(AssertionError):
         HAND_CHECKS[bench](patched)
+
+
+# The resonant macro's CMFB loop is gcm R / ((1 + s R C)(1 + s / (w0 Q) + (s / w0)^2)) with gcm R = 20,
+# R C = 1 us, f0 = 10 MHz and Q = 4. Worked on a grid ten times finer than the deck's: it crosses 0 dB
+# at 3.648 MHz (93.5 degrees), rises through it at 8.175 MHz and falls through it at 10.654 MHz with
+# the phase at -206.0 degrees, so the loop is unstable: -26.0 degrees of margin, and 2.06 dB over 0 dB
+# where the phase is past -180 degrees.
+def resonant_loop():
+    import numpy as np
+    frequency = np.logspace(0, 9, 18001)
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * 10e6
+    loop = 20 / (1 + s * 1e-6) / (1 + s / (w0 * 4) + (s / w0) ** 2)
+    gain = 20 * np.log10(abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    crossings = np.nonzero(np.diff(np.sign(gain)))[0]
+    margins = [180 + phase[index] for index in crossings if gain[index] > gain[index + 1]]
+    return frequency[crossings] / 1e6, min(margins), -gain[phase < -180].max()
+
+
+def test_cmfb_loop_reads_the_least_margin_over_its_crossings(tmp_path):
+    crossings, margin, gain_margin = resonant_loop()
+    values = figures("cmfb_loop", tmp_path, RESONANT)
+    assert values["ugf_mhz"] == pytest.approx(crossings[0], rel=0.01)
+    assert values["last_mhz"] == pytest.approx(crossings[-1], rel=0.01)
+    assert values["pm_deg"] == pytest.approx(margin, abs=1.0)
+    assert values["gm_db"] == pytest.approx(gain_margin, abs=0.5)
+    # the deck read at the first crossing alone takes the unstable loop for a sound one
+    patched = figures("cmfb_loop", tmp_path / "first", RESONANT, error="cmfb_first_crossing_only.patch")
+    assert patched["pm_deg"] == pytest.approx(86.5, abs=1.0)
+    with pytest.raises(AssertionError):
+        assert patched["pm_deg"] == pytest.approx(margin, abs=1.0)
+
+
+def test_cmfb_loop_of_one_pole_has_no_gain_margin_to_read(tmp_path):
+    # the phase of the loaded macro's loop never passes -90 degrees, so the deck's stand-in of 400 dB
+    values = figures("cmfb_loop", tmp_path, LOADED)
+    assert values["gm_db"] == 400
+    assert values["last_mhz"] == pytest.approx(values["ugf_mhz"])
 
 
 # Without a crossing the ugf meas fails, and so do phase_ugf and the two lets that use them. ngspice
