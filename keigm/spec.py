@@ -15,7 +15,7 @@ TOP_KEYS = {"cell": str, "topology": str, "cmfb": str, "limits": str, "load_pf":
 ROW_KEYS = {"name": str, "margin": float, "min": float, "max": float}
 PRECHECK_KEYS = {"headroom_v": float, "current_sigma_pct": float, "offset_sigma_mv": float, "area_um2": float,
                  "cm_sigma_mv": float}
-OPTIONAL_PRECHECK_KEYS = {"cmfb_pm_deg": float}
+OPTIONAL_PRECHECK_KEYS = {"cmfb_pm_deg": float, "cmfb_gm_db": float}
 STATISTICS = ("worst", "sigma")
 KINDS = {str: "a string", float: "a number", int: "a whole number", bool: "true or false", list: "a list",
          dict: "a table"}
@@ -155,16 +155,38 @@ def _locked_row(entry, limits, corners):
                 corners=tuple(names), stretch=_take(entry, "stretch", bool, where, False))
 
 
-def _row(entry, index, path, root, limits, corners, locked):
+def _project_entries(config, locked):
+    """The [[spec]] rows of the project's signoff configuration by name; none when it does not exist."""
+    if not config.is_file():
+        return {}
+    try:
+        entries = tomllib.loads(config.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{config} is not valid TOML: {error}") from None
+    found = {}
+    for index, entry in enumerate(entries, 1):
+        name = _take(entry, "name", str, f"{config}, [[spec]] {index}")
+        if name in locked:
+            raise SpecError(f"{config}, [[spec]] {name}: the lock holds a row of that name")
+        found[name] = entry
+    return found
+
+
+def _row(entry, index, path, root, limits, corners, locked, project=None, config=None):
     where = f"{path}, row {index}"
     if not isinstance(entry, dict):
         raise SpecError(f"{where} is not a table")
     name = _take(entry, "name", str, where)
     where = f"{where} ({name})"
     _known(entry, ROW_KEYS, where)
-    if name not in locked:
-        raise SpecError(f"{where}: {limits} has no [[spec]] row '{name}'")
-    lock = _locked_row(locked[name], limits, corners)
+    project = project or {}
+    if name in locked:
+        lock = _locked_row(locked[name], limits, corners)
+    elif name in project:
+        lock = _locked_row(project[name], config, corners)
+    else:
+        raise SpecError(f"{where}: {limits} has no [[spec]] row '{name}', and the project's configuration "
+                        f"{config} has none either")
 
     margin = _take(entry, "margin", float, where)
     if margin < 0:
@@ -188,7 +210,7 @@ def _row(entry, index, path, root, limits, corners, locked):
     target = limit + margin if sense == "min" else limit - margin
     if sense == "max" and limit > 0 and target <= 0:
         raise SpecError(f"{where}: margin {margin:g} leaves a target of {target:g}, which only a negative figure meets")
-    return Row(name=name, deck=deck, margin=margin, target=target, **lock)
+    return Row(name=name, deck=deck, margin=margin, target=target, project=name in project, **lock)
 
 
 def load(path, root=None):
@@ -229,12 +251,14 @@ def load(path, root=None):
         if value <= 0:
             raise SpecError(f"{where}: {key} must be positive, not {value:g}")
 
-    # rows
+    # rows, of the lock or of the project's signoff configuration
+    config = root / "signoff" / f"{values['cell']}.toml"
+    project = _project_entries(config, locked)
     if not values["row"]:
         raise SpecError(f"{path} lists no [[row]]")
     rows = []
     for index, entry in enumerate(values["row"], 1):
-        row = _row(entry, index, path, root, limits, corners, locked)
+        row = _row(entry, index, path, root, limits, corners, locked, project, config)
         if any(row.name == other.name for other in rows):
             raise SpecError(f"{path}, row {index}: row '{row.name}' is listed twice")
         rows.append(row)
@@ -246,23 +270,19 @@ def load(path, root=None):
 
 def project_rows(spec_data, config, root=None):
     """The [[spec]] rows of the project's signoff configuration, the design's own margins over the lock, as
-    Rows with no further margin; each is judged like a locked row and none is stretch."""
+    Rows with the spec's margin where it lists the row; each is judged like a locked row."""
     root = ROOT if root is None else Path(root)
     config = Path(config)
     if not config.is_file():
         raise SpecError(f"signoff configuration {config} is missing")
-    try:
-        entries = tomllib.loads(config.read_text()).get("spec", [])
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{config} is not valid TOML: {error}") from None
     corners, locked = _lock(spec_data.limits, spec_data.path)
+    margins = {row.name: row.margin for row in spec_data.rows}
     rows = []
-    for index, entry in enumerate(entries, 1):
-        name = _take(entry, "name", str, f"{config}, [[spec]] {index}")
-        if name in locked:
-            raise SpecError(f"{config}, [[spec]] {name}: the lock holds a row of that name")
+    for name, entry in _project_entries(config, locked).items():
         lock = _locked_row(entry, config, corners)
-        rows.append(Row(name=name, deck=root / "benches" / f"{lock['bench']}.sp", margin=0.0, target=lock["limit"],
+        margin = margins.get(name, 0.0)
+        target = lock["limit"] + margin if lock["sense"] == "min" else lock["limit"] - margin
+        rows.append(Row(name=name, deck=root / "benches" / f"{lock['bench']}.sp", margin=margin, target=target,
                         project=True, **lock))
     return rows
 

@@ -292,7 +292,7 @@ def test_candidate_rows_are_the_lock_then_the_project(fake_root):
 def test_a_project_row_that_repeats_a_locked_name_fails(fake_root):
     path = fake_root / "signoff/gmc_cell.toml"
     path.write_text(path.read_text().replace('name = "dc_gain_margin"', 'name = "dc_gain"'))
-    with pytest.raises(sizing.SizingError, match="the lock holds a row of that name"):
+    with pytest.raises(spec.SpecError, match="the lock holds a row of that name"):
         run_fake(fake_root)
 
 
@@ -305,12 +305,12 @@ def test_area_without_an_estimate_is_not_run(fake_root):
 @pytest.mark.parametrize("change, error", [
     (lambda text: text.replace('post = "python3 -m keigm.checks.psrr_fft"\n', ""), "exited with 2"),
     (lambda text: text.replace('name = "psrr"', 'name = "psrr_old"'), "configures no bench psrr"),
-    (lambda text: text.replace('[[bench]]', '[[bench', 1), "gmc_cell.toml: "),
+    (lambda text: text.replace('[[bench]]', '[[bench', 1), "gmc_cell.toml\\S* "),
 ])
 def test_candidate_configuration_follows_the_project_benches(fake_root, change, error):
     path = fake_root / "signoff/gmc_cell.toml"
     path.write_text(change(path.read_text()))
-    with pytest.raises(sizing.SizingError, match=error):
+    with pytest.raises((sizing.SizingError, spec.SpecError), match=error):
         run_fake(fake_root)
 
 

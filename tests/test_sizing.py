@@ -242,48 +242,72 @@ def test_precheck_of_drawn_sizes_takes_them_as_they_are(monkeypatch):
 
 
 class LoopHand(StubHand):
-    """A stub with a hand CMFB loop whose margin is fixed, and a MiM that the target needs."""
+    """A stub with a hand CMFB loop whose margins are fixed, and a MiM scan that gives a fixed answer."""
 
-    def __init__(self, pm_deg, needed_pf=0.45, ugf_mhz=None):
+    def __init__(self, pm_deg, gm_db=10.0, found=(0.45, 90.0, 9.0), ugf_mhz=None):
         super().__init__([("sa", 0.15, 0.1)])
-        self.pm_deg, self.needed_pf, self.asked = pm_deg, needed_pf, []
+        self.pm_deg, self.gm_db, self.found, self.asked = pm_deg, gm_db, found, []
         self.result.figures["ugf_mhz"] = ugf_mhz
 
     def cmfb(self, sizes):
-        return {"pm_deg": self.pm_deg}
+        return {"pm_deg": self.pm_deg, "gm_db": self.gm_db}
 
-    def compensation(self, sizes, target_pm_deg):
-        self.asked.append(target_pm_deg)
-        if self.needed_pf is None:
-            raise handmodel.HandModelError("the largest MiM (30 um a side) gives 70.0 deg of CMFB phase margin")
-        return self.needed_pf
+    def compensation(self, values, targets):
+        self.asked.append(targets)
+        return self.found
 
 
-@pytest.mark.parametrize("pm_deg, kind", [(78.01, ""), (77.99, "cmfb margin")])
-def test_precheck_rejects_just_past_the_hand_cmfb_margin(monkeypatch, pm_deg, kind):
+@pytest.mark.parametrize("pm_deg, gm_db, kind", [(78.01, 7.01, ""), (77.99, 7.01, "cmfb margin"),
+                                                 (78.01, 6.99, "cmfb gain margin")])
+def test_precheck_rejects_just_past_the_hand_cmfb_margins(monkeypatch, pm_deg, gm_db, kind):
     monkeypatch.setattr(handmodel, "current_sigma", lambda result: 0.02)
     made = sizing.Trial(1, {})
-    assert sizing.precheck(LoopHand(pm_deg), made, dict(LIMITS, cmfb_pm_deg=78.0)) == (kind == "")
-    assert made.reject_kind == kind and made.hand["cmfb_pm_deg"] == pm_deg
-    if kind:
+    limits = dict(LIMITS, cmfb_pm_deg=78.0, cmfb_gm_db=7.0)
+    assert sizing.precheck(LoopHand(pm_deg, gm_db), made, limits) == (kind == "")
+    assert made.reject_kind == kind and made.hand["cmfb_pm_deg"] == pm_deg and made.hand["cmfb_gm_db"] == gm_db
+    if kind == "cmfb margin":
         assert made.rejected == "cmfb margin: 78.0 deg of CMFB phase margin by hand at ff_hot (least 78 deg)"
-    # without the key in the specification no loop is asked for
+    if kind == "cmfb gain margin":
+        assert made.rejected == "cmfb gain margin: 7.0 dB of CMFB gain margin by hand at ff_hot (least 7 dB)"
+    # without the keys in the specification no loop is asked for
     made = sizing.Trial(1, {})
-    assert sizing.precheck(LoopHand(10.0), made, LIMITS) and "cmfb_pm_deg" not in made.hand
+    assert sizing.precheck(LoopHand(10.0, 0.0), made, LIMITS) and "cmfb_pm_deg" not in made.hand
 
 
-@pytest.mark.parametrize("needed, chosen, noted", [(0.45, 0.45, False), (1.3, 1.0, True), (0.05, 0.1, True),
-                                                   (None, 1.0, True)])
-def test_seed_takes_the_mim_of_the_hand_cmfb_target_within_its_range(spec_data, needed, chosen, noted):
+@pytest.mark.parametrize("found, noted", [((0.45, 90.0, 9.0), False), ((0.3, 60.0, 9.0), True),
+                                          ((0.8, 90.0, 5.0), True)])
+def test_seed_takes_the_mim_that_the_hand_cmfb_loop_finds(spec_data, found, noted):
     # the stub's UGF sits over the goal at every tail, so the tail is the bracket's low end
-    hand = LoopHand(80.0, needed, ugf_mhz=100.0)
+    hand = LoopHand(80.0, found=found, ugf_mhz=100.0)
     notes = []
     values = sizing.seed_values(hand, spec_data, notes)
-    assert values["c_comp"] == chosen and values["i_tail"] == sizing.SEED_TAIL[0]
-    assert hand.asked == [spec_data.row("cmfb_phase_margin").target + sizing.SEED_CMFB_ALLOWANCE]
+    assert values["c_comp"] == found[0] and values["i_tail"] == sizing.SEED_TAIL[0]
+    # the first-margins spec has no gain margin row, so the seed aims at the default
+    assert hand.asked == [(spec_data.row("cmfb_phase_margin").target + sizing.SEED_CMFB_ALLOWANCE,
+                           sizing.prechecks.GAIN_MARGIN_TARGET_DB)]
     assert bool(notes) == noted
-    if needed is None:
-        assert "the largest MiM" in notes[0] and "takes 1 pF" in notes[0]
+
+
+class ScanHand(StubHand):
+    """The hand CMFB loop of a MiM: the phase margin rises 100 deg a pF from 50, the gain margin falls 10 dB
+    a pF from 12; with targets of 84.1 deg and 7 dB the scores cross between 0.35 and 0.40 pF."""
+
+    def __init__(self):
+        super().__init__([("sa", 0.15, 0.1)])
+        self.corners = None
+
+    def design(self, values):
+        return values
+
+    def cmfb(self, sizes, corner="ff_hot"):
+        return {"pm_deg": 50 + 100 * sizes["c_comp"], "gm_db": 12 - 10 * sizes["c_comp"]}
+
+
+def test_mim_scan_takes_the_value_furthest_over_both_targets():
+    # at 0.35 pF: (85 - 84.1) / 84.1 = 0.011 and (8.5 - 7) / 7 = 0.21, the least 0.011; at 0.40 pF:
+    # 90 deg gives 0.070 and 8.0 dB 0.143, the least 0.070; at 0.45 pF: 0.130 and 0.071, the least 0.071,
+    # and at 0.50 pF 7.0 dB leaves 0; so 0.45 pF
+    assert sizing.Hand.compensation(ScanHand(), {}, (84.1, 7.0)) == (0.45, pytest.approx(95.0), pytest.approx(7.5))
 
 
 def test_design_in_place_failing_a_precheck_sets_no_bar():

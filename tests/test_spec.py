@@ -100,7 +100,8 @@ def test_restated_limit_or_zero_margin_is_accepted(tmp_path, old, new):
     ("headroom_v = 0.1", "headroom_v = 0", "headroom_v must be positive"),
     ("headroom_v = 0.1", "headroom_v = 0.1\ncmfb_pm_deg = 0", "cmfb_pm_deg must be positive"),
     ("headroom_v = 0.1", 'headroom_v = 0.1\ncmfb_pm_deg = "78"', "'cmfb_pm_deg' must be a number"),
-    ('name = "dc_gain"', 'name = "dc_gain_margin"', "row 1 \\(dc_gain_margin\\): .* has no \\[\\[spec\\]\\] row"),
+    ('name = "dc_gain"', 'name = "dc_gain_typo"', "row 1 \\(dc_gain_typo\\): .* has no \\[\\[spec\\]\\] row 'dc_gain_typo', "
+     "and the project's configuration .* has none either"),
     ('name = "phase_margin"', 'name = "dc_gain"', "row 3: row 'dc_gain' is listed twice"),
     ('name = "dc_gain"\nmargin = 6\n', 'name = "dc_gain"\nmargin = 6\nmin = 39.999\n', "min = 39.999 eases"),
     ('name = "total_current"\nmargin = 6\n', 'name = "total_current"\nmargin = 6\nmax = 60.001\n',
@@ -242,3 +243,11 @@ def test_hand_cmfb_margin_precheck_is_optional(tmp_path):
     assert "cmfb_pm_deg" not in spec.load(write(tmp_path, BASE)).precheck
     loaded = spec.load(write(tmp_path, BASE.replace("headroom_v = 0.1", "headroom_v = 0.1\ncmfb_pm_deg = 78", 1)))
     assert loaded.precheck["cmfb_pm_deg"] == 78.0
+
+
+def test_a_row_may_name_a_project_row_of_the_signoff_configuration(tmp_path):
+    # dc_gain_margin is a [[spec]] row of signoff/gmc_cell.toml at 46 dB, the design's own over the lock
+    row = spec.load(write(tmp_path, BASE.replace('name = "dc_gain"', 'name = "dc_gain_margin"', 1))).row(
+        "dc_gain_margin")
+    assert (row.project, row.limit, row.target, row.figure) == (True, 46.0, 52.0, "diff_loop.dc_gain_db")
+    assert not spec.load(write(tmp_path, BASE)).row("dc_gain").project

@@ -12,7 +12,7 @@ BACKENDS = ("session", "batch")
 
 FIGURES = {
     "diff_loop": ("dc_gain_db", "ugf_mhz", "pm_deg"),
-    "cmfb_loop": ("dc_gain_db", "ugf_mhz", "pm_deg"),
+    "cmfb_loop": ("dc_gain_db", "ugf_mhz", "pm_deg", "gm_db"),
     "op": ("total_ua", "cm_error_mv"),
 }
 

@@ -2,7 +2,7 @@ import math
 import tempfile
 from pathlib import Path
 
-from .. import handmodel, kit, lookup, netlist
+from .. import handmodel, kit, lookup, netlist, spec
 from .. import mismatch as linear
 from ..layout import estimate
 from ..layout.geometry import LayoutError
@@ -33,6 +33,7 @@ SEED_TAIL = (10.0, 30.0)  # uA, bracket for the seed's tail current
 # over the row's target there.
 CMFB_CORNER = "ff_hot"
 SEED_CMFB_ALLOWANCE = 2.0
+COMPENSATION_STEPS = 18  # of the seed's MiM over the range of c_comp, 0.05 pF apart
 
 
 # HAND PRECHECK
@@ -54,11 +55,26 @@ class Hand:
         """The CMFB loop by hand at the corner of its least margin among the sizing corners, at the spec's load."""
         return handmodel.cmfb_loop(self.table(corner), netlist.render(sizes), c_load=self.load_pf * 1e-12)
 
-    def compensation(self, sizes, target_pm_deg, corner=CMFB_CORNER):
-        """The MiM per side in pF at tt that gives the CMFB loop target_pm_deg by hand at the corner."""
-        side = handmodel.compensation_for_margin(self.table(corner), netlist.render(sizes), target_pm_deg,
-                                                 c_load=self.load_pf * 1e-12)
-        return self.tables["tt"].passives.capacitance(side, side) * 1e12
+    def compensation(self, values, targets, corner=CMFB_CORNER):
+        """The MiM per side in pF, on a grid over the range of c_comp, whose hand CMFB loop at the corner
+        stands furthest over the targets (phase margin, gain margin), each relative to its target, with
+        the margins it gives. The phase margin rises with the MiM and the gain margin falls, since the
+        MiM lifts the Q of the pole pair of X, nb and the outputs."""
+        variable = next(variable for variable in topology.VARIABLES if variable.name == "c_comp")
+        best = None
+        for step in range(COMPENSATION_STEPS + 1):
+            c_comp = round(variable.low + (variable.high - variable.low) * step / COMPENSATION_STEPS, 3)
+            try:
+                loop = self.cmfb(self.design(dict(values, c_comp=c_comp)), corner)
+            except handmodel.HandModelError:
+                continue
+            score = min((loop["pm_deg"] - targets[0]) / targets[0], (loop["gm_db"] - targets[1]) / targets[1])
+            if best is None or score > best[0]:
+                best = (score, c_comp, loop["pm_deg"], loop["gm_db"])
+        if best is None:
+            raise handmodel.HandModelError(f"no MiM from {variable.low:g} to {variable.high:g} pF gives a CMFB loop "
+                                           f"that crosses 0 dB at {corner}")
+        return best[1:]
 
     def design(self, values):
         return topology.design(values, self.tables["tt"])
@@ -119,14 +135,23 @@ def precheck(hand, trial, limits, cm=True, drawn=False):
         ("area", trial.hand["area_um2"] > limits["area_um2"], trial.hand["area_um2"] / limits["area_um2"] - 1,
          f"{trial.hand['area_um2']:.0f} um2 estimated (most {limits['area_um2']:g} um2)"),
     )
-    if "cmfb_pm_deg" in limits:
+    if "cmfb_pm_deg" in limits or "cmfb_gm_db" in limits:
         try:
-            trial.hand["cmfb_pm_deg"] = pm = hand.cmfb(trial.sizes)["pm_deg"]
+            loop = hand.cmfb(trial.sizes)
         except handmodel.HandModelError as error:
             trial.rejected, trial.reject_kind, trial.reject_distance = f"not sized: {error}", "sizing", 10.0
             return False
-        checks += (("cmfb margin", pm < limits["cmfb_pm_deg"], (limits["cmfb_pm_deg"] - pm) / limits["cmfb_pm_deg"],
-                    f"{pm:.1f} deg of CMFB phase margin by hand at {CMFB_CORNER} (least {limits['cmfb_pm_deg']:g} deg)"),)
+        trial.hand["cmfb_pm_deg"], trial.hand["cmfb_gm_db"] = pm, gain = loop["pm_deg"], loop["gm_db"]
+        if "cmfb_pm_deg" in limits:
+            checks += (("cmfb margin", pm < limits["cmfb_pm_deg"],
+                        (limits["cmfb_pm_deg"] - pm) / limits["cmfb_pm_deg"],
+                        f"{pm:.1f} deg of CMFB phase margin by hand at {CMFB_CORNER} "
+                        f"(least {limits['cmfb_pm_deg']:g} deg)"),)
+        if "cmfb_gm_db" in limits:
+            checks += (("cmfb gain margin", gain < limits["cmfb_gm_db"],
+                        (limits["cmfb_gm_db"] - gain) / limits["cmfb_gm_db"],
+                        f"{gain:.1f} dB of CMFB gain margin by hand at {CMFB_CORNER} "
+                        f"(least {limits['cmfb_gm_db']:g} dB)"),)
     for kind, failed, distance, words in checks:
         if failed and kind not in STRETCH_PRECHECKS:
             trial.rejected, trial.reject_kind = f"{kind}: {words}", kind
@@ -146,10 +171,21 @@ def precheck(hand, trial, limits, cm=True, drawn=False):
     return True
 
 
+GAIN_MARGIN_TARGET_DB = 7.0  # the seed's aim for the CMFB gain margin when the spec has no row of it
+
+
+def _target(spec_data, name, default):
+    try:
+        return spec_data.row(name).target
+    except spec.SpecError:
+        return default
+
+
 def seed_values(hand, spec_data, notes=None):
     """The seed: gm/ID at the middle of each role's range, the seed lengths, the tail current at
     which the hand model gives the UGF target at ss_cold with an allowance for extraction and the
-    worst of 30 samples, and the MiM that gives the hand CMFB loop its target at ff_hot.
+    worst of 30 samples, and the MiM whose hand CMFB loop at ff_hot stands furthest over the targets
+    of its phase and gain margins.
 
     The MiM loads the outputs, so the tail is drawn, then the MiM at that tail, then the tail again.
     notes, a list, takes a line when the MiM that the target needs lies outside the variable's range.
@@ -171,21 +207,15 @@ def seed_values(hand, spec_data, notes=None):
     try:
         values["i_tail"] = tail()
         if hasattr(hand, "compensation"):
-            target = spec_data.row("cmfb_phase_margin").target + SEED_CMFB_ALLOWANCE
-            variable = next(variable for variable in topology.VARIABLES if variable.name == "c_comp")
-            try:
-                needed = hand.compensation(hand.design(values), target)
-            except handmodel.HandModelError as error:
-                needed, words = math.inf, f"{error}"
-            else:
-                words = f"it needs {needed:.3f} pF per side"
-            chosen = round(min(max(needed, variable.low), variable.high), 3)
-            if notes is not None and chosen != round(needed, 3):
-                notes.append(f"the seed's MiM for {target:g} deg of hand CMFB margin at {CMFB_CORNER}: {words}, "
-                             f"outside the range of c_comp ({variable.low:g} to {variable.high:g} pF), so it "
-                             f"takes {chosen:g} pF")
-            if chosen != values["c_comp"]:
-                values["c_comp"] = chosen
+            targets = (spec_data.row("cmfb_phase_margin").target + SEED_CMFB_ALLOWANCE,
+                       _target(spec_data, "cmfb_gain_margin", GAIN_MARGIN_TARGET_DB))
+            c_comp, pm, gain = hand.compensation(values, targets)
+            if notes is not None and (pm < targets[0] or gain < targets[1]):
+                notes.append(f"no MiM of the range of c_comp gives the hand CMFB loop both {targets[0]:g} deg and "
+                             f"{targets[1]:g} dB at {CMFB_CORNER}; the seed takes {c_comp:g} pF, which gives "
+                             f"{pm:.1f} deg and {gain:.1f} dB, the furthest over both")
+            if c_comp != values["c_comp"]:
+                values["c_comp"] = c_comp
                 values["i_tail"] = tail()
     except (topology.DesignError, netlist.SizesError, handmodel.HandModelError, lookup.TableError) as error:
         raise SizingError(f"the seed cannot be drawn: {error}") from None
