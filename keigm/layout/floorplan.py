@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from .devices import GROUND, SUPPLY, dummy, face
 from .drawing import Plan, check
 from .geometry import LayoutError, bounding
+from .pitches import along
 from .placer import place_rows, stack_bands
 from .rings import draw_rails, draw_wells, tie_deep_nwell
 from .router import (channel_nets, draw_spines, draw_stubs, draw_taps, draw_tracks, label_ports, pack_tracks,
@@ -140,7 +141,6 @@ def arrange(device_list, bands=BANDS):
         raise LayoutError("the floorplan places only one row of the input pair")
 
     # the bias diode, in the narrower of its rows
-    from .estimate import along
     for name, choices in EITHER.items():
         if name in by_base and max(choices) < len(rows):
             spans = [sum(along(device) for device in rows[index].items) for index in choices]
