@@ -1,6 +1,6 @@
 # keigm size report, gmc_cell
 
-Command: `keigm size specs/gmc_cell.toml --topology folded-cascode --cmfb diff-pair --sampler pymoo-nsga2 --trials 200 --seed 7 --workers 3 --candidates 0 --out /tmp/att2/build/search_only`
+Command: `keigm size specs/gmc_cell.toml --topology folded-cascode --cmfb diff-pair --sampler pymoo-nsga2 --trials 200 --seed 7 --workers 3 --candidates 0 --out build/search_only` (in a scratch clone of the project, the out folder given here from its root)
 
 Started 2026-12-22 23:48 UTC, on vm, 8 cores (AMD EPYC), sources at commit 14c768f.
 
