@@ -45,15 +45,19 @@ A design variable outside its range, a width under the kit's minimum or a lookup
 
 The seed sits at the middle of each role's gm/ID range, with the input pair at the top of its range for the offset and the CMFB cascodes and sinks higher for their headroom. Its CMFB pairs carry 1.3 uA at gm/ID 26 with 153 kohm of degeneration, its CMFB sinks are 6 um long and its compensation capacitors about 0.4 pF, chosen for a common-mode sigma under 4.5 mV (review finding N1) with the CMFB loop near 5 MHz at ff_hot. Its tail current is the one at which the hand model gives the UGF target at ss_cold times 1.2, the allowance for extraction and the worst of 30 samples.
 
-Every trial is rejected before simulation when the hand model finds one of these.
+The seed's MiM comes from the hand model of the CMFB loop (`handmodel.cmfb_loop`, doc/char.md). A grid of 19 values over the range of `c_comp` (0.1 to 1.0 pF) is tried at ff_hot and the spec's load, and the seed takes the value whose hand phase margin and gain margin stand furthest over their targets, each relative to its target (the row's target plus 2 degrees, and the gain margin row's target). A larger MiM raises the phase margin at the first crossing but lifts the Q of the pole pair of X, nb and the outputs, so the gain margin falls, and the grid finds the value between the two. The tail is drawn again at the chosen MiM, because the MiM loads the outputs. When no MiM of the range reaches both targets, the report says so under the seed.
 
-| Precheck | Limit |
-|---|---|
-| Vds - Vdsat of every CMFB device at ss_cold | at least 0.1 V (finding R4) |
-| supply-current sigma from threshold mismatch | at most 2.5 % (finding M1) |
-| input offset sigma, three terms | at most 2.5 mV |
-| cell area from the floorplan rows | at most 15,000 um2 (the lock's stretch row) |
-| output common-mode sigma from threshold mismatch at ss_cold | at most 4.5 mV (finding N1) |
+The hand model judges every trial before simulation. Two kinds of precheck stand apart. A miss of a binding row's precheck or of a design rule rejects the trial. A miss of a stretch row's precheck (offset sigma, area, common-mode sigma) does not reject it. The trial is still simulated and may still be a candidate, but it ranks behind every trial that holds its stretch prechecks, and the report prints the miss.
+
+| Precheck | Limit | Kind |
+|---|---|---|
+| Vds - Vdsat of every CMFB device at ss_cold | at least 0.1 V (finding R4) | rejects |
+| supply-current sigma from threshold mismatch | at most 2.5 % (finding M1) | rejects |
+| hand CMFB phase margin at ff_hot, least over every unity crossing | at least 78 degrees (the row's target less the 4 degrees that the hand loop may read over the bench) | rejects |
+| hand CMFB gain margin at ff_hot | at least 7 dB (the target of the gain margin row) | rejects |
+| input offset sigma, three terms | at most 2.5 mV | ranks (offset_sigma is a stretch row) |
+| cell area from the floorplan rows | at most 15,000 um2 | ranks (the lock's stretch row) |
+| output common-mode sigma from threshold mismatch at ss_cold | at most 4.5 mV (finding N1) | ranks (cm_error is a stretch row) |
 
 The common-mode sigma comes from the linear budget of `keigm.mismatch`: a 1 mV gate step on every device of the rendered netlist, one ngspice operating point each, weighted by the catalogue's Avt over the square root of the gate area. It runs only on trials that pass the other prechecks and is skipped in the hand-model search for the starts, because it needs ngspice. A gate step that moves the operating point off the base solution (the CMFB has a second, dead DC point) is tried with the opposite sign. 4.5 mV is about a third of the 15 mV stretch row, so a sample past 15 mV lies beyond three sigma.
 
@@ -63,7 +67,7 @@ The area estimate (`keigm/layout/estimate.py`) arranges the devices in the floor
 
 ## Search
 
-The seed is trial 0. Before the sampler's own trials come 31 starts from a search on the hand model alone. It is a seeded TPE search of 1024 draws that minimises the hand supply current at ss_cold under every precheck, with the hand UGF at ss_cold at the seed's goal and the hand gain at ss_cold at least 3.5 dB over the gain target (the hand design's hand gain at ss_cold stood 3.3 dB over its worst sample at ss). The hand model has no figure of the CMFB loop, so this search holds the CMFB variables at the seed's and leaves them to the simulated search. The samplers then take over.
+The seed is trial 0. Before the sampler's own trials come 31 starts from a search on the hand model alone. It is a seeded TPE search of 1024 draws that minimises the hand supply current at ss_cold under every precheck, with the hand UGF at ss_cold at the seed's goal and the hand gain at ss_cold at least 3.5 dB over the gain target (the hand design's hand gain at ss_cold stood 3.3 dB over its worst sample at ss). This search holds the CMFB variables at the seed's and leaves them to the simulated search. The samplers then take over.
 
 | Sampler | Package |
 |---|---|
@@ -104,11 +108,13 @@ The figures are trials per minute. All 640 figures agree exactly with the batch 
 
 ## Candidates on mismatch
 
-The trials on target at every sizing corner form the Pareto set, ordered by their least margin relative to each limit. The first five are tried in turn. Each runs every sampled row of the lock that has a bench on its 30 samples at all seven locked corners, through `signoff sim CONFIG BENCH --schematic --samples 30` with a configuration that keigm writes beside the candidate from the bench entries of `signoff/gmc_cell.toml`, post scripts included. The values come from signoff's `values.csv` and keigm judges them with the same code as the trials. A sample that gives no value (a measure that finds nothing) counts as a miss of its row.
+The trials on target at every sizing corner form the Pareto set. Those that hold every stretch precheck come first, and each group is ordered by its least margin relative to each limit. The first five are tried in turn. Each runs every row of the lock and every project row of `signoff/gmc_cell.toml` with the samples the row asks for (30 for the sampled rows, none for `input_noise` and `swing`) at each of its corners, through `signoff sim CONFIG BENCH --schematic` with a configuration that keigm writes beside the candidate. It carries the project's bench entries whole (post scripts and `as_printed` included) and the project's rows. The values come from signoff's `values.csv` and keigm judges them with the same code as the trials. A row that sweeps a parameter (the start-up rows over the ramp) is judged at each value of it. A sample that gives no value (a measure that finds nothing) counts as a miss of its row. The area comes from the hand estimate, since the candidates have no layout.
 
-The design in place runs the same way. A candidate is adopted when every binding row holds on its worst sample and its least relative margin on the binding rows beats that of the design in place. A design in place that fails a precheck sets no bar, so a precheck added later can replace it with a candidate of less margin that holds it.
+A candidate runs the psrr bench first, then the loop benches and the operating point, and stops at the first bench where a binding or project row misses, because it can no longer be adopted. The design in place and the seed run every bench.
 
-The seed always runs on mismatch as well, on target or not, and the report tables every row of the lock for the seed beside the winner. When no trial is on target at the sizing corners, the trial with the greatest least relative margin there runs in place of a winner and is never adopted. A sigma row (offset_sigma) is read from signoff's sigma at each corner. Rows that the lock judges without samples (input_noise, swing) and the area, a figure of the layout, are printed as not run with the reason. Each miss carries a reason from the trial's hand figures at ss_cold. For the UGF and the current it is the Gm that the UGF target needs into the hand model's output capacitance (2 pi UGF C), and the supply that follows when the tail grows at the pair's gm/ID.
+A candidate is adopted when it holds every binding row and every project row on its worst sample, keeps every stretch row that the design in place holds, and beats the design in place's least relative margin on the lock's binding rows. A design in place that fails a precheck sets no bar, so a precheck added later can replace it with a candidate of less margin that holds it. The report gives each trial run on mismatch its guaranteed FOM, the worst-sample UGF times the load over the worst-sample current, and sets the two ends of the UGF against current trade among the simulated trials (the best UGF at 60 uA, the least current at 10 MHz) beside the hand model of the seed.
+
+The seed always runs on mismatch as well, on target or not, and the report tables every row for the seed beside the winner. When no trial is on target at the sizing corners, the trial with the greatest least relative margin there runs in place of a winner and is never adopted. A sigma row (offset_sigma) is read from signoff's sigma at each corner. Each miss carries a reason from the trial's hand figures at ss_cold, and a project row takes the reason of the locked row of its figure. For the UGF and the current it is the Gm that the UGF target needs into the hand model's output capacitance (2 pi UGF C), and the supply that follows when the tail grows at the pair's gm/ID.
 
 The load of the specification reaches the sizing benches through their `.param cload`, the hand model through its output capacitance, and `signoff sim` through `--at cload=4p` wherever a bench declares another load than the specification's. Runs whose out folder lies outside `build/` keep their ngspice and signoff work under `build/size/`, because signoff reads its paths from the project root.
 
