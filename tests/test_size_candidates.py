@@ -453,7 +453,7 @@ def test_seed_runs_on_mismatch_beside_the_adopted_trial(fake_root):
     # every row of the lock, every project row and the figure of merit
     section = text.split("## Every row")[1].split("## Seed")[0]
     table = [line for line in section.splitlines() if line.startswith("| ")]
-    assert len(table) == 1 + 12 + 14 + 1
+    assert len(table) == 1 + 12 + 15 + 1
     # 13.7 MHz into 1 pF over 44.99 uA
     assert table[-1].startswith("| guaranteed FOM | | | 305 MHz pF/mA | 305 MHz pF/mA |")
 

@@ -51,7 +51,11 @@ HAND_REASONS = {
     "unity_gain_frequency": _reason_ugf,
     "total_current": _reason_current,
     "phase_margin": _reason_phase,
-    "cmfb_phase_margin": lambda *_: "the hand model has no figure of the CMFB loop",
+    "cmfb_phase_margin": lambda row, hand, *_: (f"by hand {hand['cmfb_pm_deg']:.1f} deg and {hand['cmfb_gm_db']:.1f} dB "
+                                                f"of CMFB margin at ff_hot"),
+    "cmfb_gain_margin": lambda row, hand, *_: (f"by hand {hand['cmfb_gm_db']:.1f} dB and {hand['cmfb_pm_deg']:.1f} deg "
+                                               f"of CMFB margin at ff_hot; the hand loop reads the gain margin high "
+                                               f"at 1 pF"),
     "psrr_vdd_diff": lambda *_: "the hand model has no PSRR figure",
     "psrr_methods_agree": lambda *_: "the hand model has no PSRR figure",
     "cm_error": lambda row, hand, *_: (f"hand common-mode sigma {hand['cm_sigma_mv']:.2f} mV at ss_cold, so three "

@@ -45,6 +45,7 @@ Every row of the lock (signoff/gmc_cell.limits.toml) on the worst of 30 mismatch
 | current_margin | at most 54 uA | 54 | 44.99 uA at tt sample 1, hit | 44.99 uA at tt sample 1, hit |  |
 | cmfb_loop_gain | at least 40 dB | 40 | 46.85 dB at tt sample 30, hit | 46.85 dB at tt sample 30, hit |  |
 | cmfb_phase_margin_design | at least 55 deg | 55 | 69.7 deg at tt sample 30, hit | 69.7 deg at tt sample 30, hit |  |
+| cmfb_gain_margin | at least 6 dB | 6 | 7.275 dB at tt sample 30, hit | 7.275 dB at tt sample 30, hit |  |
 | psrr_margin | at least 55 dB | 55 | 64.7 dB at tt sample 30, hit | 64.7 dB at tt sample 30, hit |  |
 | startup_settled | at least 1  | 1 | 1  at tt ramp=100n sample 30, hit | 1  at tt ramp=100n sample 30, hit |  |
 | startup_time | at most 20 us | 20 | 15.98 us at tt ramp=100n sample 1, hit | 15.98 us at tt ramp=100n sample 1, hit |  |
@@ -96,6 +97,7 @@ Least relative margin on the binding rows +0.250, guaranteed FOM 305 MHz pF/mA.
 | current_margin | at most 54 uA | 54 | 44.99 uA | tt sample 1 | +9.01 | hit |
 | cmfb_loop_gain | at least 40 dB | 40 | 46.85 dB | tt sample 30 | +6.85 | hit |
 | cmfb_phase_margin_design | at least 55 deg | 55 | 69.7 deg | tt sample 30 | +14.7 | hit |
+| cmfb_gain_margin | at least 6 dB | 6 | 7.275 dB | tt sample 30 | +1.27 | hit |
 | psrr_margin | at least 55 dB | 55 | 64.7 dB | tt sample 30 | +9.7 | hit |
 | startup_settled | at least 1  | 1 | 1  | tt ramp=100n sample 30 | +0 | hit |
 | startup_time | at most 20 us | 20 | 15.98 us | tt ramp=100n sample 1 | +4.02 | hit |
@@ -132,6 +134,7 @@ Least relative margin on the binding rows +0.250, guaranteed FOM 305 MHz pF/mA.
 | current_margin | at most 54 uA | 54 | 44.99 uA | tt sample 1 | +9.01 | hit |
 | cmfb_loop_gain | at least 40 dB | 40 | 46.85 dB | tt sample 30 | +6.85 | hit |
 | cmfb_phase_margin_design | at least 55 deg | 55 | 69.7 deg | tt sample 30 | +14.7 | hit |
+| cmfb_gain_margin | at least 6 dB | 6 | 7.275 dB | tt sample 30 | +1.27 | hit |
 | psrr_margin | at least 55 dB | 55 | 64.7 dB | tt sample 30 | +9.7 | hit |
 | startup_settled | at least 1  | 1 | 1  | tt ramp=100n sample 30 | +0 | hit |
 | startup_time | at most 20 us | 20 | 15.98 us | tt ramp=100n sample 1 | +4.02 | hit |

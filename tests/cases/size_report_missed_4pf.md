@@ -45,6 +45,7 @@ Every row of the lock (signoff/gmc_cell.limits.toml) on the worst of 30 mismatch
 | current_margin | at most 54 uA | 54 | 69.99 uA at tt sample 1, MISSED | 69.99 uA at tt sample 1, MISSED | seed, the hand model needs 72 uA at ss_cold for the UGF target of 13.5 MHz at 4 pF (Gm 382 uS into 4.50 pF, a tail of 42.4 uA at the pair's gm/ID of 20.0), 1.45 times the 50.0 uA that it gives this trial there; trial 1, the hand model needs 72 uA at ss_cold for the UGF target of 13.5 MHz at 4 pF (Gm 382 uS into 4.50 pF, a tail of 42.4 uA at the pair's gm/ID of 20.0), 1.45 times the 50.0 uA that it gives this trial there |
 | cmfb_loop_gain | at least 40 dB | 40 | 46.85 dB at tt sample 30, hit | 46.85 dB at tt sample 30, hit |  |
 | cmfb_phase_margin_design | at least 55 deg | 55 | 69.7 deg at tt sample 30, hit | 69.7 deg at tt sample 30, hit |  |
+| cmfb_gain_margin | at least 6 dB | 6 | 7.275 dB at tt sample 30, hit | 7.275 dB at tt sample 30, hit |  |
 | psrr_margin | at least 55 dB | 55 | 64.7 dB at tt sample 30, hit | 64.7 dB at tt sample 30, hit |  |
 | startup_settled | at least 1  | 1 | 1  at tt ramp=100n sample 30, hit | not run | not run: the candidate had already missed total_current, current_margin |
 | startup_time | at most 20 us | 20 | 15.98 us at tt ramp=100n sample 1, hit | not run | not run: the candidate had already missed total_current, current_margin |
@@ -93,6 +94,7 @@ Least relative margin on the binding rows -0.166, guaranteed FOM 783 MHz pF/mA.
 | current_margin | at most 54 uA | 54 | 69.99 uA | tt sample 1 | -16 | MISSED; the hand model needs 72 uA at ss_cold for the UGF target of 13.5 MHz at 4 pF (Gm 382 uS into 4.50 pF, a tail of 42.4 uA at the pair's gm/ID of 20.0), 1.45 times the 50.0 uA that it gives this trial there |
 | cmfb_loop_gain | at least 40 dB | 40 | 46.85 dB | tt sample 30 | +6.85 | hit |
 | cmfb_phase_margin_design | at least 55 deg | 55 | 69.7 deg | tt sample 30 | +14.7 | hit |
+| cmfb_gain_margin | at least 6 dB | 6 | 7.275 dB | tt sample 30 | +1.27 | hit |
 | psrr_margin | at least 55 dB | 55 | 64.7 dB | tt sample 30 | +9.7 | hit |
 | input_noise | at most 30 nV/rtHz | 30 | | | | not run: the candidate had already missed total_current, current_margin |
 | offset_sigma | at most 2 mV | 2 | | | | not run: the candidate had already missed total_current, current_margin |
@@ -132,6 +134,7 @@ Least relative margin on the binding rows -0.166, guaranteed FOM 783 MHz pF/mA.
 | current_margin | at most 54 uA | 54 | 69.99 uA | tt sample 1 | -16 | MISSED; the hand model needs 72 uA at ss_cold for the UGF target of 13.5 MHz at 4 pF (Gm 382 uS into 4.50 pF, a tail of 42.4 uA at the pair's gm/ID of 20.0), 1.45 times the 50.0 uA that it gives this trial there |
 | cmfb_loop_gain | at least 40 dB | 40 | 46.85 dB | tt sample 30 | +6.85 | hit |
 | cmfb_phase_margin_design | at least 55 deg | 55 | 69.7 deg | tt sample 30 | +14.7 | hit |
+| cmfb_gain_margin | at least 6 dB | 6 | 7.275 dB | tt sample 30 | +1.27 | hit |
 | psrr_margin | at least 55 dB | 55 | 64.7 dB | tt sample 30 | +9.7 | hit |
 | startup_settled | at least 1  | 1 | 1  | tt ramp=100n sample 30 | +0 | hit |
 | startup_time | at most 20 us | 20 | 15.98 us | tt ramp=100n sample 1 | +4.02 | hit |
