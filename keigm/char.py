@@ -10,7 +10,7 @@ import tomli_w
 
 from . import kit, spice
 
-FORMAT = 2
+FORMAT = 3
 VGS_STEP = 0.01
 VDS_STEP = 0.05
 VSB = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75)
@@ -32,8 +32,10 @@ DEFAULT_W = {"nfet_01v8_lvt": "0.42:30", "pfet_01v8_lvt": "0.42:30", "nfet_03v3_
 
 PLOT_LOCK = threading.Lock()  # pyplot is not thread-safe
 
-# raw quantities per point; the tables derive the rest from them
-STORED = ("id", "gm", "gds", "gmbs", "cgg", "vth", "vdsat")
+# raw quantities per point; the tables derive the rest from them. cgs and cgd are BSIM4's own
+# intrinsic parts of cgg, because a split from cgg alone puts the gate-source charge that BSIM
+# still gives at Vgs = 0 (a fifth of cgg on a long LVT NMOS) on the body.
+STORED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "vth", "vdsat")
 
 
 class CharError(ValueError):

@@ -45,9 +45,11 @@ class Point:
     gm: float
     gds: float
     gmb: float
-    cgg: float
+    cgg: float  # overlap included
     cov: float
     vdsat: float
+    cgs: float  # intrinsic
+    cgd: float
 
     @property
     def headroom(self):
@@ -80,7 +82,8 @@ def _point(tables, fet, values, vds, vsb):
     return Point(fet, values["id_w"] * fet.w * fingers, values["vgs"], vds, vsb,
                  values["gm_id"] * values["id_w"] * fet.w * fingers, values["gds_w"] * fet.w * fingers,
                  values["gmb_gm"] * values["gm_id"] * values["id_w"] * fet.w * fingers,
-                 values["cgg_w"] * fet.w * fingers, values["cov_w"] * fet.w * fingers, values["vdsat"])
+                 values["cgg_w"] * fet.w * fingers, values["cov_w"] * fet.w * fingers, values["vdsat"],
+                 values["cgs_w"] * fet.w * fingers, values["cgd_w"] * fet.w * fingers)
 
 
 def by_current(tables, fet, current, vds, vsb=0.0):
@@ -434,12 +437,14 @@ def report(result):
 
 LOOP_GRID = np.logspace(0, 9, 1801)  # Hz, 200 points a decade as in benches/cmfb_loop.sp
 NO_GAIN_MARGIN_DB = 400.0  # the bench's stand-in where the phase never passes -180 degrees
+COMPENSATION_STEP = 0.5  # um between the MiM sides that compensation_for_margin tries
 COMPENSATION_NODES = ("nb", "vssa")  # the current buffer as drawn, or a plain load for comparison
 # Nodes of the common-mode half circuit. The two halves are merged into one, so a matched
 # pair of devices counts twice and a node such as the output stands for VOUTP and VOUTN
 # together: ta and tv are the sources of the sensing and the VCM devices of both pairs.
 CM_NODES = ("ta", "tv", "ca", "cb", "xd", "na", "x", "nb", "sn", "out", "fp", "tail", "bnc", "bpc", "bp", "nbt", "rs")
 SENSE = "sense"  # both sensing gates, where the loop is broken
+DRAIN_SHARE = 0.4  # of the channel charge in saturation, the kit's 40/60 partition (xpart = 0)
 
 
 def _compensation(netlist_text):
@@ -474,38 +479,12 @@ def _positive(name, value):
     return float(value)
 
 
-def _gate_charge(table, fet, vds, vsb, vgs):
-    """Intrinsic gate charge of a device at (Vgs, Vds, Vsb), integrated along Vgs from the table's first point."""
-    curves = table.curves(fet.w, fet.l, vds, vsb, marked=True)
-    axis = table.axes["vgs"]
-    cgg = curves["cgg_w"] * fet.w * fet.nf
-    charge = np.concatenate([[0.0], np.cumsum(0.5 * (cgg[1:] + cgg[:-1]) * np.diff(axis))])
-    return float(np.interp(vgs, axis, charge)), float(cgg[0])
-
-
-def gate_split(tables, point, step_vds=0.025, step_vsb=0.075):
-    """Intrinsic gate capacitance of a point split into gate-source, gate-drain and gate-body parts.
-
-    The tables hold only cgg = dQg/dVgs. Its integral along Vgs gives Qg up to a term that,
-    with the channel off at the table's first Vgs, answers to Vgb alone, so that the
-    derivative of that term along Vsb is the first point's cgg. Then cgd = -dQg/dVds and
-    cgs = cgg - cgd - dQg/dVsb, from differences of the integral at neighbouring Vds and Vsb.
-    Against ngspice at the adopted design's points at tt, cgd agrees within 8 % and cgs
-    within 10 % on every device of the CMFB loop.
-    """
-    table = tables.table(point.fet.model)
-    vds_axis, vsb_axis = table.axes["vds"], table.axes["vsb"]
-    low, high = max(point.vds - step_vds, vds_axis[0]), min(point.vds + step_vds, vds_axis[-1])
-    charge_dd = (_gate_charge(table, point.fet, high, point.vsb, point.vgs)[0]
-                 - _gate_charge(table, point.fet, low, point.vsb, point.vgs)[0]) / (high - low)
-    low, high = max(point.vsb - step_vsb, vsb_axis[0]), min(point.vsb + step_vsb, vsb_axis[-1])
-    upper, off_upper = _gate_charge(table, point.fet, point.vds, high, point.vgs)
-    lower, off_lower = _gate_charge(table, point.fet, point.vds, low, point.vgs)
-    charge_sb = (upper - lower) / (high - low) + 0.5 * (off_upper + off_lower)
-    cgg = point.cgg
-    cgd = min(max(-charge_dd, 0.0), cgg)
-    cgs = min(max(cgg - cgd - charge_sb, 0.0), cgg - cgd)
-    return cgs, cgd, cgg - cgs - cgd
+def gate_split(point):
+    """Intrinsic gate capacitance of a point as gate-source, gate-drain and gate-body parts, the overlap aside."""
+    intrinsic = point.cgg - point.cov
+    cgd = min(point.cgd, intrinsic)
+    cgs = min(point.cgs, intrinsic - cgd)
+    return cgs, cgd, intrinsic - cgs - cgd
 
 
 class CmfbCircuit:
@@ -520,6 +499,7 @@ class CmfbCircuit:
         self.index = {node: k for k, node in enumerate(CM_NODES)}
         self.g = np.zeros((size, size))
         self.c = np.zeros((size, size))
+        self.transit = np.zeros((size, size))  # transcapacitances, kept apart from the node capacitances
         self.drive_g = np.zeros(size)
         self.drive_c = np.zeros(size)
 
@@ -540,20 +520,27 @@ class CmfbCircuit:
     def capacitance(self, a, b, value):
         self._between(self.c, self.drive_c, a, b, value)
 
-    def vccs(self, a, b, plus, minus, value):
-        """A current value (v_plus - v_minus) from node a through the element to node b."""
+    def _controlled(self, matrix, drive, a, b, plus, minus, value):
         for node, sign in ((a, 1.0), (b, -1.0)):
             if node is None:
                 continue
             k = self.index[node]
             for control, weight in ((plus, value), (minus, -value)):
                 if control == SENSE:
-                    self.drive_g[k] -= sign * weight
+                    drive[k] -= sign * weight
                 elif control is not None:
-                    self.g[k, self.index[control]] += sign * weight
+                    matrix[k, self.index[control]] += sign * weight
+
+    def vccs(self, a, b, plus, minus, value):
+        """A current value (v_plus - v_minus) from node a through the element to node b."""
+        self._controlled(self.g, self.drive_g, a, b, plus, minus, value)
+
+    def transcapacitance(self, a, b, plus, minus, value):
+        """A current s value (v_plus - v_minus) from node a through the element to node b."""
+        self._controlled(self.transit, self.drive_c, a, b, plus, minus, value)
 
     def transistor(self, point, drain, gate, source, split, count=1):
-        """i_ds = gm (vg - vs) - gmb vs + gds (vd - vs) with the body at AC ground, for NMOS and PMOS alike.
+        """i_ds = (gm - s Cm) (vg - vs) - gmb vs + gds (vd - vs) with the body at AC ground, for NMOS and PMOS alike.
 
         split is (cgs, cgd, cgb) of gate_split; half the overlap goes to each of source and drain.
         """
@@ -564,11 +551,17 @@ class CmfbCircuit:
         self.capacitance(gate, source, count * (cgs + point.cov / 2))
         self.capacitance(gate, drain, count * (cgd + point.cov / 2))
         self.capacitance(gate, None, count * cgb)
+        # The drain takes its share of the channel charge that the gate draws, 0.4 (cgs + cgd),
+        # where a reciprocal cgd alone gives it cgd. The rest answers the gate as a current from
+        # drain to source, s Cm vgs, which lags gm by the channel's transit: on the sinks it is
+        # what lifts the pair of X, nb and the outputs past 0 dB at 1 pF.
+        transit = DRAIN_SHARE * (cgs + cgd) - cgd
+        self.transcapacitance(drain, source, gate, source, -count * transit)
 
     def response(self, frequency):
         """Node voltages per volt on the sensing gates, one row per frequency."""
         s = 2j * math.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
-        matrices = self.g[None, :, :] + s[:, None, None] * self.c[None, :, :]
+        matrices = self.g[None, :, :] + s[:, None, None] * (self.c + self.transit)[None, :, :]
         drives = self.drive_g[None, :] + s[:, None] * self.drive_c[None, :]
         return np.linalg.solve(matrices, drives[..., None])[..., 0]
 
@@ -578,7 +571,16 @@ class CmfbCircuit:
 
     def poles(self):
         """Natural frequencies of the broken loop in Hz (negative real part when stable)."""
-        values = scipy.linalg.eigvals(self.g, -self.c)
+        values = scipy.linalg.eigvals(self.g, -(self.c + self.transit))
+        return sorted((complex(value) / (2 * math.pi) for value in values if np.isfinite(value)), key=abs)
+
+    def closed_poles(self):
+        """Natural frequencies in Hz with the sensing gates tied back to the outputs."""
+        out = self.index["out"]
+        g, c = self.g.copy(), self.c + self.transit
+        g[:, out] -= self.drive_g
+        c[:, out] -= self.drive_c
+        values = scipy.linalg.eigvals(g, -c)
         return sorted((complex(value) / (2 * math.pi) for value in values if np.isfinite(value)), key=abs)
 
     def ground_capacitance(self, node):
@@ -612,7 +614,7 @@ def cmfb_circuit(tables, netlist_text, c_load=1e-12, vdd=None, vcm=0.5, c_comp=N
 
     def add(key, drain, gate, source, count=1):
         if key not in splits:
-            splits[key] = gate_split(tables, p[key])
+            splits[key] = gate_split(p[key])
         circuit.transistor(p[key], drain, gate, source, splits[key], count)
 
     # differential-difference pairs, two of each device
@@ -718,6 +720,7 @@ def cmfb_figures(circuit):
     r_out = impedance[index["out"], index["out"]]
     g_x = circuit.response(0.0)[0].real[index["x"]] / r_x
     poles = circuit.poles()
+    closed = circuit.closed_poles()
     figures = {
         "gain_db": 20 * math.log10(abs(dc)), "ugf_hz": ugf, "pm_deg": pm, "last_ugf_hz": last_ugf,
         "gm_db": gain_margin,
@@ -725,9 +728,11 @@ def cmfb_figures(circuit):
         "c_comp_pf": values["c_mim"] * 1e12, "c_load_pf": values["c_load"] * 1e12,
         "c_x_ff": circuit.ground_capacitance("x") * 1e15, "c_out_ff": circuit.ground_capacitance("out") * 1e15,
         "p1_hz": abs(poles[0]), "unstable_poles": sum(1 for pole in poles if pole.real >= 0),
+        "closed_unstable_poles": sum(1 for pole in closed if pole.real >= 0),
     }
     figures.update(_estimates(circuit, g_x))
     figures["poles_hz"] = tuple(poles)
+    figures["closed_poles_hz"] = tuple(closed)
     return figures
 
 
@@ -783,8 +788,11 @@ def compensation_for_margin(tables, netlist_text, target_pm_deg, c_load=1e-12, v
     """Side in um of the square MiM of each output, the least on the 0.01 um grid that gives the
     CMFB loop target_pm_deg at this corner and load, within the sides the passives allow.
 
-    The margin rises with the capacitor, because the UGF falls as Gx / Cc while the pair
-    set by G Gm2 / (Cx Cout) stays; a side is refused when even the largest misses.
+    A larger MiM lowers the UGF as Gx / Cc, but it also lifts the peak of the pair of X, nb and
+    the outputs, so past some side the margin falls again, and at 1 pF the largest sides leave
+    the loop unstable. The sides are therefore tried upwards in steps of COMPENSATION_STEP to the
+    first that meets the target, which is bisected against the one before it. A side whose loop
+    has a pole in the right half plane, open or closed, meets no target.
     """
     op = operating_point or folded_cascode(tables, netlist_text, vcm=vcm, c_load=c_load, vdd=vdd)
     fit = tables.passives.capacitor
@@ -792,17 +800,31 @@ def compensation_for_margin(tables, netlist_text, target_pm_deg, c_load=1e-12, v
     def margin(side):
         c_comp = tables.passives.capacitance(side, side)
         try:
-            return cmfb_loop(tables, netlist_text, c_load, vdd, vcm, c_comp, op)["pm_deg"]
+            figures = cmfb_loop(tables, netlist_text, c_load, vdd, vcm, c_comp, op)
         except HandModelError:
             return -math.inf  # no crossing: the capacitor is too small to tell
+        if figures["unstable_poles"] or figures["closed_unstable_poles"]:
+            return -math.inf
+        return figures["pm_deg"]
 
     low, high = fit["side_min"], fit["side_max"]
-    best = margin(high)
-    if best < target_pm_deg:
-        raise HandModelError(f"the largest MiM ({high:g} um a side) gives {best:.1f} deg of CMFB phase margin at "
-                             f"{tables.corner.name}, under {target_pm_deg:g}")
-    if margin(low) >= target_pm_deg:
-        return low
+    sides = [round(float(side), 2) for side in np.arange(low, high, COMPENSATION_STEP)] + [high]
+    best, best_side, failed = -math.inf, None, None
+    for side in sides:
+        value = margin(side)
+        if value >= target_pm_deg:
+            break
+        if value > best:
+            best, best_side = value, side
+        failed = side
+    else:
+        most = (f"the most is {best:.1f} deg at {best_side:g} um" if best_side is not None
+                else "none gives a stable loop that crosses 0 dB")
+        raise HandModelError(f"no MiM from {low:g} to {high:g} um a side gives {target_pm_deg:g} deg of CMFB phase "
+                             f"margin at {tables.corner.name}; {most}")
+    if failed is None:
+        return side
+    low, high = failed, side
     while high - low > 0.01 + 1e-9:
         middle = round(0.5 * (low + high), 2)
         if middle in (low, high):

@@ -12,7 +12,7 @@ from . import char, kit
 TABLES = Path("build/char")
 AXES = ("w", "l", "vsb", "vds", "vgs")
 KEYS = ("gm_id", "id_w", "vgs")
-LOGARITHMIC = ("id", "gm", "gds", "gmbs", "cgg")
+LOGARITHMIC = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd")
 EDGE = 1e-9  # volts and um of rounding allowed at a table edge
 WEIGHTLESS = 1e-9  # a grid neighbour this close to zero weight is not drawn on
 
@@ -260,6 +260,8 @@ def derive(base, vgs, width, overlap):
         "gmb_gm": base["gmbs"] / np.maximum(gm, 1e-30),
         "ft": gm / (2 * math.pi * np.maximum(base["cgg"], 1e-30)),
         "cgg_w": base["cgg"] / width,
+        "cgs_w": base["cgs"] / width,
+        "cgd_w": base["cgd"] / width,
         "vth": base["vth"],
         "vdsat": base["vdsat"],
         "cov_w": np.full_like(vgs, overlap / width, dtype=float),

@@ -36,9 +36,11 @@ def bench_deck(corner, netlist_text, c_load):
 
 
 def bench(corner, netlist_text, c_load, folder):
-    """dc_gain_db, ugf_hz and pm_deg of one run of the bench."""
-    values = spice.run(bench_deck(corner, netlist_text, c_load), folder).figures(["dc_gain_db", "ugf", "pm_deg"])
-    return {"gain_db": values["dc_gain_db"], "ugf_hz": values["ugf"], "pm_deg": values["pm_deg"]}
+    """DC gain, first and last crossing, phase margin over both and gain margin of one run of the bench."""
+    values = spice.run(bench_deck(corner, netlist_text, c_load), folder).figures(
+        ["dc_gain_db", "ugf", "ugf_last", "pm_deg", "gm_db"])
+    return {"gain_db": values["dc_gain_db"], "ugf_hz": values["ugf"], "last_ugf_hz": values["ugf_last"],
+            "pm_deg": values["pm_deg"], "gm_db": values["gm_db"]}
 
 
 def signoff(corner):
@@ -75,7 +77,7 @@ def ablated(tables, text, c_load, part):
     split = handmodel.gate_split
     try:
         if part == "gate capacitance whole at the source":
-            handmodel.gate_split = lambda tables, point: (point.cgg, 0.0, 0.0)
+            handmodel.gate_split = lambda point: (point.cgg - point.cov, 0.0, 0.0)
         if part == "native pairs without drain conductance":
             point.points = dict(point.points, ca1=dataclasses.replace(point.points["ca1"], gds=0.0))
         circuit = handmodel.cmfb_circuit(tables, text, c_load, operating_point=point)

@@ -3,6 +3,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from keigm import char, cli, handmodel, kit, lookup, netlist, spice
@@ -12,6 +13,7 @@ import cmfb_loop_hand  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 SEED_4PF = CASES / "sizes_4pf_seed.toml"
+SEED_MIM_1P = CASES / "gmc_cell_seed_mim_1p.spice"
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
 
 # When the test was written the hand model and benches/cmfb_loop.sp agreed within 0.55 dB in
@@ -25,20 +27,28 @@ UGF_TOLERANCE = 0.10
 PM_TOLERANCE_DEG = 4.0
 BENCH_CASES = [("adopted", "tt", 1e-12), ("adopted", "tt", 4e-12), ("adopted", "ff", 1e-12),
                ("adopted", "ff", 4e-12), ("seed", "ff", 4e-12)]
+# At 1 pF the pair of X, nb and the outputs lifts the loop past 0 dB again near 11 MHz. On the
+# tables of build/char the model met the bench's gain margin within 0.9 dB and its margin over
+# both crossings within 4.0 degrees on the adopted design and the seed netlists at tt, ss_cold and
+# ff_hot, 1 and 4 pF (doc/char.md). Twice the pair's Q moves the peak, and so the gain margin, by
+# about 6 dB, which 1.5 dB catches. The margin at the last crossing swings fast with the peak's
+# height, so it is held within 10 degrees.
+GAIN_MARGIN_TOLERANCE_DB = 1.5
+PEAKING_PM_TOLERANCE_DEG = 10.0
+PEAKING_CASES = [("adopted", "tt"), ("adopted", "ff_hot"), ("seed_mim_1p", "tt")]
 
 
 @pytest.fixture(scope="session")
 def designs(adopted_netlist):
-    return {"adopted": Path(adopted_netlist).read_text(), "seed": netlist.render(netlist.read_sizes(SEED_4PF))}
+    return {"adopted": Path(adopted_netlist).read_text(), "seed": netlist.render(netlist.read_sizes(SEED_4PF)),
+            "seed_mim_1p": SEED_MIM_1P.read_text()}
 
 
-@pytest.fixture(scope="session")
-def ff_tables(tmp_path_factory, designs):
-    """keigm char at ff on the lengths and finger widths of the adopted design and the 4 pF seed."""
-    out = tmp_path_factory.mktemp("char_ff")
+def characterise(out, texts, corners):
+    """keigm char at the corners on the lengths and finger widths of the netlists."""
     paths = []
-    for name, text in designs.items():
-        paths.append(out / f"{name}.spice")
+    for k, text in enumerate(texts):
+        paths.append(out / f"design{k}.spice")
         paths[-1].write_text(text)
     l_specs, w_specs = {}, {}
     for device in DEVICES:
@@ -49,8 +59,21 @@ def ff_tables(tmp_path_factory, designs):
             widths.update(found[1].split(","))
         l_specs[device] = ",".join(sorted(lengths, key=float))
         w_specs[device] = ",".join(sorted(widths, key=float))
-    char.characterise([*DEVICES, char.PASSIVES], ["ff"], l_specs, w_specs, out_dir=out, plots=False)
+    char.characterise([*DEVICES, char.PASSIVES], corners, l_specs, w_specs, out_dir=out, plots=False)
     return out
+
+
+@pytest.fixture(scope="session")
+def ff_tables(tmp_path_factory, designs):
+    """keigm char at ff on the lengths and finger widths of the adopted design and the 4 pF seed."""
+    return characterise(tmp_path_factory.mktemp("char_ff"), [designs["adopted"], designs["seed"]], ["ff"])
+
+
+@pytest.fixture(scope="session")
+def peaking_tables(tmp_path_factory, designs):
+    """keigm char at tt and ff_hot on the lengths and finger widths of the adopted design and the 1 pF MiM seed."""
+    return characterise(tmp_path_factory.mktemp("char_peaking"), [designs["adopted"], designs["seed_mim_1p"]],
+                        ["tt", "ff_hot"])
 
 
 @pytest.fixture(scope="session")
@@ -85,12 +108,67 @@ def misses(hand, simulated):
     return found
 
 
+def peaking_misses(hand, simulated):
+    found = []
+    if abs(hand["gm_db"] - simulated["gm_db"]) > GAIN_MARGIN_TOLERANCE_DB:
+        found.append(f"gain margin {hand['gm_db']:.2f} against {simulated['gm_db']:.2f} dB")
+    if abs(hand["pm_deg"] - simulated["pm_deg"]) > PEAKING_PM_TOLERANCE_DEG:
+        found.append(f"margin over the crossings {hand['pm_deg']:.1f} against {simulated['pm_deg']:.1f} deg")
+    if crosses_again(hand) != crosses_again(simulated):
+        found.append(f"last crossing {hand['last_ugf_hz'] / 1e6:.2f} against {simulated['last_ugf_hz'] / 1e6:.2f} MHz")
+    return found
+
+
+def crosses_again(figures):
+    return figures["last_ugf_hz"] > 1.05 * figures["ugf_hz"]
+
+
+def with_pair_q_doubled(circuit):
+    """The circuit with its loop gain multiplied so that the least damped pair past the UGF has half its damping."""
+    loop = circuit.loop
+    ugf = handmodel.cmfb_figures(circuit)["ugf_hz"]
+    pair = min((pole for pole in circuit.poles() if pole.imag > 0 and abs(pole) > 2 * ugf),
+               key=lambda pole: -pole.real / abs(pole))
+
+    def doubled(frequency):
+        s = 1j * np.atleast_1d(np.asarray(frequency, dtype=float))
+        return loop(frequency) * (s * s - 2 * pair.real * s + abs(pair) ** 2) / (s * s - pair.real * s + abs(pair) ** 2)
+
+    circuit.loop = doubled
+    return circuit
+
+
 # AGAINST THE BENCH
 
 @pytest.mark.parametrize("design, corner, c_load", BENCH_CASES)
 def test_cmfb_loop_matches_the_bench(tables, designs, bench_figures, design, corner, c_load):
     hand = handmodel.cmfb_loop(tables[corner], designs[design], c_load)
     assert not misses(hand, bench_figures(design, corner, c_load))
+
+
+@pytest.mark.parametrize("design, corner", PEAKING_CASES)
+def test_cmfb_peaking_matches_the_bench(peaking_tables, designs, bench_figures, design, corner):
+    hand = handmodel.cmfb_loop(handmodel.Tables(kit.corners()[corner], peaking_tables), designs[design], 1e-12)
+    simulated = bench_figures(design, corner, 1e-12)
+    assert crosses_again(simulated)
+    assert not peaking_misses(hand, simulated)
+
+
+@pytest.mark.parametrize("design, corner", PEAKING_CASES)
+def test_twice_the_pair_q_is_caught(peaking_tables, designs, bench_figures, design, corner):
+    circuit = handmodel.cmfb_circuit(handmodel.Tables(kit.corners()[corner], peaking_tables), designs[design], 1e-12)
+    hand = handmodel.cmfb_figures(with_pair_q_doubled(circuit))
+    found = peaking_misses(hand, bench_figures(design, corner, 1e-12))
+    assert any(item.startswith("gain margin") for item in found), found
+
+
+def test_the_reciprocal_loop_of_before_is_caught(peaking_tables, designs, bench_figures, monkeypatch):
+    # without the drain's share of the channel charge the model put the adopted design's pair
+    # 4 to 5 dB under 0 dB at 1 pF
+    monkeypatch.setattr(handmodel.CmfbCircuit, "transcapacitance", lambda self, *arguments: None)
+    hand = handmodel.cmfb_loop(handmodel.Tables(kit.corners()["tt"], peaking_tables), designs["adopted"], 1e-12)
+    found = peaking_misses(hand, bench_figures("adopted", "tt", 1e-12))
+    assert any(item.startswith("gain margin") for item in found), found
 
 
 def test_the_bench_deck_is_the_signoff_deck_at_the_corner():
@@ -138,7 +216,7 @@ def test_keigm_hand_prints_the_cmfb_loop(tt_tables, adopted_netlist, capsys):
 
 # GATE CAPACITANCE SPLIT
 
-SPLIT_DEVICES = ("m9", "m7", "m5", "sa", "nb", "ka", "ca1", "mt", "la")
+SPLIT_DEVICES = ("m9", "m7", "m5", "sa", "nb", "ka", "ca1", "mt", "la", "mnc")
 
 
 def test_gate_split_matches_ngspice(tt_tables, adopted_netlist, tmp_path):
@@ -149,17 +227,21 @@ def test_gate_split_matches_ngspice(tt_tables, adopted_netlist, tmp_path):
     for key in SPLIT_DEVICES:
         fet = fets[key]
         name = f"x{key}_1" if fet.nf > 1 else f"x{key}"
-        for quantity in ("cgs", "cgd"):
+        for quantity in ("cgs", "cgd", "cdg"):
             lines += [f"let {key}_{quantity} = -{fet.nf} * @m.xdut.{name}.m{kit.PREFIX}{fet.model}[{quantity}]",
                       f"echo {key}_{quantity} = $&{key}_{quantity}"]
     simulated = spice.run("\n".join([*lines, ".endc", ".end"]) + "\n", tmp_path).figures()
     tables = handmodel.Tables(corner, tt_tables)
     result = handmodel.folded_cascode(tables, text)
     for key in SPLIT_DEVICES:
-        cgs, cgd, cgb = handmodel.gate_split(tables, result.points[key])
-        assert cgs == pytest.approx(simulated[f"{key}_cgs"], rel=0.12, abs=0.5e-15), key
-        assert cgd == pytest.approx(simulated[f"{key}_cgd"], rel=0.12, abs=0.5e-15), key
-        assert cgs + cgd + cgb == pytest.approx(result.points[key].cgg)
+        point = result.points[key]
+        cgs, cgd, cgb = handmodel.gate_split(point)
+        assert cgs == pytest.approx(simulated[f"{key}_cgs"], rel=0.03, abs=0.2e-15), key
+        assert cgd == pytest.approx(simulated[f"{key}_cgd"], rel=0.03, abs=0.2e-15), key
+        assert cgs + cgd + cgb == pytest.approx(point.cgg - point.cov)
+        # BSIM's drain charge against the 40/60 partition the model takes (0.36 to 0.42 of
+        # cgs + cgd on these devices)
+        assert handmodel.DRAIN_SHARE * (cgs + cgd) == pytest.approx(simulated[f"{key}_cdg"], rel=0.15), key
 
 
 # THE MODEL ALONE
@@ -185,23 +267,33 @@ def at_tt(tt_tables, adopted_netlist):
     return tables, text, handmodel.folded_cascode(tables, text)
 
 
-def test_more_compensation_lowers_the_ugf_and_raises_the_margin(at_tt):
+@pytest.mark.parametrize("c_load", [1e-12, 4e-12])
+def test_more_compensation_lowers_the_ugf_and_lifts_the_peak(at_tt, c_load):
     tables, text, point = at_tt
     c_mim = handmodel.cmfb_circuit(tables, text, operating_point=point).values["c_mim"]
-    single = handmodel.cmfb_loop(tables, text, 1e-12, c_comp=c_mim, operating_point=point)
-    double = handmodel.cmfb_loop(tables, text, 1e-12, c_comp=2 * c_mim, operating_point=point)
-    assert double["ugf_hz"] < 0.75 * single["ugf_hz"]
-    assert double["pm_deg"] > single["pm_deg"]
-    assert double["gain_db"] == pytest.approx(single["gain_db"], abs=0.01)
+    single = handmodel.cmfb_loop(tables, text, c_load, c_comp=c_mim, operating_point=point)
+    more = handmodel.cmfb_loop(tables, text, c_load, c_comp=1.5 * c_mim, operating_point=point)
+    assert more["ugf_hz"] < 0.8 * single["ugf_hz"]
+    assert more["gain_db"] == pytest.approx(single["gain_db"], abs=0.01)
     # past the dominant pole the UGF is Gx / Cc
     assert single["ugf_estimate_hz"] == pytest.approx(single["gx_us"] * 1e-6 / (4 * math.pi * c_mim))
+    # The pair's peak rises with the MiM. At 4 pF the bench's gain margin falls from 5.9 to 3.9 dB
+    # between 14 and 17 um a side while its phase margin rises from 57.8 to 82.2 degrees; at
+    # 1 pF it falls from 1.4 to -6.4 dB between 14 and 18 um.
+    assert more["gm_db"] < single["gm_db"] - 1.5
+    if c_load > 2e-12:
+        assert more["pm_deg"] > single["pm_deg"] + 15
+    else:
+        assert more["closed_unstable_poles"] == 2 and single["closed_unstable_poles"] == 0
 
 
-def test_more_load_lowers_the_margin_and_the_pair(at_tt):
+def test_more_load_lowers_the_pair_and_damps_it(at_tt):
     tables, text, point = at_tt
     light = handmodel.cmfb_loop(tables, text, 1e-12, operating_point=point)
     heavy = handmodel.cmfb_loop(tables, text, 4e-12, operating_point=point)
-    assert heavy["pm_deg"] < light["pm_deg"] - 20
+    # the bench reads 13.1 and 57.8 degrees, 1.4 and 5.9 dB
+    assert heavy["pm_deg"] > light["pm_deg"] + 20
+    assert heavy["gm_db"] > light["gm_db"] + 3
     assert heavy["gain_db"] == pytest.approx(light["gain_db"], abs=0.01)
     assert heavy["ugf_hz"] == pytest.approx(light["ugf_hz"], rel=0.1)
     # the non-dominant pair falls about as the root of the output capacitance
@@ -229,7 +321,7 @@ def test_mim_for_a_margin_is_the_least_that_reaches_it(at_tt):
         return handmodel.cmfb_loop(tables, text, 4e-12, c_comp=c_comp, operating_point=point)["pm_deg"]
 
     assert margin(side) >= 55.0 > margin(side - 0.01)
-    with pytest.raises(handmodel.HandModelError, match="largest MiM"):
+    with pytest.raises(handmodel.HandModelError, match="no MiM from"):
         handmodel.compensation_for_margin(tables, text, 120.0, 4e-12, operating_point=point)
 
 

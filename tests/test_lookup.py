@@ -27,6 +27,7 @@ def table_data(**changes):
     stored = {
         "id": current, "gm": gm, "gds": 0.1 * scale * soft ** 2, "gmbs": 0.2 * gm,
         "cgg": 5e-15 * w * l * (0.5 + 0.5 / (1 + np.exp(-overdrive))) + 0.3e-15 * w,
+        "cgs": 5e-15 * w * l / 3 / (1 + np.exp(-overdrive)), "cgd": 0.1e-15 * w * l / (1 + np.exp(-overdrive)),
         "vth": vth, "vdsat": 0.05 + 0.5 * np.maximum(vgs - vth, 0),
     }
     data = {

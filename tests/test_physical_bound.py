@@ -27,6 +27,7 @@ def table_data(temp=27.0, slope=1.3, **changes):
     stored = {
         "id": current, "gm": gm, "gds": 0.1 * current, "gmbs": 0.2 * gm,
         "cgg": 5e-15 * w * l * (0.5 + 0.5 / (1 + np.exp(-half))) + 0.3e-15 * w,
+        "cgs": 5e-15 * w * l / 3 / (1 + np.exp(-half)), "cgd": 0.1e-15 * w * l / (1 + np.exp(-half)),
         "vth": vth, "vdsat": 0.05 + 0.5 * np.maximum(vgs - vth, 0),
     }
     data = {
