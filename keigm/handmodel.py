@@ -481,7 +481,7 @@ def _positive(name, value):
 
 def gate_split(point):
     """Intrinsic gate capacitance of a point as gate-source, gate-drain and gate-body parts, the overlap aside."""
-    intrinsic = point.cgg - point.cov
+    intrinsic = max(point.cgg - point.cov, 0.0)
     cgd = min(point.cgd, intrinsic)
     cgs = min(point.cgs, intrinsic - cgd)
     return cgs, cgd, intrinsic - cgs - cgd
@@ -552,9 +552,9 @@ class CmfbCircuit:
         self.capacitance(gate, drain, count * (cgd + point.cov / 2))
         self.capacitance(gate, None, count * cgb)
         # The drain takes its share of the channel charge that the gate draws, 0.4 (cgs + cgd),
-        # where a reciprocal cgd alone gives it cgd. The rest answers the gate as a current from
-        # drain to source, s Cm vgs, which lags gm by the channel's transit: on the sinks it is
-        # what lifts the pair of X, nb and the outputs past 0 dB at 1 pF.
+        # where a reciprocal cgd alone gives it cgd. The rest is a current s Cm vgs against gm,
+        # which delays gm by the channel's transit. On the sinks it is what lifts the pair of X,
+        # nb and the outputs past 0 dB at 1 pF.
         transit = DRAIN_SHARE * (cgs + cgd) - cgd
         self.transcapacitance(drain, source, gate, source, -count * transit)
 
@@ -839,7 +839,7 @@ def compensation_for_margin(tables, netlist_text, target_pm_deg, c_load=1e-12, v
 def cmfb_report(figures):
     lines = [f"CMFB loop at {figures['corner']}, {figures['c_load_pf']:g} pF per output, "
              f"{figures['c_comp_pf']:.3g} pF of MiM per output:"]
-    for name in ("gain_db", "ugf_hz", "pm_deg", "gx_us", "r_x_mohm", "r_out_mohm", "c_x_ff", "c_out_ff", "p1_hz",
+    for name in ("gain_db", "ugf_hz", "pm_deg", "last_ugf_hz", "gm_db", "closed_unstable_poles", "gx_us", "r_x_mohm", "r_out_mohm", "c_x_ff", "c_out_ff", "p1_hz",
                  "ugf_estimate_hz", "pair_estimate_hz", "pair_q_estimate", "buffer_zero_hz", "mirror_pole_hz"):
         if name in figures:
             lines.append(f"cmfb_{name} = {figures[name]:.4g}")

@@ -16,12 +16,11 @@ SEED_4PF = CASES / "sizes_4pf_seed.toml"
 SEED_MIM_1P = CASES / "gmc_cell_seed_mim_1p.spice"
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
 
-# When the test was written the hand model and benches/cmfb_loop.sp agreed within 0.55 dB in
-# gain, 1.7 % in UGF and 1.8 degrees in phase margin on the tables of make char-ci at tt, ff,
-# ff_hot and ss_cold, 1 and 4 pF (studies/cmfb_loop_hand.txt), and within 0.12 dB, 1.6 % and
-# 1.9 degrees on the tables of these sizes alone that the test makes. 1.5 dB, 10 % and 4 degrees
-# still catch a factor of 2 (6 dB, 50 % of UGF), one pair of the CMFB amplifier lost (6 dB) and
-# the compensation on the wrong node (a margin below zero).
+# The hand model and benches/cmfb_loop.sp agreed within 0.54 dB in gain, 1.1 % in UGF and
+# 3.2 degrees in the margin over the crossings on the tables of make char-ci at tt, ff, ff_hot
+# and ss_cold, 1 and 4 pF (studies/cmfb_loop_hand.txt), and within 2.1 degrees at tt and ff.
+# 1.5 dB, 10 % and 4 degrees still catch a factor of 2 (6 dB, 50 % of UGF), one pair of the
+# CMFB amplifier lost (6 dB) and the compensation on the wrong node (a margin below zero).
 GAIN_TOLERANCE_DB = 1.5
 UGF_TOLERANCE = 0.10
 PM_TOLERANCE_DEG = 4.0

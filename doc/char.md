@@ -14,7 +14,7 @@ Sizing starts from device tables measured in ngspice at every locked corner and 
 | Vds | 0.05 V to the larger of `--vdd` and the corner's supply, in steps of 0.05 V |
 | Vgs | the same top in steps of 10 mV, from 0 V (from -0.5 V for the native device, whose threshold is near 0 V) |
 
-Each point stores ID, gm, gds, gmbs, the total gate capacitance, Vth and Vdsat. The lookup derives ID/W, gm/ID, gm/gds, fT = gm / (2 pi Cgg) and Cgg/W from them. BSIM4 reports cgg without the overlap and fringe terms, so the session also drives every gate with an AC source at mid bias and adds the difference between the measured gate current and cgg at every bias. That difference is about 0.5 fF per um of width for the LVT NMOS (about 10 % of cgg at L = 1 um) and 0.04 fF per um for the LVT PMOS, and it moves by less than 0.1 fF per um with bias.
+Each point stores ID, gm, gds, gmbs, the total gate capacitance, BSIM4's intrinsic gate-source and gate-drain capacitances (cgs and cgd), Vth and Vdsat. The lookup derives ID/W, gm/ID, gm/gds, fT = gm / (2 pi Cgg), Cgg/W, Cgs/W and Cgd/W from them. BSIM4 reports cgg without the overlap and fringe terms, so the session also drives every gate with an AC source at mid bias and adds the difference between the measured gate current and cgg at every bias. That difference is about 0.5 fF per um of width for the LVT NMOS (about 10 % of cgg at L = 1 um) and 0.04 fF per um for the LVT PMOS, and it moves by less than 0.1 fF per um with bias.
 
 The default grids (`make char`) are L from 0.15 to 8 um for the LVT NMOS, 0.35 to 20 um for the LVT PMOS (the start-up source is 20 um long) and 0.6 to 0.905 um for the native device, each over every width bin from 0.42 to 30 um. The native device's top bin ends at 0.90799 um, so ngspice finds no model at 0.908 um itself, and the catalogue in `keigm/kit.py` now stops at 0.905 um, the last length on the 5 nm grid.
 
@@ -37,9 +37,11 @@ Each locked corner is composed in `keigm/kit.py` from the kit's FET, resistor an
 
 `make char-ci` sweeps the full grid at the sizing corners (tt, ss_cold and ff_hot) and fits the passives. An earlier form swept only the lengths and finger widths of the adopted netlist, but the sizer's seed and its table-swap fault look up others, and a list table refuses a length or width between its entries. The LVT NMOS tables run to L = 20 um, the catalogue's limit, so that a PMOS length looked up in the NMOS table under the swap stays on the table. CI then runs `make hand`, which prints the hand model at the three sizing corners.
 
+The tables are of format 3 since they hold cgs and cgd, and the lookup refuses the tables of format 2, so `make char-ci` must run again on every machine that has them. On this machine `keigm char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,passives --corners tt,ss_cold,ff_hot --vdd 1.2 --no-plots --workers 2` took 162 s and wrote 0.60 GB (run of 2026-12-23 from 04:42 UTC), against 0.45 GB of format 2.
+
 ## Lookup
 
-`lookup.load(device, corner).at(w=, l=, vds=, vsb=, gm_id= | id_w= | vgs=)` returns every quantity at one point of a finger. It interpolates linearly in log W, log L, Vsb and Vds on the logarithm of ID, gm, gds, gmbs and Cgg, and directly on Vth and Vdsat, then along Vgs in the same way. A gm/ID query is answered on the branch from the weak-inversion peak towards strong inversion, where gm/ID falls monotonically. A query outside the table, a table of another kit or format, and a damaged or truncated file are errors with the reason.
+`lookup.load(device, corner).at(w=, l=, vds=, vsb=, gm_id= | id_w= | vgs=)` returns every quantity at one point of a finger. It interpolates linearly in log W, log L, Vsb and Vds on the logarithm of ID, gm, gds, gmbs, Cgg, Cgs and Cgd, and directly on Vth and Vdsat, then along Vgs in the same way. Cgs taken directly in log W read 6 % high halfway between the width bins of 1 and 2 um. A gm/ID query is answered on the branch from the weak-inversion peak towards strong inversion, where gm/ID falls monotonically. A query outside the table, a table of another kit or format, and a damaged or truncated file are errors with the reason.
 
 Held to ngspice operating points of gmc_cell at tt, the lookups on its own lengths and widths give gm within 0.3 % and gds within 1.5 %, except for the sinks xm9 and xm10 (7 %), which sit 70 mV from the edge of saturation, where gds bends fastest between the 50 mV Vds points (`tests/test_handmodel.py`).
 
@@ -103,9 +105,9 @@ On the hand sizes the hand model found the CMFB sinks xsa and xsb with 0.063 V o
 
 ### CMFB loop
 
-`handmodel.cmfb_loop(tables, netlist_text, c_load, vdd=None, vcm=0.5, c_comp=None, operating_point=None)` gives the common-mode loop of gmc_cell as `benches/cmfb_loop.sp` measures it. It returns a dictionary with the DC gain, the UGF and the phase margin, the poles of the loop and the hand estimates that explain them, and `keigm hand --load PF` prints it. `c_load` is the load of each output in farads, `c_comp` replaces the MiM of each output, and `operating_point` takes the `folded_cascode` result of the same tables and netlist.
+`handmodel.cmfb_loop(tables, netlist_text, c_load, vdd=None, vcm=0.5, c_comp=None, operating_point=None)` gives the common-mode loop of gmc_cell as `benches/cmfb_loop.sp` measures it. It returns a dictionary with the DC gain, the UGF, the last crossing, the phase and gain margins, the poles of the loop and the hand estimates that explain them, and `keigm hand --load PF` prints it. `c_load` is the load of each output in farads, `c_comp` replaces the MiM of each output, and `operating_point` takes the `folded_cascode` result of the same tables and netlist.
 
-The loop has too many coupled nodes for a product of stage gains, so the model solves the small-signal common-mode half circuit built from the table points of `folded_cascode`. Both halves are merged into one, so every matched pair of devices counts twice, VOUTP and VOUTN become one node loaded with 2 c_load, and the two MiM capacitors become 2 Cc from that node to nb. The loop is broken at the sensing gates, which load the outputs with their own capacitance, and T = -v_out / v_sense follows from (G + sC) v = (g + sc) v_sense. The UGF is the first crossing of 0 dB, and the margin is 180 degrees plus the phase of T there, unwrapped from DC, as in the bench.
+The loop has too many coupled nodes for a product of stage gains, so the model solves the small-signal common-mode half circuit built from the table points of `folded_cascode`. Both halves are merged into one, so every matched pair of devices counts twice, VOUTP and VOUTN become one node loaded with 2 c_load, and the two MiM capacitors become 2 Cc from that node to nb. The loop is broken at the sensing gates, which load the outputs with their own capacitance, and T = -v_out / v_sense follows from (G + sC) v = (g + sc) v_sense. As in the bench, the UGF is the first crossing of 0 dB, the phase margin is the least of 180 degrees plus the phase of T, unwrapped from DC, at the first and at the last falling crossing, and the gain margin is the least loss of T wherever its phase is past -180 degrees.
 
 | Node | Where it is |
 |---|---|
@@ -116,17 +118,20 @@ The loop has too many coupled nodes for a product of stage gains, so the model s
 | sn, out, fp, tail | the sinks' drains, the outputs, the folding nodes and the input pair's tail (the bench ties each input to the opposite output) |
 | bnc, bpc, bp, nbt, rs | the cascode gate biases, the constant-gm core and its resistor |
 
-Each device is gm, gmb and gds between its nodes, with its gate capacitance split into gate-source, gate-drain and gate-body parts and half the overlap (cov) at each of source and drain. The tables hold only cgg = dQg/dVgs, so `handmodel.gate_split` integrates cgg along Vgs into the gate charge at neighbouring Vds and Vsb. With the channel off at the table's first Vgs, cgd = -dQg/dVds and cgs = cgg - cgd - dQg/dVsb. On the adopted design at tt this puts cgs within 10 % of ngspice on every device of the loop and cgd within 8 % wherever it passes 1 fF, and `tests/test_cmfb_loop.py` holds nine of them within 12 %.
+Each device is gm, gmb and gds between its nodes, with its intrinsic gate capacitance split into gate-source, gate-drain and gate-body parts and half the overlap (cov) at each of source and drain. `handmodel.gate_split` reads cgs and cgd from the tables and gives the body the rest of cgg less the overlap. On the adopted design at tt the test holds cgs and cgd of ten devices of the loop within 3 % (or 0.2 fF) of ngspice's operating point.
 
-Three parts of the model carry most of its accuracy. Taking each out of the model in turn on the adopted design gives these errors against the bench (`studies/cmfb_loop_hand.txt`):
+The drain does not answer the gate through cgd alone. The kit's models partition the channel charge 40/60 between drain and source (capMod 2, xpart = 0), so in saturation the drain charge moves by dQd/dVg = 0.4 (cgs + cgd), while a reciprocal cgd gives the drain only cgd. The model adds the difference as a transcapacitance from drain to source, a current -s Cm vgs with Cm = 0.4 (cgs + cgd) - cgd, which delays gm by the channel's transit. On the sinks m9 and m10 Cm is 26 fF against a cgs of 77 fF, and on the diode mnc it takes 17 fF off its 43 fF of cgs at bnc. BSIM's own cdg reads 0.34 to 0.41 of cgs + cgd on the 23 devices of the loop at tt and ff_hot, and the test holds 0.4 (cgs + cgd) within 15 % of it on ten of them.
+
+Four parts of the model carry most of its accuracy. Taking each out of the model in turn on the adopted design gives these errors against the bench (`studies/cmfb_loop_hand.txt` and `studies/cmfb_peaking.txt`):
 
 | Part taken out | Error |
 |---|---|
 | drain conductance of the native pairs | gain 11.5 dB high at tt |
-| bias nodes bnc, bpc, bp, nbt and rs, held at AC ground | margin at 4 pF 12.5 degrees low at tt and 9.9 low at ff |
-| gate capacitance split, cgg whole at the source | margin at 4 pF 4.2 degrees high at tt and 5.8 high at ff |
+| transit term, gate capacitance reciprocal only | gain margin at 1 pF 4.4 dB high at tt and 4.1 high at ff_hot, and no second crossing |
+| bias nodes bnc, bpc, bp, nbt and rs, held at AC ground | margin at 4 pF 13.4 degrees low at tt and 11.0 low at ff, and at 1 pF 72.3 high at tt |
+| gate capacitance split, cgg whole at the source | margin at 4 pF 3.9 degrees high at tt and 4.9 high at ff, and at 1 pF 32.7 low at tt |
 
-The devices on VCM see the swing of cb, which follows X through the output conductance of kb, and with a gm/gds near 17 they pull the degeneration node, so the native pairs lower the resistance at X. The cascode gate biases are diodes of 300 to 340 kOhm, and the cascodes' gates ride on them through their gate capacitance. The PMOS cascodes ka, kb and m5 sit in moderate inversion with most of their gate capacitance to the body (41 of 52 fF on ka), so a model that puts it at the source adds about 40 fF to each of ca and cb.
+The devices on VCM see the swing of cb, which follows X through the output conductance of kb, and with a gm/gds near 17 they pull the degeneration node, so the native pairs lower the resistance at X. The cascode gate biases are diodes of 300 to 340 kOhm, and the cascodes' gates ride on them through their gate capacitance. bnc takes part in the pair near 10 MHz, because it couples to sn through m7 and m8 and to nb through the buffer cascode. The PMOS cascodes ka, kb and m5 sit in moderate inversion with most of their gate capacitance to the body (40 of 52 fF on ka), so a model that puts it at the source adds about 40 fF to each of ca and cb.
 
 The dictionary also holds hand estimates from the X, nb and output nodes alone. G is gm + gmb + gds of the buffer cascode nb, Gm2 = 2 gm9, Cc stands for both MiM capacitors, and Cx, Cnb and Cout are the nodes' capacitance to ground (Cout without Cc).
 
@@ -139,52 +144,94 @@ The dictionary also holds hand estimates from the X, nb and output nodes alone. 
 | `buffer_zero_hz` | G / (2 pi (Cnb + Cc)), the left-half-plane zero of the current buffer |
 | `mirror_pole_hz` | gm of sa over 2 pi times the capacitance at xd |
 | `poles_hz` | every pole of the broken loop, from the generalised eigenvalues of G and C |
+| `closed_poles_hz`, `closed_unstable_poles` | every pole with the sensing gates tied back to the outputs, and the count of them in the right half plane |
 
-On the adopted design at tt the UGF estimate reads 5 to 8 % under the solved UGF and the pair estimate within 10 % of the solved pair.
+On the adopted design at tt the UGF estimate reads 5 to 7 % under the solved UGF, and the pair estimate lies within 16 % of the solved pair. The estimates leave out the sinks' transit and bnc, so the estimated Q (1.7 at 1 pF) is far under the Q of the broken loop's own pair (4.2 at 10.7 MHz), and only the nodal solution tells whether the loop crosses 0 dB again.
+
+#### The pair at 1 pF
+
+With 1 pF on each output the pair of X, nb and the outputs lifts the loop past 0 dB again near 11 MHz, and `benches/cmfb_loop.sp` reads the least margin over the first and the last crossing and the gain margin. The model read the first crossing well but put the peak 4 to 7.5 dB too low. Two things were missing. The transit term above was one, worth 3.5 to 5.6 dB of gain margin on the adopted design and the 1 pF seed. The other was the split of cgg, which the tables did not hold. It was integrated from cgg along Vgs, on the premise that the channel is off at the table's first Vgs. At Vgs = 0 BSIM still couples a fifth of a long LVT NMOS's gate capacitance to the source (2.2 of 12.0 fF on a finger of the sinks), so cgs of the sinks read 9 % low and their cgb high, which was worth another 1.4 to 2.5 dB. The same split counted the overlap twice, once in cgb and once at source and drain.
+
+To find them we built the same half circuit on ngspice's own operating point (`studies/cmfb_peaking.py`). With BSIM's whole charge matrix, the overlaps and the junctions it meets the bench within 0.1 dB of gain margin and 4.2 degrees. With reciprocal gate capacitance on the same values it read 4.2 dB high at tt, and the transit term alone brings that to within 0.35 dB. Swapping the table values for ngspice's, one kind at a time, then showed that the split of cgs and cgb carried the rest.
+
+`studies/cmfb_peaking.py` compares the model on the tables of `build/char` (format 3) with the bench through `keigm.spice`, on the adopted design and on the sizer's seed (`tests/cases/gmc_cell_seed_mim_1p.spice`) with three MiM sizes. The run of 2026-12-23 from 05:50 UTC at commit e1f9d16 (`taskset -c 0,1 .venv/bin/python studies/cmfb_peaking.py`, output in `studies/cmfb_peaking.txt`) gave:
+
+| Design (MiM per output at tt) | Corner | Load (pF) | Gain margin (dB) hand / bench | Margin over the crossings (deg) hand / bench | Last crossing (MHz) hand / bench |
+|---|---|---|---|---|---|
+| adopted (0.40 pF) | tt | 1 | 1.67 / 1.36 | 14.4 / 13.1 | 11.02 / 10.80 |
+| adopted | tt | 4 | 6.17 / 5.87 | 59.3 / 57.8 | |
+| adopted | ss_cold | 1 | 2.39 / 2.07 | 21.2 / 18.0 | 9.62 / 9.56 |
+| adopted | ss_cold | 4 | 6.54 / 6.26 | 65.5 / 64.7 | |
+| adopted | ff_hot | 1 | 2.76 / 2.17 | 31.1 / 31.5 | 11.45 / 11.10 |
+| adopted | ff_hot | 4 | 5.98 / 5.52 | 48.3 / 46.5 | |
+| seed (1.0 pF) | tt | 1 | -1.16 / -1.52 | -6.2 / -8.3 | 11.65 / 11.31 |
+| seed (1.0 pF) | tt | 4 | 5.85 / 5.31 | 97.4 / 96.8 | |
+| seed (1.0 pF) | ss_cold | 1 | 0.52 / 0.18 | 1.6 / -2.5 | 10.16 / 9.97 |
+| seed (1.0 pF) | ss_cold | 4 | 6.89 / 6.37 | 98.4 / 97.7 | |
+| seed (1.0 pF) | ff_hot | 1 | -0.99 / -1.08 | -6.7 / -8.0 | 12.76 / 12.35 |
+| seed (1.0 pF) | ff_hot | 4 | 5.73 / 5.31 | 94.9 / 94.2 | |
+| seed (0.3 pF) | tt | 1 | 7.33 / 6.47 | 73.3 / 71.0 | |
+| seed (0.3 pF) | tt | 4 | 7.39 / 6.81 | 35.4 / 33.6 | |
+| seed (0.3 pF) | ss_cold | 1 | 7.91 / 7.07 | 77.9 / 76.1 | |
+| seed (0.3 pF) | ss_cold | 4 | 8.18 / 7.68 | 41.5 / 40.1 | |
+| seed (0.3 pF) | ff_hot | 1 | 6.39 / 5.90 | 64.5 / 61.2 | |
+| seed (0.3 pF) | ff_hot | 4 | 6.08 / 5.75 | 26.8 / 25.0 | |
+| seed (0.2 pF) | tt | 1 | 6.93 / 6.17 | 46.3 / 42.9 | |
+| seed (0.2 pF) | tt | 4 | 5.48 / 4.93 | 18.2 / 16.7 | |
+| seed (0.2 pF) | ss_cold | 1 | 7.64 / 6.93 | 53.6 / 50.9 | |
+| seed (0.2 pF) | ss_cold | 4 | 6.49 / 6.03 | 22.7 / 21.6 | |
+| seed (0.2 pF) | ff_hot | 1 | 5.57 / 4.91 | 34.0 / 30.5 | |
+| seed (0.2 pF) | ff_hot | 4 | 4.06 / 3.53 | 12.1 / 10.7 | |
+
+The model finds a second crossing exactly where the bench does. It reads the gain margin 0.1 to 0.9 dB high and the margin at a single crossing 0.6 to 3.5 degrees high, and the margin over two crossings within 4.1 degrees. The seed with 1 pF of MiM at ss_cold sits on the edge, at 1.6 degrees by hand and -2.5 on the bench. `tests/test_cmfb_loop.py` holds the gain margin within 1.5 dB, the margin over the crossings within 10 degrees and the second crossing on the adopted design at tt and ff_hot and on the 1 pF seed at tt, all at 1 pF. Twice the pair's Q, planted in the model's loop, moves the gain margin by 5.5 to 7 dB there and is caught, as is the model without the transit term.
+
+The bench's figures lose their meaning once the broken loop's own pair lies in the right half plane. On the adopted design at tt with 1 pF the pair crosses over at 22 um a side, and the bench then reads 102 degrees and no gain margin, where 21 um read -35.7 degrees and -15.5 dB (`studies/cmfb_peaking.txt`). The model counts the poles of the closed loop in the right half plane (`closed_unstable_poles`) and finds two from 16 um up, where the bench's margin turns negative.
 
 #### Against the bench
 
-`studies/cmfb_loop_hand.py` (output in `studies/cmfb_loop_hand.txt`, run of 2026-12-23 from 03:26 UTC) compares the model on the tables of `build/char` with nominal schematic runs of the bench. The adopted design runs through `signoff sim signoff/gmc_cell.toml cmfb_loop --schematic --samples 0 --at cload=1p,4p`, and the seed of the 4 pF sizing run (`tests/cases/sizes_4pf_seed.toml`, trial 0 of `design/gmc_cell_4pf/report.md`) runs through the same deck in `keigm.spice`. `make char-ci` makes tables at the sizing corners only, so the ff tables came from `keigm char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,passives --corners ff --vdd 1.2 --no-plots --workers 2` (run of 2026-12-23 from 02:55 UTC, 57 s).
+`studies/cmfb_loop_hand.py` (output in `studies/cmfb_loop_hand.txt`, run of 2026-12-23 from 05:48 UTC) compares the model on the tables of `build/char` with nominal schematic runs of the bench. The adopted design runs through `signoff sim signoff/gmc_cell.toml cmfb_loop --schematic --samples 0 --at cload=1p,4p`, and the seed of the 4 pF sizing run (`tests/cases/sizes_4pf_seed.toml`, trial 0 of `design/gmc_cell_4pf/report.md`) runs through the same deck in `keigm.spice`. `make char-ci` makes tables at the sizing corners only, so the ff tables came from `keigm char --device nfet_01v8_lvt,pfet_01v8_lvt,nfet_03v3_nvt,passives --corners ff --vdd 1.2 --no-plots --workers 2` (run of 2026-12-23 from 05:47 UTC, 69 s). The margin is the least over the first and the last crossing.
 
 | Design | Corner | Load (pF) | Gain (dB) hand / bench | UGF (MHz) hand / bench | Margin (deg) hand / bench |
 |---|---|---|---|---|---|
-| adopted | tt | 1 | 88.72 / 88.97 | 3.283 / 3.280 | 87.5 / 87.0 |
-| adopted | tt | 4 | 88.72 / 88.97 | 3.363 / 3.332 | 57.1 / 57.8 |
-| adopted | ff | 1 | 91.39 / 91.67 | 4.604 / 4.608 | 81.0 / 80.6 |
-| adopted | ff | 4 | 91.39 / 91.67 | 4.212 / 4.242 | 42.5 / 42.8 |
-| adopted | ff_hot | 1 | 89.92 / 90.05 | 4.387 / 4.352 | 82.9 / 82.8 |
-| adopted | ff_hot | 4 | 89.92 / 90.05 | 4.131 / 4.129 | 44.7 / 46.5 |
-| adopted | ss_cold | 1 | 85.56 / 86.10 | 2.577 / 2.574 | 90.1 / 89.4 |
-| adopted | ss_cold | 4 | 85.56 / 86.10 | 2.707 / 2.683 | 64.2 / 64.7 |
-| seed 4 pF | tt | 1 | 87.09 / 87.27 | 3.312 / 3.333 | 85.0 / 84.3 |
-| seed 4 pF | tt | 4 | 87.09 / 87.27 | 3.262 / 3.300 | 52.0 / 50.8 |
-| seed 4 pF | ff | 1 | 90.04 / 90.33 | 4.599 / 4.659 | 77.9 / 77.2 |
-| seed 4 pF | ff | 4 | 90.04 / 90.33 | 4.036 / 4.104 | 39.8 / 38.1 |
-| seed 4 pF | ff_hot | 1 | 88.53 / 88.54 | 4.428 / 4.457 | 79.7 / 79.1 |
-| seed 4 pF | ff_hot | 4 | 88.53 / 88.54 | 3.955 / 4.012 | 41.0 / 39.7 |
-| seed 4 pF | ss_cold | 1 | 83.65 / 84.17 | 2.588 / 2.594 | 87.7 / 87.1 |
-| seed 4 pF | ss_cold | 4 | 83.65 / 84.17 | 2.641 / 2.663 | 59.1 / 58.5 |
+| adopted | tt | 1 | 88.72 / 88.97 | 3.267 / 3.279 | 14.4 / 13.1 |
+| adopted | tt | 4 | 88.72 / 88.97 | 3.331 / 3.332 | 59.3 / 57.8 |
+| adopted | ff | 1 | 91.39 / 91.67 | 4.573 / 4.605 | 81.7 / 80.6 |
+| adopted | ff | 4 | 91.39 / 91.67 | 4.239 / 4.241 | 44.0 / 42.9 |
+| adopted | ff_hot | 1 | 89.92 / 90.05 | 4.317 / 4.349 | 31.1 / 31.5 |
+| adopted | ff_hot | 4 | 89.92 / 90.05 | 4.123 / 4.127 | 48.3 / 46.5 |
+| adopted | ss_cold | 1 | 85.56 / 86.10 | 2.572 / 2.572 | 21.2 / 18.0 |
+| adopted | ss_cold | 4 | 85.56 / 86.10 | 2.695 / 2.682 | 65.5 / 64.7 |
+| seed 4 pF | tt | 1 | 87.09 / 87.27 | 3.314 / 3.332 | 85.7 / 84.3 |
+| seed 4 pF | tt | 4 | 87.09 / 87.27 | 3.313 / 3.300 | 52.9 / 50.8 |
+| seed 4 pF | ff | 1 | 90.04 / 90.33 | 4.612 / 4.656 | 79.1 / 77.2 |
+| seed 4 pF | ff | 4 | 90.04 / 90.33 | 4.128 / 4.104 | 40.0 / 38.2 |
+| seed 4 pF | ff_hot | 1 | 88.53 / 88.54 | 4.411 / 4.457 | 81.0 / 79.1 |
+| seed 4 pF | ff_hot | 4 | 88.53 / 88.54 | 4.038 / 4.012 | 42.0 / 39.7 |
+| seed 4 pF | ss_cold | 1 | 83.65 / 84.17 | 2.591 / 2.593 | 88.4 / 87.1 |
+| seed 4 pF | ss_cold | 4 | 83.65 / 84.17 | 2.677 / 2.663 | 59.9 / 58.5 |
 
-The model agrees within 0.55 dB, 1.7 % and 1.8 degrees. On tables of the two designs' own lengths and widths, which the test makes, it agrees within 0.12 dB, 1.6 % and 1.9 degrees at tt and ff. `tests/test_cmfb_loop.py` holds it within 1.5 dB, 10 % and 4 degrees on the adopted design at tt and ff, 1 and 4 pF, and on the 4 pF seed at ff, 4 pF. The same test shows that these tolerances catch the MiM capacitors moved from nb to VSSA in the model (a margin below zero) and a doubled MiM (the UGF about half).
+The model agrees within 0.54 dB, 1.1 % and 3.2 degrees. `tests/test_cmfb_loop.py` holds it within 1.5 dB, 10 % and 4 degrees on the adopted design at tt and ff, 1 and 4 pF, and on the 4 pF seed at ff, 4 pF. The same test shows that these tolerances catch the MiM capacitors moved from nb to VSSA in the model (a margin below zero) and a doubled MiM (the UGF about half).
 
 #### Why 4 pF misses at ff
 
-Past the dominant pole the loop is Gx / (s Cc), so the UGF hardly moves with the load (4.60 MHz at 1 pF and 4.21 MHz at 4 pF at ff on the adopted design). The pair of X and the outputs falls with the root of the output capacitance, from 11.2 MHz (Q of 2.2) at 1 pF to 7.0 MHz (Q of 1.1) at 4 pF, so the margin falls from 81.0 to 42.5 degrees (80.6 and 42.8 on the bench). ff is the worst corner because its MiM is at the low corner (0.351 pF per output against 0.400 pF at tt) while Gx is at its highest (18.7 uS against 15.6 uS at tt). The 4 pF seed has the same MiM and reads 39.8 degrees by hand and 38.1 on the bench, and its worst of 30 samples was 34.0.
+Past the dominant pole the loop is Gx / (s Cc), so the UGF hardly moves with the load (4.57 MHz at 1 pF and 4.24 MHz at 4 pF at ff on the adopted design). The broken loop's pair falls with the root of the output capacitance, from 12.0 MHz (Q of 2.9) at 1 pF to 7.7 MHz (Q of 1.1) at 4 pF, so the margin falls from 81.7 to 44.0 degrees (80.6 and 42.9 on the bench). ff is the worst corner because its MiM is at the low corner (0.351 pF per output against 0.400 pF at tt) while Gx is at its highest (18.7 uS against 15.6 uS at tt). The 4 pF seed has the same MiM and reads 40.0 degrees by hand and 38.2 on the bench, and its worst of 30 samples was 34.0.
 
-A larger MiM restores the margin, because it lowers the UGF and leaves the pair where it is. More current or a higher gm/ID in the buffer cascode nb (G), or sinks with more gm for their gate capacitance (Gm2 / Cx), move the pair up instead. `handmodel.compensation_for_margin` returns the least side on the 0.01 um grid that meets a margin at one corner and load. On the 4 pF seed at ff, 4 pF:
+A larger MiM lowers the UGF, but it also lifts the pair's peak, so the gain margin falls with every step and the margin over the crossings rises only until the peak passes 0 dB. On the adopted design at tt the margin at 4 pF rises from 57.8 degrees at 14 um a side to 87.0 at 18 um and drops to 22.7 at 19 um, while the gain margin falls from 5.9 to 1.9 dB. At 1 pF the margin peaks near 12 um (74.8 degrees), the bench's margin is negative from 16 to 21 um, and by hand every side from 16 um up has two closed-loop poles in the right half plane (`studies/cmfb_peaking.txt`). More current or a higher gm/ID in the buffer cascode nb (G), or sinks with more gm for their gate capacitance (Gm2 / Cx), move the pair up instead.
+
+`handmodel.compensation_for_margin` returns the least side on the 0.01 um grid that meets a margin at one corner and load. It tries the sides upwards in steps of 0.5 um to the first that meets the target and bisects it against the one before, and a side whose loop has a pole in the right half plane, open or closed, meets no target. On the 4 pF seed at ff, 4 pF:
 
 | Target (deg) | Side (um) | MiM at tt (pF) | MiM at ff (pF) | Margin (deg) hand / bench |
 |---|---|---|---|---|
-| 45 | 14.63 | 0.437 | 0.384 | 45.0 / 43.5 |
-| 55 | 15.78 | 0.508 | 0.446 | 55.1 / 53.8 |
+| 45 | 14.58 | 0.434 | 0.381 | 45.1 / 43.1 |
+| 55 | 15.69 | 0.502 | 0.441 | 55.1 / 53.0 |
 
-The 30 mismatch samples took 4.1 degrees off the seed's nominal margin at ff, and extraction takes more. At 1 pF the sizing specifications measured 22.6 degrees between the nominal schematic at the sizing corners and the worst extracted sample. At ff_hot, the sizing corner whose tables `make char-ci` makes, the margin of 82.1 degrees that `specs/gmc_cell_4pf.toml` asks (45 and 37.1 of margin) needs 0.676 pF at tt on the adopted design and 0.728 pF on the seed, past the top of the `c_comp` range (0.5 pF).
+The 30 mismatch samples took 4.1 degrees off the seed's nominal margin at ff, and extraction takes more. At 1 pF the sizing specifications measured 22.6 degrees between the nominal schematic at the sizing corners and the worst extracted sample. At ff_hot, the sizing corner whose tables `make char-ci` makes, the margin of 82.1 degrees that `specs/gmc_cell_4pf.toml` asks (45 and 37.1 of margin) needs 0.659 pF at tt on the adopted design and 0.713 pF on the seed, past the top of the `c_comp` range (0.5 pF).
 
 #### Limits of the model
 
 - It models the schematic. Layout capacitance on X, nb and the bias nodes is not in it.
-- The schematic instances carry no junction areas, so neither ngspice nor the model has drain or source junction capacitance.
-- BSIM's charge partition between drain and source (the non-reciprocal capacitances) is left out.
+- The schematic instances carry no junction areas, yet BSIM4 still gives every drain and source its junction along the gate edge (5 to 6 fF on ka and kb, 7.0 and 8.5 fF on m5, under 1 fF on the sinks and the buffer cascode). The model leaves them out.
+- Of BSIM's non-reciprocal capacitances the model keeps only the drain's answer to the gate. The drain's answer to the body and the difference between cdd and cgd are left out. On ngspice's own operating point the whole matrix reads the gain margin 0.15 to 0.32 dB under the model's stamping.
 - The tables of ff exist only where `keigm char --corners ff` has run.
 
 ## Run times
