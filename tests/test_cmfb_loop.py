@@ -161,9 +161,9 @@ def test_twice_the_pair_q_is_caught(peaking_tables, designs, bench_figures, desi
     assert any(item.startswith("gain margin") for item in found), found
 
 
-def test_the_reciprocal_loop_of_before_is_caught(peaking_tables, designs, bench_figures, monkeypatch):
-    # without the drain's share of the channel charge the model put the adopted design's pair
-    # 4 to 5 dB under 0 dB at 1 pF
+def test_the_loop_without_the_transit_is_caught(peaking_tables, designs, bench_figures, monkeypatch):
+    # without the drain's share of the channel charge the model read the adopted design's gain
+    # margin 4.4 dB high at 1 pF and found no second crossing
     monkeypatch.setattr(handmodel.CmfbCircuit, "transcapacitance", lambda self, *arguments: None)
     hand = handmodel.cmfb_loop(handmodel.Tables(kit.corners()["tt"], peaking_tables), designs["adopted"], 1e-12)
     found = peaking_misses(hand, bench_figures("adopted", "tt", 1e-12))
