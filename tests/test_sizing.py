@@ -244,13 +244,15 @@ def test_precheck_of_drawn_sizes_takes_them_as_they_are(monkeypatch):
 class LoopHand(StubHand):
     """A stub with a hand CMFB loop whose margins are fixed, and a MiM scan that gives a fixed answer."""
 
-    def __init__(self, pm_deg, gm_db=10.0, found=(0.45, 90.0, 9.0), ugf_mhz=None):
+    def __init__(self, pm_deg, gm_db=10.0, found=(0.45, 153.0, 90.0, 9.0), ugf_mhz=None):
         super().__init__([("sa", 0.15, 0.1)])
         self.pm_deg, self.gm_db, self.found, self.asked = pm_deg, gm_db, found, []
+        self.unstable = (0, 0)
         self.result.figures["ugf_mhz"] = ugf_mhz
 
     def cmfb(self, sizes):
-        return {"pm_deg": self.pm_deg, "gm_db": self.gm_db}
+        return {"pm_deg": self.pm_deg, "gm_db": self.gm_db, "unstable_poles": self.unstable[0],
+                "closed_unstable_poles": self.unstable[1]}
 
     def compensation(self, values, targets):
         self.asked.append(targets)
@@ -274,14 +276,27 @@ def test_precheck_rejects_just_past_the_hand_cmfb_margins(monkeypatch, pm_deg, g
     assert sizing.precheck(LoopHand(10.0, 0.0), made, LIMITS) and "cmfb_pm_deg" not in made.hand
 
 
-@pytest.mark.parametrize("found, noted", [((0.45, 90.0, 9.0), False), ((0.3, 60.0, 9.0), True),
-                                          ((0.8, 90.0, 5.0), True)])
+@pytest.mark.parametrize("unstable", [(2, 0), (0, 2)])
+def test_precheck_rejects_a_hand_cmfb_loop_with_unstable_poles(monkeypatch, unstable):
+    # the margins read well, as the bench's .ac does once the broken loop's own pair is unstable
+    monkeypatch.setattr(handmodel, "current_sigma", lambda result: 0.02)
+    hand = LoopHand(102.0, 400.0)
+    hand.unstable = unstable
+    made = sizing.Trial(1, {})
+    assert not sizing.precheck(hand, made, dict(LIMITS, cmfb_pm_deg=78.0, cmfb_gm_db=7.0))
+    assert made.reject_kind == "cmfb unstable"
+    assert made.rejected == (f"cmfb unstable: the hand CMFB loop at ff_hot has {unstable[0]} unstable poles open and "
+                             f"{unstable[1]} closed")
+
+
+@pytest.mark.parametrize("found, noted", [((0.45, 153.0, 90.0, 9.0), False), ((0.3, 200.0, 60.0, 9.0), True),
+                                          ((0.8, 300.0, 90.0, 5.0), True)])
 def test_seed_takes_the_mim_that_the_hand_cmfb_loop_finds(spec_data, found, noted):
     # the stub's UGF sits over the goal at every tail, so the tail is the bracket's low end
     hand = LoopHand(80.0, found=found, ugf_mhz=100.0)
     notes = []
     values = sizing.seed_values(hand, spec_data, notes)
-    assert values["c_comp"] == found[0] and values["i_tail"] == sizing.SEED_TAIL[0]
+    assert (values["c_comp"], values["r_degen"]) == found[:2] and values["i_tail"] == sizing.SEED_TAIL[0]
     # the first-margins spec has no gain margin row, so the seed aims at the default
     assert hand.asked == [(spec_data.row("cmfb_phase_margin").target + sizing.SEED_CMFB_ALLOWANCE,
                            sizing.prechecks.GAIN_MARGIN_TARGET_DB)]
@@ -289,25 +304,30 @@ def test_seed_takes_the_mim_that_the_hand_cmfb_loop_finds(spec_data, found, note
 
 
 class ScanHand(StubHand):
-    """The hand CMFB loop of a MiM: the phase margin rises 100 deg a pF from 50, the gain margin falls 10 dB
-    a pF from 12; with targets of 84.1 deg and 7 dB the scores cross between 0.35 and 0.40 pF."""
+    """The hand CMFB loop of a MiM and a degeneration: the phase margin rises 100 deg a pF from 50, the gain
+    margin falls 10 dB a pF from 12, and each 50 kohm of degeneration over 153 adds 1 deg and 0.1 dB."""
 
     def __init__(self):
         super().__init__([("sa", 0.15, 0.1)])
-        self.corners = None
 
     def design(self, values):
         return values
 
     def cmfb(self, sizes, corner="ff_hot"):
-        return {"pm_deg": 50 + 100 * sizes["c_comp"], "gm_db": 12 - 10 * sizes["c_comp"]}
+        # from 0.5 pF up the broken loop's pair is unstable and the margins read as the bench would
+        if sizes["c_comp"] >= 0.5:
+            return {"pm_deg": 102.0, "gm_db": 400.0, "unstable_poles": 2, "closed_unstable_poles": 2}
+        more = (sizes["r_degen"] - 153.0) / 50
+        return {"pm_deg": 50 + 100 * sizes["c_comp"] + more, "gm_db": 12 - 10 * sizes["c_comp"] + 0.1 * more,
+                "unstable_poles": 0, "closed_unstable_poles": 0}
 
 
 def test_mim_scan_takes_the_value_furthest_over_both_targets():
-    # at 0.35 pF: (85 - 84.1) / 84.1 = 0.011 and (8.5 - 7) / 7 = 0.21, the least 0.011; at 0.40 pF:
-    # 90 deg gives 0.070 and 8.0 dB 0.143, the least 0.070; at 0.45 pF: 0.130 and 0.071, the least 0.071,
-    # and at 0.50 pF 7.0 dB leaves 0; so 0.45 pF
-    assert sizing.Hand.compensation(ScanHand(), {}, (84.1, 7.0)) == (0.45, pytest.approx(95.0), pytest.approx(7.5))
+    # at 300 kohm (2.94 steps of 50 over 153) and 0.40 pF: 92.94 deg gives (92.94 - 84.1) / 84.1 = 0.105 and
+    # 8.29 dB gives 0.185, the least 0.105; at 0.45 pF 97.94 deg gives 0.165 and 7.79 dB 0.113, the least
+    # 0.113; at 0.50 pF the loop is unstable; so 0.45 pF at 300 kohm
+    found = sizing.Hand.compensation(ScanHand(), {}, (84.1, 7.0))
+    assert found == (0.45, 300.0, pytest.approx(97.94), pytest.approx(7.794))
 
 
 def test_design_in_place_failing_a_precheck_sets_no_bar():

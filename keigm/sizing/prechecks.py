@@ -34,6 +34,7 @@ SEED_TAIL = (10.0, 30.0)  # uA, bracket for the seed's tail current
 CMFB_CORNER = "ff_hot"
 SEED_CMFB_ALLOWANCE = 2.0
 COMPENSATION_STEPS = 18  # of the seed's MiM over the range of c_comp, 0.05 pF apart
+SEED_DEGENERATION = (153.0, 200.0, 250.0, 300.0)  # kohm, the seed values that the MiM scan tries
 
 
 # HAND PRECHECK
@@ -56,24 +57,32 @@ class Hand:
         return handmodel.cmfb_loop(self.table(corner), netlist.render(sizes), c_load=self.load_pf * 1e-12)
 
     def compensation(self, values, targets, corner=CMFB_CORNER):
-        """The MiM per side in pF, on a grid over the range of c_comp, whose hand CMFB loop at the corner
-        stands furthest over the targets (phase margin, gain margin), each relative to its target, with
-        the margins it gives. The phase margin rises with the MiM and the gain margin falls, since the
-        MiM lifts the Q of the pole pair of X, nb and the outputs."""
+        """The MiM per side in pF and the CMFB degeneration in kohm, on a grid over the range of c_comp and
+        SEED_DEGENERATION, whose hand CMFB loop at the corner stands furthest over the targets (phase
+        margin, gain margin), each relative to its target, with the margins it gives.
+
+        The phase margin rises with the MiM and the gain margin falls, since the MiM lifts the Q of the
+        pole pair of X, nb and the outputs. More degeneration lowers the pairs' transconductance, so the
+        loop crosses 0 dB further under the pair and both margins grow. A loop with an unstable pole,
+        open or closed, is passed over.
+        """
         variable = next(variable for variable in topology.VARIABLES if variable.name == "c_comp")
         best = None
-        for step in range(COMPENSATION_STEPS + 1):
-            c_comp = round(variable.low + (variable.high - variable.low) * step / COMPENSATION_STEPS, 3)
-            try:
-                loop = self.cmfb(self.design(dict(values, c_comp=c_comp)), corner)
-            except handmodel.HandModelError:
-                continue
-            score = min((loop["pm_deg"] - targets[0]) / targets[0], (loop["gm_db"] - targets[1]) / targets[1])
-            if best is None or score > best[0]:
-                best = (score, c_comp, loop["pm_deg"], loop["gm_db"])
+        for r_degen in SEED_DEGENERATION:
+            for step in range(COMPENSATION_STEPS + 1):
+                c_comp = round(variable.low + (variable.high - variable.low) * step / COMPENSATION_STEPS, 3)
+                try:
+                    loop = self.cmfb(self.design(dict(values, c_comp=c_comp, r_degen=r_degen)), corner)
+                except (handmodel.HandModelError, topology.DesignError):
+                    continue
+                if loop.get("unstable_poles") or loop.get("closed_unstable_poles"):
+                    continue
+                score = min((loop["pm_deg"] - targets[0]) / targets[0], (loop["gm_db"] - targets[1]) / targets[1])
+                if best is None or score > best[0]:
+                    best = (score, c_comp, r_degen, loop["pm_deg"], loop["gm_db"])
         if best is None:
             raise handmodel.HandModelError(f"no MiM from {variable.low:g} to {variable.high:g} pF gives a CMFB loop "
-                                           f"that crosses 0 dB at {corner}")
+                                           f"that crosses 0 dB at {corner} without an unstable pole")
         return best[1:]
 
     def design(self, values):
@@ -142,6 +151,12 @@ def precheck(hand, trial, limits, cm=True, drawn=False):
             trial.rejected, trial.reject_kind, trial.reject_distance = f"not sized: {error}", "sizing", 10.0
             return False
         trial.hand["cmfb_pm_deg"], trial.hand["cmfb_gm_db"] = pm, gain = loop["pm_deg"], loop["gm_db"]
+        # Past the peak of the MiM the broken loop's own pair turns unstable; the bench's .ac then reads
+        # a sound margin, so the hand poles decide.
+        unstable = loop["unstable_poles"] + loop["closed_unstable_poles"]
+        checks += (("cmfb unstable", unstable > 0, float(unstable),
+                    f"the hand CMFB loop at {CMFB_CORNER} has {loop['unstable_poles']} unstable poles open and "
+                    f"{loop['closed_unstable_poles']} closed"),)
         if "cmfb_pm_deg" in limits:
             checks += (("cmfb margin", pm < limits["cmfb_pm_deg"],
                         (limits["cmfb_pm_deg"] - pm) / limits["cmfb_pm_deg"],
@@ -184,8 +199,8 @@ def _target(spec_data, name, default):
 def seed_values(hand, spec_data, notes=None):
     """The seed: gm/ID at the middle of each role's range, the seed lengths, the tail current at
     which the hand model gives the UGF target at ss_cold with an allowance for extraction and the
-    worst of 30 samples, and the MiM whose hand CMFB loop at ff_hot stands furthest over the targets
-    of its phase and gain margins.
+    worst of 30 samples, and the MiM and CMFB degeneration whose hand CMFB loop at ff_hot stands
+    furthest over the targets of its phase and gain margins.
 
     The MiM loads the outputs, so the tail is drawn, then the MiM at that tail, then the tail again.
     notes, a list, takes a line when the MiM that the target needs lies outside the variable's range.
@@ -209,13 +224,14 @@ def seed_values(hand, spec_data, notes=None):
         if hasattr(hand, "compensation"):
             targets = (spec_data.row("cmfb_phase_margin").target + SEED_CMFB_ALLOWANCE,
                        _target(spec_data, "cmfb_gain_margin", GAIN_MARGIN_TARGET_DB))
-            c_comp, pm, gain = hand.compensation(values, targets)
+            c_comp, r_degen, pm, gain = hand.compensation(values, targets)
             if notes is not None and (pm < targets[0] or gain < targets[1]):
-                notes.append(f"no MiM of the range of c_comp gives the hand CMFB loop both {targets[0]:g} deg and "
-                             f"{targets[1]:g} dB at {CMFB_CORNER}; the seed takes {c_comp:g} pF, which gives "
-                             f"{pm:.1f} deg and {gain:.1f} dB, the furthest over both")
-            if c_comp != values["c_comp"]:
-                values["c_comp"] = c_comp
+                notes.append(f"no MiM of the range of c_comp and no degeneration of {SEED_DEGENERATION} kohm gives "
+                             f"the hand CMFB loop both {targets[0]:g} deg and {targets[1]:g} dB at {CMFB_CORNER}; the "
+                             f"seed takes {c_comp:g} pF and {r_degen:g} kohm, which give {pm:.1f} deg and "
+                             f"{gain:.1f} dB, the furthest over both")
+            if (c_comp, r_degen) != (values["c_comp"], values["r_degen"]):
+                values.update(c_comp=c_comp, r_degen=r_degen)
                 values["i_tail"] = tail()
     except (topology.DesignError, netlist.SizesError, handmodel.HandModelError, lookup.TableError) as error:
         raise SizingError(f"the seed cannot be drawn: {error}") from None
