@@ -183,5 +183,10 @@ Findings on the sized design
    * - N8
      - Oscillating cells read as stable. Every one of the 95 trials on target of the three search attempts holds a common-mode limit cycle near 10 MHz at tt and ss_cold without mismatch, while ``cmfb_loop`` reads 83.5 to 95.6 degrees at the first unity crossing of its loop gain and misses the later crossings of the resonance. ``psrr_methods_agree`` caught it on about half of the samples, and N6 read it as a drift of the output common mode. The design in place carries the same mode with a damping ratio of 0.014 to 0.031 at the sizing corners.
      - high
-     - ``benches/cm_step.sp`` and ``keigm/settling.py`` measure the settling time of the output common mode after a 1 mV step on VCM and judge it against 4 us over the corners. The figure flags every trial on target of the three attempts and passes the design in place (3.37 us at tt) and the seed (0.69 us at ss_cold). The sizer does not call it yet, and ``doc/sizing.md`` says how it is to. The CMFB phase-margin row still reads the first crossing, and its search target of 82.1 degrees favours the resonance.
-     - ``tests/test_settling.py``; ``studies/cm_settling.txt``; ``doc/sizing.md`` (Search attempts)
+     - ``benches/cmfb_loop.sp`` now reads the phase margin as the least over the first and the last falling unity crossing, at 200 points a decade, and prints the gain margin. A project row holds 6 dB of gain margin on 30 samples at seven corners, which the design in place misses (2.62 dB worst extracted, ff), so it stands in ``signoff/pending``. The sizer judges the gain margin at the sizing corners with 1 dB of margin, and the hand CMFB loop (N9) rejects a trial before simulation. ``benches/cm_step.sp`` and ``keigm/settling.py`` measure the settling time after a 1 mV step on VCM, the second reading in the time domain that the study uses.
+     - ``tests/test_benches.py`` (a resonant behavioural cell, and the first-crossing deck as a planted patch); ``cmfb_gain_margin`` in the signoff run; ``tests/test_settling.py``; ``studies/cm_settling.txt``; ``doc/sizing.md`` (Search attempts)
+   * - N9
+     - The hand CMFB loop read the pair's peaking 3.5 to 5.6 dB too low at 1 pF, so a seed rule on it took the largest MiM, which oscillates. The model left out the drain's share of the channel charge (a transcapacitance from drain to source), split the gate capacitance as if the channel were off at Vgs = 0, and counted the overlap twice. Past about 1 pF of MiM the broken loop's own pair is unstable, and the bench's .ac then reads a sound margin.
+     - high
+     - ``keigm char`` stores BSIM's cgs and cgd (tables of format 3), and the model takes the transit term and counts the overlap once. On the design in place and three seeds at tt, ss_cold and ff_hot, 1 and 4 pF, the hand gain margin lies within 0.87 dB of the bench and the phase margin within 3.5 degrees, and both find a second crossing in the same six cases. The sizer rejects a trial whose hand loop has an unstable pole, open or closed, and draws the seed's MiM and degeneration on a grid where both margins stand furthest over their targets.
+     - ``tests/test_cmfb_loop.py``; ``studies/cmfb_peaking.txt``; ``doc/char.md`` (CMFB loop)

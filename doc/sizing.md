@@ -261,7 +261,7 @@ The margin of 37.1 degrees was set from the gap between 82.8 degrees on the nomi
 | `settling.run(sizes, corner, folder, load_pf=1.0)` | one batch run of the bench on sizes (a table or a sizes file) at a kit corner, with a time-out of 300 s, and returns `settle_us` and `tail_pp_uv`. Sizes that do not render, a missing bench, an ngspice error, a missing figure and the time-out raise `SettlingError` |
 | `settling.check(sizes, corners, folder, load_pf=1.0)` | `run` at each corner of `{name: kit corner}` and `judge`, returning the verdict and the figures |
 
-The sizer does not call it yet, because `keigm/sizing.py` is being split into modules. It is to run `cm_step` as a fourth bench of every simulated trial (`"cm_step"` in `BENCHES` and `settling.FIGURES` under it in `FIGURES`), so that the sessions run it at the sizing corners with the other three, and then to call `settling.judge(trial.figures, spec_data.corners)` after `judge_nominal`. A trial whose verdict misses is off target, and its `distance` joins the rows' shortfalls as one more constraint of the sampler. `tests/test_settling.py` runs the bench once in a session, as the sizer would, and once in batch, and the figures agree.
+The sizer reads the same damping in the frequency domain instead, where it costs no extra run. `benches/cmfb_loop.sp` now takes the phase margin as the least over the first and the last falling unity crossing, at 200 points a decade so that the phase stays continuous across the pair, and prints the gain margin, how far the loop stays under 0 dB wherever its phase is past -180 degrees. The project row `cmfb_gain_margin` holds 6 dB on 30 samples at seven corners, and the sizing spec judges it at the sizing corners with 1 dB of margin. On the mended bench the design in place reads 13.1 degrees and 1.36 dB on the nominal schematic at tt, where the loop crosses 0 dB again at 10.8 MHz, and 60.3 degrees and 2.62 dB on its worst extracted sample (ff), a single crossing, because the layout's capacitance on X damps the pair. The hand CMFB loop matches the bench within 0.87 dB of gain margin once it carries the drain's share of the channel charge (doc/char.md, CMFB loop), so the sizer rejects a trial on it before simulation and draws the seed's MiM and degeneration from it.
 
 `tests/test_settling.py` holds the bench to a behavioural pole pair at 10 MHz whose hand settling time lies just under and just past the limit (3.904 and 4.103 us), to a growing mode and a fast one, and refuses a missing corner, a garbled figure, garbled or missing sizes, a bench without its load, a run without its printed figure, a crash and the time-out. On the cell at tt the design in place reads 3.37 us, the seed 0.63 us and trial 160 7.90 us.
 
