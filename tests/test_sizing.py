@@ -276,6 +276,19 @@ def test_precheck_rejects_just_past_the_hand_cmfb_margins(monkeypatch, pm_deg, g
     assert sizing.precheck(LoopHand(10.0, 0.0), made, LIMITS) and "cmfb_pm_deg" not in made.hand
 
 
+def test_precheck_rejects_a_hand_cmfb_loop_off_the_tables(monkeypatch):
+    from keigm import lookup
+
+    class OffTable(LoopHand):
+        def cmfb(self, sizes):
+            raise lookup.TableError("nfet_01v8_lvt at ff_hot: vds = 0.0419808 is outside the table (0.05 to 1.35)")
+
+    monkeypatch.setattr(handmodel, "current_sigma", lambda result: 0.02)
+    made = sizing.Trial(1, {})
+    assert not sizing.precheck(OffTable(80.0), made, dict(LIMITS, cmfb_pm_deg=78.0))
+    assert made.reject_kind == "sizing" and "vds = 0.0419808 is outside the table" in made.rejected
+
+
 @pytest.mark.parametrize("unstable", [(2, 0), (0, 2)])
 def test_precheck_rejects_a_hand_cmfb_loop_with_unstable_poles(monkeypatch, unstable):
     # the margins read well, as the bench's .ac does once the broken loop's own pair is unstable

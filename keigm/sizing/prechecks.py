@@ -73,7 +73,7 @@ class Hand:
                 c_comp = round(variable.low + (variable.high - variable.low) * step / COMPENSATION_STEPS, 3)
                 try:
                     loop = self.cmfb(self.design(dict(values, c_comp=c_comp, r_degen=r_degen)), corner)
-                except (handmodel.HandModelError, topology.DesignError):
+                except (handmodel.HandModelError, topology.DesignError, lookup.TableError):
                     continue
                 if loop.get("unstable_poles") or loop.get("closed_unstable_poles"):
                     continue
@@ -147,7 +147,7 @@ def precheck(hand, trial, limits, cm=True, drawn=False):
     if "cmfb_pm_deg" in limits or "cmfb_gm_db" in limits:
         try:
             loop = hand.cmfb(trial.sizes)
-        except handmodel.HandModelError as error:
+        except (handmodel.HandModelError, lookup.TableError) as error:
             trial.rejected, trial.reject_kind, trial.reject_distance = f"not sized: {error}", "sizing", 10.0
             return False
         trial.hand["cmfb_pm_deg"], trial.hand["cmfb_gm_db"] = pm, gain = loop["pm_deg"], loop["gm_db"]
