@@ -335,12 +335,19 @@ class ScanHand(StubHand):
                 "unstable_poles": 0, "closed_unstable_poles": 0}
 
 
-def test_mim_scan_takes_the_value_furthest_over_both_targets():
-    # at 300 kohm (2.94 steps of 50 over 153) and 0.40 pF: 92.94 deg gives (92.94 - 84.1) / 84.1 = 0.105 and
-    # 8.29 dB gives 0.185, the least 0.105; at 0.45 pF 97.94 deg gives 0.165 and 7.79 dB 0.113, the least
-    # 0.113; at 0.50 pF the loop is unstable; so 0.45 pF at 300 kohm
+def test_mim_scan_takes_the_least_mim_that_meets_both_targets():
+    # The degeneration grid adds 0, 2.94, 5.94 and 8.94 steps of 50 kohm over 153. At 0.25 pF even
+    # 600 kohm gives 75 + 8.94 = 83.94 deg, under 84.1. At 0.30 pF, 450 kohm gives 80 + 5.94 = 85.94 deg
+    # and 12 - 3 + 0.594 = 9.594 dB, the least MiM at the least degeneration that meets both.
     found = sizing.Hand.compensation(ScanHand(), {}, (84.1, 7.0))
-    assert found == (0.45, 300.0, pytest.approx(97.94), pytest.approx(7.794))
+    assert found == (0.3, 450.0, pytest.approx(85.94), pytest.approx(9.594))
+
+
+def test_mim_scan_takes_the_furthest_over_both_where_none_meets_them():
+    # No stable MiM reaches 110 deg. At 0.45 pF and 600 kohm the phase margin is 103.94 deg, a score of
+    # (103.94 - 110) / 110 = -0.055, and at 0.40 pF 98.94 deg scores -0.10, so 0.45 pF and 600 kohm.
+    found = sizing.Hand.compensation(ScanHand(), {}, (110.0, 7.0))
+    assert found[:2] == (0.45, 600.0)
 
 
 def test_design_in_place_failing_a_precheck_sets_no_bar():

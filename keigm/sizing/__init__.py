@@ -8,7 +8,7 @@ from .candidates import (BENCH_ORDER, CANDIDATES, MISMATCH_SAMPLES, PORTS, SIGNO
                          bench_entry, candidate_rows, judge_sigma, judge_values, load_changes, mismatch, not_run,
                          read_values, sample_stage, scratch)
 from .decks import BACKENDS, BENCHES, FIGURES, Simulator, bench_circuit, corner_deck, simulate
-from .prechecks import (CMFB_CORNER, CMFB_VARIABLES, SEED_CMFB_ALLOWANCE, SEED_GAIN_ALLOWANCE, SEED_TAIL,
+from .prechecks import (CMFB_CORNER, SEED_CMFB_ALLOWANCE, SEED_GAIN_ALLOWANCE, SEED_TAIL,
                         SEED_UGF_ALLOWANCE, SEED_VALUES, STRETCH_PRECHECKS, Hand, precheck, seed_values)
 from .reporting import (HAND_REASONS, hand_reason, machine, plot, report, side_by_side, sources, write_sizes,
                         write_trials)

@@ -1,4 +1,3 @@
-import math
 import tempfile
 from pathlib import Path
 
@@ -23,9 +22,6 @@ SEED_VALUES = {
     "i_cm": 1.3, "gmid_cm": 26.0, "l_cm": 0.9, "r_degen": 153.0, "i_cmb": 1.1, "gmid_cmcas": 18.0,
     "gmid_cms": 13.0, "l_cms": 6.0, "c_comp": 0.4,
 }
-# The hand model has no figure of the CMFB loop, so the hand-model search that picks the
-# starts holds these at the seed's values and leaves them to the simulated search.
-CMFB_VARIABLES = ("i_cm", "gmid_cm", "l_cm", "r_degen", "i_cmb", "gmid_cmcas", "gmid_cms", "l_cms", "c_comp")
 SEED_GAIN_ALLOWANCE = 3.5  # dB, the hand design's hand gain at ss_cold over its worst sample at ss
 SEED_TAIL = (10.0, 30.0)  # uA, bracket for the seed's tail current
 # The CMFB loop has its least margin at ff_hot among the sizing corners, and the hand loop reads up
@@ -34,7 +30,7 @@ SEED_TAIL = (10.0, 30.0)  # uA, bracket for the seed's tail current
 CMFB_CORNER = "ff_hot"
 SEED_CMFB_ALLOWANCE = 2.0
 COMPENSATION_STEPS = 18  # of the seed's MiM over the range of c_comp, 0.05 pF apart
-SEED_DEGENERATION = (153.0, 200.0, 250.0, 300.0)  # kohm, the seed values that the MiM scan tries
+SEED_DEGENERATION = (153.0, 300.0, 450.0, 600.0)  # kohm, the seed values that the MiM scan tries
 
 
 # HAND PRECHECK
@@ -58,8 +54,9 @@ class Hand:
 
     def compensation(self, values, targets, corner=CMFB_CORNER):
         """The MiM per side in pF and the CMFB degeneration in kohm, on a grid over the range of c_comp and
-        SEED_DEGENERATION, whose hand CMFB loop at the corner stands furthest over the targets (phase
-        margin, gain margin), each relative to its target, with the margins it gives.
+        SEED_DEGENERATION, whose hand CMFB loop at the corner meets the targets (phase margin, gain margin)
+        with the least MiM, with the margins it gives; where none meets both, the one that stands furthest
+        over them, each relative to its target.
 
         The phase margin rises with the MiM and the gain margin falls, since the MiM lifts the Q of the
         pole pair of X, nb and the outputs. More degeneration lowers the pairs' transconductance, so the
@@ -67,7 +64,7 @@ class Hand:
         open or closed, is passed over.
         """
         variable = next(variable for variable in topology.VARIABLES if variable.name == "c_comp")
-        best = None
+        found = []
         for r_degen in SEED_DEGENERATION:
             for step in range(COMPENSATION_STEPS + 1):
                 c_comp = round(variable.low + (variable.high - variable.low) * step / COMPENSATION_STEPS, 3)
@@ -78,11 +75,14 @@ class Hand:
                 if loop.get("unstable_poles") or loop.get("closed_unstable_poles"):
                     continue
                 score = min((loop["pm_deg"] - targets[0]) / targets[0], (loop["gm_db"] - targets[1]) / targets[1])
-                if best is None or score > best[0]:
-                    best = (score, c_comp, r_degen, loop["pm_deg"], loop["gm_db"])
-        if best is None:
+                found.append((score, c_comp, r_degen, loop["pm_deg"], loop["gm_db"]))
+        if not found:
             raise handmodel.HandModelError(f"no MiM from {variable.low:g} to {variable.high:g} pF gives a CMFB loop "
                                            f"that crosses 0 dB at {corner} without an unstable pole")
+        # the least MiM that meets both targets, then the least degeneration, since both cost area and the
+        # MiM loads the outputs; where none meets them, the one furthest over
+        meeting = [item for item in found if item[0] >= 0]
+        best = min(meeting, key=lambda item: (item[1], item[2])) if meeting else max(found, key=lambda item: item[0])
         return best[1:]
 
     def design(self, values):

@@ -8,7 +8,7 @@ from pathlib import Path
 from .. import kit, lookup
 from ..topology import folded_cascode as topology
 from .decks import Simulator, simulate
-from .prechecks import CMFB_VARIABLES, SEED_GAIN_ALLOWANCE, SEED_UGF_ALLOWANCE, Hand, precheck, seed_values
+from .prechecks import SEED_GAIN_ALLOWANCE, SEED_UGF_ALLOWANCE, Hand, precheck, seed_values
 from .trials import SizingError, Trial
 
 SAMPLERS = ("tpe", "nsga2", "pymoo-nsga2", "random")
@@ -271,28 +271,25 @@ def screen(seed_trial_values, pool, seed, goal_ugf, goal_gain):
     """Starting trials from a search on the hand model alone.
 
     A seeded TPE search of SCREEN draws, begun from the seed and its neighbours, minimises
-    the hand supply current at ss_cold under every precheck and the hand UGF and gain goals
-    at ss_cold, with the CMFB variables held at the seed's. The passing draws, least current
-    first, are the starts; plain neighbours of the seed top them up where too few pass. The
-    common-mode sigma, which hangs mostly on the held CMFB, is left to the search's precheck.
+    the hand supply current at ss_cold under every precheck that rejects (the hand CMFB loop
+    at ff_hot among them) and the hand UGF and gain goals at ss_cold. The passing draws,
+    least current first, are the starts; plain neighbours of the seed top them up where too
+    few pass. A stretch precheck ranks and rejects nothing, here as in the search, and the
+    common-mode sigma, which needs ngspice, is left to the search's precheck.
     """
     import optuna
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(direction="minimize",
                                 sampler=optuna.samplers.TPESampler(seed=seed, n_startup_trials=2 * BATCH_TRIALS))
-    held = {name: seed_trial_values[name] for name in CMFB_VARIABLES}
-    near = [dict(values, **held) for values in neighbours(seed_trial_values, SCREEN, seed)]
+    near = neighbours(seed_trial_values, SCREEN, seed)
     for values in near[:2 * BATCH_TRIALS]:
-        study.enqueue_trial({name: value for name, value in values.items() if name not in held})
+        study.enqueue_trial(values)
     passed = []
     for _ in range(SCREEN // BATCH_TRIALS):
         handles = [study.ask() for _ in range(BATCH_TRIALS)]
-        draws = [_suggest(handle, held) for handle in handles]
+        draws = [_suggest(handle) for handle in handles]
         for handle, values, found in zip(handles, draws, pool.map(_screen_in_worker, draws)):
-            # the starts hold the stretch prechecks too, so a stretch miss counts here as a rejection does
-            sizes, hand, rejected, _, distance, stretch_missed = found
-            distance += sum(item[2] for item in stretch_missed)
-            rejected = rejected or "; ".join(item[1] for item in stretch_missed)
+            sizes, hand, rejected, _, distance, _ = found
             shortfall = 1.0
             if "ugf_mhz" in hand:
                 shortfall = (max(0.0, goal_ugf - hand["ugf_mhz"]) / goal_ugf

@@ -47,7 +47,7 @@ VARIABLES = (
     Variable("i_cm", 0.5, 3.0, "uA", "each CMFB pair device"),
     Variable("gmid_cm", 14.0, 26.0, "1/V", "native CMFB pairs"),
     Variable("l_cm", 0.6, 0.905, "um", "native CMFB pairs"),
-    Variable("r_degen", 40.0, 300.0, "kohm", "CMFB degeneration rda and rdb"),
+    Variable("r_degen", 40.0, 600.0, "kohm", "CMFB degeneration rda and rdb"),
     Variable("i_cmb", 0.6, 4.0, "uA", "CMFB folded branch"),
     Variable("gmid_cmcas", 14.0, 24.0, "1/V", "CMFB cascodes ka, kb, na, nb"),
     Variable("gmid_cms", 8.0, 18.0, "1/V", "CMFB sinks sa and sb"),
