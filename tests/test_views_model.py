@@ -15,7 +15,7 @@ COMMITTED = ROOT / "views/gmc_cell_params.spice"
 VALUES = {"gm": 1.70397e-4, "vlin": 3.71329e-2, "voff": 2.9e-13, "fp2": 8.39233e7, "rout": 7.09956e6,
           "cout": 4.25681e-13, "cin": 4.87161e-14, "gcm": 2.94272e-5, "rcm": 9.54022e8, "fcm": 6.18784e7,
           "vcmo": 3.86003e-5, "idd": 3.87052e-5}
-FIGURES = {"cmfb_loop": {"dc_gain_db": 88.97, "ugf_mhz": 3.28, "pm_deg": 86.97}}
+FIGURES = {"cmfb_loop": {"dc_gain_db": 88.97, "ugf_mhz": 3.28, "pm_first_deg": 86.97}}
 
 
 def card_text(values=None, corner="tt"):
@@ -146,3 +146,13 @@ def test_measured_figures_hang_together(tmp_path, adopted_netlist):
     assert values["fp2"] > 3 * values["gm"] / (2 * math.pi * (model.LOAD + values["cout"]))
     assert 20 * math.log10(values["gcm"] * values["rcm"]) == pytest.approx(figures["cmfb_loop"]["dc_gain_db"],
                                                                            abs=1e-6)
+    # the two-pole fit holds the first unity crossing, whose frequency it also takes; the bench's pm_deg is
+    # the least over both crossings, and on the schematic at tt the loop crosses 0 dB again near 10 MHz
+    cmfb = figures["cmfb_loop"]
+    assert cmfb["pm_first_deg"] == pytest.approx(180 + cmfb["phase_ugf"])
+    assert cmfb["pm_deg"] <= cmfb["pm_first_deg"]
+    omega = 2 * math.pi * cmfb["ugf_mhz"] * 1e6
+    loop = values["gcm"] * values["rcm"] / ((1 + 1j * omega * values["rcm"] * (model.LOAD + values["cout"]))
+                                            * (1 + 1j * omega / (2 * math.pi * values["fcm"])))
+    assert abs(loop) == pytest.approx(1, abs=1e-6)
+    assert 180 + math.degrees(cmath.phase(loop)) == pytest.approx(cmfb["pm_first_deg"], abs=1e-6)

@@ -219,7 +219,7 @@ def parameters(gm_raw, dc_raw, output_raw, cmfb, op):
     gain = gm * rout
     result = {"gm": gm, "vlin": vlin, "voff": -op["vod_uv"] * 1e-6 * (1 + gain) / gain, "fp2": fp2,
               "rout": rout, "cout": cout, "cin": cin,
-              **cmfb_fit(cmfb["dc_gain_db"], cmfb["ugf_mhz"] * 1e6, cmfb["pm_deg"], cout + LOAD),
+              **cmfb_fit(cmfb["dc_gain_db"], cmfb["ugf_mhz"] * 1e6, cmfb["pm_first_deg"], cout + LOAD),
               "vcmo": op["out_cm_mv"] * 1e-3 - VCM, "idd": op["total_ua"] * 1e-6}
     for name, value in result.items():
         if not math.isfinite(value):
@@ -245,7 +245,11 @@ def measure(netlist=NETLIST, corner="tt", folder=None, workers=2):
             if name == "output":
                 return run.raw("output_ac.raw")
             if name == "cmfb_loop":
-                return run.figures(("dc_gain_db", "ugf_mhz", "pm_deg"))
+                # the two-pole fit takes the phase at the first unity crossing, the one ugf_mhz names; the
+                # bench's pm_deg is the least over the first and the last crossing, which a two-pole loop
+                # cannot have at two frequencies
+                figures = run.figures(("dc_gain_db", "ugf_mhz", "phase_ugf", "pm_deg", "last_mhz"))
+                return {**figures, "pm_first_deg": 180 + figures["phase_ugf"]}
             return run.figures(("total_ua", "out_cm_mv", "vod_uv"))
 
         try:
@@ -287,7 +291,7 @@ def params_text(netlist, results):
         spec = resolve_corner(corner)
         cmfb = figures["cmfb_loop"]
         lines += ["", f"* {corner}: {spec.vdd:g} V, {spec.temp:g} C; transistor CMFB loop "
-                  f"{cmfb['dc_gain_db']:.4g} dB, {cmfb['ugf_mhz']:.4g} MHz, {cmfb['pm_deg']:.4g} deg"]
+                  f"{cmfb['dc_gain_db']:.4g} dB, {cmfb['ugf_mhz']:.4g} MHz, {cmfb['pm_first_deg']:.4g} deg"]
         lines.append(model_card(corner, {name: rounded(name, value) for name, value in values.items()}).rstrip())
     return "\n".join(lines) + "\n"
 

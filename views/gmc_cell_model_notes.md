@@ -12,4 +12,4 @@ The model leaves out:
 - the doublet of the transconductance, which leaves its UGF 1 to 2 % under the transistors',
 - the layout parasitics, since its parameters come from the schematic.
 
-The CMFB loop is fitted at 1 pF per output and holds only near that load. The sense pins' capacitance is lumped into the output capacitance, so the model assumes the sense pins are tied to the outputs, and the output signal current returns through VSSA.
+The CMFB loop is fitted at 1 pF per output and holds only near that load. Its two poles are fitted to the transistors' first unity crossing; the pole pair of X, nb and the outputs near 10 MHz, which on the schematic at tt lifts the loop through 0 dB again at 10.8 MHz with 13 degrees of margin there (the cmfb_loop deck of keigm.views.model at tt, run on 2026-12-23 at 08:20 UTC), is left out, so the model's common mode settles where the transistors' rings. The sense pins' capacitance is lumped into the output capacitance, so the model assumes the sense pins are tied to the outputs, and the output signal current returns through VSSA.
