@@ -3,7 +3,7 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.2 cload=1p
 .param lbond=1n rshared=1 ranalog=0.5 rdigital=0.5 cdecap=20p
-.param fclock=50meg edge=50p toggle=0.1u cchain=100f
+.param fclock=50meg edge=50p toggle=20n cchain=100f
 
 * SHARED SUPPLY
 * One bond wire and the pad with its shared trace feed both rails, which split on the die. The
@@ -41,20 +41,23 @@ cchain chain8 0 {cchain}
 
 * On the schematic the differential output lives only in mismatch, 70 to 100 dB under the bounce;
 * after extraction the layout's unequal couplings to the outputs bring it to about 60 dB.
-* On tt samples 1 and 5 its peak is off by up to a factor of three at the default reltol and by
-* 5 % at 1e-4, and lies within 0.5 % of 1e-6 at 1e-5. Tighter vntol and abstol stop the transient
-* at its first step.
+* On tt samples 1 and 5 of a 0.6 us run its peak was off by up to a factor of three at the default
+* reltol and by 5 % at 1e-4. At 1e-5 it lies within 0.6 % of 1e-6 on the samples of
+* studies/bench_floors.txt. Tighter vntol and abstol stop the transient at its first step.
 .options reltol=1e-5
 
 .control
-* the chain starts at 0.1 us; the window holds ten clock periods, 0.3 us later
-tran 10p 0.6u 0 100p
+* The chain starts at 20 ns, and the window holds five clock periods from 40 ns later. The bounce
+* settles within a period, but the CMFB loop still rings from the start, so the differential peak
+* reads up to 1.3 % and the common-mode peak up to 4.3 % over a window 0.3 us later
+* (studies/bench_floors.txt).
+tran 10p 160n 0 100p
 let diff = v(outp) - v(outn)
 let cm = (v(outp) + v(outn))/2
 
 * The values before the chain starts are means in full precision. meas rounds to seven digits,
 * which moved the peak of tt sample 5 (3.4 nV beside 0.7 mV of standing output) by 1.4 %.
-let before = time ge 20n and time le 0.1u
+let before = time ge 5n and time le 20n
 let vdda_before = mean(v(vdda)*before)/mean(before)
 let diff_before = mean(diff*before)/mean(before)
 let cm_before = mean(cm*before)/mean(before)
@@ -63,9 +66,9 @@ let cm_before = mean(cm*before)/mean(before)
 let bounce = abs(v(vdda) - vdda_before)
 let diff_deviation = abs(diff - diff_before)
 let cm_deviation = abs(cm - cm_before)
-meas tran bounce_peak max bounce from=0.4u to=0.6u
-meas tran diff_peak max diff_deviation from=0.4u to=0.6u
-meas tran cm_peak max cm_deviation from=0.4u to=0.6u
+meas tran bounce_peak max bounce from=60n to=160n
+meas tran diff_peak max diff_deviation from=60n to=160n
+meas tran cm_peak max cm_deviation from=60n to=160n
 let bounce_peak_mv = 1000*bounce_peak
 let diff_peak_mv = 1000*diff_peak
 let cm_peak_mv = 1000*cm_peak

@@ -43,8 +43,9 @@ let vss_diff_db = diff_gain_db - db(vss_diff)
 let vss_cm_db = diff_gain_db - db(vss_cm)
 print diff_gain_db vdd_diff_db vdd_cm_db vss_diff_db vss_cm_db
 
-* transient: 4 us to settle, then eight whole periods at 1/200 of a period
-tran 5n 12u 4u 5n
+* transient: 4 us to settle, then two whole periods at 1/100 of a period; eight periods at 1/200
+* of a period read the same within 0.03 dB (studies/bench_floors.txt)
+tran 10n 6u 4u 10n
 linearize v(vdda) v(outp) v(outn)
 wrdata psrr_tran.txt v(vdda) v(outp) v(outn)
 .endc

@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).parent.parent))
 from keigm import spice  # noqa: E402
 
 CLOCK = 50e6
-WINDOW = (0.4e-6, 0.6e-6)
-BEFORE = (20e-9, 0.1e-6)
+WINDOW = (60e-9, 160e-9)  # those of benches/aggressor.sp
+BEFORE = (5e-9, 20e-9)
 HARMONICS = 60
 
 # the supply gets an AC source, and the transient and the rejection at every harmonic go to files

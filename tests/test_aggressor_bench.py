@@ -73,6 +73,21 @@ def test_bounce_matches_hand(frequency, models, tmp_path):
     assert values["cm_peak_mv"] == pytest.approx(0.03 * bounce_hand_mv(frequency), rel=3e-3)
 
 
+# START OF THE CHAIN
+
+# The window opens 40 ns after the chain starts: a start-up burst of five times the stage current
+# that decays in 4 ns has fallen to 2e-4 of it by then and is not read, while one that decays in
+# 20 ns still stands at 0.7 of it and raises the peak.
+@pytest.mark.parametrize("burst_tau, read", [("4n", False), ("20n", True)])
+def test_window_after_start_up_burst(burst_tau, read, models, tmp_path):
+    values = run_aggressor(tmp_path, models, chain=CHAIN, kdiff=1e-3, kcm=0.03, offset_v=0,
+                           stage_current=STAGE_CURRENT, fclock=50e6, burst=5, burst_tau=burst_tau)
+    if read:
+        assert values["bounce_peak_mv"] > 1.2 * bounce_hand_mv(50e6)
+    else:
+        assert values["bounce_peak_mv"] == pytest.approx(bounce_hand_mv(50e6), rel=3e-3)
+
+
 # OUTPUTS
 
 # On the kit's inverters the bounce is as measured, and the behavioural cell passes a flat kdiff of

@@ -201,7 +201,7 @@ def test_hand_figures_tell_swaps_apart():
 
 
 @pytest.fixture(scope="module")
-def supply_bench(tmp_path_factory):
+def supply_bench_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("psrr")
     deck = (ROOT / "benches/psrr.sp").read_text().split("\n")
     deck.insert(1, f".include {CASES / 'gmc_supply_macro.sp'}")
@@ -210,9 +210,14 @@ def supply_bench(tmp_path_factory):
     (folder / psrr_fft.LOG).write_text(done.stdout)
     assert done.returncode == 0, done.stdout + done.stderr
     assert not re.search(r"^\s*error\b", done.stdout, re.M | re.I), done.stdout
-    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M)}
+    return folder
 
-    post = subprocess.run([sys.executable, "-m", "keigm.checks.psrr_fft", str(folder)], capture_output=True,
+
+@pytest.fixture(scope="module")
+def supply_bench(supply_bench_folder):
+    log = (supply_bench_folder / psrr_fft.LOG).read_text()
+    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.M)}
+    post = subprocess.run([sys.executable, "-m", "keigm.checks.psrr_fft", str(supply_bench_folder)], capture_output=True,
                           text=True, cwd=ROOT)
     assert post.returncode == 0, post.stdout + post.stderr
     values.update({name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", post.stdout, re.M)})
@@ -227,6 +232,15 @@ def test_ac_figure_matches_hand(name, supply_bench):
 def test_fft_figure_matches_hand(supply_bench):
     assert supply_bench["vdd_diff_fft_db"] == pytest.approx(hand_figures()["vdd_diff_db"], abs=0.1)
     assert supply_bench["method_delta_db"] < 0.1
+
+
+# The bench settles for 4 us and records two whole periods at 1/100 of a period, the record that
+# studies/bench_floors.py holds to eight periods at 1/200 of a period.
+def test_bench_records_two_periods_after_four_microseconds(supply_bench_folder):
+    times, columns = psrr_fft.read_waveform(supply_bench_folder / psrr_fft.WAVEFORM)
+    assert times[0] == pytest.approx(START, abs=1e-12)
+    assert psrr_fft.whole_periods(times, FREQUENCY) == (200, 2)
+    assert len(columns) == 3
 
 
 def test_supply_coupling_leaves_dc_point(tmp_path):

@@ -9,6 +9,7 @@ import cm_settling  # noqa: E402
 import cm_tail  # noqa: E402
 import aggressor_corners  # noqa: E402
 import aggressor_hand  # noqa: E402
+import bench_floors  # noqa: E402
 import crossings  # noqa: E402
 import margin_gap  # noqa: E402
 import psrr_by_corner  # noqa: E402
@@ -282,9 +283,9 @@ def test_aggressor_short_of_samples_fails(tmp_path):
 def aggressor_waves(strongest, rejection):
     """A bounce of 1 mV at one harmonic of 50 MHz and 0.2 mV at another, after a quiet start, and the
     differential output that a flat rejection makes of it."""
-    time = np.arange(0, 0.6e-6, 50e-12)
+    time = np.arange(0, 0.16e-6, 50e-12)
     other = 3 if strongest != 3 else 5
-    running = time > 0.1e-6
+    running = time > 20e-9
     bounce = running * (1e-3 * np.sin(2 * np.pi * strongest * 50e6 * time)
                         + 0.2e-3 * np.sin(2 * np.pi * other * 50e6 * time))
     tran = np.column_stack([time, 1.2 + bounce, 2e-3 + rejection * bounce])
@@ -313,7 +314,7 @@ def test_aggressor_hand_rejects_a_rejection_file_off_the_harmonics():
 def test_aggressor_hand_needs_the_quiet_start():
     tran, ac = aggressor_waves(2, 1e-3)
     with pytest.raises(ValueError, match="quiet interval"):
-        aggressor_hand.analyse(tran[tran[:, 0] > 0.2e-6], ac, rejection_1meg=1e-4)
+        aggressor_hand.analyse(tran[tran[:, 0] > 40e-9], ac, rejection_1meg=1e-4)
 
 
 def test_aggressor_hand_patch_needs_its_supply_line():
@@ -522,3 +523,32 @@ def test_settling_fit_refuses_a_flat_or_short_record(values, start):
     values = np.sin(2 * np.pi * 1e7 * times) if values is None else values
     with pytest.raises(cm_settling.StudyError):
         cm_settling.fit_mode(times, values, start, 4e-6)
+
+
+# studies/bench_floors.py: the cut benches against their decks before the cut
+
+@pytest.mark.parametrize("bench", bench_floors.BENCHES)
+def test_every_variant_rewrites_the_committed_deck(bench):
+    text = bench_floors.body(bench)
+    assert not any(line.startswith(".include") and "libs.ref" in line for line in text.splitlines())
+    assert not text.rstrip().lower().endswith(".end")
+    for rewrites in bench_floors.BENCHES[bench]["variants"].values():
+        bench_floors.rewritten(text, rewrites)
+
+
+def test_rewrite_that_stands_elsewhere_fails():
+    with pytest.raises(ValueError, match="2 times"):
+        bench_floors.rewritten("tran 1n 1u\ntran 1n 1u\n", [("tran 1n 1u", "tran 1n 2u", 1)])
+
+
+def test_deck_keeps_the_run_models_and_parameters():
+    run = "* run at tt\n.include models.spice\n.option seed=3\n.include cells.spice\nold body\n.control\nop\n.endc\n.param vdd=1.2\n.end\n"
+    text = bench_floors.deck(run, "new body\n.control\ntran 1n 1u\n.endc\n")
+    assert text.startswith("* run at tt\n.include models.spice\n.option seed=3\n.include cells.spice\nnew body\n")
+    assert "old body" not in text and "rusage all\n.endc" in text
+    assert text.endswith(".endc\n.param vdd=1.2\n.end\n")
+
+
+def test_deck_without_cells_fails():
+    with pytest.raises(ValueError, match="cells.spice"):
+        bench_floors.deck("* run\n.control\n.endc\n.end\n", "body\n.control\n.endc\n")
