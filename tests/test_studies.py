@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import cm_tail  # noqa: E402
 import aggressor_corners  # noqa: E402
 import aggressor_hand  # noqa: E402
 import bench_floors  # noqa: E402
+import ci_time  # noqa: E402
 import crossings  # noqa: E402
 import margin_gap  # noqa: E402
 import psrr_by_corner  # noqa: E402
@@ -552,3 +554,43 @@ def test_deck_keeps_the_run_models_and_parameters():
 def test_deck_without_cells_fails():
     with pytest.raises(ValueError, match="cells.spice"):
         bench_floors.deck("* run\n.control\n.endc\n.end\n", "body\n.control\n.endc\n")
+
+
+# studies/ci_time.py: ngspice seconds per bench from the wrapper's files, or from the files' times
+
+def timed_run(folder, cpu=None, times=None):
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* deck\n")
+    (folder / "run.log").write_text("x = 1\n")
+    if cpu is not None:
+        (folder / ci_time.CPU_FILE).write_text(cpu)
+    if times is not None:
+        os.utime(folder / "run.sp", (times[0], times[0]))
+        os.utime(folder / "run.log", (times[1], times[1]))
+    return folder
+
+
+def test_cpu_is_user_and_system_of_every_line(tmp_path):
+    folder = timed_run(tmp_path / "a", cpu="1.5 0.25 9\n0.5 0 1\n")
+    assert ci_time.cpu_seconds(folder) == (pytest.approx(2.25), "cpu")
+
+
+def test_without_the_wrapper_the_run_counts_from_deck_to_log(tmp_path):
+    folder = timed_run(tmp_path / "a", times=(1000.0, 1003.5))
+    assert ci_time.cpu_seconds(folder) == (pytest.approx(3.5), "elapsed")
+
+
+@pytest.mark.parametrize("text", ["", "1.0 2.0\n", "1.0 0.1 x 4\n"])
+def test_garbled_cpu_file_fails(text, tmp_path):
+    folder = timed_run(tmp_path / "a", cpu=text)
+    with pytest.raises(ValueError):
+        ci_time.cpu_seconds(folder)
+
+
+def test_bench_totals(tmp_path):
+    timed_run(tmp_path / "psrr" / "tt_sample_1", cpu="2 0 2\n")
+    timed_run(tmp_path / "psrr" / "tt_sample_2", cpu="3 1 4\n")
+    timed_run(tmp_path / "op" / "tt", cpu="0.5 0 1\n")
+    table = ci_time.benches(tmp_path)
+    assert table["psrr"]["runs"] == 2 and table["psrr"]["total"] == pytest.approx(6)
+    assert table["psrr"]["largest"] == pytest.approx(4) and table["op"]["measured"] == "cpu"
