@@ -465,9 +465,29 @@ def test_written_sizes_read_back(tmp_path):
     made.sizes = sizes
     sizing.write_sizes(made, tmp_path / "sizes.toml", ["test header"])
     again = netlist.read_sizes(tmp_path / "sizes.toml")
-    assert again["device"] == sizes["device"]
+    assert again["device"] == {key: {name: pytest.approx(value, abs=5e-4) for name, value in fields.items()}
+                               for key, fields in sizes["device"].items()}
     assert list(again["device"]) == netlist.template_keys("folded-cascode")
     assert netlist.render(again) == netlist.render(sizes)
+
+
+def test_written_sizes_are_rounded_to_the_nanometre(tmp_path):
+    made = sizing.Trial(0, {})
+    made.sizes = {"cell": "gmc_cell", "topology": "folded-cascode",
+                  "device": {"m3": {"w": 72.63, "l": 0.89 + 7.15, "nf": 3}, "m7": {"w": 1.7104999, "l": 1.13}}}
+    assert 0.89 + 7.15 == 8.040000000000001
+    sizing.write_sizes(made, tmp_path / "sizes.toml", [])
+    text = (tmp_path / "sizes.toml").read_text()
+    assert "m3 = { w = 72.63, l = 8.04, nf = 3 }" in text
+    assert "m7 = { w = 1.71, l = 1.13 }" in text
+
+
+@pytest.mark.parametrize("value", ["1.0", True, None])
+def test_a_size_that_is_no_number_is_refused(tmp_path, value):
+    made = sizing.Trial(0, {})
+    made.sizes = {"cell": "gmc_cell", "topology": "folded-cascode", "device": {"m3": {"w": value, "l": 1.0}}}
+    with pytest.raises(sizing.SizingError, match="not a number"):
+        sizing.write_sizes(made, tmp_path / "sizes.toml", [])
 
 
 # AREA ESTIMATE

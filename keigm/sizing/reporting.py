@@ -106,8 +106,17 @@ def sources():
     return f"commit {commit}" + (" with changes not committed" if changed else "")
 
 
+NM_DIGITS = 3  # sizes in um to the nanometre, finer than the kit's 5 nm grid
+
+
 def _number(value):
-    return repr(float(value)) if not isinstance(value, int) or isinstance(value, bool) else str(value)
+    """A size as TOML: an integer as it is, a float to the nanometre, so that a length drawn as
+    0.89 + 7.15 is written 8.04 and not 8.040000000000001."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"size {value!r} is not a number")
+    if isinstance(value, int):
+        return str(value)
+    return repr(round(value, NM_DIGITS) + 0.0)
 
 
 def write_sizes(trial, path, header):
