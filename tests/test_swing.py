@@ -99,6 +99,27 @@ def test_peak_off_zero(first, last, tmp_path):
     assert result["swing_vppd"] == pytest.approx(0.6 + 0.001 * (last - first) + 2 * fraction, rel=1e-9)
 
 
+# The knee of one side moved in by 100 points (0.1 V of vod): the 40 dB range runs from the lower
+# knee to the upper one, so its middle sits 50 mV off vod = 0, whichever side loses the headroom.
+@pytest.mark.parametrize("low, high", [(-300, 200), (-200, 300)], ids=["upper side short", "lower side short"])
+def test_skew_is_the_middle_of_the_range(low, high, tmp_path):
+    def slope(k):
+        return 1000.0 if low <= k < high else 10.0
+
+    points = {vid: vod for _, vod, vid in ramp_points(slope)}
+    result = swing.measure(folder_with(tmp_path, ramp_text(ramp_points(slope))))
+    fraction = (db(505) - 40) / (db(505) - 20) * 10 * STEP
+    top, bottom = points[high * STEP] + fraction, points[low * STEP] - fraction
+    assert result["swing_vppd"] == pytest.approx(top - bottom, rel=1e-9)
+    assert result["swing_skew_mv"] == pytest.approx(abs(top + bottom) / 2 * 1e3, rel=1e-9)
+    assert result["swing_skew_mv"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_symmetric_range_has_no_skew(tmp_path):
+    result = swing.measure(folder_with(tmp_path, ramp_text(ramp_points(knee))))
+    assert result["swing_skew_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
 # A0 = 99 inside the knees never reaches 40 dB. The breaks read 54.5 (34.73 dB), so the 1 dB window
 # ends between the last inner points (29.601 mV) and the breaks (29.7 mV): 0.059240 Vppd.
 def test_gain_under_threshold_reads_no_swing(tmp_path):
@@ -108,6 +129,7 @@ def test_gain_under_threshold_reads_no_swing(tmp_path):
     result = swing.measure(folder_with(tmp_path, ramp_text(ramp_points(slope))))
     assert result["peak_gain_db"] == pytest.approx(db(99), abs=1e-9)
     assert result["swing_vppd"] == 0.0
+    assert "swing_skew_mv" not in result
     edge = crossing(0.029601, db(99), 0.0297, db(54.5), db(99) - 1)
     assert result["swing_1db_vppd"] == pytest.approx(2 * edge, rel=1e-9)
 

@@ -110,7 +110,13 @@ def measure(folder, gain_db=GAIN_DB, window_db=PEAK_WINDOW_DB):
         if peak_db < threshold:
             result[name] = 0.0
             continue
-        result[name] = edge(curve, peak, threshold, 1) - edge(curve, peak, threshold, -1)
+        high, low = edge(curve, peak, threshold, 1), edge(curve, peak, threshold, -1)
+        result[name] = high - low
+        if name == "swing_vppd":
+            # how far the middle of the gain_db range sits from vod = 0, in mV: a symmetric cell's two
+            # outputs reach their low sides at opposite vod, so one output stack short of headroom
+            # moves one edge alone; with no range it is not printed, and a row on it fails
+            result["swing_skew_mv"] = abs(high + low) / 2 * 1e3
     return result
 
 
