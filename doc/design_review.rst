@@ -190,3 +190,13 @@ Findings on the sized design
      - high
      - ``keigm char`` stores BSIM's cgs and cgd (tables of format 3), and the model takes the transit term and counts the overlap once. On the design in place and three seeds at tt, ss_cold and ff_hot, 1 and 4 pF, the hand gain margin lies within 0.87 dB of the bench and the phase margin within 3.5 degrees, and both find a second crossing in the same six cases. The sizer rejects a trial whose hand loop has an unstable pole, open or closed, and draws the seed's MiM and degeneration on a grid where both margins stand furthest over their targets.
      - ``tests/test_cmfb_loop.py``; ``studies/cmfb_peaking.txt``; ``doc/char.md`` (CMFB loop)
+   * - N10
+     - Two planted faults were caught by the worst mismatch sample only. The xm7 half-W fault failed ``swing_margin`` on 4 of 150 extracted samples (47 of 600 on a 300-sample schematic redraw), and the half-W input fault sat 1.9 dB under ``psrr_margin`` on 27 of 210 samples, so another draw could have passed either.
+     - medium
+     - Each fault points at a figure that it moves past its row on every sample. ``keigm/checks/swing.py`` prints the skew of the 40 dB range from vod = 0, and ``swing_skew`` holds it to 25 mV (clean 10.2 mV worst extracted, the fault 35.0 to 56.8 mV on every extracted sample at ff_hot). ``psrr_matched`` holds the PSRR of the cell without mismatch to 80 dB (clean 96.3 dB worst corner extracted, the fault 54.3 to 61.3 dB). The design was not changed.
+     - faults ``nmos_cascode_half_width`` and ``half_input_width`` in the signoff run; ``tests/test_swing.py``; ``doc/gmc_cell.md`` (Decisive catches for the two narrow faults)
+   * - N11
+     - The mended ``cmfb_loop`` bench reads the design in place at 8.3 degrees of CMFB phase margin on the schematic (sf sample 23, 130 of 210 samples under the locked 45 degrees) and 1.04 dB of gain margin, because the pair near 10 MHz crosses 0 dB again. The extracted cell passes the locked row, since its parasitics damp the pair (2.62 dB of gain margin worst), but the margin is the layout's and not the design's.
+     - high
+     - Not yet mended on main. The candidates stage of ``keigm size`` (attempt 4, 2026-12-23) measured it on the design in place; a hand change of the CMFB devices is being tried, and ``cmfb_gain_margin`` stands in ``signoff/pending`` until it holds.
+     - ``cmfb_gain_margin`` in the signoff run; ``doc/sizing.md`` (Search attempts)

@@ -234,18 +234,35 @@ The sizer writes `design/gmc_cell/sizes.toml`, and a new `make size` run would o
 |---|---|---|---|
 | CMFB compensation removed | `tests/faults/cmfb_compensation_removed.patch` | `cmfb_phase_margin` (locked, 45°) | 60.2° worst; -35.1 to -30.0° over every sample with the fault |
 | PMOS cascode xm5 cut to 0.35 um | `tests/faults/cascode_short.patch` | `dc_gain_margin` (project, 46 dB) | 56.3 dB worst; 34.7 dB worst with the fault (ss sample 8), 90 of 210 samples under 46 dB |
-| input device xm1 at half W, every finger | `tests/faults/half_input_width.patch` | `psrr_margin` (project, 55 dB) | 63.1 dB worst; 53.1 dB worst with the fault (ff sample 28), 27 of 210 samples under 55 dB |
+| input device xm1 at half W, every finger | `tests/faults/half_input_width.patch` | `psrr_matched` (project, 80 dB without mismatch) | 96.3 dB at the worst corner (tt); 54.3 to 61.3 dB with the fault, under 80 dB at all seven corners |
 | the same patch, second entry | `tests/faults/half_input_width.patch` | `offset_worst` (project, 8 mV) | 4.20 mV worst; 21.6 to 43.1 mV on every sample with the fault |
-| NMOS cascode xm7 at half W | `tests/faults/nmos_cascode_half_width.patch` | `swing_margin` (project, 0.92 Vppd) | 1.007 V worst; 0.877 V worst with the fault (ff_hot sample 8), 4 of 150 samples under 0.92 V |
+| NMOS cascode xm7 at half W | `tests/faults/nmos_cascode_half_width.patch` | `swing_skew` (project, 25 mV) | 10.2 mV worst (sf sample 25); 56.8 mV worst with the fault (ff_hot sample 21), and 35.0 to 56.8 mV on every sample at ff_hot |
 | nfet and pfet tables swapped in the lookup | `tests/faults/tables_swapped.patch` | `keigm size ... --trials 0 --check dc_gain` prints `--check dc_gain: MISSED` | the seed's gain at tt is 58.08 dB clean and 41.32 dB with the fault, against the sizer's target of 50 dB |
 
-The faulty figures are from the faults check of the signoff run, on the extracted netlist, and the last from the check's own output (`doc/sizing.md`). The PMOS stack sets the output resistance, so cutting the PMOS cascode costs 21.5 dB at ss. The xm7 fault fails its row on 4 of 150 samples only; it moves the swing at ff_hot by about 0.12 V and the design's 0.92 V lies 0.087 V under the clean worst sample, so a redraw could pass it. The swapped tables still leave the seed over the locked 40 dB, so that fault points at the sizer's target, the locked limit plus its design margin.
+The faulty figures are from the faults check of the signoff run, on the extracted netlist, and the last from the check's own output (`doc/sizing.md`). The figures of the two rows added on 2026-12-23 (`swing_skew`, `psrr_matched`) come from `signoff sim` runs of that day at commit 44707f0, clean and with each patch applied in a clone, named below. The PMOS stack sets the output resistance, so cutting the PMOS cascode costs 21.5 dB at ss. The swapped tables still leave the seed over the locked 40 dB, so that fault points at the sizer's target, the locked limit plus its design margin.
+
+### Decisive catches for the two narrow faults
+
+The xm7 and half-W faults first pointed at `swing_margin` and `psrr_margin`, rows on the spread of 30 mismatch samples. Each fault moved its figure by less than the spread, so only the worst sample failed (4 of 150 samples under 0.92 Vppd, and 1.9 dB under 55 dB), and a redraw could have passed either fault. We gave each fault a figure that it moves far past its row on every sample, and left the design as it was.
+
+A symmetric cell's outputs reach their low sides at opposite signs of vod, so the 40 dB range of the swing bench is centred on a zero differential output. One output stack short of headroom moves one edge alone. `keigm/checks/swing.py` now also prints `swing_skew_mv`, the distance of the middle of the 40 dB range from vod = 0, and the project row `swing_skew` holds it to 25 mV on 30 samples at tt, ss, ff_hot, sf and fs. At ff the gain falls slowly past 0.6 V, so mismatch moves its 40 dB edges far (113 mV on 300 clean schematic samples), and at ss_cold it reads 31 mV on 300. Both corners are left out of the row.
+
+With no mismatch the supply reaches both outputs alike, so the nominal cell's differential PSRR shows only the layout's own asymmetry. The project row `psrr_matched` holds it to 80 dB at all seven corners, with no samples.
+
+| Figure | Clean | With the fault | Run |
+|---|---|---|---|
+| `swing_skew_mv`, 300 schematic samples (seed 11) | 16.4 mV worst (sf); 13.7 mV at ff_hot | 33.0 to 65.3 mV on all 300 samples at ff_hot; 18.3 to 49.9 mV at tt | `signoff sim signoff/gmc_cell.toml swing --schematic --samples 300 --seed 11`, 08:42 to 09:01 UTC |
+| `swing_skew_mv`, 30 extracted samples | 10.2 mV worst (sf sample 25) | 56.8 mV worst; 35.0 to 56.8 mV on all 30 samples at ff_hot | `signoff sim signoff/gmc_cell.toml swing --samples 30`, 09:03 and 09:08 UTC |
+| `swing_vppd` at ff_hot and tt, 300 schematic samples (seed 11) | 0.981 V worst | 0.882 V worst, 47 of 600 samples under 0.92 V | the first run |
+| `vdd_diff_db` without mismatch, extracted | 96.3 to 98.8 dB | 54.3 to 61.3 dB | `signoff sim signoff/gmc_cell.toml psrr --samples 0`, 08:42 and 08:47 UTC |
+
+A nominal row has no redraw, since it has no samples. The half-W fault also stays caught by `offset_worst` (its second entry), and `psrr_margin` stays as the design's own PSRR margin.
 
 ### The half-W fault and the PSRR margin
 
 Half W on xm1 alone makes the pair unequal. The loop holds both devices at the same current, so xm1 runs at twice the current density of xm2, with about 11 % less gm and 33 mV more Vgs, which is the fault's offset. A ripple of the tail current then splits by the gm ratio, and about 6 % of it reaches the output as a differential signal. The worst sample falls from 63.1 to 53.1 dB (64.6 to 52.5 dB on trial 14 before the cascode change). The hand estimate made before the run gave 38 dB at ss, from the output common-mode ripple times the gm imbalance of the pair. It did not hold: the tail source, not the supply, sets the pair's common-mode current, so the ripple that the pair converts is the small one at the tail node and not the output common mode. The estimate is wrong by some 15 dB, and it is kept here as it was made.
 
-The project row `psrr_margin` holds the worst VDDA-to-differential sample at 55 dB on 30 samples at every corner. The design's own margin is this: the clean cell holds 63.1 dB on the 30 gated samples and 60.5 dB on 300 extracted samples at ss_cold (sample 118 of the run named above; 58.6 dB on trial 14 before the cascode change), so 55 dB lies 5.5 dB under the clean cell's tail on a tenfold draw, and 1.9 dB over the faulty worst sample. The margin to the fault is small on both sides; a redraw of the faulty cell could put its worst sample over 55 dB.
+The project row `psrr_margin` holds the worst VDDA-to-differential sample at 55 dB on 30 samples at every corner. The fault now points at `psrr_matched` (above), and the paragraph below records why. The design's own margin is this: the clean cell holds 63.1 dB on the 30 gated samples and 60.5 dB on 300 extracted samples at ss_cold (sample 118 of the run named above; 58.6 dB on trial 14 before the cascode change), so 55 dB lies 5.5 dB under the clean cell's tail on a tenfold draw, and 1.9 dB over the faulty worst sample. The margin to the fault is small on both sides; a redraw of the faulty cell could put its worst sample over 55 dB.
 
 ## Start-up
 
