@@ -182,6 +182,8 @@ values = {"dc_gain": 55.0, "unity_gain_frequency": 14.0, "phase_margin": 75.0, "
           "offset_sigma": 1.5, "input_noise": 20.0, "swing": 1.3, "startup_settled": 1.3}
 values.update({key: float(value) for key, value in (item.split("=") for item in os.environ.get("FAKE_VALUES", "").split(",") if item)})
 values = {figure[name]: value for name, value in values.items()}
+# without mismatch the halves match, so the nominal run's differential PSRR stands far over the samples'
+nominal = {"psrr.vdd_diff_db": 98.0}
 # the candidate's configuration must carry the project's benches whole, post scripts and all
 entry = next(entry for entry in data["bench"] if entry["name"] == bench)
 if bench == "psrr" and entry.get("post") != "python3 -m keigm.checks.psrr_fft":
@@ -209,7 +211,7 @@ with open(folder / "values.csv", "w", newline="") as handle:
                     for sample in range(1, row["samples"] + 1):
                         writer.writerow([row["name"], f"{where} sample {sample}", value - step * sample, "", "schematic"])
                 else:
-                    writer.writerow([row["name"], where, value, "", "schematic"])
+                    writer.writerow([row["name"], where, nominal.get(row["figure"], value), "", "schematic"])
 if os.environ.get("FAKE_CRASH"):
     print("Traceback: something else")
     sys.exit(1)
@@ -453,7 +455,7 @@ def test_seed_runs_on_mismatch_beside_the_adopted_trial(fake_root):
     # every row of the lock, every project row and the figure of merit
     section = text.split("## Every row")[1].split("## Seed")[0]
     table = [line for line in section.splitlines() if line.startswith("| ")]
-    assert len(table) == 1 + 12 + 15 + 1
+    assert len(table) == 1 + 12 + 17 + 1
     # 13.7 MHz into 1 pF over 44.99 uA
     assert table[-1].startswith("| guaranteed FOM | | | 305 MHz pF/mA | 305 MHz pF/mA |")
 
@@ -632,6 +634,17 @@ def test_trade_ends_and_the_hand_model_beside_them(fake_root):
     section = text.split("## UGF against current")[1].split("## Result")[0]
     assert "| best UGF at 60 uA | 0 | 14.00 MHz | 56.0 uA | 9.55 MHz at 60 uA |" in section
     assert "| least current at 10 MHz | 0 | 14.00 MHz | 56.0 uA | 61.4 uA for 10 MHz |" in section
+    # a seed that draws 1.25 times its ss_cold current at its worst corner: 60 uA there is 48 uA at ss_cold,
+    # so the tail is 48 - 30 = 18 uA, Gm 162 uS and 5.73 MHz; 61.4 uA at ss_cold is 76.8 uA at the worst corner
+    outcome, _ = stage(fake_root, "gmc_cell", [(0, 56.0, 14.0), (1, 50.0, 9.0)])
+    outcome.seed.figures["ss_cold"]["op.total_ua"] = 56.0 / 1.25
+    spec_data = spec.load(fake_root / "specs" / "gmc_cell.toml", root=fake_root)
+    section = "\n".join(sizing.reporting._trade_section(outcome, spec_data))
+    assert "| 5.73 MHz at 60 uA |" in section
+    assert "| 76.8 uA for 10 MHz |" in section
+    # a seed without a simulated ss_cold has no hand figure beside the trade
+    del outcome.seed.figures["ss_cold"]
+    assert "no hand figure of the seed" in "\n".join(sizing.reporting._trade_section(outcome, spec_data))
     # in the other order of the trials the same ends are found
     _, text = stage(fake_root, "gmc_cell", [(0, 59.0, 9.5), (3, 58.0, 12.0), (2, 61.0, 16.0), (1, 50.0, 9.0)])
     section = text.split("## UGF against current")[1].split("## Result")[0]

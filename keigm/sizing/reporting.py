@@ -403,6 +403,9 @@ def _candidates_section(outcome, spec_data, in_place):
     return lines
 
 
+HAND_CORNER = "ss_cold"  # the corner of the hand figures that reasons and the trade quote
+
+
 def _ugf_at(hand, current_ua):
     """UGF in MHz by hand when the supply is current_ua and the tail takes all that differs."""
     gm_id = hand["gm1_us"] / (hand["tail_ua"] / 2)
@@ -421,13 +424,18 @@ def _trade_section(outcome, spec_data):
              f"The two ends of the trade at {spec_data.load_pf:g} pF per output: the greatest worst UGF of a trial "
              f"whose worst current holds {current_limit:g} uA, and the least worst current of a trial whose worst "
              f"UGF holds {ugf_limit:g} MHz, both nominal at the sizing corners whatever the other rows. The hand "
-             "model gives the seed's figures at ss_cold, where the UGF is least, and the tail alone moves.", "",
+             "model gives the seed's figures at ss_cold, where the UGF is least, and the tail alone moves. Its supply "
+             "is taken to the worst corner by the ratio of the seed's simulated worst current to its current at "
+             "ss_cold.", "",
              "| End | Trial | Worst UGF | Worst current | Hand model |", "|---|---|---|---|---|"]
     hand = outcome.seed.hand
     try:
-        hand_ugf = f"{_ugf_at(hand, current_limit):.2f} MHz at {current_limit:g} uA"
-        hand_current = f"{_ugf_need(hand, ugf_limit)[3]:.1f} uA for {ugf_limit:g} MHz"
-    except (KeyError, ZeroDivisionError):
+        # the hand model's supply is at ss_cold and the trials' worst current at the hottest, fastest corner,
+        # so the hand supply goes over by the seed's own simulated ratio of the two
+        spread = outcome.seed.current / outcome.seed.figures[HAND_CORNER]["op.total_ua"]
+        hand_ugf = f"{_ugf_at(hand, current_limit / spread):.2f} MHz at {current_limit:g} uA"
+        hand_current = f"{_ugf_need(hand, ugf_limit)[3] * spread:.1f} uA for {ugf_limit:g} MHz"
+    except (KeyError, ZeroDivisionError, ValueError):
         hand_ugf = hand_current = "no hand figure of the seed"
     for label, found, words in ((f"best UGF at {current_limit:g} uA", under, hand_ugf),
                                 (f"least current at {ugf_limit:g} MHz", over, hand_current)):

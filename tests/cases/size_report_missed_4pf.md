@@ -46,6 +46,7 @@ Every row of the lock (signoff/gmc_cell.limits.toml) on the worst of 30 mismatch
 | cmfb_loop_gain | at least 40 dB | 40 | 46.85 dB at tt sample 30, hit | 46.85 dB at tt sample 30, hit |  |
 | cmfb_phase_margin_design | at least 55 deg | 55 | 69.7 deg at tt sample 30, hit | 69.7 deg at tt sample 30, hit |  |
 | cmfb_gain_margin | at least 6 dB | 6 | 7.275 dB at tt sample 30, hit | 7.275 dB at tt sample 30, hit |  |
+| psrr_matched | at least 80 dB | 80 | 98 dB at tt, hit | 98 dB at tt, hit |  |
 | psrr_margin | at least 55 dB | 55 | 64.7 dB at tt sample 30, hit | 64.7 dB at tt sample 30, hit |  |
 | startup_settled | at least 1  | 1 | 1  at tt ramp=100n sample 30, hit | not run | not run: the candidate had already missed total_current, current_margin |
 | startup_time | at most 20 us | 20 | 15.98 us at tt ramp=100n sample 1, hit | not run | not run: the candidate had already missed total_current, current_margin |
@@ -54,6 +55,7 @@ Every row of the lock (signoff/gmc_cell.limits.toml) on the worst of 30 mismatch
 | aggressor_disturbance | at most 0.002 mV | 0.002 | 0.001598 mV at tt sample 1, hit | not run | not run: the candidate had already missed total_current, current_margin |
 | offset_worst | at most 8 mV | 8 | 6.394 mV at tt sample 1, hit | not run | not run: the candidate had already missed total_current, current_margin |
 | swing_margin | at least 0.92 V | 0.92 | 1 V at tt sample 30, hit | not run | not run: the candidate had already missed total_current, current_margin |
+| swing_skew | at most 25 mV | 25 | 19.98 mV at tt sample 1, hit | not run | not run: the candidate had already missed total_current, current_margin |
 | swing_low_supply | at least 0.55 V | 0.55 | 1 V at ss sample 30, hit | not run | not run: the candidate had already missed total_current, current_margin |
 | guaranteed FOM | | | 783 MHz pF/mA | 783 MHz pF/mA | worst-sample UGF times the load over the worst-sample current |
 
@@ -95,6 +97,7 @@ Least relative margin on the binding rows -0.166, guaranteed FOM 783 MHz pF/mA.
 | cmfb_loop_gain | at least 40 dB | 40 | 46.85 dB | tt sample 30 | +6.85 | hit |
 | cmfb_phase_margin_design | at least 55 deg | 55 | 69.7 deg | tt sample 30 | +14.7 | hit |
 | cmfb_gain_margin | at least 6 dB | 6 | 7.275 dB | tt sample 30 | +1.27 | hit |
+| psrr_matched | at least 80 dB | 80 | 98 dB | tt | +18 | hit |
 | psrr_margin | at least 55 dB | 55 | 64.7 dB | tt sample 30 | +9.7 | hit |
 | input_noise | at most 30 nV/rtHz | 30 | | | | not run: the candidate had already missed total_current, current_margin |
 | offset_sigma | at most 2 mV | 2 | | | | not run: the candidate had already missed total_current, current_margin |
@@ -106,6 +109,7 @@ Least relative margin on the binding rows -0.166, guaranteed FOM 783 MHz pF/mA.
 | aggressor_disturbance | at most 0.002 mV | 0.002 | | | | not run: the candidate had already missed total_current, current_margin |
 | offset_worst | at most 8 mV | 8 | | | | not run: the candidate had already missed total_current, current_margin |
 | swing_margin | at least 0.92 V | 0.92 | | | | not run: the candidate had already missed total_current, current_margin |
+| swing_skew | at most 25 mV | 25 | | | | not run: the candidate had already missed total_current, current_margin |
 | swing_low_supply | at least 0.55 V | 0.55 | | | | not run: the candidate had already missed total_current, current_margin |
 
 ### Trial 0: the seed, run on mismatch beside the winner, not on target at the sizing corners
@@ -135,6 +139,7 @@ Least relative margin on the binding rows -0.166, guaranteed FOM 783 MHz pF/mA.
 | cmfb_loop_gain | at least 40 dB | 40 | 46.85 dB | tt sample 30 | +6.85 | hit |
 | cmfb_phase_margin_design | at least 55 deg | 55 | 69.7 deg | tt sample 30 | +14.7 | hit |
 | cmfb_gain_margin | at least 6 dB | 6 | 7.275 dB | tt sample 30 | +1.27 | hit |
+| psrr_matched | at least 80 dB | 80 | 98 dB | tt | +18 | hit |
 | psrr_margin | at least 55 dB | 55 | 64.7 dB | tt sample 30 | +9.7 | hit |
 | startup_settled | at least 1  | 1 | 1  | tt ramp=100n sample 30 | +0 | hit |
 | startup_time | at most 20 us | 20 | 15.98 us | tt ramp=100n sample 1 | +4.02 | hit |
@@ -143,11 +148,12 @@ Least relative margin on the binding rows -0.166, guaranteed FOM 783 MHz pF/mA.
 | aggressor_disturbance | at most 0.002 mV | 0.002 | 0.001598 mV | tt sample 1 | +0.000402 | hit |
 | offset_worst | at most 8 mV | 8 | 6.394 mV | tt sample 1 | +1.61 | hit |
 | swing_margin | at least 0.92 V | 0.92 | 1 V | tt sample 30 | +0.08 | hit |
+| swing_skew | at most 25 mV | 25 | 19.98 mV | tt sample 1 | +5.02 | hit |
 | swing_low_supply | at least 0.55 V | 0.55 | 1 V | ss sample 30 | +0.45 | hit |
 
 ## UGF against current
 
-The two ends of the trade at 4 pF per output: the greatest worst UGF of a trial whose worst current holds 60 uA, and the least worst current of a trial whose worst UGF holds 10 MHz, both nominal at the sizing corners whatever the other rows. The hand model gives the seed's figures at ss_cold, where the UGF is least, and the tail alone moves.
+The two ends of the trade at 4 pF per output: the greatest worst UGF of a trial whose worst current holds 60 uA, and the least worst current of a trial whose worst UGF holds 10 MHz, both nominal at the sizing corners whatever the other rows. The hand model gives the seed's figures at ss_cold, where the UGF is least, and the tail alone moves. Its supply is taken to the worst corner by the ratio of the seed's simulated worst current to its current at ss_cold.
 
 | End | Trial | Worst UGF | Worst current | Hand model |
 |---|---|---|---|---|
