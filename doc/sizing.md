@@ -200,6 +200,8 @@ We then changed what the study shows: the margins come from measurement (under S
 | 1, run of 22:49 UTC | `tpe`, 7 | 58 | 3 (3) | 157, 112, then the seed | 157 misses `cmfb_phase_margin` on one sample (-37.8 degrees, ff_hot #2) and `psrr_methods_agree` (33.8 dB, 112 of 210 samples outside), 112 misses `psrr_methods_agree` (31.5 dB, 101 outside) |
 | 2, run of 23:15 UTC | `pymoo-nsga2`, 7 | 159 | 17 (17) | 142, stopped during its psrr bench | 142 holds every other binding row with a least relative margin of +0.115, under the seed's +0.122, whatever its PSRR |
 | 3, run of 23:15 UTC | `pymoo-nsga2`, 11 | 155 | 75 (73) | 160, 131, stopped after them | 160 misses `psrr_methods_agree` (34.5 dB, 105 outside), 131 misses it too (38.1 dB, 87 outside); on the other binding rows they hold +0.184 and +0.171 |
+| 4, run of 2026-12-23 08:29 UTC | `tpe`, 7 | 88 | 9 (6) | 25, 197, then the seed | 25 misses `startup_settled` on 16 of 420 runs (sample 16 at every corner), 197 misses `psrr_margin` (53.96 dB, ff sample 7), the seed misses `startup_settled` on 2 of 420 |
+| 4, baseline, run of 2026-12-23 08:29 UTC | `random`, 7 | 36 | 3 (0) | 25, then the seed | as in the `tpe` run |
 
 The seed runs beside the candidates with a least relative margin of +0.122 on the schematic samples (the current at ff_hot binds), and the design in place holds +0.141. The search now finds trials of its own on target at every sizing corner, so the margins were the first thing in its way. But every candidate tried on mismatch misses `psrr_methods_agree`, where the transient PSRR disagrees with the .ac figure on about half of the samples, in either direction. In trial 160's fs sample 13 the .ac reads 95.4 dB and the transient 60.9 dB. The candidates' CMFB loops read 87 to 95 degrees of phase margin at the sizing corners, over the seed's 79, and their gain sits close to the new target (47.2 to 50.0 dB against 46.7). The next subsection traces the disagreement to an oscillation of the common-mode loop near 10 MHz, which every trial on target of the three attempts carries without mismatch.
 
@@ -268,6 +270,29 @@ The sizer reads the same damping in the frequency domain instead, where it costs
 On 30 samples the design in place settles on every sample, in 2.27 to 4.27 us at tt and ss_cold, with one sample past 4 us (tt sample 23). Trial 160 never settles on any of its 30 samples at fs, where `psrr_methods_agree` passes 8 of them, so the PSRR row catches the oscillation only where its leakage happens to reach the 1 MHz bin.
 
 With this figure none of the 95 trials on target of the three attempts would have stayed on target, and only the seed and the design in place are known to hold it. The search needs the figure and a new look at the CMFB phase-margin row before its next attempt. Reading the margin at every crossing of `cmfb_loop` would need a finer frequency grid, because on 40 points per decade the phase of a sharp resonance can turn by more than 180 degrees between two points, and ngspice's `cph` then unwraps it the wrong way.
+
+### Attempt 4
+
+Attempt 4 ran after the CMFB loop was mended in the search. The sizer judges the gain margin, the hand CMFB loop rejects a trial before simulation, the seed takes its MiM and degeneration from the hand loop, stretch prechecks rank trials instead of rejecting them, and each candidate runs every row of the lock and of the project. The command was `keigm size specs/gmc_cell.toml --topology folded-cascode --cmfb diff-pair --sampler tpe --trials 200 --seed 7 --workers 4`, and the same with `--sampler random` as its baseline, both at commit a8317cb from 08:29 UTC on 2026-12-23, sharing the machine's eight cores. Reports and trials are in `studies/search_attempts/attempt4_tpe_seed7/` and `attempt4_random_seed7/`, and the rows of each candidate in `studies/search_attempts/candidates.txt`.
+
+The oscillation is gone from the candidates. Trial 25 holds 7.05 dB of CMFB gain margin on its worst sample and the seed 9.31 dB, and `psrr_methods_agree` reads 0.046 and 0.037 dB against the 30 to 38 dB of the earlier attempts. The design in place, run beside them, now reads 8.25 degrees on the locked `cmfb_phase_margin` row on the schematic (sf sample 23, 130 of 210 samples under 45 degrees) and 1.04 dB of gain margin, so it fails the sizer's precheck and sets no bar. Its extracted cell still passes, because the layout damps the pair (review table, N11).
+
+The binding miss has moved to start-up. `benches/startup.sp` counts the cell as settled only with its output common mode within 15 mV of VCM, so the stretch row `cm_error` binds through `startup_settled`. Trial 25 reads 16.97 mV on ss_cold sample 16, and its start-up fails on sample 16 at every corner and both ramps. The seed reads 15.53 mV on ss_cold sample 26 and fails there. The hand model saw it coming, with a common-mode sigma of 8.28 mV for trial 25 and 6.93 mV for the seed against the precheck's 4.5 mV, but that precheck now ranks instead of rejecting, and every trial on target misses it. The design in place holds 8.53 mV. The degeneration that damps the CMFB pair (300 kohm in the seed) also lowers the pair's gm, so the loads' mismatch reaches the output common mode with less correction. Damping and common-mode accuracy trade against each other through the same resistor.
+
+| Figure, worst of 30 samples at seven corners, schematic | Design in place | Seed | Trial 25 (screened start) | Trial 197 (`tpe`) |
+|---|---|---|---|---|
+| least relative margin on the binding rows | -0.817 | +0.122 | +0.225 | psrr_margin missed first |
+| guaranteed FOM (MHz pF/mA) | 278 | 263 | 358 | not measured |
+| CMFB phase margin (deg) | 8.25 | 82.2 | 79.7 | not run |
+| CMFB gain margin (dB) | 1.04 | 9.31 | 7.05 | not run |
+| cm_error (mV) | 8.53 | 15.53 | 16.97 | not run |
+| start-up runs not settled | 0 of 420 | 2 of 420 | 16 of 420 | not run |
+| psrr_margin (dB) | 60.66 | 63.64 | 56.62 | 53.96 |
+| area by hand (um2) | 14747 | 18663 | 30656 | 28161 |
+
+Neither sampler reached a candidate that holds every locked and project row within its 200 trials, so the count of trials to the first such candidate is not reached in either. The `tpe` sampler simulated 56 of its own 169 trials, and 6 of them reached the target at every sizing corner. The random sampler simulated 4 of its own 169 (the rest failed a hand precheck, mostly CMFB headroom and sizes outside the tables) and none reached the target. Both runs share the seed and the 31 screened starts, and trial 25, a screened start, led both fronts. After four recorded attempts `keigm:search_gain` stands in `signoff/pending`. The next attempt needs the common-mode sigma as a hard precheck, since the start-up bench binds it, and a seed rule that draws the degeneration against both the gain margin and the common-mode sigma.
+
+The committed reports give the hand figures beside the UGF against current trade as this run printed them (48.53 MHz at 60 uA and 24.3 uA for 10 MHz), which took the hand supply at ss_cold against the worst corner's current. The report now scales the hand supply by the seed's simulated ratio of its worst current to its current at ss_cold.
 
 ## Re-size for 4 pF
 
