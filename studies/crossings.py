@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
+import argparse
 import re
 import subprocess
 import sys
 import tomllib
+from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,8 +44,10 @@ def parse(output, bench, corner):
     return values
 
 
-def run(bench, corner, at, schematic):
-    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--samples", "30"]
+def run(bench, corner, at, schematic, cores, out=None):
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--samples", "30", "-j", str(cores)]
+    if out:
+        command += ["--out", str(Path(out) / "_".join(filter(None, [corner, bench, at and at.replace("=", "_")])))]
     if schematic:
         command.append("--schematic")
     if at:
@@ -57,15 +61,55 @@ def run(bench, corner, at, schematic):
         sys.exit(f"signoff sim {bench} at {corner}: {error}")
 
 
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="studies/crossings.py")
+    parser.add_argument("--extracted", action="store_true")
+    parser.add_argument("-j", type=int, default=2, dest="cores", help="cores for each signoff sim")
+    parser.add_argument("--corners", help="these crossings only, with commas between them")
+    parser.add_argument("--out", help="a folder for the runs, one subfolder per bench and crossing")
+    return parser.parse_args(argv)
+
+
+def chosen(names, wanted):
+    """The crossings to run, in the order of the configuration; an unknown name fails."""
+    if not wanted:
+        return names
+    picked = wanted.split(",")
+    unknown = [name for name in picked if name not in names]
+    if unknown:
+        sys.exit(f"no crossing named {', '.join(unknown)} in {CONFIG.name}")
+    return [name for name in names if name in picked]
+
+
+def header(argv, commit, dirty, start):
+    """The first line of the output: the command, its commit and its start."""
+    state = " with uncommitted changes" if dirty else ""
+    return (f"# Output of studies/crossings.py {' '.join(argv)} at commit {commit}{state}, "
+            f"started {start:%Y-%m-%d %H:%M} UTC")
+
+
+def revision():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if commit.returncode != 0:
+        sys.exit("studies/crossings.py: no git commit to name the run by")
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                            capture_output=True, text=True)
+    return commit.stdout.strip(), bool(status.stdout.strip())
+
+
 def main():
-    schematic = "--extracted" not in sys.argv[1:]
+    options = arguments(sys.argv[1:])
+    schematic = not options.extracted
     bounds = limits()
-    corners = [corner["name"] for corner in tomllib.loads(CONFIG.read_text())["corner"] if corner["name"] != "tt"]
+    names = [corner["name"] for corner in tomllib.loads(CONFIG.read_text())["corner"] if corner["name"] != "tt"]
+    corners = chosen(names, options.corners)
+    commit, dirty = revision()
+    print(header(sys.argv[1:], commit, dirty, datetime.now(timezone.utc)))
     print("| Crossing | Bench | Figure | Worst of 30 | Design limit | Held |")
     print("|---|---|---|---|---|---|")
     for corner in corners:
         for bench, at in RUNS:
-            values = run(bench, corner, at, schematic)
+            values = run(bench, corner, at, schematic, options.cores, options.out)
             for (name_bench, figure), (least, limit) in bounds.items():
                 if name_bench != bench:
                     continue

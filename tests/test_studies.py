@@ -104,6 +104,32 @@ def test_crossing_limits_of_the_project_hold_the_design_margins():
     assert bounds["startup", "settled"] == (True, 1)
 
 
+@pytest.mark.parametrize("wanted", ["ss_hot_low_passives,ff_hot_low_supply", "ff_hot_low_supply,ss_hot_low_passives"])
+def test_crossings_chosen_keep_the_order_of_the_configuration(wanted):
+    names = ["ff_hot_low_supply", "sf_cold_low_supply", "ss_hot_low_passives"]
+    assert crossings.chosen(names, wanted) == ["ff_hot_low_supply", "ss_hot_low_passives"]
+    assert crossings.chosen(names, None) == names
+
+
+def test_unknown_crossing_fails():
+    with pytest.raises(SystemExit, match="no crossing named ss_hot"):
+        crossings.chosen(["ss_hot_low_passives"], "ss_hot_low_passives,ss_hot")
+
+
+def test_crossing_header_names_the_run():
+    start = crossings.datetime(2026, 12, 23, 10, 5, tzinfo=crossings.timezone.utc)
+    clean = crossings.header(["--extracted", "-j", "2"], "abc1234", False, start)
+    assert clean == "# Output of studies/crossings.py --extracted -j 2 at commit abc1234, started 2026-12-23 10:05 UTC"
+    assert "abc1234 with uncommitted changes," in crossings.header([], "abc1234", True, start)
+
+
+def test_crossing_cores_default_to_two():
+    assert crossings.arguments(["--extracted"]).cores == 2
+    assert crossings.arguments(["-j", "1"]).cores == 1
+    with pytest.raises(SystemExit):
+        crossings.arguments(["-j", "two"])
+
+
 # PSRR BY CORNER
 
 def psrr_folders(root, figures, corners=psrr_by_corner.CORNERS, samples=30):
