@@ -56,7 +56,7 @@ The core is therefore built from long devices of large area with a large ratio. 
 
 The linear budget ignores the current-factor term of the kit's mismatch model, and a sigma from 30 samples is itself uncertain by about 13 %, which the spread of the two 30-sample figures shows. The budget at tt is 55 % `xmp2`, 28 % `xmb1` and 13 % `xmp1`.
 
-The total current still rises with temperature, because the core works near weak inversion and holds gm rather than current. Of the locked corners it is highest at ff_hot (1.32 V, 85 °C, low R), where the worst of 30 samples draws 51.8 uA against the design's own limit of 54 uA and the specification's 60. The crossing ss at 85 °C with low R and C draws more (under Crossings).
+The total current still rises with temperature, because the core works near weak inversion and holds gm rather than current. Of the locked corners it is highest at ff_hot (1.32 V, 85 °C, low R), where the worst of 30 samples draws 51.8 uA against the design's own limit of 54 uA and the specification's 60. The crossing ss at 85 °C with low R and C draws more (under Current at the hot low-R crossing).
 
 ### CMFB amplifier and its compensation
 
@@ -199,7 +199,7 @@ The rejection of the same samples at 1 MHz is 71.9 and 77.6 dB, so the sample's 
 
 ## Crossings
 
-`studies/crossings.py --extracted` runs the loop, op and start-up benches on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Its output is `studies/crossings_extracted.txt`, run on 2026-12-22 at 16:44 UTC on the present sizes. One case misses the design's own limits, which are tighter than the locked ones; it holds the locked limit and stands in `signoff/pending`.
+`studies/crossings.py --extracted` runs the loop, op and start-up benches on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Its output is `studies/crossings_extracted.txt`, run on 2026-12-23 from 10:07 UTC at commit a8e97e4 on the present sizes. Two rows miss the design's own limits, which are tighter than the locked ones. The current misses at one crossing and holds the locked limit (under Current at the hot low-R crossing). The CMFB gain margin misses at eight of the nine crossings, as it does at the locked corners, and stands in `signoff/pending` with them.
 
 | Figure | Worst of all crossings | Where | Design limit |
 |---|---|---|---|
@@ -208,6 +208,7 @@ The rejection of the same samples at 1 MHz is 71.9 and 77.6 dB, so the sample's 
 | phase_margin (deg) | 69.7 | fs, 1.08 V, 85 °C | at least 55 |
 | CMFB loop gain at DC (dB) | 61.7 | ss, 85 °C, low R and C | at least 40 |
 | cmfb_phase_margin (deg) | 61.5 | ss, 85 °C, low R and C | at least 55 |
+| CMFB gain margin (dB) | 2.19, missed | ff, -40 °C, high R and C | at least 6 |
 | total_current (uA) | 55.5, missed | ss, 85 °C, low R and C | at most 54 |
 | cm_error (mV) | 9.8 | ss, 85 °C, low R and C | at most 15 |
 | start-up after 100 ns (us) | 4.1, settled in every sample | ff, 85 °C, high R and C | at most 20 |
@@ -227,6 +228,30 @@ On trial 14 as the sizer wrote it, the gain at ff, 1.08 V, 85 °C was 45.1 dB wi
 The bias route tops out near 49 dB, because raising bpc takes Vsd from the folding sources, whose Vsd the bias branch holds independent of the supply; at xmpc W 0.8 um the folding sources reach the edge of saturation and every locked corner loses 1 to 2 dB. The adopted change keeps the bias and lengthens one device pair at the same gm/ID. It cost 76 um2 of area, 0.1 uA of current, 4 to 5 degrees of phase margin (68.8° worst extracted against 73.5°) and 0.3 MHz of worst UGF (12.8 against 13.1 MHz), and it raised the worst gain at the locked corners from 49.0 to 56.3 dB. At ff_hot the swing where the gain holds 40 dB reads 1.007 Vppd on the worst extracted sample; the low side, which the NMOS cascode bias sets, still limits it. The attempts ran in a separate clone on 2026-12-22 between 15:10 and 16:15 UTC (schematic, 300 samples at the crossing).
 
 The sizer writes `design/gmc_cell/sizes.toml`, and a new `make size` run would overwrite the change; the file's header says so. The sizer's corners do not hold this crossing.
+
+### Current at the hot low-R crossing
+
+The core sets its current by the drop across xrb, which is the difference of the gate-source voltages of xmb1 and xmb2 at the same current. In strong inversion the current goes as 1/R², and in weak inversion it is nVt ln K / R. The models that signoff loads (the kit's combined library) give `res_high_po` a body sheet resistance of 325 Ω/sq, 48 less at low R and 45 more at high R, heads ±12.5 %, and 11 nm more poly width at ss. At ss and 85 °C they put xrb at 36.0, 42.2 and 48.1 kΩ for low, nominal and high R, 14.7 % under and 13.8 % over nominal. The library under `libs.tech/ngspice`, whose corner parameter `sky130_fd_pr__res_high_po__var_mult` of -5 and +5 moves body and ends together, gives 40.9, 48.3 and 55.8 kΩ at 85 °C, ±15.5 %.
+
+The cell draws 44.2 uA at ss, 85 °C and nominal R without mismatch (schematic). From there the 1/R² relation predicts 60.8 uA at low R (+37.5 %) and the weak-inversion relation 51.9 uA (+17.3 %). The simulation reads 54.1 uA (+22.3 %), and 55.5 uA on the worst of 30 extracted samples. The core lies between the two limits: xmb2 runs at gm/ID 20 and xmb1 at 11.9 to 13.5, and the drop across xrb rises from 106 to 115 mV as the core current rises from 2.20 to 3.17 uA between high and low R. The current therefore goes as R^-1.27 here, and 1.4 % more R lowers it by 1.8 %, not 2.7 %. The crossing needs 2.8 % less current, and a redraw of 300 samples adds about 1 % more, so xrb must grow by some 3 %. The UGF falls by about 0.83 times the relative change of the current (schematic, 30 samples, xrb at 43.2 um: 4.8 % less current at the crossing, 4.0 % less UGF at ss). The worst locked UGF of 12.85 MHz leaves room for that.
+
+We tried xrb at 42.9 and 43.8 um (3.3 and 5.4 % more R). Both mend the current at the crossing on 30 samples and keep the UGF over 11 MHz. Both lose the CMFB phase margin at ff, a locked row that we had not counted among those that follow the bias. Less current lowers the pole pair of X, nb and the outputs near 10 MHz, its peak lifts the loop gain near the crossing, and the crossing moves up to where the phase falls fast. The worst sample of 300 at ff crosses at 6.6 MHz with 36.2° of margin at 43.8 um, against 6.0 MHz and 51.5° at 41.51 um. At 42.9 um the crossing's current also misses on the schematic redraw by 0.05 uA. Neither change is adopted. A resistor change can hold every row only once the CMFB loop keeps its margin over a few per cent of bias current (the CMFB gain margin in `signoff/pending`), and the crossing stays a row of the crossings study until then. A weaker resistor dependence would need xmb1 deeper in weak inversion, which moves the ratio of every device on `nbt` to it, or a larger K, which buys little because xmb1 sets the slope.
+
+| Figure, extracted and worst of 30 unless named | xrb 41.51 um (present) | 42.9 um | 43.8 um |
+|---|---|---|---|
+| xrb at ss, 85 °C, low R (kΩ) | 36.02 | 37.20 | 37.96 |
+| current at the crossing, by R^-1.27 from 55.52 uA (uA) | | 53.3 | 51.9 |
+| current at the crossing (uA) | 55.52 (sample 10) | 53.66 (sample 15) | 52.24 (sample 24) |
+| current at the crossing, schematic, worst of 300, seed 11 (uA) | 56.30 (sample 110035) | 54.05 (sample 110035) | 52.69 (sample 110035) |
+| current at the locked corners (uA) | 51.18 (ff_hot, sample 10) | not run | 48.18 (ff_hot, sample 24) |
+| UGF at the locked corners (MHz) | 12.85 (ss, sample 4) | 12.44 (ss, sample 4), ss, ff, ff_hot only | 12.09 (ss, sample 16) |
+| UGF at ff, 85 °C, high R and C (MHz) | 12.19 (sample 4) | not run | 11.47 (sample 16) |
+| CMFB phase margin at the locked corners (deg) | 60.27 (ff, sample 19) | 55.58 (ff, sample 22), ss, ff, ff_hot only | 48.50 (ff, sample 22), 3 samples under 55 |
+| CMFB phase margin at ff, worst of 300, seed 11 (deg) | 51.55, 2 samples under 55 | 32.17, 9 under 55 and 2 under 45 | 36.24, 25 under 55 and 4 under 45 |
+| CMFB gain margin at the locked corners (dB) | 2.62 (ff, sample 17) | 2.47 (ff, sample 30) | 2.32 (ff, sample 22) |
+| CMFB gain margin at the crossing (dB) | 6.37 | not run | 5.35 (sample 16) |
+
+The runs are `signoff sim` and `studies/crossings.py --extracted` on 2026-12-23 between 09:09 and 10:23 UTC at commit a8e97e4, with xrb changed by hand in `design/gmc_cell/sizes.toml` for the two attempts. The present sizes ran `crossings.py --corners ss_hot_low_passives` at 09:13, `cmfb_loop` on 30 samples at 09:18 and on 300 at ff and ff_hot at 09:52, and `diff_loop` and `op` on 30 samples at the locked corners at 10:20, and the crossing's redraw ran at 10:21. At 43.8 um the crossing and ff, 85 °C, high R and C ran at 09:15, every bench but the aggressor on 30 samples at the locked corners from 09:32 to 09:51, `cmfb_loop` on 300 samples at 09:57 and the crossing's redraw at 10:22. At 42.9 um `op` at the crossing and `diff_loop` and `cmfb_loop` at ss, ff and ff_hot ran at 10:02, the crossing's redraw at 10:03 and `cmfb_loop` on 300 samples at ff at 10:04. The schematic sweep of xrb at 43.2 and 44.0 um (`op` at the crossing and `diff_loop` at ss) ran at 09:11. The extracted draws differ between layouts, because xrb's length moves the devices of the lowest band, so the locked CMFB figures compare draws. On the schematic, whose draw is the same, 43.8 um costs 0.1 dB of CMFB gain margin at ff and 0.35 dB at ff_hot.
 
 ## Planted faults
 
