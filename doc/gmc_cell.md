@@ -199,7 +199,7 @@ The rejection of the same samples at 1 MHz is 71.9 and 77.6 dB, so the sample's 
 
 ## Crossings
 
-`studies/crossings.py --extracted` runs the loop, op and start-up benches on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Its output is `studies/crossings_extracted.txt`, run on 2026-12-23 from 10:07 UTC at commit a8e97e4 on the present sizes. Two rows miss the design's own limits, which are tighter than the locked ones. The current misses at one crossing and holds the locked limit (under Current at the hot low-R crossing). The CMFB gain margin misses at eight of the nine crossings, as it does at the locked corners, and stands in `signoff/pending` with them.
+`studies/crossings.py --extracted` runs the loop, op and start-up benches on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Each `signoff sim` of the study runs on two cores unless `-j` says otherwise, `--corners` picks some of the crossings and `--out` keeps a run folder for each bench and crossing. The output begins with a line naming the command, commit and start, and the present one is `studies/crossings_extracted.txt`, run on 2026-12-23 from 10:07 UTC at commit a8e97e4 on the present sizes. Two rows miss the design's own limits, which are tighter than the locked ones. The current misses at one crossing and holds the locked limit (under Current at the hot low-R crossing). The CMFB gain margin misses at eight of the nine crossings, as it does at the locked corners, and stands in `signoff/pending` with them.
 
 | Figure | Worst of all crossings | Where | Design limit |
 |---|---|---|---|
