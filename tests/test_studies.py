@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent.parent / "studies"))
 import cm_settling  # noqa: E402
 import cm_tail  # noqa: E402
+import cmfb_mend  # noqa: E402
 import aggressor_corners  # noqa: E402
 import aggressor_hand  # noqa: E402
 import bench_floors  # noqa: E402
@@ -594,3 +595,65 @@ def test_bench_totals(tmp_path):
     table = ci_time.benches(tmp_path)
     assert table["psrr"]["runs"] == 2 and table["psrr"]["total"] == pytest.approx(6)
     assert table["psrr"]["largest"] == pytest.approx(4) and table["op"]["measured"] == "cpu"
+
+
+# studies/cmfb_mend.py: the CMFB cascodes and sinks found by their nodes, and their headroom
+
+MEND_RENDERED = """xna xd bnc na VSSA nfet_01v8_lvt w=1.55 l=1.13
+xnb x bnc nb VSSA nfet_01v8_lvt w=1.55 l=1.13
+xsa_1 na xd VSSA VSSA nfet_01v8_lvt w=2 l=10
+xsb_1 nb xd VSSA VSSA nfet_01v8_lvt w=2 l=10
+xcca VOUTP nb cap_mim_m3_1 w=13 l=13
+"""
+MEND_EXTRACTED = """X6 VSSA xd na VSSA sky130_fd_pr__nfet_01v8_lvt ad=0.58 w=2 l=10
+X27 na bnc xd VSSA sky130_fd_pr__nfet_01v8_lvt ad=0.4495 w=1.55 l=1.13
+X10 VOUTP nb sky130_fd_pr__cap_mim_m3_1 l=13 w=13
+X35 VSSA xd nb VSSA sky130_fd_pr__nfet_01v8_lvt ad=0.58 w=2 l=10
+X81 nb bnc x VSSA sky130_fd_pr__nfet_01v8_lvt ad=0.4495 w=1.55 l=1.13
+"""
+
+
+def test_mend_finds_devices_either_way_round():
+    assert cmfb_mend.find_devices(MEND_RENDERED) == {
+        "na": ("xna", "nfet_01v8_lvt"), "nb": ("xnb", "nfet_01v8_lvt"),
+        "sa": ("xsa_1", "nfet_01v8_lvt"), "sb": ("xsb_1", "nfet_01v8_lvt")}
+    assert cmfb_mend.find_devices(MEND_EXTRACTED) == {
+        "na": ("x27", "nfet_01v8_lvt"), "nb": ("x81", "nfet_01v8_lvt"),
+        "sa": ("x6", "nfet_01v8_lvt"), "sb": ("x35", "nfet_01v8_lvt")}
+
+
+def test_mend_netlist_without_a_cascode_fails():
+    text = MEND_EXTRACTED.replace("X81 nb bnc x", "X81 nb bnc xd")
+    with pytest.raises(ValueError, match="no device for nb"):
+        cmfb_mend.find_devices(text)
+
+
+def mend_figures(na_vds):
+    figures = {}
+    for role in cmfb_mend.ROLES:
+        figures.update({f"{role}_vds": 0.3, f"{role}_vdsat": 0.12, f"{role}_id": 1e-6})
+    figures["na_vds"] = na_vds
+    return figures
+
+
+@pytest.mark.parametrize("na_vds, short", [(0.2201, []), (0.2199, ["na"]), (-0.2201, []), (-0.2199, ["na"])])
+def test_mend_headroom_just_either_side_of_the_limit(na_vds, short):
+    found = cmfb_mend.headrooms(mend_figures(na_vds))
+    assert found["na"][2] == pytest.approx(abs(na_vds) - 0.12)
+    assert cmfb_mend.short_of(found) == short
+
+
+def test_mend_headroom_missing_or_garbled_fails():
+    figures = mend_figures(0.25)
+    del figures["sb_vdsat"]
+    with pytest.raises(ValueError, match="no Vds or Vdsat for sb"):
+        cmfb_mend.headrooms(figures)
+    with pytest.raises(ValueError, match="no saturation voltage"):
+        cmfb_mend.headrooms({**mend_figures(0.25), "nb_vdsat": 0.0})
+
+
+def test_mend_design_of_an_unknown_device_fails():
+    with pytest.raises(ValueError, match="no device sz"):
+        cmfb_mend.design({"device": {"sa": {"w": 1.0}}}, {"sz": {"w": 2.0}})
+    assert cmfb_mend.design({"device": {"sa": {"w": 1.0, "l": 6.0}}}, {"sa": {"w": 2.0}}) == {
+        "device": {"sa": {"w": 2.0, "l": 6.0}}}
