@@ -19,16 +19,24 @@ TABLES = ROOT / "build/char"
 RUNS = ROOT / "build/studies/cmfb_mend"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 HEADROOM = 0.1  # V of Vds - Vdsat held on every CMFB device
-BEFORE = {"sa": {"w": 3.24, "l": 6.0}, "sb": {"w": 3.24, "l": 6.0},
+BEFORE = {"sa": {"w": 3.24, "l": 6.0}, "sb": {"w": 3.24, "l": 6.0}, "rda": {"l": 20.77}, "rdb": {"l": 20.77},
           "cca": {"w": 13.99, "l": 13.99}, "ccb": {"w": 13.99, "l": 13.99}}
-AFTER = {"sa": {"w": 4.0, "l": 10.0}, "sb": {"w": 4.0, "l": 10.0},
-         "cca": {"w": 13.0, "l": 13.0}, "ccb": {"w": 13.0, "l": 13.0}}
-DESIGNS = {
-    "before": BEFORE,
-    "sinks only": {**AFTER, "cca": BEFORE["cca"], "ccb": BEFORE["ccb"]},
-    "MiM only": {**BEFORE, "cca": AFTER["cca"], "ccb": AFTER["ccb"]},
-    "after": AFTER,
-}
+AFTER = {"sa": {"w": 4.0, "l": 10.0}, "sb": {"w": 4.0, "l": 10.0}, "rda": {"l": 22.5}, "rdb": {"l": 22.5},
+         "cca": {"w": 13.25, "l": 13.25}, "ccb": {"w": 13.25, "l": 13.25}}
+STEPS = (("sa", "sb"), ("cca", "ccb"), ("rda", "rdb"))  # the change made one pair of devices at a time
+
+
+def steps():
+    """The designs from before to after, one pair of devices changed at each step."""
+    designs, changes = {"before": dict(BEFORE)}, dict(BEFORE)
+    for pair in STEPS:
+        changes.update({key: AFTER[key] for key in pair})
+        designs["+ " + ", ".join(pair)] = dict(changes)
+    designs["after"] = designs.pop(list(designs)[-1])
+    return designs
+
+
+DESIGNS = steps()
 # the CMFB cascodes and sinks by their gate and the two nodes of their channel
 ROLES = {"na": ("bnc", {"xd", "na"}), "nb": ("bnc", {"x", "nb"}), "sa": ("xd", {"na", "vssa"}),
          "sb": ("xd", {"nb", "vssa"})}
@@ -135,8 +143,9 @@ def main():
     started = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     print(f"# Output of studies/cmfb_mend.py at commit {commit}, started {started}: keigm.handmodel on the tables "
           f"of build/char, then benches/cmfb_loop.sp and benches/op.sp through keigm.spice, nominal, 1 pF per output.")
-    print(f"# before: xsa, xsb {BEFORE['sa']['w']:g} / {BEFORE['sa']['l']:g} um, MiM {BEFORE['cca']['w']:g} um a "
-          f"side; after: xsa, xsb {AFTER['sa']['w']:g} / {AFTER['sa']['l']:g} um, MiM {AFTER['cca']['w']:g} um")
+    for label, changes in (("before", BEFORE), ("after", AFTER)):
+        print(f"# {label}: xsa, xsb {changes['sa']['w']:g} / {changes['sa']['l']:g} um, MiM {changes['cca']['w']:g} um "
+              f"a side, xrda, xrdb {changes['rda']['l']:g} um; the rows between add one pair of devices at a time")
 
     # hand model
     print("# hand model: CMFB gain margin (dB), phase margin over both crossings (deg), first and last crossing "

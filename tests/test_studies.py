@@ -657,3 +657,11 @@ def test_mend_design_of_an_unknown_device_fails():
         cmfb_mend.design({"device": {"sa": {"w": 1.0}}}, {"sz": {"w": 2.0}})
     assert cmfb_mend.design({"device": {"sa": {"w": 1.0, "l": 6.0}}}, {"sa": {"w": 2.0}}) == {
         "device": {"sa": {"w": 2.0, "l": 6.0}}}
+
+
+def test_mend_steps_run_from_before_to_after_one_pair_at_a_time():
+    designs = list(cmfb_mend.steps().items())
+    assert designs[0] == ("before", cmfb_mend.BEFORE)
+    assert designs[-1] == ("after", cmfb_mend.AFTER)
+    for (_, earlier), (_, later) in zip(designs, designs[1:]):
+        assert len([key for key in later if later[key] != earlier[key]]) == 2
