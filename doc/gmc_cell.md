@@ -34,10 +34,10 @@ The netlist is rendered by `keigm netlist` from `keigm/topology/folded_cascode.s
 | xmpn, xmnc, xmnp, xmpc | cascode gate bias, one diode branch each | |
 | xms1 to xms3 | start-up, a weak PMOS pull-up that the core current overrides | |
 | xca1, xca2, xcb1, xcb2 | CMFB native pairs, CMSENSEP and CMSENSEN against VCM | 20.25 / 0.9 in 3 fingers |
-| xrda, xrdb, xta1 to xtb2 | split tails on `nbt`, joined by `res_xhigh_po` of 20.77 um | tails 4.58 / 5.25 |
+| xrda, xrdb, xta1 to xtb2 | split tails on `nbt`, joined by `res_xhigh_po` of 22.5 um (under CMFB loop mend) | tails 4.58 / 5.25 |
 | xla, xlb, xka, xkb | PMOS loads on `bp` and cascodes of the folded CMFB branch | loads 21.28 / 8.04 in 2 fingers, cascodes 29.7 / 0.89 in 3 fingers |
-| xna, xnb, xsa, xsb | NMOS cascode branch, xsa is the diode `xd` and xsb mirrors it into X | sinks 3.24 / 6 in 2 fingers |
-| xcca, xccb | CMFB compensation, `cap_mim_m3_1` from each output to `nb` | 13.99 x 13.99 |
+| xna, xnb, xsa, xsb | NMOS cascode branch, xsa is the diode `xd` and xsb mirrors it into X | cascodes 1.55 / 1.13, sinks 4.0 / 10 in 2 fingers (under CMFB loop mend) |
+| xcca, xccb | CMFB compensation, `cap_mim_m3_1` from each output to `nb` | 13.25 x 13.25 |
 
 Every NMOS on `nbt` shares the core's L of 5.25 um, and every PMOS on `bp` shares its L of 8.04 um, so the branch currents are ratios of the core current at every corner.
 
@@ -79,7 +79,7 @@ The output common-mode error under mismatch is the current mismatch of the CMFB 
 
 The worst extracted `cm_error` is now 9.95 mV (ss_cold sample 12). On 300 extracted samples per corner (`studies/cm_tail.py`, output `studies/cm_tail_extracted.txt`, run on 2026-12-22 on trial 14 before the cascode change, which leaves the schematic's cm_error within 0.01 mV), 1 of 900 samples at ss, ss_cold and ff_hot lies past 15 mV (15.54 mV, ss_cold sample 59), and the RMS is 3.5 to 4.1 mV, in line with the hand sigma. The tail is shorter but not gone. A Gaussian of the measured RMS expects about 0.2 samples of 900 past 15 mV, so one such sample is not out of line with it, and the 15 mV stretch row holds no margin at four sigma. The change cost 2.2 uA at tt (38.8 against 36.6 uA by the budget's operating point) and 9 um2 of area (14,546 against 14,537 um2).
 
-The degeneration is 20.77 um of `res_xhigh_po`, and the compensation capacitors are 13.99 x 13.99 um (about 0.4 pF). The CMFB loop crosses unity between 4.6 and 5.2 MHz at ff_hot and between 3.3 and 3.6 MHz at tt on the extracted samples.
+Trial 14 had a degeneration of 20.77 um of `res_xhigh_po` and compensation capacitors of 13.99 x 13.99 um (about 0.4 pF). The CMFB loop mend below changed both and the CMFB sinks.
 
 ### Changes from the plan
 
