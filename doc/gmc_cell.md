@@ -81,6 +81,52 @@ The worst extracted `cm_error` is now 9.95 mV (ss_cold sample 12). On 300 extrac
 
 Trial 14 had a degeneration of 20.77 um of `res_xhigh_po` and compensation capacitors of 13.99 x 13.99 um (about 0.4 pF). The CMFB loop mend below changed both and the CMFB sinks.
 
+### CMFB loop mend
+
+The `cmfb_loop` bench now takes the phase margin as the least of the first and the last unity crossing and prints the gain margin. On trial 14 with the lengthened PMOS cascodes it read 8.25° (sf sample 23) and a gain margin of 1.04 dB on the schematic, against the locked 45° and the project's 6 dB, with 130 of 210 samples under 45°, because the loop came back to unity near 10 MHz. The hand model also gave the cascode xna only 0.085 V of Vds - Vdsat at ff_hot. We mended both by a hand change of three pairs of CMFB devices.
+
+The peaking pair is X (the gates of the sinks xm9, xm10) and the outputs, coupled through the current buffer, where each MiM returns its current through `nb` and the cascode xnb into X. Past the dominant pole at X, the two nodes form a complex pair near the square root of gm(xnb) gm(xm9) / (Cx Cout), 11.1 MHz with a Q of 1.73 at tt by hand, and the channel transit of the long sinks adds lag to it. The loop first crossed unity at 3 to 4 MHz, and the pair lifted it back to within 1 to 3 dB of unity where the phase had passed -180°. The mirror of the CMFB amplifier had its pole in the same place. Half of the CMFB signal current reaches X through the mirror (the sensing devices drain into `ca`, and xka carries their current to the diode `xd`), the other half directly (the VCM devices into `cb` and through xkb), and the pole of `xd`, gm of xsa over the gates of xsa and xsb, lay at 11.7 MHz. With xsa and xsb at 4.0 / 10 um, twice their gate area, this pole falls to 5 MHz. Above about 10 MHz only the direct half reaches X, so the loop gain at the pair falls by up to 6 dB while the pair itself does not move. The mirror's doublet (a pole at 5 MHz and a zero near 10 MHz) costs phase at the first crossing, so two small changes follow. The MiM goes from 13.99 to 13.25 um a side, which lowers the pair's Q to 1.60 (Q grows with the compensation capacitance), and the degeneration goes from 20.77 to 22.5 um, which lowers the pairs' transconductance into X from 15.6 to 14.7 uS at tt and with it the whole loop gain, the peak included. The longer sinks also need more Vgs at their current, so `xd` sits 12 to 24 mV higher, and the cascode xna, whose source `bnc` holds, gains that much Vds. Their own headroom falls from 0.113 to 0.102 V at ss_cold.
+
+We chose the change by hand with `keigm/handmodel.py` and confirmed each step by simulation. `studies/cmfb_mend.py` (output `studies/cmfb_mend.txt`, run on 2026-12-23 at 10:55 UTC at commit 3c814dc) takes the pairs one at a time by hand at tt, ss_cold and ff_hot, runs the nominal `cmfb_loop` bench before and after, and reads the operating point at ff_hot from `benches/op.sp` on the schematic and on the extracted netlist of run `d_ext_all` below. It finds the CMFB devices by their gate and channel nodes, since Magic names the extracted devices X0 to X94, and prints ngspice's `@m[vds]` and `@m[vdsat]` of one finger of each (the absolute Vds, because the extraction may write drain and source either way round).
+
+| Step, hand model at tt | Gain margin (dB) | Phase margin (deg) | Mirror pole (MHz) | Pair (MHz, Q) |
+|---|---|---|---|---|
+| trial 14 | 1.67 | 14.4 | 11.75 | 11.14, 1.73 |
+| xsa, xsb at 4.0 / 10 um | 6.83 | 81.5 | 5.06 | 11.14, 1.73 |
+| and MiM at 13.25 um | 8.22 | 78.2 | 5.06 | 11.14, 1.60 |
+| and xrda, xrdb at 22.5 um (adopted) | 8.75 | 78.3 | 5.06 | 11.14, 1.60 |
+
+The table gives the worst of 30 mismatch samples at the seven locked corners, from `signoff sim signoff/gmc_cell.toml BENCHES --samples 30 -j 1` on 2026-12-23, with and without `--schematic`. Each run is named by the name of its `--out` folder, which is not committed, and its start in UTC. Before is commit 44707f0, after is commit 91b581e, whose sizes are the present ones.
+
+| Figure | Before, schematic | After, schematic | Before, extracted | After, extracted |
+|---|---|---|---|---|
+| cmfb_loop pm_deg (deg) | 8.25 (sf #23) | 70.34 (ff #5) | 60.27 (ff #19) | 58.67 (ff #15) |
+| cmfb_loop gm_db (dB) | 1.04 (sf #6) | 7.38 (sf #23) | 2.62 (ff #17) | 7.50 (tt #7) |
+| cm_error (mV) | 8.53 (ss_cold #2) | 8.22 (ss_cold #2) | 9.95 (ss_cold #12) | 12.96 (ss_cold #13) |
+| total_current (uA) | 51.52 (ff_hot #2) | 51.52 (ff_hot #2) | 51.18 (ff_hot #10) | 51.12 (ff_hot #8) |
+| unity_gain_frequency (MHz) | 14.32 (ss #14) | 14.74 (ss #14) | 12.8 (ss) | 13.13 (ss #19) |
+| xna Vds - Vdsat at ff_hot without mismatch, hand and op (V) | 0.085, 0.085 | 0.109, 0.109 | not run | 0.109 (x26, Vds 0.227, Vdsat 0.117) |
+| runs | `before_sch` (10:41 UTC), xna from `studies/cmfb_mend.txt` | `d_sch_cmfb` (10:10), `d_sch` (10:47), xna from `studies/cmfb_mend.txt` | `before_ext_cmfb` (10:58), `before_ext_offset_op` (09:58), the UGF from the signoff run named at the top | `d_ext_cmfb` (10:10), `d_ext_all` (10:12), xna from `studies/cmfb_mend.txt` |
+
+The other rows on the extracted cell, worst of 30 samples, before as this note and `signoff/gmc_cell.toml` give them for trial 14 and after from `d_ext_all` and `d_ext_aggressor` (10:37 UTC):
+
+| Row | Limit | Before | After |
+|---|---|---|---|
+| dc_gain, dc_gain_margin | 40, 46 dB | 56.3 dB (ss) | 56.03 dB (ss #8) |
+| phase_margin | 55 deg | 68.8 deg (ff_hot) | 68.34 deg (ff_hot #5) |
+| psrr_vdd_diff, psrr_margin | 40, 55 dB | 63.1 dB (ss_cold) | 61.77 dB (ss_cold #17) |
+| psrr_matched (no mismatch) | 80 dB | 96.3 dB | 92.06 dB (ss) |
+| cmrr_low_frequency, cmrr_1mhz | 60 dB | 75.7, 69.8 dB | 72.07, 71.10 dB |
+| startup_settled, startup_time | 1, 20 us | every sample settled | every sample settled, 3.76 us |
+| offset_worst | 8 mV | 4.20 mV | 5.62 mV (ss #7) |
+| swing_margin, swing_skew, swing_low_supply | 0.92 V, 25 mV, 0.55 V | 1.007 V, 10.2 mV, 0.649 V | 1.001 V, 9.83 mV, 0.636 V |
+| aggressor_disturbance | 2 uV | 1.63 uV (ff_hot #30) | 1.75 uV (ff_hot #25) |
+| input_noise (stretch, nominal) | 30 nV/rtHz | 22.9 | 22.85 |
+
+On a redraw of 300 samples per corner (`--samples 300 --seed 11`, schematic, run `d_sch300_cmfb` from 10:12 UTC) the loop holds 69.54° (ff sample 110207) and 6.97 dB (sf sample 110007). Every other row of `signoff/gmc_cell.toml` holds on the extracted cell as before (run `d_ext_all`, and `d_ext_aggressor` for the aggressor row), with two exceptions that the change does not cause. The stretch row `swing` misses at ss as before (0.693 against 0.691 Vppd). The stretch row `offset_sigma` reads 2.25 to 2.29 mV against 2 mV, where trial 14 read 1.80 to 1.83 mV in the signoff run. The CMFB devices carry no differential signal, and on the schematic, whose samples draw the same numbers before and after because the netlist keeps its order, the offset sigma is 2.1441 against 2.1442 mV and the worst offset 5.5535 mV in both. Magic numbers the extracted devices in layout order, so any change of the layout gives every device of the extracted cell a new draw, and trial 14 itself reads 2.13 to 2.18 mV on a redraw (`signoff sim ... offset op --samples 30 --seed 11`, run `before_ext_offset_op_seed11`). The stretch row held on the earlier draw only. The worst extracted `cm_error` rises on the new draw from 9.95 to 12.96 mV, while on the schematic's unchanged draw it falls from 8.53 to 8.22 mV, because the larger sinks match better than the longer degeneration costs; `cm_error` was not run on another draw of the extracted cell. It holds the 15 mV stretch row and the start-up bench's check, with 2 mV to spare.
+
+We recorded three tries. The first (xsa, xsb at 4.0 / 10 um and the MiM at 13 um, degeneration kept) held the schematic (68.2°, 7.06 dB) but read 54.4° on the extracted cell at ff (runs `a_sch_cmfb`, `a_ext_cmfb`), because the layout's capacitance adds some 13° of lag at the first crossing. No one node carries it: a nominal run at ff of the extracted netlist with the wiring capacitance of one net taken out gains 8° for X, 4° for `ca` and `cb` together and 2° each for the bias nets and `sn`, `sp` (scratch decks outside the tree, not committed). The second kept the MiM and took the degeneration to 27 um with the sinks in one finger each, to fit the longer resistors into the width of the bottom band. It held the loop with more margin (75.0° and 7.03 dB on the 300-sample redraw, 68.3° and 7.22 dB extracted) and the cell at 14,868 um2, but its new draw put the extracted `cm_error` at 14.71 mV, within 0.3 mV of the 15 mV with which the start-up bench counts the cell as settled, and one ff sample of the swing bench past the end of its sweep (runs `c2_*`). The third, adopted, keeps the sinks in two fingers and the degeneration short enough that the cell is 111.89 x 133.44 um (14,930 um2), under the 15,000 um2 stretch row.
+
 ### Changes from the plan
 
 - **Core device.** The plan asks for a native core device with lifted gates. A trial deck of the first pass lost regulation at sf, 27 °C and at ff, 85 °C, 1.08 V, so the core is LVT, as the plan's open question allows.
@@ -264,7 +310,7 @@ The project row `psrr_margin` holds the worst VDDA-to-differential sample at 55 
 - `keigm/checks/guard_ring.py` (KLayout Python, `make guard-ring`) passes only when a closed loop of tap, p+ implant, contacts and local interconnect, outside every n-well, surrounds every diffusion, poly and MiM plate of the cell, with every ring contact tied to the VSSA label and no gap between contacts over 1 um. On the built cell it reads a loop of 1412 contacts, 108.58 x 132.69 um, around 95 device shapes, with its largest gap 0.30 um at the corners (run of 2026-12-22 at 17:15 UTC on the present sizes). The fault `guard_ring_deleted` takes the ring out of the generator, and the check then finds no substrate tap.
 - The NMOS cascode bias diode xmnc (0.56 / 16 um) matches nothing, so the floorplan puts it at the end of whichever of its two candidate rows is narrower (`EITHER` in `keigm/layout/floorplan.py`); with trial 14's sizes it lands in the row of the NMOS cascodes.
 
-The cell is 109.18 x 133.80 um (14,622 um2), under the 15,000 um2 stretch row; the longer PMOS cascodes took 76 um2. `keigm size` estimated 14,747 um2 from the floorplan rows before the layout was drawn. DRC is clean on both decks and LVS matches in the signoff run (91 devices and 9 ports).
+The cell is 111.89 x 133.44 um (14,930 um2) since the CMFB loop mend, under the 15,000 um2 stretch row; it was 109.18 x 133.80 um (14,622 um2) before, and the longer PMOS cascodes took 76 um2. `keigm size` estimated 14,747 um2 from the floorplan rows before the layout was drawn. DRC is clean on both decks and LVS matches in the signoff run (91 devices and 9 ports).
 
 ### Wire resistance
 
@@ -334,11 +380,11 @@ Operating point from `studies/operating_point.py tt` and `ss_cold` on the schema
 - The PMOS cascodes sit at Vsd 0.406 V against Vdsat 0.081 V at tt.
 - The sinks sit at Vds 0.221 V against Vdsat 0.134 V at tt, and at 0.167 V against 0.094 V at ss_cold.
 - The core carries 2.28 uA in each branch at tt and 1.73 uA at ss_cold.
-- The CMFB sink xsb keeps 0.110 V of Vds - Vdsat at ss_cold and the load xla 0.121 V, over the 0.1 V asked of every CMFB device.
+- The CMFB sink xsb keeps 0.110 V of Vds - Vdsat at ss_cold and the load xla 0.121 V, over the 0.1 V asked of every CMFB device (0.102 V on xsb by hand since the CMFB loop mend).
 
 The output stacks hold less than the CMFB devices: 0.072 V on the folding sources and 0.073 V on the sinks at ss_cold. No rule of the review holds them to 0.1 V; the swing bench measures what they leave.
 
-The hand model (`keigm hand`, described in `doc/char.md`) reaches the same operating point from the device tables. It gives the nominal gain within 0.21 dB, the UGF within 2.3 % and the current within 0.3 % at tt, ss_cold and ff_hot (`studies/hand_vs_ngspice.txt`, run on 2026-12-22 on the present sizes). Its phase margin reads 0.5 to 3.6 degrees low, with the folding pole at 71 to 78 MHz by hand since the PMOS cascodes were lengthened (174 MHz before at tt). It finds every CMFB device at 0.113 V or more of Vds - Vdsat at ss_cold. At ff_hot the CMFB cascode xna has 0.085 V. The review set the 0.1 V rule at ss_cold, but the hand model holds every corner to it, so the case stands in `signoff/pending`.
+The hand model (`keigm hand`, described in `doc/char.md`) reaches the same operating point from the device tables. It gives the nominal gain within 0.21 dB, the UGF within 2.3 % and the current within 0.3 % at tt, ss_cold and ff_hot (`studies/hand_vs_ngspice.txt`, run on 2026-12-22 on the present sizes). Its phase margin reads 0.5 to 3.6 degrees low, with the folding pole at 71 to 78 MHz by hand since the PMOS cascodes were lengthened (174 MHz before at tt). Since the CMFB loop mend it finds every CMFB device at 0.102 V or more of Vds - Vdsat at tt, ss_cold and ff_hot, and the cascode xna at 0.109 V at ff_hot, where it had 0.085 V before; the extracted cell's operating point agrees (under CMFB loop mend).
 
 ## Benches
 
