@@ -19,6 +19,7 @@ import psrr_floor  # noqa: E402
 import rc_every_row  # noqa: E402
 import rc_wires  # noqa: E402
 import rc_worst  # noqa: E402
+import swing_attempts  # noqa: E402
 import worst_by_corner  # noqa: E402
 
 LINE = ("startup ff_hot_low_supply ramp=100n mismatch: op_ua=42.867..46.129(sigma 0.837), settled=1, "
@@ -594,3 +595,59 @@ def test_bench_totals(tmp_path):
     table = ci_time.benches(tmp_path)
     assert table["psrr"]["runs"] == 2 and table["psrr"]["total"] == pytest.approx(6)
     assert table["psrr"]["largest"] == pytest.approx(4) and table["op"]["measured"] == "cpu"
+
+
+# studies/swing_attempts.py: sizes and bench variants, the hand output window, the row verdicts
+
+SIZES_TEXT = "cell = \"gmc_cell\"\n[device]\nm9 = { w = 4.74, l = 3.66, nf = 3 }\nmnc = { w = 0.56, l = 16.0, nf = 1 }\n"
+
+
+def test_sizes_variant_changes_only_the_named_keys():
+    text = swing_attempts.sizes_variant(SIZES_TEXT, {"mnc": {"w": 0.7}})
+    assert "mnc = { w = 0.7, l = 16.0, nf = 1 }" in text
+    assert "m9 = { w = 4.74, l = 3.66, nf = 3 }" in text
+
+
+@pytest.mark.parametrize("changes", [{"m99": {"w": 1.0}}, {"m9": {"x": 1.0}}])
+def test_sizes_variant_with_an_unknown_device_or_key_fails(changes):
+    with pytest.raises(swing_attempts.StudyError):
+        swing_attempts.sizes_variant(SIZES_TEXT, changes)
+
+
+DECK = "vcm vcm 0 0.5\n.nodeset v(outp)=0.5 v(outn)=0.5 v(xdut.ca)=0.8\n"
+
+
+def test_bench_variant_moves_source_and_nodesets():
+    text = swing_attempts.bench_variant(DECK, 0.45)
+    assert "vcm vcm 0 0.45\n" in text
+    assert ".nodeset v(outp)=0.45 v(outn)=0.45 v(xdut.ca)=0.8" in text
+
+
+@pytest.mark.parametrize("deck", [DECK.replace("0 0.5", "0 {vcm}"), DECK.replace("v(outn)=0.5 ", ""), DECK + DECK])
+def test_bench_variant_without_exactly_its_lines_fails(deck):
+    with pytest.raises(swing_attempts.StudyError):
+        swing_attempts.bench_variant(deck, 0.45)
+
+
+OP = {"sn": 0.243, "fp": 0.757, "vdsat_m7": 0.151, "vdsat_m5": 0.091, "vdsat_m9": 0.156}
+
+
+@pytest.mark.parametrize("vcm, binding", [(0.5, 0.106), (0.6, 0.066)])
+def test_window_takes_the_nearer_edge(vcm, binding):
+    figures = swing_attempts.window(OP, vcm)
+    assert figures["low_v"] == pytest.approx(0.394)
+    assert figures["high_v"] == pytest.approx(0.666)
+    assert figures["hand_vppd"] == pytest.approx(4 * binding)
+
+
+def test_window_without_room_fails():
+    with pytest.raises(swing_attempts.StudyError):
+        swing_attempts.window({**OP, "fp": 0.48}, 0.5)
+
+
+def test_operating_point_printout_missing_a_device_fails():
+    out = "v(xdut.sn) = 2.4e-01\nv(xdut.fp) = 7.5e-01\nv(xdut.bnc) = 8.8e-01\nv(xdut.x) = 5.7e-01\n"
+    out += "@m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] = 2.5e-01\n@m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat] = 1.5e-01\n"
+    assert swing_attempts.parse_op(out, [("xm7", "xm7")])["vdsat_m7"] == pytest.approx(0.15)
+    with pytest.raises(swing_attempts.StudyError, match="vds_m9"):
+        swing_attempts.parse_op(out, [("xm7", "xm7"), ("xm9", "xm9_1")])
