@@ -32,7 +32,9 @@ ATTEMPTS = {
 }
 
 # OPERATING POINT
-DEVICES = [("xm5", "pfet_01v8_lvt"), ("xm7", "nfet_01v8_lvt"), ("xm9", "nfet_01v8_lvt"), ("xm3", "pfet_01v8_lvt")]
+DEVICES = [("xm5", "pfet_01v8_lvt"), ("xm7", "nfet_01v8_lvt"), ("xm9", "nfet_01v8_lvt"), ("xm3", "pfet_01v8_lvt"),
+           ("xm1", "nfet_03v3_nvt")]
+QUANTITIES = ("vds", "vdsat", "gm", "gds")
 NODES = ["sn", "fp", "bnc", "x"]
 
 
@@ -91,7 +93,8 @@ def write_config(name, vcm=None, cell=None, out=FOLDER):
         decks.mkdir(parents=True, exist_ok=True)
         for deck in found:
             (decks / deck).write_text(bench_variant((ROOT / "benches" / deck).read_text(), vcm))
-        config = re.sub(r'^deck = "benches/', f'deck = "{decks.relative_to(ROOT)}/', config, flags=re.M)
+        where = decks.relative_to(ROOT) if decks.resolve().is_relative_to(ROOT) else decks.resolve()
+        config = re.sub(r'^deck = "benches/', f'deck = "{where}/', config, flags=re.M)
         notes.append(f"every bench at VCM = {vcm:g} V")
     if cell is not None:
         for kind, suffix in (("layout", "gds"), ("schematic", "spice")):
@@ -107,7 +110,8 @@ def write_config(name, vcm=None, cell=None, out=FOLDER):
 
 
 def operating_point(netlist, corner, vcm=VCM):
-    """Node voltages and the drain current, Vds and Vdsat of the output stack in unity feedback."""
+    """Node voltages, and Vds, Vdsat, gm and gds of the output stack's devices (one finger) with their finger
+    counts, in unity feedback."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise StudyError(f"{netlist} is missing: render the variant first")
@@ -117,19 +121,22 @@ def operating_point(netlist, corner, vcm=VCM):
         instance = f"{base}_1" if f"{base}_1" in names else base
         if instance not in names:
             raise StudyError(f"{netlist} has no {base}")
-        instances.append((base, instance, model))
+        fingers = sum(1 for name in names if re.fullmatch(rf"{base}_\d+", name)) or 1
+        instances.append((base, instance, model, fingers))
     lines = [f"* output window at {corner.name}", *corner.library_lines(), f".temp {corner.temp}", f".include {netlist}",
              f"vdd vdda 0 {corner.vdd}", f"vcm vcm 0 {vcm}", "xdut outn outp outp outn outp outn vcm vdda 0 gmc_cell",
              f".nodeset v(outp)={vcm} v(outn)={vcm} v(xdut.ca)=0.8 v(xdut.cb)=0.8", ".control", "op",
              "print " + " ".join(f"v(xdut.{node})" for node in NODES)]
-    for _, instance, model in instances:
-        lines.append("print " + " ".join(f"@m.xdut.{instance}.msky130_fd_pr__{model}[{q}]" for q in ("vds", "vdsat")))
+    for _, instance, model, _ in instances:
+        lines.append("print " + " ".join(f"@m.xdut.{instance}.msky130_fd_pr__{model}[{q}]" for q in QUANTITIES))
     lines += [".endc", ".end"]
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "op.sp"
         deck.write_text("\n".join(lines) + "\n")
         out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True).stdout
-    return parse_op(out, [(base, instance) for base, instance, _ in instances])
+    result = parse_op(out, [(base, instance) for base, instance, _, _ in instances])
+    result.update({f"nf_{base[1:]}": fingers for base, _, _, fingers in instances})
+    return result
 
 
 def parse_op(out, instances):
@@ -144,7 +151,7 @@ def parse_op(out, instances):
             if base is not None:
                 result[f"{match[2]}_{base[1:]}"] = abs(float(match[3]))
     missing = [node for node in NODES if node not in result]
-    missing += [f"{q}_{base[1:]}" for base, _ in instances for q in ("vds", "vdsat") if f"{q}_{base[1:]}" not in result]
+    missing += [f"{q}_{base[1:]}" for base, _ in instances for q in QUANTITIES if f"{q}_{base[1:]}" not in result]
     if missing:
         raise StudyError("ngspice printed no " + ", ".join(missing))
     return result
@@ -164,6 +171,16 @@ def window(op, vcm=VCM):
         "centre_v": (low + high) / 2,
         "hand_vppd": 4 * max(0.0, min(vcm - low, high - vcm)),
     }
+
+
+def stacks(op):
+    """Output resistance of the NMOS stack (gm7 ro7 ro9) and of the PMOS stack (gm5 ro5 over the folding
+    node's conductance from xm3 and xm1), in Mohm, from whole devices."""
+    def whole(quantity, device):
+        return op[f"{quantity}_{device}"] * op.get(f"nf_{device}", 1)
+    nmos = whole("gm", "m7") / (whole("gds", "m7") * whole("gds", "m9"))
+    pmos = whole("gm", "m5") / (whole("gds", "m5") * (whole("gds", "m3") + whole("gds", "m1")))
+    return {"r_nmos_mohm": nmos / 1e6, "r_pmos_mohm": pmos / 1e6}
 
 
 def rows(output):
@@ -234,7 +251,7 @@ def main(argv=None):
                 op = operating_point(arguments.netlist, corners[name], arguments.vcm)
                 figures = {"sn_v": op["sn"], "fp_v": op["fp"], "bnc_v": op["bnc"], "x_v": op["x"],
                            "vdsat_m7": op["vdsat_m7"], "vdsat_m9": op["vdsat_m9"], "vdsat_m5": op["vdsat_m5"],
-                           "m3_margin_v": op["vds_m3"] - op["vdsat_m3"], **window(op, arguments.vcm)}
+                           "m3_margin_v": op["vds_m3"] - op["vdsat_m3"], **window(op, arguments.vcm), **stacks(op)}
                 print(f"{name}: " + ", ".join(f"{key}={value:.3f}" for key, value in figures.items()))
     except (StudyError, kit.KitError) as error:
         print(f"swing_attempts: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -629,6 +630,16 @@ def test_bench_variant_without_exactly_its_lines_fails(deck):
         swing_attempts.bench_variant(deck, 0.45)
 
 
+def test_vcm_config_runs_every_bench_at_the_new_vcm(tmp_path):
+    path = swing_attempts.write_config("trial", vcm=0.45, cell="build/other/gmc_cell", out=tmp_path)
+    config = tomllib.loads(path.read_text())
+    decks = [Path(bench["deck"]) for bench in config["bench"]]
+    assert decks and all(deck.parent == tmp_path / "benches_trial" for deck in decks)
+    assert all("vcm vcm 0 0.45\n" in deck.read_text() for deck in decks)
+    assert config["cell"][0]["schematic"] == "build/other/gmc_cell/gmc_cell.spice"
+    assert config["include"] == "signoff/gmc_cell.limits.toml"
+
+
 OP = {"sn": 0.243, "fp": 0.757, "vdsat_m7": 0.151, "vdsat_m5": 0.091, "vdsat_m9": 0.156}
 
 
@@ -647,7 +658,43 @@ def test_window_without_room_fails():
 
 def test_operating_point_printout_missing_a_device_fails():
     out = "v(xdut.sn) = 2.4e-01\nv(xdut.fp) = 7.5e-01\nv(xdut.bnc) = 8.8e-01\nv(xdut.x) = 5.7e-01\n"
-    out += "@m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] = 2.5e-01\n@m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat] = 1.5e-01\n"
+    out += "".join(f"@m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[{q}] = {v}\n"
+                   for q, v in (("vds", 0.25), ("vdsat", 0.15), ("gm", 3.6e-5), ("gds", 9e-7)))
     assert swing_attempts.parse_op(out, [("xm7", "xm7")])["vdsat_m7"] == pytest.approx(0.15)
     with pytest.raises(swing_attempts.StudyError, match="vds_m9"):
         swing_attempts.parse_op(out, [("xm7", "xm7"), ("xm9", "xm9_1")])
+    with pytest.raises(swing_attempts.StudyError, match="v\\(sn\\)|sn"):
+        swing_attempts.parse_op(out.replace("v(xdut.sn)", "v(xdut.sm)"), [("xm7", "xm7")])
+
+
+def test_stacks_count_every_finger():
+    op = {"gm_m7": 4e-5, "gds_m7": 1e-6, "gds_m9": 2e-7, "nf_m9": 3,
+          "gm_m5": 1e-5, "gds_m5": 2e-7, "nf_m5": 5, "gds_m3": 6e-7, "nf_m3": 3, "gds_m1": 3e-6, "nf_m1": 4}
+    figures = swing_attempts.stacks(op)
+    assert figures["r_nmos_mohm"] == pytest.approx(4e-5 / (1e-6 * 6e-7) / 1e6)
+    assert figures["r_pmos_mohm"] == pytest.approx(5e-5 / (1e-6 * (1.8e-6 + 1.2e-5)) / 1e6)
+
+
+PRINTOUT = """swing ss: peak_gain_db=56.828, swing_vppd=0.69145
+row dc_gain, met on the schematic: 56.11331 dB (at least 40) at ss sample 10009; 210 values from 56.113 to 63.909
+row startup_settled, met on the schematic: 1 (at least 1) at tt ramp=100n sample 10001; 420 values from 1 to 1
+row swing, missed: 0.691429 V (at least 0.8) at ss
+"""
+
+
+def test_rows_read_verdicts_with_and_without_units():
+    found = swing_attempts.rows(PRINTOUT)
+    assert found["dc_gain"] == (True, 56.11331, "ss sample 10009")
+    assert found["startup_settled"] == (True, 1.0, "tt ramp=100n sample 10001")
+    assert found["swing"] == (False, 0.691429, "ss")
+
+
+def test_rows_table_marks_misses_and_fails_on_a_missing_or_empty_printout(tmp_path):
+    (tmp_path / "a.log").write_text(PRINTOUT)
+    table = swing_attempts.table([tmp_path / "a.log"])
+    assert "| swing | 0.6914 (missed) at ss |" in table
+    with pytest.raises(swing_attempts.StudyError, match="missing"):
+        swing_attempts.table([tmp_path / "b.log"])
+    (tmp_path / "c.log").write_text("swing ss: swing_vppd=0.69\n")
+    with pytest.raises(swing_attempts.StudyError, match="no row verdict"):
+        swing_attempts.table([tmp_path / "c.log"])
