@@ -196,14 +196,39 @@ def rows(output):
     return result
 
 
+def nominal_swing(output):
+    """swing_vppd of the nominal line of every corner of a signoff sim printout, in printed order."""
+    result = {}
+    for line in output.splitlines():
+        match = re.match(rf"swing (\w+): .*\bswing_vppd=({NUMBER})", line)
+        if match:
+            result[match[1]] = float(match[2])
+    if not result:
+        raise StudyError("the printout holds no nominal swing line")
+    return result
+
+
+def read_printout(log):
+    path = Path(log)
+    if not path.is_file():
+        raise StudyError(f"printout {path} is missing")
+    return path.read_text()
+
+
+def swing_table(logs):
+    """Markdown table of the nominal swing by corner, one column per printout."""
+    columns = [nominal_swing(read_printout(log)) for log in logs]
+    corners = list(dict.fromkeys(corner for column in columns for corner in column))
+    lines = ["| corner | " + " | ".join(Path(log).stem for log in logs) + " |", "|---" * (len(logs) + 1) + "|"]
+    for corner in corners:
+        lines.append(f"| {corner} | " + " | ".join(f"{column[corner]:.3f}" if corner in column else ""
+                                                    for column in columns) + " |")
+    return "\n".join(lines)
+
+
 def table(logs):
     """Markdown table of the worst figure of every row, one column per printout, misses marked."""
-    columns = []
-    for log in logs:
-        path = Path(log)
-        if not path.is_file():
-            raise StudyError(f"printout {path} is missing")
-        columns.append(rows(path.read_text()))
+    columns = [rows(read_printout(log)) for log in logs]
     names = list(dict.fromkeys(name for column in columns for name in column))
     lines = ["| row | " + " | ".join(Path(log).stem for log in logs) + " |", "|---" * (len(logs) + 1) + "|"]
     for name in names:
@@ -232,6 +257,8 @@ def main(argv=None):
     hand.add_argument("--vcm", type=float, default=VCM)
     printouts = commands.add_parser("rows", help="table of the worst figure of every row of signoff sim printouts")
     printouts.add_argument("logs", nargs="+")
+    swings = commands.add_parser("swing", help="table of the nominal swing by corner of signoff sim printouts")
+    swings.add_argument("logs", nargs="+")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "sizes":
@@ -243,6 +270,8 @@ def main(argv=None):
             print(write_config(name, vcm=arguments.vcm).relative_to(ROOT))
         elif arguments.command == "rows":
             print(table(arguments.logs))
+        elif arguments.command == "swing":
+            print(swing_table(arguments.logs))
         else:
             corners = kit.corners()
             for name in arguments.corners.split(","):

@@ -698,3 +698,15 @@ def test_rows_table_marks_misses_and_fails_on_a_missing_or_empty_printout(tmp_pa
     (tmp_path / "c.log").write_text("swing ss: swing_vppd=0.69\n")
     with pytest.raises(swing_attempts.StudyError, match="no row verdict"):
         swing_attempts.table([tmp_path / "c.log"])
+
+
+def test_swing_table_takes_the_nominal_lines_only(tmp_path):
+    (tmp_path / "a.log").write_text(PRINTOUT + "swing ss mismatch: peak_gain_db=56.1..57.3(sigma 0.28), "
+                                               "swing_vppd=0.64..0.737(sigma 0.024)\n")
+    (tmp_path / "b.log").write_text("swing tt: swing_vppd=1.19\nswing ss: swing_vppd=0.85\n")
+    table = swing_attempts.swing_table([tmp_path / "a.log", tmp_path / "b.log"])
+    assert "| ss | 0.691 | 0.850 |" in table
+    assert "| tt |  | 1.190 |" in table
+    (tmp_path / "c.log").write_text("row swing, missed: 0.69 V (at least 0.8) at ss\n")
+    with pytest.raises(swing_attempts.StudyError, match="no nominal swing"):
+        swing_attempts.swing_table([tmp_path / "c.log"])
