@@ -172,7 +172,23 @@ The stretch row `offset_sigma` (2 mV) holds at every corner on this draw, but a 
 
 By hand at tt, the output stays in its flat region while every device of both stacks keeps Vds over Vdsat. The source of the NMOS cascode sits at 0.221 V and xm7 has a Vdsat of 0.128 V, so the low side ends at 0.349 V. The folding node sits at 0.906 V and xm5 has 0.081 V, so the high side ends at 0.825 V (`studies/operating_point.txt`). Around the 0.5 V common mode the low side allows 0.151 V, so both outputs swing together over 0.60 Vppd before a device leaves saturation. The bench reads 0.42 Vppd within 1 dB of the peak and 1.16 Vppd at 40 dB, because the gain falls slowly past the edge. The low side limits at tt, and at ss (0.394 V against 0.666 V by the same reading) and ff_hot (0.438 V against 0.847 V) as well.
 
-The stretch row `swing` (0.8 Vppd, nominal) is not met at ss, where the cell reads 0.69 Vppd at 1.08 V and 85 °C. The project rows hold the design's own swing on 30 samples: `swing_margin` 0.92 Vppd at the corners of 1.2 V and over, and `swing_low_supply` 0.55 Vppd at the 1.08 V corners.
+The stretch row `swing` (0.8 Vppd, nominal) is not met at ss, where the cell reads 0.69 Vppd at 1.08 V and 85 °C. The project rows hold the design's own swing on 30 samples: `swing_margin` 0.92 Vppd at the corners of 1.2 V and over, and `swing_low_supply` 0.55 Vppd at the 1.08 V corners. The attempts at the stretch row follow.
+
+### Swing attempts
+
+By hand at ss (`studies/swing_attempts.py hand`, operating point without mismatch), the low side of an output ends where the NMOS cascode xm7 leaves saturation, at V(sn) + Vdsat7 = 0.243 + 0.151 = 0.394 V. The NMOS cascode bias holds sn 87 mV over the sinks' Vdsat of 0.156 V, so a bias that tracked the sinks exactly would take this edge down to Vdsat9 + Vdsat7 = 0.307 V. The high side ends where the PMOS cascode xm5 leaves saturation, at V(fp) - Vdsat5 = 0.757 - 0.091 = 0.666 V, which is VDDA less Vdsat3 + Vdsat5 (0.230 + 0.091 V) and the 93 mV that the PMOS cascode bias leaves the folding source xm3. The 40 dB range does not end at the nearer of the two edges, though. Each output's resistance is set by its PMOS stack, 3.2 Mohm at ss (gm5 ro5 over the folding node's conductance, most of it the native input device's), while its NMOS stack holds 61 Mohm. The output that swings low can therefore lose most of its NMOS stack's gain before the differential gain shows it, and the output that swings high cannot. At the 40 dB edges at ss the high output sits at 0.673 V, 7 mV past its hand edge, and the low output at 0.327 V, 67 mV past its own. At ss the row is held by the PMOS side, that is by Vdsat3 + Vdsat5 and the margin of xm3, and not by the NMOS cascode bias.
+
+The attempts bear this out. Every figure comes from `studies/swing_attempts.py` and its variants under `studies/swing_attempts/`, whose runs and full tables are in `studies/swing_attempts.txt` (runs of 2026-12-23 from 09:09 UTC). The extracted figure is the nominal swing at ss, and the other figures are the worst of 30 schematic samples at every corner (seed 1), beside the adopted cell on the same draw.
+
+| Attempt | Change | Extracted swing at ss (Vppd) | Rows it moves, worst of 30 schematic samples (adopted) | Verdict |
+|---|---|---|---|---|
+| 1 | VCM from 0.5 V to 0.53 V, the centre of the hand window at ss, in every bench | 0.577 | not run on samples, since the row falls | Misses. The high side binds, and the higher input common mode takes Vds from the native pair, so the peak gain at ss falls by 1.9 dB. |
+| 1b | VCM 0.45 V, near the centre of the 40 dB range at ss | 0.813 | `swing_margin` 0.799 Vppd at ff_hot (0.991), `swing_low_supply` 0.787 Vppd (0.640), `dc_gain` 58.1 dB (56.1), one ff sample on the false operating point | Meets the stretch row at every corner but misses `swing_margin`, and it moves the port's specification. |
+| 2 | NMOS cascode bias diode xmnc from W 0.56 to 0.7 um, so that the sinks keep 36 to 50 mV over their Vdsat at every corner (68 to 97 mV) | 0.691 | `swing_margin` 0.950 Vppd (0.991), `psrr_margin` 62.3 dB (63.8), `cmfb_phase_margin` 74.1° (5.7°), `cmfb_gain_margin` 2.79 dB (0.78) | Misses, because the low side that it moves does not bind at ss. |
+| 3 | sinks xm9, xm10 from W 4.74 to 14.22 um at the same L and current, Vdsat9 0.156 to 0.099 V at ss | 0.701 | `swing_margin` 1.189 Vppd (0.991), `input_noise` 23.7 nV/rtHz (22.9), `cmfb_phase_margin` 50.0° (5.7°), `cmfb_gain_margin` 4.11 dB (0.78) | Misses at ss, where the edge of xm7 stays where the bias puts it. At ff_hot, where the low side does bind, the nominal swing rises from 1.04 to 1.32 Vppd. |
+| 4 | PMOS cascode bias diode xmpc from W 0.48 to 0.64 um, so that bpc and the folding nodes rise by 47 mV at ss | 0.847 | `swing_low_supply` 0.806 Vppd (0.640), `unity_gain_frequency` 13.7 MHz (14.2), `swing_skew` 14.2 mV (12.9) | Meets at every corner, and every locked and project row that the adopted cell holds also holds on 30 extracted samples. |
+
+Attempt 4 trades the margin of the folding sources for swing. xm3 keeps 32 to 46 mV of Vsd over Vdsat at the seven corners against 66 to 93 mV, and the peak gain falls by 0.8 dB at tt and rises by 1.0 dB at ss. On 30 extracted samples at every corner (default draw) it reads `dc_gain` 57.5 dB, `unity_gain_frequency` 12.4 MHz, `phase_margin` 68.5°, `cmfb_phase_margin` 60.2°, `swing_low_supply` 0.798 Vppd and `aggressor_disturbance` 1.71 uV, against 56.3 dB, 12.8 MHz, 68.8°, 0.649 Vppd and 1.63 uV of the signoff run named at the top. `cmfb_gain_margin` reads 2.79 dB, still under the design's 6 dB as in `signoff/pending`. Its one cost outside the benches is in the hand model: bpc also biases the CMFB cascodes xka and xkb, so the CMFB load xla keeps 0.091 V of Vds - Vdsat at ss_cold (`keigm hand`), under the 0.1 V that the review asks of every CMFB device there. xka and xkb at twice their width (59.4 um) give it back by hand (0.117 V).
 
 ### Aggressor
 
