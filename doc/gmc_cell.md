@@ -170,7 +170,7 @@ The stretch row `offset_sigma` (2 mV) holds at every corner on this draw, but a 
 
 **Swing.** `benches/swing.sp` ramps a source in the feedback wires slowly from +0.9 to -0.9 V, so that the differential output follows it across its range, and `keigm/checks/swing.py` takes the incremental gain as the change of the output over the change of the input at each point. The swing is the range of the output around the peak where the gain holds the 40 dB of the gain row. A DC sweep of the same deck gave the same swing within 0.2 % at ss and the same gains as an .ac run at three points, but it restarts the solver at most points and landed once on the false operating point.
 
-By hand at tt, the output stays in its flat region while every device of both stacks keeps Vds over Vdsat. The source of the NMOS cascode sits at 0.221 V and xm7 has a Vdsat of 0.128 V, so the low side ends at 0.349 V. The folding node sits at 0.906 V and xm5 has 0.081 V, so the high side ends at 0.825 V (`studies/operating_point.txt`). Around the 0.5 V common mode the low side allows 0.151 V, so both outputs swing together over 0.60 Vppd before a device leaves saturation. The bench reads 0.42 Vppd within 1 dB of the peak and 1.16 Vppd at 40 dB, because the gain falls slowly past the edge. The low side limits at tt, and at ss (0.394 V against 0.666 V by the same reading) and ff_hot (0.438 V against 0.847 V) as well.
+By hand at tt, the output stays in its flat region while every device of both stacks keeps Vds over Vdsat. The source of the NMOS cascode sits at 0.221 V and xm7 has a Vdsat of 0.128 V, so the low side ends at 0.349 V. The folding node sits at 0.906 V and xm5 has 0.081 V, so the high side ends at 0.825 V (`studies/operating_point.txt`). Around the 0.5 V common mode the low side allows 0.151 V, so both outputs swing together over 0.60 Vppd before a device leaves saturation. The bench reads 0.42 Vppd within 1 dB of the peak and 1.16 Vppd at 40 dB, because the gain falls slowly past the edge. By this reading the low side is the nearer edge at tt, and at ss (0.394 V against 0.666 V) and ff_hot (0.438 V against 0.847 V) as well, but at ss the 40 dB range ends on the high side (under Swing attempts).
 
 The stretch row `swing` (0.8 Vppd, nominal) is not met at ss, where the cell reads 0.69 Vppd at 1.08 V and 85 °C. The project rows hold the design's own swing on 30 samples: `swing_margin` 0.92 Vppd at the corners of 1.2 V and over, and `swing_low_supply` 0.55 Vppd at the 1.08 V corners. The attempts at the stretch row follow.
 
@@ -182,13 +182,13 @@ The attempts bear this out. Every figure comes from `studies/swing_attempts.py` 
 
 | Attempt | Change | Extracted swing at ss (Vppd) | Rows it moves, worst of 30 schematic samples (adopted) | Verdict |
 |---|---|---|---|---|
-| 1 | VCM from 0.5 V to 0.53 V, the centre of the hand window at ss, in every bench | 0.577 | not run on samples, since the row falls | Misses. The high side binds, and the higher input common mode takes Vds from the native pair, so the peak gain at ss falls by 1.9 dB. |
+| 1 | VCM from 0.5 V to 0.53 V, the centre of the hand window at ss, in every bench | 0.577 | not run on samples, since the swing falls | Misses. The high side binds, and the higher input common mode takes Vds from the native pair, so the peak gain at ss falls by 1.9 dB. |
 | 1b | VCM 0.45 V, near the centre of the 40 dB range at ss | 0.813 | `swing_margin` 0.799 Vppd at ff_hot (0.991), `swing_low_supply` 0.787 Vppd (0.640), `dc_gain` 58.1 dB (56.1), one ff sample on the false operating point | Meets the stretch row at every corner but misses `swing_margin`, and it moves the port's specification. |
 | 2 | NMOS cascode bias diode xmnc from W 0.56 to 0.7 um, so that the sinks keep 36 to 50 mV over their Vdsat at every corner (68 to 97 mV) | 0.691 | `swing_margin` 0.950 Vppd (0.991), `psrr_margin` 62.3 dB (63.8), `cmfb_phase_margin` 74.1° (5.7°), `cmfb_gain_margin` 2.79 dB (0.78) | Misses, because the low side that it moves does not bind at ss. |
-| 3 | sinks xm9, xm10 from W 4.74 to 14.22 um at the same L and current, Vdsat9 0.156 to 0.099 V at ss | 0.701 | `swing_margin` 1.189 Vppd (0.991), `input_noise` 23.7 nV/rtHz (22.9), `cmfb_phase_margin` 50.0° (5.7°), `cmfb_gain_margin` 4.11 dB (0.78) | Misses at ss, where the edge of xm7 stays where the bias puts it. At ff_hot, where the low side does bind, the nominal swing rises from 1.04 to 1.32 Vppd. |
+| 3 | sinks xm9, xm10 from W 4.74 to 14.22 um at the same L and current, Vdsat9 0.156 to 0.099 V at ss | 0.701 | `swing_margin` 1.189 Vppd (0.991), `input_noise` 23.7 nV/rtHz (22.9), `cmfb_phase_margin` 50.0° (5.7°), `cmfb_gain_margin` 4.11 dB (0.78) | Misses at ss, where the edge of xm7 stays where the bias puts it. At ff_hot, where the low side does bind, the nominal swing rises from 1.04 to 1.24 Vppd. |
 | 4 | PMOS cascode bias diode xmpc from W 0.48 to 0.64 um, so that bpc and the folding nodes rise by 47 mV at ss | 0.847 | `swing_low_supply` 0.806 Vppd (0.640), `unity_gain_frequency` 13.7 MHz (14.2), `swing_skew` 14.2 mV (12.9) | Meets at every corner, and every locked and project row that the adopted cell holds also holds on 30 extracted samples. |
 
-Attempt 4 trades the margin of the folding sources for swing. xm3 keeps 32 to 46 mV of Vsd over Vdsat at the seven corners against 66 to 93 mV, and the peak gain falls by 0.8 dB at tt and rises by 1.0 dB at ss. On 30 extracted samples at every corner (default draw) it reads `dc_gain` 57.5 dB, `unity_gain_frequency` 12.4 MHz, `phase_margin` 68.5°, `cmfb_phase_margin` 60.2°, `swing_low_supply` 0.798 Vppd and `aggressor_disturbance` 1.71 uV, against 56.3 dB, 12.8 MHz, 68.8°, 0.649 Vppd and 1.63 uV of the signoff run named at the top. `cmfb_gain_margin` reads 2.79 dB, still under the design's 6 dB as in `signoff/pending`. Its one cost outside the benches is in the hand model: bpc also biases the CMFB cascodes xka and xkb, so the CMFB load xla keeps 0.091 V of Vds - Vdsat at ss_cold (`keigm hand`), under the 0.1 V that the review asks of every CMFB device there. xka and xkb at twice their width (59.4 um) give it back by hand (0.117 V).
+Attempt 4 trades the margin of the folding sources for swing. xm3 keeps 32 to 46 mV of Vsd over Vdsat at the seven corners against 66 to 93 mV, and the peak gain falls by 0.8 dB at tt and rises by 1.0 dB at ss. On 30 extracted samples at every corner (default draw) it reads `dc_gain` 57.5 dB, `unity_gain_frequency` 12.4 MHz, `phase_margin` 68.5°, `cmfb_phase_margin` 60.2°, `swing_low_supply` 0.798 Vppd and `aggressor_disturbance` 1.71 uV, against 56.3 dB, 12.8 MHz, 68.8°, 0.649 Vppd and 1.63 uV of the signoff run named at the top. `cmfb_gain_margin` reads 2.79 dB, still under the design's 6 dB as in `signoff/pending`. Outside the benches it costs headroom in the hand model. bpc also biases the CMFB cascodes xka and xkb, so the CMFB load xla keeps 0.091 V of Vds - Vdsat at ss_cold (`keigm hand`, 0.123 V adopted), under the 0.1 V that the review asks of every CMFB device there. xka and xkb at twice their width (59.4 um) give it back by hand (0.117 V), but that change was not run on the benches.
 
 ### Aggressor
 
