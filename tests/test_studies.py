@@ -1,5 +1,6 @@
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,7 @@ import psrr_floor  # noqa: E402
 import rc_every_row  # noqa: E402
 import rc_wires  # noqa: E402
 import rc_worst  # noqa: E402
+import swing_attempts  # noqa: E402
 import worst_by_corner  # noqa: E402
 
 LINE = ("startup ff_hot_low_supply ramp=100n mismatch: op_ua=42.867..46.129(sigma 0.837), settled=1, "
@@ -691,3 +693,116 @@ def test_mend_steps_run_from_before_to_after_one_pair_at_a_time():
     assert designs[-1] == ("after", cmfb_mend.AFTER)
     for (_, earlier), (_, later) in zip(designs, designs[1:]):
         assert len([key for key in later if later[key] != earlier[key]]) == 2
+
+# studies/swing_attempts.py: sizes and bench variants, the hand output window, the row verdicts
+
+SIZES_TEXT = "cell = \"gmc_cell\"\n[device]\nm9 = { w = 4.74, l = 3.66, nf = 3 }\nmnc = { w = 0.56, l = 16.0, nf = 1 }\n"
+
+
+def test_sizes_variant_changes_only_the_named_keys():
+    text = swing_attempts.sizes_variant(SIZES_TEXT, {"mnc": {"w": 0.7}})
+    assert "mnc = { w = 0.7, l = 16.0, nf = 1 }" in text
+    assert "m9 = { w = 4.74, l = 3.66, nf = 3 }" in text
+
+
+@pytest.mark.parametrize("changes", [{"m99": {"w": 1.0}}, {"m9": {"x": 1.0}}])
+def test_sizes_variant_with_an_unknown_device_or_key_fails(changes):
+    with pytest.raises(swing_attempts.StudyError):
+        swing_attempts.sizes_variant(SIZES_TEXT, changes)
+
+
+DECK = "vcm vcm 0 0.5\n.nodeset v(outp)=0.5 v(outn)=0.5 v(xdut.ca)=0.8\n"
+
+
+def test_bench_variant_moves_source_and_nodesets():
+    text = swing_attempts.bench_variant(DECK, 0.45)
+    assert "vcm vcm 0 0.45\n" in text
+    assert ".nodeset v(outp)=0.45 v(outn)=0.45 v(xdut.ca)=0.8" in text
+
+
+@pytest.mark.parametrize("deck", [DECK.replace("0 0.5", "0 {vcm}"), DECK.replace("v(outn)=0.5 ", ""), DECK + DECK])
+def test_bench_variant_without_exactly_its_lines_fails(deck):
+    with pytest.raises(swing_attempts.StudyError):
+        swing_attempts.bench_variant(deck, 0.45)
+
+
+def test_vcm_config_runs_every_bench_at_the_new_vcm(tmp_path):
+    path = swing_attempts.write_config("trial", vcm=0.45, cell="build/other/gmc_cell", out=tmp_path)
+    config = tomllib.loads(path.read_text())
+    decks = [Path(bench["deck"]) for bench in config["bench"]]
+    assert decks and all(deck.parent == tmp_path / "benches_trial" for deck in decks)
+    assert all("vcm vcm 0 0.45\n" in deck.read_text() for deck in decks)
+    assert config["cell"][0]["schematic"] == "build/other/gmc_cell/gmc_cell.spice"
+    assert config["include"] == "signoff/gmc_cell.limits.toml"
+
+
+OP = {"sn": 0.243, "fp": 0.757, "vdsat_m7": 0.151, "vdsat_m5": 0.091, "vdsat_m9": 0.156}
+
+
+@pytest.mark.parametrize("vcm, binding", [(0.5, 0.106), (0.6, 0.066)])
+def test_window_takes_the_nearer_edge(vcm, binding):
+    figures = swing_attempts.window(OP, vcm)
+    assert figures["low_v"] == pytest.approx(0.394)
+    assert figures["high_v"] == pytest.approx(0.666)
+    assert figures["hand_vppd"] == pytest.approx(4 * binding)
+
+
+def test_window_without_room_fails():
+    with pytest.raises(swing_attempts.StudyError):
+        swing_attempts.window({**OP, "fp": 0.48}, 0.5)
+
+
+def test_operating_point_printout_missing_a_device_fails():
+    out = "v(xdut.sn) = 2.4e-01\nv(xdut.fp) = 7.5e-01\nv(xdut.bnc) = 8.8e-01\nv(xdut.x) = 5.7e-01\n"
+    out += "".join(f"@m.xdut.xm7.msky130_fd_pr__nfet_01v8_lvt[{q}] = {v}\n"
+                   for q, v in (("vds", 0.25), ("vdsat", 0.15), ("gm", 3.6e-5), ("gds", 9e-7)))
+    assert swing_attempts.parse_op(out, [("xm7", "xm7")])["vdsat_m7"] == pytest.approx(0.15)
+    with pytest.raises(swing_attempts.StudyError, match="vds_m9"):
+        swing_attempts.parse_op(out, [("xm7", "xm7"), ("xm9", "xm9_1")])
+    with pytest.raises(swing_attempts.StudyError, match="v\\(sn\\)|sn"):
+        swing_attempts.parse_op(out.replace("v(xdut.sn)", "v(xdut.sm)"), [("xm7", "xm7")])
+
+
+def test_stacks_count_every_finger():
+    op = {"gm_m7": 4e-5, "gds_m7": 1e-6, "gds_m9": 2e-7, "nf_m9": 3,
+          "gm_m5": 1e-5, "gds_m5": 2e-7, "nf_m5": 5, "gds_m3": 6e-7, "nf_m3": 3, "gds_m1": 3e-6, "nf_m1": 4}
+    figures = swing_attempts.stacks(op)
+    assert figures["r_nmos_mohm"] == pytest.approx(4e-5 / (1e-6 * 6e-7) / 1e6)
+    assert figures["r_pmos_mohm"] == pytest.approx(5e-5 / (1e-6 * (1.8e-6 + 1.2e-5)) / 1e6)
+
+
+PRINTOUT = """swing ss: peak_gain_db=56.828, swing_vppd=0.69145
+row dc_gain, met on the schematic: 56.11331 dB (at least 40) at ss sample 10009; 210 values from 56.113 to 63.909
+row startup_settled, met on the schematic: 1 (at least 1) at tt ramp=100n sample 10001; 420 values from 1 to 1
+row swing, missed: 0.691429 V (at least 0.8) at ss
+"""
+
+
+def test_rows_read_verdicts_with_and_without_units():
+    found = swing_attempts.rows(PRINTOUT)
+    assert found["dc_gain"] == (True, 56.11331, "ss sample 10009")
+    assert found["startup_settled"] == (True, 1.0, "tt ramp=100n sample 10001")
+    assert found["swing"] == (False, 0.691429, "ss")
+
+
+def test_rows_table_marks_misses_and_fails_on_a_missing_or_empty_printout(tmp_path):
+    (tmp_path / "a.log").write_text(PRINTOUT)
+    table = swing_attempts.table([tmp_path / "a.log"])
+    assert "| swing | 0.6914 (missed) at ss |" in table
+    with pytest.raises(swing_attempts.StudyError, match="missing"):
+        swing_attempts.table([tmp_path / "b.log"])
+    (tmp_path / "c.log").write_text("swing ss: swing_vppd=0.69\n")
+    with pytest.raises(swing_attempts.StudyError, match="no row verdict"):
+        swing_attempts.table([tmp_path / "c.log"])
+
+
+def test_swing_table_takes_the_nominal_lines_only(tmp_path):
+    (tmp_path / "a.log").write_text(PRINTOUT + "swing ss mismatch: peak_gain_db=56.1..57.3(sigma 0.28), "
+                                               "swing_vppd=0.64..0.737(sigma 0.024)\n")
+    (tmp_path / "b.log").write_text("swing tt: swing_vppd=1.19\nswing ss: swing_vppd=0.85\n")
+    table = swing_attempts.swing_table([tmp_path / "a.log", tmp_path / "b.log"])
+    assert "| ss | 0.691 | 0.850 |" in table
+    assert "| tt |  | 1.190 |" in table
+    (tmp_path / "c.log").write_text("row swing, missed: 0.69 V (at least 0.8) at ss\n")
+    with pytest.raises(swing_attempts.StudyError, match="no nominal swing"):
+        swing_attempts.swing_table([tmp_path / "c.log"])
