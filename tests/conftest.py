@@ -7,6 +7,8 @@ from keigm import char, netlist
 ROOT = Path(__file__).resolve().parent.parent
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
 TWO_STAGE = ROOT / "tests/cases/two_stage_ota.spice"
+# the design before the CMFB loop mend, whose CMFB loop peaks: tests of the hand model's peaking read it
+BEFORE_MEND = ROOT / "tests/cases/sizes_before_cmfb_mend.toml"
 
 
 @pytest.fixture(scope="session")
@@ -15,13 +17,19 @@ def adopted_netlist(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def tt_tables(tmp_path_factory, adopted_netlist):
-    """keigm char at tt on the lengths and finger widths of the adopted netlist and of tests/cases/two_stage_ota.spice."""
+def before_mend_netlist(tmp_path_factory):
+    return netlist.write(BEFORE_MEND, tmp_path_factory.mktemp("netlist_before_mend"))
+
+
+@pytest.fixture(scope="session")
+def tt_tables(tmp_path_factory, adopted_netlist, before_mend_netlist):
+    """keigm char at tt on the lengths and finger widths of the adopted netlist, the design before the CMFB loop
+    mend and tests/cases/two_stage_ota.spice."""
     out = tmp_path_factory.mktemp("char")
     l_specs, w_specs = {}, {}
     for device in DEVICES:
         lengths, widths = set(), set()
-        for path in (adopted_netlist, TWO_STAGE):
+        for path in (adopted_netlist, before_mend_netlist, TWO_STAGE):
             if device not in Path(path).read_text():
                 continue
             found = char.sizes_in_netlist(path, device)

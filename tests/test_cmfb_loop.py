@@ -26,20 +26,22 @@ UGF_TOLERANCE = 0.10
 PM_TOLERANCE_DEG = 4.0
 BENCH_CASES = [("adopted", "tt", 1e-12), ("adopted", "tt", 4e-12), ("adopted", "ff", 1e-12),
                ("adopted", "ff", 4e-12), ("seed", "ff", 4e-12)]
-# At 1 pF the pair of X, nb and the outputs lifts the loop past 0 dB again near 11 MHz. On the
-# tables of build/char the model met the bench's gain margin within 0.9 dB and its margin over
-# both crossings within 4.0 degrees on the adopted design and the seed netlists at tt, ss_cold and
+# At 1 pF the pair of X, nb and the outputs of the design before the CMFB loop mend
+# (tests/cases/sizes_before_cmfb_mend.toml) lifts the loop past 0 dB again near 11 MHz; the mend
+# took the adopted design's loop off that peak. On the tables of build/char the model met the
+# bench's gain margin within 0.9 dB and its margin over both crossings within 4.0 degrees on that
+# design and the seed netlists at tt, ss_cold and
 # ff_hot, 1 and 4 pF (doc/char.md). Twice the pair's Q moves the peak, and so the gain margin, by
 # about 6 dB, which 1.5 dB catches. The margin at the last crossing swings fast with the peak's
 # height, so it is held within 10 degrees.
 GAIN_MARGIN_TOLERANCE_DB = 1.5
 PEAKING_PM_TOLERANCE_DEG = 10.0
-PEAKING_CASES = [("adopted", "tt"), ("adopted", "ff_hot"), ("seed_mim_1p", "tt")]
+PEAKING_CASES = [("before_mend", "tt"), ("before_mend", "ff_hot"), ("seed_mim_1p", "tt")]
 
 
 @pytest.fixture(scope="session")
-def designs(adopted_netlist):
-    return {"adopted": Path(adopted_netlist).read_text(), "seed": netlist.render(netlist.read_sizes(SEED_4PF)),
+def designs(adopted_netlist, before_mend_netlist):
+    return {"adopted": Path(adopted_netlist).read_text(), "before_mend": Path(before_mend_netlist).read_text(), "seed": netlist.render(netlist.read_sizes(SEED_4PF)),
             "seed_mim_1p": SEED_MIM_1P.read_text()}
 
 
@@ -70,8 +72,9 @@ def ff_tables(tmp_path_factory, designs):
 
 @pytest.fixture(scope="session")
 def peaking_tables(tmp_path_factory, designs):
-    """keigm char at tt and ff_hot on the lengths and finger widths of the adopted design and the 1 pF MiM seed."""
-    return characterise(tmp_path_factory.mktemp("char_peaking"), [designs["adopted"], designs["seed_mim_1p"]],
+    """keigm char at tt and ff_hot on the lengths and finger widths of the design before the CMFB loop mend and
+    the 1 pF MiM seed."""
+    return characterise(tmp_path_factory.mktemp("char_peaking"), [designs["before_mend"], designs["seed_mim_1p"]],
                         ["tt", "ff_hot"])
 
 
@@ -162,11 +165,11 @@ def test_twice_the_pair_q_is_caught(peaking_tables, designs, bench_figures, desi
 
 
 def test_the_loop_without_the_transit_is_caught(peaking_tables, designs, bench_figures, monkeypatch):
-    # without the drain's share of the channel charge the model read the adopted design's gain
-    # margin 4.4 dB high at 1 pF and found no second crossing
+    # without the drain's share of the channel charge the model read the gain margin of the design
+    # before the CMFB loop mend 4.4 dB high at 1 pF and found no second crossing
     monkeypatch.setattr(handmodel.CmfbCircuit, "transcapacitance", lambda self, *arguments: None)
-    hand = handmodel.cmfb_loop(handmodel.Tables(kit.corners()["tt"], peaking_tables), designs["adopted"], 1e-12)
-    found = peaking_misses(hand, bench_figures("adopted", "tt", 1e-12))
+    hand = handmodel.cmfb_loop(handmodel.Tables(kit.corners()["tt"], peaking_tables), designs["before_mend"], 1e-12)
+    found = peaking_misses(hand, bench_figures("before_mend", "tt", 1e-12))
     assert any(item.startswith("gain margin") for item in found), found
 
 
@@ -204,13 +207,13 @@ def test_mim_for_a_margin_holds_on_the_bench(tables, designs, bench_figures, tmp
     assert simulated["pm_deg"] == pytest.approx(45.0, abs=PM_TOLERANCE_DEG)
 
 
-def test_keigm_hand_prints_the_cmfb_loop(tt_tables, adopted_netlist, capsys):
+def test_keigm_hand_prints_the_cmfb_loop(tt_tables, adopted_netlist, bench_figures, capsys):
     build = str(Path(adopted_netlist).parent)
     assert cli.main(["hand", build, "--corners", "tt", "--tables", str(tt_tables), "--load", "4"]) == 0
     printed = capsys.readouterr().out
     assert "CMFB loop at tt, 4 pF per output" in printed
     margin = float(re.search(r"^cmfb_pm_deg = (\S+)$", printed, re.M).group(1))
-    assert margin == pytest.approx(57.8, abs=PM_TOLERANCE_DEG)  # the bench at tt, 4 pF
+    assert margin == pytest.approx(bench_figures("adopted", "tt", 4e-12)["pm_deg"], abs=PM_TOLERANCE_DEG)
 
 
 # GATE CAPACITANCE SPLIT
@@ -260,9 +263,10 @@ def test_stamps_give_a_single_pole_stage():
 
 
 @pytest.fixture(scope="module")
-def at_tt(tt_tables, adopted_netlist):
+def at_tt(tt_tables, before_mend_netlist):
+    """The design before the CMFB loop mend, whose pair peaks at 1 pF, at tt."""
     tables = handmodel.Tables(kit.corners()["tt"], tt_tables)
-    text = Path(adopted_netlist).read_text()
+    text = Path(before_mend_netlist).read_text()
     return tables, text, handmodel.folded_cascode(tables, text)
 
 

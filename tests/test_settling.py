@@ -16,6 +16,7 @@ RING = CASES / "gmc_macro_ring.sp"
 ADOPTED = ROOT / "design/gmc_cell/sizes.toml"
 TRIAL_160 = CASES / "sizes_trial160.toml"
 SEED = CASES / "sizes_seed_attempts.toml"
+BEFORE_MEND = CASES / "sizes_before_cmfb_mend.toml"
 STEP_AT = 100.5e-9  # the middle of the bench's 1 ns ramp
 RING_F = 10e6
 
@@ -166,10 +167,11 @@ def test_crashed_run_fails(adopted_sizes, tt, tmp_path):
 # THE CELL AT TT WITHOUT MISMATCH
 
 @pytest.mark.parametrize("sizes, low, high, hit", [
-    (ADOPTED, 3.2, 3.5, True),   # 3.37 us: the ringing near 11 MHz decays with about 1 us
+    (ADOPTED, 0.45, 0.7, True),  # 0.56 us since the CMFB loop mend
+    (BEFORE_MEND, 3.2, 3.5, True),  # 3.37 us: the ringing near 11 MHz decays with about 1 us
     (SEED, 0.5, 0.8, True),      # 0.63 us
     (TRIAL_160, 7.89, 7.9, False),  # never: a limit cycle of about 0.15 V near 9 MHz
-], ids=["adopted", "seed", "trial160"])
+], ids=["adopted", "before_mend", "seed", "trial160"])
 def test_cell_at_tt(sizes, low, high, hit, tt, tmp_path):
     verdict, figures = settling.check(netlist.read_sizes(sizes), {"tt": tt}, tmp_path)
     assert low <= verdict.value <= high

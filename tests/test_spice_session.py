@@ -30,10 +30,15 @@ def changed(params):
     return dict(params, w_m1=0.6 * params["w_m1"], w_m2=0.6 * params["w_m2"], l_m3=5.0, l_m4=5.0)
 
 
+# cm_error_mv is a difference of two node voltages near 0.5 V, a few uV on the adopted design, so the
+# order of the sums moves it by a part in 1e6 of itself or more; 1e-7 mV is 2e-10 of the node
+ABSOLUTE = {"cm_error_mv": 1e-7}
+
+
 def close_to(figures, expected, relative=1e-6):
     assert figures.keys() == expected.keys()
     for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, rel=relative), name
+        assert figures[name] == pytest.approx(value, rel=relative, abs=ABSOLUTE.get(name, 0.0)), name
 
 
 @pytest.fixture(scope="module")
@@ -84,8 +89,8 @@ def test_parametric_deck_matches_rendered_deck(bench, adopted, tmp_path):
     sizes = netlist.read_sizes(ROOT / "design/gmc_cell/sizes.toml")
     parametric = spice.run(deck(bench, subcircuit, params), tmp_path / "parametric").figures()
     rendered = spice.run(deck(bench, netlist.render(sizes)), tmp_path / "rendered").figures()
-    # one instance with m against m instances orders the sums apart: cm_error_mv, a
-    # difference of 10 fV in a 0.5 V node, moves by 4e-7 of itself
+    # one instance with m against m instances orders the sums apart: cm_error_mv moved by 4e-7 of
+    # itself before the CMFB loop mend and by 4.3e-6 (21 pV) after it
     close_to(parametric, rendered)
 
 
