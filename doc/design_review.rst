@@ -34,8 +34,8 @@ Findings on the plan
    * - R4
      - The native CMFB pairs had no Vds at ss_cold, and undegenerated pairs saturated at 0.07 V.
      - high
-     - Folded CMFB amplifier with PMOS loads near VDDA, split tails joined by ``res_xhigh_po`` and the output X on an NMOS cascode branch. The hand model checks 0.1 V of Vds - Vdsat on every CMFB device at ss_cold, and ``keigm size`` rejects every trial that misses it. The hand sizes missed it on the sinks xsa and xsb (0.063 V) and the loads xla and xlb (0.097 V). The adopted sizes (trial 14) keep 0.113 V or more by hand at ss_cold, and ngspice gives xsb 0.110 V and xla 0.121 V there. At ff_hot the hand model gives the CMFB cascode xna 0.085 V, which stands in ``signoff/pending``.
-     - the headroom precheck of ``keigm size``; ``keigm hand`` in CI, ``studies/hand_vs_ngspice.txt`` and ``studies/operating_point.txt``; ``op`` and ``cmfb_loop`` at ss_cold; ``swing`` in the signoff run
+     - Folded CMFB amplifier with PMOS loads near VDDA, split tails joined by ``res_xhigh_po`` and the output X on an NMOS cascode branch. The hand model checks 0.1 V of Vds - Vdsat on every CMFB device at ss_cold, and ``keigm size`` rejects every trial that misses it. The hand sizes missed it on the sinks xsa and xsb (0.063 V) and the loads xla and xlb (0.097 V). The adopted sizes (trial 14) keep 0.113 V or more by hand at ss_cold, and ngspice gives xsb 0.110 V and xla 0.121 V there. At ff_hot the hand model gave the CMFB cascode xna 0.085 V on trial 14. The CMFB loop mend (N11) lifts it to 0.109 V, and every CMFB device keeps 0.102 V or more by hand at tt, ss_cold and ff_hot; the extracted cell's operating point at ff_hot reads 0.109 V on xna (``studies/cmfb_mend.txt``).
+     - the headroom precheck of ``keigm size``; ``keigm hand`` in CI, ``studies/hand_vs_ngspice.txt``, ``studies/operating_point.txt`` and ``studies/cmfb_mend.txt``; ``op`` and ``cmfb_loop`` at ss_cold; ``swing`` in the signoff run
    * - R5
      - The kit's library sections pair ss and ff transistors with nominal passives, and without mismatch the sizer's PSRR is infinite.
      - medium
@@ -183,7 +183,7 @@ Findings on the sized design
    * - N8
      - Oscillating cells read as stable. Every one of the 95 trials on target of the three search attempts holds a common-mode limit cycle near 10 MHz at tt and ss_cold without mismatch, while ``cmfb_loop`` reads 83.5 to 95.6 degrees at the first unity crossing of its loop gain and misses the later crossings of the resonance. ``psrr_methods_agree`` caught it on about half of the samples, and N6 read it as a drift of the output common mode. The design in place carries the same mode with a damping ratio of 0.014 to 0.031 at the sizing corners.
      - high
-     - ``benches/cmfb_loop.sp`` now reads the phase margin as the least over the first and the last falling unity crossing, at 200 points a decade, and prints the gain margin. A project row holds 6 dB of gain margin on 30 samples at seven corners, which the design in place misses (2.62 dB worst extracted, ff), so it stands in ``signoff/pending``. The sizer judges the gain margin at the sizing corners with 1 dB of margin, and the hand CMFB loop (N9) rejects a trial before simulation. ``benches/cm_step.sp`` and ``keigm/settling.py`` measure the settling time after a 1 mV step on VCM, the second reading in the time domain that the study uses.
+     - ``benches/cmfb_loop.sp`` now reads the phase margin as the least over the first and the last falling unity crossing, at 200 points a decade, and prints the gain margin. A project row holds 6 dB of gain margin on 30 samples at seven corners. Trial 14 missed it (2.62 dB worst extracted, ff), and the CMFB loop mend (N11) meets it. The sizer judges the gain margin at the sizing corners with 1 dB of margin, and the hand CMFB loop (N9) rejects a trial before simulation. ``benches/cm_step.sp`` and ``keigm/settling.py`` measure the settling time after a 1 mV step on VCM, the second reading in the time domain that the study uses.
      - ``tests/test_benches.py`` (a resonant behavioural cell, and the first-crossing deck as a planted patch); ``cmfb_gain_margin`` in the signoff run; ``tests/test_settling.py``; ``studies/cm_settling.txt``; ``doc/sizing.md`` (Search attempts)
    * - N9
      - The hand CMFB loop read the pair's peaking 3.5 to 5.6 dB too low at 1 pF, so a seed rule on it took the largest MiM, which oscillates. The model left out the drain's share of the channel charge (a transcapacitance from drain to source), split the gate capacitance as if the channel were off at Vgs = 0, and counted the overlap twice. Past about 1 pF of MiM the broken loop's own pair is unstable, and the bench's .ac then reads a sound margin.
@@ -198,5 +198,5 @@ Findings on the sized design
    * - N11
      - The mended ``cmfb_loop`` bench reads the design in place at 8.3 degrees of CMFB phase margin on the schematic (sf sample 23, 130 of 210 samples under the locked 45 degrees) and 1.04 dB of gain margin, because the pair near 10 MHz crosses 0 dB again. The extracted cell passes the locked row, since its parasitics damp the pair (2.62 dB of gain margin worst), but the margin is the layout's and not the design's.
      - high
-     - Not yet mended on main. The candidates stage of ``keigm size`` (attempt 4, 2026-12-23) measured it on the design in place; a hand change of the CMFB devices is being tried, and ``cmfb_gain_margin`` stands in ``signoff/pending`` until it holds.
-     - ``cmfb_gain_margin`` in the signoff run; ``doc/sizing.md`` (Search attempts)
+     - A hand change of three pairs of CMFB devices, chosen with the hand CMFB loop and confirmed a pair at a time on the bench. The sinks xsa and xsb at 4.0 / 10 um move the pole of the mirror's diode from 11.7 to 5 MHz, under the pair, so above it only the direct half of the CMFB signal reaches X; the MiM at 13.25 um a side lowers the pair's Q, and the degeneration at 22.5 um lowers the loop gain. The loop now crosses unity once. The signoff run at commit dc9fff7 (2026-12-23 12:24 UTC) passes ``cmfb_gain_margin`` and ``cmfb_phase_margin`` on 30 extracted samples at seven corners, and a 300-sample schematic redraw at seed 11 holds 69.5 degrees and 6.97 dB. The stretch row ``offset_sigma`` reads 2.25 to 2.29 mV on the new extracted draw, since the layout change renumbers the extracted devices; the schematic's figure is unchanged, and the row stands in ``signoff/pending``.
+     - ``cmfb_gain_margin`` in the signoff run; ``studies/cmfb_mend.txt``; ``tests/test_cmfb_loop.py`` (the peaking of the design before the mend kept as a case); ``doc/gmc_cell.md`` (CMFB loop mend)
