@@ -324,7 +324,7 @@ The runs are `signoff sim` and `studies/crossings.py --extracted` on 2026-12-23 
 | input device xm1 at half W, every finger | `tests/faults/half_input_width.patch` | `psrr_matched` (project, 80 dB without mismatch) | 96.3 dB at the worst corner (tt); 54.3 to 61.3 dB with the fault, under 80 dB at all seven corners |
 | the same patch, second entry | `tests/faults/half_input_width.patch` | `offset_worst` (project, 8 mV) | 4.20 mV worst; 21.6 to 43.1 mV on every sample with the fault |
 | NMOS cascode xm7 at half W | `tests/faults/nmos_cascode_half_width.patch` | `swing_skew` (project, 25 mV) | 10.2 mV worst (sf sample 25); 56.8 mV worst with the fault (ff_hot sample 21), and 35.0 to 56.8 mV on every sample at ff_hot |
-| nfet and pfet tables swapped in the lookup | `tests/faults/tables_swapped.patch` | `keigm size ... --trials 0 --check dc_gain` prints `--check dc_gain: MISSED` | the seed's gain at tt is 58.08 dB clean and 41.32 dB with the fault, against the sizer's target of 50 dB |
+| nfet and pfet tables swapped in the lookup | `tests/faults/tables_swapped.patch` | `keigm size ... --trials 0 --check dc_gain` prints that the seed cannot be drawn, since no MiM gives a CMFB loop without an unstable pole at ff_hot | the seed's gain at tt is 58.06 dB clean; before the seed drew its MiM from the hand CMFB loop, the fault gave 41.32 dB against the sizer's target of 50 dB (doc/sizing.md, Check and the table-swap fault) |
 
 The faulty figures are from the faults check of the signoff run, on the extracted netlist, and the last from the check's own output (`doc/sizing.md`). The figures of the two rows added on 2026-12-23 (`swing_skew`, `psrr_matched`) come from `signoff sim` runs of that day at commit 44707f0, clean and with each patch applied in a clone, named below. The PMOS stack sets the output resistance, so cutting the PMOS cascode costs 21.5 dB at ss. The swapped tables still leave the seed over the locked 40 dB, so that fault points at the sizer's target, the locked limit plus its design margin.
 

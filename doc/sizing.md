@@ -124,7 +124,7 @@ The reader of signoff's values failed on the sigma line of `offset_sigma` from t
 
 `--check ROW` runs only the seed (`--trials 0`), simulates it at tt and exits 1 when the row misses its target, the locked limit plus the spec's design margin. It judges the target as signoff's project rows hold the design's own margin over the locked limits.
 
-`tests/faults/tables_swapped.patch` hands out the pfet tables for `nfet_01v8_lvt` and the nfet tables for `pfet_01v8_lvt`. The `[[fault]]` entry `tables_swapped` runs `make size-check`'s command on the patched copy. The clean seed gives 58.08 dB at tt against the 50 dB target. The swapped one gives 41.32 dB (faults check of the signoff run named in `doc/gmc_cell.md`), which still passes the locked 40 dB and therefore points at the target.
+`tests/faults/tables_swapped.patch` hands out the pfet tables for `nfet_01v8_lvt` and the nfet tables for `pfet_01v8_lvt`. The `[[fault]]` entry `tables_swapped` runs `make size-check`'s command on the patched copy. The clean seed gives 58.08 dB at tt against the 50 dB target. The swapped one gives 41.32 dB (faults check of the signoff run named in `doc/gmc_cell.md`), which still passes the locked 40 dB and therefore points at the target. Since the seed draws its MiM from the hand CMFB loop, the swapped seed no longer reaches the gain check. On the swapped tables no MiM from 0.1 to 1 pF gives a CMFB loop without an unstable pole at ff_hot, and `keigm size` exits 2 with that reason before it simulates, while the clean seed reads 58.06 dB (faults check of a signoff run at commit dc9fff7, 2026-12-23 12:24 UTC, which failed the fault on its old expected line). The entry now expects the sizer's reason. The earlier faults run after the seed rule landed was cut off with its machine, so the change went unseen until this run.
 
 CI builds the full tables at tt, ss_cold and ff_hot (`make char-ci`), because the seed and the swapped seed look up lengths and finger widths that the adopted netlist does not hold. The nfet tables now run to L = 20 um, the catalogue's limit, so that the swapped lookup of the PMOS lengths stays on the table.
 
