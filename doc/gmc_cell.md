@@ -123,7 +123,7 @@ The other rows on the extracted cell, worst of 30 samples, before as this note a
 | aggressor_disturbance | 2 uV | 1.63 uV (ff_hot #30) | 1.75 uV (ff_hot #25) |
 | input_noise (stretch, nominal) | 30 nV/rtHz | 22.9 | 22.85 |
 
-On a redraw of 300 samples per corner (`--samples 300 --seed 11`, schematic, run `d_sch300_cmfb` from 10:12 UTC) the loop holds 69.54° (ff sample 110207) and 6.97 dB (sf sample 110007). Every other row of `signoff/gmc_cell.toml` holds on the extracted cell as before (run `d_ext_all`, and `d_ext_aggressor` for the aggressor row), with two exceptions that the change does not cause. The stretch row `swing` misses at ss as before (0.693 against 0.691 Vppd). The stretch row `offset_sigma` reads 2.25 to 2.29 mV against 2 mV, where trial 14 read 1.80 to 1.83 mV in the signoff run. The CMFB devices carry no differential signal, and on the schematic, whose samples draw the same numbers before and after because the netlist keeps its order, the offset sigma is 2.1441 against 2.1442 mV and the worst offset 5.5535 mV in both. Magic numbers the extracted devices in layout order, so any change of the layout gives every device of the extracted cell a new draw, and trial 14 itself reads 2.13 to 2.18 mV on a redraw (`signoff sim ... offset op --samples 30 --seed 11`, run `before_ext_offset_op_seed11`). The stretch row held on the earlier draw only. The worst extracted `cm_error` rises on the new draw from 9.95 to 12.96 mV, while on the schematic's unchanged draw it falls from 8.53 to 8.22 mV, because the larger sinks match better than the longer degeneration costs; `cm_error` was not run on another draw of the extracted cell. It holds the 15 mV stretch row and the start-up bench's check, with 2 mV to spare.
+On a redraw of 300 samples per corner (`--samples 300 --seed 11`, schematic, run `d_sch300_cmfb` from 10:12 UTC) the loop holds 69.54° (ff sample 110207) and 6.97 dB (sf sample 110007). On the extracted cell at ff, the corner of its worst sample, a redraw of 300 samples (`signoff sim signoff/gmc_cell.toml cmfb_loop --corner ff --samples 300 --seed 11 -j 2` at commit efecfe2, 2026-12-23 from 12:48 UTC) holds 58.34° (sample 110247) and 7.28 dB (sample 110289), against 58.67° and 7.50 dB on the 30 samples of the default draw. Every other row of `signoff/gmc_cell.toml` holds on the extracted cell as before (run `d_ext_all`, and `d_ext_aggressor` for the aggressor row), with two exceptions that the change does not cause. The stretch row `swing` misses at ss as before (0.693 against 0.691 Vppd). The stretch row `offset_sigma` reads 2.25 to 2.29 mV against 2 mV, where trial 14 read 1.80 to 1.83 mV in the signoff run. The CMFB devices carry no differential signal, and on the schematic, whose samples draw the same numbers before and after because the netlist keeps its order, the offset sigma is 2.1441 against 2.1442 mV and the worst offset 5.5535 mV in both. Magic numbers the extracted devices in layout order, so any change of the layout gives every device of the extracted cell a new draw, and trial 14 itself reads 2.13 to 2.18 mV on a redraw (`signoff sim ... offset op --samples 30 --seed 11`, run `before_ext_offset_op_seed11`). The stretch row held on the earlier draw only. The worst extracted `cm_error` rises on the new draw from 9.95 to 12.96 mV, while on the schematic's unchanged draw it falls from 8.53 to 8.22 mV, because the larger sinks match better than the longer degeneration costs; `cm_error` was not run on another draw of the extracted cell. It holds the 15 mV stretch row and the start-up bench's check, with 2 mV to spare.
 
 We recorded three tries. The first (xsa, xsb at 4.0 / 10 um and the MiM at 13 um, degeneration kept) held the schematic (68.2°, 7.06 dB) but read 54.4° on the extracted cell at ff (runs `a_sch_cmfb`, `a_ext_cmfb`), because the layout's capacitance adds some 13° of lag at the first crossing. No one node carries it: a nominal run at ff of the extracted netlist with the wiring capacitance of one net taken out gains 8° for X, 4° for `ca` and `cb` together and 2° each for the bias nets and `sn`, `sp` (scratch decks outside the tree, not committed). The second kept the MiM and took the degeneration to 27 um with the sinks in one finger each, to fit the longer resistors into the width of the bottom band. It held the loop with more margin (75.0° and 7.03 dB on the 300-sample redraw, 68.3° and 7.22 dB extracted) and the cell at 14,868 um2, but its new draw put the extracted `cm_error` at 14.71 mV, within 0.3 mV of the 15 mV with which the start-up bench counts the cell as settled, and one ff sample of the swing bench past the end of its sweep (runs `c2_*`). The third, adopted, keeps the sinks in two fingers and the degeneration short enough that the cell is 111.89 x 133.44 um (14,930 um2), under the 15,000 um2 stretch row.
 
