@@ -198,5 +198,15 @@ Findings on the sized design
    * - N11
      - The mended ``cmfb_loop`` bench reads the design in place at 8.3 degrees of CMFB phase margin on the schematic (sf sample 23, 130 of 210 samples under the locked 45 degrees) and 1.04 dB of gain margin, because the pair near 10 MHz crosses 0 dB again. The extracted cell passes the locked row, since its parasitics damp the pair (2.62 dB of gain margin worst), but the margin is the layout's and not the design's.
      - high
-     - A hand change of three pairs of CMFB devices, chosen with the hand CMFB loop and confirmed a pair at a time on the bench. The sinks xsa and xsb at 4.0 / 10 um move the pole of the mirror's diode from 11.7 to 5 MHz, under the pair, so above it only the direct half of the CMFB signal reaches X; the MiM at 13.25 um a side lowers the pair's Q, and the degeneration at 22.5 um lowers the loop gain. The loop now crosses unity once. The signoff run at commit dc9fff7 (2026-12-23 12:24 UTC) passes ``cmfb_gain_margin`` and ``cmfb_phase_margin`` on 30 extracted samples at seven corners, and a 300-sample schematic redraw at seed 11 holds 69.5 degrees and 6.97 dB. The stretch row ``offset_sigma`` reads 2.25 to 2.29 mV on the new extracted draw, since the layout change renumbers the extracted devices; the schematic's figure is unchanged, and the row stands in ``signoff/pending``.
+     - A hand change of three pairs of CMFB devices, chosen with the hand CMFB loop and confirmed a pair at a time on the bench. The sinks xsa and xsb at 4.0 / 10 um move the pole of the mirror's diode from 11.7 to 5 MHz, under the pair, so above it only the direct half of the CMFB signal reaches X; the MiM at 13.25 um a side lowers the pair's Q, and the degeneration at 22.5 um lowers the loop gain. The loop now crosses unity once. The signoff run at commit dc9fff7 (2026-12-23 12:24 UTC) passes ``cmfb_gain_margin`` and ``cmfb_phase_margin`` on 30 extracted samples at seven corners, and a 300-sample redraw at seed 11 at ff holds 69.5 degrees and 6.97 dB on the schematic and 58.3 degrees and 7.28 dB on the extracted cell. The stretch row ``offset_sigma`` reads 2.25 to 2.29 mV on the new extracted draw, since the layout change renumbers the extracted devices; the schematic's figure is unchanged, and the row stands in ``signoff/pending``.
      - ``cmfb_gain_margin`` in the signoff run; ``studies/cmfb_mend.txt``; ``tests/test_cmfb_loop.py`` (the peaking of the design before the mend kept as a case); ``doc/gmc_cell.md`` (CMFB loop mend)
+   * - N12
+     - The 4 pF re-size of 2026-12-22 lost the CMFB phase margin (34 degrees at ff against the locked 45) on the seed and its one simulated trial, because the sizer had no CMFB loop and the compensation never followed the load.
+     - medium
+     - With the hand CMFB loop in the sizer (N9), the seed draws its MiM and degeneration at 4 pF, and trials with an unstable, thin or peaking loop are rejected before simulation. The re-size ran twice at seed 7 on commit 2975de2 with equal reports apart from the time lines, and once at seed 11. Every trial run on mismatch holds ``cmfb_phase_margin`` (80.6 to 84.3 degrees). The UGF and the current stay missed, as the hand estimate expects (6.73 MHz at 58.9 uA at best against 6.11 MHz at 60 uA by hand).
+     - ``design/gmc_cell_4pf/report.md``; ``studies/search_attempts/4pf_tpe_seed11/``; ``doc/sizing.md`` (The re-size with the hand CMFB loop)
+   * - N13
+     - The fault ``tables_swapped`` expected the sizer's gain check to print a miss, but since the seed draws its MiM from the hand CMFB loop, the swapped tables stop the sizer before the check, with the reason that no MiM gives a stable loop. The faults run that should have shown it after the seed rule landed was cut off with its machine.
+     - medium
+     - The entry expects the sizer's reason, which only the swapped tables produce (the clean seed meets the gain check at 58.06 dB). The signoff run at commit dc9fff7 failed the fault on its old line and showed the change.
+     - the fault ``tables_swapped`` in the signoff run; ``doc/sizing.md`` (Check and the table-swap fault)

@@ -329,3 +329,23 @@ Held to 60 uA at the worst corner, the pair gets 25.7 uA at tt and the UGF falls
 | input_noise, swing (stretch), area (stretch) | | not run | not run | not run | judged without samples or on the layout |
 
 As the hand estimate expected, the re-size cannot hold the UGF and the current together at 4 pF. The seed reaches only 6.9 MHz while it draws 68.7 uA, because its tail stops at the 30 uA top of the search space, and every trial that would carry more fails the hand prechecks. The CMFB phase margin, which the hand model does not describe, falls from 76 to 34 degrees at ff. We have not traced that loss. The CMFB amplifier's 0.4 pF compensation was set for 1 pF, and four times the load would move the output pole of the common-mode loop down towards the amplifier's own, which would explain it. These three rows stay missed at 4 pF, and release 1 is the 1 pF cell.
+
+### The re-size with the hand CMFB loop
+
+Since the sizer carries the hand CMFB loop (its MiM and degeneration drawn by the seed rule, and a trial with an unstable pole, too little margin or too little gain margin rejected before simulation), the re-size was run again. `make size-4pf`'s command with `--workers 2` ran twice at once on commit 2975de2 from 11:55 UTC, in two clones of that commit. The reports say "with changes not committed" because the run writes its trials and Pareto set into `design/gmc_cell_4pf/` before the report. The two reports are equal line for line except the three lines of search, mismatch and total time (1216 and 1219 s, 3118 and 3129 s), and the trials, the Pareto set and the plot are equal byte for byte. One of them is `design/gmc_cell_4pf/`. The same command at seed 11 ran on commit 8eeaa8b from 09:26 UTC, whose sizer, specs and benches are those of 2975de2, and its report and tables are in `studies/search_attempts/4pf_tpe_seed11/`.
+
+| Figure | Seed 7 | Seed 11 |
+|---|---|---|
+| trials rejected by hand (of 201) | 101: headroom 42, sizing 35, current sigma 15, CMFB loop 9 | 123: headroom 69, current sigma 25, CMFB loop 19, sizing 10 |
+| simulated, on target at every sizing corner | 100, none | 78, none |
+| run on 30 samples at seven corners | the seed and trial 74 | the seed and trial 161 |
+| cmfb_phase_margin, seed (locked 45 deg) | 84.12 deg (ff sample 11), hit | 84.12 deg (ff sample 11), hit |
+| cmfb_phase_margin, best trial | 84.29 deg (ff_hot sample 26), hit | 80.63 deg (ff sample 4), hit |
+| cmfb_gain_margin, seed and best trial (design 6 dB) | 16.0 and 16.4 dB, hit | 16.0 and 8.60 dB, hit |
+| unity_gain_frequency, seed and best trial (10 MHz) | 6.56 and 6.96 MHz, missed | 6.56 and 7.69 MHz, missed |
+| total_current, seed and best trial (60 uA) | 68.72 and 68.94 uA, missed | 68.72 and 70.73 uA, missed |
+| guaranteed FOM, seed and best trial | 382 and 404 MHz pF/mA | 382 and 435 MHz pF/mA |
+| best worst UGF at 60 uA (nominal, sizing corners) | trial 137, 6.73 MHz at 58.9 uA | trial 186, 6.22 MHz at 58.9 uA |
+| least worst current at 10 MHz | no simulated trial reaches 10 MHz | no simulated trial reaches 10 MHz |
+
+Both runs print `cmfb_phase_margin` hit for every trial on mismatch, where the run of 2026-12-22 read 34 deg at ff for the seed. The seed's MiM now follows the load, since the seed rule draws it from the hand loop at 4 pF. The trade of UGF against current sits where the hand estimate put it. The hand model gives 6.11 MHz at 60 uA and needs 81.9 uA for 10 MHz, and the best simulated trials at 60 uA reach 6.73 and 6.22 MHz. The search space's tail current stops at 30 uA, so no trial reaches the 42 uA that 10 MHz needs, and the least-current end stays empty. The seed and both best trials also miss the stretch rows `cm_error` (29.9 to 31.4 mV at ss_cold by the seed and trial 74) and `area`, and the seed and trial 74 miss `startup_settled`, because the start-up bench counts a cell as settled only within 15 mV of its common mode. Trial 161 holds both. None of this changes the 1 pF cell.
