@@ -84,7 +84,10 @@ def chosen(names, wanted):
 def header(argv, commit, dirty, start):
     """The first line of the output: the command, its commit and its start."""
     state = " with uncommitted changes" if dirty else ""
-    return (f"# Output of studies/crossings.py {' '.join(argv)} at commit {commit}{state}, "
+    # the run folder lies outside the tree, so its path is not printed
+    shown = ["FOLDER" if index and argv[index - 1] == "--out" else word for index, word in enumerate(argv)]
+    shown = [re.sub(r"^--out=.*", "--out=FOLDER", word) for word in shown]
+    return (f"# Output of studies/crossings.py {' '.join(shown)} at commit {commit}{state}, "
             f"started {start:%Y-%m-%d %H:%M} UTC")
 
 

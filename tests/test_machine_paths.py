@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDERS = ("doc", "views", "studies")
-MACHINE_PATH = re.compile(r"(?<![\w.])(/tmp/|/home/\w|/root/|~/)")
+MACHINE_PATH = re.compile(r"(?<![\w.])(/tmp/|/var/tmp/|/work/|/home/\w|/root/|~/)")
 
 
 def machine_paths(text):
@@ -19,6 +19,8 @@ def machine_paths(text):
     ("(folder `/home/user/keigm`)", True),
     ("see ~/keigm/build", True),
     ("/root/keigm", True),
+    ("--out /work/runs/cross1", True),
+    ("in /var/tmp/signoff-x/so1", True),
     ("build/tmp/x and tmp/ files", False),
     ("a tmp folder, /tmpfs", False),
     ("the run of 2026-12-22 from 21:25 UTC", False),

@@ -126,6 +126,13 @@ def test_crossing_header_names_the_run():
     assert "abc1234 with uncommitted changes," in crossings.header([], "abc1234", True, start)
 
 
+def test_crossing_header_leaves_out_the_run_folder():
+    start = crossings.datetime(2026, 12, 23, 10, 5, tzinfo=crossings.timezone.utc)
+    line = crossings.header(["--extracted", "--out", "/var/tmp/runs/c1", "-j", "4"], "abc1234", False, start)
+    assert line.startswith("# Output of studies/crossings.py --extracted --out FOLDER -j 4 at commit abc1234,")
+    assert "--out=FOLDER -j" in crossings.header(["--out=/var/tmp/runs/c1", "-j", "4"], "abc1234", False, start)
+
+
 def test_crossing_cores_default_to_two():
     assert crossings.arguments(["--extracted"]).cores == 2
     assert crossings.arguments(["-j", "1"]).cores == 1
