@@ -261,18 +261,18 @@ The rejection of the same samples at 1 MHz is 71.9 and 77.6 dB, so the sample's 
 
 ## Crossings
 
-`studies/crossings.py --extracted` runs the loop, op and start-up benches on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Each `signoff sim` of the study runs on two cores unless `-j` says otherwise, `--corners` picks some of the crossings and `--out` keeps a run folder for each bench and crossing. The output begins with a line naming the command, commit and start, and the present one is `studies/crossings_extracted.txt`, run on 2026-12-23 from 10:07 UTC at commit a8e97e4 on the present sizes. Two rows miss the design's own limits, which are tighter than the locked ones. The current misses at one crossing and holds the locked limit (under Current at the hot low-R crossing). The CMFB gain margin misses at eight of the nine crossings, as it does at the locked corners, and stands in `signoff/pending` with them.
+`studies/crossings.py --extracted` runs the loop, op and start-up benches on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Each `signoff sim` of the study runs on two cores unless `-j` says otherwise, `--corners` picks some of the crossings and `--out` keeps a run folder for each bench and crossing. The output begins with a line naming the command, commit and start (the run folder is printed as FOLDER, since it lies outside the tree). The present one is `studies/crossings_extracted.txt`, run on 2026-12-23 from 13:12 to 13:19 UTC at commit 602b811 on the sizes since the CMFB loop mend, with `-j 4`. One row misses the design's own limits, which are tighter than the locked ones. The current misses at one crossing and holds the locked limit (under Current at the hot low-R crossing). The CMFB gain margin, which missed at eight of the nine crossings on trial 14 (run of 10:07 UTC at commit a8e97e4, 2.19 dB worst), now holds at all of them. The CMFB phase margin is thinnest at ss, 85 °C with low R and C (57.2° against the design's 55°).
 
 | Figure | Worst of all crossings | Where | Design limit |
 |---|---|---|---|
-| dc_gain (dB) | 51.0 | ff, 1.08 V, 85 °C | at least 46 |
-| unity_gain_frequency (MHz) | 12.2 | ff, 85 °C, high R and C | at least 11 |
-| phase_margin (deg) | 69.7 | fs, 1.08 V, 85 °C | at least 55 |
-| CMFB loop gain at DC (dB) | 61.7 | ss, 85 °C, low R and C | at least 40 |
-| cmfb_phase_margin (deg) | 61.5 | ss, 85 °C, low R and C | at least 55 |
-| CMFB gain margin (dB) | 2.19, missed | ff, -40 °C, high R and C | at least 6 |
-| total_current (uA) | 55.5, missed | ss, 85 °C, low R and C | at most 54 |
-| cm_error (mV) | 9.8 | ss, 85 °C, low R and C | at most 15 |
+| dc_gain (dB) | 50.5 | ff, 1.08 V, 85 °C | at least 46 |
+| unity_gain_frequency (MHz) | 12.5 | ff, 85 °C, high R and C | at least 11 |
+| phase_margin (deg) | 69.3 | fs, 1.08 V, 85 °C | at least 55 |
+| CMFB loop gain at DC (dB) | 61.8 | ss, 85 °C, low R and C | at least 40 |
+| cmfb_phase_margin (deg) | 57.2 | ss, 85 °C, low R and C | at least 55 |
+| CMFB gain margin (dB) | 7.03 | ff, 85 °C, high R and C | at least 6 |
+| total_current (uA) | 55.4, missed | ss, 85 °C, low R and C | at most 54 |
+| cm_error (mV) | 12.6 | sf, 1.08 V, -40 °C | at most 15 |
 | start-up after 100 ns (us) | 4.1, settled in every sample | ff, 85 °C, high R and C | at most 20 |
 
 ### The gain at low supply
