@@ -275,7 +275,7 @@ With this figure none of the 95 trials on target of the three attempts would hav
 
 Attempt 4 ran after the CMFB loop was mended in the search. The sizer judges the gain margin, the hand CMFB loop rejects a trial before simulation, the seed takes its MiM and degeneration from the hand loop, stretch prechecks rank trials instead of rejecting them, and each candidate runs every row of the lock and of the project. The command was `keigm size specs/gmc_cell.toml --topology folded-cascode --cmfb diff-pair --sampler tpe --trials 200 --seed 7 --workers 4`, and the same with `--sampler random` as its baseline, both at commit a8317cb from 08:29 UTC on 2026-12-23, sharing the machine's eight cores. Reports and trials are in `studies/search_attempts/attempt4_tpe_seed7/` and `attempt4_random_seed7/`, and the rows of each candidate in `studies/search_attempts/candidates.txt`.
 
-The oscillation is gone from the candidates. Trial 25 holds 7.05 dB of CMFB gain margin on its worst sample and the seed 9.31 dB, and `psrr_methods_agree` reads 0.046 and 0.037 dB against the 30 to 38 dB of the earlier attempts. The design in place, run beside them, now reads 8.25 degrees on the locked `cmfb_phase_margin` row on the schematic (sf sample 23, 130 of 210 samples under 45 degrees) and 1.04 dB of gain margin, so it fails the sizer's precheck and sets no bar. Its extracted cell still passes, because the layout damps the pair (review table, N11).
+The oscillation is gone from the candidates. Trial 25 holds 7.05 dB of CMFB gain margin on its worst sample and the seed 9.31 dB, and `psrr_methods_agree` reads 0.046 and 0.037 dB against the 30 to 38 dB of the earlier attempts. The design in place, run beside them, now reads 8.25 degrees on the locked `cmfb_phase_margin` row on the schematic (sf sample 23, 130 of 210 samples under 45 degrees) and 1.04 dB of gain margin, so it fails the sizer's precheck and sets no bar. Its extracted cell still passes, because the layout damps the pair (review table, N11). A hand change of its CMFB devices has since mended it (doc/gmc_cell.md, CMFB loop mend), and it reads 70.3 degrees and 7.38 dB on 30 schematic samples at seven corners. The search was not run again on the mended design.
 
 The binding miss has moved to start-up. `benches/startup.sp` counts the cell as settled only with its output common mode within 15 mV of VCM, so the stretch row `cm_error` binds through `startup_settled`. Trial 25 reads 16.97 mV on ss_cold sample 16, and its start-up fails on sample 16 at every corner and both ramps. The seed reads 15.53 mV on ss_cold sample 26 and fails there. The hand model saw it coming, with a common-mode sigma of 8.28 mV for trial 25 and 6.93 mV for the seed against the precheck's 4.5 mV, but that precheck now ranks instead of rejecting, and every trial on target misses it. The design in place holds 8.53 mV. The degeneration that damps the CMFB pair (300 kohm in the seed) also lowers the pair's gm, so the loads' mismatch reaches the output common mode with less correction. Damping and common-mode accuracy trade against each other through the same resistor.
 
