@@ -17,7 +17,8 @@ vstep b drive 0
 
 * The phase sweep is quasi-static, so the sums below are the Fourier coefficients of the DC current
 * of the element under the sine, exact for harmonics under half the point count. The sweep stops half
-* a step short of 2 pi so that it holds exactly 64 points.
+* a step short of 2 pi so that it holds exactly 64 points. The rectified current is the change of
+* the mean current from its value without drive, the first point of the sweep.
 .control
 dc vstep -1m 1m 1m
 let ir = i(va)
@@ -31,7 +32,7 @@ let fund_pa = 2*mean(ip*sin(phase))*1e12
 let hd3_sin = 2*mean(ip*sin(3*phase))
 let hd3_cos = 2*mean(ip*cos(3*phase))
 let hd3_pa = sqrt(hd3_sin^2 + hd3_cos^2)*1e12
-let rectified_pa = mean(ip)*1e12
+let rectified_pa = (mean(ip) - ip[0])*1e12
 echo points = $&n
 echo fund_pa = $&fund_pa
 echo hd3_pa = $&hd3_pa

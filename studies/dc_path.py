@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+import subprocess
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from keigm import dc_path, lookup  # noqa: E402
+
+TABLES = ROOT / "build/char"
+RUNS = ROOT / "build/studies/dc_path"
+OUT = ROOT / "studies/dc_path.txt"
+GATE_PF = 1.15  # a section's gate node, C_in + C_f + C_gate
+
+
+def hand(corner, size):
+    """R by hand from the LVT PMOS table at this corner, or None where make char-ci wrote none."""
+    try:
+        table = lookup.load("pfet_01v8_lvt", corner, TABLES)
+    except lookup.TableError:
+        return None
+    return dc_path.hand_r_gohm(table, size["w"], size["l"])
+
+
+def main():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    started = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    sizes, text = dc_path.render()
+    size = sizes["device"]["mr"]
+    found_well = dc_path.well(sizes)
+    lines = [
+        f"# Output of studies/dc_path.py at commit {commit}, started {started}: benches/dc_path.sp through "
+        f"keigm.spice at every locked corner of signoff/delay_line.limits.toml, nominal, one ngspice at a time.",
+        f"# Element: design/delay_line/dc_path.toml, two pfet_01v8_lvt of W {size['w']:g} um, L {size['l']:g} um "
+        f"in anti-series, gates and well at the midpoint.",
+        f"# Well: {dc_path.WELL_MODEL} of {found_well.area_um2:.1f} um2 and {found_well.perimeter_um:.1f} um "
+        f"from the midpoint to ground (keigm.dc_path.well, an estimate until the layout is drawn).",
+        "# R (GOhm) at zero bias, fundamental, third-harmonic and rectified current (pA) at +-0.125 V, the same "
+        "with the well, the well's current (pA), leakage times R (mV), the gate's offset behind the element "
+        f"(mV), the gate's time constant with {GATE_PF:g} pF (ms) and R by hand from the tables of build/char (GOhm).",
+        f"{'corner':8s} {'R':>9s} {'fund':>9s} {'hd3':>9s} {'rect':>10s} {'R_well':>9s} {'rect_well':>10s} "
+        f"{'leak':>7s} {'leak_R':>8s} {'offset':>8s} {'tau':>10s} {'R_hand':>9s}",
+    ]
+    results = {}
+    for name, corner in dc_path.corners().items():
+        plain = dc_path.bench(corner, RUNS / name, text)
+        welled = dc_path.bench(corner, RUNS / f"{name}_well", text, found_well)
+        gate = dc_path.offset(corner, RUNS / f"{name}_offset", text, found_well)
+        leak_r_mv = gate["leak_pa"] * plain["r_gohm"]
+        results[name] = {"r_gohm": plain["r_gohm"], "leak_r_mv": leak_r_mv}
+        by_hand = hand(name, size)
+        lines.append(
+            f"{name:8s} {plain['r_gohm']:9.4g} {plain['fund_pa']:9.4g} {plain['hd3_pa']:9.4g} "
+            f"{plain['rectified_pa']:10.2e} {welled['r_gohm']:9.4g} {welled['rectified_pa']:10.2e} "
+            f"{gate['leak_pa']:7.3g} {leak_r_mv:8.3g} {gate['offset_mv']:8.3g} "
+            f"{plain['r_gohm'] * GATE_PF:10.4g} {'-' if by_hand is None else f'{by_hand:.4g}':>9s}")
+        print(lines[-1], flush=True)
+
+    missed = dc_path.misses(results)
+    lines.append(f"# window: R at least {dc_path.R_MIN_GOHM:g} GOhm at {', '.join(dc_path.R_CORNERS)}, leakage "
+                 f"times R under {dc_path.LEAK_R_MAX_MV:g} mV at {', '.join(dc_path.LEAK_CORNERS)}: "
+                 + ("held" if not missed else "missed, " + "; ".join(missed)))
+    worst = max(results, key=lambda name: results[name]["leak_r_mv"])
+    lines.append(f"# largest leakage times R over every corner: {results[worst]['leak_r_mv']:.3g} mV at {worst}")
+    OUT.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines[-2:]))
+
+
+if __name__ == "__main__":
+    main()
