@@ -32,10 +32,12 @@ let fund_pa = 2*mean(ip*sin(phase))*1e12
 let hd3_sin = 2*mean(ip*sin(3*phase))
 let hd3_cos = 2*mean(ip*cos(3*phase))
 let hd3_pa = sqrt(hd3_sin^2 + hd3_cos^2)*1e12
+let hd5_pa = 2*sqrt(mean(ip*sin(5*phase))^2 + mean(ip*cos(5*phase))^2)*1e12
 let rectified_pa = (mean(ip) - ip[0])*1e12
 echo points = $&n
 echo fund_pa = $&fund_pa
 echo hd3_pa = $&hd3_pa
+echo hd5_pa = $&hd5_pa
 echo rectified_pa = $&rectified_pa
 .endc
 .end

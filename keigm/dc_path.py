@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "dc_path.sp"
 SIZES = ROOT / "design" / "delay_line" / "dc_path.toml"
 LIMITS = ROOT / "signoff" / "delay_line.limits.toml"
-FIGURES = ("r_gohm", "fund_pa", "hd3_pa", "rectified_pa")
+FIGURES = ("r_gohm", "fund_pa", "hd3_pa", "hd5_pa", "rectified_pa")
 POINTS = 64  # phase points of the bench's sweep
 DUT = "xdut a b dc_path"
 
@@ -87,7 +87,7 @@ def offset_deck(netlist_text, corner, found_well, vcm=0.5):
 # FIGURES
 
 def figures(log, source="dc_path"):
-    """r_gohm, fund_pa, hd3_pa and rectified_pa from a bench log; a missing, garbled or implausible figure fails."""
+    """The bench's figures (FIGURES) from its log; a missing, garbled or implausible figure fails."""
     found = spice.Run(Path(source), log).figures([*FIGURES, "points"])
     for name, value in found.items():
         if not math.isfinite(value):

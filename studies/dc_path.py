@@ -37,10 +37,10 @@ def main():
         f"in anti-series, gates and well at the midpoint.",
         f"# Well: {dc_path.WELL_MODEL} of {found_well.area_um2:.1f} um2 and {found_well.perimeter_um:.1f} um "
         f"from the midpoint to ground (keigm.dc_path.well, an estimate until the layout is drawn).",
-        "# R (GOhm) at zero bias, fundamental, third-harmonic and rectified current (pA) at +-0.125 V, the same "
+        "# R (GOhm) at zero bias, fundamental, third- and fifth-harmonic and rectified current (pA) at +-0.125 V, the same "
         "with the well, the well's current (pA), leakage times R (mV), the gate's offset behind the element "
         f"(mV), the gate's time constant with {GATE_PF:g} pF (ms) and R by hand from the tables of build/char (GOhm).",
-        f"{'corner':8s} {'R':>9s} {'fund':>9s} {'hd3':>9s} {'rect':>10s} {'R_well':>9s} {'rect_well':>10s} "
+        f"{'corner':8s} {'R':>9s} {'fund':>9s} {'hd3':>9s} {'hd5':>9s} {'rect':>10s} {'R_well':>9s} {'rect_well':>10s} "
         f"{'leak':>7s} {'leak_R':>8s} {'offset':>8s} {'tau':>10s} {'R_hand':>9s}",
     ]
     results = {}
@@ -52,7 +52,7 @@ def main():
         results[name] = {"r_gohm": plain["r_gohm"], "leak_r_mv": leak_r_mv}
         by_hand = hand(name, size)
         lines.append(
-            f"{name:8s} {plain['r_gohm']:9.4g} {plain['fund_pa']:9.4g} {plain['hd3_pa']:9.4g} "
+            f"{name:8s} {plain['r_gohm']:9.4g} {plain['fund_pa']:9.4g} {plain['hd3_pa']:9.4g} {plain['hd5_pa']:9.4g} "
             f"{plain['rectified_pa']:10.2e} {welled['r_gohm']:9.4g} {welled['rectified_pa']:10.2e} "
             f"{gate['leak_pa']:7.3g} {leak_r_mv:8.3g} {gate['offset_mv']:8.3g} "
             f"{plain['r_gohm'] * GATE_PF:10.4g} {'-' if by_hand is None else f'{by_hand:.4g}':>9s}")
