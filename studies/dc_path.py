@@ -6,12 +6,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from keigm import dc_path, lookup  # noqa: E402
+import copy  # noqa: E402
+
+from keigm import dc_path, lookup, netlist, spice  # noqa: E402
 
 TABLES = ROOT / "build/char"
 RUNS = ROOT / "build/studies/dc_path"
 OUT = ROOT / "studies/dc_path.txt"
 GATE_PF = 1.15  # a section's gate node, C_in + C_f + C_gate
+LENGTHS = (10, 11, 12, 13, 14)  # um, the choice of L at ff_hot
+PROBE = "m.xdut.xma.msky130_fd_pr__pfet_01v8_lvt"  # the half that blocks when B is above A
 
 
 def hand(corner, size):
@@ -21,6 +25,16 @@ def hand(corner, size):
     except lookup.TableError:
         return None
     return dc_path.hand_r_gohm(table, size["w"], size["l"])
+
+
+def probe_deck(text, corner, volts=0.1):
+    """The bench's circuit at an operating point with volts across the element; the blocking half's channel and drain junction currents."""
+    circuit, _ = spice.split_bench(dc_path.deck(text, corner))
+    circuit = circuit.rstrip().removesuffix(".end")
+    return circuit + "\n".join([
+        ".control", f"alter vstep dc={volts:g}", "op",
+        f"let channel_fa = abs(@{PROBE}[id])*1e15", f"let junction_fa = abs(@{PROBE}[ibd])*1e15",
+        "echo channel_fa = $&channel_fa", "echo junction_fa = $&junction_fa", ".endc", ".end"]) + "\n"
 
 
 def main():
@@ -58,6 +72,24 @@ def main():
             f"{plain['r_gohm'] * GATE_PF:10.4g} {'-' if by_hand is None else f'{by_hand:.4g}':>9s}")
         print(lines[-1], flush=True)
 
+    # choice of L at ff_hot
+    lines.append("# choice of L at ff_hot: L (um), R (GOhm), well current (pA), leakage times R (mV)")
+    ff_hot = dc_path.corners()["ff_hot"]
+    for length in LENGTHS:
+        other = copy.deepcopy(sizes)
+        other["device"]["mr"]["l"] = length
+        other_text = netlist.render(other)
+        plain = dc_path.bench(ff_hot, RUNS / f"length_{length}", other_text)
+        gate = dc_path.offset(ff_hot, RUNS / f"length_{length}_offset", other_text, dc_path.well(other))
+        lines.append(f"L {length:4.1f} {plain['r_gohm']:9.4g} {gate['leak_pa']:7.3g} {gate['leak_pa'] * plain['r_gohm']:8.3g}")
+
+    # what holds R at the cold corners
+    lines.append("# 0.1 V across the element: channel and drain junction current of the blocking half xma (fA)")
+    for name in ("ss_cold", "ff_hot"):
+        found = spice.run(probe_deck(text, dc_path.corners()[name]), RUNS / f"probe_{name}", "probe.sp").figures(
+            ["channel_fa", "junction_fa"])
+        lines.append(f"{name:8s} channel {found['channel_fa']:.3g} junction {found['junction_fa']:.3g}")
+
     missed = dc_path.misses(results)
     lines.append(f"# window: R at least {dc_path.R_MIN_GOHM:g} GOhm at {', '.join(dc_path.R_CORNERS)}, leakage "
                  f"times R under {dc_path.LEAK_R_MAX_MV:g} mV at {', '.join(dc_path.LEAK_CORNERS)}: "
@@ -65,7 +97,7 @@ def main():
     worst = max(results, key=lambda name: results[name]["leak_r_mv"])
     lines.append(f"# largest leakage times R over every corner: {results[worst]['leak_r_mv']:.3g} mV at {worst}")
     OUT.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines[-2:]))
+    print("\n".join(lines[-len(LENGTHS) - 6:]))
 
 
 if __name__ == "__main__":
