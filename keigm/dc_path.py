@@ -13,7 +13,7 @@ FIGURES = ("r_gohm", "fund_pa", "hd3_pa", "hd5_pa", "rectified_pa")
 POINTS = 64  # phase points of the bench's sweep
 DUT = "xdut a b dc_path"
 
-# window of finding D1: R at the hot corners for the six sections' THD, leakage times R for the gate's offset
+# window: R at the hot corners for the six sections' THD, leakage times R for the gate's offset
 R_MIN_GOHM = 1.0
 R_CORNERS = ("ss", "ff_hot")
 LEAK_R_MAX_MV = 1.0

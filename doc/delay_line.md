@@ -61,7 +61,7 @@ The P+ junctions of the two halves lie in the well at the midpoint, so at DC the
 
 ### Figures per corner
 
-`benches/dc_path.sp` holds A at 0.5 V and drives B. R comes from a ±1 mV step. The harmonic and rectified currents come from one period of a ±0.125 V sine swept as a phase in 64 DC points, which are the Fourier coefficients of the element's quasi-static current. The rectified current is the change of the mean current from its value without drive. The bench sets gmin and abstol to 1e-18 because ngspice's defaults put 1 TOhm across every junction of the element and stop Newton's iteration at 1 pA, both of the order of the element itself.
+`benches/dc_path.sp` holds A at 0.5 V and drives B. R comes from a ±1 mV step. The harmonic and rectified currents come from one period of a ±0.125 V sine swept as a phase in 64 DC points, which are the Fourier coefficients of the element's quasi-static current. The rectified current is the change of the mean current from its value without drive. The bench sets gmin and abstol to 1e-18 because ngspice's defaults put 1 TOhm across every junction of the element and accept a Newton step within 1 pA, both of the order of the element itself.
 
 | Corner | R (GOhm) | fundamental (pA) | hd3 (pA) | hd5 (pA) | rectified (pA) | well (pA) | leakage x R (mV) | gate offset (mV) | tau with 1.15 pF (ms) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -83,6 +83,7 @@ The element's harmonic current returns through C_f, so each section's output car
 
 ### Outside the window
 
-- Leakage times R is far larger at ss than at ff_hot, 91 mV, and the gate sits 28.4 mV under the output. At sf it is 1.27 mV, where the junction floor holds R near 5.7 TOhm. Both corners run at 85 °C with the same well leakage, but R at ss is 109 times higher. The two gates of a section carry nearly the same shift, which the pair rejects as common mode, and only the difference between the two elements' leakage and R reaches the section's differential output. No offset passes to the next section, because C_in blocks DC. The window names ff_hot alone, and an element whose R tracks process (a bias branch of our own) would be needed to bring ss under 1 mV.
+- Leakage times R is far larger at ss than at ff_hot, 91 mV, and the gate sits 28.4 mV under the output. Both corners run at 85 °C with the same well leakage, but R at ss is 109 times higher. The two gates of a section carry nearly the same shift, which the pair rejects as common mode, and only the difference between the two elements' leakage and R reaches the section's differential output. No offset passes to the next section, because C_in blocks DC. The window names ff_hot alone, and an element whose R tracks process (a bias branch of our own) would be needed to bring ss under 1 mV.
+- At sf leakage times R is 1.27 mV (gate offset 0.67 mV), because the junction floor holds R near 5.7 TOhm at 27 °C.
 - The gate's time constant is 1.3 ms at ff_hot but 0.44 s at tt and several seconds at the cold corners. A supply ramp would leave the line unsettled for seconds, so the line needs the power-up switch across each DC path that the architecture names, and its start-up row must state that.
 - The well's size is an estimate until the element is drawn, and its perimeter carries about three quarters of the leakage. A folded strip (each half as two series devices of half the length side by side) would shorten the perimeter, should the drawn well leak more.
