@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 import copy  # noqa: E402
+import statistics  # noqa: E402
 
 from keigm import dc_path, lookup, netlist, spice  # noqa: E402
 
@@ -15,6 +16,7 @@ RUNS = ROOT / "build/studies/dc_path"
 OUT = ROOT / "studies/dc_path.txt"
 GATE_PF = 1.15  # a section's gate node, C_in + C_f + C_gate
 LENGTHS = (10, 11, 12, 13, 14)  # um, the choice of L at ff_hot
+SAMPLES = range(1, 31)  # mismatch seeds
 PROBE = "m.xdut.xma.msky130_fd_pr__pfet_01v8_lvt"  # the half that blocks when B is above A
 
 
@@ -57,13 +59,14 @@ def main():
         f"{'corner':8s} {'R':>9s} {'fund':>9s} {'hd3':>9s} {'hd5':>9s} {'rect':>10s} {'R_well':>9s} {'rect_well':>10s} "
         f"{'leak':>7s} {'leak_R':>8s} {'offset':>8s} {'tau':>10s} {'R_hand':>9s}",
     ]
-    results = {}
+    results, well_pa = {}, {}
     for name, corner in dc_path.corners().items():
         plain = dc_path.bench(corner, RUNS / name, text)
         welled = dc_path.bench(corner, RUNS / f"{name}_well", text, found_well)
         gate = dc_path.offset(corner, RUNS / f"{name}_offset", text, found_well)
         leak_r_mv = gate["leak_pa"] * plain["r_gohm"]
         results[name] = {"r_gohm": plain["r_gohm"], "leak_r_mv": leak_r_mv}
+        well_pa[name] = gate["leak_pa"]
         by_hand = hand(name, size)
         lines.append(
             f"{name:8s} {plain['r_gohm']:9.4g} {plain['fund_pa']:9.4g} {plain['hd3_pa']:9.4g} {plain['hd5_pa']:9.4g} "
@@ -83,6 +86,24 @@ def main():
         gate = dc_path.offset(ff_hot, RUNS / f"length_{length}_offset", other_text, dc_path.well(other))
         lines.append(f"L {length:4.1f} {plain['r_gohm']:9.4g} {gate['leak_pa']:7.3g} {gate['leak_pa'] * plain['r_gohm']:8.3g}")
 
+    # mismatch where the window holds R
+    lines.append(f"# {len(SAMPLES)} mismatch samples (seeds {SAMPLES[0]} to {SAMPLES[-1]}): least, mean and greatest R "
+                 "(GOhm), sigma over mean, greatest leakage times R with the nominal well current (mV)")
+    for name in dc_path.R_CORNERS:
+        corner = dc_path.corners()[name]
+        title, rest = dc_path.BENCH.read_text().split("\n", 1)
+        # The rndseed of .spiceinit leaves ngspice-45's draw of the kit's mismatch parameters
+        # changing from run to run, so each deck carries its seed as an option as well.
+        values = []
+        for seed in SAMPLES:
+            deck = "\n".join([title, *corner.library_lines(mismatch=True), f".temp {corner.temp:g}", text,
+                              f".option seed={seed}", rest])
+            run = spice.run(deck, RUNS / f"mismatch_{name}", seed=seed)
+            values.append(dc_path.figures(run.log)["r_gohm"])
+        mean = statistics.mean(values)
+        lines.append(f"{name:8s} {min(values):9.4g} {mean:9.4g} {max(values):9.4g} "
+                     f"{statistics.stdev(values) / mean:7.3f} {max(values) * well_pa[name]:8.3g}")
+
     # what holds R at the cold corners
     lines.append("# 0.1 V across the element: channel and drain junction current of the blocking half xma (fA)")
     for name in ("ss_cold", "ff_hot"):
@@ -97,7 +118,7 @@ def main():
     worst = max(results, key=lambda name: results[name]["leak_r_mv"])
     lines.append(f"# largest leakage times R over every corner: {results[worst]['leak_r_mv']:.3g} mV at {worst}")
     OUT.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines[-len(LENGTHS) - 6:]))
+    print("\n".join(lines[-len(LENGTHS) - 9:]))
 
 
 if __name__ == "__main__":
