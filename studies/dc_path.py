@@ -48,7 +48,7 @@ def main():
     found_well = dc_path.well(sizes)
     lines = [
         f"# Output of studies/dc_path.py at commit {commit}, started {started}: benches/dc_path.sp through "
-        f"keigm.spice at every locked corner of signoff/delay_line.limits.toml, nominal, one ngspice at a time.",
+        f"keigm.spice at every locked corner of signoff/delay_line.limits.toml, nominal unless a line names mismatch samples, one ngspice at a time.",
         f"# Element: design/delay_line/dc_path.toml, two pfet_01v8_lvt of W {size['w']:g} um, L {size['l']:g} um "
         f"in anti-series, gates and well at the midpoint.",
         f"# Well: {dc_path.WELL_MODEL} of {found_well.area_um2:.1f} um2 and {found_well.perimeter_um:.1f} um "
