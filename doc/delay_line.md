@@ -2,7 +2,7 @@
 
 `delay_line` is the fully differential delay line of chapter 4 of the thesis (sections 4.7 to 4.10), six sections of the signed-off `gmc_cell` in series, each summing its input and the opposite output on the cell's gates through MiM capacitors. Its specification is `signoff/delay_line.limits.toml`. So far this note covers the first element of the line, the DC path from each gate to the opposite output.
 
-Unless a figure names another run, the figures of this note come from `studies/dc_path.py` at commit 08a5c23, started 2026-12-23 13:08 UTC, whose output is `studies/dc_path.txt` (schematic, nominal, one ngspice at a time).
+Unless a figure names another run, the figures of this note come from `studies/dc_path.py` at commit a5a3b51, started 2026-12-23 13:27 UTC, whose output is `studies/dc_path.txt` (schematic, nominal unless mismatch samples are named, one ngspice at a time).
 
 ## DC path element
 
@@ -49,7 +49,9 @@ Both ends of the window grow with L. R grows as L, and the well that leaks into 
 
 R passes 1 GOhm from L near 10.7 um, and leakage times R passes 1 mV near 13.2 um. We took L = 12 um, which leaves 13 % on R and 17 % on leakage times R.
 
-The threshold mismatch of a half (10.9 mV um over the square root of 0.42 x 12 um2, 4.9 mV) moves its R by about 10 % at gm/ID of 20 /V, and the element by about 7 %, so a 3-sigma sample at ff_hot would read near 0.9 GOhm. We have not yet run mismatch samples on the element.
+On 30 mismatch samples (the kit's mismatch sections, seeds 1 to 30) R at ff_hot spans 0.964 to 1.305 GOhm, with a sigma of 7.0 % of its mean. By hand the threshold mismatch of a half (10.9 mV um over the square root of 0.42 x 12 um2, 4.9 mV) moves its R by about 10 % at gm/ID of 20 /V, and the element by about 7 %. The least sample lies 3.6 % under 1 GOhm, and the greatest leakage times R is 0.962 mV. At ss the samples span 102 to 146 GOhm (sigma 8.2 %).
+
+Held on all 30 samples, R would need L of at least 12.5 um and leakage times R at most 12.3 um, so with this well no length holds both ends on every sample. The window itself is judged at the nominal point, where L = 12 um holds it. A shorter well perimeter is the lever (under Outside the window).
 
 ### Leakage
 
@@ -86,4 +88,4 @@ The element's harmonic current returns through C_f, so each section's output car
 - Leakage times R is far larger at ss than at ff_hot, 91 mV, and the gate sits 28.4 mV under the output. Both corners run at 85 °C with the same well leakage, but R at ss is 109 times higher. The two gates of a section carry nearly the same shift, which the pair rejects as common mode, and only the difference between the two elements' leakage and R reaches the section's differential output. No offset passes to the next section, because C_in blocks DC. The window names ff_hot alone, and an element whose R tracks process (a bias branch of our own) would be needed to bring ss under 1 mV.
 - At sf leakage times R is 1.27 mV (gate offset 0.67 mV), because the junction floor holds R near 5.7 TOhm at 27 °C.
 - The gate's time constant is 1.3 ms at ff_hot but 0.44 s at tt and several seconds at the cold corners. A supply ramp would leave the line unsettled for seconds, so the line needs the power-up switch across each DC path that the architecture names, and its start-up row must state that.
-- The well's size is an estimate until the element is drawn, and its perimeter carries about three quarters of the leakage. A folded strip (each half as two series devices of half the length side by side) would shorten the perimeter, should the drawn well leak more.
+- The well's size is an estimate until the element is drawn, and its perimeter carries about three quarters of the leakage. A folded element (each half as two series devices of half the length, in two strips side by side in one well) would cut the perimeter from 54 um to about 31 um and the leakage by about a third by hand, which would let one length hold both ends on the mismatch samples.
