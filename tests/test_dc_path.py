@@ -129,6 +129,11 @@ def test_missing_offset_figure_fails():
         dc_path.offset_figures("offset_mv = 0.41\n")
 
 
+def test_garbled_offset_figure_fails():
+    with pytest.raises(dc_path.DcPathError, match="offset_mv"):
+        dc_path.offset_figures("offset_mv = nan\nleak_pa = 0.737\n")
+
+
 # WINDOW
 
 def window(r_ss=100.0, r_ff_hot=1.13, leak_r_mv=0.83):
