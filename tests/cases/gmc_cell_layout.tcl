@@ -7,7 +7,7 @@ load gmc_cell
 
 # DEVICES
 # xrb
-set parameters [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {w 0.35 l 41.51 guard 1 viagr 100}]
+set parameters [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {w 0.35 l 43.8 guard 1 viagr 100}]
 box 0.265um 0.000um 0.265um 0.000um
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrb {*}$parameters
 select cell xrb
@@ -16,32 +16,32 @@ select clear
 
 # xm9_1
 set parameters [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] {w 1.58 l 3.66 nf 1 m 1 guard 1 topc 1 botc 0 viagb 0 viagt 0}]
-box 49.595um 0.000um 49.595um 0.000um
+box 51.885um 0.000um 51.885um 0.000um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xm9_1 {*}$parameters
 
 # xm10_1
 set parameters [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] {w 1.58 l 3.66 nf 1 m 1 guard 1 topc 1 botc 0 viagb 0 viagt 0}]
-box 54.685um 0.000um 54.685um 0.000um
+box 56.975um 0.000um 56.975um 0.000um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xm10_1 {*}$parameters
 
 # xm10_2
 set parameters [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] {w 1.58 l 3.66 nf 1 m 1 guard 1 topc 1 botc 0 viagb 0 viagt 0}]
-box 59.775um 0.000um 59.775um 0.000um
+box 62.065um 0.000um 62.065um 0.000um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xm10_2 {*}$parameters
 
 # xm9_2
 set parameters [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] {w 1.58 l 3.66 nf 1 m 1 guard 1 topc 1 botc 0 viagb 0 viagt 0}]
-box 64.865um 0.000um 64.865um 0.000um
+box 67.155um 0.000um 67.155um 0.000um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xm9_2 {*}$parameters
 
 # xm9_3
 set parameters [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] {w 1.58 l 3.66 nf 1 m 1 guard 1 topc 1 botc 0 viagb 0 viagt 0}]
-box 69.955um 0.000um 69.955um 0.000um
+box 72.245um 0.000um 72.245um 0.000um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xm9_3 {*}$parameters
 
 # xm10_3
 set parameters [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] {w 1.58 l 3.66 nf 1 m 1 guard 1 topc 1 botc 0 viagb 0 viagt 0}]
-box 75.045um 0.000um 75.045um 0.000um
+box 77.335um 0.000um 77.335um 0.000um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xm10_3 {*}$parameters
 
 # xrda
@@ -595,15 +595,15 @@ box -2.400um 80.540um -1.800um 128.475um
 paint metal2
 box 107.290um 80.540um 107.890um 128.475um
 paint metal2
-box 0.565um -0.160um 46.765um 0.160um
+box 0.565um -0.160um 49.055um 0.160um
 paint metal1
-box 0.565um -0.130um 46.765um 0.130um
+box 0.565um -0.130um 49.055um 0.130um
 paint via1
-box 49.955um -0.085um 79.775um 0.085um
+box 52.245um -0.085um 82.065um 0.085um
 paint mcon
-box 49.895um -0.160um 79.835um 0.160um
+box 52.185um -0.160um 82.125um 0.160um
 paint metal1
-box 49.895um -0.130um 79.835um 0.130um
+box 52.185um -0.130um 82.125um 0.130um
 paint via1
 box 0.565um 11.370um 27.755um 11.690um
 paint metal1
@@ -875,11 +875,11 @@ paint via1
 # tracks
 box 1.610um 5.705um 36.900um 6.105um
 paint metal3
-box 31.900um 5.005um 70.825um 5.405um
+box 32.150um 5.005um 73.115um 5.405um
 paint metal3
-box 36.950um 3.605um 77.890um 4.005um
+box 36.950um 3.605um 80.180um 4.005um
 paint metal3
-box 34.800um 4.305um 75.915um 4.705um
+box 35.000um 4.305um 78.205um 4.705um
 paint metal3
 box 1.610um 7.105um 15.650um 7.505um
 paint metal3
@@ -931,13 +931,13 @@ box 36.300um 29.455um 86.665um 29.855um
 paint metal3
 box 0.535um 65.775um 9.800um 66.175um
 paint metal3
-box 1.955um 60.875um 32.500um 61.275um
+box 1.955um 60.875um 32.750um 61.275um
 paint metal3
 box 1.245um 58.775um 84.650um 59.175um
 paint metal3
 box 3.095um 65.075um 4.050um 65.475um
 paint metal3
-box 4.515um 60.175um 35.400um 60.575um
+box 4.515um 60.175um 35.600um 60.575um
 paint metal3
 box 8.185um 63.675um 39.850um 64.075um
 paint metal3
@@ -1003,155 +1003,155 @@ box 1.770um 0.540um 2.050um 6.105um
 paint metal2
 box 1.770um 5.765um 2.050um 6.045um
 paint via2
-box 45.260um 0.610um 45.580um 0.870um
+box 47.550um 0.610um 47.870um 0.870um
 paint metal1
-box 45.290um 0.610um 45.550um 0.870um
+box 47.580um 0.610um 47.840um 0.870um
 paint via1
-box 45.280um -0.050um 45.560um 0.940um
+box 47.570um -0.050um 47.850um 0.940um
 paint metal2
 
 # xm9_1
-box 50.035um 1.475um 50.295um 1.795um
+box 52.325um 1.475um 52.585um 1.795um
 paint metal1
-box 50.035um 1.505um 50.295um 1.765um
+box 52.325um 1.505um 52.585um 1.765um
 paint via1
-box 50.025um 1.435um 50.305um 5.405um
+box 52.315um 1.435um 52.595um 5.405um
 paint metal2
-box 50.025um 5.065um 50.305um 5.345um
+box 52.315um 5.065um 52.595um 5.345um
 paint via2
-box 53.985um 0.735um 54.245um 1.055um
+box 56.275um 0.735um 56.535um 1.055um
 paint metal1
-box 53.985um 0.765um 54.245um 1.025um
+box 56.275um 0.765um 56.535um 1.025um
 paint via1
-box 53.975um -0.050um 54.255um 1.095um
+box 56.265um -0.050um 56.545um 1.095um
 paint metal2
-box 51.980um 2.200um 52.300um 2.460um
+box 54.270um 2.200um 54.590um 2.460um
 paint metal1
-box 52.010um 2.200um 52.270um 2.460um
+box 54.300um 2.200um 54.560um 2.460um
 paint via1
-box 52.000um 2.130um 52.280um 4.005um
+box 54.290um 2.130um 54.570um 4.005um
 paint metal2
-box 52.000um 3.665um 52.280um 3.945um
+box 54.290um 3.665um 54.570um 3.945um
 paint via2
 
 # xm10_1
-box 55.125um 1.475um 55.385um 1.795um
+box 57.415um 1.475um 57.675um 1.795um
 paint metal1
-box 55.125um 1.505um 55.385um 1.765um
+box 57.415um 1.505um 57.675um 1.765um
 paint via1
-box 55.115um 1.435um 55.395um 4.705um
+box 57.405um 1.435um 57.685um 4.705um
 paint metal2
-box 55.115um 4.365um 55.395um 4.645um
+box 57.405um 4.365um 57.685um 4.645um
 paint via2
-box 59.075um 0.735um 59.335um 1.055um
+box 61.365um 0.735um 61.625um 1.055um
 paint metal1
-box 59.075um 0.765um 59.335um 1.025um
+box 61.365um 0.765um 61.625um 1.025um
 paint via1
-box 59.065um -0.050um 59.345um 1.095um
+box 61.355um -0.050um 61.635um 1.095um
 paint metal2
-box 57.070um 2.200um 57.390um 2.460um
+box 59.360um 2.200um 59.680um 2.460um
 paint metal1
-box 57.100um 2.200um 57.360um 2.460um
+box 59.390um 2.200um 59.650um 2.460um
 paint via1
-box 57.090um 2.130um 57.370um 4.005um
+box 59.380um 2.130um 59.660um 4.005um
 paint metal2
-box 57.090um 3.665um 57.370um 3.945um
+box 59.380um 3.665um 59.660um 3.945um
 paint via2
 
 # xm10_2
-box 60.215um 1.475um 60.475um 1.795um
+box 62.505um 1.475um 62.765um 1.795um
 paint metal1
-box 60.215um 1.505um 60.475um 1.765um
+box 62.505um 1.505um 62.765um 1.765um
 paint via1
-box 60.205um 1.435um 60.485um 4.705um
+box 62.495um 1.435um 62.775um 4.705um
 paint metal2
-box 60.205um 4.365um 60.485um 4.645um
+box 62.495um 4.365um 62.775um 4.645um
 paint via2
-box 64.165um 0.735um 64.425um 1.055um
+box 66.455um 0.735um 66.715um 1.055um
 paint metal1
-box 64.165um 0.765um 64.425um 1.025um
+box 66.455um 0.765um 66.715um 1.025um
 paint via1
-box 64.155um -0.050um 64.435um 1.095um
+box 66.445um -0.050um 66.725um 1.095um
 paint metal2
-box 62.160um 2.200um 62.480um 2.460um
+box 64.450um 2.200um 64.770um 2.460um
 paint metal1
-box 62.190um 2.200um 62.450um 2.460um
+box 64.480um 2.200um 64.740um 2.460um
 paint via1
-box 62.180um 2.130um 62.460um 4.005um
+box 64.470um 2.130um 64.750um 4.005um
 paint metal2
-box 62.180um 3.665um 62.460um 3.945um
+box 64.470um 3.665um 64.750um 3.945um
 paint via2
 
 # xm9_2
-box 65.305um 1.475um 65.565um 1.795um
+box 67.595um 1.475um 67.855um 1.795um
 paint metal1
-box 65.305um 1.505um 65.565um 1.765um
+box 67.595um 1.505um 67.855um 1.765um
 paint via1
-box 65.295um 1.435um 65.575um 5.405um
+box 67.585um 1.435um 67.865um 5.405um
 paint metal2
-box 65.295um 5.065um 65.575um 5.345um
+box 67.585um 5.065um 67.865um 5.345um
 paint via2
-box 69.255um 0.735um 69.515um 1.055um
+box 71.545um 0.735um 71.805um 1.055um
 paint metal1
-box 69.255um 0.765um 69.515um 1.025um
+box 71.545um 0.765um 71.805um 1.025um
 paint via1
-box 69.245um -0.050um 69.525um 1.095um
+box 71.535um -0.050um 71.815um 1.095um
 paint metal2
-box 67.250um 2.200um 67.570um 2.460um
+box 69.540um 2.200um 69.860um 2.460um
 paint metal1
-box 67.280um 2.200um 67.540um 2.460um
+box 69.570um 2.200um 69.830um 2.460um
 paint via1
-box 67.270um 2.130um 67.550um 4.005um
+box 69.560um 2.130um 69.840um 4.005um
 paint metal2
-box 67.270um 3.665um 67.550um 3.945um
+box 69.560um 3.665um 69.840um 3.945um
 paint via2
 
 # xm9_3
-box 70.395um 1.475um 70.655um 1.795um
+box 72.685um 1.475um 72.945um 1.795um
 paint metal1
-box 70.395um 1.505um 70.655um 1.765um
+box 72.685um 1.505um 72.945um 1.765um
 paint via1
-box 70.385um 1.435um 70.665um 5.405um
+box 72.675um 1.435um 72.955um 5.405um
 paint metal2
-box 70.385um 5.065um 70.665um 5.345um
+box 72.675um 5.065um 72.955um 5.345um
 paint via2
-box 74.345um 0.735um 74.605um 1.055um
+box 76.635um 0.735um 76.895um 1.055um
 paint metal1
-box 74.345um 0.765um 74.605um 1.025um
+box 76.635um 0.765um 76.895um 1.025um
 paint via1
-box 74.335um -0.050um 74.615um 1.095um
+box 76.625um -0.050um 76.905um 1.095um
 paint metal2
-box 72.340um 2.200um 72.660um 2.460um
+box 74.630um 2.200um 74.950um 2.460um
 paint metal1
-box 72.370um 2.200um 72.630um 2.460um
+box 74.660um 2.200um 74.920um 2.460um
 paint via1
-box 72.360um 2.130um 72.640um 4.005um
+box 74.650um 2.130um 74.930um 4.005um
 paint metal2
-box 72.360um 3.665um 72.640um 3.945um
+box 74.650um 3.665um 74.930um 3.945um
 paint via2
 
 # xm10_3
-box 75.485um 1.475um 75.745um 1.795um
+box 77.775um 1.475um 78.035um 1.795um
 paint metal1
-box 75.485um 1.505um 75.745um 1.765um
+box 77.775um 1.505um 78.035um 1.765um
 paint via1
-box 75.475um 1.435um 75.755um 4.705um
+box 77.765um 1.435um 78.045um 4.705um
 paint metal2
-box 75.475um 4.365um 75.755um 4.645um
+box 77.765um 4.365um 78.045um 4.645um
 paint via2
-box 79.435um 0.735um 79.695um 1.055um
+box 81.725um 0.735um 81.985um 1.055um
 paint metal1
-box 79.435um 0.765um 79.695um 1.025um
+box 81.725um 0.765um 81.985um 1.025um
 paint via1
-box 79.425um -0.050um 79.705um 1.095um
+box 81.715um -0.050um 81.995um 1.095um
 paint metal2
-box 77.430um 2.200um 77.750um 2.460um
+box 79.720um 2.200um 80.040um 2.460um
 paint metal1
-box 77.460um 2.200um 77.720um 2.460um
+box 79.750um 2.200um 80.010um 2.460um
 paint via1
-box 77.450um 2.130um 77.730um 4.005um
+box 79.740um 2.130um 80.020um 4.005um
 paint metal2
-box 77.450um 3.665um 77.730um 3.945um
+box 79.740um 3.665um 80.020um 3.945um
 paint via2
 
 # xrda
@@ -4365,17 +4365,17 @@ box 40.040um 30.895um 40.360um 31.215um
 paint via3
 box 40.040um 61.615um 40.360um 61.935um
 paint via3
-box 32.030um 5.005um 32.370um 61.275um
+box 32.280um 5.005um 32.620um 61.275um
 paint metal4
-box 32.040um 5.045um 32.360um 5.365um
+box 32.290um 5.045um 32.610um 5.365um
 paint via3
-box 32.040um 60.915um 32.360um 61.235um
+box 32.290um 60.915um 32.610um 61.235um
 paint via3
-box 34.930um 4.305um 35.270um 60.575um
+box 35.130um 4.305um 35.470um 60.575um
 paint metal4
-box 34.940um 4.345um 35.260um 4.665um
+box 35.140um 4.345um 35.460um 4.665um
 paint via3
-box 34.940um 60.215um 35.260um 60.535um
+box 35.140um 60.215um 35.460um 60.535um
 paint via3
 box 43.380um 6.405um 43.720um 59.875um
 paint metal4
