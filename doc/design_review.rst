@@ -25,7 +25,7 @@ Findings on the plan
      - A constant-gm core on ``res_xhigh_po`` loses gm at ss_cold and draws too much current at 85 degC with low R.
      - high
      - The core resistor is ``res_high_po``. The core device is LVT, not native: a native core with a source-follower gate lift lost regulation at sf and at ff, 85 degC.
-     - ``unity_gain_frequency`` at ss_cold and ``total_current`` at ff_hot in the signoff run; ss at 85 degC with low R in ``studies/crossings_extracted.txt`` (56.1 uA worst on trial 14, over the design's 54 uA and under the locked 60 uA)
+     - ``unity_gain_frequency`` at ss_cold and ``total_current`` at ff_hot in the signoff run; ss at 85 degC with low R in ``studies/crossings_extracted.txt`` (56.1 uA worst on trial 14, over the design's 54 uA and under the locked 60 uA, and 51.98 uA since xrb was lengthened to 43.8 um)
    * - R3
      - The CMFB loop lay wholly inside the cell, so no bench could break it on the extracted netlist.
      - high
@@ -59,7 +59,7 @@ Findings on the plan
    * - R9
      - sf and fs at -40 degC and 85 degC at 1.08 V were missing from the crossings.
      - medium
-     - Run outside CI with every built bench on 30 samples, on the extracted netlist of the adopted sizes. On trial 14 the gain missed the design's 46 dB at ff and fs, 1.08 V, 85 degC (43.1 and 44.1 dB) and at ss, 85 degC with low R and C (45.1 dB); the longer PMOS cascodes of N3 mend all three. The current misses the design's 54 uA at ss, 85 degC with low R and C; it holds the locked 60 uA and stands in ``signoff/pending``.
+     - Run outside CI with every built bench on 30 samples, on the extracted netlist of the adopted sizes. On trial 14 the gain missed the design's 46 dB at ff and fs, 1.08 V, 85 degC (43.1 and 44.1 dB) and at ss, 85 degC with low R and C (45.1 dB); the longer PMOS cascodes of N3 mend all three. The current missed the design's 54 uA at ss, 85 degC with low R and C (55.5 uA) until xrb was lengthened from 41.51 to 43.8 um after the CMFB loop mend. It now reads 51.98 uA, and every row of the study holds at every crossing (``doc/gmc_cell.md``, Current at the hot low-R crossing).
      - ``studies/crossings_extracted.txt``
 
 Findings on the landed first pass

@@ -29,7 +29,7 @@ The netlist is rendered by `keigm netlist` from `keigm/topology/folded_cascode.s
 | xm5, xm6 | PMOS cascodes, lengthened by hand after the sizing run (under Crossings) | 41.95 / 1.5 in 5 fingers |
 | xm7, xm8 | NMOS cascodes | 1.71 / 1.13 |
 | xm9, xm10 | NMOS sinks, driven by X | 4.74 / 3.66 in 3 fingers |
-| xmb1, xmb2, xrb | constant-gm core, LVT NMOS 1 : 8 with `res_high_po` of 41.51 um | 8.16 / 5.25 in 2 fingers and 65.3 / 5.25 in 5 fingers |
+| xmb1, xmb2, xrb | constant-gm core, LVT NMOS 1 : 8 with `res_high_po` of 43.8 um (under Current at the hot low-R crossing) | 8.16 / 5.25 in 2 fingers and 65.3 / 5.25 in 5 fingers |
 | xmp1, xmp2 | core PMOS mirror, xmp2 is the diode `bp` | 12.88 / 8.04 in 2 fingers each |
 | xmpn, xmnc, xmnp, xmpc | cascode gate bias, one diode branch each | |
 | xms1 to xms3 | start-up, a weak PMOS pull-up that the core current overrides | |
@@ -56,7 +56,7 @@ The core is therefore built from long devices of large area with a large ratio. 
 
 The linear budget ignores the current-factor term of the kit's mismatch model, and a sigma from 30 samples is itself uncertain by about 13 %, which the spread of the two 30-sample figures shows. The budget at tt is 55 % `xmp2`, 28 % `xmb1` and 13 % `xmp1`.
 
-The total current still rises with temperature, because the core works near weak inversion and holds gm rather than current. Of the locked corners it is highest at ff_hot (1.32 V, 85 °C, low R), where the worst of 30 samples draws 51.8 uA against the design's own limit of 54 uA and the specification's 60. The crossing ss at 85 °C with low R and C draws more (under Current at the hot low-R crossing).
+The total current still rises with temperature, because the core works near weak inversion and holds gm rather than current. Of the locked corners it is highest at ff_hot (1.32 V, 85 °C, low R), where the worst of 30 extracted samples draws 47.9 uA against the design's own limit of 54 uA and the specification's 60, since xrb was lengthened from 41.51 to 43.8 um (51.2 uA before). The crossing ss at 85 °C with low R and C draws more, 52.0 uA (under Current at the hot low-R crossing).
 
 ### CMFB amplifier and its compensation
 
@@ -261,19 +261,19 @@ The rejection of the same samples at 1 MHz is 71.9 and 77.6 dB, so the sample's 
 
 ## Crossings
 
-`studies/crossings.py --extracted` runs the loop, op and start-up benches on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Each `signoff sim` of the study runs on two cores unless `-j` says otherwise, `--corners` picks some of the crossings and `--out` keeps a run folder for each bench and crossing. The output begins with a line naming the command, commit and start, and the present one is `studies/crossings_extracted.txt`, run on 2026-12-23 from 10:07 UTC at commit a8e97e4 on the present sizes. Two rows miss the design's own limits, which are tighter than the locked ones. The current misses at one crossing and holds the locked limit (under Current at the hot low-R crossing). The CMFB gain margin misses at eight of the nine crossings, as it does at the locked corners, and stands in `signoff/pending` with them.
+`studies/crossings.py --extracted` runs the loop, op and start-up benches on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Each `signoff sim` of the study runs on two cores unless `-j` says otherwise, `--corners` picks some of the crossings and `--out` keeps a run folder for each bench and crossing. The output begins with a line naming the command, commit and start, and the present one is `studies/crossings_extracted.txt`, run on 2026-12-23 from 13:29 UTC at commit ab98b48 on the present sizes, with the CMFB loop mend and xrb at 43.8 um. Every row holds the design's own limits, which are tighter than the locked ones, at every crossing. The run before it, from 10:07 UTC at commit a8e97e4 on trial 14 with the lengthened PMOS cascodes, missed the current at ss, 85 °C with low R and C (55.5 uA, under Current at the hot low-R crossing) and the CMFB gain margin at eight of the nine crossings (2.19 dB worst, ff, -40 °C, high R and C).
 
 | Figure | Worst of all crossings | Where | Design limit |
 |---|---|---|---|
-| dc_gain (dB) | 51.0 | ff, 1.08 V, 85 °C | at least 46 |
-| unity_gain_frequency (MHz) | 12.2 | ff, 85 °C, high R and C | at least 11 |
-| phase_margin (deg) | 69.7 | fs, 1.08 V, 85 °C | at least 55 |
-| CMFB loop gain at DC (dB) | 61.7 | ss, 85 °C, low R and C | at least 40 |
-| cmfb_phase_margin (deg) | 61.5 | ss, 85 °C, low R and C | at least 55 |
-| CMFB gain margin (dB) | 2.19, missed | ff, -40 °C, high R and C | at least 6 |
-| total_current (uA) | 55.5, missed | ss, 85 °C, low R and C | at most 54 |
-| cm_error (mV) | 9.8 | ss, 85 °C, low R and C | at most 15 |
-| start-up after 100 ns (us) | 4.1, settled in every sample | ff, 85 °C, high R and C | at most 20 |
+| dc_gain (dB) | 51.7 | ff, 1.08 V, 85 °C | at least 46 |
+| unity_gain_frequency (MHz) | 12.0 | ff, 85 °C, high R and C | at least 11 |
+| phase_margin (deg) | 69.3 | fs, 1.08 V, 85 °C | at least 55 |
+| CMFB loop gain at DC (dB) | 64.2 | ss, 85 °C, low R and C | at least 40 |
+| cmfb_phase_margin (deg) | 57.3 | ss, 85 °C, low R and C | at least 55 |
+| CMFB gain margin (dB) | 6.45 | ff, 85 °C, high R and C | at least 6 |
+| total_current (uA) | 52.0 | ss, 85 °C, low R and C | at most 54 |
+| cm_error (mV) | 10.1 | sf, 1.08 V, -40 °C | at most 15 |
+| start-up after 100 ns (us) | 4.2, settled in every sample | ff, 85 °C, high R and C | at most 20 |
 
 ### The gain at low supply
 
@@ -299,21 +299,44 @@ The cell draws 44.2 uA at ss, 85 °C and nominal R without mismatch (schematic).
 
 We tried xrb at 42.9 and 43.8 um (3.3 and 5.4 % more R). Both mend the current at the crossing on 30 samples and keep the UGF over 11 MHz. Both lose the CMFB phase margin at ff, a locked row that we had not counted among those that follow the bias. Less current lowers the pole pair of X, nb and the outputs near 10 MHz, its peak lifts the loop gain near the crossing, and the crossing moves up to where the phase falls fast. The worst sample of 300 at ff crosses at 6.6 MHz with 36.2° of margin at 43.8 um, against 6.0 MHz and 51.5° at 41.51 um. At 42.9 um the crossing's current also misses on the schematic redraw by 0.05 uA. Neither change is adopted. A resistor change can hold every row only once the CMFB loop keeps its margin over a few per cent of bias current (the CMFB gain margin in `signoff/pending`), and the crossing stays a row of the crossings study until then. A weaker resistor dependence would need xmb1 deeper in weak inversion, which moves the ratio of every device on `nbt` to it, or a larger K, which buys little because xmb1 sets the slope.
 
-| Figure, extracted and worst of 30 unless named | xrb 41.51 um (present) | 42.9 um | 43.8 um |
-|---|---|---|---|
-| xrb at ss, 85 °C, low R (kΩ) | 36.02 | 37.20 | 37.96 |
-| current at the crossing, by R^-1.27 from 55.52 uA (uA) | | 53.3 | 51.9 |
-| current at the crossing (uA) | 55.52 (sample 10) | 53.66 (sample 15) | 52.24 (sample 24) |
-| current at the crossing, schematic, worst of 300, seed 11 (uA) | 56.30 (sample 110035) | 54.05 (sample 110035) | 52.69 (sample 110035) |
-| current at the locked corners (uA) | 51.18 (ff_hot, sample 10) | not run | 48.18 (ff_hot, sample 24) |
-| UGF at the locked corners (MHz) | 12.85 (ss, sample 4) | 12.44 (ss, sample 4), ss, ff, ff_hot only | 12.09 (ss, sample 16) |
-| UGF at ff, 85 °C, high R and C (MHz) | 12.19 (sample 4) | not run | 11.47 (sample 16) |
-| CMFB phase margin at the locked corners (deg) | 60.27 (ff, sample 19) | 55.58 (ff, sample 22), ss, ff, ff_hot only | 48.50 (ff, sample 22), 3 samples under 55 |
-| CMFB phase margin at ff, worst of 300, seed 11 (deg) | 51.55, 2 samples under 55 | 32.17, 9 under 55 and 2 under 45 | 36.24, 25 under 55 and 4 under 45 |
-| CMFB gain margin at the locked corners (dB) | 2.62 (ff, sample 17) | 2.47 (ff, sample 30) | 2.32 (ff, sample 22) |
-| CMFB gain margin at the crossing (dB) | 6.37 | not run | 5.35 (sample 16) |
+| Figure, extracted and worst of 30 unless named | xrb 41.51 um, before the CMFB loop mend | 42.9 um, before | 43.8 um, before | 43.8 um, after (adopted) |
+|---|---|---|---|---|
+| xrb at ss, 85 °C, low R (kΩ) | 36.02 | 37.20 | 37.96 | 37.96 |
+| current at the crossing, by R^-1.27 from 55.52 uA (uA) | | 53.3 | 51.9 | 51.9 |
+| current at the crossing (uA) | 55.52 (sample 10) | 53.66 (sample 15) | 52.24 (sample 24) | 51.98 (sample 17) |
+| current at the crossing, schematic, worst of 300, seed 11 (uA) | 56.30 (sample 110035) | 54.05 (sample 110035) | 52.69 (sample 110035) | 52.68 (sample 110035) |
+| current at the locked corners (uA) | 51.18 (ff_hot, sample 10) | not run | 48.18 (ff_hot, sample 24) | 47.94 (ff_hot, sample 17) |
+| UGF at the locked corners (MHz) | 12.85 (ss, sample 4) | 12.44 (ss, sample 4), ss, ff, ff_hot only | 12.09 (ss, sample 16) | 12.66 (ss, sample 29) |
+| UGF at ff, 85 °C, high R and C (MHz) | 12.19 (sample 4) | not run | 11.47 (sample 16) | 12.01 (sample 29) |
+| CMFB phase margin at the locked corners (deg) | 60.27 (ff, sample 19) | 55.58 (ff, sample 22), ss, ff, ff_hot only | 48.50 (ff, sample 22), 3 samples under 55 | 57.47 (ff, sample 15) |
+| CMFB phase margin at ff, worst of 300, seed 11 (deg) | 51.55, 2 samples under 55 | 32.17, 9 under 55 and 2 under 45 | 36.24, 25 under 55 and 4 under 45 | 56.14 (sample 110098), none under 55 |
+| CMFB phase margin at ff, schematic, worst of 300, seed 11 (deg) | not recorded | not recorded | not recorded | 69.17 (sample 110207) |
+| CMFB gain margin at the locked corners (dB) | 2.62 (ff, sample 17) | 2.47 (ff, sample 30) | 2.32 (ff, sample 22) | 6.82 (ff, sample 30) |
+| CMFB gain margin at ff, worst of 300, seed 11, extracted and schematic (dB) | not recorded | not recorded | not recorded | 6.85 (sample 110196), 8.64 (sample 110254) |
+| CMFB gain margin at the crossing (dB) | 6.37 | not run | 5.35 (sample 16) | 10.20 (sample 28) |
 
-The runs are `signoff sim` and `studies/crossings.py --extracted` on 2026-12-23 between 09:09 and 10:23 UTC at commit a8e97e4, with xrb changed by hand in `design/gmc_cell/sizes.toml` for the two attempts. The present sizes ran `crossings.py --corners ss_hot_low_passives` at 09:13, `cmfb_loop` on 30 samples at 09:18 and on 300 at ff and ff_hot at 09:52, and `diff_loop` and `op` on 30 samples at the locked corners at 10:20, and the crossing's redraw ran at 10:21. At 43.8 um the crossing and ff, 85 °C, high R and C ran at 09:15, every bench but the aggressor on 30 samples at the locked corners from 09:32 to 09:51, `cmfb_loop` on 300 samples at 09:57 and the crossing's redraw at 10:22. At 42.9 um `op` at the crossing and `diff_loop` and `cmfb_loop` at ss, ff and ff_hot ran at 10:02, the crossing's redraw at 10:03 and `cmfb_loop` on 300 samples at ff at 10:04. The schematic sweep of xrb at 43.2 and 44.0 um (`op` at the crossing and `diff_loop` at ss) ran at 09:11. The extracted draws differ between layouts, because xrb's length moves the devices of the lowest band, so the locked CMFB figures compare draws. On the schematic, whose draw is the same, 43.8 um costs 0.1 dB of CMFB gain margin at ff and 0.35 dB at ff_hot.
+The runs are `signoff sim` and `studies/crossings.py --extracted` on 2026-12-23 between 09:09 and 10:23 UTC at commit a8e97e4, with xrb changed by hand in `design/gmc_cell/sizes.toml` for the two attempts. The sizes of 41.51 um ran `crossings.py --corners ss_hot_low_passives` at 09:13, `cmfb_loop` on 30 samples at 09:18 and on 300 at ff and ff_hot at 09:52, and `diff_loop` and `op` on 30 samples at the locked corners at 10:20, and the crossing's redraw ran at 10:21. At 43.8 um the crossing and ff, 85 °C, high R and C ran at 09:15, every bench but the aggressor on 30 samples at the locked corners from 09:32 to 09:51, `cmfb_loop` on 300 samples at 09:57 and the crossing's redraw at 10:22. At 42.9 um `op` at the crossing and `diff_loop` and `cmfb_loop` at ss, ff and ff_hot ran at 10:02, the crossing's redraw at 10:03 and `cmfb_loop` on 300 samples at ff at 10:04. The schematic sweep of xrb at 43.2 and 44.0 um (`op` at the crossing and `diff_loop` at ss) ran at 09:11. The extracted draws differ between layouts, because xrb's length moves the devices of the lowest band, so the locked CMFB figures compare draws. On the schematic, whose draw is the same, 43.8 um costs 0.1 dB of CMFB gain margin at ff and 0.35 dB at ff_hot.
+
+After the CMFB loop mend we tried 43.8 um again, and we adopt it. We first asked the hand model whether the mended loop still follows the bias. On netlists rendered with xrb at 41.51, 42.9, 43.2, 43.5 and 43.8 um, `keigm hand` at ff_hot takes the current from 49.8 to 46.6 uA and the pole pair of X, nb and the outputs from 12.25 to 11.71 MHz, while its Q stays at 1.44 to 1.45, the CMFB phase margin at 73.8° and the gain margin between 9.4 and 9.9 dB (78.3° and 8.6 to 8.8 dB at tt). Before the mend the pair's peak came within 1 to 3 dB of unity, so a small shift of the pair moved the loop's crossing. With more than 6 dB of gain margin it no longer does. A shorter resistor therefore buys nothing for the loop, and we took 43.8 um, which leaves the crossing 2 uA under the design's 54 uA, where 42.9 um missed it by 0.05 uA on the schematic redraw.
+
+Every row that the earlier attempt lost now holds. On 300 extracted samples at ff the CMFB loop keeps 56.14° and 6.85 dB (69.17° and 8.64 dB on the schematic), against 36.24° at 43.8 um before the mend. On 30 extracted samples at the seven locked corners every locked and project row holds. Elsewhere the resistor costs what the bias predicts. Against the mended cell at 41.51 um (run `d_ext_all`, under CMFB loop mend), the worst current at the locked corners falls by 6.2 % (51.12 to 47.94 uA), the worst UGF at ss by 3.6 % (13.13 to 12.66 MHz), the CMFB phase margin at ff from 58.67° to 57.47° and the CMFB gain margin from 7.50 dB (tt) to 6.82 dB (ff). The extracted draws differ, because xrb's length moves the devices of the lowest band and Magic numbers the extracted devices in layout order. The whole crossings study on the adopted sizes holds every row at every crossing (under Crossings). The other rows of `ext_all` against the mended cell are `dc_gain` 56.62 dB (ss #22), `phase_margin` 68.44° (ff_hot #30), `psrr_vdd_diff` 64.08 dB (ss_cold #7), `psrr_matched` 90.91 dB (ss), `cmrr_low_frequency` and `cmrr_1mhz` 72.47 and 69.14 dB, `startup_time` 3.86 us with every sample settled, `offset_worst` 6.89 mV (ff_hot #16), `swing_margin` 1.031 Vppd, `swing_skew` 13.97 mV, `swing_low_supply` 0.664 Vppd, `aggressor_disturbance` 1.68 uV (ff_hot #20), `cm_error` 10.44 mV (ss_cold #20) and `input_noise` 23.46 nV/rtHz (ss).
+
+Two stretch rows miss in `ext_all`, as on the mended cell. `swing` reads 0.725 Vppd at ss against 0.8 (0.693 before). `offset_sigma` reads 2.69 to 2.74 mV against 2 mV, where the mended cell read 2.25 to 2.29 mV, and a second draw (`--seed 11`) reads 2.73 to 2.77 mV. The resistor does not cause it. The two extracted netlists hold the same devices of the same sizes in another order, and on the schematic, whose draw stays the same, the sigma is 2.145 mV against 2.144 before and the worst offset 5.5524 against 5.5535 mV. On 300 extracted samples at tt (seed 11) the two layouts read 2.116 mV (41.51 um) and 2.113 mV (43.8 um), and three 30-sample draws of 41.51 um read 1.85 to 2.29 mV. The cell's offset sigma lies near 2.1 mV, so a draw of 30 meets or misses the stretch row by chance.
+
+| Run | Command | Commit | Start (UTC) |
+|---|---|---|---|
+| hand sweep | `keigm hand` at tt and ff_hot on netlists rendered outside the tree with xrb at 41.51 to 43.8 um | 7bacbd5 | 12:43 |
+| `cross` | `studies/crossings.py --extracted --corners ss_hot_low_passives -j 3` | c9abd45 | 12:45 |
+| `ext_cmfb300`, `sch_cmfb300` | `signoff sim signoff/gmc_cell.toml cmfb_loop --corner ff --samples 300 --seed 11 -j 3`, without and with `--schematic` | c9abd45 | 12:46, 12:47 |
+| `ext_diff_ss` | `signoff sim signoff/gmc_cell.toml diff_loop --corner ss --samples 30 -j 3` | c9abd45 | 12:49 |
+| `ext_all` | `signoff sim signoff/gmc_cell.toml diff_loop cmfb_loop op startup psrr offset cmrr noise swing aggressor --samples 30 -j 3` | c9abd45 | 12:49 |
+| `sch_offset`, `ext_offset_s11` | `signoff sim signoff/gmc_cell.toml offset --samples 30 -j 3`, with `--schematic` and with `--seed 11` | 1590870 | 13:07 |
+| `ext4151_offset_s0`, `_s1`, `_s11`, `ext4151_offset300` | `signoff sim signoff/gmc_cell.toml offset --samples 30 -j 3` with no seed, `--seed 1` and `--seed 11`, and `--corner tt --samples 300 --seed 11`, with xrb set back to 41.51 um in the working tree | 1590870 | 13:08 to 13:10 |
+| `ext438_offset300` | `signoff sim signoff/gmc_cell.toml offset --corner tt --samples 300 --seed 11 -j 3` | 1590870 | 13:10 |
+| crossings | `studies/crossings.py --extracted -j 3`, output `studies/crossings_extracted.txt` | ab98b48 | 13:29 |
+| `sch_op300` | `signoff sim studies/crossings.toml op --corner ss_hot_low_passives --schematic --samples 300 --seed 11 -j 3` | ab98b48 | 13:38 |
+
+Every run is of 2026-12-23 and named by its `--out` folder, which is not committed. The layout fixture, the sizes hunks of the fault patches and the views were regenerated on the new sizes, and `make test` passed (1009 tests, from 13:11 UTC at commit ab98b48).
 
 ## Planted faults
 
@@ -415,17 +438,17 @@ The VDDA wiring does it. With its resistors shorted the disturbance returns to w
 |---|---|---|---|
 | xschem symbol | `views/gmc_cell.sym` | `keigm/views/symbol.py` from the `.subckt` line of the netlist | xschem's batch netlist of the testbench, whose instance line must carry the testbench's nets in the port order of the netlist (`tests/test_views_symbol.py` fails a symbol with a pin missing or two pins exchanged) |
 | testbench | `views/gmc_cell_tb.sch` | `keigm/views/symbol.py` | the cell in the unity feedback of `diff_loop` with 1 pF per output, run at tt by the test (output common mode 0.50004 V) |
-| abstract | `views/gmc_cell.lef` | Magic's `lef write` on a copy of the layout, with each port's class and use set | signoff's `lef` check (size 109.18 x 133.83 um, 9 pins, no metal outside a PIN or OBS) |
+| abstract | `views/gmc_cell.lef` | Magic's `lef write` on a copy of the layout, with each port's class and use set | signoff's `lef` check (size 111.89 x 133.47 um, 9 pins, no metal outside a PIN or OBS) |
 | Verilog-A model | `views/gmc_cell.va`, parameters in `views/gmc_cell_params.spice` | the model by hand, its parameters measured on the schematic netlist at tt, ss_cold and ff_hot by `keigm/views/model.py` | `keigm/checks/model_match.py` in `make views`, and the fault `model_gm_doubled` |
 | datasheet | `views/gmc_cell_datasheet.md` and its plots | `keigm/views/datasheet.py` from a signoff run | the worst value and status of every row against signoff's own table of the run |
 
-The model holds the differential transconductance with a tanh limit, the output resistance and capacitance, one non-dominant pole, the CMFB loop as a transconductance with one pole, the offset as a parameter and the supply current. Its parameters are measured with four small decks per corner (short-circuit transconductance, output admittance, the `cmfb_loop` bench fitted by two poles, and the `op` bench), never typed in. Against the transistor netlist on the `diff_loop` and `op` benches (`keigm views build/gmc_cell --no-datasheet`, run on 2026-12-22 at 21:11 UTC):
+The model holds the differential transconductance with a tanh limit, the output resistance and capacitance, one non-dominant pole, the CMFB loop as a transconductance with one pole, the offset as a parameter and the supply current. Its parameters are measured with four small decks per corner (short-circuit transconductance, output admittance, the `cmfb_loop` bench fitted by two poles, and the `op` bench), never typed in. Against the transistor netlist on the `diff_loop` and `op` benches (`make views`, which runs `keigm views build/gmc_cell --no-datasheet`, on 2026-12-23 at 13:11 UTC at commit 1590870, xrb at 43.8 um):
 
 | Corner | DC gain, transistors / model (dB) | UGF (MHz) | Phase margin (deg) | Output common mode (mV) | Supply current (uA) |
 |---|---|---|---|---|---|
-| tt | 61.654 / 61.655 | 17.665 / 17.439 (-1.3 %) | 78.34 / 78.31 | 500.04 / 500.04 | 38.705 / 38.71 |
-| ss_cold | 61.167 / 61.168 | 15.708 / 15.601 (-0.7 %) | 80.90 / 80.81 | 500.02 / 500.02 | 29.285 / 29.28 |
-| ff_hot | 61.117 / 61.116 | 20.011 / 19.604 (-2.0 %) | 75.82 / 75.88 | 500.05 / 500.05 | 49.912 / 49.91 |
+| tt | 61.707 / 61.707 | 17.201 / 16.971 (-1.3 %) | 78.17 / 78.12 | 499.99 / 500.00 | 36.288 / 36.29 |
+| ss_cold | 61.150 / 61.150 | 15.349 / 15.237 (-0.7 %) | 80.71 / 80.61 | 499.99 / 499.99 | 27.543 / 27.54 |
+| ff_hot | 61.428 / 61.429 | 19.424 / 19.014 (-2.1 %) | 75.66 / 75.72 | 500.00 / 500.00 | 46.711 / 46.71 |
 
 The limits are 1 dB, 10 %, 5 degrees, 10 mV and 5 %. The UGF is the tightest, at 2 % against 10 %, because the model leaves out the doublet of the transconductance. The common mode and the current agree almost by construction, since both parameters come from the same `op` bench, so those two figures catch a wrong corner or a unit slip rather than a weak model. The gain, UGF and phase margin come from separate open-loop decks and are the real test. With the transconductance doubled in the model the check reads 6.02 dB more gain, 87.5 % more UGF and 9.9 degrees less margin at tt and fails (`tests/test_model_match.py` and the fault). The model describes the schematic; the extracted cell has some 1.7 MHz less UGF and 7 degrees less phase margin at tt. What the model leaves out is listed in `views/gmc_cell_model_notes.md` and repeated in the datasheet.
 
