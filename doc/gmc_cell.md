@@ -319,7 +319,7 @@ The runs are `signoff sim` and `studies/crossings.py --extracted` on 2026-12-23 
 
 After the CMFB loop mend we tried 43.8 um again, and we adopt it. We first asked the hand model whether the mended loop still follows the bias. On netlists rendered with xrb at 41.51, 42.9, 43.2, 43.5 and 43.8 um, `keigm hand` at ff_hot takes the current from 49.8 to 46.6 uA and the pole pair of X, nb and the outputs from 12.25 to 11.71 MHz, while its Q stays at 1.44 to 1.45, the CMFB phase margin at 73.8° and the gain margin between 9.4 and 9.9 dB (78.3° and 8.6 to 8.8 dB at tt). Before the mend the pair's peak came within 1 to 3 dB of unity, so a small shift of the pair moved the loop's crossing. With more than 6 dB of gain margin it no longer does. A shorter resistor therefore buys nothing for the loop, and we took 43.8 um, which leaves the crossing 2 uA under the design's 54 uA, where 42.9 um missed it by 0.05 uA on the schematic redraw.
 
-Every row that the earlier attempt lost now holds. On 300 extracted samples at ff the CMFB loop keeps 56.14° and 6.85 dB (69.17° and 8.64 dB on the schematic), against 36.24° at 43.8 um before the mend. On 30 extracted samples at the seven locked corners every locked and project row holds. Elsewhere the resistor costs what the bias predicts. Against the mended cell at 41.51 um (run `d_ext_all`, under CMFB loop mend), the worst current at the locked corners falls by 6.2 % (51.12 to 47.94 uA), the worst UGF at ss by 3.6 % (13.13 to 12.66 MHz), the CMFB phase margin at ff from 58.67° to 57.47° and the CMFB gain margin from 7.50 dB (tt) to 6.82 dB (ff). The extracted draws differ, because xrb's length moves the devices of the lowest band and Magic numbers the extracted devices in layout order. The whole crossings study on the adopted sizes holds every row at every crossing (under Crossings). The other rows of `ext_all` against the mended cell are `dc_gain` 56.62 dB (ss #22), `phase_margin` 68.44° (ff_hot #30), `psrr_vdd_diff` 64.08 dB (ss_cold #7), `psrr_matched` 90.91 dB (ss), `cmrr_low_frequency` and `cmrr_1mhz` 72.47 and 69.14 dB, `startup_time` 3.86 us with every sample settled, `offset_worst` 6.89 mV (ff_hot #16), `swing_margin` 1.031 Vppd, `swing_skew` 13.97 mV, `swing_low_supply` 0.664 Vppd, `aggressor_disturbance` 1.68 uV (ff_hot #20), `cm_error` 10.44 mV (ss_cold #20) and `input_noise` 23.46 nV/rtHz (ss).
+Every row that the earlier attempt lost now holds. On 300 extracted samples at ff the CMFB loop keeps 56.14° and 6.85 dB (69.17° and 8.64 dB on the schematic), against 36.24° at 43.8 um before the mend. On 30 extracted samples at the seven locked corners every locked and project row holds. Elsewhere the resistor costs what the bias predicts. Against the mended cell at 41.51 um (run `d_ext_all`, under CMFB loop mend), the worst current at the locked corners falls by 6.2 % (51.12 to 47.94 uA), the worst UGF at ss by 3.6 % (13.13 to 12.66 MHz), the CMFB phase margin at ff from 58.67° to 57.47° and the CMFB gain margin from 7.50 dB (tt) to 6.82 dB (ff). The extracted draws differ, because xrb's length moves the devices of the lowest band and Magic numbers the extracted devices in layout order. The whole crossings study on the adopted sizes holds every row at every crossing (under Crossings). The other rows of `ext_all`, which the mended cell also held, read `dc_gain` 56.62 dB (ss #22), `phase_margin` 68.44° (ff_hot #30), `psrr_vdd_diff` 64.08 dB (ss_cold #7), `psrr_matched` 90.91 dB (ss), `cmrr_low_frequency` and `cmrr_1mhz` 72.47 and 69.14 dB, `startup_time` 3.86 us with every sample settled, `offset_worst` 6.89 mV (ff_hot #16), `swing_margin` 1.031 Vppd, `swing_skew` 13.97 mV, `swing_low_supply` 0.664 Vppd, `aggressor_disturbance` 1.68 uV (ff_hot #20), `cm_error` 10.44 mV (ss_cold #20) and `input_noise` 23.46 nV/rtHz (ss).
 
 Two stretch rows miss in `ext_all`, as on the mended cell. `swing` reads 0.725 Vppd at ss against 0.8 (0.693 before). `offset_sigma` reads 2.69 to 2.74 mV against 2 mV, where the mended cell read 2.25 to 2.29 mV, and a second draw (`--seed 11`) reads 2.73 to 2.77 mV. The resistor does not cause it. The two extracted netlists hold the same devices of the same sizes in another order, and on the schematic, whose draw stays the same, the sigma is 2.145 mV against 2.144 before and the worst offset 5.5524 against 5.5535 mV. On 300 extracted samples at tt (seed 11) the two layouts read 2.116 mV (41.51 um) and 2.113 mV (43.8 um), and three 30-sample draws of 41.51 um read 1.85 to 2.29 mV. The cell's offset sigma lies near 2.1 mV, so a draw of 30 meets or misses the stretch row by chance.
 
@@ -336,7 +336,7 @@ Two stretch rows miss in `ext_all`, as on the mended cell. `swing` reads 0.725 V
 | crossings | `studies/crossings.py --extracted -j 3`, output `studies/crossings_extracted.txt` | ab98b48 | 13:29 |
 | `sch_op300` | `signoff sim studies/crossings.toml op --corner ss_hot_low_passives --schematic --samples 300 --seed 11 -j 3` | ab98b48 | 13:38 |
 
-Every run is of 2026-12-23 and named by its `--out` folder, which is not committed. The layout fixture, the sizes hunks of the fault patches and the views were regenerated on the new sizes, and `make test` passed (1009 tests, from 13:11 UTC at commit ab98b48).
+Every run is of 2026-12-23. A name in code type is the run's `--out` folder, which is not committed. The layout fixture, the sizes hunks of the fault patches and the views were regenerated on the new sizes, and `make test` passed (1009 tests, from 13:11 UTC at commit ab98b48).
 
 ## Planted faults
 
