@@ -1,6 +1,6 @@
 # gmc_cell
 
-`gmc_cell` is the transconductor of the Gm-C differential integrator of chapter 4 of the thesis "The floating-gate MOS transistor as non-volatile memory in analog circuits" (sections 4.2 to 4.6), rebuilt in SKY130 with ordinary gates. It is a folded cascode with a native NMOS input pair, a folded differential-difference CMFB amplifier and its own constant-gm bias. This note covers the sizes of trial 14 of `keigm size` (`doc/sizing.md`), adopted for a hand common-mode sigma under 4.5 mV (review finding N1), with the PMOS cascodes xm5 and xm6 lengthened by hand afterwards for the gain at low supply (under Crossings). They hold every locked row and every project row on the worst of 30 mismatch samples at each of the seven locked corners after extraction. The hand sizes of the second pass are kept in `tests/cases/sizes_hand.toml`, and trial 0 of the first adopted run, which these sizes replace, in the history of `design/gmc_cell/sizes.toml`.
+`gmc_cell` is the transconductor of the Gm-C differential integrator of chapter 4 of the thesis "The floating-gate MOS transistor as non-volatile memory in analog circuits" (sections 4.2 to 4.6), rebuilt in SKY130 with ordinary gates. It is a folded cascode with a native NMOS input pair, a folded differential-difference CMFB amplifier and its own constant-gm bias. This note covers the sizes of trial 14 of `keigm size` (`doc/sizing.md`), adopted for a hand common-mode sigma under 4.5 mV (review finding N1), with the PMOS cascodes xm5 and xm6 lengthened by hand afterwards for the gain at low supply (under Crossings). Two later hand changes, the CMFB loop mend and the core resistor xrb at 43.8 um, are described under CMFB loop mend and Current at the hot low-R crossing. The sizes hold every locked row and every project row on the worst of 30 mismatch samples at each of the seven locked corners after extraction. The hand sizes of the second pass are kept in `tests/cases/sizes_hand.toml`, and trial 0 of the first adopted run, which these sizes replace, in the history of `design/gmc_cell/sizes.toml`.
 
 Unless a figure names another run, the figures of this note come from the signoff run of 2026-12-22, 16:28 to 16:41 UTC, on this machine (`make signoff` on the sources of the commit "PMOS cascodes m5, m6 at L 1.5 um and W 41.95 um"), verdict SIGNOFF PASS, 21 of 21 rows and 6 of 6 faults. CI (`.ci/run` on a clean clone with an empty HOME) is timed under Benches.
 
@@ -336,7 +336,7 @@ Two stretch rows miss in `ext_all`, as on the mended cell. `swing` reads 0.725 V
 | crossings | `studies/crossings.py --extracted -j 3`, output `studies/crossings_extracted.txt` | ab98b48 | 13:29 |
 | `sch_op300` | `signoff sim studies/crossings.toml op --corner ss_hot_low_passives --schematic --samples 300 --seed 11 -j 3` | ab98b48 | 13:38 |
 
-Every run is of 2026-12-23. A name in code type is the run's `--out` folder, which is not committed. The layout fixture, the sizes hunks of the fault patches and the views were regenerated on the new sizes, and `make test` passed (1009 tests, from 13:11 UTC at commit ab98b48).
+Every run is of 2026-12-23. A name in code type is the run's `--out` folder, which is not committed. The layout fixture, the sizes hunks of the fault patches and the views were regenerated on the new sizes, and `make test` passed (1009 tests, from 13:11 UTC at commit ab98b48, and again from 13:39 UTC at commit c330d85 with the note and the crossings output).
 
 ## Planted faults
 
