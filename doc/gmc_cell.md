@@ -452,6 +452,12 @@ The model holds the differential transconductance with a tanh limit, the output 
 
 The limits are 1 dB, 10 %, 5 degrees, 10 mV and 5 %. The UGF is the tightest, at 2 % against 10 %, because the model leaves out the doublet of the transconductance. The common mode and the current agree almost by construction, since both parameters come from the same `op` bench, so those two figures catch a wrong corner or a unit slip rather than a weak model. The gain, UGF and phase margin come from separate open-loop decks and are the real test. With the transconductance doubled in the model the check reads 6.02 dB more gain, 87.5 % more UGF and 9.9 degrees less margin at tt and fails (`tests/test_model_match.py` and the fault). The model describes the schematic; the extracted cell has some 1.7 MHz less UGF and 7 degrees less phase margin at tt. What the model leaves out is listed in `views/gmc_cell_model_notes.md` and repeated in the datasheet.
 
+## Project files
+
+- No committed note, view or study names a machine path. The datasheet names its run by command, commit and time, and `tests/test_machine_paths.py` fails on a `/tmp`, `/var/tmp`, `/work` or home folder in any file that git lists under `doc/`, `views/` or `studies/` (commits d9c7e4d and e53f263, 2026-12-23). `studies/crossings.py` prints its `--out` folder as FOLDER.
+- `keigm/layout/estimate.py` and `keigm/layout/floorplan.py` imported each other. The footprint pitches and the along and across helpers that both need now live in `keigm/layout/pitches.py`, which both read, and `farm-studio look` shows no circle since (commit c9b4dfb, 2026-12-23).
+- `keigm size` writes sizes rounded to the nanometre, and `design/gmc_cell/sizes.toml` was rewritten through its writer with the hand change of m5 and m6 kept and stated in the header (commit 4b161a1, 2026-12-23). The later hand changes (the CMFB loop mend and xrb) are stated there in the same way.
+
 ## Hand figures
 
 Operating point from `studies/operating_point.py tt` and `ss_cold` on the schematic without mismatch (output in `studies/operating_point.txt`, run on 2026-12-22 on the present sizes).
