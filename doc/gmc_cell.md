@@ -2,7 +2,7 @@
 
 `gmc_cell` is the transconductor of the Gm-C differential integrator of chapter 4 of the thesis "The floating-gate MOS transistor as non-volatile memory in analog circuits" (sections 4.2 to 4.6), rebuilt in SKY130 with ordinary gates. It is a folded cascode with a native NMOS input pair, a folded differential-difference CMFB amplifier and its own constant-gm bias. This note covers the sizes of trial 14 of `keigm size` (`doc/sizing.md`), adopted for a hand common-mode sigma under 4.5 mV (review finding N1), with the PMOS cascodes xm5 and xm6 lengthened by hand afterwards for the gain at low supply (under Crossings). Two later hand changes, the CMFB loop mend and the core resistor xrb at 43.8 um, are described under CMFB loop mend and Current at the hot low-R crossing. The sizes hold every locked row and every project row on the worst of 30 mismatch samples at each of the seven locked corners after extraction. The hand sizes of the second pass are kept in `tests/cases/sizes_hand.toml`, and trial 0 of the first adopted run, which these sizes replace, in the history of `design/gmc_cell/sizes.toml`.
 
-Unless a figure names another run, the figures of this note come from the signoff run of 2026-12-22, 16:28 to 16:41 UTC, on this machine (`make signoff` on the sources of the commit "PMOS cascodes m5, m6 at L 1.5 um and W 41.95 um"), verdict SIGNOFF PASS, 21 of 21 rows and 6 of 6 faults. CI (`.ci/run` on a clean clone with an empty HOME) is timed under Benches.
+The figures under Figures and CI time come from `.ci/run` on a clean clone of commit 088ca48 ("Merge branch 'xrbmend'") with an empty HOME, run on this machine on 2026-12-23 from 13:48 UTC in 16 min 22 s, verdict SIGNOFF PASS, 25 of 25 rows and 8 of 8 faults, on the present sizes. Unless a figure elsewhere names another run, it comes from the signoff run of 2026-12-22, 16:28 to 16:41 UTC, on this machine (`make signoff` on the sources of the commit "PMOS cascodes m5, m6 at L 1.5 um and W 41.95 um"), verdict SIGNOFF PASS, 21 of 21 rows and 6 of 6 faults, on the sizes before the CMFB loop mend and before xrb was lengthened.
 
 ## Ports
 
@@ -152,20 +152,28 @@ Trial 14 gives up relative margin (the current at ff_hot binds) for a common-mod
 
 ## Figures
 
-Extracted netlist, worst of 30 mismatch samples at each corner, from the signoff run named at the top. `studies/worst_by_corner.py build/signoff/gmc_cell/spec/values.csv` writes the table from the run's values. UGF, current and CM error are worst at their own corner, gain and margins are least.
+Extracted netlist, worst of 30 mismatch samples at each corner, from the CI run named at the top. `studies/worst_by_corner.py build/signoff/gmc_cell/spec/values.csv` writes the table from the run's values. UGF, current, CM error and offset are worst at their own corner, gain, margins and swing are least.
 
 | Row | tt | ss | ss_cold | ff | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
-| dc_gain (dB) | 61.4 | 56.3 | 60.8 | 63.1 | 60.8 | 61 | 61.7 |
-| unity_gain_frequency (MHz) | 15.3 | 12.8 | 13.5 | 18.7 | 17.5 | 15.2 | 15.5 |
-| phase_margin (deg) | 70.5 | 71.4 | 72.2 | 70.1 | 68.8 | 71.7 | 69.2 |
-| cmfb_phase_margin (deg) | 74.7 | 80.5 | 79.2 | 60.2 | 63.3 | 74.9 | 74.4 |
-| CMFB loop gain at DC (dB) | 88.5 | 74.6 | 85.5 | 91.1 | 89.6 | 89.4 | 86.2 |
-| total_current (uA) | 39.9 | 38.8 | 30.5 | 40.3 | 51.2 | 39.5 | 40.4 |
-| cm_error (mV, stretch) | 9.36 | 9.68 | 9.95 | 9.26 | 8.91 | 9.32 | 9.42 |
-| total_current sigma (% of mean) | 1.65 | 1.58 | 2.09 | 1.74 | 1.40 | 1.80 | 1.52 |
+| dc_gain (dB) | 61.5 | 56.6 | 60.8 | 63 | 61.2 | 61 | 61.8 |
+| unity_gain_frequency (MHz) | 15.1 | 12.7 | 13.5 | 18.5 | 17 | 15 | 15.2 |
+| phase_margin (deg) | 70.1 | 70.9 | 71.5 | 69.6 | 68.4 | 71.2 | 68.7 |
+| cmfb_phase_margin (deg) | 67.4 | 73 | 71.6 | 57.5 | 60.5 | 67.7 | 66.9 |
+| CMFB loop gain at DC (dB) | 88.7 | 77.3 | 85.6 | 91 | 90 | 89.5 | 86.9 |
+| total_current (uA) | 37.5 | 36.4 | 28.7 | 37.9 | 47.9 | 37.1 | 37.9 |
+| cm_error (mV, stretch) | 9.4 | 9.72 | 10.4 | 9.23 | 8.68 | 9.65 | 9.17 |
+| psrr_vdd_diff (dB) | 68.6 | 70.2 | 64.1 | 68.6 | 69.9 | 67.6 | 69.7 |
+| CMRR at 1 kHz (dB) | 74.4 | 72.5 | 74.8 | 75.8 | 74.7 | 73.2 | 75.4 |
+| CMRR at 1 MHz (dB) | 72.1 | 70.9 | 69.1 | 72.6 | 73.2 | 71.9 | 71.6 |
+| offset, worst absolute (mV) | 6.84 | 6.86 | 6.76 | 6.8 | 6.89 | 6.84 | 6.84 |
+| swing (Vppd, 40 dB) | 1.18 | 0.664 | 1.21 | 1.25 | 1.03 | 1.18 | 1.16 |
+| offset sigma of 30 samples (mV, stretch) | 2.72 | 2.72 | 2.69 | 2.71 | 2.74 | 2.71 | 2.72 |
+| input noise at 1 MHz, nominal (nV/rtHz, stretch) | 19.2 | 23.5 | 16.8 | 14.7 | 20.5 | 19.4 | 18.9 |
+| swing, nominal (Vppd, stretch) | 1.21 | 0.725 | 1.3 | 1.3 | 1.07 | 1.22 | 1.18 |
+| total_current sigma (% of mean) | 1.45 | 1.38 | 1.74 | 1.53 | 1.29 | 1.53 | 1.38 |
 
-Every locked row and every project row holds on its worst sample. The tightest are the current at ff_hot (51.2 uA against the design's 54), the CMFB margin at ff (60.2° against the design's 55) and the UGF at ss (12.8 MHz against the design's 11). The start-up row settles in every sample. Of the stretch rows, noise, offset sigma, CM error and area are met, and the swing is not met at ss (under Offset, CMRR, noise and swing).
+Every locked row and every project row holds on its worst sample. The tightest are the CMFB phase margin at ff (57.5° against the design's 55), the UGF at ss (12.7 MHz against the design's 11) and the current at ff_hot (47.9 uA against the design's 54). The start-up row settles in every sample. Of the stretch rows, noise, CM error and area are met. The swing is not met at ss (under Swing attempts), and the offset sigma reads 2.69 to 2.74 mV on this draw of the extracted cell against 2 mV (under CMFB loop mend and in `signoff/pending`). The guaranteed FOM, worst-sample UGF times 1 pF over worst-sample current, is 12.7 MHz pF / 47.9 uA = 265 MHz pF/mA, against 251 before the CMFB loop mend and xrb.
 
 ### PSRR
 
@@ -451,6 +459,44 @@ The model holds the differential transconductance with a tanh limit, the output 
 | ff_hot | 61.428 / 61.429 | 19.424 / 19.014 (-2.1 %) | 75.66 / 75.72 | 500.00 / 500.00 | 46.711 / 46.71 |
 
 The limits are 1 dB, 10 %, 5 degrees, 10 mV and 5 %. The UGF is the tightest, at 2 % against 10 %, because the model leaves out the doublet of the transconductance. The common mode and the current agree almost by construction, since both parameters come from the same `op` bench, so those two figures catch a wrong corner or a unit slip rather than a weak model. The gain, UGF and phase margin come from separate open-loop decks and are the real test. With the transconductance doubled in the model the check reads 6.02 dB more gain, 87.5 % more UGF and 9.9 degrees less margin at tt and fails (`tests/test_model_match.py` and the fault). The model describes the schematic; the extracted cell has some 1.7 MHz less UGF and 7 degrees less phase margin at tt. What the model leaves out is listed in `views/gmc_cell_model_notes.md` and repeated in the datasheet.
+
+## CI time
+
+Before the cuts, the signoff run of 2026-12-23 from 02:43 UTC at commit 4f3f423 took 24 min 15 s on eight cores (spec 869 s, faults 586 s), and CI on a clean clone of bd8761d took 26 min 41 s. We cut the time without dropping a row, a corner, a sample or a fault.
+
+- The aggressor transient runs 160 ns with the inverter chain from 20 ns and the window 60 to 160 ns, against 0.6 us and a window of 0.4 to 0.6 us. On the worst samples of the run of 02:43 UTC the peaks move by at most 1.3 % of the differential and 4.3 % of the common-mode figure, at 0.29 of the CPU (`studies/bench_floors.txt`, commit 9e7394d).
+- The psrr transient keeps its 4 us of settling and then records two periods at 10 ns, against eight at 5 ns. The FFT figure moves by at most 0.025 dB, at 0.44 of the CPU (same study).
+- The start-up step and the swing ramp were measured and not cut. A faster swing ramp saves no CPU, and a 40 ns start-up step would save 31 % of that bench's CPU with the settling time 0.03 us off. We did not take it.
+- Two faults point at rows that judge them without mismatch or on fewer corners (under Decisive catches for the two narrow faults). The half-W input fault now runs `psrr_matched` on 7 runs (11 s) instead of `psrr_margin` on 210.
+
+The CI run named at the top took 16 min 22 s in all. Of that, setup, 1040 tests (7 min 0 s), the build, the guard ring, the views and the model check, the reduced characterisation (38 s) and the hand model took 506 s, and `signoff run` 476 s (spec 314 s, faults 162 s). `studies/ci_time.py` tables the ngspice time per bench and per fault from the run's folder. The runs are timed from the writing of each deck to the last write of its log, so a run's time holds its wait for a core.
+
+| Bench | Runs | ngspice (s) | Per run (s) | Largest run (s) |
+|---|---|---|---|---|
+| aggressor | 210 | 1100 | 5.24 | 7.5 |
+| startup | 420 | 422 | 1.01 | 1.2 |
+| psrr | 217 | 213 | 0.98 | 1.6 |
+| swing | 217 | 159 | 0.73 | 1.0 |
+| cmfb_loop | 210 | 135 | 0.64 | 0.9 |
+| diff_loop | 210 | 91 | 0.43 | 0.8 |
+| cmrr | 210 | 78 | 0.37 | 0.6 |
+| op | 210 | 66 | 0.31 | 0.5 |
+| offset | 210 | 65 | 0.31 | 0.5 |
+| noise | 7 | 2 | 0.29 | 0.4 |
+| all | 2121 | 2332 | | |
+
+| Fault | Check or command (s) | Bench of the check: runs, ngspice (s) |
+|---|---|---|
+| cmfb_compensation_removed | 147 | cmfb_loop 210, 280 |
+| nmos_cascode_half_width | 137 | swing 150, 113 |
+| cascode_short | 104 | diff_loop 210, 193 |
+| half_input_width_offset | 77 | offset 210, 140 |
+| tables_swapped | 55 | the sizer's seed |
+| half_input_width | 11 | psrr 7, 13 |
+| model_gm_doubled | 3 | the model check |
+| guard_ring_deleted | 0 | the guard-ring check |
+
+The sign-off now takes a third of its time before (476 against 1455 s), and CI 61 % of it. The aggressor bench still holds almost half of the ngspice time. On a machine of two cores the same ngspice seconds would give a spec check of some 20 minutes and faults of some 6, and CI some 35 minutes, an estimate that was not run.
 
 ## Project files
 
