@@ -210,3 +210,8 @@ Findings on the sized design
      - medium
      - The entry expects the sizer's reason, which only the swapped tables produce (the clean seed meets the gain check at 58.06 dB). The signoff run at commit dc9fff7 failed the fault on its old line and showed the change.
      - the fault ``tables_swapped`` in the signoff run; ``doc/sizing.md`` (Check and the table-swap fault)
+   * - N14
+     - The search added nothing to its seed. With the CMFB loop mended in the sizer and the stretch prechecks ranking trials instead of rejecting them, attempt 4 (``tpe`` and ``random``, seed 7) found no candidate that holds every locked and project row on 30 samples at seven corners. Its best, trial 25, reaches a guaranteed FOM of 358 MHz pF/mA on the schematic but misses ``startup_settled`` on 16 of 420 runs, because its output common-mode error (16.97 mV) passes the 15 mV with which the start-up bench counts a cell as settled.
+     - medium
+     - Recorded as the fourth attempt with its reason, nothing adopted, and ``keigm:search_gain`` stays in ``signoff/pending``. The next attempt needs the common-mode sigma as a hard precheck, since the start-up bench binds it. The design in place, with its hand changes since, reads 265 MHz pF/mA on the extracted cell in the CI run of 088ca48.
+     - ``doc/sizing.md`` (Attempt 4); ``studies/search_attempts/attempt4_tpe_seed7/`` and ``attempt4_random_seed7/``

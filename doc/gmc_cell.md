@@ -540,4 +540,4 @@ Every deck and the mismatch budget start the CMFB folding nodes `ca` and `cb` at
 
 `tests/test_startup_bench.py` adds the 1 uA dead-cell threshold from both sides and a cell that is in band at the check and leaves it 2 us later; the start-up deck now judges `settled` from the check to the end of the run, 5 us after it. A cell that leaves the band later than that is not seen.
 
-`.ci/run` on a clean clone of commit 51f41b3 ("Pending loses the 4 pF row"), with an empty HOME, ran on this machine on 2026-12-22 from 23:21 UTC in 42 min 1 s, while two sizing runs held about eight more workers: 830 tests passed, the guard-ring check, the views with the model comparison, the reduced characterisation, the hand model and the sign-off, whose verdict was SIGNOFF PASS with `lef` and `rebuilt` passed and 8 of 8 faults. Its spec check took 1613 s. The run of commit 5624c5b from 21:25 UTC took 40 min 1 s under a similar load, and the same run took 18 min 21 s before the aggressor bench and the views (from 18:04 UTC) on a machine shared less, 16 min 5 s before the guard-ring fault (from 16:53 UTC) and 10 min 5 s on trial 14 before the new benches.
+The latest CI run, on a clean clone of commit 088ca48 with an empty HOME, took 16 min 22 s from 13:48 UTC on 2026-12-23 with SIGNOFF PASS (under CI time). Earlier, `.ci/run` on a clean clone of commit 51f41b3 ("Pending loses the 4 pF row"), with an empty HOME, ran on this machine on 2026-12-22 from 23:21 UTC in 42 min 1 s, while two sizing runs held about eight more workers: 830 tests passed, the guard-ring check, the views with the model comparison, the reduced characterisation, the hand model and the sign-off, whose verdict was SIGNOFF PASS with `lef` and `rebuilt` passed and 8 of 8 faults. Its spec check took 1613 s. The run of commit 5624c5b from 21:25 UTC took 40 min 1 s under a similar load, and the same run took 18 min 21 s before the aggressor bench and the views (from 18:04 UTC) on a machine shared less, 16 min 5 s before the guard-ring fault (from 16:53 UTC) and 10 min 5 s on trial 14 before the new benches.
