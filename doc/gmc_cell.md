@@ -242,7 +242,7 @@ The attempts bear this out. Every figure comes from `studies/swing_attempts.py` 
 | 3 | sinks xm9, xm10 from W 4.74 to 14.22 um at the same L and current, Vdsat9 0.156 to 0.099 V at ss | 0.701 | `swing_margin` 1.189 Vppd (0.991), `input_noise` 23.7 nV/rtHz (22.9), `cmfb_phase_margin` 50.0° (5.7°), `cmfb_gain_margin` 4.11 dB (0.78) | Misses at ss, where the edge of xm7 stays where the bias puts it. At ff_hot, where the low side does bind, the nominal swing rises from 1.04 to 1.24 Vppd. |
 | 4 | PMOS cascode bias diode xmpc from W 0.48 to 0.64 um, so that bpc and the folding nodes rise by 47 mV at ss | 0.847 | `swing_low_supply` 0.806 Vppd (0.640), `unity_gain_frequency` 13.7 MHz (14.2), `swing_skew` 14.2 mV (12.9) | Meets at every corner, and every locked and project row that the adopted cell holds also holds on 30 extracted samples. |
 
-Attempt 4 trades the margin of the folding sources for swing. xm3 keeps 32 to 46 mV of Vsd over Vdsat at the seven corners against 66 to 93 mV, and the peak gain falls by 0.8 dB at tt and rises by 1.0 dB at ss. On 30 extracted samples at every corner (default draw) it reads `dc_gain` 57.5 dB, `unity_gain_frequency` 12.4 MHz, `phase_margin` 68.5°, `cmfb_phase_margin` 60.2°, `swing_low_supply` 0.798 Vppd and `aggressor_disturbance` 1.71 uV, against 56.3 dB, 12.8 MHz, 68.8°, 0.649 Vppd and 1.63 uV of the signoff run named at the top. `cmfb_gain_margin` reads 2.79 dB, still under the design's 6 dB as in `signoff/pending`. Outside the benches it costs headroom in the hand model. bpc also biases the CMFB cascodes xka and xkb, so the CMFB load xla keeps 0.091 V of Vds - Vdsat at ss_cold (`keigm hand`, 0.123 V adopted), under the 0.1 V that the review asks of every CMFB device there. xka and xkb at twice their width (59.4 um) give it back by hand (0.117 V), but that change was not run on the benches.
+Attempt 4 trades the margin of the folding sources for swing. xm3 keeps 32 to 46 mV of Vsd over Vdsat at the seven corners against 66 to 93 mV, and the peak gain falls by 0.8 dB at tt and rises by 1.0 dB at ss. On 30 extracted samples at every corner (default draw) it reads `dc_gain` 57.5 dB, `unity_gain_frequency` 12.4 MHz, `phase_margin` 68.5°, `cmfb_phase_margin` 60.2°, `swing_low_supply` 0.798 Vppd and `aggressor_disturbance` 1.71 uV, against 56.3 dB, 12.8 MHz, 68.8°, 0.649 Vppd and 1.63 uV of the signoff run named at the top. `cmfb_gain_margin` reads 2.79 dB, under the design's 6 dB, as it was for the design in place before the CMFB loop mend. Outside the benches it costs headroom in the hand model. bpc also biases the CMFB cascodes xka and xkb, so the CMFB load xla keeps 0.091 V of Vds - Vdsat at ss_cold (`keigm hand`, 0.123 V adopted), under the 0.1 V that the review asks of every CMFB device there. xka and xkb at twice their width (59.4 um) give it back by hand (0.117 V), but that change was not run on the benches.
 
 ### Aggressor
 
@@ -305,7 +305,7 @@ The core sets its current by the drop across xrb, which is the difference of the
 
 The cell draws 44.2 uA at ss, 85 °C and nominal R without mismatch (schematic). From there the 1/R² relation predicts 60.8 uA at low R (+37.5 %) and the weak-inversion relation 51.9 uA (+17.3 %). The simulation reads 54.1 uA (+22.3 %), and 55.5 uA on the worst of 30 extracted samples. The core lies between the two limits: xmb2 runs at gm/ID 20 and xmb1 at 11.9 to 13.5, and the drop across xrb rises from 106 to 115 mV as the core current rises from 2.20 to 3.17 uA between high and low R. The current therefore goes as R^-1.27 here, and 1.4 % more R lowers it by 1.8 %, not 2.7 %. The crossing needs 2.8 % less current, and a redraw of 300 samples adds about 1 % more, so xrb must grow by some 3 %. The UGF falls by about 0.83 times the relative change of the current (schematic, 30 samples, xrb at 43.2 um: 4.8 % less current at the crossing, 4.0 % less UGF at ss). The worst locked UGF of 12.85 MHz leaves room for that.
 
-We tried xrb at 42.9 and 43.8 um (3.3 and 5.4 % more R). Both mend the current at the crossing on 30 samples and keep the UGF over 11 MHz. Both lose the CMFB phase margin at ff, a locked row that we had not counted among those that follow the bias. Less current lowers the pole pair of X, nb and the outputs near 10 MHz, its peak lifts the loop gain near the crossing, and the crossing moves up to where the phase falls fast. The worst sample of 300 at ff crosses at 6.6 MHz with 36.2° of margin at 43.8 um, against 6.0 MHz and 51.5° at 41.51 um. At 42.9 um the crossing's current also misses on the schematic redraw by 0.05 uA. Neither change is adopted. A resistor change can hold every row only once the CMFB loop keeps its margin over a few per cent of bias current (the CMFB gain margin in `signoff/pending`), and the crossing stays a row of the crossings study until then. A weaker resistor dependence would need xmb1 deeper in weak inversion, which moves the ratio of every device on `nbt` to it, or a larger K, which buys little because xmb1 sets the slope.
+We tried xrb at 42.9 and 43.8 um (3.3 and 5.4 % more R). Both mend the current at the crossing on 30 samples and keep the UGF over 11 MHz. Both lose the CMFB phase margin at ff, a locked row that we had not counted among those that follow the bias. Less current lowers the pole pair of X, nb and the outputs near 10 MHz, its peak lifts the loop gain near the crossing, and the crossing moves up to where the phase falls fast. The worst sample of 300 at ff crosses at 6.6 MHz with 36.2° of margin at 43.8 um, against 6.0 MHz and 51.5° at 41.51 um. At 42.9 um the crossing's current also misses on the schematic redraw by 0.05 uA. Neither change is adopted. A resistor change can hold every row only once the CMFB loop keeps its margin over a few per cent of bias current (then the CMFB gain margin in `signoff/pending`), and the crossing stayed a row of the crossings study until the CMFB loop mend, after which xrb at 43.8 um holds every row (below). A weaker resistor dependence would need xmb1 deeper in weak inversion, which moves the ratio of every device on `nbt` to it, or a larger K, which buys little because xmb1 sets the slope.
 
 | Figure, extracted and worst of 30 unless named | xrb 41.51 um, before the CMFB loop mend | 42.9 um, before | 43.8 um, before | 43.8 um, after (adopted) |
 |---|---|---|---|---|
