@@ -1,4 +1,4 @@
-"""Render a cell's netlist (gmc_cell, the delay line's DC path) from its sizes and its topology template."""
+"""Render a cell's netlist (gmc_cell, the delay line's DC path and section) from its sizes and its topology template."""
 import re
 import tomllib
 from pathlib import Path
@@ -7,7 +7,8 @@ import jinja2
 
 from . import kit
 
-TOPOLOGIES = {"folded-cascode": "folded_cascode.spice.j2", "dc-path": "dc_path.spice.j2"}
+TOPOLOGIES = {"folded-cascode": "folded_cascode.spice.j2", "dc-path": "dc_path.spice.j2",
+              "section": "section.spice.j2"}
 TEMPLATE_DIR = Path(__file__).resolve().parent / "topology"
 
 
