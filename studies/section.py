@@ -16,7 +16,7 @@ RUNS = ROOT / "build/studies/section"
 OUT = ROOT / "studies/section.txt"
 CORNERS = ("tt", "ss")
 VOUT_PPD = 0.5
-THD_VCM = (0.50, 0.52, 0.53, 0.54, 0.55)  # at ss
+THD_VCM = (0.44, 0.46, 0.48, 0.50, 0.52, 0.53, 0.54, 0.55)  # at ss
 FINE_POINTS = 2000  # the numerical check at ss
 
 
