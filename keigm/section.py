@@ -104,9 +104,10 @@ def hand(cell, c_in, c_f, r_dc, c_last=LAST_LOAD):
     """The section's hand figures, loaded by a next section with c_last per output on its outputs.
 
     beta, the load and tau are the architecture's, with the next section's gate held by its loop, so that
-    its C_in loads the output whole below its pole. The delay adds the right-half-plane zero gm/C_f that
-    C_f's feedforward current leaves. The -3 dB frequency and the gain come from the nodal equations of
-    the two sections' half circuits, the cell's transconductance with its non-dominant pole.
+    its C_in loads the output whole below its pole. The gain, the delay at 100 kHz and the -3 dB frequency
+    come from the nodal equations of the two sections' half circuits, with the cell's transconductance and
+    its non-dominant pole and R_dc across each C_f. The delay is then tau, plus C_f/gm from the
+    right-half-plane zero of C_f's feedforward current, plus f_hp / (2 pi f^2) from the high-pass corner.
     """
     for name, value in (("c_in", c_in), ("c_f", c_f), ("r_dc", r_dc), ("c_last", c_last)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
@@ -116,7 +117,7 @@ def hand(cell, c_in, c_f, r_dc, c_last=LAST_LOAD):
     load = cell.c_dev + c_f * (c_in + cell.c_gate) / c_total + c_in
     load_high = cell.c_dev + c_f * (c_in + cell.c_gate) / c_total + c_in * (c_f + cell.c_gate) / c_total
     tau = load / (beta * cell.gm)
-    response = _nodal(cell, c_in, c_f, c_last)
+    response = _nodal(cell, c_in, c_f, r_dc, c_last)
     reference = abs(response(100e3))
     low, high = 0.995 * 100e3, 1.005 * 100e3
     delay = -_phase_step(response, low, high) / (2 * math.pi * (high - low))
@@ -129,7 +130,7 @@ def hand(cell, c_in, c_f, r_dc, c_last=LAST_LOAD):
     }
 
 
-def _nodal(cell, c_in, c_f, c_last):
+def _nodal(cell, c_in, c_f, r_dc, c_last):
     """Differential output over input of the first of two sections, half circuit: gate, output, gate, output."""
     import numpy as np
 
@@ -138,11 +139,13 @@ def _nodal(cell, c_in, c_f, c_last):
     def response(frequency):
         s = 2j * math.pi * frequency
         gm = cell.gm / (1 + s / (2 * math.pi * cell.fp2))
+        feedback = s * c_f + 1 / r_dc
+        others = s * (c_total - c_f)
         matrix = np.array([
-            [-s * c_total, -s * c_f, 0, 0],
-            [gm - s * c_f, -s * (cell.c_dev + c_f + c_in), s * c_in, 0],
-            [0, s * c_in, -s * c_total, -s * c_f],
-            [0, 0, gm - s * c_f, -s * (cell.c_dev + c_f + c_last)]])
+            [-others - feedback, -feedback, 0, 0],
+            [gm - feedback, -s * (cell.c_dev + c_in) - feedback, s * c_in, 0],
+            [0, s * c_in, -others - feedback, -feedback],
+            [0, 0, gm - feedback, -s * (cell.c_dev + c_last) - feedback]])
         drive = np.array([-s * c_in, 0, 0, 0])
         return complex(np.linalg.solve(matrix, drive)[1])
 
