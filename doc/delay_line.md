@@ -1,8 +1,8 @@
 # delay_line
 
-`delay_line` is the fully differential delay line of chapter 4 of the thesis (sections 4.7 to 4.10), six sections of the signed-off `gmc_cell` in series, each summing its input and the opposite output on the cell's gates through MiM capacitors. Its specification is `signoff/delay_line.limits.toml`. So far this note covers the first element of the line, the DC path from each gate to the opposite output.
+`delay_line` is the fully differential delay line of chapter 4 of the thesis (sections 4.7 to 4.10), six sections of the signed-off `gmc_cell` in series, each summing its input and the opposite output on the cell's gates through MiM capacitors. Its specification is `signoff/delay_line.limits.toml`. So far this note covers the first element of the line, the DC path from each gate to the opposite output, and one section built around it (under One section).
 
-Unless a figure names another run, the figures of this note come from `studies/dc_path.py` at commit a5a3b51, started 2026-12-23 13:27 UTC, whose output is `studies/dc_path.txt` (schematic, nominal unless mismatch samples are named, one ngspice at a time).
+Unless a figure names another run, the figures of the DC path element come from `studies/dc_path.py` at commit a5a3b51, started 2026-12-23 13:27 UTC, whose output is `studies/dc_path.txt` (schematic, nominal unless mismatch samples are named, one ngspice at a time).
 
 ## DC path element
 
@@ -89,3 +89,87 @@ The element's harmonic current returns through C_f, so each section's output car
 - At sf leakage times R is 1.27 mV (gate offset 0.67 mV), because the junction floor holds R near 5.7 TOhm at 27 °C.
 - The gate's time constant is 1.3 ms at ff_hot but 0.44 s at tt and several seconds at the cold corners. A supply ramp would leave the line unsettled for seconds, so the line needs the power-up switch across each DC path that the architecture names, and its start-up row must state that.
 - The well's size is an estimate until the element is drawn, and its perimeter carries about three quarters of the leakage. A folded element (each half as two series devices of half the length, in two strips side by side in one well) would cut the perimeter from 54 um to about 31 um and the leakage by about a third by hand, which would let one length hold both ends on the mismatch samples.
+
+## One section
+
+### Circuit
+
+A section is one `gmc_cell` with a MiM capacitor from the section input to each gate (C_in), a MiM capacitor from the opposite output to each gate (C_f), and a DC path element across each C_f. CMSENSEP and CMSENSEN are tied to the section's own outputs. It is the subcircuit `section INP INN OUTP OUTN VCM VDDA VSSA`, rendered by `keigm netlist` from `keigm/topology/section.spice.j2` and `design/delay_line/section.toml`, and it instantiates the cell and the element as subcircuits by name, so a deck includes their netlists beside it (`keigm.section.render` joins the three). The section holds no ideal element and no `m=`.
+
+| Instance | Device | From, to | Size |
+|---|---|---|---|
+| xcell | `gmc_cell` | gates gp and gn, outputs OUTP and OUTN, which also drive CMSENSEP and CMSENSEN | adopted sizes |
+| xcinp, xcinn | `cap_mim_m3_1` (C_in) | INP to gp, INN to gn | 15.66 x 15.66 um, 0.500 pF at tt |
+| xcfp, xcfn | `cap_mim_m3_1` (C_f) | OUTN to gp, OUTP to gn | 15.66 x 15.66 um, 0.500 pF at tt |
+| xdcp, xdcn | `dc_path` | gp to OUTN, gn to OUTP | as under DC path element |
+
+Each MiM has its driven node (input or output) on its first terminal and the gate on its second. The kit's model holds no plate parasitic, so the layout must put the bottom plate, whose capacitance to the substrate is the larger, on the driven side. C_in = C_f, so the section's gain is one and VOUTP is in phase with INP.
+
+### Benches
+
+Both benches drive the section about VCM and load it with a second section, whose outputs carry the last section's 1 pF each. The decks are built by `keigm.section.deck` from the corner of `signoff/delay_line.limits.toml` (ss is 1.08 V, 85 °C, high R and high C).
+
+- `benches/section_ac.sp` prints the gain and the group delay at 100 kHz (phase slope over two points 1 % apart), the -3 dB frequency above 100 kHz and the high-pass corner below it, from 0.01 Hz to 1 GHz at 100 points a decade.
+- `benches/section_thd.sp` runs a 100 kHz sine for three settling periods and then records four periods on a uniform grid of 1000 steps a period (`linearize`). `keigm.section.thd` takes a coherent DFT of the differential output over the whole periods and sums harmonics 2 to 16. A record off the uniform grid or not spanning a whole number of periods is refused. The input amplitude is set from the .ac gain at the same corner and VCM for 0.5 Vppd at the output.
+
+The transient starts from the DC operating point, where every capacitor is open, so each gate starts at its DC level behind its DC path. That path's time constant is milliseconds at ff_hot and seconds at the cold corners, so no run of this length settles it otherwise, and the three settling periods only let the section's own pole and the CMFB settle. Both benches set gmin to 1e-18 because ngspice's default 1e-12 S across each junction of the DC path element would stand in parallel with its tens to hundreds of GOhm and move the high-pass corner. The THD bench runs with reltol 1e-6 and Gear integration, and a run at 2000 steps a period moved the THD at ss by 0.01 dB.
+
+### Hand model
+
+`keigm.section.hand` takes gm, the output capacitance C_dev, the gate capacitance C_gate and the non-dominant pole fp2 of the cell from the Verilog-A model's parameters. C_gate is twice the model's `cin`, which lies between the two gates. For tt, ss_cold and ff_hot these come from `views/gmc_cell_params.spice`. That file holds no ss, so at ss the study measures them with the same decks (`keigm.views.model.measure` on the schematic). The MiM values come from a one-device deck at each corner and R_dc from `benches/dc_path.sp`.
+
+- beta = C_f / (C_in + C_f + C_gate).
+- The load per output is C_dev + C_f (C_in + C_gate) / C_T + C_in. The architecture counts the next section's C_in as C_in (C_f + C_gate) / C_T, which holds only above the next section's pole. Below it the next gate is held by its own loop, so its C_in loads the output whole, 0.23 pF more at tt.
+- tau = load / (beta gm) and the section pole is 1 / (2 pi tau).
+- The high-pass corner is 1 / (2 pi R_dc C_f) and the gain C_in / C_f.
+
+The gain at 100 kHz, the group delay at 100 kHz and the -3 dB frequency come from the nodal equations of the two sections' half circuits, with the cell's gm and its pole fp2 and R_dc across each C_f. Three terms set the delay at 100 kHz. These are tau, C_f / gm from the right-half-plane zero of the current that C_f feeds forward from the gate to the output (3.1 ns at tt), and f_hp / (2 pi f^2) from the high-pass corner, which is 5.1 ns at ff_hot where f_hp is 320 Hz and nothing at the other corners. The -3 dB frequency lies well above the section pole, 15.7 against 10.1 MHz at tt, because the zero lifts the magnitude and the pole fp2 peaks the loop slightly.
+
+`tests/test_section.py` holds the gain, the delay and the -3 dB frequency at tt against the .ac bench within 10 %, and shows that a hand model with gm or C_dev or C_f off by a factor of 2 misses. A missing, garbled or implausible log or parameter fails.
+
+The figures below come from `studies/section.py` at commit 50b8bbd, started 2026-12-23 14:24 UTC, whose output is `studies/section.txt` (schematic, nominal devices).
+
+| Quantity | Hand, tt | .ac, tt | Hand, ss | .ac, ss |
+|---|---|---|---|---|
+| gm, cell (uS) | 161.5 | | 138.4 | |
+| C_dev, cell (fF) | 384.7 | | 434.0 | |
+| C_gate (fF) | 97.5 | | 94.1 | |
+| C_in = C_f (pF) | 0.4999 | | 0.5641 | |
+| R_dc (GOhm) | 378.9 | | 123.4 | |
+| beta | 0.456 | | 0.462 | |
+| load per output (pF) | 1.157 | | 1.302 | |
+| tau (ns) | 15.72 | | 20.38 | |
+| section pole (MHz) | 10.12 | | 7.81 | |
+| gain at 100 kHz (dB) | -0.001 | -0.018 | -0.001 | -0.029 |
+| group delay at 100 kHz (ns) | 18.83 | 18.79 | 24.48 | 24.44 |
+| -3 dB frequency (MHz) | 15.73 | 15.84 | 11.42 | 11.51 |
+| high-pass corner (Hz) | 0.840 | 0.838 | 2.29 | 2.28 |
+
+At ss_cold and ff_hot the same comparison holds within 10 % too (delay 22.85 against 22.80 ns and 20.38 against 19.93 ns). At ff_hot the delay held only once R_dc entered the nodal equations, because its high-pass share is a quarter of the whole there. Over six sections that share is 31 ns at 100 kHz and 0.3 ns at 1 MHz, so the `line_delay_low` row at 1 MHz hardly sees it. The outputs and gates sit within 0.05 mV of VCM at every corner of the run, with no offset in a nominal netlist.
+
+Our tau is shorter than the architecture's column (17.6 ns at tt), because the Verilog-A parameters come from the schematic (C_dev 0.385 pF and gm 161.5 uS), while the column took C_dev of 0.89 pF from the extracted UGF and gm of 189 uS. The extracted cell will bring the delay back towards that column.
+
+### Distortion
+
+| Run | VCM (V) | Out (Vppd) | THD (dB) | HD3 (dB) |
+|---|---|---|---|---|
+| tt, 100 kHz | 0.50 | 0.500 | -92.87 | -93.06 |
+| ss, 100 kHz | 0.50 | 0.500 | -69.91 | -69.98 |
+| ss, 100 kHz, centre of the assumed window | 0.53 | 0.499 | -64.21 | -64.27 |
+| ss, 100 kHz | 0.46 | 0.500 | -73.18 | -73.23 |
+| ss, 100 kHz | 0.50 | 0.400 | -75.82 | -75.88 |
+| ss, 100 kHz | 0.50 | 0.599 | -64.61 | -64.69 |
+| tt, 1 MHz | 0.50 | 0.497 | -70.83 | -70.83 |
+| ss, 1 MHz | 0.50 | 0.494 | -65.35 | -65.36 |
+
+At 0.5 Vppd and VCM = 0.5 V, one section at ss gives -69.91 dB, which misses the -70 dB aim of finding D3 by 0.09 dB. Moving VCM up to 0.53 V, as D3 proposed, makes it worse, -64.21 dB. Over the full sweep at ss (0.44 to 0.55 V in the study) THD is best near 0.46 V, at -73.18 dB, and worsens by about 2 dB for every 10 mV above 0.5 V. The third harmonic carries all of it, and the second lies under -134 dB at every point of the sweep, as a symmetric nominal circuit gives. At the other corners one section lies between -76.93 dB (ff_hot) and -109.15 dB (ff).
+
+The least Vds - Vdsat over one period at ss shows why. At VCM = 0.5 V the PMOS cascodes xm5 and xm6 keep 0.052 V at the top of the swing, 0.022 V at 0.53 V and 0.091 V at 0.46 V, while the NMOS cascodes xm7 and xm8 read -0.009, 0.021 and -0.048 V at the bottom. THD follows the PMOS cascodes and not the NMOS ones, in line with the cell's note that the PMOS side sets the output resistance. At ss the top edge binds, not the low edge of 0.394 V that D3 assumed, so the centre of the window for distortion lies below 0.5 V, not at 0.53 V.
+
+Six sections in phase add 15.6 dB, which puts the line near -54.4 dB at ss against the -54 dB row of `line_thd`, with no margin. At VCM = 0.46 V it would be near -57.6 dB. We have not moved VCM, because the cell's rows were signed off at 0.5 V and would have to run again at any other value. At 1 MHz the distortion rises by only 4.6 dB at ss, not by the 30 dB that the architecture expected from the loop, because the output stack and not the error at the pair sets it. Six such sections give about -49.8 dB against the -50 dB stretch row `line_thd_1meg`.
+
+### Open
+
+- The THD aim of -70 dB per section misses by 0.09 dB at ss and VCM = 0.5 V, and VCM = 0.53 V misses by 5.8 dB. The levers are more headroom for the PMOS cascodes at ss (their bias `bpc` or their size), or VCM near 0.46 V with the cell's rows run again there. Neither has been tried.
+- Every figure is from the schematic without mismatch. The extracted cell has more output capacitance, and mismatch adds second-order distortion, which the nominal netlist cannot show.
+- The output common mode moves by about 0.2 mV at ss under the 0.5 Vppd sine, far inside the 5 mV `line_cm_shift` row. The capacitive sense is not yet in.
