@@ -32,13 +32,13 @@ meas ac phase_low find hph at=99.5e3
 meas ac phase_high find hph at=100.5e3
 let delay_100k_ns = -(phase_high - phase_low)/(2*pi*1e3)*1e9
 let corner_db = gain_100k_db - 3.0103
-meas ac pole_hz when hdb=$&corner_db fall=last
+meas ac bw_hz when hdb=$&corner_db fall=last
 meas ac hp_hz when hdb=$&corner_db rise=1
 let points = length(hdb)
 echo points = $&points
 echo gain_100k_db = $&gain_100k_db
 echo delay_100k_ns = $&delay_100k_ns
-echo pole_hz = $&pole_hz
+echo bw_hz = $&bw_hz
 echo hp_hz = $&hp_hz
 .endc
 .end

@@ -3,6 +3,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import kit, netlist, spice
 from .checks import psrr_fft
 
@@ -15,7 +17,7 @@ AC_BENCH = ROOT / "benches" / "section_ac.sp"
 THD_BENCH = ROOT / "benches" / "section_thd.sp"
 VCM = 0.5
 LAST_LOAD = 1e-12  # F per output on the last section
-AC_FIGURES = ("gain_100k_db", "delay_100k_ns", "pole_hz", "hp_hz", "out_cm_mv", "gate_cm_mv", "vod_mv")
+AC_FIGURES = ("gain_100k_db", "delay_100k_ns", "bw_hz", "hp_hz", "out_cm_mv", "gate_cm_mv", "vod_mv")
 AC_POINTS = 1101  # 0.01 Hz to 1 GHz at 100 points a decade
 HARMONICS = range(2, 17)
 THD_WAVEFORM = "section_thd.txt"
@@ -67,8 +69,8 @@ def ac_figures(log, source="section_ac"):
             raise SectionError(f"{source}: {name} = {value} is not a number")
     if found["points"] != AC_POINTS:
         raise SectionError(f"{source}: the sweep holds {found['points']:g} points, not {AC_POINTS}")
-    if not 0 < found["hp_hz"] < 100e3 < found["pole_hz"]:
-        raise SectionError(f"{source}: high-pass corner {found['hp_hz']:g} Hz and pole {found['pole_hz']:g} Hz "
+    if not 0 < found["hp_hz"] < 100e3 < found["bw_hz"]:
+        raise SectionError(f"{source}: high-pass corner {found['hp_hz']:g} Hz and -3 dB frequency {found['bw_hz']:g} Hz "
                            "do not bracket 100 kHz")
     return {name: found[name] for name in AC_FIGURES}
 
@@ -132,8 +134,6 @@ def hand(cell, c_in, c_f, r_dc, c_last=LAST_LOAD):
 
 def _nodal(cell, c_in, c_f, r_dc, c_last):
     """Differential output over input of the first of two sections, half circuit: gate, output, gate, output."""
-    import numpy as np
-
     c_total = c_in + c_f + cell.c_gate
 
     def response(frequency):
@@ -172,20 +172,20 @@ def _corner(response, reference, start=1e5, stop=1e10):
     return math.sqrt(low * high)
 
 
-HELD = {"gain_100k_db": "gain_100k_db", "delay_100k_ns": "delay_100k_ns", "bw_hz": "pole_hz"}
+HELD = ("gain_100k_db", "delay_100k_ns", "bw_hz")
 
 
 def misses(hand_figures, ac_figures, tolerance=0.10):
     """Hand against .ac: the gain at 100 kHz as a ratio, the delay at 100 kHz and the -3 dB frequency."""
     found = []
-    for hand_name, ac_name in HELD.items():
-        if hand_name not in hand_figures or ac_name not in ac_figures:
-            raise SectionError(f"no {hand_name} by hand or no {ac_name} from .ac")
-        hand_value, measured = hand_figures[hand_name], ac_figures[ac_name]
-        if hand_name.endswith("_db"):
+    for name in HELD:
+        if name not in hand_figures or name not in ac_figures:
+            raise SectionError(f"no {name} by hand or from .ac")
+        hand_value, measured = hand_figures[name], ac_figures[name]
+        if name.endswith("_db"):
             hand_value, measured = 10 ** (hand_value / 20), 10 ** (measured / 20)
         if not measured > 0 or not abs(hand_value / measured - 1) <= tolerance:
-            found.append(f"{hand_name} {hand_figures[hand_name]:.4g} by hand against {ac_figures[ac_name]:.4g} from .ac")
+            found.append(f"{name} {hand_figures[name]:.4g} by hand against {ac_figures[name]:.4g} from .ac")
     return found
 
 
@@ -197,8 +197,6 @@ def thd(times, values, frequency, harmonics=HARMONICS):
     The record is refused unless it lies on a uniform grid over a whole number of periods, the last
     point repeating the first in phase, as ngspice's linearize writes it.
     """
-    import numpy as np
-
     try:
         samples, periods = psrr_fft.whole_periods(times, frequency)
     except psrr_fft.FftError as error:

@@ -1,6 +1,5 @@
 import math
 
-import numpy as np
 import pytest
 
 from keigm import lookup, netlist, section
@@ -13,7 +12,7 @@ vod_mv = 0.00205145
 points = 1101
 gain_100k_db = -0.0184276
 delay_100k_ns = 18.7946
-pole_hz = 1.58377E+07
+bw_hz = 1.58377E+07
 hp_hz = 0.837792
 """
 
@@ -90,7 +89,7 @@ def test_a_factor_of_two_misses(rendered, tt_cell, change):
 
 
 @pytest.mark.parametrize("log", [
-    AC_LOG.replace("pole_hz = 1.58377E+07\n", ""),
+    AC_LOG.replace("bw_hz = 1.58377E+07\n", ""),
     AC_LOG.replace("delay_100k_ns = 18.7946", "delay_100k_ns = nan"),
     AC_LOG.replace("gain_100k_db = -0.0184276", "gain_100k_db = -0.01x"),
     AC_LOG.replace("points = 1101", "points = 551"),
