@@ -127,7 +127,7 @@ The gain at 100 kHz, the group delay at 100 kHz and the -3 dB frequency come fro
 
 `tests/test_section.py` holds the gain, the delay and the -3 dB frequency at tt against the .ac bench within 10 %, and shows that a hand model with gm or C_dev or C_f off by a factor of 2 misses. A missing, garbled or implausible log or parameter fails.
 
-The figures below come from `studies/section.py` at commit 50b8bbd, started 2026-12-23 14:24 UTC, whose output is `studies/section.txt` (schematic, nominal devices).
+The figures below come from `studies/section.py` at commit fd0cd9e, started 2026-12-23 14:55 UTC, whose output is `studies/section.txt` (schematic, nominal devices).
 
 | Quantity | Hand, tt | .ac, tt | Hand, ss | .ac, ss |
 |---|---|---|---|---|
