@@ -28,7 +28,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 
 | Command | State |
 |---|---|
-| `keigm netlist [SIZES] [--out DIR]` | built: renders a cell's netlist from its sizes file and its topology's template, `build/gmc_cell/gmc_cell.spice` by default; it serves gmc_cell (`folded-cascode`) and the delay line's DC path element (`dc-path`, `design/delay_line/dc_path.toml`), and refuses any size outside the kit's model bins |
+| `keigm netlist [SIZES] [--out DIR]` | built: renders a cell's netlist from its sizes file and its topology's template, `build/gmc_cell/gmc_cell.spice` by default; it serves gmc_cell (`folded-cascode`) the delay line's DC path element (`dc-path`, `design/delay_line/dc_path.toml`) and one section of the line (`section`, `design/delay_line/section.toml`), and refuses any size outside the kit's model bins |
 | `keigm layout build/gmc_cell [--draw-only] [--corners LIST] [--mc N] [--seed S]` | built: Magic Tcl, `.mag` and GDS, then `signoff run signoff/gmc_cell.toml --only drc,lvs,pex` and `keigm verify` on the extraction (tt and no mismatch unless told), showing their output and exiting with the first non-zero status; it judges nothing itself. `--draw-only` stops after the GDS, as `make all` does |
 | `python -m keigm.mismatch [NETLIST] [--corner C]` | built: linear mismatch budget of a rendered netlist (total current, output common mode, offset) from a 1 mV gate step on every device and the catalogue's Avt, with the largest terms; `keigm size` rejects every trial whose common-mode sigma by this budget exceeds 4.5 mV at ss_cold |
 | `keigm char --device D[,D2] [--L A:B] [--W A:B] [--vdd 1.2] [--corners LIST]` | built: device tables per locked corner under `build/char/` (`.npz`, `.csv`, `.png`), and the passives with `--device passives`; `--from-netlist NETLIST` takes the lengths and finger widths of a rendered netlist. `make char` runs the full grid, `make char-ci` the reduced one |
@@ -46,6 +46,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `keigm/char.py`, `keigm/lookup.py` | device sweeps and the gm/ID lookup |
 | `keigm/handmodel.py` | hand equations of the thesis's two-stage OTA and of gmc_cell, with headroom checks, and the nodal model of the CMFB loop |
 | `keigm/topology/` | the netlist templates: the folded cascode with its design variables, and the delay line's DC path element |
+| `keigm/section.py` | one section of the delay line: rendering, its .ac and THD decks, the hand model by nodal equations and the coherent THD of a transient (`doc/delay_line.md`) |
 | `keigm/dc_path.py` | the DC path element of the delay line: its bench at a corner, the n-well junction and gate-offset decks, R by hand and the window (`doc/delay_line.md`) |
 | `keigm/spec.py` | the sizing specification with its hit-or-miss judgement |
 | `keigm/sizing/` | the sizer along its steps: trials and verdicts (`trials.py`), the sizing benches in sessions or batch runs (`decks.py`), the seed and the hand prechecks (`prechecks.py`), the samplers and the search (`searching.py`), the candidates on mismatch through `signoff sim` (`candidates.py`), and the report, trials table and plot (`reporting.py`); `keigm size` itself is in `__init__.py` |
@@ -56,7 +57,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, builds netl
 | `keigm/views/` | the generators of the views (`symbol.py`, `lef.py`, `model.py`, `datasheet.py`) |
 | `specs/gmc_cell.toml` | the sizing specification: load, supply, sizing corners, rows with their design margins, hand prechecks |
 | `design/gmc_cell/` | the adopted sizes, and the report, Pareto set and plot of the run that produced them |
-| `benches/` | ngspice decks run by signoff (`diff_loop`, `cmfb_loop`, `op`, `startup`, `psrr`, `offset`, `cmrr`, `noise`, `swing`, `aggressor`), and `cm_step` and the delay line's `dc_path`, which signoff does not run yet |
+| `benches/` | ngspice decks run by signoff (`diff_loop`, `cmfb_loop`, `op`, `startup`, `psrr`, `offset`, `cmrr`, `noise`, `swing`, `aggressor`), and `cm_step` and the delay line's `dc_path`, `section_ac` and `section_thd`, which signoff does not run yet |
 | `keigm/checks/` | the project's own measurements that signoff runs as post scripts: `psrr_fft.py` reads the psrr bench's transient by a coherent FFT and prints its difference from the .ac figure, `swing.py` reads the swing bench's ramp and prints the output range where the DC gain holds 40 dB and where it stays within 1 dB of its peak, `model_match.py` compares the Verilog-A model with the transistors on the `diff_loop` and `op` benches at tt, ss_cold and ff_hot (1 dB of gain, 10 % of UGF, 5 degrees of phase margin, 10 mV of output common mode, 5 % of supply current), and `guard_ring.py` (KLayout Python, `make guard-ring`) passes only when a contacted p+ substrate ring tied to VSSA closes around every device of the GDS with no gap over 1 um |
 | `tests/faults/` | the planted faults, each a patch that signoff applies to a copy |
 | `studies/` | short studies whose output the design note quotes, each with its generator |
