@@ -16,6 +16,7 @@ import bench_floors  # noqa: E402
 import ci_time  # noqa: E402
 import crossings  # noqa: E402
 import margin_gap  # noqa: E402
+import offset_attempts  # noqa: E402
 import psrr_by_corner  # noqa: E402
 import psrr_floor  # noqa: E402
 import rc_every_row  # noqa: E402
@@ -813,3 +814,35 @@ def test_swing_table_takes_the_nominal_lines_only(tmp_path):
     (tmp_path / "c.log").write_text("row swing, missed: 0.69 V (at least 0.8) at ss\n")
     with pytest.raises(swing_attempts.StudyError, match="no nominal swing"):
         swing_attempts.swing_table([tmp_path / "c.log"])
+
+
+# studies/offset_attempts.py: the budget's split and the hand model's printout
+
+class Term:
+    def __init__(self, instance, sigma, slope):
+        self.instance, self.sigma_vth_mv, self.slopes = instance, sigma, {"offset_mv": slope}
+
+
+def test_offset_split_sums_fingers_into_groups():
+    terms = [Term("xm1_1", 1.0, 1.0), Term("xm1_2", 1.0, 1.0), Term("xm2_1", 1.0, -1.0), Term("xm2_2", 1.0, -1.0),
+             Term("xm9_1", 1.0, 0.5), Term("xm3_1", 1.0, 0.5), Term("xca1_1", 1.0, 0.5)]
+    sigma, shares = offset_attempts.split(terms)
+    assert sigma == pytest.approx(4.75 ** 0.5)
+    assert shares["pair"] == pytest.approx(4 / 4.75)
+    assert shares["sinks"] == shares["sources"] == shares["rest"] == pytest.approx(0.25 / 4.75)
+
+
+HAND_TEXT = "hand model of gmc_cell at tt (1.2 V, 27 C)\n" + "\n".join(
+    f"{name} = {k + 1}.5" for k, name in enumerate(offset_attempts.HAND)) + "\nheadroom (Vds - Vdsat):\n  m1  0.4 V\n"
+
+
+def test_hand_figures_by_corner():
+    figures = offset_attempts.hand_figures(HAND_TEXT + HAND_TEXT.replace(" at tt ", " at ff_hot "))
+    assert list(figures) == ["tt", "ff_hot"]
+    assert figures["ff_hot"]["total_ua"] == 1.5 and figures["tt"]["cmfb_gm_db"] == len(offset_attempts.HAND) + 0.5
+
+
+@pytest.mark.parametrize("text", ["", HAND_TEXT.replace("pm_deg = ", "pm = ")])
+def test_hand_figures_missing_fail(text):
+    with pytest.raises(offset_attempts.StudyError):
+        offset_attempts.hand_figures(text)
