@@ -24,8 +24,11 @@ HAND = ("total_ua", "gm1_us", "c_out_pf", "ugf_mhz", "fold_pole_mhz", "pm_deg", 
 # same width at the same current, and its gm/ID rises instead of staying at 22
 ATTEMPTS = {
     "adopted": ("the sizes of design/gmc_cell/sizes.toml", {}),
-    "pair_2x": ("input pair xm1, xm2 from 41.12 / 0.89 um in 4 fingers to 82.24 / 0.905 um in 8 fingers",
-                {"m1": {"w": 82.24, "l": 0.905, "nf": 8}, "m2": {"w": 82.24, "l": 0.905, "nf": 8}}),
+    "pair_2x": ("input pair xm1, xm2 from 41.12 / 0.89 um in 4 fingers to 82.24 / 0.89 um in 8 fingers",
+                {"m1": {"w": 82.24, "nf": 8}, "m2": {"w": 82.24, "nf": 8}}),
+    # the layout draws 0.905 um as 0.91 um, past the last bin, so this one runs on the schematic only
+    "pair_2x_long": ("input pair xm1, xm2 to 82.24 / 0.905 um in 8 fingers",
+                     {"m1": {"w": 82.24, "l": 0.905, "nf": 8}, "m2": {"w": 82.24, "l": 0.905, "nf": 8}}),
     "pair_1p5x": ("input pair xm1, xm2 to 61.68 / 0.905 um in 6 fingers",
                   {"m1": {"w": 61.68, "l": 0.905, "nf": 6}, "m2": {"w": 61.68, "l": 0.905, "nf": 6}}),
     "pair_1p25x": ("input pair xm1, xm2 to 51.4 / 0.905 um in 5 fingers",

@@ -852,8 +852,8 @@ def test_offset_variant_changes_only_the_pair(tmp_path):
     base = tmp_path / "sizes.toml"
     base.write_text(SIZES_TEXT.replace("[device]\n", "[device]\nm1 = { w = 41.12, l = 0.89, nf = 4 }\n"
                                        "m2 = { w = 41.12, l = 0.89, nf = 4 }\n"))
-    sizes, config = offset_attempts.write_variant("pair_2x", base, tmp_path)
+    sizes, config = offset_attempts.write_variant("pair_2x_long", base, tmp_path)
     devices = tomllib.loads(sizes.read_text())["device"]
     assert devices["m1"] == devices["m2"] == {"w": 82.24, "l": 0.905, "nf": 8}
     assert devices["m9"] == {"w": 4.74, "l": 3.66, "nf": 3}
-    assert tomllib.loads(config.read_text())["cell"][0]["schematic"] == "build/offset/pair_2x/gmc_cell/gmc_cell.spice"
+    assert tomllib.loads(config.read_text())["cell"][0]["schematic"] == "build/offset/pair_2x_long/gmc_cell/gmc_cell.spice"
