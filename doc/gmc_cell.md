@@ -244,6 +244,42 @@ The attempts bear this out. Every figure comes from `studies/swing_attempts.py` 
 
 Attempt 4 trades the margin of the folding sources for swing. xm3 keeps 32 to 46 mV of Vsd over Vdsat at the seven corners against 66 to 93 mV, and the peak gain falls by 0.8 dB at tt and rises by 1.0 dB at ss. On 30 extracted samples at every corner (default draw) it reads `dc_gain` 57.5 dB, `unity_gain_frequency` 12.4 MHz, `phase_margin` 68.5°, `cmfb_phase_margin` 60.2°, `swing_low_supply` 0.798 Vppd and `aggressor_disturbance` 1.71 uV, against 56.3 dB, 12.8 MHz, 68.8°, 0.649 Vppd and 1.63 uV of the signoff run named at the top. `cmfb_gain_margin` reads 2.79 dB, still under the design's 6 dB as in `signoff/pending`. Outside the benches it costs headroom in the hand model. bpc also biases the CMFB cascodes xka and xkb, so the CMFB load xla keeps 0.091 V of Vds - Vdsat at ss_cold (`keigm hand`, 0.123 V adopted), under the 0.1 V that the review asks of every CMFB device there. xka and xkb at twice their width (59.4 um) give it back by hand (0.117 V), but that change was not run on the benches.
 
+### Offset sigma attempts
+
+The stretch row `offset_sigma` (2 mV) misses on the extracted cell (2.69 to 2.74 mV in the CI run of 088ca48), and the cell's own sigma lies near 2 mV, so a draw of 30 meets or misses it by chance (under Current at the hot low-R crossing). The linear budget of `keigm.mismatch` at tt puts 93.0 % of the offset variance on the input pair xm1, xm2, 4.5 % on the sinks xm9, xm10 and 2.2 % on the folding sources xm3, xm4 (`studies/offset_attempts.txt`). With every term but the pair's removed, the budget would still read 1.89 mV, so longer or wider folding sources and sinks, or another split of gm/ID between the pair and the loads, cannot reach the row with margin. Only the pair's gate area can. On 300 schematic samples the budget agrees with the simulation within 3 % (1.959 against 1.975 mV at tt), so the 2.14 mV of the 30-sample schematic draw is the draw and not a term that the budget leaves out.
+
+The native device has no model bin past L = 0.905 um, so the gate area grows by fingers of the same width (10.28 um) at the same current. The pair's gm/ID then rises from 22.2 to 24.5 at twice the width, instead of staying where it was. The pair at twice the width and twice the current, which keeps gm/ID, was not tried: it adds 18 uA at tt and takes the worst current at ff_hot (48.2 uA) past the project's 54 uA. The layout draws a length of 0.905 um as 0.91 um, past the last bin, so every extracted run of attempt 1 at L = 0.905 um failed with no model for the native device. Attempt 1 was rebuilt at the adopted L of 0.89 um, and attempts 2 and 3 at 0.905 um ran on the schematic only.
+
+| Attempt | Change | Hand sigma at tt (mV) | Schematic sigma of 300 at tt (mV) | Other rows moved, worst of 30 schematic samples at seven corners (adopted) | Area cost | Verdict |
+|---|---|---|---|---|---|---|
+| adopted | xm1, xm2 41.12 / 0.89 um in 4 fingers | 1.959 | 1.975 (1.989 at ss) | `offset_sigma` 2.15 mV at ss on 30 samples | 14,945 um2 | misses on 30 samples by chance |
+| 1 | xm1, xm2 82.24 / 0.89 um in 8 fingers, twice the gate area (first run at 0.905 um) | 1.424 (1.413 at 0.905 um) | 1.463 (1.453 at 0.905 um, 1.457 at ff_hot) | `dc_gain` 56.75 dB (56.34), `unity_gain_frequency` 14.13 MHz (13.95), `phase_margin` 73.99° (75.44), `cmfb_phase_margin` 69.80° (70.00), `cmfb_gain_margin` 6.67 dB (7.19), `total_current` 48.07 uA (48.22), `input_noise` 21.9 nV/rtHz (23.5); `offset_sigma` 1.20 mV at ff_hot on 30 samples (2.15 at ss). At 0.905 um every bench on 30 samples held every locked and project row. | none: 14,945 um2 by signoff's figure, outline 111.89 x 133.44 um, because the pair's rows stay shorter than the widest row | meets with margin on the schematic and on 30 extracted samples (1.67 to 1.70 mV), but its layout misses `psrr_matched` (71.4 against 80 dB), so it cannot be adopted as drawn |
+| 2 | xm1, xm2 61.68 / 0.905 um in 6 fingers | 1.612 | 1.699 (1.715 at ss) | `dc_gain` 56.55 dB, `unity_gain_frequency` 13.93 MHz, `phase_margin` 74.51°, `cmfb_gain_margin` 6.85 dB, `input_noise` 22.5 nV/rtHz, `cm_error` 6.16 mV; `offset_sigma` 2.007 mV at ss on its own 30-sample draw | none by the estimate, not drawn | under 1.85 mV on 300 samples, yet misses the row on its own 30-sample draw, so it leaves the row to chance |
+| 3 | xm1, xm2 51.4 / 0.905 um in 5 fingers | 1.752 | 1.769 (1.782 at ss) | `dc_gain` 57.05 dB, `unity_gain_frequency` 13.87 MHz, `phase_margin` 74.82°, `cmfb_gain_margin` 6.90 dB, `input_noise` 22.9 nV/rtHz, `cm_error` 5.93 mV; `offset_sigma` 1.940 mV at ss on 30 samples | none by the estimate, not drawn | 4 % under 1.85 mV, too little margin for a draw of 30 |
+
+Attempts 2 and 3 ran the benches that a pair change can move (`diff_loop`, `cmfb_loop`, `op`, `noise`, `offset`) and attempt 1 every bench. The mismatch draw depends on the netlist's devices, so every attempt draws its samples afresh, and a row that the pair cannot move (`cm_error`, 8.01 mV adopted against 5.93 to 8.87 mV) shows how far a draw of 30 moves a worst figure. By hand the larger pair raises gm1 by 6 to 10 % at the same current, adds 0.02 to 0.06 pF to each output through its gate, lowers the folding pole from 70.8 to 65.4 MHz at tt and costs up to 1.7° of phase margin. The current does not move, and the CMFB gain margin moves by at most 0.4 dB by hand. The simulations bear this out: the worst UGF and gain rise a little, the phase margin falls by 1.5°, the noise falls by 1.5 nV/rtHz and the current does not move.
+
+Attempt 1 is the only one that holds the row with margin. On 30 extracted samples at the seven corners (commit f49de95) it reads 1.67 to 1.70 mV, and 1.542 mV on 300 extracted samples at tt, against 2.69 to 2.74 mV and 2.113 mV (seed 11) for the adopted cell. The rows that it can move read, against `ext_all` of the adopted cell (under Current at the hot low-R crossing): `unity_gain_frequency` 12.31 MHz (12.66), `phase_margin` 65.44° (68.44), `cmfb_phase_margin` 56.95° (57.47), `cmfb_gain_margin` 6.87 dB (6.82), `total_current` 48.55 uA (47.94), `input_noise` 21.9 nV/rtHz (23.5), `cm_error` 7.90 mV (10.44), `psrr_vdd_diff` 63.03 dB (64.08), `cmrr_low_frequency` 67.99 dB (72.47), `cmrr_1mhz` 66.74 dB (69.14) and `offset_worst` 3.40 mV (6.89). Every one of these holds, but the project row `psrr_matched`, the PSRR of the extracted cell without mismatch, falls from 90.91 to 71.37 dB (sf) against its 80 dB. The schematic reads 232 dB, so the loss lies in the drawing of the pair's 16 fingers and not in its size. The two halves of the new layout differ, and the generated floorplan would have to place and route the larger pair symmetrically before attempt 1 can be adopted. That is layout work that we did not do, and the aggressor and start-up benches were not run on the extracted cell.
+
+| Run | Command | Commit | Start (UTC) |
+|---|---|---|---|
+| hand | `studies/offset_attempts.py --sizes SIZES`, SIZES the sizes of 732316e, output `studies/offset_attempts.txt` | named in the output | named in the output |
+| adopted, 300 at tt and ss | `signoff sim signoff/gmc_cell.toml offset --schematic --samples 300 --corner tt -j 2`, and `--corner ss` | 732316e | 14:18, 14:29 |
+| adopted, 30 | `signoff sim signoff/gmc_cell.toml diff_loop cmfb_loop op noise offset --schematic --samples 30 -j 2` | 732316e | 14:19 |
+| 1 at 0.905 um, 300 at tt | `signoff sim signoff/gmc_cell.toml offset --schematic --samples 300 --corner tt -j 2` | the sizes of 041ea98, run on the tree of 732316e before the commit | 14:29 |
+| 1 at 0.905 um, 30 | `signoff sim signoff/gmc_cell.toml diff_loop cmfb_loop op startup psrr offset cmrr noise swing aggressor --schematic --samples 30 -j 2` | the same | 14:30 |
+| 1 at 0.905 um, 300 at ff_hot | the 300-sample run with `--corner ff_hot` | c99c80f | 15:02 |
+| 1 at 0.905 um, layout and extraction | `make -o .venv/bin/keigm all`, `signoff run signoff/gmc_cell.toml --only drc,lvs,pex` (pass), then `signoff sim` on the extracted cell, where every run found no model | e18c71c, c99c80f | 14:55, 14:58 |
+| 2 and 3, 300 at tt | `signoff sim studies/offset_attempts/signoff_NAME.toml offset --schematic --samples 300 --corner tt -j 1` | e18c71c | 14:55, 14:56 |
+| 2 and 3, 30 | `signoff sim studies/offset_attempts/signoff_NAME.toml diff_loop cmfb_loop op noise offset --schematic --samples 30 -j 2` | c99c80f | 15:03, 15:07 |
+| 2 and 3, 300 at ss | the 300-sample run with `--corner ss -j 2` | 4940f6a | 15:26, 15:27 |
+| 1, layout and extraction | `make -o .venv/bin/keigm all`, `signoff run signoff/gmc_cell.toml --only drc,lvs,pex` (pass, area 14,945 um2) | f49de95 | 15:12 |
+| 1, 300 at tt | `signoff sim signoff/gmc_cell.toml offset --schematic --samples 300 --corner tt -j 2`, and without `--schematic` | f49de95 | 15:12, 15:21 |
+| 1, extracted, 30 | `signoff sim signoff/gmc_cell.toml diff_loop cmfb_loop op noise offset cmrr psrr --samples 30 -j 2` | f49de95 | 15:13 |
+| 1, schematic, 30 | `signoff sim signoff/gmc_cell.toml diff_loop cmfb_loop op noise offset --schematic --samples 30 -j 2` | f49de95 | 15:22 |
+
+NAME is `pair_1p5x` or `pair_1p25x`, whose configurations differ from `signoff/gmc_cell.toml` only in the cell, built from `studies/offset_attempts/sizes_NAME.toml` into `build/offset/NAME/gmc_cell`. `design/gmc_cell/sizes.toml` is back at the adopted sizes.
+
 ### Aggressor
 
 `benches/aggressor.sp` places the cell in the unity feedback of `diff_loop`, with 1 pF per output, beside a chain of eight `sky130_fd_sc_hd__inv_4` cells from the kit's own library that toggles at 50 MHz (50 ps edges, 100 fF on the last stage). One supply feeds both rails through a 1 nH bond wire and 1 ohm of shared pad and trace, and the rails then split on the die through 0.5 ohm each. This is the usual case of a small mixed-signal die with one supply pad, where the analog and digital rails part only on the die. The digital rail has 20 pF of decoupling, which puts the die-package resonance near 1.1 GHz, and VDDA has none of its own. Ground returns are ideal, so only the shared supply couples the chain to the cell. From 0.4 to 0.6 us, after the chain has run for 0.3 us, the deck prints the peak deviation of the differential output, of the output common mode and of VDDA from their values before the chain starts. It runs at reltol 1e-5, because on tt samples 1 and 5 the default left the differential peak off by up to a factor of three.
