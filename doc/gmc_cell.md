@@ -257,7 +257,7 @@ The native device has no model bin past L = 0.905 um, so the gate area grows by 
 | 2 | xm1, xm2 61.68 / 0.905 um in 6 fingers | 1.612 | 1.699 (1.715 at ss) | `dc_gain` 56.55 dB, `unity_gain_frequency` 13.93 MHz, `phase_margin` 74.51°, `cmfb_gain_margin` 6.85 dB, `input_noise` 22.5 nV/rtHz, `cm_error` 6.16 mV; `offset_sigma` 2.007 mV at ss on its own 30-sample draw | none by the estimate, not drawn | under 1.85 mV on 300 samples, yet misses the row on its own 30-sample draw, so it leaves the row to chance |
 | 3 | xm1, xm2 51.4 / 0.905 um in 5 fingers | 1.752 | 1.769 (1.782 at ss) | `dc_gain` 57.05 dB, `unity_gain_frequency` 13.87 MHz, `phase_margin` 74.82°, `cmfb_gain_margin` 6.90 dB, `input_noise` 22.9 nV/rtHz, `cm_error` 5.93 mV; `offset_sigma` 1.940 mV at ss on 30 samples | none by the estimate, not drawn | 4 % under 1.85 mV, too little margin for a draw of 30 |
 
-Attempts 2 and 3 ran the benches that a pair change can move (`diff_loop`, `cmfb_loop`, `op`, `noise`, `offset`) and attempt 1 every bench. The mismatch draw depends on the netlist's devices, so every attempt draws its samples afresh, and a row that the pair cannot move (`cm_error`, 8.01 mV adopted against 5.93 to 8.87 mV) shows how far a draw of 30 moves a worst figure. By hand the larger pair raises gm1 by 6 to 10 % at the same current, adds 0.02 to 0.06 pF to each output through its gate, lowers the folding pole from 70.8 to 65.4 MHz at tt and costs up to 1.7° of phase margin. The current does not move, and the CMFB gain margin moves by at most 0.4 dB by hand. The simulations bear this out: the worst UGF and gain rise a little, the phase margin falls by 1.5°, the noise falls by 1.5 nV/rtHz and the current does not move.
+Attempts 2 and 3 ran the benches that a pair change can move (`diff_loop`, `cmfb_loop`, `op`, `noise`, `offset`) and so did attempt 1 at L = 0.89 um, whose first run at 0.905 um ran every bench. The mismatch draw depends on the netlist's devices, so every attempt draws its samples afresh, and a row that the pair cannot move (`cm_error`, 8.01 mV adopted against 5.93 to 8.87 mV) shows how far a draw of 30 moves a worst figure. By hand the larger pair raises gm1 by 6 to 10 % at the same current, adds 0.02 to 0.06 pF to each output through its gate, lowers the folding pole from 70.8 to 65.4 MHz at tt and costs up to 1.7° of phase margin. The current does not move, and the CMFB gain margin moves by at most 0.4 dB by hand. The simulations bear this out: the worst UGF and gain rise a little, the phase margin falls by 1.5°, the noise falls by 1.5 nV/rtHz and the current does not move.
 
 Attempt 1 is the only one that holds the row with margin. On 30 extracted samples at the seven corners (commit f49de95) it reads 1.67 to 1.70 mV, and 1.542 mV on 300 extracted samples at tt, against 2.69 to 2.74 mV and 2.113 mV (seed 11) for the adopted cell. The rows that it can move read, against `ext_all` of the adopted cell (under Current at the hot low-R crossing): `unity_gain_frequency` 12.31 MHz (12.66), `phase_margin` 65.44° (68.44), `cmfb_phase_margin` 56.95° (57.47), `cmfb_gain_margin` 6.87 dB (6.82), `total_current` 48.55 uA (47.94), `input_noise` 21.9 nV/rtHz (23.5), `cm_error` 7.90 mV (10.44), `psrr_vdd_diff` 63.03 dB (64.08), `cmrr_low_frequency` 67.99 dB (72.47), `cmrr_1mhz` 66.74 dB (69.14) and `offset_worst` 3.40 mV (6.89). Every one of these holds, but the project row `psrr_matched`, the PSRR of the extracted cell without mismatch, falls from 90.91 to 71.37 dB (sf) against its 80 dB. The schematic reads 232 dB, so the loss lies in the drawing of the pair's 16 fingers and not in its size. The two halves of the new layout differ. On its extracted netlist the folding node fp carries 94.5 fF and fn 89.3 fF, and the outputs 58.1 and 56.6 fF, where the adopted layout, rebuilt and extracted in the same way (commit 8d5a0b5, 15:33 UTC), holds 72.0 and 72.1 fF and 58.2 and 58.6 fF, while the pair's 16 fingers are extracted alike. We read the miss as the routing of the folding nodes around the larger pair, but we have not traced it to one wire. The generated floorplan would have to place and route the larger pair symmetrically before attempt 1 can be adopted. That is layout work that we did not do, and the aggressor and start-up benches were not run on the extracted cell.
 
