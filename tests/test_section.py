@@ -32,14 +32,15 @@ def tt_ac(rendered, tmp_path_factory):
     return section.ac(section.corners()["tt"], tmp_path_factory.mktemp("section_ac"), rendered[1])
 
 
-def mim(sizes, key, corner="tt"):
+def mim(sizes, key, tables, corner="tt"):
+    # tables of the test session (conftest's tt_tables), since a clean clone runs the tests before make char-ci
     size = sizes["device"][key]
-    return lookup.load_passives(corner, section.ROOT / "build/char").capacitance(size["w"], size["l"])
+    return lookup.load_passives(corner, tables).capacitance(size["w"], size["l"])
 
 
 # THE SECTION
 
-def test_section_holds_the_cell_four_mim_and_two_dc_paths_and_nothing_ideal(rendered):
+def test_section_holds_the_cell_four_mim_and_two_dc_paths_and_nothing_ideal(rendered, tt_tables):
     sizes, text = rendered
     body = text[text.index(".subckt section "):text.index(".ends section")]
     found = netlist.devices(body)
@@ -52,7 +53,7 @@ def test_section_holds_the_cell_four_mim_and_two_dc_paths_and_nothing_ideal(rend
     assert " m=" not in text
     assert not any(line[:1].lower() in "rclvieg" and line.strip() for line in body.splitlines()[1:]
                    if not line.startswith("*"))
-    assert math.isclose(mim(sizes, "cin"), 0.5e-12, rel_tol=0.01)
+    assert math.isclose(mim(sizes, "cin", tt_tables), 0.5e-12, rel_tol=0.01)
     assert sizes["device"]["cin"] == sizes["device"]["cf"]
 
 
@@ -65,9 +66,9 @@ def test_section_sizes_of_another_topology_are_refused(tmp_path):
 
 # HAND AGAINST .AC
 
-def test_hand_model_holds_the_ac_at_tt(rendered, tt_cell, tt_ac):
-    c = mim(rendered[0], "cin")
-    figures = section.hand(tt_cell, c, mim(rendered[0], "cf"), 379e9)
+def test_hand_model_holds_the_ac_at_tt(rendered, tt_cell, tt_ac, tt_tables):
+    c = mim(rendered[0], "cin", tt_tables)
+    figures = section.hand(tt_cell, c, mim(rendered[0], "cf", tt_tables), 379e9)
     assert section.misses(figures, tt_ac, TOLERANCE) == []
     assert 0.43 < figures["beta"] < 0.47
     assert math.isclose(figures["hp_hz"], tt_ac["hp_hz"], rel_tol=0.2)
@@ -75,9 +76,9 @@ def test_hand_model_holds_the_ac_at_tt(rendered, tt_cell, tt_ac):
 
 
 @pytest.mark.parametrize("change", [{"gm": 0.5}, {"c_dev": 2.0}, {"c_f": 2.0}, {"c_f": 0.5}])
-def test_a_factor_of_two_misses(rendered, tt_cell, change):
+def test_a_factor_of_two_misses(rendered, tt_cell, change, tt_tables):
     measured = section.ac_figures(AC_LOG)
-    c = mim(rendered[0], "cin")
+    c = mim(rendered[0], "cin", tt_tables)
     cell = tt_cell
     c_f = c * change.get("c_f", 1.0)
     if "gm" in change:
