@@ -205,11 +205,10 @@ def thd(times, values, frequency, harmonics=HARMONICS):
         raise SectionError(f"the record holds {len(values)} values on {len(times)} time points")
     if periods * max(harmonics) >= samples / 2:
         raise SectionError(f"{samples} samples over {periods} periods cannot hold harmonic {max(harmonics)}")
-    spectrum = np.fft.rfft(np.asarray(values[:samples], dtype=float)) * 2 / samples
-    fundamental = abs(spectrum[periods])
+    fundamental = abs(psrr_fft.tone(values, samples, periods))
     if not fundamental > 0:
         raise SectionError("the record carries no fundamental")
-    levels = {k: abs(spectrum[k * periods]) / fundamental for k in harmonics}
+    levels = {k: abs(psrr_fft.tone(values, samples, k * periods)) / fundamental for k in harmonics}
     total = math.sqrt(sum(level ** 2 for level in levels.values()))
     return {"amplitude": fundamental, "thd_db": 20 * math.log10(total) if total > 0 else -math.inf,
             "hd2_db": 20 * math.log10(max(levels.get(2, 0), 1e-30)),
