@@ -59,7 +59,7 @@ Findings on the plan
    * - R9
      - sf and fs at -40 degC and 85 degC at 1.08 V were missing from the crossings.
      - medium
-     - Run outside CI with every built bench on 30 samples, on the extracted netlist of the adopted sizes. On trial 14 the gain missed the design's 46 dB at ff and fs, 1.08 V, 85 degC (43.1 and 44.1 dB) and at ss, 85 degC with low R and C (45.1 dB); the longer PMOS cascodes of N3 mend all three. The current missed the design's 54 uA at ss, 85 degC with low R and C (55.5 uA) until xrb was lengthened from 41.51 to 43.8 um after the CMFB loop mend. It now reads 51.98 uA, and every row of the study holds at every crossing (``doc/gmc_cell.md``, Current at the hot low-R crossing).
+     - Run outside CI with the loop, op and start-up benches on 30 samples, on the extracted netlist of the adopted sizes. On trial 14 the gain missed the design's 46 dB at ff and fs, 1.08 V, 85 degC (43.1 and 44.1 dB) and at ss, 85 degC with low R and C (45.1 dB); the longer PMOS cascodes of N3 mend all three. The current missed the design's 54 uA at ss, 85 degC with low R and C (55.5 uA) until xrb was lengthened from 41.51 to 43.8 um after the CMFB loop mend. It now reads 51.98 uA, and every row of those benches holds at every crossing (``doc/gmc_cell.md``, Current at the hot low-R crossing).
      - ``studies/crossings_extracted.txt``
 
 Findings on the landed first pass
@@ -215,3 +215,8 @@ Findings on the sized design
      - medium
      - Recorded as the fourth attempt with its reason, nothing adopted, and ``keigm:search_gain`` stays in ``signoff/pending``. The next attempt needs the common-mode sigma as a hard precheck, since the start-up bench binds it. The design in place, with its hand changes since, reads 265 MHz pF/mA on the extracted cell in the CI run of 088ca48.
      - ``doc/sizing.md`` (Attempt 4); ``studies/search_attempts/attempt4_tpe_seed7/`` and ``attempt4_random_seed7/``
+   * - N15
+     - The crossings study runs no swing bench but was said to hold every row. At ff, 1.08 V, 85 degC, low R and C, the swing fails ``swing_low_supply``.
+     - low
+     - Listed in ``keigm:stretch:swing``. The notes name the benches run.
+     - ``signoff/pending``

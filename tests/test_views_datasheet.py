@@ -244,11 +244,21 @@ def test_figures_without_a_limit_come_from_the_bench_logs(case):
         (case / "run/spec/psrr" / folder).mkdir(parents=True)
         (case / "run/spec/psrr" / folder / "run.log").write_text(f"diff_gain_db = -1.1e-02\n{line}\n")
     text = make(case)
-    assert "| CM PSRR from VDDA at 1 MHz (differential gain over the common-mode output) | 31.25 dB | ss sample 1 | " \
+    assert "| Attenuation from VDDA to the output common mode at 1 MHz, in unity feedback | 31.25 dB | ss sample 1 | " \
            "35 dB | tt sample 1 | 2 |" in text
-    assert "| CM PSRR from VSSA at 1 MHz | not in this run |" in text
+    assert "| Attenuation from VSSA to the output common mode at 1 MHz, in unity feedback | not in this run |" in text
     assert ("A row of the specification judges peak differential output disturbance while the inverter chain "
             "toggles (`aggressor_disturbance`)") in text
+
+
+def test_the_swing_note_follows_the_rows_only_where_a_swing_row_is_configured(case):
+    assert "The swing rows are judged" not in make(case)
+    with (case / "signoff/gmc_cell.toml").open("a") as stream:
+        stream.write('\n[[spec]]\nname = "swing_low_supply"\nfigure = "swing.swing_vppd"\nmin = 0.55\nunit = "V"\n'
+                     'samples = 2\ncorners = ["ss"]\nabout = "Swing at the 1.08 V corners"\n')
+    text = make(case)
+    assert datasheet.SWING_NOTE in text
+    assert text.index("### Project rows") < text.index(datasheet.SWING_NOTE) < text.index("## Figures without a limit")
 
 
 def test_a_values_row_without_limit_is_listed_as_a_figure(case):

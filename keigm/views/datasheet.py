@@ -40,8 +40,8 @@ HISTOGRAMS = ("dc_gain", "unity_gain_frequency", "total_current", "psrr_vdd_diff
 
 # Figures that the benches print and that may have no row: figure, words, unit.
 UNLIMITED = (
-    ("psrr.vdd_cm_db", "CM PSRR from VDDA at 1 MHz (differential gain over the common-mode output)", "dB"),
-    ("psrr.vss_cm_db", "CM PSRR from VSSA at 1 MHz", "dB"),
+    ("psrr.vdd_cm_db", "Attenuation from VDDA to the output common mode at 1 MHz, in unity feedback", "dB"),
+    ("psrr.vss_cm_db", "Attenuation from VSSA to the output common mode at 1 MHz, in unity feedback", "dB"),
     ("psrr.vss_diff_db", "PSRR from VSSA to the differential output at 1 MHz", "dB"),
     ("cmrr.cmrr_1k_db", "CMRR at 1 kHz", "dB"),
     ("cmrr.cmrr_1meg_db", "CMRR at 1 MHz", "dB"),
@@ -57,6 +57,9 @@ LOG_UNITS = ("dB", "deg", "")  # margins in the unit; all others relative to the
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+SWING_NOTE = ("The swing rows are judged at the locked corners only, and at the crossing ff, 1.08 V, 85 C with low "
+              "R and C, which no locked corner holds, the swing fails `swing_low_supply` and the stretch row `swing` "
+              "(gmc_cell design note, Crossings).")
 MODEL_PLACEHOLDER = ("The Verilog-A model of the cell is not described here yet. This section will say what it "
                      "leaves out (noise, slewing and mismatch beyond its offset parameter) once the generator is "
                      "given that text with --model-notes.")
@@ -553,6 +556,8 @@ def write(run_dir, out_dir, config=None, root=None, netlist=None, schematic=None
     for title, group in groups:
         if group:
             text += [f"### {title}", "", *spec_table(group), ""]
+    if any(row.figure.startswith("swing.") for row in rows):
+        text += [SWING_NOTE, ""]
 
     # figures without a limit
     judged = {row.figure: row.name for row in rows}

@@ -226,7 +226,7 @@ The stretch row `offset_sigma` (2 mV) holds at every corner on this draw, but a 
 
 By hand at tt, the output stays in its flat region while every device of both stacks keeps Vds over Vdsat. The source of the NMOS cascode sits at 0.221 V and xm7 has a Vdsat of 0.128 V, so the low side ends at 0.349 V. The folding node sits at 0.906 V and xm5 has 0.081 V, so the high side ends at 0.825 V (`studies/operating_point.txt`). Around the 0.5 V common mode the low side allows 0.151 V, so both outputs swing together over 0.60 Vppd before a device leaves saturation. The bench reads 0.42 Vppd within 1 dB of the peak and 1.16 Vppd at 40 dB, because the gain falls slowly past the edge. By this reading the low side is the nearer edge at tt, and at ss (0.394 V against 0.666 V) and ff_hot (0.438 V against 0.847 V) as well, but at ss the 40 dB range ends on the high side (under Swing attempts).
 
-The stretch row `swing` (0.8 Vppd, nominal) is not met at ss, where the cell reads 0.69 Vppd at 1.08 V and 85 °C. The project rows hold the design's own swing on 30 samples: `swing_margin` 0.92 Vppd at the corners of 1.2 V and over, and `swing_low_supply` 0.55 Vppd at the 1.08 V corners. The attempts at the stretch row follow.
+The stretch row `swing` (0.8 Vppd, nominal) is not met at ss, where the cell reads 0.69 Vppd at 1.08 V and 85 °C. The project rows hold the design's own swing on 30 samples: `swing_margin` 0.92 Vppd at the corners of 1.2 V and over, and `swing_low_supply` 0.55 Vppd at the locked 1.08 V corners (ss, ss_cold). It fails at ff, 1.08 V, 85 °C with low R and C (under Crossings). The attempts at the stretch row follow.
 
 ### Swing attempts
 
@@ -305,7 +305,7 @@ The rejection of the same samples at 1 MHz is 71.9 and 77.6 dB, so the sample's 
 
 ## Crossings
 
-`studies/crossings.py --extracted` runs the loop, op and start-up benches on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Each `signoff sim` of the study runs on two cores unless `-j` says otherwise, `--corners` picks some of the crossings and `--out` keeps a run folder for each bench and crossing. The output begins with a line naming the command, commit and start (a run folder given by `--out` is printed as FOLDER, since it lies outside the tree), and the present one is `studies/crossings_extracted.txt`, run on 2026-12-23 from 13:29 UTC at commit ab98b48 on the present sizes, with the CMFB loop mend and xrb at 43.8 um. Every row holds the design's own limits, which are tighter than the locked ones, at every crossing. The run before it, from 10:07 UTC at commit a8e97e4 on trial 14 with the lengthened PMOS cascodes, missed the current at ss, 85 °C with low R and C (55.5 uA, under Current at the hot low-R crossing) and the CMFB gain margin at eight of the nine crossings (2.19 dB worst, ff, -40 °C, high R and C). A run at commit 602b811 from 13:12 UTC (`-j 4`), on the CMFB loop mend with xrb still at 41.51 um, held the gain margin at every crossing (7.03 dB worst) and still read 55.4 uA at that crossing.
+`studies/crossings.py --extracted` runs the loop, op and start-up benches on 30 mismatch samples at the crossings that the locked corners leave out (`studies/crossings.toml`): ff at 1.08 V and 85 °C with low R and C, sf and fs at 1.08 V and 85 °C, sf and fs at 1.08 V and -40 °C, ss at 85 °C and at -40 °C with low R and C, and ff at -40 °C and at 85 °C with high R and C. Each `signoff sim` of the study runs on two cores unless `-j` says otherwise, `--corners` picks some of the crossings and `--out` keeps a run folder for each bench and crossing. The output begins with a line naming the command, commit and start (a run folder given by `--out` is printed as FOLDER, since it lies outside the tree), and the present one is `studies/crossings_extracted.txt`, run on 2026-12-23 from 13:29 UTC at commit ab98b48 on the present sizes, with the CMFB loop mend and xrb at 43.8 um. Every row of these benches holds the design's own limits, which are tighter than the locked ones, at every crossing. The study does not run the swing bench, and the swing fails both `swing_low_supply` (0.55 Vppd) and the stretch row `swing` (0.8 Vppd) at ff, 1.08 V, 85 °C with low R and C. The run before it, from 10:07 UTC at commit a8e97e4 on trial 14 with the lengthened PMOS cascodes, missed the current at ss, 85 °C with low R and C (55.5 uA, under Current at the hot low-R crossing) and the CMFB gain margin at eight of the nine crossings (2.19 dB worst, ff, -40 °C, high R and C). A run at commit 602b811 from 13:12 UTC (`-j 4`), on the CMFB loop mend with xrb still at 41.51 um, held the gain margin at every crossing (7.03 dB worst) and still read 55.4 uA at that crossing.
 
 | Figure | Worst of all crossings | Where | Design limit |
 |---|---|---|---|
@@ -363,7 +363,7 @@ The runs are `signoff sim` and `studies/crossings.py --extracted` on 2026-12-23 
 
 After the CMFB loop mend we tried 43.8 um again, and we adopt it. We first asked the hand model whether the mended loop still follows the bias. On netlists rendered with xrb at 41.51, 42.9, 43.2, 43.5 and 43.8 um, `keigm hand` at ff_hot takes the current from 49.8 to 46.6 uA and the pole pair of X, nb and the outputs from 12.25 to 11.71 MHz, while its Q stays at 1.44 to 1.45, the CMFB phase margin at 73.8° and the gain margin between 9.4 and 9.9 dB (78.3° and 8.6 to 8.8 dB at tt). Before the mend the pair's peak came within 1 to 3 dB of unity, so a small shift of the pair moved the loop's crossing. With more than 6 dB of gain margin it no longer does. A shorter resistor therefore buys nothing for the loop, and we took 43.8 um, which leaves the crossing 2 uA under the design's 54 uA, where 42.9 um missed it by 0.05 uA on the schematic redraw.
 
-Every row that the earlier attempt lost now holds. On 300 extracted samples at ff the CMFB loop keeps 56.14° and 6.85 dB (69.17° and 8.64 dB on the schematic), against 36.24° at 43.8 um before the mend. On 30 extracted samples at the seven locked corners every locked and project row holds. Elsewhere the resistor costs what the bias predicts. Against the mended cell at 41.51 um (run `d_ext_all`, under CMFB loop mend), the worst current at the locked corners falls by 6.2 % (51.12 to 47.94 uA), the worst UGF at ss by 3.6 % (13.13 to 12.66 MHz), the CMFB phase margin at ff from 58.67° to 57.47° and the CMFB gain margin from 7.50 dB (tt) to 6.82 dB (ff). The extracted draws differ, because xrb's length moves the devices of the lowest band and Magic numbers the extracted devices in layout order. The whole crossings study on the adopted sizes holds every row at every crossing (under Crossings). The other rows of `ext_all`, which the mended cell also held, read `dc_gain` 56.62 dB (ss #22), `phase_margin` 68.44° (ff_hot #30), `psrr_vdd_diff` 64.08 dB (ss_cold #7), `psrr_matched` 90.91 dB (ss), `cmrr_low_frequency` and `cmrr_1mhz` 72.47 and 69.14 dB, `startup_time` 3.86 us with every sample settled, `offset_worst` 6.89 mV (ff_hot #16), `swing_margin` 1.031 Vppd, `swing_skew` 13.97 mV, `swing_low_supply` 0.664 Vppd, `aggressor_disturbance` 1.68 uV (ff_hot #20), `cm_error` 10.44 mV (ss_cold #20) and `input_noise` 23.46 nV/rtHz (ss).
+Every row that the earlier attempt lost now holds. On 300 extracted samples at ff the CMFB loop keeps 56.14° and 6.85 dB (69.17° and 8.64 dB on the schematic), against 36.24° at 43.8 um before the mend. On 30 extracted samples at the seven locked corners every locked and project row holds. Elsewhere the resistor costs what the bias predicts. Against the mended cell at 41.51 um (run `d_ext_all`, under CMFB loop mend), the worst current at the locked corners falls by 6.2 % (51.12 to 47.94 uA), the worst UGF at ss by 3.6 % (13.13 to 12.66 MHz), the CMFB phase margin at ff from 58.67° to 57.47° and the CMFB gain margin from 7.50 dB (tt) to 6.82 dB (ff). The extracted draws differ, because xrb's length moves the devices of the lowest band and Magic numbers the extracted devices in layout order. The whole crossings study on the adopted sizes holds every row of its loop, op and start-up benches at every crossing, and it does not run the swing bench (under Crossings). The other rows of `ext_all`, which the mended cell also held, read `dc_gain` 56.62 dB (ss #22), `phase_margin` 68.44° (ff_hot #30), `psrr_vdd_diff` 64.08 dB (ss_cold #7), `psrr_matched` 90.91 dB (ss), `cmrr_low_frequency` and `cmrr_1mhz` 72.47 and 69.14 dB, `startup_time` 3.86 us with every sample settled, `offset_worst` 6.89 mV (ff_hot #16), `swing_margin` 1.031 Vppd, `swing_skew` 13.97 mV, `swing_low_supply` 0.664 Vppd, `aggressor_disturbance` 1.68 uV (ff_hot #20), `cm_error` 10.44 mV (ss_cold #20) and `input_noise` 23.46 nV/rtHz (ss).
 
 Two stretch rows miss in `ext_all`, as on the mended cell. `swing` reads 0.725 Vppd at ss against 0.8 (0.693 before). `offset_sigma` reads 2.69 to 2.74 mV against 2 mV, where the mended cell read 2.25 to 2.29 mV, and a second draw (`--seed 11`) reads 2.73 to 2.77 mV. The resistor does not cause it. The two extracted netlists hold the same devices of the same sizes in another order, and on the schematic, whose draw stays the same, the sigma is 2.145 mV against 2.144 before and the worst offset 5.5524 against 5.5535 mV. On 300 extracted samples at tt (seed 11) the two layouts read 2.116 mV (41.51 um) and 2.113 mV (43.8 um), and three 30-sample draws of 41.51 um read 1.85 to 2.29 mV. The cell's offset sigma lies near 2.1 mV, so a draw of 30 meets or misses the stretch row by chance.
 

@@ -83,14 +83,16 @@ Each row gives its worst value over every corner and sample of the run, where it
 | `swing_skew` | How far the middle of the 40 dB output range sits from a zero differential output, worst of 30 mismatch samples | at most 25 mV | 13.968 mV | sf sample 29 | +44.1 % | met |
 | `swing_low_supply` | Differential output range where the DC gain holds 40 dB, worst of 30 mismatch samples, at the 1.08 V corners | at least 0.55 V | 0.66395 V | ss sample 22 | +20.7 % | met |
 
+The swing rows are judged at the locked corners only, and at the crossing ff, 1.08 V, 85 C with low R and C, which no locked corner holds, the swing fails `swing_low_supply` and the stretch row `swing` (gmc_cell design note, Crossings).
+
 ## Figures without a limit
 
 The benches of the same run print these figures at every corner and sample that they ran, and no row judges them.
 
 | Figure | Least | Where | Greatest | Where | Values |
 |---|---|---|---|---|---|
-| CM PSRR from VDDA at 1 MHz (differential gain over the common-mode output) | 19.608 dB | ss sample 16 | 40.848 dB | ff sample 17 | 217 |
-| CM PSRR from VSSA at 1 MHz | 8.3572 dB | ss_cold sample 6 | 12.768 dB | ff sample 18 | 217 |
+| Attenuation from VDDA to the output common mode at 1 MHz, in unity feedback | 19.608 dB | ss sample 16 | 40.848 dB | ff sample 17 | 217 |
+| Attenuation from VSSA to the output common mode at 1 MHz, in unity feedback | 8.3572 dB | ss_cold sample 6 | 12.768 dB | ff sample 18 | 217 |
 | PSRR from VSSA to the differential output at 1 MHz | 53.873 dB | ss_cold sample 16 | 82.199 dB | ff sample 19 | 217 |
 | CMFB loop unity-gain frequency | 2.2065 MHz | ss sample 6 | 4.0776 MHz | ff sample 30 | 210 |
 | Input-referred noise density at 10 kHz | 36.649 nV/rtHz | ff | 45.403 nV/rtHz | ss | 7 |
